@@ -1,0 +1,54 @@
+# =============================================================================
+# Makefile             adamant-tick build, benches and checks
+# =============================================================================
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/pll.toml
+export TMPDIR ?= /tmp
+
+.PHONY: setup check test signoff pending loop ring tables plots sweep-detector clean
+
+# -----------------------------------------------------------------------------
+# Set-up and the main job
+# -----------------------------------------------------------------------------
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+loop:
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+ring:
+	$(SIGNOFF) sim $(CONFIG) ring --corner tt
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off, as CI runs them
+# -----------------------------------------------------------------------------
+check: test signoff pending
+
+test:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# -----------------------------------------------------------------------------
+# Design aids, not run in CI
+# -----------------------------------------------------------------------------
+tables:
+	$(PYTHON) tools/gmid_sweep.py --corner tt --temp 27
+	$(PYTHON) tools/gmid_sweep.py --corner ss --temp 125 --vdd 1.71
+	$(PYTHON) tools/gmid_sweep.py --corner ff --temp -40 --vdd 1.89
+
+plots:
+	$(PYTHON) tools/plots.py
+
+sweep-detector:
+	mkdir -p build/detector_sweep
+	$(PYTHON) benches/detector_sweep.py build/detector_sweep/detector_sweep.csv --folder build/detector_sweep
+
+clean:
+	rm -rf build

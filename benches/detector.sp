@@ -1,0 +1,185 @@
+detector bench: static phase of pfd, sense and pump
+* =============================================================================
+* detector.sp          static phase error of pfd, sense and pump
+* =============================================================================
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/spice/pfd.spice
+.include $ROOT/spice/sense.spice
+.include $ROOT/spice/cp.spice
+.include $ROOT/spice/bias.spice
+.param vdd=1.8
+
+* -----------------------------------------------------------------------------
+* Supply, reference and feedback clocks
+* -----------------------------------------------------------------------------
+vsup        vdd     0       {vdd}
+vref_clk    ref_src 0       pulse(0 {vdd} 5n 80p 80p 9.92n 20n)
+vfb_clk     fb_src  0       pulse(0 {vdd} 5n 80p 80p 9.92n 20n)
+rref_src    ref_src ref_in  100
+rfb_src     fb_src  fb_in   100
+xref_buf    ref_in  0 0 vdd vdd ref_pfd sky130_fd_sc_hd__clkbuf_2
+xfb_buf     fb_in   0 0 vdd vdd fb_pfd  sky130_fd_sc_hd__clkbuf_2
+
+* rst clears the pfd until 3 ns, park stays low, the bias runs with its filters in
+vrst_ctl    rst_src 0       pwl(0 {vdd} 3n {vdd} 3.08n 0)
+vpark_ctl   park_src 0      0
+rrst_src    rst_src rst_in  100
+rpark_src   park_src park_in 100
+xrst_buf    rst_in  0 0 vdd vdd rst  sky130_fd_sc_hd__buf_1
+xpark_buf   park_in 0 0 vdd vdd park sky130_fd_sc_hd__buf_1
+
+* -----------------------------------------------------------------------------
+* Detector chain
+* -----------------------------------------------------------------------------
+xpfd        vdd 0 ref_pfd fb_pfd rst up upb dn dnb              pfd
+xsense      vdd 0 up dn early                                   sense
+xcp         vdd 0 up upb dn dnb park icp vref vctrl             cp
+
+cw_ref_pfd  ref_pfd 0 3f
+cw_fb_pfd   fb_pfd  0 3f
+cw_up       up      0 5f
+cw_upb      upb     0 5f
+cw_dn       dn      0 5f
+cw_dnb      dnb     0 5f
+cw_early    early   0 5f
+cw_vctrl    vctrl   0 10f
+
+* -----------------------------------------------------------------------------
+* Loads: ring transconductor inputs, logic capture flop
+* -----------------------------------------------------------------------------
+xmload_ctrl 0       vctrl   0 0     sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmload_ref  0       vref    0 0     sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcap_clk    ref_in  0 0 vdd vdd capture_clk sky130_fd_sc_hd__inv_1
+xcap_flop   capture_clk early 0 0 vdd vdd captured sky130_fd_sc_hd__dfxtp_1
+xtwin_clk   fb_in   0 0 vdd vdd twin_clk sky130_fd_sc_hd__inv_1
+xtwin_flop  twin_clk 0 0 0 vdd vdd twin_q sky130_fd_sc_hd__dfxtp_1
+
+* -----------------------------------------------------------------------------
+* Bias block and the other consumers of its currents
+* -----------------------------------------------------------------------------
+vpd_ctl     pd_src   0       {vdd}
+vfast_ctl   fast_src 0       0
+rpd_src     pd_src   pd_in   100
+rfast_src   fast_src fast_in 100
+xpd_buf     pd_in    0 0 vdd vdd pd_n sky130_fd_sc_hd__buf_1
+xfast_buf   fast_in  0 0 vdd vdd fast sky130_fd_sc_hd__buf_1
+xbias       vdd 0 pd_n fast vref icp iring idac                 bias
+xmring_load iring    iring   vdd vdd sky130_fd_pr__pfet_01v8 w=10   l=1 ad=2.9    as=2.9    pd=20.58 ps=20.58 m=4
+xmdac_load  idac     idac    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=319
+
+* -----------------------------------------------------------------------------
+* Start state: pfd held in reset, sense latch reading late
+* -----------------------------------------------------------------------------
+.ic v(xsense.latch_early)=0 v(xsense.latch_late)={vdd}
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+set vs = $&supply
+let half = supply/2
+set vhalf = $&half
+destroy all
+
+* -----------------------------------------------------------------------------
+* Balance: one REF edge at 5 ns, FB offset by the trial, early read before REF falls
+* -----------------------------------------------------------------------------
+* The first two trials check the bracket, the rest bisect it.
+set low = -400e-12
+set high = 400e-12
+set count = 0
+set failed = 0
+while $count < 20
+  if $count = 0
+    set trial = $low
+  else
+    if $count = 1
+      set trial = $high
+    else
+      let middle = ($low + $high)/2
+      set trial = $&middle
+    end
+  end
+  let fbdelay = 5e-9 + $trial
+  set td = $&fbdelay
+  alter @vfb_clk[pulse] = [ 0 $vs $td 80p 80p 9.92n 20n ]
+  tran 2p 15.5n 0 10p
+  meas tran trial_level find v(early) at=14.9n
+  let decided = trial_level gt $vhalf
+  set decision = $&decided
+  echo trial $trial early $decision
+  if $count = 0
+    if $decision = 1
+      set failed = 1
+    end
+  end
+  if $count = 1
+    if $decision = 0
+      set failed = 1
+    end
+  end
+  if $count > 1
+    if $decision = 1
+      set high = $trial
+    else
+      set low = $trial
+    end
+  end
+  destroy all
+  let count = $count + 1
+  set count = $&count
+end
+
+* -----------------------------------------------------------------------------
+* Pump: net charge of one cycle at -1 ns, 0 and +1 ns
+* -----------------------------------------------------------------------------
+* The area of vctrl - vref after one charge packet is proportional to its
+* charge, so ratios of areas need neither Rp nor Cr. The clocks get a 200 ns
+* period here, so that the area is taken over seven time constants of Rp Cr.
+set index = 0
+foreach trial -1e-9 0 1e-9
+  let fbdelay = 5e-9 + $trial
+  set td = $&fbdelay
+  alter @vref_clk[pulse] = [ 0 $vs 5n 80p 80p 9.92n 200n ]
+  alter @vfb_clk[pulse] = [ 0 $vs $td 80p 80p 9.92n 200n ]
+  tran 2p 110n 0 20p
+  let above = v(vctrl) - v(vref)
+  meas tran area integ above from=4n to=110n
+  let index = $index + 1
+  set index = $&index
+  set area$index = $&area
+  if $index = 2
+    meas tran reset_width trig v(up) val=$vhalf rise=1 targ v(up) val=$vhalf fall=1
+    set pulse = $&reset_width
+  end
+  destroy all
+end
+
+* -----------------------------------------------------------------------------
+* Results
+* -----------------------------------------------------------------------------
+if $failed = 1
+  echo the bracket of +-400 ps does not hold the balance point
+else
+  let balance = ($low + $high)/2
+  let static_phase_ps = abs(balance)*1e12
+  let balance_ps = balance*1e12
+  let area_up = $area3 - $area2
+  let area_dn = $area2 - $area1
+  let pump_mismatch_pct = 200*(area_up - area_dn)/(area_up + area_dn)
+  let zero_area = $area2
+  if zero_area > 0
+    let pump_zero_ps = -1000*zero_area/area_dn
+  else
+    let pump_zero_ps = -1000*zero_area/area_up
+  end
+  let reset_pulse_ps = $pulse*1e12
+  print balance_ps
+  print static_phase_ps
+  print pump_zero_ps
+  print pump_mismatch_pct
+  print reset_pulse_ps
+end
+.endc
+.end

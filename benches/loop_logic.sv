@@ -1,0 +1,90 @@
+// =============================================================================
+// loop_logic.sv        loop_core driver for the transistor loop bench
+// =============================================================================
+
+// ivlng takes its time step from the root module's unit, so the unit must be set.
+`timescale 1ps / 1ps
+
+module loop_logic (
+    input  logic       ref_clk,
+    input  logic       rst_n,
+    input  logic       early,
+    output logic [7:0] code,
+    output logic [3:0] band,
+    output logic [1:0] range,
+    output logic       park,
+    output logic       fb_rst,
+    output logic [2:0] p,
+    output logic [2:0] s
+);
+
+    logic [7:0]  preset_code   = 8'd128;
+    logic [3:0]  preset_band   = 4'd8;
+    logic [1:0]  preset_range  = 2'd1;
+    logic [4:0]  n             = 5'd20;
+    logic [3:0]  step_select   = 4'd7;
+    logic [15:0] release_cycle = 16'd3;
+    logic        stay_parked   = 1'b0;
+    logic [15:0] cycle;
+    logic        realign_request;
+    logic        power_on = 1'b1;
+    logic        reset_n;
+
+    // The SPICE side holds every input at 0 from the start, so rst_n alone
+    // never falls, and a fall at time 0 races the flops' sensitivity. The
+    // pulse at 1 ps resets the logic before its outputs reach the bridges.
+    initial begin
+        #1 power_on = 1'b0;
+        #1 power_on = 1'b1;
+    end
+    assign reset_n = rst_n && power_on;
+
+    // -------------------------------------------------------------------------
+    // Presets from sim_args
+    // -------------------------------------------------------------------------
+    initial begin
+        void'($value$plusargs("preset_code=%d", preset_code));
+        void'($value$plusargs("preset_band=%d", preset_band));
+        void'($value$plusargs("preset_range=%d", preset_range));
+        void'($value$plusargs("n=%d", n));
+        void'($value$plusargs("step_select=%d", step_select));
+        void'($value$plusargs("release_cycle=%d", release_cycle));
+        void'($value$plusargs("stay_parked=%d", stay_parked));
+        $display("loop_logic code %0d band %0d range %0d n %0d step %0d release %0d parked %0d",
+                 preset_code, preset_band, preset_range, n, step_select, release_cycle, stay_parked);
+    end
+
+    // -------------------------------------------------------------------------
+    // Realignment after reset
+    // -------------------------------------------------------------------------
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n)
+            cycle <= 16'd0;
+        else if (cycle != 16'hffff)
+            cycle <= cycle + 16'd1;
+    end
+
+    assign realign_request = cycle < release_cycle;
+
+    loop_core core (
+        .ref_clk         (ref_clk),
+        .rst_n           (reset_n),
+        .early           (early),
+        .n               (n),
+        .step_select     (step_select),
+        .preset_code     (preset_code),
+        .preset_band     (preset_band),
+        .preset_range    (preset_range),
+        .park_request    (realign_request || stay_parked),
+        .realign_request (realign_request),
+        .code            (code),
+        .band            (band),
+        .range           (range),
+        .park            (park),
+        .fb_rst          (fb_rst),
+        .p               (p),
+        .s               (s),
+        .n_refused       ()
+    );
+
+endmodule

@@ -1,0 +1,280 @@
+#!/usr/bin/env python3
+# =============================================================================
+# ring.py              ring tuning curves with bias and DAC
+# =============================================================================
+"""Ring range step and tuning curves, with the bias and DAC in place.
+
+RING_CURVES=1 adds code 128 and the upper vctrl limit on every band to
+tuning.csv, which roughly doubles the run time.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CENTRE_HZ = 1.0e9
+LIMIT_V = 0.5
+KV_STEP_V = 0.05
+PARK_OHM = 6e3
+DATA_OHM = 1e3
+EDGE = 100e-12
+
+START_ALLOWANCE = 8e-9
+KICK_AT = 0.2e-9
+START_SETTLE_CYCLES = 6
+CODE_SETTLE_CYCLES = 12
+SETTLE_CYCLES = 2
+SWING = 0.8
+CYCLES = 10
+MARGIN = 1.2
+DRIFT_LIMIT = 0.01
+STEPS_PER_PERIOD = 50
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("missing environment: " + " ".join(missing))
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+def pwl(steps, stop):
+    """Piecewise-linear source from (time, value) steps, each edge EDGE long."""
+    text = [f"0 {steps[0][1]:g}"]
+    for (time, value), (_, before) in zip(steps[1:], steps[:-1]):
+        if value != before:
+            text.append(f"{time:.6g} {before:g} {time + EDGE:.6g} {value:g}")
+    text.append(f"{stop:.6g} {steps[-1][1]:g}")
+    return "pwl(" + " ".join(text) + ")"
+
+
+def deck(header, netlist, vdd, segments, stop, step, title):
+    """One transient from the operating point; each segment holds range, band, code and vctrl offset.
+
+    The bias runs with fast = 0. Every run starts from the operating point, where
+    its 200 kHz gate filter is already settled.
+    """
+    lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', "",
+             "vsup   vdd      0 {vdd}",
+             "vring  vdd_ring 0 {vdd}",
+             "rpd    vdd      pd_n 1k",
+             "rfast  fast     0    1k",
+             "xbias  vdd 0 pd_n fast vref icp iring idac bias",
+             "xicp   icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=3.25 l=1 ad=0.9425 as=0.9425 pd=7.08 ps=7.08 m=4",
+             "xdac   vdd 0 code0 code1 code2 code3 code4 code5 code6 code7 range0 range1 idac iout dac",
+             "xring  vdd_ring 0 vctrl vref iring iout band0 band1 band2 band3 range0 range1 p0 p1 p2 ring",
+             ""]
+
+    for name, count, field in (("range", 2, "range"), ("band", 4, "band"), ("code", 8, "code")):
+        for bit in range(count):
+            steps = [(seg["start"], vdd if (seg[field] >> bit) & 1 else 0.0) for seg in segments]
+            lines.append(f"v{name}{bit} {name}{bit}_drive 0 {pwl(steps, stop)}")
+            lines.append(f"r{name}{bit} {name}{bit}_drive {name}{bit} {DATA_OHM:g}")
+
+    # vctrl sits on vref plus a stepped offset through the pump's Rp, and the
+    # vref buffer carries the offset's current as it does for the pump.
+    offsets = [(seg["start"], seg["offset"]) for seg in segments]
+    lines += ["", f"voffset vctrl_drive vref {pwl(offsets, stop)}",
+              f"rpark   vctrl_drive vctrl {PARK_OHM:g}", ""]
+
+    # start kick: the operating point is the ring's metastable point, and left to
+    # numerical noise alone the first swing came after 4 to over 40 ns
+    lines += [f"vkick  kick_drive 0 pwl(0 0 {KICK_AT:g} 0 {KICK_AT + EDGE:g} {vdd:g} "
+              f"{KICK_AT + 3 * EDGE:g} {vdd:g} {KICK_AT + 4 * EDGE:g} 0)",
+              f"rkick  kick_drive kick {DATA_OHM:g}",
+              "xkick  p0 kick 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+              "cw_kick kick 0 1f", ""]
+
+    # next-stage gates as inverters, plus output wire
+    for k in range(3):
+        lines += [f"xloadp{k} load{k} p{k} vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+                  f"xloadn{k} load{k} p{k} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+                  f"cw_load{k} load{k} 0 2f",
+                  f"cw_p{k} p{k} 0 20f"]
+
+    half = vdd / 2
+    measures = [f"meas tran start when v(p0)={SWING * vdd:g} rise=1"]
+    for index, seg in enumerate(segments):
+        if index == 0:
+            measures.append(f"let begin{index} = start + {seg['settle'] / seg['guess']:.4g}")
+        else:
+            measures.append(f"let begin{index} = {seg['start'] + seg['settle'] / seg['guess']:.6g}")
+        for name, count in (("a", 1), ("b", 1 + CYCLES // 2), ("c", 1 + CYCLES)):
+            measures.append(f"meas tran {name}{index} when v(p0)={half:g} rise={count} td=$&begin{index}")
+        measures.append(f"meas tran hi{index} max v(p0) from=$&begin{index} to=$&c{index}")
+        measures.append(f"meas tran lo{index} min v(p0) from=$&begin{index} to=$&c{index}")
+        measures.append(f"meas tran ir{index} avg i(vring) from=$&a{index} to=$&c{index}")
+    lines += ["", ".option method=trap klu bypass=1", ".control", "set num_threads=1",
+              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", *measures, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    # a measure that finds no crossing reports an error; attempt() turns that into a longer run
+    problems = [line for line in log.splitlines() if re.search(r"error|fatal|aborted|timestep too small", line, re.I)
+                and not re.search(r"measure|no such variable|RHS|cannot evaluate|^\s*$", line)]
+    if done.returncode != 0 or problems:
+        raise BenchError(f"ngspice failed on {path}; see {name}.log")
+    values = {}
+    for line in done.stdout.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def run(folder, header, netlist, vdd, name, points):
+    """Points (range, band, code, offset, guessed Hz) in one transient; returns them measured.
+
+    A guess that proves too fast leaves a segment too short, so the run is repeated
+    with every segment twice as long.
+    """
+    for stretch in (1, 2, 4):
+        try:
+            return attempt(folder, header, netlist, vdd, name, points, stretch)
+        except ShortSegment as error:
+            if stretch == 4:
+                raise BenchError(str(error))
+
+
+class ShortSegment(BenchError):
+    pass
+
+
+def attempt(folder, header, netlist, vdd, name, points, stretch):
+    segments, time = [], 0.0
+    for index, (ring_range, band, code, offset, guess) in enumerate(points):
+        # the DAC's steering nodes and the transconductor's fold mirror settle over several ns
+        if index == 0:
+            settle = START_SETTLE_CYCLES
+        elif code != points[index - 1][2] or offset != points[index - 1][3]:
+            settle = CODE_SETTLE_CYCLES
+        else:
+            settle = SETTLE_CYCLES
+        length = stretch * ((START_ALLOWANCE if index == 0 else 0) + (settle + CYCLES + 1) * MARGIN / guess)
+        segments.append({"start": time, "end": time + length, "range": ring_range, "band": band,
+                         "code": code, "offset": offset, "guess": guess, "settle": settle})
+        time += length
+    step = 1 / (STEPS_PER_PERIOD * max(point[4] for point in points))
+    values = simulate(folder, name, deck(header, netlist, vdd, segments, time, step, f"ring bench, {name}"))
+
+    if "start" not in values or values["start"] > stretch * START_ALLOWANCE:
+        raise ShortSegment(f"{name}: the ring did not start within {stretch * START_ALLOWANCE * 1e9:g} ns")
+    rows = []
+    for index, seg in enumerate(segments):
+        label = f"{name}: range {seg['range']} band {seg['band']} code {seg['code']} offset {seg['offset']:g} V"
+        keys = [f"{key}{index}" for key in ("a", "b", "c", "hi", "lo", "ir")]
+        if any(key not in values for key in keys):
+            raise ShortSegment(f"{label} was not measured")
+        first, middle, last, high, low, current = (values[key] for key in keys)
+        if last > seg["end"]:
+            raise ShortSegment(f"{label} ran past its segment")
+        if high < SWING * vdd or low > (1 - SWING) * vdd:
+            raise BenchError(f"{label} is not full swing ({low:.3f} to {high:.3f} V)")
+        drift = abs((last - middle) / (middle - first) - 1)
+        if drift > DRIFT_LIMIT:
+            raise BenchError(f"{label} had not settled: its two windows differ by {100 * drift:.2f}%")
+        rows.append({**seg, "f": CYCLES / (last - first), "start_up": values["start"], "drift": drift,
+                     "power": -current * vdd, "swing": (high - low) / vdd})
+    return rows
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+def band_guess(f8, band, code, offset):
+    """Band plan estimate: 13 bank units fixed, DAC span and vctrl limit near 10% and 5%."""
+    return f8 * 21.3 / (13.3 + band) * (1 + 0.1 * (code - 128) / 255) * (1 + 0.1 * offset)
+
+
+def main():
+    folder, header, netlist, vdd = environment()
+    curves = os.environ.get("RING_CURVES") == "1"
+
+    # range step: band 8 at mid code, parked, each range from its own operating point
+    ranges = []
+    for value in range(4):
+        guess = ranges[0]["f"] * 1.2 ** value if ranges else CENTRE_HZ / 1.3
+        ranges += run(folder, header, netlist, vdd, f"range{value}", [(value, 8, 128, 0.0, guess)])
+    chosen = min(ranges, key=lambda row: abs(math.log(row["f"] / CENTRE_HZ)))
+    selected, f8 = chosen["range"], chosen["f"]
+
+    # codes 0 and 255 on every band, kv and the ceiling; grouped by speed so each run has its own step
+    points = [(band, code, 0.0) for band in range(16) for code in (0, 255)]
+    points += [(8, 128, -KV_STEP_V), (8, 128, KV_STEP_V), (0, 255, LIMIT_V)]
+    if curves:
+        points += [(band, 128, 0.0) for band in range(16) if band != 8]
+        points += [(band, 255, LIMIT_V) for band in range(1, 16)]
+    points = sorted(set(points), key=lambda point: -band_guess(f8, *point))
+    rows = []
+    for group in range(3):
+        share = points[group * len(points) // 3:(group + 1) * len(points) // 3]
+        share.sort(key=lambda point: (point[2] != 0.0, point[2], -point[1], -band_guess(f8, *point)))
+        rows += run(folder, header, netlist, vdd, f"sweep{group}",
+                    [(selected, *point, band_guess(f8, *point)) for point in share])
+    table = {(row["band"], row["code"], row["offset"]): row["f"] for row in rows + [chosen]}
+
+    def f(band, code, offset=0.0):
+        return table[(band, code, offset)]
+
+    # band step as the mean of the code-0 and code-255 steps
+    overlaps = []
+    for band in range(15):
+        step = 0.5 * (f(band, 0) - f(band + 1, 0) + f(band, 255) - f(band + 1, 255))
+        if step <= 0:
+            raise BenchError(f"band {band + 1} is not slower than band {band}")
+        overlaps.append(100 * (f(band + 1, 255) - f(band, 0)) / step)
+
+    nearest = min((row for row in rows if row["offset"] == 0.0), key=lambda row: abs(row["f"] - 1.2e9))
+    figures = {
+        "range_selected": selected,
+        "f_band8_mid_ghz": f8 / 1e9,
+        "f_low_ghz": f(15, 0) / 1e9,
+        "f_high_ghz": f(0, 255) / 1e9,
+        "overlap_pct": min(overlaps),
+        "overlap_band": overlaps.index(min(overlaps)),
+        "f_ceiling_ghz": f(0, 255, LIMIT_V) / 1e9,
+        "kv_per_v": (f(8, 128, KV_STEP_V) - f(8, 128, -KV_STEP_V)) / (2 * KV_STEP_V) / f(8, 128),
+        "dac_span_pct": 100 * (f(8, 255) / f(8, 0) - 1),
+        "band_step_first_pct": 100 * (f(0, 0) / f(1, 0) - 1),
+        "band_step_last_pct": 100 * (f(14, 0) / f(15, 0) - 1),
+        "range_step_ratio": (ranges[3]["f"] / ranges[0]["f"]) ** (1 / 3),
+        "start_max_ns": 1e9 * max(row["start_up"] for row in ranges + rows),
+        "drift_max_pct": 100 * max(row["drift"] for row in ranges + rows),
+        "swing_min_pct": 100 * min(row["swing"] for row in ranges + rows),
+        "ring_power_mw": 1e3 * nearest["power"],
+        "ring_power_at_ghz": nearest["f"] / 1e9,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    with open(folder / "tuning.csv", "w") as out:
+        out.write("range,band,code,vctrl_offset_v,f_ghz\n")
+        for row in sorted(ranges + rows, key=lambda row: (row["range"], row["band"], row["code"], row["offset"])):
+            out.write(f"{row['range']},{row['band']},{row['code']},{row['offset']:g},{row['f'] / 1e9:.6f}\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"ring bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,85 @@
+// =============================================================================
+// integral_path.sv     integral accumulator and noise-shaped DAC code
+// =============================================================================
+
+module integral_path #(
+    parameter logic [7:0] RESET_CODE = 8'd128
+) (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic        hold,
+    input  logic        load,
+    input  logic [7:0]  preset_code,
+    input  logic        early,
+    input  logic [3:0]  step_select,
+    output logic [17:0] accumulator,
+    output logic [7:0]  code
+);
+
+    localparam int         FRACTION_BITS       = 10;
+    localparam int         WIDTH               = 18;
+    localparam logic [3:0] STEP_SELECT_MAXIMUM = 4'd12;
+
+    logic [3:0]               step_shift;
+    logic [WIDTH-1:0]         step;
+    logic [WIDTH:0]           raised;
+    logic [WIDTH:0]           lowered;
+    logic [WIDTH-1:0]         raised_limited;
+    logic [WIDTH-1:0]         lowered_limited;
+    logic [WIDTH-1:0]         accumulator_next;
+    logic [FRACTION_BITS-1:0] residue;
+    logic [FRACTION_BITS-1:0] residue_in;
+    logic [WIDTH:0]           shaped;
+    logic [7:0]               code_next;
+
+    // -------------------------------------------------------------------------
+    // Saturating accumulator
+    // -------------------------------------------------------------------------
+    assign step_shift = (step_select > STEP_SELECT_MAXIMUM) ? STEP_SELECT_MAXIMUM : step_select;
+    assign step       = {{(WIDTH - 1){1'b0}}, 1'b1} << step_shift;
+    assign raised     = {1'b0, accumulator} + {1'b0, step};
+    assign lowered    = {1'b0, accumulator} - {1'b0, step};
+
+    assign raised_limited  = raised[WIDTH]  ? {WIDTH{1'b1}} : raised[WIDTH-1:0];
+    assign lowered_limited = lowered[WIDTH] ? {WIDTH{1'b0}} : lowered[WIDTH-1:0];
+
+    // load over hold over enable
+    always_comb begin
+        if (load)
+            accumulator_next = {preset_code, {FRACTION_BITS{1'b0}}};
+        else if (hold || !enable)
+            accumulator_next = accumulator;
+        else if (early)
+            accumulator_next = raised_limited;
+        else
+            accumulator_next = lowered_limited;
+    end
+
+    // -------------------------------------------------------------------------
+    // First-order noise shaper
+    // -------------------------------------------------------------------------
+    // The fraction left over from the last code is added back before truncation.
+    // A sum past 255 is clipped, because the next code up would read as 0 in an
+    // 8-bit DAC. The sum never goes below the accumulator, so the lower rail
+    // cannot wrap.
+    assign residue_in = load ? {FRACTION_BITS{1'b0}} : residue;
+    assign shaped     = {1'b0, accumulator_next} + {{(WIDTH + 1 - FRACTION_BITS){1'b0}}, residue_in};
+    assign code_next  = shaped[WIDTH] ? 8'd255 : shaped[WIDTH-1:FRACTION_BITS];
+
+    // -------------------------------------------------------------------------
+    // State
+    // -------------------------------------------------------------------------
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            accumulator <= {RESET_CODE, {FRACTION_BITS{1'b0}}};
+            residue     <= {FRACTION_BITS{1'b0}};
+            code        <= RESET_CODE;
+        end else if (load || !hold) begin
+            accumulator <= accumulator_next;
+            residue     <= shaped[FRACTION_BITS-1:0];
+            code        <= code_next;
+        end
+    end
+
+endmodule

@@ -1,0 +1,172 @@
+* =============================================================================
+* ring.spice           three-stage current-starved ring with band bank
+* =============================================================================
+.subckt ring vdd vss vctrl vref iring iout band0 band1 band2 band3 range0 range1 p0 p1 p2
+
+* -----------------------------------------------------------------------------
+* Range decode
+* -----------------------------------------------------------------------------
+xmdec1p      r1_n      range1    vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ range1 inverted
+xmdec1n      r1_n      range1    vss       vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnor1p      nor_mid   range0    vdd       vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ leg a low for range 1 to 3
+xmnor2p      leg_a_n   range1    nor_mid   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnor1n      leg_a_n   range0    vss       vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnor2n      leg_a_n   range1    vss       vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnand1p     leg_c_n   range0    vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ leg c low for range 3
+xmnand2p     leg_c_n   range1    vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnand1n     leg_c_n   range0    nand_mid  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnand2n     nand_mid  range1    vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* -----------------------------------------------------------------------------
+* Base current, x4 of iring with range legs
+* -----------------------------------------------------------------------------
+* The base current is 80 uA rather than 100 uA, so that the DAC and the
+* transconductor carry a larger share of the sum. The ring frequency rises
+* only as the 0.55 to 0.7 power of its current, and with a 100 uA base the
+* DAC span at band 0 falls short of the band step.
+* Every leg has a series switch, the base leg one held on, so that all legs
+* see the same drain voltage and the range ratios hold.
+xmdiode      iring     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=20  $ 20 uA, gm/ID 10, 1.05 uA/um at L 1
+xmleg_base   leg_base  iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=80  $ 80 uA
+xmsw_base    iout      vss       leg_base  vdd  sky130_fd_pr__pfet_01v8     w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmleg_a      leg_a     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=28  $ 28 uA, range 1 to 3
+xmsw_a       iout      leg_a_n   leg_a     vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmleg_b      leg_b     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=38  $ 38 uA, range 2 and 3
+xmsw_b       iout      r1_n      leg_b     vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmleg_c      leg_c     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=51  $ 51 uA, range 3
+xmsw_c       iout      leg_c_n   leg_c     vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* -----------------------------------------------------------------------------
+* Transconductor
+* -----------------------------------------------------------------------------
+* The tail is 0.2 of the base current and follows the range. The vctrl drain
+* is folded into the sum node, so vctrl above vref speeds the ring up.
+xmtleg_base  tleg_base iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=16  $ 16 uA
+xmtsw_base   tail_ref  vss       tleg_base vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtleg_a     tleg_a    iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=6   $ range 1 to 3
+xmtsw_a      tail_ref  leg_a_n   tleg_a    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtleg_b     tleg_b    iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=7   $ range 2 and 3
+xmtsw_b      tail_ref  r1_n      tleg_b    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtleg_c     tleg_c    iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=10  $ range 3
+xmtsw_c      tail_ref  leg_c_n   tleg_c    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtref       tail_ref  tail_ref  vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58              m=3   $ gm/ID 11, 3.6 uA/um at L 1
+xmtail       tail      tail_ref  vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58              m=3
+xmpair_c     fold      vctrl     tail      vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58              m=4   $ gm/ID 18, 0.68 uA/um at L 1
+xmpair_r     dump      vref      tail      vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58              m=4
+xmfold_d     fold      fold      vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=8   $ gm/ID 9, 1.35 uA/um at L 1
+xmfold_o     iout      fold      vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=8   $ folded into the sum node
+xmdump       dump      dump      vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=8   $ matches the fold diode
+
+* -----------------------------------------------------------------------------
+* Sum node and PMOS bias
+* -----------------------------------------------------------------------------
+* The sum node sits near 0.75 V. Above about 0.9 V the DAC's output switches
+* run out of headroom at 1.71 V and -40 C and its full scale drops by a third.
+xmsum        iout      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=4   $ 130 uA at mid code, gm/ID 11, 12 uA/um at L 0.3
+xmpbn        pbias     iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98                  $ quarter copy, 32 uA
+xmpbp        pbias     pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58                  $ gm/ID 8, 6.5 uA/um at L 0.3
+
+* -----------------------------------------------------------------------------
+* Ring stages
+* -----------------------------------------------------------------------------
+* Starving devices are at twice the minimum length and gm/ID 8 (PMOS) and 11
+* (NMOS) for low flicker noise. The inverters stay at minimum length, because
+* twice the length would double their gate load on the ring nodes.
+xmstp0       top0      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=20  $ 20 x mpbp, 650 uA at mid code
+xminvp0      n0        n2        top0      vdd  sky130_fd_pr__pfet_01v8     w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58                    $ stage 0
+xminvn0      n0        n2        bot0      vss  sky130_fd_pr__nfet_01v8_lvt w=7    l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58                  $ lvt for an early start of the fall
+xmstn0       bot0      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=16  $ 4 x msum, 520 uA at mid code
+xmstp1       top1      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=20
+xminvp1      n1        n0        top1      vdd  sky130_fd_pr__pfet_01v8     w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58                    $ stage 1
+xminvn1      n1        n0        bot1      vss  sky130_fd_pr__nfet_01v8_lvt w=7    l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmstn1       bot1      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=16
+xmstp2       top2      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=20
+xminvp2      n2        n1        top2      vdd  sky130_fd_pr__pfet_01v8     w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58                    $ stage 2
+xminvn2      n2        n1        bot2      vss  sky130_fd_pr__nfet_01v8_lvt w=7    l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmstn2       bot2      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=16
+
+* -----------------------------------------------------------------------------
+* Band bank
+* -----------------------------------------------------------------------------
+* Binary 1, 2, 4 and 8 units of a 1.44 um MIM (5.1 fF) on every node. An open
+* switch leaves the plate floating, so the MIM's series remainder stays on the
+* node. Plate wire scales with the weight to keep the binary steps equal.
+xcap0_0        n0        plate0_0                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=1 $ 5.1 fF unit
+xmband0_0    plate0_0  band0     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ unit switch, 1 um per unit
+xcap0_1        n0        plate0_1                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=2
+xmband0_1    plate0_1  band1     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=2
+xcap0_2        n0        plate0_2                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=4
+xmband0_2    plate0_2  band2     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=4
+xcap0_3        n0        plate0_3                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=8
+xmband0_3    plate0_3  band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=8
+xcap1_0        n1        plate1_0                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=1
+xmband1_0    plate1_0  band0     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcap1_1        n1        plate1_1                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=2
+xmband1_1    plate1_1  band1     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=2
+xcap1_2        n1        plate1_2                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=4
+xmband1_2    plate1_2  band2     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=4
+xcap1_3        n1        plate1_3                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=8
+xmband1_3    plate1_3  band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=8
+xcap2_0        n2        plate2_0                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=1
+xmband2_0    plate2_0  band0     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcap2_1        n2        plate2_1                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=2
+xmband2_1    plate2_1  band1     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=2
+xcap2_2        n2        plate2_2                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=4
+xmband2_2    plate2_2  band2     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=4
+xcap2_3        n2        plate2_3                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=8
+xmband2_3    plate2_3  band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=8
+
+* -----------------------------------------------------------------------------
+* Output buffers
+* -----------------------------------------------------------------------------
+xmbufp0      p0        n0        vdd       vdd  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                    $ about 95 ps into 30 fF
+xmbufn0      p0        n0        vss       vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmbufp1      p1        n1        vdd       vdd  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbufn1      p1        n1        vss       vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmbufp2      p2        n2        vdd       vdd  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbufn2      p2        n2        vss       vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+cw_r1_n       r1_n       vss 2f
+cw_nor_mid    nor_mid    vss 2f
+cw_leg_a_n    leg_a_n    vss 2f
+cw_leg_c_n    leg_c_n    vss 2f
+cw_nand_mid   nand_mid   vss 2f
+cw_leg_base   leg_base   vss 2f
+cw_leg_a      leg_a      vss 2f
+cw_leg_b      leg_b      vss 2f
+cw_leg_c      leg_c      vss 2f
+cw_tleg_base  tleg_base  vss 1f
+cw_tleg_a     tleg_a     vss 1f
+cw_tleg_b     tleg_b     vss 1f
+cw_tleg_c     tleg_c     vss 1f
+cw_tail_ref   tail_ref   vss 2f
+cw_tail       tail       vss 2f
+cw_fold       fold       vss 2f
+cw_dump       dump       vss 2f
+cw_iout       iout       vss 5f
+cw_pbias      pbias      vss 5f
+cw_top0       top0       vss 3f
+cw_bot0       bot0       vss 3f
+cw_n0         n0         vss 20f
+cw_plate0_0   plate0_0   vss 0.5f
+cw_plate0_1   plate0_1   vss 1f
+cw_plate0_2   plate0_2   vss 2f
+cw_plate0_3   plate0_3   vss 4f
+cw_top1       top1       vss 3f
+cw_bot1       bot1       vss 3f
+cw_n1         n1         vss 20f
+cw_plate1_0   plate1_0   vss 0.5f
+cw_plate1_1   plate1_1   vss 1f
+cw_plate1_2   plate1_2   vss 2f
+cw_plate1_3   plate1_3   vss 4f
+cw_top2       top2       vss 3f
+cw_bot2       bot2       vss 3f
+cw_n2         n2         vss 20f
+cw_plate2_0   plate2_0   vss 0.5f
+cw_plate2_1   plate2_1   vss 1f
+cw_plate2_2   plate2_2   vss 2f
+cw_plate2_3   plate2_3   vss 4f
+.ends ring

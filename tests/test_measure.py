@@ -1,0 +1,245 @@
+# =============================================================================
+# test_measure.py      known-answer tests of the clock measurements
+# =============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from pll.measure import (MeasureError, edge_errors, edges, frequency, period, settled_error, spur_dbc,
+                         worst)
+
+PERIOD = 1e-9
+F_REF = 50e6
+
+
+def square(frequency_hz, stop, step, first_rise=0.2e-9, edge=50e-12, high=1.8):
+    """Trapezoid clock whose rising edges cross mid-swing at first_rise + k / frequency_hz."""
+    cycle = 1 / frequency_hz
+    starts = np.arange(first_rise - cycle, stop + cycle, cycle)
+    corners = np.column_stack([starts - edge / 2, starts + edge / 2,
+                               starts + cycle / 2 - edge / 2, starts + cycle / 2 + edge / 2]).ravel()
+    levels = np.tile([0.0, high, high, 0.0], starts.size)
+    time = np.arange(0.0, stop, step)
+    return time, np.interp(time, corners, levels)
+
+
+def modulated_edges(beta, modulation_hz, count=2000, carrier_hz=1e9, start=3e-9):
+    """Rising edges of a carrier whose phase is beta sin(2 pi f_m t)."""
+    ideal = np.arange(count) / carrier_hz
+    times = ideal
+    for _ in range(20):
+        times = ideal - beta / (2 * np.pi * carrier_hz) * np.sin(2 * np.pi * modulation_hz * (times + start))
+    return times + start
+
+
+# -----------------------------------------------------------------------------
+# Edges
+# -----------------------------------------------------------------------------
+
+def test_sine_edges_land_on_zero_crossings():
+    time = np.arange(-0.13e-9, 20e-9, 10e-12)
+    value = 0.9 + 0.9 * np.sin(2 * np.pi * time / PERIOD)
+    rise = edges(time, value, 0.9, "rise")
+    fall = edges(time, value, 0.9, "fall")
+
+    assert rise.size == 20 and fall.size == 20
+    assert np.max(np.abs(rise - np.arange(20) * PERIOD)) < 1e-3 * PERIOD
+    assert np.max(np.abs(fall - (np.arange(20) + 0.5) * PERIOD)) < 1e-3 * PERIOD
+
+
+def test_square_edges_with_finite_edges():
+    time, value = square(1e9, 30e-9, 7e-12)
+    rise = edges(time, value, 0.9, "rise")
+    fall = edges(time, value, 0.9, "fall")
+
+    expected = 0.2e-9 + np.arange(rise.size) * PERIOD
+    assert rise.size == 30
+    assert np.max(np.abs(rise - expected)) < 1e-3 * PERIOD
+    assert np.max(np.abs(fall[:rise.size] - (expected + PERIOD / 2))) < 1e-3 * PERIOD
+
+
+def test_signal_starting_high_gives_no_edge_at_start():
+    time, value = square(1e9, 10e-9, 7e-12, first_rise=0.6e-9)
+    assert value[0] > 0.9
+    rise = edges(time, value, 0.9)
+    assert rise[0] == pytest.approx(0.6e-9, abs=1e-12)
+
+
+def test_hysteresis_gives_one_edge_per_crossing():
+    generator = np.random.default_rng(7)
+    time = np.arange(0.0, 200e-9, 5e-12)
+    slow = 0.9 + 0.9 * np.sin(2 * np.pi * 100e6 * time)
+    noisy = slow + generator.uniform(-0.05, 0.05, time.size)
+
+    assert edges(time, noisy, 0.9, hysteresis=0.0).size > 20
+    rise = edges(time, noisy, 0.9, hysteresis=0.3)
+    fall = edges(time, noisy, 0.9, "fall", hysteresis=0.3)
+    assert rise.size == 19 and fall.size == 20
+    assert np.max(np.abs(rise - (np.arange(1, 20) * 10e-9))) < 0.02 * 10e-9
+    assert np.max(np.abs(fall - (np.arange(20) + 0.5) * 10e-9)) < 0.02 * 10e-9
+
+
+# -----------------------------------------------------------------------------
+# Period and frequency
+# -----------------------------------------------------------------------------
+
+def test_frequency_of_one_gigahertz_clock():
+    time, value = square(1e9, 50e-9, 3e-12)
+    assert frequency(edges(time, value, 0.9)) == pytest.approx(1e9, rel=1e-4)
+
+
+def test_half_rate_clock_reads_half():
+    time, value = square(0.5e9, 50e-9, 3e-12)
+    assert frequency(edges(time, value, 0.9)) == pytest.approx(0.5e9, rel=1e-4)
+
+
+def test_period_spans_first_to_last_used_edge():
+    times = np.array([0.0, 0.3, 1.3, 2.3, 3.3]) * 1e-9
+    assert period(times) == pytest.approx(0.825e-9)
+    assert period(times, skip=1) == pytest.approx(1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Edge errors and settling
+# -----------------------------------------------------------------------------
+
+def reference(count=40, start=5e-9):
+    return start + np.arange(count) / F_REF
+
+
+def test_late_feedback_reads_positive():
+    assert np.allclose(edge_errors(reference(), reference() + 30e-12), 30e-12, atol=1e-15)
+
+
+def test_early_feedback_reads_negative():
+    assert np.allclose(edge_errors(reference(), reference() - 30e-12), -30e-12, atol=1e-15)
+
+
+def test_missing_feedback_edge_fails():
+    feedback = np.delete(reference() + 30e-12, 12)
+    with pytest.raises(MeasureError, match="no feedback edge"):
+        edge_errors(reference(), feedback)
+
+
+def test_two_feedback_edges_near_one_reference_fail():
+    feedback = np.sort(np.append(reference() + 30e-12, reference()[5] + 3e-9))
+    with pytest.raises(MeasureError, match="ambiguous"):
+        edge_errors(reference(), feedback)
+
+
+@pytest.mark.parametrize("first, last", [(-40e-12, 25e-12), (25e-12, -40e-12)])
+def test_settled_error_takes_largest_of_last_cycles(first, last):
+    errors = np.full(40, 5e-12)
+    errors[:24] = 500e-12
+    errors[24], errors[-1] = first, last
+    result = settled_error(reference(), reference() + errors, cycles=16)
+    assert result == pytest.approx(40e-12, abs=1e-15)
+
+
+def test_settled_error_needs_enough_cycles():
+    with pytest.raises(MeasureError, match="need 16"):
+        settled_error(reference(10), reference(10), cycles=16)
+
+
+@pytest.mark.parametrize("values", [[1.0, -3.0, 2.0], [2.0, 1.0, -3.0], [-3.0, 2.0, 1.0]])
+def test_worst_picks_largest_magnitude_in_any_order(values):
+    assert worst(values) == -3.0
+
+
+# -----------------------------------------------------------------------------
+# Reference spur
+# -----------------------------------------------------------------------------
+
+def test_known_phase_modulation_reads_its_sideband():
+    assert spur_dbc(modulated_edges(0.01, F_REF), F_REF) == pytest.approx(-46.02, abs=0.5)
+
+
+def test_doubled_modulation_reads_six_db_more():
+    single = spur_dbc(modulated_edges(0.01, F_REF), F_REF)
+    double = spur_dbc(modulated_edges(0.02, F_REF), F_REF)
+    assert double - single == pytest.approx(6.02, abs=0.1)
+
+
+def test_clean_clock_reads_no_spur():
+    assert spur_dbc(modulated_edges(0.0, F_REF), F_REF) < -100
+
+
+def test_other_modulation_frequency_is_not_a_reference_spur():
+    assert spur_dbc(modulated_edges(0.01, 30e6), F_REF) < -66
+    assert spur_dbc(modulated_edges(0.01, 30e6), 30e6) == pytest.approx(-46.02, abs=0.5)
+
+
+def test_slow_wander_does_not_leak_into_spur():
+    # a phase tail near the loop bandwidth, larger than the spur, over a short record
+    assert spur_dbc(modulated_edges(0.1, 2.5e6, count=400), F_REF) < -80
+
+
+def test_spur_from_sampled_waveform():
+    time = np.arange(0.0, 1e-6, 5e-12)
+    value = 0.9 + 0.9 * np.sin(2 * np.pi * 1e9 * time + 0.01 * np.sin(2 * np.pi * F_REF * time))
+    assert spur_dbc(edges(time, value, 0.9), F_REF) == pytest.approx(-46.02, abs=0.5)
+
+
+def test_short_record_fails():
+    with pytest.raises(MeasureError, match="reference periods"):
+        spur_dbc(modulated_edges(0.01, F_REF, count=70), F_REF)
+
+
+def test_missing_clock_edge_fails():
+    with pytest.raises(MeasureError, match="quarter period"):
+        spur_dbc(np.delete(modulated_edges(0.01, F_REF), 300), F_REF)
+
+
+# -----------------------------------------------------------------------------
+# Garbled input
+# -----------------------------------------------------------------------------
+
+def test_empty_waveform_fails():
+    with pytest.raises(MeasureError):
+        edges([], [], 0.9)
+
+
+def test_nan_in_waveform_fails():
+    time, value = square(1e9, 5e-9, 7e-12)
+    value[100] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        edges(time, value, 0.9)
+
+
+def test_time_going_backwards_fails():
+    time, value = square(1e9, 5e-9, 7e-12)
+    time[50], time[51] = time[51], time[50]
+    with pytest.raises(MeasureError, match="not increasing"):
+        edges(time, value, 0.9)
+
+
+def test_mismatched_lengths_fail():
+    with pytest.raises(MeasureError, match="points"):
+        edges([0.0, 1.0, 2.0], [0.0, 1.0], 0.5)
+
+
+def test_unknown_direction_fails():
+    time, value = square(1e9, 5e-9, 7e-12)
+    with pytest.raises(MeasureError, match="direction"):
+        edges(time, value, 0.9, "up")
+
+
+@pytest.mark.parametrize("call", [
+    lambda: period([1e-9]),
+    lambda: frequency([1e-9, 2e-9], skip=1),
+    lambda: period([1e-9, np.nan, 3e-9]),
+    lambda: period([2e-9, 1e-9, 3e-9]),
+    lambda: edge_errors([], [1e-9]),
+    lambda: edge_errors(reference(), []),
+    lambda: settled_error(reference(), reference(), cycles=1),
+    lambda: worst([]),
+    lambda: spur_dbc(modulated_edges(0.01, F_REF), 0.0),
+    lambda: spur_dbc(reference(), F_REF),
+])
+def test_too_few_or_garbled_edges_fail(call):
+    with pytest.raises(MeasureError):
+        call()
