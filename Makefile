@@ -18,7 +18,7 @@ loop:
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
 ring:
-	$(SIGNOFF) sim $(CONFIG) ring --corner tt
+	RING_CURVES=1 $(SIGNOFF) sim $(CONFIG) ring --corner tt --at vdd=1.8 --at temp=27
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off, as CI runs them

@@ -85,12 +85,12 @@ destroy all
 * -----------------------------------------------------------------------------
 * Balance: one REF edge at 5 ns, FB offset by the trial, early read before REF falls
 * -----------------------------------------------------------------------------
-* The first two trials check the bracket, the rest bisect it.
+* The first two trials check the bracket, the other twelve bisect it to 0.2 ps.
 set low = -400e-12
 set high = 400e-12
 set count = 0
 set failed = 0
-while $count < 20
+while $count < 14
   if $count = 0
     set trial = $low
   else

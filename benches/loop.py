@@ -35,7 +35,7 @@ RESET_END    = 5e-9
 FIRST_EDGE   = 10e-9
 RELEASE      = 3           # reference edges held in realignment
 PHASE_ERROR  = 1e-9        # reference late by this after release
-STOP         = 0.7e-6
+STOP         = 0.8e-6
 STEPS_CYCLE  = 50
 SETTLE       = 16
 KIT_CELLS    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -246,6 +246,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ngspice.SimulationError, measure.MeasureError) as error:
+    except (ngspice.SimulationError, measure.MeasureError, ring_bench.BenchError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

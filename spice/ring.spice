@@ -18,102 +18,109 @@ xmnand1n     leg_c_n   range0    nand_mid  vss  sky130_fd_pr__nfet_01v8     w=1 
 xmnand2n     nand_mid  range1    vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * -----------------------------------------------------------------------------
-* Base current, x4 of iring with range legs
+* Base current, x2 of iring with range legs
 * -----------------------------------------------------------------------------
-* The base current is 80 uA rather than 100 uA, so that the DAC and the
-* transconductor carry a larger share of the sum. The ring frequency rises
-* only as the 0.55 to 0.7 power of its current, and with a 100 uA base the
-* DAC span at band 0 falls short of the band step.
+* The base current is 40 uA rather than 100 uA, so that the DAC carries a
+* quarter of the sum. At band 0, when hot, the ring frequency rises only as
+* the 0.35 to 0.5 power of its current, and with an 80 uA base the DAC span
+* there fell short of the band step.
 * Every leg has a series switch, the base leg one held on, so that all legs
 * see the same drain voltage and the range ratios hold.
-xmdiode      iring     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=20  $ 20 uA, gm/ID 10, 1.05 uA/um at L 1
-xmleg_base   leg_base  iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=80  $ 80 uA
+xmdiode      iring     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=20 mult=20 $ 20 uA, gm/ID 10, 1.05 uA/um at L 1
+xmleg_base   leg_base  iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=40 mult=40 $ 40 uA
 xmsw_base    iout      vss       leg_base  vdd  sky130_fd_pr__pfet_01v8     w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmleg_a      leg_a     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=28  $ 28 uA, range 1 to 3
+xmleg_a      leg_a     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=14 mult=14 $ 14 uA, range 1 to 3
 xmsw_a       iout      leg_a_n   leg_a     vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmleg_b      leg_b     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=38  $ 38 uA, range 2 and 3
+xmleg_b      leg_b     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=19 mult=19 $ 19 uA, range 2 and 3
 xmsw_b       iout      r1_n      leg_b     vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmleg_c      leg_c     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=51  $ 51 uA, range 3
+xmleg_c      leg_c     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=25 mult=25 $ 25 uA, range 3
 xmsw_c       iout      leg_c_n   leg_c     vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * -----------------------------------------------------------------------------
 * Transconductor
 * -----------------------------------------------------------------------------
-* The tail is 0.2 of the base current and follows the range. The vctrl drain
-* is folded into the sum node, so vctrl above vref speeds the ring up.
-xmtleg_base  tleg_base iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=16  $ 16 uA
+* The tail is a quarter of the base current and follows the range. The vctrl
+* drain is folded into the sum node, so vctrl above vref speeds the ring up.
+xmtleg_base  tleg_base iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=10 mult=10 $ 10 uA
 xmtsw_base   tail_ref  vss       tleg_base vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtleg_a     tleg_a    iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=6   $ range 1 to 3
+xmtleg_a     tleg_a    iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=3 mult=3 $ range 1 to 3
 xmtsw_a      tail_ref  leg_a_n   tleg_a    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtleg_b     tleg_b    iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=7   $ range 2 and 3
+xmtleg_b     tleg_b    iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=5 mult=5 $ range 2 and 3
 xmtsw_b      tail_ref  r1_n      tleg_b    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtleg_c     tleg_c    iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=10  $ range 3
+xmtleg_c     tleg_c    iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=6 mult=6 $ range 3
 xmtsw_c      tail_ref  leg_c_n   tleg_c    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtref       tail_ref  tail_ref  vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58              m=3   $ gm/ID 11, 3.6 uA/um at L 1
-xmtail       tail      tail_ref  vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58              m=3
-xmpair_c     fold      vctrl     tail      vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58              m=4   $ gm/ID 18, 0.68 uA/um at L 1
-xmpair_r     dump      vref      tail      vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58              m=4
-xmfold_d     fold      fold      vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=8   $ gm/ID 9, 1.35 uA/um at L 1
-xmfold_o     iout      fold      vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=8   $ folded into the sum node
-xmdump       dump      dump      vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=8   $ matches the fold diode
+xmtref       tail_ref  tail_ref  vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58              m=3 mult=3 $ gm/ID 11, 3.6 uA/um at L 1
+xmtail       tail      tail_ref  vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58              m=3 mult=3
+xmpair_c     fold      vctrl     tail      vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58              m=4 mult=4 $ gm/ID 18, 0.68 uA/um at L 1
+xmpair_r     dump      vref      tail      vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58              m=4 mult=4
+xmfold_d     fold      fold      vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=8 mult=8 $ gm/ID 9, 1.35 uA/um at L 1
+xmfold_o     iout      fold      vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=8 mult=8 $ folded into the sum node
+xmdump       dump      dump      vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=8 mult=8 $ matches the fold diode
 
 * -----------------------------------------------------------------------------
 * Sum node and PMOS bias
 * -----------------------------------------------------------------------------
 * The sum node sits near 0.75 V. Above about 0.9 V the DAC's output switches
 * run out of headroom at 1.71 V and -40 C and its full scale drops by a third.
-xmsum        iout      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=4   $ 130 uA at mid code, gm/ID 11, 12 uA/um at L 0.3
-xmpbn        pbias     iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98                  $ quarter copy, 32 uA
-xmpbp        pbias     pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58                  $ gm/ID 8, 6.5 uA/um at L 0.3
+xmsum        iout      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=2 mult=2 $ 71 uA at mid code, gm/ID 10, 13 uA/um at L 0.3
+xmpbn        pbias     iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98                  $ half copy, 36 uA
+xmpbp        pbias     pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58                  $ gm/ID 8, 7 uA/um at L 0.3
 
 * -----------------------------------------------------------------------------
 * Ring stages
 * -----------------------------------------------------------------------------
-* Starving devices are at twice the minimum length and gm/ID 8 (PMOS) and 11
-* (NMOS) for low flicker noise. The inverters stay at minimum length, because
-* twice the length would double their gate load on the ring nodes.
-xmstp0       top0      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=20  $ 20 x mpbp, 650 uA at mid code
-xminvp0      n0        n2        top0      vdd  sky130_fd_pr__pfet_01v8     w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58                    $ stage 0
-xminvn0      n0        n2        bot0      vss  sky130_fd_pr__nfet_01v8_lvt w=7    l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58                  $ lvt for an early start of the fall
-xmstn0       bot0      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=16  $ 4 x msum, 520 uA at mid code
-xmstp1       top1      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=20
-xminvp1      n1        n0        top1      vdd  sky130_fd_pr__pfet_01v8     w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58                    $ stage 1
-xminvn1      n1        n0        bot1      vss  sky130_fd_pr__nfet_01v8_lvt w=7    l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmstn1       bot1      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=16
-xmstp2       top2      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=20
-xminvp2      n2        n1        top2      vdd  sky130_fd_pr__pfet_01v8     w=20   l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58                    $ stage 2
-xminvn2      n2        n1        bot2      vss  sky130_fd_pr__nfet_01v8_lvt w=7    l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmstn2       bot2      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=16
+* Starving devices are at twice the minimum length and gm/ID 8 (PMOS) and 10
+* (NMOS) for low flicker noise.
+* The inverters are regular-threshold devices at 0.18 um. With an lvt NMOS at
+* 0.15 um, at 1.89 V and 125 C both inverter devices conducted over most of
+* the swing under the starving devices' degeneration: at range 0 the ring sat
+* still at its operating point, and at band 0 in ff it ran a partial-swing
+* mode near 2.6 GHz. The higher threshold and length narrow that window, so the
+* operating point is unstable and the swing reaches both rails at every range.
+* They are wide (28 and 10 um) so that at ss, 1.71 V and 125 C the starving
+* devices rather than the inverters still set the current.
+xmstp0       top0      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=33 mult=33 $ 16.5 x the sum, 1.17 mA at mid code
+xminvp0      n0        n2        top0      vdd  sky130_fd_pr__pfet_01v8     w=28   l=0.18 ad=8.12 as=8.12 pd=56.58 ps=56.58                  $ stage 0
+xminvn0      n0        n2        bot0      vss  sky130_fd_pr__nfet_01v8     w=10   l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58                $ regular threshold for start-up
+xmstn0       bot0      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=25 mult=25 $ 12.5 x the sum, 0.89 mA at mid code
+xmstp1       top1      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=33 mult=33
+xminvp1      n1        n0        top1      vdd  sky130_fd_pr__pfet_01v8     w=28   l=0.18 ad=8.12 as=8.12 pd=56.58 ps=56.58                  $ stage 1
+xminvn1      n1        n0        bot1      vss  sky130_fd_pr__nfet_01v8     w=10   l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmstn1       bot1      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=25 mult=25
+xmstp2       top2      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=33 mult=33
+xminvp2      n2        n1        top2      vdd  sky130_fd_pr__pfet_01v8     w=28   l=0.18 ad=8.12 as=8.12 pd=56.58 ps=56.58                  $ stage 2
+xminvn2      n2        n1        bot2      vss  sky130_fd_pr__nfet_01v8     w=10   l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmstn2       bot2      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=25 mult=25
 
 * -----------------------------------------------------------------------------
 * Band bank
 * -----------------------------------------------------------------------------
-* Binary 1, 2, 4 and 8 units of a 1.44 um MIM (5.1 fF) on every node. An open
+* Binary 1, 2, 4 and 8 units of a 1.67 um MIM (6.6 fF) on every node. An open
 * switch leaves the plate floating, so the MIM's series remainder stays on the
 * node. Plate wire scales with the weight to keep the binary steps equal.
-xcap0_0        n0        plate0_0                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=1 $ 5.1 fF unit
+xcap0_0        n0        plate0_0                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=1 $ 6.6 fF unit
 xmband0_0    plate0_0  band0     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ unit switch, 1 um per unit
-xcap0_1        n0        plate0_1                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=2
+xcap0_1        n0        plate0_1                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=2
 xmband0_1    plate0_1  band1     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=2
-xcap0_2        n0        plate0_2                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=4
+xcap0_2        n0        plate0_2                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=4
 xmband0_2    plate0_2  band2     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=4
-xcap0_3        n0        plate0_3                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=8
+xcap0_3        n0        plate0_3                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=8
 xmband0_3    plate0_3  band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=8
-xcap1_0        n1        plate1_0                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=1
+xcap1_0        n1        plate1_0                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=1
 xmband1_0    plate1_0  band0     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcap1_1        n1        plate1_1                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=2
+xcap1_1        n1        plate1_1                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=2
 xmband1_1    plate1_1  band1     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=2
-xcap1_2        n1        plate1_2                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=4
+xcap1_2        n1        plate1_2                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=4
 xmband1_2    plate1_2  band2     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=4
-xcap1_3        n1        plate1_3                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=8
+xcap1_3        n1        plate1_3                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=8
 xmband1_3    plate1_3  band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=8
-xcap2_0        n2        plate2_0                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=1
+xcap2_0        n2        plate2_0                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=1
 xmband2_0    plate2_0  band0     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcap2_1        n2        plate2_1                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=2
+xcap2_1        n2        plate2_1                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=2
 xmband2_1    plate2_1  band1     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=2
-xcap2_2        n2        plate2_2                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=4
+xcap2_2        n2        plate2_2                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=4
 xmband2_2    plate2_2  band2     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=4
-xcap2_3        n2        plate2_3                 sky130_fd_pr__cap_mim_m3_1 w=1.44 l=1.44                                         m=8
+xcap2_3        n2        plate2_3                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=8
 xmband2_3    plate2_3  band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=8
 
 * -----------------------------------------------------------------------------
@@ -169,4 +176,5 @@ cw_plate2_0   plate2_0   vss 0.5f
 cw_plate2_1   plate2_1   vss 1f
 cw_plate2_2   plate2_2   vss 2f
 cw_plate2_3   plate2_3   vss 4f
+
 .ends ring
