@@ -6,9 +6,7 @@
 
 import argparse
 import csv
-import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -16,6 +14,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pll import measure, ngspice  # noqa: E402
+
 BENCH = ROOT / "benches" / "detector.sp"
 VDD = 1.8
 REF_EDGE = 25e-9
@@ -46,15 +48,8 @@ def fb_points(first, second):
 
 
 def run(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.split("\n") if re.match(r"\s*(Error|ERROR|Fatal)\b", line) or "aborted" in line]
-    if done.returncode or errors:
-        raise RuntimeError(f"ngspice failed on {path}: {(errors or ['exit code %d' % done.returncode])[0]}")
-    return log
+    ngspice.run(folder, name, deck)
+    return (folder / f"{name}.log").read_text()
 
 
 # -----------------------------------------------------------------------------
@@ -128,39 +123,26 @@ def sweep(folder, centre_ps):
                   "destroy all"]
     lines += [".endc", ".end", ""]
     run("* detector sweep\n" + chain() + "\n".join(lines), folder, "sweep")
-    return [measure(folder / f"trial{index}.txt", offset, centre_ps) for index, offset in enumerate(OFFSETS_PS)]
+    return [trial_figures(folder / f"trial{index}.txt", offset, centre_ps) for index, offset in enumerate(OFFSETS_PS)]
 
 
-def crossing(time, wave, level, after, rising):
-    """First time after `after` that wave crosses level in the given direction."""
-    above = wave > level
-    edges = np.flatnonzero((above[1:] if rising else ~above[1:]) & (~above[:-1] if rising else above[:-1]))
-    edges = edges[time[edges] > after]
-    if not len(edges):
-        return None
-    k = edges[0]
-    return time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k])
-
-
-def measure(path, offset, centre_ps):
+def trial_figures(path, offset, centre_ps):
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 8:
         raise RuntimeError(f"{path}: expected 8 columns, found {data.shape}")
     time, up, dn, early, captured = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
     start = REF_EDGE - 2e-9
-    rises = [crossing(time, wave, VDD / 2, start, True) for wave in (up, dn)]
-    if None in rises:
+    rises = [measure.edges(time, wave, VDD / 2) for wave in (up, dn)]
+    rises = [edges[edges > start] for edges in rises]
+    if any(edges.size == 0 for edges in rises):
         raise RuntimeError(f"{path}: UP or DN did not rise in the trial cycle")
-    later = max(rises)
+    later = max(edges[0] for edges in rises)
     read = np.interp(CAPTURE - 0.1e-9, time, early)
     value = int(read > VDD / 2)
     if abs(read - VDD * value) > 0.1 * VDD:
         raise RuntimeError(f"{path}: early is {read:.3f} V before the capture edge")
-    # last time early was outside 10% of its final rail
-    outside = np.abs(early - VDD * value) > 0.1 * VDD
-    window = (time > start) & (time < CAPTURE - 0.1e-9)
-    late = np.flatnonzero(outside & window)
-    settle = (time[late[-1] + 1] - later) * 1e12 if len(late) else None
+    settled = measure.settle_time(time, early, VDD * value, 0.1 * VDD, start, CAPTURE - 0.1e-9)
+    settle = None if settled is None else (settled - later) * 1e12
     bit = np.interp(CAPTURE + 1.4e-9, time, captured)
     return {"offset_ps": offset, "fb_offset_ps": round(centre_ps + offset, 4),
             "resolve_ps": None if settle is None else round(settle, 1), "early": value,
@@ -178,7 +160,7 @@ def main():
     try:
         centre = args.balance_ps if args.balance_ps is not None else balance(folder)
         rows = sweep(folder, centre)
-    except (RuntimeError, OSError, ValueError) as error:
+    except (RuntimeError, OSError, ValueError, ngspice.SimulationError) as error:
         print(f"detector_sweep: {error}", file=sys.stderr)
         return 1
 

@@ -34,6 +34,7 @@ STEP_SELECT  = 7           # 1/8 LSB a cycle, the acquisition step after the fir
 RESET_END    = 5e-9
 FIRST_EDGE   = 10e-9
 RELEASE      = 3           # reference edges held in realignment
+CODE_LOADED  = 40e-9       # the preset code is in the DAC from the second edge on
 PHASE_ERROR  = 1e-9        # reference late by this after release
 STOP         = 0.8e-6
 STEPS_CYCLE  = 50
@@ -46,7 +47,16 @@ KIT_CELLS    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/
 # -----------------------------------------------------------------------------
 OUTPUTS = ([f"code{bit}" for bit in range(7, -1, -1)] + [f"band{bit}" for bit in range(3, -1, -1)]
            + ["range1", "range0", "park", "fb_rst"] + [f"pdiv{bit}" for bit in range(2, -1, -1)]
-           + [f"sdiv{bit}" for bit in range(2, -1, -1)])
+           + [f"sdiv{bit}" for bit in range(2, -1, -1)] + ["fast"])
+
+
+def start_levels(preset):
+    """Each output's level at the operating point, as loop_logic encodes it."""
+    code, band, ring_range = preset
+    bits = [(code >> bit) & 1 for bit in range(7, -1, -1)] + [(band >> bit) & 1 for bit in range(3, -1, -1)]
+    bits += [(ring_range >> 1) & 1, ring_range & 1, 1, 1]
+    bits += [((DIVIDE // 4) >> bit) & 1 for bit in range(2, -1, -1)] + [((DIVIDE % 4) >> bit) & 1 for bit in range(2, -1, -1)]
+    return bits + [1]
 
 
 def compile_logic(folder):
@@ -113,16 +123,17 @@ def deck(header, netlist, vdd, preset, stop, shift, parked):
         + " ".join(f"{name}_logic" for name in OUTPUTS) + "] to_analog",
         ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0 input_load=1f t_rise=100p t_fall=100p",
         "",
-        "* logic outputs through kit buffers",
+        "* logic outputs through kit buffers, or inverters where the start level is 1",
     ]
-    for name in OUTPUTS:
-        lines.append(f"x{name}_buffer {name}_logic 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+    for name, level in zip(OUTPUTS, start_levels(preset)):
+        cell = "sky130_fd_sc_hd__inv_2" if level else "sky130_fd_sc_hd__buf_2"
+        lines.append(f"x{name}_buffer {name}_logic 0 0 vdd vdd {name} {cell}")
         lines.append(f"cw_{name} {name} 0 5f")
     lines += [
         "xtie 0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1",
         "",
         "* analog core",
-        "xpll vdd 0 ref fb_rst park tie_high tie_low tie_high tie_low",
+        "xpll vdd 0 ref fb_rst park tie_high fast tie_high tie_low",
         "+ code0 code1 code2 code3 code4 code5 code6 code7 band0 band1 band2 band3 range0 range1",
         "+ pdiv0 pdiv1 pdiv2 sdiv0 sdiv1 sdiv2 early fb clk_out mon vctrl pll_top",
         "",
@@ -216,18 +227,31 @@ def main():
         print(f"dac_lsb_pct = {tuned['lsb_pct']:.4g}")
     print(f"tune_minutes = {(time.time() - started) / 60:.2f}")
 
-    # The parked run finds the first feedback edge after realignment, so that
-    # the reference can be placed exactly PHASE_ERROR after it.
+    # The parked run runs the whole loop with the pump parked. It gives the
+    # ring's frequency at the preset with every real load on the ring, which
+    # corrects the code, and the first feedback edge after realignment, so
+    # that the reference can be placed PHASE_ERROR after it.
     started = time.time()
     release = FIRST_EDGE + RELEASE * PERIOD
+    target = DIVIDE * F_REF
     ngspice.run(folder, "parked", deck(header, netlist, vdd, preset, release + 2 * PERIOD, 0.0, True), minutes=30)
     data = rawfile.read_raw(folder / "loop.raw")
+    out_edges = measure.edges(data["time"], data["v(clk_out)"], vdd / 2)
+    parked = measure.frequency(out_edges[(out_edges > CODE_LOADED) & (out_edges < release + PERIOD)])
     fb_edges = measure.edges(data["time"], data["v(fb)"], vdd / 2)
     fb_edges = fb_edges[fb_edges > release]
     if fb_edges.size == 0:
         raise ngspice.SimulationError("no feedback edge within two reference periods of realignment")
-    shift = fb_edges[0] + PHASE_ERROR - (FIRST_EDGE + (RELEASE + 1) * PERIOD)
+    print(f"parked_ghz = {parked / 1e9:.5f}")
     print(f"first_feedback_ns = {(fb_edges[0] - release) * 1e9:.3f}")
+    first_feedback = fb_edges[0]
+    if not options.preset:
+        code = min(255, max(0, preset[0] + round((target / parked - 1) * 100 / tuned["lsb_pct"])))
+        # the first feedback edge comes a fixed number of ring cycles after release
+        first_feedback = release + (fb_edges[0] - release) * parked / target
+        preset = (code, *preset[1:])
+        print(f"loop_code = {code}")
+    shift = first_feedback + PHASE_ERROR - (FIRST_EDGE + (RELEASE + 1) * PERIOD)
     print(f"parked_minutes = {(time.time() - started) / 60:.2f}")
     if options.parked:
         return 0

@@ -6,16 +6,10 @@
 `timescale 1ps / 1ps
 
 module loop_logic (
-    input  logic       ref_clk,
-    input  logic       rst_n,
-    input  logic       early,
-    output logic [7:0] code,
-    output logic [3:0] band,
-    output logic [1:0] range,
-    output logic       park,
-    output logic       fb_rst,
-    output logic [2:0] p,
-    output logic [2:0] s
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        early,
+    output logic [22:0] drive
 );
 
     logic [7:0]  preset_code   = 8'd128;
@@ -29,15 +23,17 @@ module loop_logic (
     logic        realign_request;
     logic        power_on = 1'b1;
     logic        reset_n;
+    logic [22:0] levels;
+    logic [22:0] start_levels;
 
-    // The SPICE side holds every input at 0 from the start, so rst_n alone
-    // never falls, and a fall at time 0 races the flops' sensitivity. The
-    // pulse at 1 ps resets the logic before its outputs reach the bridges.
-    initial begin
-        #1 power_on = 1'b0;
-        #1 power_on = 1'b1;
-    end
-    assign reset_n = rst_n && power_on;
+    logic [7:0]  code;
+    logic [3:0]  band;
+    logic [1:0]  range;
+    logic        park;
+    logic        fb_rst;
+    logic [2:0]  p;
+    logic [2:0]  s;
+    logic        fast;
 
     // -------------------------------------------------------------------------
     // Presets from sim_args
@@ -55,8 +51,17 @@ module loop_logic (
     end
 
     // -------------------------------------------------------------------------
-    // Realignment after reset
+    // Reset and realignment
     // -------------------------------------------------------------------------
+    // The SPICE side holds every input at 0 from the start, so rst_n alone
+    // never falls, and a fall at time 0 races the flops' sensitivity. The
+    // pulse at 1 ps resets the logic before its outputs reach the bridges.
+    initial begin
+        #1 power_on = 1'b0;
+        #1 power_on = 1'b1;
+    end
+    assign reset_n = rst_n && power_on;
+
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n)
             cycle <= 16'd0;
@@ -65,6 +70,15 @@ module loop_logic (
     end
 
     assign realign_request = cycle < release_cycle;
+
+    // The bias mirror filters are bypassed while the codes settle after reset,
+    // as the start-up sequencer does, and engaged one cycle before release.
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n)
+            fast <= 1'b1;
+        else
+            fast <= cycle + 16'd1 < release_cycle;
+    end
 
     loop_core core (
         .ref_clk         (ref_clk),
@@ -86,5 +100,16 @@ module loop_logic (
         .s               (s),
         .n_refused       ()
     );
+
+    // -------------------------------------------------------------------------
+    // Levels at the operating point
+    // -------------------------------------------------------------------------
+    // ngspice takes every d_cosim output as 0 at the operating point. A bit
+    // whose level there must be 1 leaves through a kit inverter instead of a
+    // buffer, and is sent inverted here, so the circuit starts from its preset
+    // state rather than settling from range 0 and code 0.
+    assign levels       = {code, band, range, park, fb_rst, p, s, fast};
+    assign start_levels = {preset_code, preset_band, preset_range, 1'b1, 1'b1, n[4:2], 1'b0, n[1:0], 1'b1};
+    assign drive        = levels ^ start_levels;
 
 endmodule

@@ -51,7 +51,9 @@ A run named as *later* does not exist yet and is listed in ``signoff/pending``.
      - the arbiter holds its decision; the logic captures it on the falling REF edge, 10 ns later
      - ``spice/sense.spice`` (hold latch), ``rtl/sign_capture.sv``, ``tests/rtl/tb_loop_core.sv``
        (early changing at the capture edge moves the code by one step), ``make sweep-detector``
-       (REF to FB offset over +-10 ps in 0.5 ps steps at tt)
+       (REF to FB offset over +-10 ps in 0.5 ps steps at tt: early settles 437 to 663 ps after the
+       later of UP and DN, against 10 ns to the capture edge; at the balance point it holds its
+       last decision; the captured bit equals early at all 41 offsets)
    * - R7
      - the ring-retimed counter path equals the ring period at ss for N = 21 and 22
      - major

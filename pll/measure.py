@@ -188,3 +188,26 @@ def spur_dbc(edge_times, f_ref):
     beta = 2 * np.pi / slope * math.hypot(solution[2], solution[3])
     with np.errstate(divide="ignore"):
         return float(20 * np.log10(beta / 2))
+
+
+# -----------------------------------------------------------------------------
+# Settling
+# -----------------------------------------------------------------------------
+
+def settle_time(time, value, target, band, start, stop):
+    """The time after which value stays within target +- band up to stop, or None if it never left.
+
+    The answer is the first sample after the last one outside the band within
+    [start, stop], so it errs late by at most one time step.
+    """
+    time, value = _waveform(time, value)
+    band = _positive("band", band)
+    if not (math.isfinite(target) and start < stop) or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the record {time[0]:g} to {time[-1]:g} s")
+    window = (time >= start) & (time <= stop)
+    outside = np.flatnonzero(window & (np.abs(value - target) > band))
+    if outside.size == 0:
+        return None
+    if outside[-1] + 1 >= time.size or time[outside[-1] + 1] > stop:
+        raise MeasureError(f"value is still {value[outside[-1]]:.4g}, outside {target:g} +- {band:g}, at the end of the window")
+    return float(time[outside[-1] + 1])

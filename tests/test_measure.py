@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pll.measure import (MeasureError, edge_errors, edges, frequency, period, settled_error, spur_dbc,
+from pll.measure import (MeasureError, edge_errors, edges, frequency, period, settle_time, settled_error, spur_dbc,
                          worst)
 
 PERIOD = 1e-9
@@ -243,3 +243,40 @@ def test_unknown_direction_fails():
 def test_too_few_or_garbled_edges_fail(call):
     with pytest.raises(MeasureError):
         call()
+
+
+# -----------------------------------------------------------------------------
+# Settling
+# -----------------------------------------------------------------------------
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 10e-9, 100001)
+    value = 1.8 * (1 - np.exp(-time / 1e-9))
+    # within 10% of 1.8 V after ln(10) time constants
+    found = settle_time(time, value, 1.8, 0.18, 0.0, 10e-9)
+    assert found == pytest.approx(np.log(10) * 1e-9, rel=1e-3)
+
+
+def test_settle_time_sees_a_late_excursion_and_the_other_rail():
+    time = np.linspace(0, 10e-9, 10001)
+    value = np.where(time < 2e-9, 1.8, 0.0)
+    value[(time > 6e-9) & (time < 6.5e-9)] = 1.0
+    assert settle_time(time, value, 0.0, 0.18, 0.0, 9e-9) == pytest.approx(6.5e-9, abs=2e-12)
+    # settling to the high rail instead reads the other way round
+    high = 1.8 - value
+    assert settle_time(time, high, 1.8, 0.18, 0.0, 9e-9) == pytest.approx(6.5e-9, abs=2e-12)
+
+
+def test_settle_time_is_none_when_never_outside():
+    time = np.linspace(0, 1e-9, 101)
+    assert settle_time(time, np.full(101, 1.79), 1.8, 0.18, 0.0, 1e-9) is None
+
+
+def test_settle_time_fails_when_not_settled_or_window_outside():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(MeasureError):
+        settle_time(time, np.zeros(101), 1.8, 0.18, 0.0, 1e-9)
+    with pytest.raises(MeasureError):
+        settle_time(time, np.zeros(101), 0.0, 0.18, 0.0, 2e-9)
+    with pytest.raises(MeasureError):
+        settle_time(time, np.full(101, np.nan), 0.0, 0.18, 0.0, 1e-9)
