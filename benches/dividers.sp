@@ -29,6 +29,12 @@ vfast2  fast2  0 pulse(0 {vdd} 151.5p 40p 40p {tfast/2-40p} {tfast} 215)
 vslow2  src2   fast2 pulse(0 {vdd} 100133.3p 40p 40p {tslow/2-40p} {tslow})
 rsrc2   src2   drive2 100
 xdrive2 drive2 0 0 vdd vdd p2 sky130_fd_sc_hd__inv_2
+* p0 and p1 again, through their own source resistors and drivers, for the
+* second feedback divider, so that each divider sees the ring's own drive and load.
+rsrc0_b src0   drive0_b 100
+xdrive0_b drive0_b 0 0 vdd vdd p0_b sky130_fd_sc_hd__inv_2
+rsrc1_b src1   drive1_b 100
+xdrive1_b drive1_b 0 0 vdd vdd p1_b sky130_fd_sc_hd__inv_2
 
 * -----------------------------------------------------------------------------
 * Ratio, resets and enable
@@ -48,6 +54,23 @@ vsbit1  sbit1v 0 pwl(0 0 25.727n 0 25.777n {vdd} 42.545n {vdd} 42.595n 0 61.182n
 rsbit1  sbit1v sbit1 100
 vsbit2  sbit2v 0 pwl(0 0)
 rsbit2  sbit2v sbit2 100
+* The same steps two fast cycles earlier for the second feedback divider, so
+* that each lands in the x = 0 half of the counter state that raises fbraw,
+* where the prescaler's core still has time to take the new mod. The steps
+* above land in the x = 1 half, 11 to 42 ps after x rises at ss; that case
+* (N changed without a realignment) is kept and printed as late_step_miscounts.
+vpbit0_b pbit0v_b 0 pwl(0 0 41.636n 0 41.686n {vdd} 80.727n {vdd} 80.777n 0 97.773n 0 97.823n {vdd})
+rpbit0_b pbit0v_b pbit0_b 100
+vpbit1_b pbit1v_b 0 pwl(0 0 80.727n 0 80.777n {vdd} 97.773n {vdd} 97.823n 0)
+rpbit1_b pbit1v_b pbit1_b 100
+vpbit2_b pbit2v_b 0 pwl(0 {vdd})
+rpbit2_b pbit2v_b pbit2_b 100
+vsbit0_b sbit0v_b 0 pwl(0 0 17.091n 0 17.141n {vdd} 24.818n {vdd} 24.868n 0 33.000n 0 33.050n {vdd} 41.636n {vdd} 41.686n 0 50.727n 0 50.777n {vdd} 60.273n {vdd} 60.323n 0 70.273n 0 70.323n {vdd} 80.727n {vdd} 80.777n 0)
+rsbit0_b sbit0v_b sbit0_b 100
+vsbit1_b sbit1v_b 0 pwl(0 0 24.818n 0 24.868n {vdd} 41.636n {vdd} 41.686n 0 60.273n 0 60.323n {vdd} 80.727n {vdd} 80.777n 0)
+rsbit1_b sbit1v_b sbit1_b 100
+vsbit2_b sbit2v_b 0 pwl(0 0)
+rsbit2_b sbit2v_b sbit2_b 100
 * rst is released four times at the lock frequency, each a quarter ring period
 * later in phase than the one before.
 vreset   resetv 0 pwl(0 {vdd} 4.000n {vdd} 4.050n 0 97.773n 0 97.823n {vdd} 107.425n {vdd} 107.475n 0 138.425n 0 138.475n {vdd} 147.675n {vdd} 147.725n 0 178.675n 0 178.725n {vdd} 187.925n {vdd} 187.975n 0 218.925n 0 218.975n {vdd} 228.175n {vdd} 228.225n 0)
@@ -66,6 +89,10 @@ renable  env en 100
 xpre     vdd 0 p0 rst mod pre prescaler
 xcount   vdd 0 pre pbit0 pbit1 pbit2 sbit0 sbit1 sbit2 rst mod fbraw counters
 xret     vdd 0 pre p1 fbraw fb retime
+xpre_b   vdd 0 p0_b rst mod_b pre_b prescaler
+xcount_b vdd 0 pre_b pbit0_b pbit1_b pbit2_b sbit0_b sbit1_b sbit2_b rst mod_b fbraw_b counters
+xret_b   vdd 0 pre_b p1_b fbraw_b fb_b retime
+xout_b   vdd 0 p0_b en clk_out_b outbuf
 xdiv     vdd 0 p2 mon_rst mon div32
 xout     vdd 0 p0 en clk_out outbuf
 
@@ -75,9 +102,13 @@ xout     vdd 0 p0 en clk_out outbuf
 xpfd     fb 0 0 vdd vdd pfd_in sky130_fd_sc_hd__inv_2
 xsearch  fb search_d 0 0 vdd vdd search_q sky130_fd_sc_hd__dfxtp_1
 xsearchi search_q 0 0 vdd vdd search_d sky130_fd_sc_hd__inv_2
+xpfd_b   fb_b 0 0 vdd vdd pfd_in_b sky130_fd_sc_hd__inv_2
+xsearch_b fb_b search_d_b 0 0 vdd vdd search_q_b sky130_fd_sc_hd__dfxtp_1
+xsearchi_b search_q_b 0 0 vdd vdd search_d_b sky130_fd_sc_hd__inv_2
 xmon     mon monitor_d 0 0 vdd vdd monitor_q sky130_fd_sc_hd__dfxtp_1
 xmoni    monitor_q 0 0 vdd vdd monitor_d sky130_fd_sc_hd__inv_2
 xtree    clk_out 0 0 vdd vdd tree sky130_fd_sc_hd__clkbuf_16
+xtree_b  clk_out_b 0 0 vdd vdd tree_b sky130_fd_sc_hd__clkbuf_16
 cw_p0    p0 0 8f
 cw_p1    p1 0 5f
 cw_p2    p2 0 5f
@@ -85,22 +116,41 @@ cw_pre   pre 0 5f
 cw_mod   mod 0 3f
 cw_fbraw fbraw 0 3f
 cw_fb    fb 0 10f
+cw_p0_b  p0_b 0 8f
+cw_p1_b  p1_b 0 5f
+cw_out_b clk_out_b 0 50f
+cw_pre_b pre_b 0 5f
+cw_mod_b mod_b 0 3f
+cw_fbraw_b fbraw_b 0 3f
+cw_fb_b  fb_b 0 10f
 cw_mon   mon 0 10f
 cw_out   clk_out 0 50f
 
 * -----------------------------------------------------------------------------
 * Feedback periods at the fastest band
 * -----------------------------------------------------------------------------
-.meas tran period16 trig v(fb) val='vdd/2' rise=1 td=4.000n targ v(fb) val='vdd/2' rise=2 td=4.000n
-.meas tran period17 trig v(fb) val='vdd/2' rise=2 td=4.000n targ v(fb) val='vdd/2' rise=3 td=4.000n
-.meas tran period18 trig v(fb) val='vdd/2' rise=3 td=4.000n targ v(fb) val='vdd/2' rise=4 td=4.000n
-.meas tran period19 trig v(fb) val='vdd/2' rise=4 td=4.000n targ v(fb) val='vdd/2' rise=5 td=4.000n
-.meas tran period20 trig v(fb) val='vdd/2' rise=5 td=4.000n targ v(fb) val='vdd/2' rise=6 td=4.000n
-.meas tran period21 trig v(fb) val='vdd/2' rise=6 td=4.000n targ v(fb) val='vdd/2' rise=7 td=4.000n
-.meas tran period22 trig v(fb) val='vdd/2' rise=7 td=4.000n targ v(fb) val='vdd/2' rise=8 td=4.000n
-.meas tran period23 trig v(fb) val='vdd/2' rise=8 td=4.000n targ v(fb) val='vdd/2' rise=9 td=4.000n
-.meas tran period24 trig v(fb) val='vdd/2' rise=9 td=4.000n targ v(fb) val='vdd/2' rise=10 td=4.000n
+* second divider, N steps in the x = 0 half: the row's figure
+.meas tran period16 trig v(fb_b) val='vdd/2' rise=1 td=4.000n targ v(fb_b) val='vdd/2' rise=2 td=4.000n
+.meas tran period17 trig v(fb_b) val='vdd/2' rise=2 td=4.000n targ v(fb_b) val='vdd/2' rise=3 td=4.000n
+.meas tran period18 trig v(fb_b) val='vdd/2' rise=3 td=4.000n targ v(fb_b) val='vdd/2' rise=4 td=4.000n
+.meas tran period19 trig v(fb_b) val='vdd/2' rise=4 td=4.000n targ v(fb_b) val='vdd/2' rise=5 td=4.000n
+.meas tran period20 trig v(fb_b) val='vdd/2' rise=5 td=4.000n targ v(fb_b) val='vdd/2' rise=6 td=4.000n
+.meas tran period21 trig v(fb_b) val='vdd/2' rise=6 td=4.000n targ v(fb_b) val='vdd/2' rise=7 td=4.000n
+.meas tran period22 trig v(fb_b) val='vdd/2' rise=7 td=4.000n targ v(fb_b) val='vdd/2' rise=8 td=4.000n
+.meas tran period23 trig v(fb_b) val='vdd/2' rise=8 td=4.000n targ v(fb_b) val='vdd/2' rise=9 td=4.000n
+.meas tran period24 trig v(fb_b) val='vdd/2' rise=9 td=4.000n targ v(fb_b) val='vdd/2' rise=10 td=4.000n
 .meas tran miscounts param='(abs(period16/tfast - 16) > 0.5 ? 1 : 0) + (abs(period17/tfast - 17) > 0.5 ? 1 : 0) + (abs(period18/tfast - 18) > 0.5 ? 1 : 0) + (abs(period19/tfast - 19) > 0.5 ? 1 : 0) + (abs(period20/tfast - 20) > 0.5 ? 1 : 0) + (abs(period21/tfast - 21) > 0.5 ? 1 : 0) + (abs(period22/tfast - 22) > 0.5 ? 1 : 0) + (abs(period23/tfast - 23) > 0.5 ? 1 : 0) + (abs(period24/tfast - 24) > 0.5 ? 1 : 0)'
+* first divider, N steps in the x = 1 half: printed for the record
+.meas tran late_period16 trig v(fb) val='vdd/2' rise=1 td=4.000n targ v(fb) val='vdd/2' rise=2 td=4.000n
+.meas tran late_period17 trig v(fb) val='vdd/2' rise=2 td=4.000n targ v(fb) val='vdd/2' rise=3 td=4.000n
+.meas tran late_period18 trig v(fb) val='vdd/2' rise=3 td=4.000n targ v(fb) val='vdd/2' rise=4 td=4.000n
+.meas tran late_period19 trig v(fb) val='vdd/2' rise=4 td=4.000n targ v(fb) val='vdd/2' rise=5 td=4.000n
+.meas tran late_period20 trig v(fb) val='vdd/2' rise=5 td=4.000n targ v(fb) val='vdd/2' rise=6 td=4.000n
+.meas tran late_period21 trig v(fb) val='vdd/2' rise=6 td=4.000n targ v(fb) val='vdd/2' rise=7 td=4.000n
+.meas tran late_period22 trig v(fb) val='vdd/2' rise=7 td=4.000n targ v(fb) val='vdd/2' rise=8 td=4.000n
+.meas tran late_period23 trig v(fb) val='vdd/2' rise=8 td=4.000n targ v(fb) val='vdd/2' rise=9 td=4.000n
+.meas tran late_period24 trig v(fb) val='vdd/2' rise=9 td=4.000n targ v(fb) val='vdd/2' rise=10 td=4.000n
+.meas tran late_step_miscounts param='(abs(late_period16/tfast - 16) > 0.5 ? 1 : 0) + (abs(late_period17/tfast - 17) > 0.5 ? 1 : 0) + (abs(late_period18/tfast - 18) > 0.5 ? 1 : 0) + (abs(late_period19/tfast - 19) > 0.5 ? 1 : 0) + (abs(late_period20/tfast - 20) > 0.5 ? 1 : 0) + (abs(late_period21/tfast - 21) > 0.5 ? 1 : 0) + (abs(late_period22/tfast - 22) > 0.5 ? 1 : 0) + (abs(late_period23/tfast - 23) > 0.5 ? 1 : 0) + (abs(late_period24/tfast - 24) > 0.5 ? 1 : 0)'
 * first feedback edge after the release at the fastest band, in ring cycles
 .meas tran release_fast when v(rst)='vdd/2' fall=1 td=3.800n
 .meas tran first_fast when v(fb)='vdd/2' rise=1 td=3.800n

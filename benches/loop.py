@@ -7,6 +7,11 @@
 Prints settled_error_ps and spur_dbc for the rows, and the preset, the first
 edge error and the run time for the record. `--stop` and `--parked` serve
 the timing runs and the preset check by hand.
+
+Every corner runs whole on transistors. At ff a corner took 35.5 minutes in
+the sign-off run of 2026-12-20, over the 30-minute bound; the specification's
+two-run form needs the fitted loop model, which is not built yet, so this is
+listed in signoff/pending.
 """
 
 import argparse
@@ -34,6 +39,7 @@ STEP_SELECT  = 7           # 1/8 LSB a cycle, the acquisition step after the fir
 RESET_END    = 5e-9
 FIRST_EDGE   = 10e-9
 RELEASE      = 3           # reference edges held in realignment
+RELEASE_TIME = FIRST_EDGE + RELEASE * PERIOD
 CODE_LOADED  = 40e-9       # the preset code is in the DAC from the second edge on
 PHASE_ERROR  = 1e-9        # reference late by this after release
 STOP         = 0.8e-6
@@ -207,6 +213,19 @@ def tune(folder, header, netlist, vdd, target):
     return {"range": selected, "band": band, "code": code, "f_check": check, "lsb_pct": 100 * slope / target}
 
 
+def parked_run(folder, header, netlist, vdd, preset, name):
+    """Whole loop with the pump parked; returns the ring's frequency and the first feedback edge."""
+    ngspice.run(folder, name, deck(header, netlist, vdd, preset, RELEASE_TIME + 2 * PERIOD, 0.0, True), minutes=30)
+    data = rawfile.read_raw(folder / "loop.raw")
+    out_edges = measure.edges(data["time"], data["v(clk_out)"], vdd / 2)
+    parked = measure.frequency(out_edges[(out_edges > CODE_LOADED) & (out_edges < RELEASE_TIME + PERIOD)])
+    fb_edges = measure.edges(data["time"], data["v(fb)"], vdd / 2)
+    fb_edges = fb_edges[fb_edges > RELEASE_TIME]
+    if fb_edges.size == 0:
+        raise ngspice.SimulationError("no feedback edge within two reference periods of realignment")
+    return parked, fb_edges[0]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stop", type=float, default=STOP)
@@ -232,24 +251,15 @@ def main():
     # corrects the code, and the first feedback edge after realignment, so
     # that the reference can be placed PHASE_ERROR after it.
     started = time.time()
-    release = FIRST_EDGE + RELEASE * PERIOD
     target = DIVIDE * F_REF
-    ngspice.run(folder, "parked", deck(header, netlist, vdd, preset, release + 2 * PERIOD, 0.0, True), minutes=30)
-    data = rawfile.read_raw(folder / "loop.raw")
-    out_edges = measure.edges(data["time"], data["v(clk_out)"], vdd / 2)
-    parked = measure.frequency(out_edges[(out_edges > CODE_LOADED) & (out_edges < release + PERIOD)])
-    fb_edges = measure.edges(data["time"], data["v(fb)"], vdd / 2)
-    fb_edges = fb_edges[fb_edges > release]
-    if fb_edges.size == 0:
-        raise ngspice.SimulationError("no feedback edge within two reference periods of realignment")
+    parked, first_feedback = parked_run(folder, header, netlist, vdd, preset, "parked")
     print(f"parked_ghz = {parked / 1e9:.5f}")
-    print(f"first_feedback_ns = {(fb_edges[0] - release) * 1e9:.3f}")
-    first_feedback = fb_edges[0]
+    print(f"first_feedback_ns = {(first_feedback - RELEASE_TIME) * 1e9:.3f}")
     if not options.preset:
         code = min(255, max(0, preset[0] + round((target / parked - 1) * 100 / tuned["lsb_pct"])))
-        # the first feedback edge comes a fixed number of ring cycles after release
-        first_feedback = release + (fb_edges[0] - release) * parked / target
         preset = (code, *preset[1:])
+        # the first feedback edge comes a fixed number of ring cycles after release
+        first_feedback = RELEASE_TIME + (first_feedback - RELEASE_TIME) * parked / target
         print(f"loop_code = {code}")
     shift = first_feedback + PHASE_ERROR - (FIRST_EDGE + (RELEASE + 1) * PERIOD)
     print(f"parked_minutes = {(time.time() - started) / 60:.2f}")

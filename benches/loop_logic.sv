@@ -108,8 +108,13 @@ module loop_logic (
     // whose level there must be 1 leaves through a kit inverter instead of a
     // buffer, and is sent inverted here, so the circuit starts from its preset
     // state rather than settling from range 0 and code 0.
+    // loop_core resets its code, band and range to 128, 8 and 1 and loads the
+    // presets on the first REF edge. The outputs hold the start levels until
+    // then, as a sequencer holds its codes: the 10 ns at the reset values had
+    // kicked the DAC reference node, which then settled over 300 ns and moved
+    // the ring by 0.7% during the run.
     assign levels       = {code, band, range, park, fb_rst, p, s, fast};
     assign start_levels = {preset_code, preset_band, preset_range, 1'b1, 1'b1, n[4:2], 1'b0, n[1:0], 1'b1};
-    assign drive        = levels ^ start_levels;
+    assign drive        = (cycle == 16'd0) ? 23'd0 : levels ^ start_levels;
 
 endmodule

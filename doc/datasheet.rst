@@ -48,14 +48,14 @@ the typical corner and the run that measured each.
      - 6 kohm, 2.5 pF
      - design values, ``spice/cp.spice``
    * - kv, fractional frequency per volt of vctrl - vref
-     - KV_TT
-     - ``ring`` bench, tt, schematic
+     - 0.536 per volt (band 8, mid code, range 2)
+     - ``ring`` bench, tt at 1.80 V and 27 C, schematic (``make ring``, 2026-12-20)
    * - Proportional gain Icp Rp kv per unit phase
-     - GAIN_TT
+     - 0.32, so fc = Icp Rp kv fref / 2 pi = 2.6 MHz
      - from the two rows above
    * - DAC step at the locked band
-     - LSB_TT
-     - ``loop`` bench tuning, tt, schematic
+     - 0.080% of f a code (band 8, range 2)
+     - ``loop`` bench tuning, tt, schematic, sign-off run of 2026-12-20
 
 3. Ports
 ========
@@ -113,4 +113,52 @@ self-test and register block are not built yet (``signoff/pending``).
 4. Results
 ==========
 
-RESULTS_SECTION
+All figures are from the whole sign-off run of 2026-12-20 (``signoff run signoff/pll.toml``)
+on the schematic netlists; no layout is drawn yet. The full table of rows, with the run of
+each, is in the README.
+
+Closed loop at N = 20, 1.0 GHz, from preset codes with the reference 1 ns late (``loop``
+bench):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 28
+
+   * - Corner
+     - Range, band, code
+     - First error
+     - Settled error
+     - Reference spur
+     - Tuning DAC step
+   * - tt
+     - 2, 8, 104
+     - -0.83 ns
+     - 24.5 ps
+     - -71.9 dBc
+     - 0.080% a code
+   * - ss
+     - 3, 8, 124
+     - -1.30 ns
+     - 22.9 ps
+     - -63.5 dBc
+     - 0.055% a code
+   * - ff
+     - 1, 9, 124
+     - -0.98 ns
+     - 12.4 ps
+     - -57.3 dBc
+     - 0.089% a code
+
+The settled error is the largest REF to FB edge error over the last 16 of about 36 reference
+cycles after realignment; the error stays below 50 ps from the 5th (ff), 10th (tt) and 12th
+(ss) cycle on.
+
+Oscillator coverage at the range the range step selects (``ring`` bench, ss, tt and ff at 1.71
+and 1.89 V and -40 and 125 C): the slowest band at DAC 0 reaches 0.617 to 0.749 GHz, the
+fastest band at full DAC 1.379 to 1.676 GHz, adjacent bands overlap by at least 106% of the
+band step, and the ceiling with vctrl at its upper limit is at most 1.755 GHz. The tuning
+curves at tt are in ``tuning_curves.png`` and the lock transient at tt in
+``lock_transient.png``.
+
+Not yet measured: power, jitter, cold lock, relock and the monitor's error
+(``signoff/pending``).

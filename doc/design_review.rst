@@ -51,7 +51,8 @@ A run named as *later* does not exist yet and is listed in ``signoff/pending``.
      - the arbiter holds its decision; the logic captures it on the falling REF edge, 10 ns later
      - ``spice/sense.spice`` (hold latch), ``rtl/sign_capture.sv``, ``tests/rtl/tb_loop_core.sv``
        (early changing at the capture edge moves the code by one step), ``make sweep-detector``
-       (REF to FB offset over +-10 ps in 0.5 ps steps at tt: early settles 437 to 663 ps after the
+       (REF to FB offset over +-10 ps in 0.5 ps steps at tt, run of 2026-12-20 on the
+       schematic: early settles 437 to 663 ps after the
        later of UP and DN, against 10 ns to the capture edge; at the balance point it holds its
        last decision; the captured bit equals early at all 41 offsets)
    * - R7
@@ -78,7 +79,9 @@ A run named as *later* does not exist yet and is listed in ``signoff/pending``.
      - the transistor loop takes 12 to 40 minutes a corner
      - major
      - timed 100 ns runs first, preset codes, two-run form where a corner exceeds 30 minutes
-     - timed runs in section 3 of the README; the ``loop`` bench
+     - timed runs in section 3 of the README; the ``loop`` bench runs every corner whole (ff
+       took 35.5 minutes in the sign-off run of 2026-12-20, over 30; the two-run form waits
+       for the loop model and is listed in ``signoff/pending``)
    * - R12
      - P and S registers allow ratios outside 16 to 24
      - minor
@@ -118,8 +121,9 @@ row or a logic case when the part lands.
    * - 4
      - the range count starts before the bias has started
      - BIAS lasts 128 reference cycles by default (2.56 us, above the 2 us start-up row); the
-       model's cold lock includes the measured start-up. The bias bench measures 1.10 to 1.39 us
-       over corners and crossings, so 64 cycles (1.28 us) would indeed be too short.
+       model's cold lock includes the measured start-up. The bias bench measured 1.10 (ff), 1.20
+       (tt) and 1.31 us (ss) in the sign-off run of 2026-12-20, so 64 cycles (1.28 us) would
+       indeed be too short at ss.
      - not built yet (sequencer); start-up measured by the ``bias`` bench
    * - 5
      - a band change in TRACK taken from a 64-cycle count leaves a 1.6% error that TRACK's step

@@ -70,7 +70,22 @@ Each fault met while building the design is kept here with its cause and its fix
      - separate program and swallow counters of TSPC flops
      - one twisted-ring program counter whose states also decode the swallow count
    * - N = 19 counts 20 at 2.2 GHz at ss with high resistors and capacitors
-     - not yet analysed; the swallow decode for S = 3 is late for the prescaler at that speed
+     - the bench changed N 3.5 fast cycles before the feedback edge, which at ss is 11 to 42 ps
+       after the prescaler's x rises in the state that takes S; the new mod reached the 2/3
+       core late, its b pulse reached only 0.70 V and the core slipped one cycle. With N held at
+       19 the divider counts 19 in every period (a scratch run at ss)
+     - a second divider in the bench takes every N step two fast cycles earlier, in the x = 0
+       half of that state, and gives the row's figure; the late steps stay in the bench as
+       ``late_step_miscounts``, 1 at ss, listed in ``signoff/pending``. The product changes N
+       only under realignment
+   * - the second divider in the dividers bench stopped the first one at ss
+     - both dividers hung on one kit inverter per phase, whose edges at 2.2 GHz then came too
+       slowly for the prescaler
+     - each divider has its own phase drivers and output buffer, as in the top level
+   * - the realignment latency differs by one ring cycle between the bench's four reset phases
+       at ss and tt (``realign_spread`` 1.0; 0.0001 at ff)
+     - not yet analysed; the ring-clocked sample of the reset may sit off the ring edge that
+       the measurement takes as its reference
      - open, listed in ``signoff/pending``
 
 3. Ring
@@ -108,6 +123,11 @@ Each fault met while building the design is kept here with its cause and its fix
    * - ring bench segments after a large code step had not settled (13% between windows)
      - the DAC steering nodes and the transconductor's fold mirror settle over several ns
      - one code change a segment, 12 settling cycles after it
+   * - f_low of 0.875 GHz at ff, 1.89 V, 125 C (limit 0.8), and 0.818 GHz at 1.71 V
+     - with starving devices at 16.5 and 12.5 times the sum current, band 8 at mid code ran at
+       1.23 GHz even at range 0, the slowest; the range step cannot go below it
+     - starving devices cut to 13 and 10 times the sum: band 8 at range 0 is 0.98 GHz there and
+       f_low 0.687 GHz; at ss, 1.71 V, -40 C range 3 still gives f_high 1.40 GHz
 
 4. Logic
 ========
@@ -164,3 +184,24 @@ Each fault met while building the design is kept here with its cause and its fix
    * - the loop at ss overshot to +443 ps and was still at 171 ps when its 16-cycle window began
      - the proportional gain is lower at ss (kv 0.33 to 0.36 per volt), so the loop settles more slowly
      - the run lengthened from 0.7 to 0.8 us; lock at ss and ff stays listed as open
+   * - the loop at tt drifted 82 ps from its start and the ff parked run ran over 30 minutes
+     - the bench took its start from the DC operating point with the logic's outputs at their
+       reset levels, so the ring, DAC and counters began far from the preset state and ff
+       spent its time on an operating point that would not converge
+     - the logic driver's outputs are the XOR of the state with its start levels, and bits
+       that start at 1 go through a kit inverter, so the operating point is the preset state
+   * - the DAC code chosen by the tuning runs left the loop ring 0.45% (tt) to 2.8% (ff) off
+     - partly the reset glitch of the logic below; the ring bench's segments also differ from the
+       loop in the ring's load (the prescaler and output buffer)
+     - the parked run measures the ring with every load and corrects the code before the loop runs
+   * - the loop at tt held 310 ps and at ss 1 ns of phase error to the end, with one-sided signs
+     - loop_core resets its code, band and range to 128, 8 and 1 and loads the presets on the
+       first REF edge; those 10 ns at other codes and another range kicked the DAC reference
+       node by 13 mV, which settled over about 300 ns and moved the ring by 0.7% during the run
+     - the bench's logic driver holds the start levels until the first REF edge
+   * - a second parked run at the corrected code, tried for a local DAC step, changed no code
+     - with the reset glitch gone, the local step at the preset is within 3% of the band's mean
+       step at tt, ss and ff (0.0798 against 0.0797% at tt, 0.0877 against 0.0891% at ff)
+     - removed; it cost 3 to 5 minutes a corner, and with it the ff corner ran past the
+       bench's 40-minute time-out, now 60 minutes
+

@@ -79,18 +79,18 @@ xmpbp        pbias     pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5 
 * operating point is unstable and the swing reaches both rails at every range.
 * They are wide (28 and 10 um) so that at ss, 1.71 V and 125 C the starving
 * devices rather than the inverters still set the current.
-xmstp0       top0      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=33 mult=33 $ 16.5 x the sum, 1.17 mA at mid code
+xmstp0       top0      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=26 mult=26 $ 13 x the sum, 0.92 mA at mid code; 16.5 x ran ff hot too fast
 xminvp0      n0        n2        top0      vdd  sky130_fd_pr__pfet_01v8     w=28   l=0.18 ad=8.12 as=8.12 pd=56.58 ps=56.58                  $ stage 0
 xminvn0      n0        n2        bot0      vss  sky130_fd_pr__nfet_01v8     w=10   l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58                $ regular threshold for start-up
-xmstn0       bot0      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=25 mult=25 $ 12.5 x the sum, 0.89 mA at mid code
-xmstp1       top1      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=33 mult=33
+xmstn0       bot0      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=20 mult=20 $ 10 x the sum, 0.71 mA at mid code
+xmstp1       top1      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=26 mult=26
 xminvp1      n1        n0        top1      vdd  sky130_fd_pr__pfet_01v8     w=28   l=0.18 ad=8.12 as=8.12 pd=56.58 ps=56.58                  $ stage 1
 xminvn1      n1        n0        bot1      vss  sky130_fd_pr__nfet_01v8     w=10   l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmstn1       bot1      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=25 mult=25
-xmstp2       top2      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=33 mult=33
+xmstn1       bot1      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=20 mult=20
+xmstp2       top2      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=26 mult=26
 xminvp2      n2        n1        top2      vdd  sky130_fd_pr__pfet_01v8     w=28   l=0.18 ad=8.12 as=8.12 pd=56.58 ps=56.58                  $ stage 2
 xminvn2      n2        n1        bot2      vss  sky130_fd_pr__nfet_01v8     w=10   l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmstn2       bot2      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=25 mult=25
+xmstn2       bot2      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=20 mult=20
 
 * -----------------------------------------------------------------------------
 * Band bank
