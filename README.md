@@ -62,6 +62,11 @@ typical corner with N = 20, which prints its figures:
 
     make setup loop
 
+It takes about half an hour on one core (tuning, a parked run and 0.8 us of closed loop).
+`signoff sim` itself ends with status 1 while a row of the bench has no value
+(model_agreement waits for the loop model), so `make loop` takes its status from the
+lock_typical row: 0 when it is met, 1 on a miss, a crash or a missing line.
+
 The tests that CI runs (pytest, then the whole sign-off, then the open items) are run by
 
     make check
