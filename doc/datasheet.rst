@@ -126,7 +126,7 @@ bench):
 
    * - Corner
      - Range, band, code
-     - First error
+     - First FB - REF error
      - Settled error
      - Reference spur
      - Tuning DAC step

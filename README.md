@@ -22,12 +22,8 @@ ratio are digital state, which is what will make relock after a reference dropou
 
 ## 1. Results
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/pll.toml`
-(signoff 1.6c), of 2026-12-20 on the circuits and benches of this commit, on the schematic
-netlists (no layout is drawn yet). Each row names its bench and the condition of its worst
-value. Corners: tt 1.80 V 27 C; ss 1.71 V 125 C with high resistors and capacitors; ff 1.89
-V -40 C with low ones. The ring rows run at ss, tt and ff, each at 1.71 and 1.89 V and at
--40 and 125 C (12 conditions).
+From the whole sign-off run `signoff run signoff/pll.toml` (signoff 1.6c) of 2026-12-20,
+schematic netlists:
 
 | Row              | Limit        | Figure (worst)  | Run: bench, condition of the worst value, netlist    |
 |------------------|--------------|-----------------|------------------------------------------------------|
@@ -48,10 +44,17 @@ V -40 C with low ones. The ring rows run at ss, tt and ff, each at 1.71 and 1.89
 | power, cold_lock, relock, jitter | | not measured | open: no bench yet (see `signoff/pending`)        |
 | monitor_error, logic_* |         | not measured    | open: the logic bench and the flow are not built yet |
 
+All figures come from that one run, on the circuits and benches of this commit; no layout is
+drawn yet. Each row names its bench and the condition of its worst value. Corners: tt 1.80 V
+27 C; ss 1.71 V 125 C with high resistors and capacitors; ff 1.89 V -40 C with low ones. The
+ring rows run at ss, tt and ff, each at 1.71 and 1.89 V and at -40 and 125 C (12
+conditions).
+
 The loop bench starts from preset codes found by its own tuning runs at that corner, with
-the reference 1 ns late on the first edge after realignment, and runs 0.8 us. The first edge
-errors of that run were -0.83 ns (tt), -1.30 ns (ss) and -0.98 ns (ff); the largest error over
-the last 16 reference cycles is the figure above. The dividers bench also prints
+the reference 1 ns late on the first edge after realignment, and runs 0.8 us. The first
+FB - REF edge errors of that run were -0.83 ns (tt), -1.30 ns (ss) and -0.98 ns (ff), FB
+early as the late reference makes it; the largest error over the last 16 reference cycles
+is the figure above. The dividers bench also prints
 `late_step_miscounts`, the same N steps taken in the half-cycle where the prescaler takes
 the swallow count: 1 at ss, listed in `signoff/pending`.
 
@@ -65,7 +68,7 @@ typical corner with N = 20, which prints its figures:
 It takes about half an hour on one core (tuning, a parked run and 0.8 us of closed loop).
 `signoff sim` itself ends with status 1 while a row of the bench has no value
 (model_agreement waits for the loop model), so `make loop` takes its status from the
-lock_typical row: 0 when it is met, 1 on a miss, a crash or a missing line.
+lock_typical row: 0 when it is met, non-zero on a miss, a crash or a missing line.
 
 The tests that CI runs (pytest, then the whole sign-off, then the open items) are run by
 
@@ -89,10 +92,10 @@ offset of +-10 ps).
 
 The closed loop on transistors is the longest run. It holds about 600 MOSFETs (with the
 kit cells that meet the logic) and the dividers' fast edges, at a fixed 20 ps maximum step.
-Before the loop bench was written, a 110 ns run of the whole loop (from the operating point
-to two reference periods after realignment, the bench's parked run) took 2.4 CPU minutes at
-tt and 3.5 at ff, each alone on the machine (hand runs of `benches/loop.py --parked` on
-2026-12-20, on the ring before its starving devices were cut). In the whole sign-off run of
+A 110 ns run of the whole loop (from the operating point to two reference periods after
+realignment, the bench's parked run) took 2.4 CPU minutes at tt and 3.5 at ff (hand runs of
+`benches/loop.py --parked` on 2026-12-20, on the ring before its starving devices were cut);
+these timings set the loop bench's form. In the whole sign-off run of
 2026-12-20, with every bench sharing the eight cores, a loop corner took:
 
 | Corner | Tuning | Parked run | 0.8 us closed loop | Whole corner |
