@@ -27,9 +27,10 @@ module loop_core (
     localparam logic [3:0] RESET_BAND  = 4'd8;
     localparam logic [1:0] RESET_RANGE = 2'd1;
 
-    logic sign;
-    logic realign_settle;
-    logic hold;
+    logic        sign;
+    logic        realign_settle;
+    logic        hold;
+    logic [17:0] accumulator_unused;
 
     // -------------------------------------------------------------------------
     // Presets and pump control
@@ -76,7 +77,7 @@ module loop_core (
         .preset_code (preset_code),
         .early       (sign),
         .step_select (step_select),
-        .accumulator (),
+        .accumulator (accumulator_unused),
         .code        (code)
     );
 
@@ -87,6 +88,7 @@ module loop_core (
         .ref_clk (ref_clk),
         .rst_n   (rst_n),
         .n       (n),
+        .apply   (fb_rst && realign_request),
         .p       (p),
         .s       (s),
         .refused (n_refused)

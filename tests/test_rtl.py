@@ -161,9 +161,10 @@ def test_judge_rejects_bad_output():
 # -----------------------------------------------------------------------------
 # Reset test
 # -----------------------------------------------------------------------------
-def test_loop_core_reset_has_no_unknown_output(tmp_path):
-    reasons = reset_failures(RTL_FILES, "loop_core", tmp_path)
-    assert not reasons, f"loop_core has unknown outputs after reset: {reasons}"
+@pytest.mark.parametrize("top", ["loop_core", "pll_logic"])
+def test_reset_has_no_unknown_output(top, tmp_path):
+    reasons = reset_failures(RTL_FILES, top, tmp_path)
+    assert not reasons, f"{top} has unknown outputs after reset: {reasons}"
 
 
 LEAKY_MODULE = """\
@@ -200,16 +201,55 @@ def test_reset_check_catches_unknown_output(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# Lint
+# -----------------------------------------------------------------------------
+# The loop model runs pll_logic in Verilator through d_cosim.
+@pytest.mark.parametrize("top", ["loop_core", "pll_logic"])
+def test_verilator_lint_is_clean(top, tmp_path):
+    result = run([tool("verilator"), "--lint-only", "-Wall", "--top-module", top]
+                 + [str(source) for source in RTL_FILES], tmp_path, RUN_TIMEOUT, f"verilator lint of {top}")
+    messages = [line for line in (result.stdout + result.stderr).splitlines()
+                if line.startswith("%Warning") or line.startswith("%Error")]
+    assert result.returncode == 0 and not messages, f"verilator lint of {top}:\n" + "\n".join(messages)
+
+
+def traces(output):
+    lines = [line for line in output.splitlines() if line.startswith("trace ")]
+    if len(lines) < 1000 or "tb_simulators: done" not in output:
+        pytest.fail(f"the trace bench did not finish ({len(lines)} cycles)")
+    return lines
+
+
+# The loop model runs pll_logic in Verilator; its cycles must match Icarus.
+def test_icarus_and_verilator_agree(tmp_path):
+    bench = BENCHES / "tb_simulators.sv"
+    icarus = traces(simulate([bench] + RTL_FILES, "tb_simulators", tmp_path))
+    build = tmp_path / "verilator"
+    result = run([tool("verilator"), "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-lint",
+                  "-Wno-style", "--timescale", "1ns/1ps", "--top-module", "tb_simulators",
+                  "--Mdir", str(build), str(bench)] + [str(source) for source in RTL_FILES],
+                 tmp_path, SPICE_TIMEOUT, "verilator build")
+    assert result.returncode == 0, f"verilator could not build the trace bench:\n{result.stderr[-4000:]}"
+    run_result = run([str(build / "Vtb_simulators")], tmp_path, RUN_TIMEOUT, "verilator trace")
+    verilator = traces(run_result.stdout)
+    first = next((index for index, (a, b) in enumerate(zip(icarus, verilator)) if a != b), None)
+    assert len(icarus) == len(verilator) and first is None, (
+        f"traces differ from cycle {first}: {icarus[first] if first is not None else ''} "
+        f"against {verilator[first] if first is not None else ''}")
+
+
+# -----------------------------------------------------------------------------
 # Synthesis
 # -----------------------------------------------------------------------------
-def test_loop_core_synthesises_to_kit_cells(tmp_path):
+@pytest.mark.parametrize("top", ["loop_core", "pll_logic"])
+def test_synthesises_to_kit_cells(top, tmp_path):
     if not LIBERTY.exists():
         pytest.fail(f"liberty file {LIBERTY} is missing, so synthesis cannot be checked")
     sources = " ".join(str(source) for source in RTL_FILES)
     script = "; ".join([
         f"read_liberty -lib {LIBERTY}",
-        f"read_slang {sources} --top loop_core",
-        "synth -top loop_core -flatten",
+        f"read_slang {sources} --top {top}",
+        f"synth -top {top} -flatten",
         "tee -o latches.txt select -list t:$*latch*",
         f"dfflibmap -liberty {LIBERTY} -dont_use *lpflow*",
         f"abc -liberty {LIBERTY} -dont_use *lpflow*",
@@ -221,21 +261,21 @@ def test_loop_core_synthesises_to_kit_cells(tmp_path):
     result = run([tool("yosys"), "-p", script], tmp_path, RUN_TIMEOUT, "yosys synthesis")
     log = result.stdout + result.stderr
     (tmp_path / "yosys.log").write_text(log)
-    assert result.returncode == 0, f"yosys failed on loop_core:\n{log[-4000:]}"
+    assert result.returncode == 0, f"yosys failed on {top}:\n{log[-4000:]}"
 
     latches = [line for line in (tmp_path / "latches.txt").read_text().splitlines() if "$" in line]
-    assert not latches, f"latches inferred in loop_core: {latches}"
+    assert not latches, f"latches inferred in {top}: {latches}"
     unmapped = [line for line in (tmp_path / "unmapped.txt").read_text().splitlines() if "$" in line]
     assert not unmapped, f"cells left unmapped to sky130_fd_sc_hd: {unmapped}"
     problems = re.search(r"Found and reported (\d+) problems", log.split("Executing CHECK pass")[-1])
-    assert problems and problems.group(1) == "0", "yosys check reports problems in loop_core"
+    assert problems and problems.group(1) == "0", f"yosys check reports problems in {top}"
 
     statistics = (tmp_path / "statistics.txt").read_text()
     cells = re.search(r"^\s*(\d+)\s+\S+\s+cells\s*$", statistics, re.MULTILINE)
-    area = re.search(r"Chip area for module '\\loop_core': ([0-9.]+)", statistics)
+    area = re.search(rf"Chip area for module '\\{top}': ([0-9.]+)", statistics)
     assert cells and area, f"no cell count in the statistics:\n{statistics}"
-    print(f"loop_core: {cells.group(1)} cells, {float(area.group(1)):.0f} um2 on sky130_fd_sc_hd")
-    assert int(cells.group(1)) > 50, "loop_core synthesised to almost nothing"
+    print(f"{top}: {cells.group(1)} cells, {float(area.group(1)):.0f} um2 on sky130_fd_sc_hd")
+    assert int(cells.group(1)) > 50, f"{top} synthesised to almost nothing"
 
 
 # -----------------------------------------------------------------------------

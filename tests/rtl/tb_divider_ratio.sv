@@ -11,6 +11,7 @@ module tb_divider_ratio;
     logic       ref_clk = 1'b0;
     logic       rst_n   = 1'b1;
     logic [4:0] n       = 5'd0;
+    logic       apply   = 1'b1;
     logic [2:0] p;
     logic [2:0] s;
     logic       refused;
@@ -22,6 +23,7 @@ module tb_divider_ratio;
         .ref_clk (ref_clk),
         .rst_n   (rst_n),
         .n       (n),
+        .apply   (apply),
         .p       (p),
         .s       (s),
         .refused (refused)
@@ -69,6 +71,23 @@ module tb_divider_ratio;
         end
 
         check(s[2] == 1'b0, "S high bit is 0");
+
+        // a good value waits for apply, as the counters run while it is low
+        @(negedge ref_clk);
+        n = 5'd18;
+        @(negedge ref_clk);
+        check(p == 3'd4 && s == 3'd2 && refused == 1'b0, "N 18 gives P 4 S 2");
+        apply = 1'b0;
+        n = 5'd23;
+        repeat (3) @(negedge ref_clk);
+        check(p == 3'd4 && s == 3'd2 && refused == 1'b0, "N 23 held while apply is low");
+        n = 5'd25;
+        @(negedge ref_clk);
+        check(p == 3'd4 && s == 3'd2 && refused == 1'b1, "N 25 refused while apply is low");
+        n = 5'd23;
+        apply = 1'b1;
+        @(negedge ref_clk);
+        check(p == 3'd5 && s == 3'd3 && refused == 1'b0, "N 23 applied with apply high");
 
         $display("divider_ratio: %0d passed, %0d failed", passed, failed);
         $finish;

@@ -179,15 +179,22 @@ module tb_loop_core;
         // ---------------------------------------------------------------------
         // Divider ratio and park
         // ---------------------------------------------------------------------
+        // a new N reaches the counters only under the realignment reset
         n = 5'd23;
-        after_edge(1);
-        check(p == 3'd5 && s == 3'd3 && !n_refused, "N 23 gives P 5 S 3");
+        after_edge(2);
+        check(p == 3'd5 && s == 3'd0 && !n_refused && !fb_rst, "N 23 held while the counters run");
+        @(negedge ref_clk);
+        realign_request = 1'b1;
+        after_edge(2);
+        check(p == 3'd5 && s == 3'd3 && fb_rst, "N 23 gives P 5 S 3 under fb_rst");
         n = 5'd26;
         after_edge(1);
         check(p == 3'd5 && s == 3'd3 && n_refused, "N 26 refused, ratio kept");
         n = 5'd16;
         after_edge(1);
-        check(p == 3'd4 && s == 3'd0 && !n_refused, "N 16 gives P 4 S 0");
+        check(p == 3'd4 && s == 3'd0 && !n_refused && fb_rst, "N 16 gives P 4 S 0 under fb_rst");
+        @(negedge ref_clk);
+        realign_request = 1'b0;
 
         park_request = 1'b1;
         after_edge(1);

@@ -1,0 +1,314 @@
+// =============================================================================
+// pll_logic.sv         PLL control logic, REF domain with FB and MON counters
+// =============================================================================
+
+module pll_logic (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        early,
+    input  logic        fb,
+    input  logic        mon,
+    input  logic [3:0]  addr,
+    input  logic [15:0] wdata,
+    input  logic        we,
+    output logic [15:0] rdata,
+    output logic [7:0]  code,
+    output logic [3:0]  band,
+    output logic [1:0]  range,
+    output logic        park,
+    output logic        fb_rst,
+    output logic [2:0]  p,
+    output logic [2:0]  s,
+    output logic        fast,
+    output logic        pd_n,
+    output logic        out_en,
+    output logic        mon_rst,
+    output logic        lock,
+    output logic        ref_lost,
+    output logic        fail
+);
+
+    logic        ref_rst_n;
+    logic        fb_rst_n;
+    logic        mon_rst_n;
+
+    logic [4:0]  n;
+    logic        n_written;
+    logic        n_refused_unused;
+    logic [3:0]  track_step;
+    logic        enable;
+    logic        restart;
+
+    logic [2:0]  ref_phase;
+    logic        acknowledge;
+    logic        lost;
+
+    logic [7:0]  fb_gray;
+    logic [7:0]  fb_count;
+    logic        window_start;
+    logic        window_done;
+    logic [7:0]  window_count;
+    logic        search_start;
+    logic        search_abort;
+    logic        search_window_start;
+    logic        search_done;
+    logic [3:0]  search_band;
+    logic [3:0]  pair_band;
+    logic [7:0]  pair_step;
+
+    logic        sign;
+    logic [17:0] accumulator;
+    logic        hold;
+    logic        load;
+    logic [7:0]  preset_code;
+    logic [3:0]  step_select;
+
+    logic        lock_active;
+    logic        lock_sample;
+    logic        lock_flag;
+    logic        lock_judged;
+    logic        lock_settled;
+
+    logic [3:0]  state;
+    logic        park_request;
+    logic        apply_n;
+    logic [2:0]  fail_cause;
+    logic [11:0] monitor_count;
+
+    // -------------------------------------------------------------------------
+    // Reset release in each domain
+    // -------------------------------------------------------------------------
+    reset_synchroniser ref_reset (
+        .clk            (ref_clk),
+        .rst_n          (rst_n),
+        .synchronised_n (ref_rst_n)
+    );
+
+    reset_synchroniser fb_reset (
+        .clk            (fb),
+        .rst_n          (rst_n),
+        .synchronised_n (fb_rst_n)
+    );
+
+    reset_synchroniser mon_reset (
+        .clk            (mon),
+        .rst_n          (rst_n),
+        .synchronised_n (mon_rst_n)
+    );
+
+    // -------------------------------------------------------------------------
+    // Registers
+    // -------------------------------------------------------------------------
+    // The register flops hold their reset values until written, so the raw
+    // reset releases them safely and a write is taken from the first edge.
+    registers register_block (
+        .ref_clk       (ref_clk),
+        .rst_n         (rst_n),
+        .addr          (addr),
+        .wdata         (wdata),
+        .we            (we),
+        .rdata         (rdata),
+        .state         (state),
+        .lock          (lock),
+        .ref_lost      (lost),
+        .fail          (fail),
+        .fail_cause    (fail_cause),
+        .code          (code),
+        .band          (band),
+        .range         (range),
+        .monitor_count (monitor_count),
+        .n             (n),
+        .n_written     (n_written),
+        .step_select   (track_step),
+        .enable        (enable),
+        .restart       (restart)
+    );
+
+    // -------------------------------------------------------------------------
+    // Loss of reference (FB domain)
+    // -------------------------------------------------------------------------
+    gray_counter #(
+        .WIDTH (3)
+    ) ref_counter (
+        .clk   (ref_clk),
+        .rst_n (ref_rst_n),
+        .gray  (ref_phase)
+    );
+
+    loss_detector loss (
+        .fb          (fb),
+        .rst_n       (fb_rst_n),
+        .ref_phase   (ref_phase),
+        .acknowledge (acknowledge),
+        .ref_lost    (ref_lost)
+    );
+
+    synchroniser lost_sync (
+        .clk          (ref_clk),
+        .rst_n        (ref_rst_n),
+        .level        (ref_lost),
+        .synchronised (lost)
+    );
+
+    // -------------------------------------------------------------------------
+    // FB edge counts
+    // -------------------------------------------------------------------------
+    gray_counter #(
+        .WIDTH (8)
+    ) fb_counter (
+        .clk   (fb),
+        .rst_n (fb_rst_n),
+        .gray  (fb_gray)
+    );
+
+    gray_sampler #(
+        .WIDTH (8)
+    ) fb_sample (
+        .clk    (ref_clk),
+        .rst_n  (ref_rst_n),
+        .gray   (fb_gray),
+        .binary (fb_count)
+    );
+
+    count_window window (
+        .ref_clk (ref_clk),
+        .rst_n   (ref_rst_n),
+        .start   (window_start),
+        .sampled (fb_count),
+        .done    (window_done),
+        .count   (window_count)
+    );
+
+    band_search search (
+        .ref_clk      (ref_clk),
+        .rst_n        (ref_rst_n),
+        .start        (search_start),
+        .abort        (search_abort),
+        .window_done  (window_done),
+        .window_count (window_count),
+        .pair_band    (pair_band),
+        .band         (search_band),
+        .window_start (search_window_start),
+        .done         (search_done),
+        .pair_step    (pair_step)
+    );
+
+    // -------------------------------------------------------------------------
+    // Integral path and lock
+    // -------------------------------------------------------------------------
+    sign_capture capture (
+        .ref_clk (ref_clk),
+        .rst_n   (ref_rst_n),
+        .early   (early),
+        .sign    (sign)
+    );
+
+    integral_path integral (
+        .ref_clk     (ref_clk),
+        .rst_n       (ref_rst_n),
+        .enable      (1'b1),
+        .hold        (hold),
+        .load        (load),
+        .preset_code (preset_code),
+        .early       (sign),
+        .step_select (step_select),
+        .accumulator (accumulator),
+        .code        (code)
+    );
+
+    lock_detect lock_detector (
+        .ref_clk (ref_clk),
+        .rst_n   (ref_rst_n),
+        .active  (lock_active),
+        .sample  (lock_sample),
+        .sign    (sign),
+        .code    (accumulator[17:10]),
+        .lock    (lock_flag),
+        .judged  (lock_judged),
+        .settled (lock_settled)
+    );
+
+    // -------------------------------------------------------------------------
+    // Sequencer
+    // -------------------------------------------------------------------------
+    sequencer control (
+        .ref_clk             (ref_clk),
+        .rst_n               (ref_rst_n),
+        .enable              (enable),
+        .restart             (restart),
+        .n_written           (n_written),
+        .n                   (n),
+        .track_step          (track_step),
+        .lost                (lost),
+        .acknowledge         (acknowledge),
+        .sign                (sign),
+        .accumulator         (accumulator),
+        .hold                (hold),
+        .load                (load),
+        .preset_code         (preset_code),
+        .step_select         (step_select),
+        .window_start        (window_start),
+        .window_done         (window_done),
+        .window_count        (window_count),
+        .search_start        (search_start),
+        .search_abort        (search_abort),
+        .search_window_start (search_window_start),
+        .search_done         (search_done),
+        .search_band         (search_band),
+        .pair_band           (pair_band),
+        .pair_step           (pair_step),
+        .lock_active         (lock_active),
+        .lock_sample         (lock_sample),
+        .lock                (lock_flag),
+        .lock_judged         (lock_judged),
+        .lock_settled        (lock_settled),
+        .state               (state),
+        .band                (band),
+        .range               (range),
+        .park                (park_request),
+        .fb_rst              (fb_rst),
+        .apply_n             (apply_n),
+        .fast                (fast),
+        .pd_n                (pd_n),
+        .mon_rst             (mon_rst),
+        .fail                (fail),
+        .fail_cause          (fail_cause)
+    );
+
+    divider_ratio ratio (
+        .ref_clk (ref_clk),
+        .rst_n   (ref_rst_n),
+        .n       (n),
+        .apply   (apply_n),
+        .p       (p),
+        .s       (s),
+        .refused (n_refused_unused)
+    );
+
+    // -------------------------------------------------------------------------
+    // Monitor
+    // -------------------------------------------------------------------------
+    monitor frequency_monitor (
+        .ref_clk   (ref_clk),
+        .rst_n     (ref_rst_n),
+        .mon_rst_n (mon_rst_n),
+        .mon       (mon),
+        .count     (monitor_count)
+    );
+
+    // -------------------------------------------------------------------------
+    // Outputs
+    // -------------------------------------------------------------------------
+    // The FB-domain flag parks the pump and drops lock at once, with or
+    // without REF edges to clock the sequencer.
+    assign park = park_request || ref_lost;
+    assign lock = lock_flag && !ref_lost;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            out_en <= 1'b0;
+        else if (lock_flag)
+            out_en <= 1'b1;
+    end
+
+endmodule

@@ -1,0 +1,112 @@
+// =============================================================================
+// registers.sv         register block on the REF-domain port
+// =============================================================================
+
+module registers (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic [3:0]  addr,
+    input  logic [15:0] wdata,
+    input  logic        we,
+    output logic [15:0] rdata,
+
+    input  logic [3:0]  state,
+    input  logic        lock,
+    input  logic        ref_lost,
+    input  logic        fail,
+    input  logic [2:0]  fail_cause,
+    input  logic [7:0]  code,
+    input  logic [3:0]  band,
+    input  logic [1:0]  range,
+    input  logic [11:0] monitor_count,
+
+    output logic [4:0]  n,
+    output logic        n_written,
+    output logic [3:0]  step_select,
+    output logic        enable,
+    output logic        restart
+);
+
+    localparam logic [3:0] ADDRESS_N        = 4'd0;
+    localparam logic [3:0] ADDRESS_STEP     = 4'd1;
+    localparam logic [3:0] ADDRESS_CONTROL  = 4'd2;
+    localparam logic [3:0] ADDRESS_STATUS   = 4'd3;
+    localparam logic [3:0] ADDRESS_READBACK = 4'd4;
+    localparam logic [3:0] ADDRESS_MONITOR  = 4'd5;
+
+    localparam logic [4:0] N_RESET    = 5'd20;
+    localparam logic [4:0] N_MINIMUM  = 5'd16;
+    localparam logic [4:0] N_MAXIMUM  = 5'd24;
+    localparam logic [3:0] STEP_RESET = 4'd4;
+
+    logic n_accepted;
+    logic n_refused;
+    logic ref_lost_status;
+    logic acknowledge;
+
+    // a value above 31 is refused as well
+    assign n_accepted = (wdata[15:5] == '0) && (wdata[4:0] >= N_MINIMUM) && (wdata[4:0] <= N_MAXIMUM);
+
+    // -------------------------------------------------------------------------
+    // Writes
+    // -------------------------------------------------------------------------
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            n           <= N_RESET;
+            n_written   <= 1'b0;
+            n_refused   <= 1'b0;
+            step_select <= STEP_RESET;
+            enable      <= 1'b1;
+            restart     <= 1'b0;
+            acknowledge <= 1'b0;
+        end else begin
+            n_written   <= 1'b0;
+            restart     <= 1'b0;
+            acknowledge <= 1'b0;
+            if (we) begin
+                case (addr)
+                    ADDRESS_N: begin
+                        n_refused <= !n_accepted;
+                        if (n_accepted) begin
+                            n         <= wdata[4:0];
+                            n_written <= 1'b1;
+                        end
+                    end
+                    ADDRESS_STEP:    step_select <= wdata[3:0];
+                    ADDRESS_CONTROL: begin
+                        enable      <= wdata[0];
+                        restart     <= wdata[1];
+                        acknowledge <= wdata[2];
+                    end
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // the flag wins over an acknowledgement in the same cycle
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            ref_lost_status <= 1'b0;
+        else if (ref_lost)
+            ref_lost_status <= 1'b1;
+        else if (acknowledge)
+            ref_lost_status <= 1'b0;
+    end
+
+    // -------------------------------------------------------------------------
+    // Reads
+    // -------------------------------------------------------------------------
+    always_comb begin
+        case (addr)
+            ADDRESS_N:        rdata = {11'd0, n};
+            ADDRESS_STEP:     rdata = {12'd0, step_select};
+            ADDRESS_CONTROL:  rdata = {15'd0, enable};
+            ADDRESS_STATUS:   rdata = {5'd0, n_refused, fail_cause, fail, ref_lost_status, lock, state};
+            ADDRESS_READBACK: rdata = {2'd0, range, band, code};
+            ADDRESS_MONITOR:  rdata = {4'd0, monitor_count};
+            default:          rdata = 16'd0;
+        endcase
+    end
+
+endmodule

@@ -1,0 +1,543 @@
+// =============================================================================
+// sequencer.sv         start-up, acquisition, tracking and freeze control
+// =============================================================================
+
+module sequencer #(
+    parameter int BIAS_CYCLES    = 128,
+    parameter int ACQUIRE_CYCLES = 512,
+    parameter int ATTEMPTS       = 3
+) (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+
+    // registers
+    input  logic        enable,
+    input  logic        restart,
+    input  logic        n_written,
+    input  logic [4:0]  n,
+    input  logic [3:0]  track_step,
+
+    // loss of reference, synchronised
+    input  logic        lost,
+    output logic        acknowledge,
+
+    // integral path
+    input  logic        sign,
+    input  logic [17:0] accumulator,
+    output logic        hold,
+    output logic        load,
+    output logic [7:0]  preset_code,
+    output logic [3:0]  step_select,
+
+    // counts
+    output logic        window_start,
+    input  logic        window_done,
+    input  logic [7:0]  window_count,
+    output logic        search_start,
+    output logic        search_abort,
+    input  logic        search_window_start,
+    input  logic        search_done,
+    input  logic [3:0]  search_band,
+    output logic [3:0]  pair_band,
+    input  logic [7:0]  pair_step,
+
+    // lock detector
+    output logic        lock_active,
+    output logic        lock_sample,
+    input  logic        lock,
+    input  logic        lock_judged,
+    input  logic        lock_settled,
+
+    // analog controls
+    output logic [3:0]  state,
+    output logic [3:0]  band,
+    output logic [1:0]  range,
+    output logic        park,
+    output logic        fb_rst,
+    output logic        apply_n,
+    output logic        fast,
+    output logic        pd_n,
+    output logic        mon_rst,
+    output logic        fail,
+    output logic [2:0]  fail_cause
+);
+
+    // -------------------------------------------------------------------------
+    // Encodings and constants
+    // -------------------------------------------------------------------------
+    localparam logic [3:0]  BIAS           = 4'd0;
+    localparam logic [3:0]  RANGE          = 4'd1;
+    localparam logic [3:0]  SEARCH         = 4'd2;
+    localparam logic [3:0]  ACQUIRE        = 4'd3;
+    localparam logic [3:0]  TRACK          = 4'd4;
+    localparam logic [3:0]  FREEZE         = 4'd5;
+    localparam logic [3:0]  REALIGN        = 4'd6;
+    localparam logic [3:0]  FAIL           = 4'd7;
+
+    localparam logic [2:0]  CAUSE_NONE     = 3'd0;
+    localparam logic [2:0]  CAUSE_ATTEMPTS = 3'd1;
+    localparam logic [2:0]  CAUSE_REVERSAL = 3'd2;
+    localparam logic [2:0]  CAUSE_UNLOCKED = 3'd3;
+    localparam logic [2:0]  CAUSE_END_BAND = 3'd4;
+
+    localparam logic [3:0]  STEP_ONE       = 4'd10;
+    localparam logic [3:0]  STEP_EIGHTH    = 4'd7;
+
+    localparam logic [7:0]  MID_CODE       = 8'd128;
+    localparam logic [3:0]  MID_BAND       = 4'd8;
+    localparam logic [1:0]  DEFAULT_RANGE  = 2'd1;
+    localparam logic [7:0]  ZONE_LOW       = 8'd8;
+    localparam logic [7:0]  ZONE_HIGH      = 8'd247;
+    localparam logic [5:0]  ZONE_CYCLES    = 6'd63;
+    localparam logic [2:0]  FINE_REVERSALS = 3'd4;
+    localparam logic [1:0]  LAST_ATTEMPT   = 2'(ATTEMPTS - 1);
+    localparam logic [9:0]  BIAS_LAST      = 10'(BIAS_CYCLES - 1);
+    localparam logic [9:0]  ACQUIRE_LAST   = 10'(ACQUIRE_CYCLES - 1);
+
+    // range step thresholds on count x N (1280 at 1 GHz), half steps of 1.35
+    localparam logic [12:0] RANGE_DOWN_ONE = 13'd1487;
+    localparam logic [12:0] RANGE_UP_ONE   = 13'd1102;
+    localparam logic [12:0] RANGE_UP_TWO   = 13'd817;
+
+    // -------------------------------------------------------------------------
+    // State
+    // -------------------------------------------------------------------------
+    logic [3:0]  next_state;
+    logic        reenter;
+    logic        entry;
+    logic [2:0]  next_cause;
+    logic [3:0]  resume;
+    logic        n_pending;
+    logic [9:0]  timer;
+    logic [1:0]  realign_count;
+    logic        settle;
+    logic        counting;
+    logic [1:0]  attempts;
+
+    logic        previous_sign;
+    logic        sign_valid;
+    logic        reversal;
+    logic        fine;
+    logic [2:0]  fine_reversals;
+    logic [9:0]  reversal_sum;
+    logic [9:0]  mean_sum;
+    logic [7:0]  mean_code;
+    logic [1:0]  mean_rounding_unused;
+
+    logic [1:0]  regear;
+    logic [2:0]  reversal_wait;
+    logic [5:0]  zone_timer;
+    logic        zone_was_high;
+    logic        history;
+    logic        history_up;
+    logic        window_after_step;
+
+    logic        running;
+    logic [7:0]  accumulator_code;
+    logic        saturated;
+    logic        in_zone_low;
+    logic        in_zone_high;
+    logic        zone_due;
+    logic        end_band;
+    logic        rail_fail;
+    logic        rail_step;
+    logic [8:0]  moved_code;
+    logic [7:0]  rail_code;
+
+    logic [12:0] range_measure;
+    logic [1:0]  range_chosen;
+
+    assign accumulator_code     = accumulator[17:10];
+    assign saturated    = (accumulator == '0) || (accumulator == '1);
+    assign in_zone_low  = accumulator_code < ZONE_LOW;
+    assign in_zone_high = accumulator_code > ZONE_HIGH;
+    assign running      = !fb_rst && !settle && !park && !lost;
+
+    // -------------------------------------------------------------------------
+    // Sign reversals
+    // -------------------------------------------------------------------------
+    // Signs already in flight when the band moves or the dividers realign say
+    // nothing about the new setting, so reversals wait them out.
+    assign reversal = running && sign_valid && (sign != previous_sign) && (reversal_wait == 3'd0);
+    assign mean_sum = reversal_sum + {2'b00, accumulator_code} + 10'd2;
+    assign {mean_code, mean_rounding_unused} = mean_sum;
+
+    // -------------------------------------------------------------------------
+    // Rail rule
+    // -------------------------------------------------------------------------
+    // Upper rail: the next faster band (band - 1), with the accumulator moved
+    // down by that band's step. Lower rail: the next slower band (band + 1).
+    assign zone_due  = (state == TRACK) && running && (in_zone_low || in_zone_high)
+                       && (zone_timer == ZONE_CYCLES);
+    assign end_band  = in_zone_high ? (band == 4'd0) : (band == 4'd15);
+    assign pair_band = in_zone_high ? band - 1'b1 : band;
+    assign rail_fail = zone_due && !end_band && history;
+    assign rail_step = zone_due && !end_band && !history;
+
+    assign moved_code = in_zone_high ? {1'b0, accumulator_code} - {1'b0, pair_step}
+                                     : {1'b0, accumulator_code} + {1'b0, pair_step};
+    assign rail_code  = !moved_code[8] ? moved_code[7:0] : (in_zone_high ? 8'd0 : 8'd255);
+
+    // -------------------------------------------------------------------------
+    // Range step
+    // -------------------------------------------------------------------------
+    assign range_measure = window_count * n;
+
+    always_comb begin
+        // two steps down from the default range are clipped at range 0
+        if (range_measure >= RANGE_DOWN_ONE)
+            range_chosen = DEFAULT_RANGE - 2'd1;
+        else if (range_measure < RANGE_UP_TWO)
+            range_chosen = DEFAULT_RANGE + 2'd2;
+        else if (range_measure < RANGE_UP_ONE)
+            range_chosen = DEFAULT_RANGE + 2'd1;
+        else
+            range_chosen = DEFAULT_RANGE;
+    end
+
+    // -------------------------------------------------------------------------
+    // Next state
+    // -------------------------------------------------------------------------
+    always_comb begin
+        next_state = state;
+        reenter    = 1'b0;
+        next_cause = CAUSE_NONE;
+
+        if (!enable) begin
+            next_state = BIAS;
+            reenter    = state != BIAS;
+        end else if (lost && state != BIAS && state != FREEZE && state != FAIL) begin
+            next_state = FREEZE;
+        end else if (restart && state != BIAS && state != FREEZE) begin
+            next_state = RANGE;
+            reenter    = 1'b1;
+        end else if (n_written && state != BIAS && state != FREEZE && state != FAIL) begin
+            next_state = RANGE;
+            reenter    = 1'b1;
+        end else begin
+            case (state)
+                BIAS:
+                    if (timer == BIAS_LAST)
+                        next_state = RANGE;
+                RANGE:
+                    if (window_done && counting)
+                        next_state = SEARCH;
+                SEARCH:
+                    if (search_done)
+                        next_state = ACQUIRE;
+                ACQUIRE:
+                    if (running && (saturated || timer == ACQUIRE_LAST)) begin
+                        reenter = 1'b1;
+                        if (attempts == LAST_ATTEMPT) begin
+                            next_state = FAIL;
+                            next_cause = CAUSE_ATTEMPTS;
+                        end else begin
+                            next_state = RANGE;
+                        end
+                    end else if (reversal && fine && fine_reversals == FINE_REVERSALS - 3'd1) begin
+                        next_state = TRACK;
+                    end
+                TRACK:
+                    if (rail_fail) begin
+                        next_state = FAIL;
+                        next_cause = (history_up == in_zone_high) ? CAUSE_UNLOCKED : CAUSE_REVERSAL;
+                    end else if (zone_due && end_band && saturated && !lock) begin
+                        next_state = FAIL;
+                        next_cause = CAUSE_END_BAND;
+                    end
+                FREEZE:
+                    if (!lost) begin
+                        if (n_pending || resume == RANGE)
+                            next_state = RANGE;
+                        else
+                            next_state = REALIGN;
+                    end
+                REALIGN:
+                    if (settle)
+                        next_state = resume;
+                default: ;
+            endcase
+        end
+    end
+
+    assign entry = (next_state != state) || reenter;
+
+    // -------------------------------------------------------------------------
+    // Integral path controls
+    // -------------------------------------------------------------------------
+    // Loads take effect on the same edge as the band they belong to.
+    always_comb begin
+        load        = 1'b0;
+        preset_code = MID_CODE;
+        if (entry && (next_state == BIAS || next_state == RANGE)) begin
+            load = 1'b1;
+        end else if (entry && next_state == TRACK && state == ACQUIRE) begin
+            load        = 1'b1;
+            preset_code = mean_code;
+        end else if (rail_step) begin
+            load        = 1'b1;
+            preset_code = rail_code;
+        end
+    end
+
+    assign hold = !(state == ACQUIRE || state == TRACK) || !running || entry;
+
+    always_comb begin
+        if (state == ACQUIRE)
+            step_select = fine ? STEP_EIGHTH : STEP_ONE;
+        else if (regear == 2'd1)
+            step_select = STEP_ONE;
+        else if (regear == 2'd2)
+            step_select = STEP_EIGHTH;
+        else
+            step_select = track_step;
+    end
+
+    assign lock_sample = (state == TRACK) && running;
+    assign apply_n     = fb_rst && realign_count == 2'd2;
+
+    // -------------------------------------------------------------------------
+    // Sequence
+    // -------------------------------------------------------------------------
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state             <= BIAS;
+            resume            <= RANGE;
+            n_pending         <= 1'b0;
+            timer             <= '0;
+            realign_count     <= '0;
+            settle            <= 1'b0;
+            counting          <= 1'b0;
+            attempts          <= '0;
+            band              <= MID_BAND;
+            range             <= DEFAULT_RANGE;
+            park              <= 1'b1;
+            fb_rst            <= 1'b1;
+            fast              <= 1'b1;
+            pd_n              <= 1'b0;
+            mon_rst           <= 1'b1;
+            fail              <= 1'b0;
+            fail_cause        <= CAUSE_NONE;
+            acknowledge       <= 1'b0;
+            window_start      <= 1'b0;
+            search_start      <= 1'b0;
+            search_abort      <= 1'b0;
+            lock_active       <= 1'b0;
+            previous_sign         <= 1'b0;
+            sign_valid        <= 1'b0;
+            fine              <= 1'b0;
+            fine_reversals    <= '0;
+            reversal_sum      <= '0;
+            regear            <= '0;
+            reversal_wait       <= '0;
+            zone_timer        <= '0;
+            zone_was_high     <= 1'b0;
+            history           <= 1'b0;
+            history_up        <= 1'b0;
+            window_after_step <= 1'b0;
+        end else begin
+            window_start <= 1'b0;
+            search_start <= 1'b0;
+            search_abort <= 1'b0;
+
+            // Realignment pulse of two cycles. The PFD is still in reset at the
+            // edge that releases fb_rst, so the sign of the cycle after it is
+            // stale and is skipped.
+            settle <= realign_count == 2'd1;
+            if (realign_count != 2'd0) begin
+                realign_count <= realign_count - 2'd1;
+                if (realign_count == 2'd1) begin
+                    fb_rst <= 1'b0;
+                    if (state == ACQUIRE || state == REALIGN)
+                        park <= 1'b0;
+                end
+            end
+
+            // reversals, kept in every running cycle
+            if (running) begin
+                previous_sign <= sign;
+                sign_valid    <= 1'b1;
+                if (reversal_wait != 3'd0)
+                    reversal_wait <= reversal_wait - 3'd1;
+            end
+
+            if (entry) begin
+                state <= next_state;
+                timer <= '0;
+                if (next_state != FREEZE)
+                    acknowledge <= 1'b0;
+
+                case (next_state)
+                    BIAS: begin
+                        pd_n          <= 1'b0;
+                        fast          <= 1'b1;
+                        park          <= 1'b1;
+                        fb_rst        <= 1'b1;
+                        realign_count <= '0;
+                        mon_rst       <= 1'b1;
+                        band          <= MID_BAND;
+                        range         <= DEFAULT_RANGE;
+                        attempts      <= '0;
+                        fail          <= 1'b0;
+                        fail_cause    <= CAUSE_NONE;
+                        lock_active   <= 1'b0;
+                        search_abort  <= 1'b1;
+                        n_pending     <= 1'b0;
+                    end
+
+                    RANGE: begin
+                        fast          <= 1'b0;
+                        mon_rst       <= 1'b0;
+                        park          <= 1'b1;
+                        fb_rst        <= 1'b1;
+                        realign_count <= 2'd2;
+                        counting      <= 1'b0;
+                        band          <= MID_BAND;
+                        range         <= DEFAULT_RANGE;
+                        lock_active   <= 1'b0;
+                        search_abort  <= 1'b1;
+                        n_pending     <= 1'b0;
+                        history       <= 1'b0;
+                        regear        <= '0;
+                        fail          <= 1'b0;
+                        if (restart || n_written) begin
+                            attempts   <= '0;
+                            fail_cause <= CAUSE_NONE;
+                        end else if (state == ACQUIRE) begin
+                            attempts <= attempts + 2'd1;
+                        end
+                    end
+
+                    SEARCH: begin
+                        range        <= range_chosen;
+                        search_start <= 1'b1;
+                    end
+
+                    ACQUIRE: begin
+                        if (state == SEARCH)
+                            band <= search_band;
+                        park           <= 1'b1;
+                        fb_rst         <= 1'b1;
+                        realign_count  <= 2'd2;
+                        sign_valid     <= 1'b0;
+                        reversal_wait  <= 3'd4;
+                        fine           <= 1'b0;
+                        fine_reversals <= '0;
+                        reversal_sum   <= '0;
+                    end
+
+                    TRACK: begin
+                        park        <= 1'b0;
+                        lock_active <= 1'b1;
+                        zone_timer  <= '0;
+                        if (state == ACQUIRE) begin
+                            attempts <= '0;
+                            regear   <= '0;
+                            history  <= 1'b0;
+                        end
+                    end
+
+                    FREEZE: begin
+                        acknowledge  <= 1'b1;
+                        park         <= 1'b1;
+                        lock_active  <= 1'b0;
+                        search_abort <= 1'b1;
+                        if (state == ACQUIRE || state == TRACK)
+                            resume <= state;
+                        else if (state != REALIGN)
+                            resume <= RANGE;
+                        if (n_written)
+                            n_pending <= 1'b1;
+                    end
+
+                    REALIGN: begin
+                        park          <= 1'b1;
+                        fb_rst        <= 1'b1;
+                        realign_count <= 2'd2;
+                        sign_valid    <= 1'b0;
+                    end
+
+                    FAIL: begin
+                        park        <= 1'b1;
+                        fail        <= 1'b1;
+                        fail_cause  <= next_cause;
+                        lock_active <= 1'b0;
+                    end
+
+                    default: ;
+                endcase
+            end else begin
+                if (state == BIAS && !enable)
+                    timer <= '0;
+                else if (timer != '1)
+                    timer <= timer + 10'd1;
+                if (n_written)
+                    n_pending <= 1'b1;
+
+                case (state)
+                    BIAS: begin
+                        pd_n        <= enable;
+                        acknowledge <= lost;
+                    end
+
+                    FAIL: begin
+                        acknowledge <= lost;
+                    end
+
+                    RANGE: begin
+                        if (settle) begin
+                            window_start <= 1'b1;
+                            counting     <= 1'b1;
+                        end
+                    end
+
+                    SEARCH: begin
+                        band         <= search_band;
+                        window_start <= search_window_start;
+                    end
+
+                    ACQUIRE: begin
+                        if (reversal) begin
+                            fine <= 1'b1;
+                            if (fine) begin
+                                fine_reversals <= fine_reversals + 3'd1;
+                                reversal_sum   <= reversal_sum + {2'b00, accumulator_code};
+                            end
+                        end
+                    end
+
+                    TRACK: begin
+                        if (reversal && regear != 2'd0)
+                            regear <= (regear == 2'd1) ? 2'd2 : 2'd0;
+
+                        // zone dwell, restarted on leaving or crossing over
+                        if (running) begin
+                            if (!(in_zone_low || in_zone_high) || (in_zone_high != zone_was_high))
+                                zone_timer <= '0;
+                            else if (zone_timer != ZONE_CYCLES)
+                                zone_timer <= zone_timer + 6'd1;
+                        end
+                        zone_was_high <= in_zone_high;
+
+                        if (rail_step) begin
+                            band              <= in_zone_high ? band - 4'd1 : band + 4'd1;
+                            history           <= 1'b1;
+                            history_up        <= in_zone_high;
+                            window_after_step <= 1'b0;
+                            regear            <= 2'd1;
+                            reversal_wait       <= 3'd4;
+                            zone_timer        <= '0;
+                        end else if (lock_judged) begin
+                            window_after_step <= 1'b1;
+                            if (lock && lock_settled && window_after_step)
+                                history <= 1'b0;
+                        end
+                    end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+endmodule

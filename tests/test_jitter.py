@@ -1,0 +1,409 @@
+# =============================================================================
+# test_jitter.py       known-answer tests of the jitter estimate
+# =============================================================================
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from pll import jitter  # noqa: E402
+from pll.jitter import JitterError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PROVISIONAL = json.loads((CASES / "jitter_params_tt.json").read_text())
+
+
+def white_spectrum(level_dbc, low=1e3, high=1e8, points=50):
+    frequency = np.logspace(math.log10(low), math.log10(high), points)
+    return frequency, np.full(points, jitter.time_noise_from_dbc(level_dbc))
+
+
+# -----------------------------------------------------------------------------
+# Loop transfer function
+# -----------------------------------------------------------------------------
+
+def test_first_order_loop_crosses_at_its_gain():
+    crossover, margin = jitter.loop_figures(kp=2 * math.pi * 2.5e6, ki=0.0)
+
+    assert crossover == pytest.approx(2.5e6, rel=1e-6)
+    assert margin == pytest.approx(90.0, abs=1e-6)
+
+
+def test_second_order_loop_bandwidth_and_margin():
+    kp, ki = 1.6e7, 8e13
+    omega = math.sqrt((kp ** 2 + math.sqrt(kp ** 4 + 4 * ki ** 2)) / 2)
+    expected_margin = 90 - math.degrees(math.atan(ki / (kp * omega)))
+
+    crossover, margin = jitter.loop_figures(kp=kp, ki=ki)
+
+    assert crossover == pytest.approx(omega / (2 * math.pi), rel=1e-6)
+    assert margin == pytest.approx(expected_margin, abs=1e-4)
+    assert 50 < margin < 80
+
+
+def test_ripple_pole_and_delay_take_their_phase():
+    kp, tau, delay = 1.6e7, 15e-9, 10e-9
+    omega = math.sqrt((-1 + math.sqrt(1 + 4 * kp ** 2 * tau ** 2)) / (2 * tau ** 2))
+
+    crossover, margin = jitter.loop_figures(kp=kp, ki=0.0, tau=tau)
+    _, delayed = jitter.loop_figures(kp=kp, ki=0.0, tau=tau, delay_p=delay)
+
+    assert crossover == pytest.approx(omega / (2 * math.pi), rel=1e-6)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(omega * tau)), abs=1e-4)
+    assert margin - delayed == pytest.approx(math.degrees(omega * delay), abs=1e-4)
+
+
+def test_delay_past_half_a_turn_gives_a_negative_margin():
+    kp = 2 * math.pi * 1e6
+    delay = 200 / 360 / 1e6
+
+    crossover, margin = jitter.loop_figures(kp=kp, ki=0.0, delay_p=delay)
+
+    assert crossover == pytest.approx(1e6, rel=1e-6)
+    assert margin == pytest.approx(90 - 200, abs=1e-3)
+
+
+def test_loop_gains_from_parameters():
+    gains = jitter.loop_gains(jitter.check_parameters(PROVISIONAL), bang_bang_per_s=1e11)
+
+    assert gains["kp"] == pytest.approx(100e-6 * 6e3 * 0.536 * 50e6)
+    assert gains["ki"] == pytest.approx(1e11 * 0.015625 * 0.0008 * 50e6)
+    assert gains["tau"] == pytest.approx(15e-9)
+    assert gains["delay_p"] == pytest.approx(10e-9) and gains["delay_i"] == pytest.approx(30e-9)
+    crossover, _ = jitter.loop_figures(kp=gains["kp"], ki=0.0)
+    assert crossover == pytest.approx(2.559e6, rel=1e-3)
+
+
+def test_unequal_pump_currents_average():
+    params = dict(PROVISIONAL, icp_up_a=80e-6, icp_dn_a=120e-6)
+    swapped = dict(PROVISIONAL, icp_up_a=120e-6, icp_dn_a=80e-6)
+
+    assert jitter.loop_gains(params, 0.0)["kp"] == pytest.approx(jitter.loop_gains(PROVISIONAL, 0.0)["kp"])
+    assert jitter.loop_gains(swapped, 0.0)["kp"] == pytest.approx(jitter.loop_gains(params, 0.0)["kp"])
+
+
+def test_ring_noise_is_high_passed_and_pump_noise_low_passed():
+    gains = jitter.loop_gains(jitter.check_parameters(PROVISIONAL), 0.0)
+    frequency = np.array([1e4, 1e8])
+    loop = jitter.open_loop(frequency, **gains)
+    flat = jitter.output_time_noise(frequency, np.ones(2), loop)
+
+    # a white S_y reaches the output as S_y / Kp^2 in band and S_y / w^2 far out
+    assert flat[0] == pytest.approx(1 / gains["kp"] ** 2, rel=1e-3)
+    assert flat[1] == pytest.approx(1 / (2 * math.pi * 1e8) ** 2, rel=0.02)
+
+
+def test_loop_rejects_garbled_gains():
+    with pytest.raises(JitterError):
+        jitter.loop_figures(kp=0.0, ki=1e13)
+    with pytest.raises(JitterError):
+        jitter.loop_figures(kp=float("nan"), ki=0.0)
+    with pytest.raises(JitterError):
+        jitter.loop_figures(kp=1.0, ki=0.0, low=1e3, high=1e4)
+
+
+# -----------------------------------------------------------------------------
+# Integration
+# -----------------------------------------------------------------------------
+
+def test_white_phase_noise_gives_its_jitter():
+    frequency, density = white_spectrum(-100)
+    expected = math.sqrt(2e-10 * (25e6 - 10e3)) / (2 * math.pi * 1e9)
+
+    assert jitter.rms_jitter(frequency, density) == pytest.approx(expected, rel=1e-6)
+    assert expected == pytest.approx(11.25e-12, rel=1e-3)
+
+
+def test_level_and_span_each_count():
+    frequency, density = white_spectrum(-100)
+    base = jitter.rms_jitter(frequency, density)
+
+    _, doubled = white_spectrum(-100 + 10 * math.log10(2))
+    assert jitter.rms_jitter(frequency, doubled) == pytest.approx(math.sqrt(2) * base, rel=1e-6)
+    half_span = jitter.rms_jitter(frequency, density, 10e3, 12.5e6)
+    assert half_span == pytest.approx(base * math.sqrt((12.5e6 - 10e3) / (25e6 - 10e3)), rel=1e-6)
+
+
+def test_random_walk_spectrum_integrates_log_log():
+    frequency = np.logspace(3, 8, 11)
+    density = 1e-20 / frequency ** 2
+    expected = math.sqrt(1e-20 * (1 / 10e3 - 1 / 25e6))
+
+    assert jitter.rms_jitter(frequency, density) == pytest.approx(expected, rel=1e-4)
+
+
+def test_dbc_round_trip():
+    assert jitter.dbc_from_time_noise(jitter.time_noise_from_dbc(-93.5)) == pytest.approx(-93.5)
+
+
+@pytest.mark.parametrize("change", ["nan", "negative", "short", "band", "order"])
+def test_integration_rejects_garbled_spectra(change):
+    frequency, density = white_spectrum(-100)
+    low, high = 10e3, 25e6
+    if change == "nan":
+        density[5] = float("nan")
+    elif change == "negative":
+        density[5] = -density[5]
+    elif change == "short":
+        density = density[:-1]
+    elif change == "band":
+        low = 100.0
+    elif change == "order":
+        frequency = frequency[::-1]
+    with pytest.raises(JitterError):
+        jitter.rms_jitter(frequency, density, low, high)
+
+
+def test_sense_flop_and_truncation_densities():
+    params = jitter.check_parameters(PROVISIONAL)
+    f = np.array([1e3])
+    sign = 2 * (1 - 2 / math.pi) / 50e6 * (0.015625 * 0.0008 * 50e6) ** 2 / (2 * math.pi * 1e3) ** 2
+    truncation = 0.0008 ** 2 / (6 * 50e6) * (2 * math.pi * 1e3 / 50e6) ** 2
+
+    assert jitter.sign_loop_noise(f, params)[0] == pytest.approx(sign, rel=1e-9)
+    assert jitter.truncation_noise(f, params)[0] == pytest.approx(truncation, rel=1e-6)
+
+
+# -----------------------------------------------------------------------------
+# Impulse sensitivity
+# -----------------------------------------------------------------------------
+
+PERIOD = 1e-9
+CHARGE = 2e-15
+
+
+def known_isf(phase):
+    return 300.0 + 800.0 * np.cos(2 * np.pi * phase) - 250.0 * np.sin(4 * np.pi * phase)
+
+
+def synthetic_runs(kicks=32, cycles=2, first=10e-9, charge=CHARGE, ringing=True):
+    """Six crossings a cycle, n0 rising at whole periods; each kick steps later edges by ISF x charge."""
+    reference = np.sort(np.concatenate([np.arange(0, 90) * PERIOD + offset * PERIOD / 6 for offset in range(6)]))
+    times = first + np.arange(kicks) * cycles * PERIOD + (np.arange(kicks) + 0.5) / kicks * PERIOD
+    phases = (np.arange(kicks) + 0.5) / kicks
+    kicked = reference.copy()
+    for time, phase in zip(times, phases):
+        later = reference > time
+        kicked[later] += known_isf(phase) * charge
+        if ringing:
+            # amplitude recovery disturbs the first edges after a kick
+            age = reference[later] - time
+            kicked[later] += 0.4 * known_isf(phase) * charge * np.exp(-age / (0.2 * PERIOD))
+    return reference, kicked, times, phases
+
+
+def test_isf_recovered_from_kicked_edges():
+    reference, kicked, times, phases = synthetic_runs()
+
+    found_phases, isf, spread = jitter.isf_from_edges(reference, kicked, times, phases, CHARGE, PERIOD)
+
+    assert np.allclose(found_phases, np.sort(phases))
+    assert np.allclose(isf, known_isf(found_phases), rtol=1e-3, atol=1.0)
+    assert spread < 0.01 * CHARGE * 800
+    assert np.mean(isf) == pytest.approx(300.0, rel=0.01)
+
+
+def test_isf_scales_with_the_kick_charge_and_sign():
+    reference, kicked, times, phases = synthetic_runs(charge=-CHARGE)
+
+    _, isf, _ = jitter.isf_from_edges(reference, kicked, times, phases, -CHARGE, PERIOD)
+    _, doubled, _ = jitter.isf_from_edges(reference, kicked, times, phases, -2 * CHARGE, PERIOD)
+
+    assert np.allclose(isf, known_isf(np.sort(phases)), rtol=1e-3, atol=1.0)
+    assert np.allclose(doubled, isf / 2)
+
+
+def test_isf_without_settling_is_caught_by_its_spread():
+    reference, kicked, times, phases = synthetic_runs()
+
+    _, _, spread = jitter.isf_from_edges(reference, kicked, times, phases, CHARGE, PERIOD, settle=0.0)
+
+    assert spread > 0.1 * CHARGE * 800
+
+
+@pytest.mark.parametrize("change", ["count", "large", "phase", "charge", "nan"])
+def test_isf_rejects_garbled_runs(change):
+    reference, kicked, times, phases = synthetic_runs()
+    charge = CHARGE
+    if change == "count":
+        kicked = kicked[:-1]
+    elif change == "large":
+        kicked = kicked + np.where(reference > times[3], 0.3 * PERIOD, 0.0)
+    elif change == "phase":
+        phases = phases * 2
+    elif change == "charge":
+        charge = 0.0
+    elif change == "nan":
+        kicked[40] = float("nan")
+    with pytest.raises((JitterError, ValueError)):
+        jitter.isf_from_edges(reference, kicked, times, phases, charge, PERIOD)
+
+
+def test_edges_near_the_end_pair_by_count():
+    reference, kicked, times, phases = synthetic_runs()
+    stop = reference[-1] + 0.1 * PERIOD
+    late = kicked[kicked < stop]
+
+    paired_reference, paired_kicked = jitter.pair_edges(reference, late, stop, PERIOD)
+
+    assert paired_reference.size == paired_kicked.size
+    assert paired_reference[-1] < stop - PERIOD / 2
+    assert np.max(np.abs(paired_kicked - paired_reference)) < PERIOD / 4
+    with pytest.raises(JitterError):
+        jitter.pair_edges(reference, late[:100], stop, PERIOD)
+
+
+def test_isf_interpolates_periodically():
+    phases = np.array([0.1, 0.4, 0.9])
+    isf = np.array([1.0, 4.0, 9.0])
+
+    assert jitter.isf_at(phases, isf, np.array([0.25]))[0] == pytest.approx(2.5)
+    assert jitter.isf_at(phases, isf, np.array([0.0, 1.0]))[0] == pytest.approx(5.0)
+    assert jitter.isf_at(phases, isf, np.array([-0.5]))[0] == jitter.isf_at(phases, isf, np.array([0.5]))[0]
+
+
+def test_ring_noise_through_a_constant_isf_is_its_square():
+    frequency = np.array([1e4, 1e6, 1e9])
+    gamma = {"device": np.full(24, 500.0)}
+    amplitude = {"device": np.tile([4e-12, 2e-12, 1e-12], (24, 1))}
+
+    noise = jitter.ring_frequency_noise(frequency, gamma, amplitude, white_index=2)
+
+    assert np.allclose(noise, (500.0 * np.array([4e-12, 2e-12, 1e-12])) ** 2)
+
+
+def test_ring_noise_through_a_zero_mean_isf_keeps_only_white():
+    frequency = np.array([1e4, 1e6, 1e9])
+    phase = np.arange(24) / 24
+    gamma = {"device": 800.0 * np.cos(2 * np.pi * phase)}
+    amplitude = {"device": np.tile([40e-12, 2e-12, 1e-12], (24, 1))}
+
+    noise = jitter.ring_frequency_noise(frequency, gamma, amplitude, white_index=2)
+
+    assert np.allclose(noise, 0.5 * 800.0 ** 2 * 1e-24, rtol=1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Inputs
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("change", ["missing", "text", "nan", "negative", "bool", "not a dict"])
+def test_parameters_missing_or_garbled_raise(change):
+    params = dict(PROVISIONAL)
+    if change == "missing":
+        del params["rp_ohm"]
+    elif change == "text":
+        params["kv_per_v"] = "0.5"
+    elif change == "nan":
+        params["cr_f"] = float("nan")
+    elif change == "negative":
+        params["icp_dn_a"] = -100e-6
+    elif change == "bool":
+        params["step_lsb"] = True
+    elif change == "not a dict":
+        params = list(params.items())
+    with pytest.raises(JitterError):
+        jitter.check_parameters(params)
+
+
+def test_lock_state_from_the_ring_law():
+    law = {"ring_f0_hz": 0.8e9, "ring_range_ratio": 1.35, "ring_band_c": 0.05, "ring_dac_span": 0.14}
+    state = jitter.lock_state(law)
+    ring_range, band, code = state
+
+    frequency = 0.8e9 * 1.35 ** (ring_range - 1) * (1 + 0.14 * code / 255) / (1 + 0.05 * band)
+    assert frequency == pytest.approx(1e9, rel=0.0006)
+    assert abs(code - 128) < 128
+    assert jitter.lock_state(dict(PROVISIONAL)) == (2, 8, 104)
+
+    sloped = dict(law, ring_f0_hz=1.1e9, ring_dac_band_slope=0.05, ring_delay_s=0.3e-9)
+    ring_range, band, code = jitter.lock_state(sloped)
+    base = 1.1e9 * 1.35 ** (ring_range - 1) * (1 + 0.14 * (1 + 0.05 * band) * code / 255) / (1 + 0.05 * band)
+    assert base / (1 + 0.3e-9 * base) == pytest.approx(1e9, rel=0.0006)
+
+
+def test_lock_state_takes_the_fit_point_only_at_one_gigahertz():
+    fitted = {"ring_range_selected": 2, "lock_band": 7, "lock_code": 90, "f_out_hz": 1.0e9}
+
+    assert jitter.lock_state(fitted) == (2, 7, 90)
+    with pytest.raises(JitterError):
+        jitter.lock_state(dict(fitted, f_out_hz=1.2e9))
+
+
+@pytest.mark.parametrize("change", [{"code": 256}, {"band": -1}, {"range": 1.5}, {"code": None}])
+def test_lock_state_garbled_raises(change):
+    with pytest.raises(JitterError):
+        jitter.lock_state(dict(PROVISIONAL, **change))
+
+
+def test_lock_state_missing_raises():
+    params = {key: value for key, value in PROVISIONAL.items() if key not in ("range", "band", "code")}
+    with pytest.raises(JitterError):
+        jitter.lock_state(params)
+
+
+def test_spectra_read_with_device_totals():
+    frequency, spectra = jitter.read_spectra(CASES / "jitter_spectrum.txt")
+    totals = jitter.device_totals(spectra)
+
+    assert list(frequency) == [1e3, 1e4, 1e5]
+    assert set(totals) == {"onoise.m.xring.xmsum.msky130_fd_pr__nfet_01v8_lvt", "onoise_r.xbias.xrf.x0.rbody"}
+    assert jitter.device_path("onoise.m.xring.xmsum.msky130_fd_pr__nfet_01v8_lvt") == ("xring", "xmsum")
+    assert jitter.device_path("onoise_r.xbias.xrf.x0.rbody") == ("xbias", "xrf")
+
+
+@pytest.mark.parametrize("change", ["missing", "short row", "text", "nan", "empty", "order"])
+def test_spectra_garbled_raise(tmp_path, change):
+    lines = (CASES / "jitter_spectrum.txt").read_text().splitlines()
+    path = tmp_path / "spectrum.txt"
+    if change == "short row":
+        lines[2] = " ".join(lines[2].split()[:-1])
+    elif change == "text":
+        lines[2] = lines[2].replace("1.500000e-07", "1.5e-07x", 1)
+    elif change == "nan":
+        lines[2] = lines[2].replace("1.500000e-07", "nan", 1)
+    elif change == "empty":
+        lines = []
+    elif change == "order":
+        lines[1], lines[2] = lines[2], lines[1]
+    if change != "missing":
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(JitterError):
+        jitter.read_spectra(path)
+
+
+def test_stage_devices_by_node():
+    groups = jitter._stage_devices(CASES / "jitter_ring_stub.spice")
+
+    assert groups[0] == ["onoise.m.xring.xminvp0.msky130_fd_pr__pfet_01v8",
+                         "onoise.m.xring.xmstn0.msky130_fd_pr__nfet_01v8_lvt",
+                         "onoise.m.xring.xmband0.msky130_fd_pr__nfet_01v8"]
+    assert groups[1][1] == "onoise.m.xring.xmstn1.msky130_fd_pr__nfet_01v8_lvt"
+    assert all("xmsum" not in name for group in groups for name in group)
+
+
+def test_netlist_without_the_ring_raises(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt bias vdd vss\n.ends bias\n")
+    with pytest.raises(JitterError):
+        jitter._stage_devices(path)
+    with pytest.raises(JitterError):
+        jitter._stage_devices(tmp_path / "absent.spice")
+
+
+def test_estimate_missing_files_raise(tmp_path):
+    with pytest.raises(JitterError):
+        jitter.estimate(tmp_path, tmp_path / "header.spice", CASES / "jitter_ring_stub.spice", 1.8, PROVISIONAL)
+
+
+def test_estimate_raises_on_a_failed_run(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".include /nonexistent/models.spice\n")
+    with pytest.raises(JitterError):
+        jitter.estimate(tmp_path / "run", header, CASES / "jitter_ring_stub.spice", 1.8, PROVISIONAL)
