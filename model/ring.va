@@ -1,0 +1,66 @@
+// =============================================================================
+// ring.va              ring oscillator law with a phase integrator
+// =============================================================================
+`include "disciplines.vams"
+
+// a control bit read as a level from 0 to 1
+`define LEVEL(x) min(max(x, 0.0), 1.0)
+
+module ring_model(out, vctrl, vref, hold, bias, c7, c6, c5, c4, c3, c2, c1, c0,
+                  b3, b2, b1, b0, r1, r0);
+    output out;
+    input  vctrl, vref, hold, bias, c7, c6, c5, c4, c3, c2, c1, c0, b3, b2, b1, b0, r1, r0;
+    electrical out, vctrl, vref, hold, bias, c7, c6, c5, c4, c3, c2, c1, c0, b3, b2, b1, b0, r1, r0;
+    electrical phase;
+
+    // -------------------------------------------------------------------------
+    // Law and output
+    // -------------------------------------------------------------------------
+    parameter real f0          = 1.0e9;
+    parameter real range_ratio = 1.35;
+    parameter real band_c      = 0.05;
+    parameter real dac_span    = 0.14;
+    parameter real dac_slope   = 0;
+    parameter real delay       = 0;
+    parameter real kv          = 0.5;
+    parameter real prescale    = 4;
+    parameter real hold_phase  = 0;
+    parameter real high        = 1.8;
+    parameter real sharpness   = 8;
+    parameter real landing     = 0.2e-12;
+
+    // phase in output cycles, scaled so the node current stays near 1 mA
+    parameter real scale       = 1e-12;
+    parameter real hold_rate   = 1e12;
+
+    real code, band, trim, base, drive, pull, f, cycles, next_edge;
+
+    analog begin
+        code  = 128 * `LEVEL(V(c7)) + 64 * `LEVEL(V(c6)) + 32 * `LEVEL(V(c5)) + 16 * `LEVEL(V(c4))
+              + 8 * `LEVEL(V(c3)) + 4 * `LEVEL(V(c2)) + 2 * `LEVEL(V(c1)) + `LEVEL(V(c0));
+        band  = 8 * `LEVEL(V(b3)) + 4 * `LEVEL(V(b2)) + 2 * `LEVEL(V(b1)) + `LEVEL(V(b0));
+        trim  = 2 * `LEVEL(V(r1)) + `LEVEL(V(r0));
+        base  = f0 * pow(range_ratio, trim - 1) * (1 + dac_span * (1 + dac_slope * band) * code / 255)
+              / (1 + band_c * band);
+        f     = base / (1 + delay * base) * (1 + kv * (V(vctrl) - V(vref))) * `LEVEL(V(bias));
+        if (f < 0)
+            f = 0;
+
+        // While hold is high, and at the operating point, the phase is held at
+        // hold_phase, as the prescaler restarts when the divider is released.
+        drive = f / prescale;
+        pull  = ($abstime > 0) ? `LEVEL(V(hold)) : 1;
+        I(phase) <+ scale * (ddt(V(phase)) - (1 - pull) * drive + pull * hold_rate * (V(phase) - hold_phase))
+                  + 1e-6 * scale * V(phase);
+
+        V(out) <+ 0.5 * high * (1 + tanh(sharpness * sin(6.283185307179586 * V(phase))));
+
+        // A step lands just past each rising edge, so the bridge that reads the
+        // output places the edge within the landing time.
+        cycles = floor(V(phase)) + 1 - V(phase);
+        if (drive > 0 && pull < 0.5) begin
+            next_edge = cycles / drive;
+            $bound_step(next_edge + landing);
+        end
+    end
+endmodule
