@@ -5,7 +5,7 @@
 """Ring range step and tuning curves, with the bias and DAC in place.
 
 RING_CURVES=1 adds code 128 and the upper vctrl limit on every band to
-tuning.csv, which roughly doubles the run time.
+tuning.csv.
 """
 
 import math
@@ -22,16 +22,31 @@ PARK_OHM = 6e3
 DATA_OHM = 1e3
 EDGE = 100e-12
 
-START_ALLOWANCE = 8e-9
+# The ring starts 1.1 to 4.2 ns after its kick (ff 1.89 V -40 C to ss 1.71 V
+# -40 C), a code step settles to 0.05% in 12 cycles and a band step in one;
+# two windows of two cycles each give the frequency and its drift.
+START_ALLOWANCE = 3e-9
+RANGE0_ALLOWANCE = 6e-9
+START_FACTOR = 1.5
 KICK_AT = 0.2e-9
 START_SETTLE_CYCLES = 6
 CODE_SETTLE_CYCLES = 12
-SETTLE_CYCLES = 2
+SETTLE_CYCLES = 1
 SWING = 0.8
-CYCLES = 10
-MARGIN = 1.2
+CYCLES = 4
+MARGIN = 1.1
 DRIFT_LIMIT = 0.01
 STEPS_PER_PERIOD = 50
+
+# range 0 at band 8, mid code: 0.465 GHz at ss, 1.71 V, -40 C to 0.983 at ff, 1.89 V, 125 C
+RANGE0_FASTEST = 1.0e9
+RANGE0_SLOWEST = 0.44e9
+
+# sweep guesses: band 8 at mid code scaled by the band, DAC and vctrl terms
+PLAN_BAND_C = 0.06
+PLAN_DAC_SPAN = 0.18
+PLAN_KV_LIMIT = 0.05
+PLAN_KV_KNEE = 0.1
 
 
 class BenchError(Exception):
@@ -61,12 +76,26 @@ def pwl(steps, stop):
     return "pwl(" + " ".join(text) + ")"
 
 
-def deck(header, netlist, vdd, segments, stop, step, title):
-    """One transient from the operating point; each segment holds range, band, code and vctrl offset.
+def drives(vdd, segments, stop):
+    """Each source's PWL for the segments' range, band and code bits and vctrl offset."""
+    texts = {}
+    for name, count in (("range", 2), ("band", 4), ("code", 8)):
+        for bit in range(count):
+            steps = [(seg["start"], vdd if (seg[name] >> bit) & 1 else 0.0) for seg in segments]
+            texts[f"v{name}{bit}"] = pwl(steps, stop)
+    texts["voffset"] = pwl([(seg["start"], seg["offset"]) for seg in segments], stop)
+    return texts
 
-    The bias runs with fast = 0. Every run starts from the operating point, where
-    its 200 kHz gate filter is already settled.
+
+def deck(header, netlist, vdd, runs, title):
+    """Transients of (segments, stop, step), each from its own operating point, in one ngspice run.
+
+    Each segment holds range, band, code and vctrl offset. The sources take the
+    first run's steps and are altered for the later ones, so the kit's models
+    are read once. The bias runs with fast = 0. Every run starts from the
+    operating point, where its 200 kHz gate filter is already settled.
     """
+    first = drives(vdd, runs[0][0], runs[0][1])
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', "",
              "vsup   vdd      0 {vdd}",
              "vring  vdd_ring 0 {vdd}",
@@ -78,16 +107,14 @@ def deck(header, netlist, vdd, segments, stop, step, title):
              "xring  vdd_ring 0 vctrl vref iring iout band0 band1 band2 band3 range0 range1 p0 p1 p2 ring",
              ""]
 
-    for name, count, field in (("range", 2, "range"), ("band", 4, "band"), ("code", 8, "code")):
+    for name, count in (("range", 2), ("band", 4), ("code", 8)):
         for bit in range(count):
-            steps = [(seg["start"], vdd if (seg[field] >> bit) & 1 else 0.0) for seg in segments]
-            lines.append(f"v{name}{bit} {name}{bit}_drive 0 {pwl(steps, stop)}")
+            lines.append(f"v{name}{bit} {name}{bit}_drive 0 {first[f'v{name}{bit}']}")
             lines.append(f"r{name}{bit} {name}{bit}_drive {name}{bit} {DATA_OHM:g}")
 
     # vctrl sits on vref plus a stepped offset through the pump's Rp, and the
     # vref buffer carries the offset's current as it does for the pump.
-    offsets = [(seg["start"], seg["offset"]) for seg in segments]
-    lines += ["", f"voffset vctrl_drive vref {pwl(offsets, stop)}",
+    lines += ["", f"voffset vctrl_drive vref {first['voffset']}",
               f"rpark   vctrl_drive vctrl {PARK_OHM:g}", ""]
 
     # start kick: the operating point is the ring's metastable point, and left to
@@ -106,19 +133,27 @@ def deck(header, netlist, vdd, segments, stop, step, title):
                   f"cw_p{k} p{k} 0 20f"]
 
     half = vdd / 2
-    measures = [f"meas tran start when v(p0)={SWING * vdd:g} rise=1"]
-    for index, seg in enumerate(segments):
-        if index == 0:
-            measures.append(f"let begin{index} = start + {seg['settle'] / seg['guess']:.4g}")
-        else:
-            measures.append(f"let begin{index} = {seg['start'] + seg['settle'] / seg['guess']:.6g}")
-        for name, count in (("a", 1), ("b", 1 + CYCLES // 2), ("c", 1 + CYCLES)):
-            measures.append(f"meas tran {name}{index} when v(p0)={half:g} rise={count} td=$&begin{index}")
-        measures.append(f"meas tran hi{index} max v(p0) from=$&begin{index} to=$&c{index}")
-        measures.append(f"meas tran lo{index} min v(p0) from=$&begin{index} to=$&c{index}")
-        measures.append(f"meas tran ir{index} avg i(vring) from=$&a{index} to=$&c{index}")
-    lines += ["", ".option method=trap klu bypass=1", ".control", "set num_threads=1",
-              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", *measures, ".endc", ".end"]
+    control = []
+    for number, (segments, stop, step) in enumerate(runs):
+        tag = f"r{number}"
+        if number:
+            control += [f"alter @{source}[pwl] = [ {text[4:-1]} ]" for source, text in drives(vdd, segments, stop).items()]
+        control += [f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                    f"meas tran {tag}start when v(p0)={SWING * vdd:g} rise=1"]
+        for index, seg in enumerate(segments):
+            begin = f"{tag}begin{index}"
+            if index == 0:
+                control.append(f"let {begin} = {tag}start + {seg['settle'] / seg['guess']:.4g}")
+            else:
+                control.append(f"let {begin} = {seg['start'] + seg['settle'] / seg['guess']:.6g}")
+            # crossings of either direction, an even count apart, so the window opens half a cycle sooner
+            for name, count in (("a", 1), ("b", 1 + CYCLES), ("c", 1 + 2 * CYCLES)):
+                control.append(f"meas tran {tag}{name}{index} when v(p0)={half:g} cross={count} td=$&{begin}")
+            control.append(f"meas tran {tag}hi{index} max v(p0) from=$&{begin} to=$&{tag}c{index}")
+            control.append(f"meas tran {tag}lo{index} min v(p0) from=$&{begin} to=$&{tag}c{index}")
+            control.append(f"meas tran {tag}ir{index} avg i(vring) from=$&{tag}a{index} to=$&{tag}c{index}")
+        control.append("destroy all")
+    lines += ["", ".option method=trap klu bypass=1", ".control", "set num_threads=1", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -141,15 +176,21 @@ def simulate(folder, name, text):
     return values
 
 
-def run(folder, header, netlist, vdd, name, points):
-    """Points (range, band, code, offset, guessed Hz) in one transient; returns them measured.
+def run(folder, header, netlist, vdd, name, points, allowance=START_ALLOWANCE):
+    """Points (range, band, code, offset, guessed Hz[, lowest Hz]) in one transient; returns them measured."""
+    return batch(folder, header, netlist, vdd, name, [points], allowance)[0]
 
-    A guess that proves too fast leaves a segment too short, so the run is repeated
-    with every segment twice as long.
+
+def batch(folder, header, netlist, vdd, name, runs, allowance=START_ALLOWANCE):
+    """Lists of points, each list one transient from its own operating point, in one ngspice run.
+
+    The allowance is the time given to the ring to start. A guess that proves
+    too fast leaves a segment too short, so the runs are repeated with every
+    segment twice as long.
     """
     for stretch in (1, 2, 4):
         try:
-            return attempt(folder, header, netlist, vdd, name, points, stretch)
+            return attempt(folder, header, netlist, vdd, name, runs, stretch, allowance)
         except ShortSegment as error:
             if stretch == 4:
                 raise BenchError(str(error))
@@ -159,42 +200,50 @@ class ShortSegment(BenchError):
     pass
 
 
-def attempt(folder, header, netlist, vdd, name, points, stretch):
-    segments, time = [], 0.0
-    for index, (ring_range, band, code, offset, guess) in enumerate(points):
-        # the DAC's steering nodes and the transconductor's fold mirror settle over several ns
-        if index == 0:
-            settle = START_SETTLE_CYCLES
-        elif code != points[index - 1][2] or offset != points[index - 1][3]:
-            settle = CODE_SETTLE_CYCLES
-        else:
-            settle = SETTLE_CYCLES
-        length = stretch * ((START_ALLOWANCE if index == 0 else 0) + (settle + CYCLES + 1) * MARGIN / guess)
-        segments.append({"start": time, "end": time + length, "range": ring_range, "band": band,
-                         "code": code, "offset": offset, "guess": guess, "settle": settle})
-        time += length
-    step = 1 / (STEPS_PER_PERIOD * max(point[4] for point in points))
-    values = simulate(folder, name, deck(header, netlist, vdd, segments, time, step, f"ring bench, {name}"))
+def attempt(folder, header, netlist, vdd, name, runs, stretch, allowance):
+    plans = []
+    for points in runs:
+        segments, time = [], 0.0
+        for index, (ring_range, band, code, offset, guess, *lowest) in enumerate(points):
+            # the DAC's steering nodes and the transconductor's fold mirror settle over several ns
+            if index == 0:
+                settle = START_SETTLE_CYCLES
+            elif code != points[index - 1][2] or offset != points[index - 1][3]:
+                settle = CODE_SETTLE_CYCLES
+            else:
+                settle = SETTLE_CYCLES
+            # the guess sets the time step; a lower bound, where given, the segment's length
+            slowest = min([guess, *lowest])
+            length = stretch * ((allowance if index == 0 else 0) + (settle + CYCLES + 0.5) * MARGIN / slowest)
+            segments.append({"start": time, "end": time + length, "range": ring_range, "band": band,
+                             "code": code, "offset": offset, "guess": slowest, "settle": settle})
+            time += length
+        plans.append((segments, time, 1 / (STEPS_PER_PERIOD * max(point[4] for point in points))))
+    values = simulate(folder, name, deck(header, netlist, vdd, plans, f"ring bench, {name}"))
 
-    if "start" not in values or values["start"] > stretch * START_ALLOWANCE:
-        raise ShortSegment(f"{name}: the ring did not start within {stretch * START_ALLOWANCE * 1e9:g} ns")
-    rows = []
-    for index, seg in enumerate(segments):
-        label = f"{name}: range {seg['range']} band {seg['band']} code {seg['code']} offset {seg['offset']:g} V"
-        keys = [f"{key}{index}" for key in ("a", "b", "c", "hi", "lo", "ir")]
-        if any(key not in values for key in keys):
-            raise ShortSegment(f"{label} was not measured")
-        first, middle, last, high, low, current = (values[key] for key in keys)
-        if last > seg["end"]:
-            raise ShortSegment(f"{label} ran past its segment")
-        if high < SWING * vdd or low > (1 - SWING) * vdd:
-            raise BenchError(f"{label} is not full swing ({low:.3f} to {high:.3f} V)")
-        drift = abs((last - middle) / (middle - first) - 1)
-        if drift > DRIFT_LIMIT:
-            raise BenchError(f"{label} had not settled: its two windows differ by {100 * drift:.2f}%")
-        rows.append({**seg, "f": CYCLES / (last - first), "start_up": values["start"], "drift": drift,
-                     "power": -current * vdd, "swing": (high - low) / vdd})
-    return rows
+    measured = []
+    for number, (segments, _, _) in enumerate(plans):
+        start = values.get(f"r{number}start")
+        if start is None or start > stretch * allowance:
+            raise ShortSegment(f"{name}: the ring did not start within {stretch * allowance * 1e9:g} ns")
+        rows = []
+        for index, seg in enumerate(segments):
+            label = f"{name}: range {seg['range']} band {seg['band']} code {seg['code']} offset {seg['offset']:g} V"
+            keys = [f"r{number}{key}{index}" for key in ("a", "b", "c", "hi", "lo", "ir")]
+            if any(key not in values for key in keys):
+                raise ShortSegment(f"{label} was not measured")
+            first, middle, last, high, low, current = (values[key] for key in keys)
+            if last > seg["end"]:
+                raise ShortSegment(f"{label} ran past its segment")
+            if high < SWING * vdd or low > (1 - SWING) * vdd:
+                raise BenchError(f"{label} is not full swing ({low:.3f} to {high:.3f} V)")
+            drift = abs((last - middle) / (middle - first) - 1)
+            if drift > DRIFT_LIMIT:
+                raise BenchError(f"{label} had not settled: its two windows differ by {100 * drift:.2f}%")
+            rows.append({**seg, "f": CYCLES / (last - first), "start_up": start, "drift": drift,
+                         "power": -current * vdd, "swing": (high - low) / vdd})
+        measured.append(rows)
+    return measured
 
 
 # -----------------------------------------------------------------------------
@@ -205,31 +254,55 @@ def band_guess(f8, band, code, offset):
     return f8 * 21.3 / (13.3 + band) * (1 + 0.1 * (code - 128) / 255) * (1 + 0.1 * offset)
 
 
+def sweep_guess(f8, band, code, offset):
+    """Closer estimate from the measured tuning at tt, ss and ff, for the sweep's segment lengths."""
+    return (f8 * (1 + PLAN_BAND_C * 8) / (1 + PLAN_BAND_C * band)
+            * (1 + PLAN_DAC_SPAN * code / 255) / (1 + PLAN_DAC_SPAN * 128 / 255)
+            * (1 + PLAN_KV_LIMIT * math.tanh(offset / PLAN_KV_KNEE)))
+
+
+def range_step(folder, header, netlist, vdd, prefix):
+    """Band 8 at mid code, parked, at each range from its own operating point.
+
+    Range 0 runs first, so that the others' time steps and start allowance
+    follow from it. Returns the rows and the allowance for later runs.
+    """
+    ranges = run(folder, header, netlist, vdd, f"{prefix}range0", [(0, 8, 128, 0.0, RANGE0_FASTEST, RANGE0_SLOWEST)],
+                 RANGE0_ALLOWANCE)
+    allowance = max(START_ALLOWANCE, START_FACTOR * ranges[0]["start_up"])
+    runs = [[(value, 8, 128, 0.0, ranges[0]["f"] * 1.2 ** value)] for value in (1, 2, 3)]
+    ranges += [rows[0] for rows in batch(folder, header, netlist, vdd, f"{prefix}ranges", runs, allowance)]
+    return ranges, allowance
+
+
 def main():
     folder, header, netlist, vdd = environment()
     curves = os.environ.get("RING_CURVES") == "1"
 
-    # range step: band 8 at mid code, parked, each range from its own operating point
-    ranges = []
-    for value in range(4):
-        guess = ranges[0]["f"] * 1.2 ** value if ranges else CENTRE_HZ / 1.3
-        ranges += run(folder, header, netlist, vdd, f"range{value}", [(value, 8, 128, 0.0, guess)])
+    ranges, allowance = range_step(folder, header, netlist, vdd, "")
     chosen = min(ranges, key=lambda row: abs(math.log(row["f"] / CENTRE_HZ)))
     selected, f8 = chosen["range"], chosen["f"]
 
-    # codes 0 and 255 on every band, kv and the ceiling; grouped by speed so each run has its own step
-    points = [(band, code, 0.0) for band in range(16) for code in (0, 255)]
-    points += [(8, 128, -KV_STEP_V), (8, 128, KV_STEP_V), (0, 255, LIMIT_V)]
-    if curves:
-        points += [(band, 128, 0.0) for band in range(16) if band != 8]
-        points += [(band, 255, LIMIT_V) for band in range(1, 16)]
-    points = sorted(set(points), key=lambda point: -band_guess(f8, *point))
-    rows = []
+    # codes 0 and 255 on every band, grouped by speed so each run has its own step;
+    # each run takes code 255 first, then code 0, so its code changes once
+    points = sorted(((band, code, 0.0) for band in range(16) for code in (0, 255)),
+                    key=lambda point: -sweep_guess(f8, *point))
+    runs = []
     for group in range(3):
         share = points[group * len(points) // 3:(group + 1) * len(points) // 3]
-        share.sort(key=lambda point: (point[2] != 0.0, point[2], -point[1], -band_guess(f8, *point)))
-        rows += run(folder, header, netlist, vdd, f"sweep{group}",
-                    [(selected, *point, band_guess(f8, *point)) for point in share])
+        share.sort(key=lambda point: (-point[1], -sweep_guess(f8, *point)))
+        runs.append(share)
+
+    # Each vctrl offset runs from its own operating point. A step of vctrl
+    # through the park resistor settles over some 20 ns (0.3% short of the
+    # ceiling after 12 cycles at ss), longer than a run from the start.
+    runs += [[(8, 128, -KV_STEP_V)], [(8, 128, KV_STEP_V)], [(0, 255, LIMIT_V)]]
+    if curves:
+        runs.append([(band, 128, 0.0) for band in range(16) if band != 8])
+        runs.append([(band, 255, LIMIT_V) for band in range(1, 16)])
+    measured = batch(folder, header, netlist, vdd, "sweep",
+                     [[(selected, *point, sweep_guess(f8, *point)) for point in share] for share in runs], allowance)
+    rows = [row for group in measured for row in group]
     table = {(row["band"], row["code"], row["offset"]): row["f"] for row in rows + [chosen]}
 
     def f(band, code, offset=0.0):
