@@ -69,6 +69,14 @@ xmring_load iring    iring   vdd vdd sky130_fd_pr__pfet_01v8 w=10   l=1 ad=2.9  
 xmdac_load  idac     idac    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=319
 
 * -----------------------------------------------------------------------------
+* Mismatch flag
+* -----------------------------------------------------------------------------
+* The kit's mismatch switch as a node voltage, so that the control section can
+* leave the pump runs out of a mismatch sample, whose row is the balance alone.
+vsample     sample   0       {MC_MM_SWITCH}
+rsample     sample   0       1meg
+
+* -----------------------------------------------------------------------------
 * Start state: pfd held in reset, sense latch reading late
 * -----------------------------------------------------------------------------
 .ic v(xsense.latch_early)=0 v(xsense.latch_late)={vdd}
@@ -80,106 +88,179 @@ let supply = v(vdd)
 set vs = $&supply
 let half = supply/2
 set vhalf = $&half
+let sample = v(sample) gt 0.5
+set mismatch = $&sample
 destroy all
 
 * -----------------------------------------------------------------------------
-* Balance: one REF edge at 5 ns, FB offset by the trial, early read before REF falls
+* Balance: one REF edge at 1 ns, FB offset by the trial, early read 2.2 ns later
 * -----------------------------------------------------------------------------
-* The first two trials check the bracket, the other twelve bisect it to 0.2 ps.
-set low = -400e-12
-set high = 400e-12
-set count = 0
+* The first trial, at zero offset, gives the PFD's own skew from its UP and DN
+* edges. The bracket is centred there, widened eightfold, to 400 ps at most,
+* until its ends read late and early, then bisected to 0.25 ps.
+alter @vrst_ctl[pwl] = [ 0 $vs 0.3n $vs 0.38n 0 ]
+alter @vref_clk[pulse] = [ 0 $vs 1n 80p 80p 9.92n 20n ]
+set phase = 0
+set trial = 0
+set centre = 0
+set half_width = 4e-12
+set low = 0
+set high = 0
+set high_known = 0
+set widen = 0
 set failed = 0
-while $count < 14
-  if $count = 0
-    set trial = $low
-  else
-    if $count = 1
-      set trial = $high
-    else
-      let middle = ($low + $high)/2
-      set trial = $&middle
-    end
-  end
-  let fbdelay = 5e-9 + $trial
+while $phase < 4
+  let fbdelay = 1e-9 + $trial
   set td = $&fbdelay
   alter @vfb_clk[pulse] = [ 0 $vs $td 80p 80p 9.92n 20n ]
-  tran 2p 15.5n 0 10p
-  meas tran trial_level find v(early) at=14.9n
+  tran 2p 3.3n 0 10p
+  meas tran trial_level find v(early) at=3.2n
   let decided = trial_level gt $vhalf
   set decision = $&decided
   echo trial $trial early $decision
-  if $count = 0
-    if $decision = 1
-      set failed = 1
-    end
-  end
-  if $count = 1
-    if $decision = 0
-      set failed = 1
-    end
-  end
-  if $count > 1
-    if $decision = 1
-      set high = $trial
+  if $phase = 0
+    meas tran up_edge when v(up)=$vhalf rise=1
+    meas tran dn_edge when v(dn)=$vhalf rise=1
+    let zero_skew = up_edge - dn_edge
+    set centre = $&zero_skew
+    let next = $centre - $half_width
+    set low = $&next
+    set trial = $low
+    set phase = 1
+  else
+    if $phase = 1
+      if $decision = 1
+        set high = $low
+        set high_known = 1
+        set widen = 1
+      else
+        if $high_known = 1
+          set phase = 3
+        else
+          let next = $centre + $half_width
+          set high = $&next
+          set trial = $high
+          set high_known = 1
+          set phase = 2
+        end
+      end
     else
-      set low = $trial
+      if $phase = 2
+        if $decision = 0
+          set low = $high
+          set widen = 1
+        else
+          set phase = 3
+        end
+      else
+        if $decision = 1
+          set high = $trial
+        else
+          set low = $trial
+        end
+      end
+    end
+    if $widen = 1
+      let at_limit = $half_width ge 400e-12
+      set limit = $&at_limit
+      if $limit = 1
+        set failed = 1
+        set phase = 4
+      else
+        let wider = 8*$half_width
+        let capped = wider gt 400e-12 ? 400e-12 : wider
+        set half_width = $&capped
+        if $phase = 1
+          let next = $centre - $half_width
+          set low = $&next
+          set trial = $low
+        else
+          let next = $centre + $half_width
+          set high = $&next
+          set trial = $high
+        end
+      end
+      set widen = 0
+    end
+    if $phase = 3
+      let gap = $high - $low
+      let wide = gap gt 0.25e-12
+      set open = $&wide
+      if $open = 1
+        let middle = ($low + $high)/2
+        set trial = $&middle
+      else
+        set phase = 4
+      end
     end
   end
   destroy all
-  let count = $count + 1
-  set count = $&count
 end
 
 * -----------------------------------------------------------------------------
 * Pump: net charge of one cycle at -1 ns, 0 and +1 ns
 * -----------------------------------------------------------------------------
 * The area of vctrl - vref after one charge packet is proportional to its
-* charge, so ratios of areas need neither Rp nor Cr. The clocks get a 200 ns
-* period here, so that the area is taken over seven time constants of Rp Cr.
-set index = 0
-foreach trial -1e-9 0 1e-9
-  let fbdelay = 5e-9 + $trial
-  set td = $&fbdelay
-  alter @vref_clk[pulse] = [ 0 $vs 5n 80p 80p 9.92n 200n ]
-  alter @vfb_clk[pulse] = [ 0 $vs $td 80p 80p 9.92n 200n ]
-  tran 2p 110n 0 20p
-  let above = v(vctrl) - v(vref)
-  meas tran area integ above from=4n to=110n
-  let index = $index + 1
-  set index = $&index
-  set area$index = $&area
-  if $index = 2
-    meas tran reset_width trig v(up) val=$vhalf rise=1 targ v(up) val=$vhalf fall=1
-    set pulse = $&reset_width
+* charge, so ratios of areas need neither Rp nor Cr. Each run stops 25 ns after
+* the packet, and the rest of the area is the exponential tail v(T) tau, with
+* tau of Rp Cr taken from the decay of the two outer runs. A mismatch sample
+* skips them.
+if $mismatch = 0
+  alter @vrst_ctl[pwl] = [ 0 $vs 3n $vs 3.08n 0 ]
+  set index = 0
+  foreach trial -1e-9 0 1e-9
+    let fbdelay = 5e-9 + $trial
+    set td = $&fbdelay
+    alter @vref_clk[pulse] = [ 0 $vs 5n 80p 80p 9.92n 200n ]
+    alter @vfb_clk[pulse] = [ 0 $vs $td 80p 80p 9.92n 200n ]
+    tran 2p 30n 0 20p
+    let above = v(vctrl) - v(vref)
+    meas tran window_area integ above from=4n to=30n
+    meas tran level_15 find above at=15n
+    meas tran level_30 find above at=30n
+    let index = $index + 1
+    set index = $&index
+    set window$index = $&window_area
+    set end$index = $&level_30
+    let decay = 15e-9/ln(level_15/level_30)
+    set decay$index = $&decay
+    if $index = 2
+      meas tran reset_width trig v(up) val=$vhalf rise=1 targ v(up) val=$vhalf fall=1
+      set pulse = $&reset_width
+    end
+    destroy all
   end
-  destroy all
+  let tau = ($decay1 + $decay3)/2
+  let area1 = $window1 + $end1*tau
+  let area2 = $window2 + $end2*tau
+  let area3 = $window3 + $end3*tau
 end
 
 * -----------------------------------------------------------------------------
 * Results
 * -----------------------------------------------------------------------------
 if $failed = 1
-  echo the bracket of +-400 ps does not hold the balance point
+  echo a bracket of +-400 ps about the PFD skew does not hold the balance point
 else
   let balance = ($low + $high)/2
   let static_phase_ps = abs(balance)*1e12
   let balance_ps = balance*1e12
-  let area_up = $area3 - $area2
-  let area_dn = $area2 - $area1
-  let pump_mismatch_pct = 200*(area_up - area_dn)/(area_up + area_dn)
-  let zero_area = $area2
-  if zero_area > 0
-    let pump_zero_ps = -1000*zero_area/area_dn
-  else
-    let pump_zero_ps = -1000*zero_area/area_up
-  end
-  let reset_pulse_ps = $pulse*1e12
   print balance_ps
   print static_phase_ps
-  print pump_zero_ps
-  print pump_mismatch_pct
-  print reset_pulse_ps
+  if $mismatch = 0
+    let area_up = area3 - area2
+    let area_dn = area2 - area1
+    let pump_mismatch_pct = 200*(area_up - area_dn)/(area_up + area_dn)
+    if area2 > 0
+      let pump_zero_ps = -1000*area2/area_dn
+    else
+      let pump_zero_ps = -1000*area2/area_up
+    end
+    let reset_pulse_ps = $pulse*1e12
+    print pump_zero_ps
+    print pump_mismatch_pct
+    print reset_pulse_ps
+  end
 end
 .endc
 .end
