@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 export TMPDIR ?= /tmp
 
-.PHONY: setup check test signoff pending loop ring tables plots sweep-detector clean
+.PHONY: setup check test signoff pending loop loop-n16 loop-n24 ring tables plots sweep-detector crossings clean
 
 # -----------------------------------------------------------------------------
 # Set-up and the main job
@@ -21,6 +21,17 @@ loop:
 	mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt | tee build/loop_tt.txt
 	grep -q "^row lock_typical, met" build/loop_tt.txt
+
+# whole transistor loops at the ends of N, each where that end is hardest (about an hour each)
+loop-n16:
+	mkdir -p build
+	LOOP_DIVIDE=16 LOOP_WHOLE=1 $(SIGNOFF) sim $(CONFIG) loop --corner ff --out build/loop_n16_ff | tee build/loop_n16_ff.txt
+	grep -q "^row lock_corners, met" build/loop_n16_ff.txt
+
+loop-n24:
+	mkdir -p build
+	LOOP_DIVIDE=24 LOOP_WHOLE=1 $(SIGNOFF) sim $(CONFIG) loop --corner ss --out build/loop_n24_ss | tee build/loop_n24_ss.txt
+	grep -q "^row lock_corners, met" build/loop_n24_ss.txt
 
 ring:
 	RING_CURVES=1 $(SIGNOFF) sim $(CONFIG) ring --corner tt --at vdd=1.8 --at temp=27
@@ -54,6 +65,10 @@ plots:
 sweep-detector:
 	mkdir -p build/detector_sweep
 	$(PYTHON) benches/detector_sweep.py build/detector_sweep/detector_sweep.csv --folder build/detector_sweep
+
+# every block's shortest bench at the corner crossings, results in build/crossings/results.md
+crossings:
+	$(PYTHON) tools/crossings.py -j 2
 
 clean:
 	rm -rf build

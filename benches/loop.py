@@ -2,16 +2,27 @@
 # =============================================================================
 # loop.py              closed loop on transistors from preset codes
 # =============================================================================
-"""Closed loop at N = 20 from preset codes with a phase error on the reference.
+"""Closed loop on transistors from preset codes, in the two-run form.
 
-Prints settled_error_ps and spur_dbc for the rows, and the preset, the first
-edge error and the run time for the record. `--stop` and `--parked` serve
-the timing runs and the preset check by hand.
+The block fit at the corner (pll/fit.py) gives the loop parameters and the
+preset, and two parked runs of the whole loop correct the code and find the
+first feedback edge after realignment.
 
-Every corner runs whole on transistors. At ff a corner took 35.5 minutes in
-the sign-off run of 2026-12-20, over the 30-minute bound; the specification's
-two-run form needs the fitted loop model, which is not built yet, so this is
-listed in signoff/pending.
+- lock run: ten reference cycles on transistors, started in lock, with the
+  reference stepped 1 ns late at the third. It prints count_errors (feedback
+  periods that are not N ring cycles), correction_sign_ok, its edge errors,
+  and spur_dbc from its last four reference cycles. That window is short
+  (12.5 MHz resolution) and still holds the step's tail, so the figure errs
+  high.
+- settling run: the model's settling run (behavioural ring and dividers,
+  transistor bias, PFD, sense flop and pump) from the loop's preset with the
+  reference 1 ns late gives settled_error_ps.
+- step_error_pct compares the lock run's edge errors after the step with the
+  model's step response at the same corner and N.
+
+`--whole` runs the whole transistor loop alone from its own tuning, as the
+first loop did (the long runs at N = 16 and 24). `--parked` and
+`--lock-only` stop after those runs.
 """
 
 import argparse
@@ -21,12 +32,17 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pll import measure, ngspice, rawfile  # noqa: E402
+import numpy as np  # noqa: E402
 
+from model import loop as model  # noqa: E402
+from pll import fit, measure, ngspice, rawfile  # noqa: E402
+
+# after the model package, which benches/model.py would otherwise shadow
 sys.path.insert(0, str(ROOT / "benches"))
 import ring as ring_bench  # noqa: E402
 
@@ -38,14 +54,49 @@ DIVIDE       = 20
 STEP_SELECT  = 7           # 1/8 LSB a cycle, the acquisition step after the first reversal
 RESET_END    = 5e-9
 FIRST_EDGE   = 10e-9
-RELEASE      = 3           # reference edges held in realignment
-RELEASE_TIME = FIRST_EDGE + RELEASE * PERIOD
-CODE_LOADED  = 40e-9       # parked frequency read from here, after two REF edges at the preset
-PHASE_ERROR  = 1e-9        # reference late by this after release
+CODE_LOADED  = 40e-9       # whole form: parked frequency read from here, after two REF edges at the preset
+PHASE_ERROR  = 1e-9        # reference late by this after release, or at the step
 STOP         = 0.8e-6
 STEPS_CYCLE  = 50
 SETTLE       = 16
+LOCK_CYCLES  = 10          # compared reference edges in the lock run
+STEP_CYCLE   = 2           # the third compared edge is the first one late
+SPUR_CYCLES  = 4
+LOCK_TAIL    = 3e-9        # the lock run ends this long after its last reference edge
 KIT_CELLS    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+TOP          = {"file": ROOT / "spice/pll_top.spice", "name": "pll_top", "supplies": []}
+
+
+class Form(NamedTuple):
+    """How a run starts: reference edges held in realignment, bias filter bypass and matrix solver.
+
+    bypass: 0 filters engaged from the operating point, 1 bypassed until one
+    cycle before release, 2 bypassed throughout (as loop_logic reads it).
+    """
+    release: int
+    bypass: int
+    klu: bool
+
+    @property
+    def release_time(self):
+        return FIRST_EDGE + self.release * PERIOD
+
+    @property
+    def first_compared(self):
+        return FIRST_EDGE + (self.release + 1) * PERIOD
+
+
+# The whole runs keep the first loop's form. The lock run starts from the
+# operating point, where the codes are already at their presets, so it can
+# release on the second reference edge. Its bias filters stay bypassed, since
+# a filter engaged at the operating point drifts the ring by 0.05% in 100 ns
+# (a parked run at tt) while it settles to the running ring over microseconds.
+# The filters sit outside the loop's path, so its dynamics are unchanged.
+# KLU runs the lock run at ff in two thirds of the time. Every run that
+# places the reference for another must use the same solver, since the
+# solver alone has moved the first feedback edge by a ring cycle.
+WHOLE = Form(release=3, bypass=1, klu=False)
+LOCK  = Form(release=1, bypass=2, klu=True)
 
 
 # -----------------------------------------------------------------------------
@@ -54,20 +105,21 @@ KIT_CELLS    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/
 OUTPUTS = ([f"code{bit}" for bit in range(7, -1, -1)] + [f"band{bit}" for bit in range(3, -1, -1)]
            + ["range1", "range0", "park", "fb_rst"] + [f"pdiv{bit}" for bit in range(2, -1, -1)]
            + [f"sdiv{bit}" for bit in range(2, -1, -1)] + ["fast"])
+LOGIC_SOURCES = ["loop_core.sv", "sign_capture.sv", "integral_path.sv", "divider_ratio.sv"]
 
 
-def start_levels(preset):
+def start_levels(preset, divide, bypass):
     """Each output's level at the operating point, as loop_logic encodes it."""
     code, band, ring_range = preset
     bits = [(code >> bit) & 1 for bit in range(7, -1, -1)] + [(band >> bit) & 1 for bit in range(3, -1, -1)]
     bits += [(ring_range >> 1) & 1, ring_range & 1, 1, 1]
-    bits += [((DIVIDE // 4) >> bit) & 1 for bit in range(2, -1, -1)] + [((DIVIDE % 4) >> bit) & 1 for bit in range(2, -1, -1)]
-    return bits + [1]
+    bits += [((divide // 4) >> bit) & 1 for bit in range(2, -1, -1)] + [((divide % 4) >> bit) & 1 for bit in range(2, -1, -1)]
+    return bits + [int(bypass != 0)]
 
 
 def compile_logic(folder):
     """loop_core and its driver, built into the run folder for d_cosim."""
-    sources = [str(ROOT / "benches/loop_logic.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    sources = [str(ROOT / "benches/loop_logic.sv")] + [str(ROOT / "rtl" / name) for name in LOGIC_SOURCES]
     done = subprocess.run(["iverilog", "-g2012", "-s", "loop_logic", "-o", str(folder / "loop_logic.vvp"), *sources],
                           capture_output=True, text=True)
     if done.returncode:
@@ -77,37 +129,44 @@ def compile_logic(folder):
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
-def reference_source(vdd, stop, shift_from, shift):
-    """Reference edges every 20 ns; those from edge shift_from on come `shift` later."""
+def reference_edge(edge, shifts):
+    """Time of reference edge `edge`; each (from_edge, shift) moves that edge and those after it."""
+    return FIRST_EDGE + edge * PERIOD + sum(shift for start, shift in shifts if edge >= start)
+
+
+def reference_source(vdd, stop, shifts):
+    """Reference edges every 20 ns, moved by `shifts`."""
     points = ["0 0"]
     edge = 0
-    while True:
-        start = FIRST_EDGE + edge * PERIOD + (shift if edge >= shift_from else 0.0)
-        if start + PERIOD > stop + PERIOD:
-            break
+    while reference_edge(edge, shifts) < stop:
+        start = reference_edge(edge, shifts)
         fall = start + PERIOD / 2
         points.append(f"{start:.12g} 0 {start + EDGE:.12g} {vdd:g} {fall:.12g} {vdd:g} {fall + EDGE:.12g} 0")
         edge += 1
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(header, netlist, vdd, preset, stop, shift, parked):
+def deck(header, netlist, vdd, preset, stop, shifts, parked, divide, form, top=TOP, saves=()):
     code, band, ring_range = preset
-    args = [f"+preset_code={code}", f"+preset_band={band}", f"+preset_range={ring_range}", f"+n={DIVIDE}",
+    args = [f"+preset_code={code}", f"+preset_band={band}", f"+preset_range={ring_range}", f"+n={divide}",
             f"+step_select={STEP_SELECT}",
-            f"+release_cycle={RELEASE}", f"+stay_parked={int(parked)}"]
-    step = 1 / (STEPS_CYCLE * DIVIDE * F_REF)
+            f"+release_cycle={form.release}", f"+stay_parked={int(parked)}", f"+bypass={int(form.bypass)}"]
+    step = 1 / (STEPS_CYCLE * divide * F_REF)
+    supplies = [f"vdd_{block}" for block in top["supplies"]]
     lines = [
         "* closed loop on transistors",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{ROOT}/spice/pll_top.spice"',
+        f'.include "{top["file"]}"',
         f'.include "{KIT_CELLS}"',
         "",
         "vsup vdd 0 {vdd}",
+    ]
+    lines += [f"v{supply} {supply} 0 {{vdd}}" for supply in supplies]
+    lines += [
         "",
         "* reference through its source impedance and a clock buffer",
-        f"vref_source ref_source 0 {reference_source(vdd, stop, RELEASE + 1, shift)}",
+        f"vref_source ref_source 0 {reference_source(vdd, stop, shifts)}",
         f"rref_source ref_source ref_pin {SOURCE_OHM}",
         "xref_buffer ref_pin 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4",
         "cw_ref_pin ref_pin 0 5f",
@@ -131,7 +190,7 @@ def deck(header, netlist, vdd, preset, stop, shift, parked):
         "",
         "* logic outputs through kit buffers, or inverters where the start level is 1",
     ]
-    for name, level in zip(OUTPUTS, start_levels(preset)):
+    for name, level in zip(OUTPUTS, start_levels(preset, divide, form.bypass)):
         cell = "sky130_fd_sc_hd__inv_2" if level else "sky130_fd_sc_hd__buf_2"
         lines.append(f"x{name}_buffer {name}_logic 0 0 vdd vdd {name} {cell}")
         lines.append(f"cw_{name} {name} 0 5f")
@@ -139,9 +198,9 @@ def deck(header, netlist, vdd, preset, stop, shift, parked):
         "xtie 0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1",
         "",
         "* analog core",
-        "xpll vdd 0 ref fb_rst park tie_high fast tie_high tie_low",
+        f"xpll {' '.join(supplies)} vdd 0 ref fb_rst park tie_high fast tie_high tie_low",
         "+ code0 code1 code2 code3 code4 code5 code6 code7 band0 band1 band2 band3 range0 range1",
-        "+ pdiv0 pdiv1 pdiv2 sdiv0 sdiv1 sdiv2 early fb clk_out mon vctrl pll_top",
+        f"+ pdiv0 pdiv1 pdiv2 sdiv0 sdiv1 sdiv2 early fb clk_out mon vctrl {top['name']}",
         "",
         "* next stages",
         "xclk_load clk_out 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_16",
@@ -150,12 +209,12 @@ def deck(header, netlist, vdd, preset, stop, shift, parked):
         "cw_mon_q mon_q 0 2f",
         "cw_clk_load clk_load 0 5f",
         "",
-        ".option method=trap",
+        ".option method=trap" + (" klu" if form.klu else ""),
         ".control",
         "set num_threads=1",
         f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
         "write loop.raw v(ref) v(fb) v(clk_out) v(vctrl) v(xpll.vref) v(early) "
-        + " ".join(f"v(code{bit})" for bit in range(8)),
+        + " ".join(f"v(code{bit})" for bit in range(8)) + "".join(f" {name}" for name in saves),
         "rusage totiter traniter tranpoints trantime",
         ".endc",
         ".end",
@@ -166,19 +225,43 @@ def deck(header, netlist, vdd, preset, stop, shift, parked):
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
-def figures(raw, vdd):
-    data = rawfile.read_raw(raw)
+def compared_edges(data, vdd, form, tail=PERIOD / 2):
+    """Reference edges from the first compared one to `tail` before the end, and the FB edges.
+
+    A feedback edge that would come after the record's end is missing, so
+    edge_errors raises for its reference edge.
+    """
     time_axis = data["time"]
     ref_edges = measure.edges(time_axis, data["v(ref)"], vdd / 2)
     fb_edges = measure.edges(time_axis, data["v(fb)"], vdd / 2)
-    start = FIRST_EDGE + (RELEASE + 1) * PERIOD
-    ref_edges = ref_edges[(ref_edges > start) & (ref_edges < time_axis[-1] - PERIOD / 2)]
+    ref_edges = ref_edges[(ref_edges > form.first_compared - PERIOD / 2) & (ref_edges < time_axis[-1] - tail)]
+    return ref_edges, fb_edges
+
+
+def whole_figures(raw, vdd, form):
+    data = rawfile.read_raw(raw)
+    ref_edges, fb_edges = compared_edges(data, vdd, form)
     errors = measure.edge_errors(ref_edges, fb_edges)
     settled = measure.settled_error(ref_edges, fb_edges, SETTLE)
-    out_edges = measure.edges(time_axis, data["v(clk_out)"], vdd / 2)
+    out_edges = measure.edges(data["time"], data["v(clk_out)"], vdd / 2)
     window = out_edges[out_edges > ref_edges[-SETTLE - 1]]
     spur = measure.spur_dbc(window, F_REF)
-    return errors, settled, spur, data
+    return errors, settled, spur
+
+
+def lock_figures(raw, vdd):
+    """Edge errors, ring cycles per feedback period, and the spur of the lock run's last cycles."""
+    data = rawfile.read_raw(raw)
+    ref_edges, fb_edges = compared_edges(data, vdd, LOCK, LOCK_TAIL / 2)
+    if ref_edges.size != LOCK_CYCLES:
+        raise measure.MeasureError(f"lock run holds {ref_edges.size} compared reference edges, not {LOCK_CYCLES}")
+    errors = measure.edge_errors(ref_edges, fb_edges)
+    out_edges = measure.edges(data["time"], data["v(clk_out)"], vdd / 2)
+    paired = fb_edges[np.searchsorted(fb_edges, ref_edges - PERIOD / 2)]
+    counts = measure.cycle_counts(out_edges, paired)
+    window = out_edges[out_edges > ref_edges[-SPUR_CYCLES - 1]]
+    spur = measure.spur_dbc(window, F_REF)
+    return errors, counts, spur
 
 
 # -----------------------------------------------------------------------------
@@ -213,73 +296,230 @@ def tune(folder, header, netlist, vdd, target):
     return {"range": selected, "band": band, "code": code, "f_check": check, "lsb_pct": 100 * slope / target}
 
 
-def parked_run(folder, header, netlist, vdd, preset, name):
-    """Whole loop with the pump parked; returns the ring's frequency and the first feedback edge."""
-    ngspice.run(folder, name, deck(header, netlist, vdd, preset, RELEASE_TIME + 2 * PERIOD, 0.0, True), minutes=30)
+def parked_run(folder, header, netlist, vdd, preset, name, divide, form, stop, parked=True, shifts=(), top=TOP):
+    """Whole loop to `stop`, the pump parked unless told; returns the output, feedback and reference edges."""
+    ngspice.run(folder, name, deck(header, netlist, vdd, preset, stop, list(shifts), parked, divide, form, top),
+                minutes=30)
     data = rawfile.read_raw(folder / "loop.raw")
-    out_edges = measure.edges(data["time"], data["v(clk_out)"], vdd / 2)
-    parked = measure.frequency(out_edges[(out_edges > CODE_LOADED) & (out_edges < RELEASE_TIME + PERIOD)])
-    fb_edges = measure.edges(data["time"], data["v(fb)"], vdd / 2)
-    fb_edges = fb_edges[fb_edges > RELEASE_TIME]
+    return [measure.edges(data["time"], data[name], vdd / 2) for name in ("v(clk_out)", "v(fb)", "v(ref)")]
+
+
+def first_feedback(fb_edges, form):
+    fb_edges = fb_edges[fb_edges > form.release_time]
     if fb_edges.size == 0:
-        raise ngspice.SimulationError("no feedback edge within two reference periods of realignment")
-    return parked, fb_edges[0]
+        raise ngspice.SimulationError("no feedback edge after realignment in the parked run")
+    return fb_edges[0]
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stop", type=float, default=STOP)
-    parser.add_argument("--preset", nargs=3, type=int, metavar=("CODE", "BAND", "RANGE"))
-    parser.add_argument("--parked", action="store_true", help="stop after the parked run")
-    options = parser.parse_args()
-    folder, header, netlist, vdd = ngspice.environment()
-    compile_logic(folder)
+def tuned_preset(folder, header, netlist, vdd, divide, preset):
     started = time.time()
-    if options.preset:
-        preset = tuple(options.preset)
-    else:
-        tuned = tune(folder, header, netlist, vdd, DIVIDE * F_REF)
+    tuned = None
+    if preset is None:
+        tuned = tune(folder, header, netlist, vdd, divide * F_REF)
         preset = (tuned["code"], tuned["band"], tuned["range"])
         print(f"preset_code = {tuned['code']}")
         print(f"preset_band = {tuned['band']}")
         print(f"preset_range = {tuned['range']}")
         print(f"dac_lsb_pct = {tuned['lsb_pct']:.4g}")
     print(f"tune_minutes = {(time.time() - started) / 60:.2f}")
+    return preset, tuned
 
-    # The parked run runs the whole loop with the pump parked. It gives the
-    # ring's frequency at the preset with every real load on the ring, which
-    # corrects the code, and the first feedback edge after realignment, so
-    # that the reference can be placed PHASE_ERROR after it.
+
+def corrected(preset, tuned, parked, target):
+    """The code that brings the parked frequency to the target, by the tuning's DAC slope."""
+    code = min(255, max(0, preset[0] + round((target / parked - 1) * 100 / tuned["lsb_pct"])))
+    print(f"loop_code = {code}")
+    return (code, *preset[1:])
+
+
+def start_whole(folder, header, netlist, vdd, divide, preset=None):
+    """Tuning and one parked run, in the first loop's form; returns the preset and the reference shift.
+
+    The parked run gives the ring's frequency at the preset with every real load
+    on the ring, which corrects the code, and the first feedback edge after
+    realignment, scaled to the corrected code.
+    """
+    preset, tuned = tuned_preset(folder, header, netlist, vdd, divide, preset)
     started = time.time()
-    target = DIVIDE * F_REF
-    parked, first_feedback = parked_run(folder, header, netlist, vdd, preset, "parked")
+    target = divide * F_REF
+    out_edges, fb_edges, _ = parked_run(folder, header, netlist, vdd, preset, "parked", divide, WHOLE,
+                                        WHOLE.release_time + 2 * PERIOD)
+    parked = measure.frequency(out_edges[(out_edges > CODE_LOADED) & (out_edges < WHOLE.release_time + PERIOD)])
+    feedback = first_feedback(fb_edges, WHOLE)
     print(f"parked_ghz = {parked / 1e9:.5f}")
-    print(f"first_feedback_ns = {(first_feedback - RELEASE_TIME) * 1e9:.3f}")
-    if not options.preset:
-        code = min(255, max(0, preset[0] + round((target / parked - 1) * 100 / tuned["lsb_pct"])))
-        preset = (code, *preset[1:])
-        # the first feedback edge comes a fixed number of ring cycles after release
-        first_feedback = RELEASE_TIME + (first_feedback - RELEASE_TIME) * parked / target
-        print(f"loop_code = {code}")
-    shift = first_feedback + PHASE_ERROR - (FIRST_EDGE + (RELEASE + 1) * PERIOD)
+    print(f"first_feedback_ns = {(feedback - WHOLE.release_time) * 1e9:.3f}")
+    if tuned:
+        preset = corrected(preset, tuned, parked, target)
+        feedback = WHOLE.release_time + (feedback - WHOLE.release_time) * parked / target
     print(f"parked_minutes = {(time.time() - started) / 60:.2f}")
+    return preset, feedback - WHOLE.first_compared
+
+
+def start_in_lock(folder, header, netlist, vdd, divide, preset, lsb_pct, top=TOP):
+    """A parked run for the frequency at `preset`, and a run to the first feedback edge at the corrected code.
+
+    The first feedback edge after realignment depends on where the ring's phase
+    falls at release, which a changed code moves, and on the pump's kick as it
+    leaves park, so it is taken from a run at the loop's own code with the pump
+    released as in the lock run. Its reference is held back half a period, so
+    the detector does nothing before that edge. With lsb_pct None the preset
+    is used as given. Returns the loop's preset and the reference shift that
+    puts the first compared reference edge on that feedback edge.
+
+    Both runs take the same top as the run they prepare: where the release
+    falls close to a ring edge, the mere order of the circuit's equations has
+    moved the first feedback edge by over half a ring cycle.
+    """
+    started = time.time()
+    if lsb_pct:
+        out_edges, _, _ = parked_run(folder, header, netlist, vdd, preset, "frequency", divide, LOCK,
+                                     FIRST_EDGE + PERIOD, top=top)
+        parked = measure.frequency(out_edges[out_edges > FIRST_EDGE])
+        print(f"parked_ghz = {parked / 1e9:.5f}")
+        preset = corrected(preset, {"lsb_pct": lsb_pct}, parked, divide * F_REF)
+    out_edges, fb_edges, ref_edges = parked_run(folder, header, netlist, vdd, preset, "placement", divide, LOCK,
+                                                LOCK.release_time + 1.3 * PERIOD, False, [(LOCK.release + 1, PERIOD / 2)],
+                                                top)
+    feedback = first_feedback(fb_edges, LOCK)
+
+    # the reference buffer's delay, from the source's edges to the detector's input
+    sources = np.array([reference_edge(edge, []) for edge in range(LOCK.release + 1)])
+    if ref_edges.size < sources.size:
+        raise ngspice.SimulationError("the placement run lost a reference edge before release")
+    delay = float(np.mean(ref_edges[:sources.size] - sources))
+    print(f"reference_delay_ps = {delay * 1e12:.1f}")
+    before = out_edges[(out_edges > FIRST_EDGE) & (out_edges < LOCK.release_time)]
+    print(f"loop_parked_ghz = {measure.frequency(before) / 1e9:.5f}")
+    print(f"first_feedback_ns = {(feedback - LOCK.release_time) * 1e9:.3f}")
+    print(f"parked_minutes = {(time.time() - started) / 60:.2f}")
+    return preset, feedback - delay - LOCK.first_compared
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+def whole_run(folder, header, netlist, vdd, preset, placed, divide, form, stop, minutes):
+    """The whole transistor loop to `stop`, the reference 1 ns late from the first compared edge."""
+    started = time.time()
+    shifts = [(form.release + 1, placed + PHASE_ERROR)]
+    ngspice.run(folder, "loop", deck(header, netlist, vdd, preset, stop, shifts, False, divide, form), minutes=minutes)
+    print(f"loop_minutes = {(time.time() - started) / 60:.2f}")
+    errors, settled, spur = whole_figures(folder / "loop.raw", vdd, form)
+    print("whole run edge errors, ps: " + " ".join(f"{value * 1e12:.0f}" for value in errors))
+    print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
+    return settled, spur
+
+
+def lock_run(folder, header, netlist, vdd, preset, placed, divide):
+    """Ten reference cycles on transistors from lock, the reference 1 ns late from the third."""
+    started = time.time()
+    shifts = [(LOCK.release + 1, placed), (LOCK.release + 1 + STEP_CYCLE, PHASE_ERROR)]
+    stop = reference_edge(LOCK.release + LOCK_CYCLES, shifts) + LOCK_TAIL
+    ngspice.run(folder, "lock", deck(header, netlist, vdd, preset, stop, shifts, False, divide, LOCK), minutes=30)
+    print(f"lock_minutes = {(time.time() - started) / 60:.2f}")
+    errors, counts, spur = lock_figures(folder / "loop.raw", vdd)
+    print("lock run edge errors, ps: " + " ".join(f"{value * 1e12:.0f}" for value in errors))
+    print("lock run ring cycles per feedback period: " + " ".join(str(count) for count in counts))
+    return errors, counts, spur
+
+
+# -----------------------------------------------------------------------------
+# Settling run and step response from the loop model
+# -----------------------------------------------------------------------------
+def fitted(folder, header, netlist, vdd, divide):
+    """The fitted loop parameters at this corner and N, and the preset that the fit's ring law gives."""
+    started = time.time()
+    params = fit.fit(folder / "fit", header, netlist, vdd, divide)
+    preset = (int(params["lock_code"]), int(params["lock_band"]), int(params["ring_range_selected"]))
+    print(f"fit_minutes = {(time.time() - started) / 60:.2f}")
+    print(f"preset_code = {preset[0]}")
+    print(f"preset_band = {preset[1]}")
+    print(f"preset_range = {preset[2]}")
+    print(f"dac_lsb_pct = {100 * params['dac_lsb_frac']:.4g}")
+    return params, preset
+
+
+def settling(folder, header, netlist, vdd, params, preset):
+    """Largest |FB - REF| over the model settling run's last cycles, from the loop's preset, 1 ns late."""
+    started = time.time()
+    (folder / "settling").mkdir(exist_ok=True)
+    errors = np.asarray(model.settling_run(folder / "settling", header, netlist, vdd, params, preset, PHASE_ERROR))
+    print(f"settling_minutes = {(time.time() - started) / 60:.2f}")
+    print("settling run edge errors, ps: " + " ".join(f"{value * 1e12:.0f}" for value in errors))
+    if errors.size < 2 * SETTLE:
+        raise measure.MeasureError(f"settling run gave {errors.size} edge errors, need {2 * SETTLE}")
+    return float(np.max(np.abs(errors[-SETTLE:])))
+
+
+def step_agreement(folder, params, divide, response):
+    """step_error_pct of the lock run's response against the model's step response at this corner and N."""
+    (folder / "step").mkdir(exist_ok=True)
+    modelled = np.asarray(model.step_response(folder / "step", params, divide, PHASE_ERROR))
+    print("model step response, ps: " + " ".join(f"{value * 1e12:.0f}" for value in modelled))
+    if modelled.size < response.size:
+        raise measure.MeasureError(f"model step response has {modelled.size} edges, the lock run {response.size}")
+    return measure.step_error_pct(response, modelled[:response.size], PHASE_ERROR)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    # LOOP_DIVIDE and LOOP_WHOLE serve the make targets, which run the bench through signoff
+    parser.add_argument("--divide", type=int, default=int(os.environ.get("LOOP_DIVIDE", DIVIDE)),
+                        choices=range(16, 25), metavar="N")
+    parser.add_argument("--whole", action="store_true", default=os.environ.get("LOOP_WHOLE") == "1",
+                        help="the whole transistor loop alone, as the first loop ran")
+    parser.add_argument("--stop", type=float, default=STOP, help="end of the whole run, s")
+    parser.add_argument("--loop-minutes", type=float, default=60, help="time-out of the whole run")
+    parser.add_argument("--preset", nargs=3, type=int, metavar=("CODE", "BAND", "RANGE"))
+    parser.add_argument("--parked", action="store_true", help="stop after the parked runs")
+    parser.add_argument("--lock-only", action="store_true", help="stop after the lock run")
+    options = parser.parse_args()
+    folder, header, netlist, vdd = ngspice.environment()
+    compile_logic(folder)
+    preset = tuple(options.preset) if options.preset else None
+
+    if options.whole:
+        preset, placed = start_whole(folder, header, netlist, vdd, options.divide, preset)
+        if options.parked:
+            return 0
+        settled, spur = whole_run(folder, header, netlist, vdd, preset, placed, options.divide, WHOLE, options.stop,
+                                  options.loop_minutes)
+        print(f"settled_error_ps = {settled * 1e12:.1f}")
+        print(f"spur_dbc = {spur:.1f}")
+        return 0
+
+    # fit, then the parked runs at the fit's preset
+    params, fitted_preset = fitted(folder, header, netlist, vdd, options.divide)
+    lsb_pct = None if preset else 100 * params["dac_lsb_frac"]
+    preset, placed = start_in_lock(folder, header, netlist, vdd, options.divide, preset or fitted_preset, lsb_pct)
     if options.parked:
         return 0
 
-    started = time.time()
-    ngspice.run(folder, "loop", deck(header, netlist, vdd, preset, options.stop, shift, False), minutes=60)
-    print(f"loop_minutes = {(time.time() - started) / 60:.2f}")
-    errors, settled, spur, data = figures(folder / "loop.raw", vdd)
-    print("edge errors, ps: " + " ".join(f"{value * 1e12:.0f}" for value in errors))
-    print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
-    print(f"settled_error_ps = {settled * 1e12:.1f}")
+    # lock run
+    errors, counts, spur = lock_run(folder, header, netlist, vdd, preset, placed, options.divide)
+    response = errors[STEP_CYCLE:] - errors[STEP_CYCLE - 1]
+    count_errors = measure.count_errors(counts, options.divide)
+    sign_ok = measure.corrects_toward_zero(response, PHASE_ERROR)
+    print("lock run step response, ps: " + " ".join(f"{value * 1e12:.0f}" for value in response))
+    print(f"count_errors = {count_errors}")
+    print(f"correction_sign_ok = {int(sign_ok)}")
     print(f"spur_dbc = {spur:.1f}")
+    if options.lock_only:
+        return 0
+
+    # settling run and the step comparison, on the model
+    print(f"settled_error_ps = {settling(folder, header, netlist, vdd, params, preset) * 1e12:.1f}")
+    print(f"step_error_pct = {step_agreement(folder, params, options.divide, response):.1f}")
+
+    if count_errors or not sign_ok:
+        print("loop bench failed: the lock run miscounts or corrects the wrong way", file=sys.stderr)
+        return 1
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ngspice.SimulationError, measure.MeasureError, ring_bench.BenchError) as error:
+    except (ngspice.SimulationError, measure.MeasureError, ring_bench.BenchError, RuntimeError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -19,6 +19,7 @@ module loop_logic (
     logic [3:0]  step_select   = 4'd7;
     logic [15:0] release_cycle = 16'd3;
     logic        stay_parked   = 1'b0;
+    logic [1:0]  bypass        = 2'd1;
     logic [15:0] cycle;
     logic        realign_request;
     logic        power_on = 1'b1;
@@ -46,8 +47,9 @@ module loop_logic (
         void'($value$plusargs("step_select=%d", step_select));
         void'($value$plusargs("release_cycle=%d", release_cycle));
         void'($value$plusargs("stay_parked=%d", stay_parked));
-        $display("loop_logic code %0d band %0d range %0d n %0d step %0d release %0d parked %0d",
-                 preset_code, preset_band, preset_range, n, step_select, release_cycle, stay_parked);
+        void'($value$plusargs("bypass=%d", bypass));
+        $display("loop_logic code %0d band %0d range %0d n %0d step %0d release %0d parked %0d bypass %0d",
+                 preset_code, preset_band, preset_range, n, step_select, release_cycle, stay_parked, bypass);
     end
 
     // -------------------------------------------------------------------------
@@ -71,13 +73,18 @@ module loop_logic (
 
     assign realign_request = cycle < release_cycle;
 
-    // The bias mirror filters are bypassed while the codes settle after reset,
-    // as the start-up sequencer does, and engaged one cycle before release.
+    // Bias mirror filter bypass: 0 engaged from the operating point; 1 bypassed
+    // while the codes settle after reset, as the start-up sequencer does, and
+    // engaged one cycle before release; 2 bypassed throughout. Engaging the
+    // filters moves the ring by about 0.1% and a filter engaged at the operating
+    // point drifts by 0.05% in 100 ns, as it settles over microseconds to the
+    // running ring, so a run of a few reference cycles from lock keeps them
+    // bypassed.
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n)
-            fast <= 1'b1;
+            fast <= bypass != 2'd0;
         else
-            fast <= cycle + 16'd1 < release_cycle;
+            fast <= bypass == 2'd2 || (bypass == 2'd1 && cycle + 16'd1 < release_cycle);
     end
 
     loop_core core (
@@ -114,7 +121,7 @@ module loop_logic (
     // kicked the DAC reference node, which then settled over 300 ns and moved
     // the ring by 0.7% during the run.
     assign levels       = {code, band, range, park, fb_rst, p, s, fast};
-    assign start_levels = {preset_code, preset_band, preset_range, 1'b1, 1'b1, n[4:2], 1'b0, n[1:0], 1'b1};
+    assign start_levels = {preset_code, preset_band, preset_range, 1'b1, 1'b1, n[4:2], 1'b0, n[1:0], bypass != 2'd0};
     assign drive        = (cycle == 16'd0) ? 23'd0 : levels ^ start_levels;
 
 endmodule

@@ -151,6 +151,61 @@ def settled_error(reference_edges, feedback_edges, cycles=16):
 
 
 # -----------------------------------------------------------------------------
+# Count and step response
+# -----------------------------------------------------------------------------
+
+def cycle_counts(fast_edges, slow_edges):
+    """Fast edges in each interval [slow k, slow k + 1), for a divided clock against its source."""
+    fast = _edge_list("fast edges", fast_edges, 2)
+    slow = _edge_list("slow edges", slow_edges, 2)
+    if fast[0] > slow[0] or fast[-1] < slow[-1]:
+        raise MeasureError("the fast edges do not span the slow edges, so the first or last count is unknown")
+    index = np.searchsorted(fast, slow, side="left")
+    return np.diff(index)
+
+
+def count_errors(counts, divide):
+    """Periods whose count is not `divide`."""
+    divide = _count("divide", divide, 1)
+    counts = _series("counts", counts, 1)
+    return int(np.count_nonzero(counts != divide))
+
+
+def corrects_toward_zero(response, step, moves=2):
+    """True when a step response starts against the step and its next `moves` edges each come closer to zero.
+
+    `response` holds FB - REF edge errors from the first late reference edge on, less the error just before
+    the step. A reference late by `step` makes the first error near -step, and a loop of the right sign
+    shrinks it from there without crossing zero.
+    """
+    moves = _count("moves", moves, 1)
+    response = _series("response", response, moves + 1)
+    if not (isinstance(step, (int, float, np.number)) and math.isfinite(step) and step != 0):
+        raise MeasureError(f"step must be a non-zero number, got {step!r}")
+    if response[0] * step >= 0 or abs(response[0]) < abs(step) / 2:
+        return False
+    for before, after in zip(response[:moves], response[1:moves + 1]):
+        if after * before <= 0 or abs(after) >= abs(before):
+            return False
+    return True
+
+
+def step_error_pct(measured, modelled, step):
+    """Largest difference of two step responses, edge by edge, as a percentage of the step.
+
+    Both hold FB - REF edge errors from the first edge after the step on, each less its own error
+    before the step, over the same edges.
+    """
+    measured = _series("measured response", measured, 2)
+    modelled = _series("modelled response", modelled, 2)
+    if measured.size != modelled.size:
+        raise MeasureError(f"measured response has {measured.size} edges, modelled {modelled.size}")
+    if not (isinstance(step, (int, float, np.number)) and math.isfinite(step) and step != 0):
+        raise MeasureError(f"step must be a non-zero number, got {step!r}")
+    return float(100 * np.max(np.abs(modelled - measured)) / abs(step))
+
+
+# -----------------------------------------------------------------------------
 # Reference spur
 # -----------------------------------------------------------------------------
 
@@ -188,6 +243,21 @@ def spur_dbc(edge_times, f_ref):
     beta = 2 * np.pi / slope * math.hypot(solution[2], solution[3])
     with np.errstate(divide="ignore"):
         return float(20 * np.log10(beta / 2))
+
+
+# -----------------------------------------------------------------------------
+# Average
+# -----------------------------------------------------------------------------
+
+def average(time, value, start, stop):
+    """Time-weighted mean of a sampled waveform over [start, stop], linear between samples."""
+    time, value = _waveform(time, value)
+    if not (math.isfinite(start) and math.isfinite(stop) and start < stop) or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the record {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    level = np.interp(grid, time, value)
+    return float(np.sum((level[1:] + level[:-1]) * np.diff(grid)) / 2 / (stop - start))
 
 
 # -----------------------------------------------------------------------------

@@ -9,8 +9,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pll.measure import (MeasureError, edge_errors, edges, frequency, period, settle_time, settled_error, spur_dbc,
-                         worst)
+from pll.measure import (MeasureError, average, corrects_toward_zero, count_errors, cycle_counts, edge_errors, edges, frequency,
+                         period, settle_time, settled_error, spur_dbc, step_error_pct, worst)
 
 PERIOD = 1e-9
 F_REF = 50e6
@@ -280,3 +280,141 @@ def test_settle_time_fails_when_not_settled_or_window_outside():
         settle_time(time, np.zeros(101), 0.0, 0.18, 0.0, 2e-9)
     with pytest.raises(MeasureError):
         settle_time(time, np.full(101, np.nan), 0.0, 0.18, 0.0, 1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Count and step response
+# -----------------------------------------------------------------------------
+
+def divided(count=200, divide=20, period=1e-9, offset=0.3e-9, drop=None):
+    """A fast clock and every `divide`-th edge of it, delayed by `offset`; `drop` removes one fast edge."""
+    fast = 1e-9 + np.arange(count) * period
+    slow = fast[::divide][1:-1] + offset
+    if drop is not None:
+        fast = np.delete(fast, drop)
+    return fast, slow
+
+
+def test_divided_clock_counts_its_ratio():
+    fast, slow = divided()
+    counts = cycle_counts(fast, slow)
+    assert counts.size == slow.size - 1
+    assert np.all(counts == 20)
+    assert count_errors(counts, 20) == 0
+    assert count_errors(counts, 10) == counts.size
+
+
+def test_missing_fast_edge_gives_one_count_error():
+    fast, slow = divided(drop=75)
+    counts = cycle_counts(fast, slow)
+    assert count_errors(counts, 20) == 1
+    assert sorted(set(counts)) == [19, 20]
+
+
+def test_half_rate_divider_reads_double_count():
+    fast, _ = divided()
+    slow = fast[::40][1:-1] + 0.3e-9
+    assert np.all(cycle_counts(fast, slow) == 40)
+
+
+def test_fast_clock_not_spanning_the_divider_fails():
+    fast, slow = divided()
+    with pytest.raises(MeasureError, match="span"):
+        cycle_counts(fast[30:], slow)
+
+
+def step_response(step=1e-9, pole=0.35, cycles=8):
+    """FB - REF errors after a reference late by step: -step, shrinking by exp(-pole) a cycle."""
+    return -step * np.exp(-pole * np.arange(cycles))
+
+
+def test_right_sign_correction_is_seen():
+    assert corrects_toward_zero(step_response(), 1e-9)
+
+
+def test_wrong_sign_correction_is_caught():
+    growing = -1e-9 * np.exp(0.35 * np.arange(8))
+    assert not corrects_toward_zero(growing, 1e-9)
+
+
+def test_step_seen_with_the_wrong_sign_is_caught():
+    assert not corrects_toward_zero(-step_response(), 1e-9)
+    assert corrects_toward_zero(-step_response(), -1e-9)
+
+
+def test_overshoot_past_zero_is_not_a_plain_correction():
+    ringing = -1e-9 * np.array([1.0, -0.4, 0.2, -0.1])
+    assert not corrects_toward_zero(ringing, 1e-9)
+
+
+def test_step_that_never_arrived_is_caught():
+    assert not corrects_toward_zero(0.1 * step_response(), 1e-9)
+
+
+def test_step_error_known_answer():
+    measured = step_response()
+    modelled = measured.copy()
+    modelled[3] += 0.12e-9
+    assert step_error_pct(measured, modelled, 1e-9) == pytest.approx(12.0)
+
+
+@pytest.mark.parametrize("where", [0, -1])
+def test_step_error_takes_largest_difference_in_both_orders(where):
+    measured = step_response()
+    modelled = measured + 0.02e-9
+    modelled[where] += 0.15e-9
+    assert step_error_pct(measured, modelled, 1e-9) == pytest.approx(17.0)
+    assert step_error_pct(modelled, measured, 1e-9) == pytest.approx(17.0)
+
+
+def test_step_error_catches_a_factor_of_two():
+    assert step_error_pct(step_response(), 2 * step_response(), 1e-9) == pytest.approx(100.0)
+    assert step_error_pct(step_response(), step_response(pole=0.7), 1e-9) > 20
+
+
+def test_step_error_catches_a_swapped_sign():
+    assert step_error_pct(step_response(), -step_response(), 1e-9) == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: step_error_pct([], step_response(), 1e-9),
+    lambda: step_error_pct(step_response(), None, 1e-9),
+    lambda: step_error_pct(step_response(), step_response()[:-1], 1e-9),
+    lambda: step_error_pct(step_response(), step_response(), 0.0),
+    lambda: step_error_pct(step_response(), np.full(8, np.nan), 1e-9),
+    lambda: corrects_toward_zero(step_response()[:2], 1e-9),
+    lambda: corrects_toward_zero(step_response(), 0),
+    lambda: count_errors([], 20),
+    lambda: count_errors([20, 20], 0),
+    lambda: cycle_counts([1e-9], [1e-9, 2e-9]),
+])
+def test_missing_or_garbled_response_fails(call):
+    with pytest.raises(MeasureError):
+        call()
+
+
+# -----------------------------------------------------------------------------
+# Average
+# -----------------------------------------------------------------------------
+
+def test_average_of_a_clock_is_half_its_high_level():
+    time, value = square(1e9, 40e-9, 3e-12, edge=10e-12)
+    assert average(time, value, 5.2e-9, 35.2e-9) == pytest.approx(0.9, rel=2e-3)
+
+
+def test_average_weights_uneven_steps_by_time():
+    time = np.array([0.0, 1.0, 1.001, 4.0])
+    value = np.array([0.0, 0.0, 3.0, 3.0])
+    assert average(time, value, 0.0, 4.0) == pytest.approx(3.0 * 2.9995 / 4, rel=1e-6)
+
+
+def test_average_window_ends_are_interpolated():
+    time = np.array([0.0, 10.0])
+    value = np.array([0.0, 10.0])
+    assert average(time, value, 2.0, 4.0) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("start, stop", [(-1.0, 2.0), (1.0, 11.0), (3.0, 3.0), (4.0, 2.0), (np.nan, 2.0)])
+def test_average_window_outside_the_record_fails(start, stop):
+    with pytest.raises(MeasureError):
+        average([0.0, 10.0], [1.0, 1.0], start, stop)
