@@ -23,7 +23,9 @@ A run named as *later* does not exist yet and is listed in ``signoff/pending``.
      - REF-clocked logic counting FB edges sees only the beat, so fast and slow read alike
      - blocking
      - Gray-coded FB-edge counter in the FB domain, sampled by REF at the window ends
-     - later: logic bench cases at N = 16, 20, 24 with the ring at +-5% and +-10%; model cold lock
+     - ``logic`` bench: cold lock at N = 16, 20 and 24 with the ring at -10, -5, 0, +5 and +10% of
+       its table (15 cases) and the range step with the ring at 0.5 to 2.0 times; ``model`` bench
+       cold lock at N = 16, 20 and 24 at every corner
    * - R2
      - a beta multiplier makes the ring 0.6 to 1.9 times its typical speed over the crossings
      - blocking
@@ -33,18 +35,21 @@ A run named as *later* does not exist yet and is listed in ``signoff/pending``.
      - temperature drift after lock rails the DAC and a band step jumps the clock
      - major
      - drift budget, rail-directed hitless band step with the accumulator moved by the measured step
-     - later: model run with a frequency ramp; logic rail cases
+     - ``logic`` bench: rail cases at bands 0, 7 and 15 on both rails, temperature ramps of
+       -40 to 125 C and back at 0.05%/C with the ring faster and slower when hot (lock kept).
+       The model run with a frequency ramp is not built
    * - R4
      - a calibration that cannot succeed never fails; the shaper wraps from 255 to 0
      - major
      - FAIL on a reversal or second step without lock; accumulator saturates before the shaper
      - ``tests/rtl/tb_integral_path.sv`` (saturation at both rails with a fraction, no wrap);
-       FAIL case later
+       ``logic`` bench: gap_at_target_fails, target_above_band0_fails, target_below_band15_fails
    * - R5
      - a reference dropout during calibration corrupts the count; the loss flag can be missed
      - major
      - dropout in BIAS, RANGE or SEARCH restarts RANGE; flag held until acknowledged; 8 FB edges
-     - later: logic dropout cases
+     - ``logic`` bench: 10 us dropouts in BIAS, RANGE, each of the five search trials, ACQUIRE,
+       TRACK, REALIGN and FAIL (same band, lock again); ``model`` bench relock at every corner
    * - R6
      - the sense flop's decision changes at the capture edge and a metastable sign reaches the adder
      - major
@@ -54,7 +59,8 @@ A run named as *later* does not exist yet and is listed in ``signoff/pending``.
        (REF to FB offset over +-10 ps in 0.5 ps steps at tt, run of 2026-12-20 on the
        schematic: early settles 437 to 663 ps after the
        later of UP and DN, against 10 ns to the capture edge; at the balance point it holds its
-       last decision; the captured bit equals early at all 41 offsets)
+       last decision; the captured bit equals early at all 41 offsets); ``logic`` bench
+       early_at_capture_edge (exactly one step a cycle)
    * - R7
      - the ring-retimed counter path equals the ring period at ss for N = 21 and 22
      - major
@@ -64,7 +70,8 @@ A run named as *later* does not exist yet and is listed in ``signoff/pending``.
      - a 12% DAC span gives 20% band overlap; a one-sided search leaves the target out of reach
      - major
      - DAC span 14%, never below 12%; neighbour trial after the search
-     - ``ring`` bench overlap row at every condition; search case later
+     - ``ring`` bench overlap row at every condition; ``logic`` bench
+       neighbour_trial_target_9pct_below (which misses with the neighbour trial removed)
    * - R9
      - bias-chain current noise reaches the ring as frequency noise, 7 to 16 ps
      - major
@@ -74,7 +81,8 @@ A run named as *later* does not exist yet and is listed in ``signoff/pending``.
      - cold lock needs 19 to 33 us with a one-sided search and a 1-LSB acquisition step
      - major
      - realignment on entry to ACQUIRE, neighbour trial, 1 then 1/8 LSB steps, exit on reversals
-     - later: model cold lock at every corner and N
+     - ``model`` bench cold lock at N = 16, 20 and 24 at every corner; ``logic`` bench cold lock
+       cases
    * - R11
      - the transistor loop takes 12 to 40 minutes a corner
      - major
@@ -86,14 +94,14 @@ A run named as *later* does not exist yet and is listed in ``signoff/pending``.
      - P and S registers allow ratios outside 16 to 24
      - minor
      - one N register decoded as P = N div 4 and S = N mod 4, other values refused and flagged
-     - ``tests/rtl/tb_divider_ratio.sv``
+     - ``tests/rtl/tb_divider_ratio.sv``; ``logic`` bench n_refused_and_every_n and
+       n_write_in_track
 
 2. Second review
 ================
 
-A second reading of the plan found the cases below. None of the parts they concern is built
-yet, so each rule is carried in the part's entry in ``signoff/pending`` and will be covered by a
-row or a logic case when the part lands.
+A second reading of the plan found the cases below. The State column names the logic case or
+run that shows each rule, from the ``logic`` bench of 2026-12-20 (50 cases, none missed).
 
 .. list-table::
    :header-rows: 1
@@ -107,32 +115,95 @@ row or a logic case when the part lands.
      - a temperature swing after a band step reaches the other rail, and the reversal goes to FAIL
      - the rail rule's direction and step count are cleared whenever lock is regained; FAIL only
        on a reversal or second step without lock in between
-     - not built yet (sequencer)
+     - fixed: ``logic`` bench rail cases (a second rail after lock regained goes on, no FAIL)
+       and gap_at_target_fails (FAIL 5.4 us after the first band step)
    * - 2
      - the lock output stays high for the whole reference outage
      - the lock port is forced low from the FB-domain loss flag; REALIGN clears the lock window
-     - not built yet (lock detector, freeze)
+     - fixed: ``logic`` bench dropout_track (lock low as the loss flag rises on the 8th FB edge,
+       pump parked) and the relock of the ``model`` bench
    * - 3
      - a band chosen from a count disturbed by missing REF cycles saturates the DAC in ACQUIRE,
        which then never ends
      - ACQUIRE has a timeout; a saturated accumulator there re-runs RANGE and SEARCH, then FAIL
        after a fixed number of attempts
-     - not built yet (sequencer)
+     - fixed: ``logic`` bench missing_ref_cycles_in_search (one re-run, right band),
+       acquire_timeout_reruns_search, target_above_band0_fails (FAIL after three attempts)
    * - 4
      - the range count starts before the bias has started
      - BIAS lasts 128 reference cycles by default (2.56 us, above the 2 us start-up row); the
        model's cold lock includes the measured start-up. The bias bench measured 1.10 (ff), 1.20
        (tt) and 1.31 us (ss) in the sign-off run of 2026-12-20, so 64 cycles (1.28 us) would
        indeed be too short at ss.
-     - not built yet (sequencer); start-up measured by the ``bias`` bench
+     - fixed: ``logic`` bench bias_128_cycles; the ``model`` bench's BIAS ends at 2.59 us, after
+       the measured start-up
    * - 5
      - a band change in TRACK taken from a 64-cycle count leaves a 1.6% error that TRACK's step
        takes 36 us to remove
      - the band step comes from 2048-cycle band-table counts where they exist; otherwise the
        ACQUIRE steps run after a band change until the sign reverses
-     - not built yet (sequencer, self-test)
+     - partly: the step takes its size from the 64-cycle search counts, or the band plan where
+       a band was not counted, and the ACQUIRE gears run after it (``logic`` bench rail cases,
+       worst edge error 0.93 ns with the lock flag kept). The 2048-cycle band table comes with
+       the self-test, which is not built
    * - 6
      - the self-test's gated reference neither freezes the codes nor times a relock from them
      - the loss detector watches the gated reference; while the gate is closed the accumulator
        is frozen and the acknowledgement and REALIGN are withheld; timing starts when it opens
-     - not built yet (self-test, freeze)
+     - open: the freeze is built, the self-test and its reference gate are not
+
+3. Review of the first loop
+===========================
+
+The netlists and benches of the first closed loop were read again after it landed, and the
+runs outside CI of that time were repeated where a case needed one. The table below gives
+each finding with its fix and the case or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - at P = 6 the program counter is a plain 3-bit twisted ring; the unused states 010 and
+       101 lead to each other and give a feedback edge every 8 ring cycles until the next reset
+     - major
+     - a branch b and not a on the first flop's input sends 010 to 001; every unused state
+       joins the count within two prescaler cycles at every P
+     - ``dividers`` bench stray runs, the counter started in each unused state at N = 16, 20
+       and 24 (rows stray_recovery and stray_miscounts); with the old counter the two runs at
+       N = 24 gave 3 wrong periods of 3
+   * - F2
+     - start_us was the time to 95% of the bench's own final current, so a core that never
+       started passed on the supply ramp's displacement current
+     - major
+     - start-up judged against an operating point of the same bias at the same point; a run
+       ending below 90% of it prints no start_us
+     - ``bias`` bench at the corner and at 1.71 and 1.89 V and -40 and 125 C; the fault
+       bias_no_startup (start-up injector removed) fails bias_start at tt, ss and ff
+   * - F3
+     - the DAC's monotonicity was judged on a regular NMOS diode standing in for the ring's
+       sum node, at range 0 and tt only
+     - major
+     - the ``dac`` bench loads the DAC with the parked ring at every range; the loaded bench
+       found the fault (DNL -11 LSB at range 3, 1.71 V, -40 C), mended by PMOS output and
+       dump switches
+     - ``dac`` bench at every range, with 10 mismatch samples at tt
+   * - F4
+     - out_en gated phase0 through a plain NAND, so an enable edge inside a high phase sent a
+       runt pulse into the clock tree
+     - major
+     - the enable is taken by a flop on the falling edge of phase0, whose slave latch is
+       transparent while phase0 is low, ahead of the NAND
+     - ``outbuf`` bench: out_en moved across one high time in ten steps, narrowest output
+       pulse (row output_no_runt)
+   * - F5
+     - CI was green only on an idle machine: 268 core-minutes, about 134 minutes on 2 cores
+     - major
+     - the loop bench's two-run form at every corner, a quarter of the detector bench's
+       search, half the ring bench's launches, a budget of 200 core-minutes
+     - the README's timing table, from the whole sign-off run of CI

@@ -74,19 +74,39 @@ Each fault met while building the design is kept here with its cause and its fix
        after the prescaler's x rises in the state that takes S; the new mod reached the 2/3
        core late, its b pulse reached only 0.70 V and the core slipped one cycle. With N held at
        19 the divider counts 19 in every period (a scratch run at ss)
-     - a second divider in the bench takes every N step two fast cycles earlier, in the x = 0
-       half of that state, and gives the row's figure; the late steps stay in the bench as
-       ``late_step_miscounts``, 1 at ss, listed in ``signoff/pending``. The product changes N
-       only under realignment
+     - a second divider in the bench took every N step two fast cycles earlier, in the x = 0
+       half of that state, and gave the row's figure. The logic changes N only while fb_rst is
+       high, so the late steps were dropped from the bench; its realignment run changes N only
+       while rst is high and prints ``reset_step_miscounts``
    * - the second divider in the dividers bench stopped the first one at ss
      - both dividers hung on one kit inverter per phase, whose edges at 2.2 GHz then came too
        slowly for the prescaler
      - each divider has its own phase drivers and output buffer, as in the top level
-   * - the realignment latency differs by one ring cycle between the bench's four reset phases
-       at ss and tt (``realign_spread`` 1.0; 0.0001 at ff)
-     - not yet analysed; the ring-clocked sample of the reset may sit off the ring edge that
-       the measurement takes as its reference
-     - open, listed in ``signoff/pending``
+   * - the realignment latency differed by one ring cycle between the bench's four reset
+       phases at ss and tt (``realign_spread`` 1.0; 0.0001 at ff)
+     - the prescaler samples rst on the rising p0 edge and needs rst low about 125 ps before it
+       at tt; the fourth release fell 120 ps before an edge and was taken one edge later. The
+       bench counted the latency from the first p0 edge after rst, not from the edge that took it
+     - the bench counts from the sampling edge: 0.313 ring cycles at every phase and N. From rst
+       itself the first edge spans one ring period over the release phase, as any release of a
+       free-running ring must; the bench prints that bound as ``realign_error_ns``
+   * - at P = 6 the unused states 010 and 101 of the program counter led to each other, a
+       feedback edge every 8 ring cycles until the next reset (second review, F1)
+     - only tap c acts at P = 6, so the counter is a plain 3-bit twisted ring
+     - a branch b and not a on the first flop's input sends 010 to 001; every unused state
+       joins the count within two prescaler cycles at every P (stray runs of the ``dividers``
+       bench; with the old counter the two runs at N = 24 gave 3 wrong periods of 3)
+   * - the first feedback period after a release was one ring cycle short at odd S
+       (N = 17, 19, 21, 23)
+     - the extra cycle of the s0 swallow, decided in the feedback state 100, lands in the state
+       after it, which falls in the next feedback period; a period that starts from reset has
+       no 100 before it
+     - s0 decoded in 110, whose extra cycle stays in its own period; the realignment latency is
+       now the same at every N
+   * - the detector bench took about 120 core-minutes of the sign-off for its 23 runs
+     - 14 balance trials of 15.5 ns each and 110 ns pump runs in every mismatch sample
+     - the bracket is centred on the PFD's own UP/DN skew and bisected to 0.25 ps in 8 to 10
+       trials of 3.3 ns; pump runs of 30 ns plus the exponential tail, nominal runs only
 
 3. Ring
 =======

@@ -15,6 +15,7 @@ xoffc ctop  pd_n vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as
 xoffy cdrn  pd_b vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xoffj kickc pd_n vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xoffm ngate pd_b vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xoffd ndeg  pd_b vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xofff nfilt pd_b vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xoffv vref  pd_b vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
@@ -46,14 +47,14 @@ xcc   cdrn  vss             sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 * -----------------------------------------------------------------------------
 * Each kick node stays low while its loop carries no current, so its injector
 * feeds the loop until the copy of the loop current pulls the kick node high.
-xsns  kick  pbias vdd   vdd sky130_fd_pr__pfet_01v8     w=10   l=1 m=4    ad=2.9   as=2.9   pd=20.58 ps=20.58 $ core copy, 7 uA
-xbld1 kick  pd_n  bleed1 vss sky130_fd_pr__nfet_01v8    w=0.42 l=8        ad=0.122 as=0.122 pd=1.42  ps=1.42  $ bleed
+xsns  kick  pbias vdd   vdd sky130_fd_pr__pfet_01v8     w=10   l=1 m=4    ad=2.9   as=2.9   pd=20.58 ps=20.58 $ core copy, 5.0 to 10.2 uA
+xbld1 kick  pd_n  bleed1 vss sky130_fd_pr__nfet_01v8    w=0.42 l=8        ad=0.122 as=0.122 pd=1.42  ps=1.42  $ bleed, 0.9 to 3.0 uA, most when fast and cold
 xbld2 bleed1 pd_n bleed2 vss sky130_fd_pr__nfet_01v8    w=0.42 l=8        ad=0.122 as=0.122 pd=1.42  ps=1.42
 xbld3 bleed2 pd_n bleed5 vss sky130_fd_pr__nfet_01v8    w=0.42 l=8        ad=0.122 as=0.122 pd=1.42  ps=1.42
 xbld4 bleed5 pd_n vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=8        ad=0.122 as=0.122 pd=1.42  ps=1.42
 xinj  gate1 kick  vdd   vdd sky130_fd_pr__pfet_01v8     w=0.42 l=1        ad=0.122 as=0.122 pd=1.42  ps=1.42  $ core injection
-xsnc  kickc ctop  vdd   vdd sky130_fd_pr__pfet_01v8     w=10   l=0.5 m=8  ad=2.9   as=2.9   pd=20.58 ps=20.58 $ CTAT copy, 4 uA
-xblc1 kickc pd_n bleed3 vss sky130_fd_pr__nfet_01v8    w=0.42 l=8        ad=0.122 as=0.122 pd=1.42  ps=1.42  $ bleed
+xsnc  kickc ctop  vdd   vdd sky130_fd_pr__pfet_01v8     w=10   l=0.5 m=8  ad=2.9   as=2.9   pd=20.58 ps=20.58 $ CTAT copy, 2.9 to 4.6 uA, 1.5 x the bleed at ff, 1.89 V, -40 C
+xblc1 kickc pd_n bleed3 vss sky130_fd_pr__nfet_01v8    w=0.42 l=8        ad=0.122 as=0.122 pd=1.42  ps=1.42  $ bleed, as the core's
 xblc2 bleed3 pd_n bleed4 vss sky130_fd_pr__nfet_01v8    w=0.42 l=8        ad=0.122 as=0.122 pd=1.42  ps=1.42
 xblc3 bleed4 pd_n bleed6 vss sky130_fd_pr__nfet_01v8    w=0.42 l=8        ad=0.122 as=0.122 pd=1.42  ps=1.42
 xblc4 bleed6 pd_n vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=8        ad=0.122 as=0.122 pd=1.42  ps=1.42
@@ -66,13 +67,38 @@ xp3   ngate pbias vdd   vdd sky130_fd_pr__pfet_01v8     w=10   l=1 m=5  ad=2.9 a
 xpe   ngate ctop  vdd   vdd sky130_fd_pr__pfet_01v8     w=10   l=0.5 m=22 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ CTAT share, 11 uA
 xmr   ngate ngate vss   vss sky130_fd_pr__nfet_01v8     w=15.4 l=2        ad=4.466 as=4.466 pd=31.38 ps=31.38 $ gm/ID 13, 1.25 uA/um at L 2
 xmcp  icp   ngate vss   vss sky130_fd_pr__nfet_01v8     w=16   l=2        ad=4.64  as=4.64  pd=32.58 ps=32.58 $ icp sink, unfiltered
-xmri  iring nfilt vss   vss sky130_fd_pr__nfet_01v8     w=16   l=2        ad=4.64  as=4.64  pd=32.58 ps=32.58 $ iring sink
-xmda  idac  nfilt vss   vss sky130_fd_pr__nfet_01v8     w=16   l=2        ad=4.64  as=4.64  pd=32.58 ps=32.58 $ idac sink
+xmri  iring nfilt sri   vss sky130_fd_pr__nfet_01v8     w=16   l=2 m=8 mult=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ iring sink, 160 uA, gm/ID 13 and 0.24 V degeneration
+xmda  idac  nfilt sda   vss sky130_fd_pr__nfet_01v8     w=16   l=2 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ idac sink, 40 uA, two xmrd units for a DAC of twice the units
 
-* gate filter, 334 kohm into 2 pF and the mirror gates, 200 kHz
-xrf   ngate nfilt vss       sky130_fd_pr__res_high_po_0p35 l=334 $ 334 kohm
+* The kit's resistor ignores m, so the sinks' units are drawn out.
+xrri0 sri   vss   vss       sky130_fd_pr__res_high_po_1p41 l=52 $ 1.5 kohm, eight xrrd units
+xrri1 sri   vss   vss       sky130_fd_pr__res_high_po_1p41 l=52
+xrri2 sri   vss   vss       sky130_fd_pr__res_high_po_1p41 l=52
+xrri3 sri   vss   vss       sky130_fd_pr__res_high_po_1p41 l=52
+xrri4 sri   vss   vss       sky130_fd_pr__res_high_po_1p41 l=52
+xrri5 sri   vss   vss       sky130_fd_pr__res_high_po_1p41 l=52
+xrri6 sri   vss   vss       sky130_fd_pr__res_high_po_1p41 l=52
+xrri7 sri   vss   vss       sky130_fd_pr__res_high_po_1p41 l=52
+xrda0 sda   vss   vss       sky130_fd_pr__res_high_po_1p41 l=52 $ 6.1 kohm, two xrrd units
+xrda1 sda   vss   vss       sky130_fd_pr__res_high_po_1p41 l=52
+
+* Filtered reference. The ring and DAC sinks copy a degenerated diode of
+* their own, so their gate-to-current gain is 3.2 /V rather than 13 /V and the
+* filter's kT/C and the sinks' own noise reach the ring 4 times smaller.
+* The pump sink and the vref tail keep the plain diode xmr, whose gate they
+* share, because the vref tail has no headroom for 0.24 V of degeneration.
+xp3d  ndeg  pbias vdd   vdd sky130_fd_pr__pfet_01v8     w=10.7 l=1 m=5  ad=3.1 as=3.1 pd=22 ps=22 $ PTAT share, as xp3 but 7% wider for 0.24 V less drain voltage
+xped  ndeg  ctop  vdd   vdd sky130_fd_pr__pfet_01v8     w=10.7 l=0.5 m=22 ad=3.1 as=3.1 pd=22 ps=22 $ CTAT share, as xp3d
+xmrd  ndeg  ndeg  srd   vss sky130_fd_pr__nfet_01v8     w=16   l=2        ad=4.64  as=4.64  pd=32.58 ps=32.58 $ gm/ID 13, 1.25 uA/um at L 2
+xrrd  srd   vss   vss       sky130_fd_pr__res_high_po_1p41 l=52        $ 12.2 kohm, 0.24 V at 20 uA
+
+* gate filter, 1 Mohm into 2 pF and the sink gates, 56 kHz
+xrf   ndeg  nfilt vss       sky130_fd_pr__res_high_po_0p35 l=1000 $ 1.0 Mohm
 xcf   nfilt vss             sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xbyp  nfilt fast  ngate vss sky130_fd_pr__nfet_01v8     w=1    l=0.15     ad=0.29  as=0.29  pd=2.58  ps=2.58  $ bypass while fast
+* The bypass is a wide lvt device because the degenerated gate sits near 1.0 V
+* at ss and -40 C, where a regular 1/0.15 device with its body effect stays off
+* at 1.71 V and start-up waits on the 1 Mohm filter.
+xbyp  nfilt fast  ndeg  vss sky130_fd_pr__nfet_01v8_lvt w=5    l=0.15 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ bypass while fast, 49 kohm at ss, 1.71 V, -40 C
 
 * -----------------------------------------------------------------------------
 * vref divider and buffer
@@ -111,6 +137,10 @@ cw_bleed4 bleed4 vss 1f
 cw_bleed6 bleed6 vss 1f
 cw_ngate ngate vss 5f
 cw_nfilt nfilt vss 5f
+cw_ndeg  ndeg  vss 5f
+cw_sri   sri   vss 3f
+cw_sda   sda   vss 2f
+cw_srd   srd   vss 2f
 cw_dtop  dtop  vss 1f
 cw_dbot  dbot  vss 1f
 cw_vdiv  vdiv  vss 2f

@@ -1,16 +1,55 @@
 * =============================================================================
-* outbuf.spice         tapered clock output driver with enable
+* outbuf.spice         glitch-free clock output gate and taper
 * =============================================================================
 
 .subckt outbuf vdd vss in en out
 
 * -----------------------------------------------------------------------------
-* Enable gate
+* Clock phases for the enable flop
 * -----------------------------------------------------------------------------
-xgn1        n1      in      g_n     vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable nand, 85 ps tt, 105 ss into 5 fF
-xgn2        g_n     en      vss     vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgp1        n1      in      vdd     vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 fF on the ring phase
-xgp2        n1      en      vdd     vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ck1, ck2 and ck3 follow the phase one, two and three inverters late. The
+* slave closes on ck1 and ck2 before the master opens on ck2 and ck3, so at a
+* rising edge nothing passes, and held moves only just after a falling edge.
+xc1p        ck1     in      vdd     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least load on the ring phase
+xc1n        ck1     in      vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2p        ck2     ck1     vdd     vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 5 fF of gates
+xc2n        ck2     ck1     vss     vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc3p        ck3     ck2     vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc3n        ck3     ck2     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* -----------------------------------------------------------------------------
+* Enable flop, falling edge
+* -----------------------------------------------------------------------------
+* Master: open while the phase is high
+xmtn        mst     ck2     en      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtp        mst     ck3     en      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmip        mst_n   mst     vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmin        mst_n   mst     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkp        mst_k   mst_n   vdd     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, on while closed
+xmkn        mst_k   mst_n   vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmgn        mst     ck3     mst_k   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmgp        mst     ck2     mst_k   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Slave: the latch transparent while the phase is low
+xstn        slv     ck1     mst_n   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstp        slv     ck2     mst_n   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsip        held    slv     vdd     vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the gate, 30 ps tt
+xsin        held    slv     vss     vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xskp        slv_k   held    vdd     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, on while closed
+xskn        slv_k   held    vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsgn        slv     ck2     slv_k   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsgp        slv     ck1     slv_k   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* -----------------------------------------------------------------------------
+* Gate
+* -----------------------------------------------------------------------------
+* The ring phase also clocks the prescaler up to 2.2 GHz, so this block puts
+* no more gate on it than the plain NAND it replaced (2 um). The narrow input
+* devices stretch the output's high time to 449 ps of 417 at ss, 1.2 GHz.
+xgn1        n1      in      g_n     vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nand, 1.8 um on the ring phase with xc1
+xgn2        g_n     held    vss     vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgp1        n1      in      vdd     vdd sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgp2        n1      held    vdd     vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * -----------------------------------------------------------------------------
 * Taper
@@ -25,6 +64,15 @@ xi3n        out     n3      vss     vss sky130_fd_pr__nfet_01v8 w=5    l=0.15 ad
 * -----------------------------------------------------------------------------
 * Wire loads
 * -----------------------------------------------------------------------------
+cw_ck1      ck1     vss 1f
+cw_ck2      ck2     vss 2f
+cw_ck3      ck3     vss 1f
+cw_mst      mst     vss 1f
+cw_mst_n    mst_n   vss 1f
+cw_mst_k    mst_k   vss 1f
+cw_slv      slv     vss 1f
+cw_slv_k    slv_k   vss 1f
+cw_held     held    vss 2f
 cw_g_n      g_n     vss 1f
 cw_n1       n1      vss 2f
 cw_n2       n2      vss 3f

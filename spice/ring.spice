@@ -18,53 +18,57 @@ xmnand1n     leg_c_n   range0    nand_mid  vss  sky130_fd_pr__nfet_01v8     w=1 
 xmnand2n     nand_mid  range1    vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * -----------------------------------------------------------------------------
-* Base current, x2 of iring with range legs
+* Base current, half of iring with range legs
 * -----------------------------------------------------------------------------
-* The base current is 40 uA rather than 100 uA, so that the DAC carries a
+* The sum diode has four units for the stage devices' twenty, so the sum
+* current is twice what the stages need and every mirror's own noise is a
+* smaller part of it. iring is twice the base leg, so the input diode's
+* noise is smaller still. Both set the ring's share of the jitter.
+* The base current is 80 uA rather than 200 uA, so that the DAC carries a
 * quarter of the sum. At band 0, when hot, the ring frequency rises only as
-* the 0.35 to 0.5 power of its current, and with an 80 uA base the DAC span
+* the 0.35 to 0.5 power of its current, and with a 160 uA base the DAC span
 * there fell short of the band step.
 * Every leg has a series switch, the base leg one held on, so that all legs
 * see the same drain voltage and the range ratios hold.
-xmdiode      iring     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=20 mult=20 $ 20 uA, gm/ID 10, 1.05 uA/um at L 1
-xmleg_base   leg_base  iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=40 mult=40 $ 40 uA
-xmsw_base    iout      vss       leg_base  vdd  sky130_fd_pr__pfet_01v8     w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmleg_a      leg_a     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=14 mult=14 $ 14 uA, range 1 to 3
-xmsw_a       iout      leg_a_n   leg_a     vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmleg_b      leg_b     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=19 mult=19 $ 19 uA, range 2 and 3
-xmsw_b       iout      r1_n      leg_b     vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmleg_c      leg_c     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=25 mult=25 $ 25 uA, range 3
-xmsw_c       iout      leg_c_n   leg_c     vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdiode      iring     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=160 mult=160 $ 160 uA, gm/ID 10, 1.0 uA/um at L 1
+xmleg_base   leg_base  iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=80 mult=80 $ 80 uA
+xmsw_base    iout      vss       leg_base  vdd  sky130_fd_pr__pfet_01v8     w=16   l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmleg_a      leg_a     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=28 mult=28 $ 28 uA, range 1 to 3
+xmsw_a       iout      leg_a_n   leg_a     vdd  sky130_fd_pr__pfet_01v8     w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmleg_b      leg_b     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=38 mult=38 $ 38 uA, range 2 and 3
+xmsw_b       iout      r1_n      leg_b     vdd  sky130_fd_pr__pfet_01v8     w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmleg_c      leg_c     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=50 mult=50 $ 50 uA, range 3
+xmsw_c       iout      leg_c_n   leg_c     vdd  sky130_fd_pr__pfet_01v8     w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * -----------------------------------------------------------------------------
 * Transconductor
 * -----------------------------------------------------------------------------
 * The tail is a quarter of the base current and follows the range. The vctrl
 * drain is folded into the sum node, so vctrl above vref speeds the ring up.
-xmtleg_base  tleg_base iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=10 mult=10 $ 10 uA
-xmtsw_base   tail_ref  vss       tleg_base vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtleg_a     tleg_a    iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=3 mult=3 $ range 1 to 3
-xmtsw_a      tail_ref  leg_a_n   tleg_a    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtleg_b     tleg_b    iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=5 mult=5 $ range 2 and 3
-xmtsw_b      tail_ref  r1_n      tleg_b    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtleg_c     tleg_c    iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=6 mult=6 $ range 3
-xmtsw_c      tail_ref  leg_c_n   tleg_c    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtref       tail_ref  tail_ref  vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58              m=3 mult=3 $ gm/ID 11, 3.6 uA/um at L 1
-xmtail       tail      tail_ref  vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58              m=3 mult=3
-xmpair_c     fold      vctrl     tail      vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58              m=4 mult=4 $ gm/ID 18, 0.68 uA/um at L 1
-xmpair_r     dump      vref      tail      vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58              m=4 mult=4
-xmfold_d     fold      fold      vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=8 mult=8 $ gm/ID 9, 1.35 uA/um at L 1
-xmfold_o     iout      fold      vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=8 mult=8 $ folded into the sum node
-xmdump       dump      dump      vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=8 mult=8 $ matches the fold diode
+xmtleg_base  tleg_base iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=20 mult=20 $ 20 uA
+xmtsw_base   tail_ref  vss       tleg_base vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtleg_a     tleg_a    iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=6 mult=6 $ range 1 to 3
+xmtsw_a      tail_ref  leg_a_n   tleg_a    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtleg_b     tleg_b    iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=10 mult=10 $ range 2 and 3
+xmtsw_b      tail_ref  r1_n      tleg_b    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtleg_c     tleg_c    iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=12 mult=12 $ range 3
+xmtsw_c      tail_ref  leg_c_n   tleg_c    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtref       tail_ref  tail_ref  vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58              m=6 mult=6 $ gm/ID 11, 3.6 uA/um at L 1
+xmtail       tail      tail_ref  vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58              m=6 mult=6
+xmpair_c     fold      vctrl     tail      vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58              m=8 mult=8 $ gm/ID 18, 0.68 uA/um at L 1
+xmpair_r     dump      vref      tail      vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58              m=8 mult=8
+xmfold_d     fold      fold      vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=16 mult=16 $ gm/ID 9, 1.35 uA/um at L 1
+xmfold_o     iout      fold      vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=16 mult=16 $ folded into the sum node
+xmdump       dump      dump      vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=16 mult=16 $ matches the fold diode
 
 * -----------------------------------------------------------------------------
 * Sum node and PMOS bias
 * -----------------------------------------------------------------------------
 * The sum node sits near 0.75 V. Above about 0.9 V the DAC's output switches
 * run out of headroom at 1.71 V and -40 C and its full scale drops by a third.
-xmsum        iout      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=2 mult=2 $ 71 uA at mid code, gm/ID 10, 13 uA/um at L 0.3
-xmpbn        pbias     iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98                  $ half copy, 36 uA
-xmpbp        pbias     pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58                  $ gm/ID 8, 7 uA/um at L 0.3
+xmsum        iout      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=4 mult=4 $ 142 uA at mid code, gm/ID 10, 13 uA/um at L 0.3
+xmpbn        pbias     iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98 m=2 mult=2 $ half copy, 71 uA
+xmpbp        pbias     pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2 $ gm/ID 8, 7 uA/um at L 0.3
 
 * -----------------------------------------------------------------------------
 * Ring stages
@@ -79,10 +83,10 @@ xmpbp        pbias     pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5 
 * operating point is unstable and the swing reaches both rails at every range.
 * They are wide (28 and 10 um) so that at ss, 1.71 V and 125 C the starving
 * devices rather than the inverters still set the current.
-xmstp0       top0      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=26 mult=26 $ 13 x the sum, 0.92 mA at mid code; 16.5 x ran ff hot too fast
+xmstp0       top0      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=26 mult=26 $ 6.5 x the sum, 0.92 mA at mid code; 8.25 x ran ff hot too fast
 xminvp0      n0        n2        top0      vdd  sky130_fd_pr__pfet_01v8     w=28   l=0.18 ad=8.12 as=8.12 pd=56.58 ps=56.58                  $ stage 0
 xminvn0      n0        n2        bot0      vss  sky130_fd_pr__nfet_01v8     w=10   l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58                $ regular threshold for start-up
-xmstn0       bot0      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=20 mult=20 $ 10 x the sum, 0.71 mA at mid code
+xmstn0       bot0      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=20 mult=20 $ 5 x the sum, 0.71 mA at mid code
 xmstp1       top1      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=26 mult=26
 xminvp1      n1        n0        top1      vdd  sky130_fd_pr__pfet_01v8     w=28   l=0.18 ad=8.12 as=8.12 pd=56.58 ps=56.58                  $ stage 1
 xminvn1      n1        n0        bot1      vss  sky130_fd_pr__nfet_01v8     w=10   l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
