@@ -46,6 +46,40 @@ Each fault met while building the design is kept here with its cause and its fix
    * - mirror filter corner at 139 kHz
      - the mirror gate capacitance had not been counted
      - resistor cut to 334 kohm
+   * - bias_start passed a core that never started
+     - the target was 95% of the bench's own final current, which the supply ramp's
+       displacement current crosses early when the core hangs
+     - the target is the operating-point current of the same bias at each point, and a run
+       ending below 90% of it prints no figure; the fault bias_no_startup checks it
+   * - DAC DNL of -11 LSB at range 3, 1.71 V, -40 C (tt mismatch sample), once the DAC was
+       loaded by the ring
+     - NMOS lvt output switches take their overdrive from vdd less the sum node, and the top
+       segments lost their sources once the sum node passed 0.71 V
+     - PMOS output and dump switches, whose overdrive comes from the cell node
+   * - the DAC had been judged on a regular NMOS diode standing in for the ring's sum node, at
+       range 0 and tt only
+     - a stand-in near 0.6 V where the ring's lvt sum node sits near 0.75 to 0.83 V
+     - the ``dac`` bench loads the parked ring and covers every range and the supply and
+       temperature ends of each corner
+   * - jitter estimate of 26 to 28 ps at 1.0 GHz against the 12 ps row, 23 to 24 ps of it from
+       the bias chain and 12 ps from the ring's mirrors
+     - the ring and DAC sinks ran at gm/ID 13 behind their 334 kohm gate filter, so the
+       filter's kT/C and the sinks' own noise reached the 20 uA ring current undivided, and the
+       ring's 20 uA input diode and the mirrors into its sum node added their own; the loop
+       removes such noise only as f/fc below its crossover
+     - sinks on a diode of their own with 0.24 V of res_high_po degeneration behind 1 Mohm
+       (gain 3.2 /V), iring 160 uA, every current into the sum node and the DAC doubled at
+       unchanged densities: 9.2 to 9.5 ps
+   * - iring at a quarter of its design value after the degeneration was added
+     - the kit's res_high_po ignores m and mult
+     - each resistor unit is its own instance
+   * - no start-up at ss, 1.71 V, -40 C and 2.3 us at ff, 1.71 V, -40 C after the degeneration
+     - the bypass NMOS's source rose to the degenerated gate near 1.0 V, where its body effect
+       kept it off
+     - lvt 10/0.15 bypass, 49 kohm at ss, 1.71 V, -40 C
+   * - DAC DNL of -3.6 LSB at range 3, ss, 1.71 V, -40 C with idac at 40 uA
+     - twice the current in the same cells left the cells and switches no headroom
+     - twice the units and twice the switch widths
 
 2. Dividers
 ===========
@@ -174,6 +208,31 @@ Each fault met while building the design is kept here with its cause and its fix
    * - two direction checks in the loop_core bench were off by two LSB
      - a decision made after rising edge k is integrated at edge k+1
      - the bench's expectation moved one cycle
+   * - the band one slower than the nearest in 10 of 15 cold locks of the logic bench
+     - the band register copied the search result only in SEARCH's steady cycles, and the
+       search's done moved the sequencer on in the same cycle
+     - ACQUIRE's entry copies the result
+   * - lock dropped 52 times on a frequency ramp of 0.03% a microsecond
+     - keeping lock required 8 to 24 early signs in every 32
+     - lock is kept while a window has a reversal and lost after two windows in a row without one
+   * - the 1-LSB gear ended at once after a band step, and ACQUIRE shifted gear on its second
+       sign
+     - signs in flight and the realignment latency counted as reversals
+     - reversals are ignored for 4 cycles after a realignment or a band step
+   * - a gap at the target stepped back and forth without FAIL
+     - the step history was cleared on a lock flag still held by the two-window rule
+     - only a balanced window after the step clears it
+   * - register writes right after reset were lost
+     - the register flops were on the synchronised reset
+     - the register block takes the raw reset
+   * - ACQUIRE at 1/8 LSB a cycle walked the code 128 to 100 at tt, N = 20, in the model's cold
+       lock (15.5 us), after shifting gear on the reversal that the realignment's own first
+       error causes
+     - the gear shifts on the first reversal whatever caused it
+     - tried: a one-sided run of 16 signs in the fine gear returning to the 1-LSB step. It
+       locked the logic bench's disturbed-search case two bands off at code 221 after 42 us,
+       where the timeout's re-search had given the right band, so it was taken out; cold lock
+       stays within its row (12.0 to 12.8 us in the model bench)
 
 5. Model and benches
 ====================
@@ -225,3 +284,65 @@ Each fault met while building the design is kept here with its cause and its fix
      - removed; it cost 3 to 5 minutes a corner, and with it the ff corner ran past the
        bench's 40-minute time-out, now 60 minutes
 
+   * - the logic bench hung for 10 CPU minutes
+     - the behavioural divider waited for delays under 0.5 ps, which round to zero
+     - waits shorter than 0.6 ps are skipped
+   * - the loop model's ring law missed the transistor ring by up to 0.63 band steps at ss
+     - a fixed delay in each period (0.18 to 0.45 ns) compresses the fast bands and the range
+       steps, and the DAC span changes over the bands
+     - the law gains ring_delay_s and ring_dac_band_slope (worst 0.17 band steps)
+   * - the ring bench read kv and the ceiling 0.3% low at ss
+     - it read them 12 cycles after a vctrl step through the 6 kohm park resistor, which takes
+       about 20 ns to settle
+     - each vctrl offset runs from its own operating point
+   * - the model's first FB - REF after a realignment came out -5 to -9 ns
+     - the held phase of the Verilog-A ring sat exactly on an output edge, so extra edges were
+       counted
+     - the held phase is placed between edges; the divider test checks the first edge
+   * - the model saw its own releasing REF edge in the PFD
+     - 10 ps of logic output delay in the model
+     - 300 ps, about the kit buffers' delay
+   * - no relock in the model at ss, N = 24: the PFD never left reset after the realignment
+     - the reset AND had a long rise and a short fall delay; a fall that came before the
+       pending rise was overtaken by it, so the PFD's clear stayed high
+     - equal delays both ways
+   * - the lock run of the two-run form started 150 to 175 ps off lock
+     - the first feedback edge was scaled from a parked run at another code, and the
+       reference buffer adds 134 to 200 ps
+     - a placement run at the loop's own code with the pump released and the reference held
+       back; the buffer delay is measured there and subtracted
+   * - the first feedback edge moved by 0.57 ns between two tops of the same netlist, and by one
+       ring cycle between two solvers
+     - the release lands close to a ring edge, so any numerical difference flips it
+     - placement runs use the same top and solver as the run they prepare
+   * - a bias filter engaged at the operating point drifted the ring by 0.05% in 100 ns
+     - the filter charges from its bypassed value
+     - the lock run keeps the bypass throughout; the filter is outside the loop's path
+   * - ``benches/model.py`` shadowed the ``model`` package for every script in ``benches/``
+     - Python puts the script's folder first on its path
+     - the loop bench puts the repository root first and imports ``model.loop`` before it adds
+       ``benches/``
+
+6. Output buffer
+================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Fault
+     - Cause
+     - Fix
+   * - runt pulses on clk_out (49 ps at ss) when out_en moves inside a high phase
+     - a plain NAND of phase0 and out_en
+     - a flop on the falling edge of phase0 ahead of the NAND, its slave the latch transparent
+       while phase0 is low
+   * - the dividers bench stopped counting S at ss, 2.2 GHz, once the enable flop was in
+     - its clock inverter and the NAND put 3.8 to 4.5 um of gate on the ring phase, so the
+       phase swung to 1.31 V of 1.71 and the prescaler missed its swallow
+     - the flop's first clock inverter at 0.42/0.42 and the NAND's phase devices at 0.5 um,
+       1.8 um on the phase against the plain NAND's 2 um
+   * - at 2.2 GHz, ss, the enable flop let pulses of 108 and 165 ps through (a bench revision
+       of the enable flop before the last)
+     - the clock chain skews the flop by a large share of the 227 ps half period
+     - open, listed in ``signoff/pending``; out_en moves only in lock, at 1.2 GHz at most
