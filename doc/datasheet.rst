@@ -21,41 +21,67 @@ current and the transconductor current, and every stage mirrors that sum. A 4-bi
 cap_mim_m3_1 units on each of the three nodes selects one of 16 bands, and a 2-bit range
 trim scales the base, DAC and transconductor currents together by about 1.35 a step. Because
 the transconductor takes a fixed share of the ring's own current, the loop gain does not
-depend on band, range or N.
+depend on band, range or N. The ring and DAC currents come from sinks with 0.24 V of source
+degeneration behind a 1 Mohm gate filter, so the bias chain's noise reaches the ring current
+about four times smaller than from a plain mirror.
 
 The feedback divider is a pulse-swallow divider: a TSPC 4/5 prescaler on a divide-by-2/3
 core, a program counter that also decodes the swallow count, and a retime that samples the
 counter output first on the prescaler output and then on the ring. A TSPC divide-by-32 feeds
-the frequency monitor, and a tapered buffer drives the clock tree.
+the frequency monitor, and a tapered buffer drives the clock tree behind an enable gate that
+changes state only while the ring phase is low, so it never cuts a pulse.
 
 2. Loop figures
 ===============
 
-The loop is designed from the measured oscillator gain. The table below gives the values at
-the typical corner and the run that measured each.
+The loop is designed from the measured oscillator gain. The table below gives the values that
+``pll/fit.py`` measured at each corner on the schematic netlists, in the ``model`` bench of
+the whole sign-off run of CI on a clean clone of 2026-12-21 (the same figures as the
+one-corner runs of 2026-12-20). The bandwidth and phase margin come from these values: the
+first pair from the proportional path with its ripple pole and half a reference period of
+delay, the second with the sense flop's integral path linearised at its rms error, as the
+jitter estimate uses it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 40 20 20 20
 
    * - Quantity
-     - Value
-     - Source
-   * - Pump current, UP and DN
-     - 100 uA
-     - design value, ``spice/cp.spice``
-   * - Rp, Cr
-     - 6 kohm, 2.5 pF
-     - design values, ``spice/cp.spice``
+     - tt
+     - ss
+     - ff
+   * - Pump current, UP / DN
+     - 96.4 / 98.1 uA
+     - 85.4 / 86.3 uA
+     - 110.6 / 113.2 uA
+   * - Rp, res_high_po
+     - 5.99 kohm
+     - 7.09 kohm
+     - 5.06 kohm
+   * - Capacitance on vctrl (Cr with the ring's input and wiring)
+     - 2.65 pF
+     - 2.94 pF
+     - 2.36 pF
    * - kv, fractional frequency per volt of vctrl - vref
-     - 0.536 per volt (band 8, mid code, range 2)
-     - ``ring`` bench, tt at 1.80 V and 27 C, schematic (``make ring``, 2026-12-20)
-   * - Proportional gain Icp Rp kv per unit phase
-     - 0.32, so fc = Icp Rp kv fref / 2 pi = 2.6 MHz
-     - from the two rows above
-   * - DAC step at the locked band
-     - 0.080% of f a code (band 8, range 2)
-     - ``loop`` bench tuning, tt, schematic, sign-off run of 2026-12-20
+     - 0.559 per volt
+     - 0.317 per volt
+     - 0.706 per volt
+   * - Bandwidth, proportional path
+     - 2.52 MHz
+     - 1.51 MHz
+     - 3.10 MHz
+   * - Phase margin, proportional path
+     - 67 degrees
+     - 73 degrees
+     - 66 degrees
+   * - Bandwidth / phase margin with the integral path (TRACK step 1/64 LSB)
+     - 2.53 MHz / 54 degrees
+     - 1.64 MHz / 49 degrees
+     - 3.06 MHz / 57 degrees
+
+The specification asks for a bandwidth near 2.5 MHz. The ss corner is lower because its kv
+is lower (0.32 per volt) and the bandwidth follows Icp Rp kv; it stays within the plan's 1.5
+to 4 MHz.
 
 3. Ports
 ========
@@ -104,61 +130,143 @@ input through kit standard cells.
      - out
      - control node, for test
 
-The logic of this release is ``loop_core``: the falling-edge capture of early, the integral
-path with its programmable step (a power of two from 1/1024 to 4 LSB a reference cycle), the
-decode of N into P and S with refusal of values outside 16 to 24, and the park and
-realignment controls. The sequencer, band search, lock detection, freeze, monitor,
-self-test and register block are not built yet (``signoff/pending``).
+The logic is ``pll_logic``, described with its ports, states and registers in the README: a
+start-up sequencer, the band search on Gray-coded FB-edge counts, the integral accumulator
+with its programmable step, lock and loss-of-lock detection, the loss-of-reference freeze, the
+monitor counter, and the registers for N, the step, control, status, read-back and the
+monitor count. The self-test and its reference gate are not built yet (``signoff/pending``).
 
 4. Results
 ==========
 
-All figures are from the whole sign-off run of 2026-12-20 (``signoff run signoff/pll.toml``)
-on the schematic netlists; no layout is drawn yet. The full table of rows, with the run of
-each, is in the README.
+The figures of the closed loop, the model and the blocks per corner are in the README's
+results table, each with the run that made it. The sections below give what a user of the
+clock needs beyond those rows.
 
-Closed loop at N = 20, 1.0 GHz, from preset codes with the reference 1 ns late (``loop``
-bench):
+5. Power
+========
+
+The table below gives each analog block's supply power in lock at 1.2 GHz (N = 24), tt, with
+clk_out into a clkbuf_16 input and 50 fF, against the plan's budget. It comes from the
+``power`` bench in the whole sign-off run of CI on a clean clone of 2026-12-21, which gives
+every block its own supply in a top made from ``spice/pll_top.spice`` at run time.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 28
+   :widths: 40 30 30
 
-   * - Corner
-     - Range, band, code
-     - First FB - REF error
-     - Settled error
-     - Reference spur
-     - Tuning DAC step
-   * - tt
-     - 2, 8, 104
-     - -0.83 ns
-     - 24.5 ps
-     - -71.9 dBc
-     - 0.080% a code
-   * - ss
-     - 3, 8, 124
-     - -1.30 ns
-     - 22.9 ps
-     - -63.5 dBc
-     - 0.055% a code
-   * - ff
-     - 1, 9, 124
-     - -0.98 ns
-     - 12.4 ps
-     - -57.3 dBc
-     - 0.089% a code
+   * - Block
+     - Budget, mW
+     - Measured, mW
+   * - bias
+     - 0.7
+     - 0.672
+   * - pfd
+     - 0.2
+     - 0.030
+   * - sense
+     - 0.1
+     - 0.009
+   * - cp
+     - 0.4
+     - 0.249
+   * - dac
+     - 0.3
+     - 0.175
+   * - ring
+     - 2.0
+     - 2.781
+   * - prescaler
+     - 1.0
+     - 0.194
+   * - counters
+     - 0.5
+     - 0.025
+   * - retime
+     - 0.2
+     - 0.057
+   * - div32
+     - 0.4
+     - 0.115
+   * - outbuf
+     - 2.0
+     - 0.519
+   * - analog total
+     - 7.8
+     - 4.826
 
-The settled error is the largest REF to FB edge error over the last 16 of about 36 reference
-cycles after realignment; the error stays below 50 ps from the 5th (ff), 10th (tt) and 12th
-(ss) cycle on.
+The ring is over its budget, because the noise redesign doubled every current into its sum
+node; the total stays far below the specification's 14 mW. The logic's power comes from the
+OpenROAD flow, which is not run yet.
 
-Oscillator coverage at the range the range step selects (``ring`` bench, ss, tt and ff at 1.71
-and 1.89 V and -40 and 125 C): the slowest band at DAC 0 reaches 0.617 to 0.749 GHz, the
-fastest band at full DAC 1.379 to 1.676 GHz, adjacent bands overlap by at least 106% of the
-band step, and the ceiling with vctrl at its upper limit is at most 1.755 GHz. The tuning
-curves at tt are in ``tuning_curves.png`` and the lock transient at tt in
-``lock_transient.png``.
+6. Jitter estimate
+==================
 
-Not yet measured: power, jitter, cold lock, relock and the monitor's error
-(``signoff/pending``).
+The random jitter at 1.0 GHz is an estimate. ngspice has no periodic noise analysis and its
+devices are silent in a transient, so every figure below comes from small-signal noise and
+simulated sensitivities. Each source is referred to the ring as a fractional frequency noise,
+shaped by the loop's transfer function from the parameters fitted at its corner, and
+integrated from 10 kHz to 25 MHz. The pump, the bias chain, the DAC and the ring's mirrors
+come from .noise at the loop's operating point. The pump's noise counts while its switches
+conduct, for the PFD reset pulse and half the detector offset in each cycle. The ring's stage
+devices come from their noise currents at 24 bias points of the cycle, each through the
+ring's impulse sensitivity function, which 24 kicks of 2 fC on one ring node gave against an
+unkicked run. The sense flop is linearised at the rms detector error. The dividers, the
+retiming and the reference's own noise are not included.
+
+The table below gives each source in ps rms against the plan's budget, from the ``model``
+bench run named in section 2. The phase noise by source at tt is plotted in
+``phase_noise.png``, from the one-corner run at tt of 2026-12-20, whose figures are the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Source
+     - Budget
+     - tt
+     - ss
+     - ff
+   * - Ring current from the bias chain
+     - 4
+     - 2.79
+     - 3.10
+     - 2.52
+   * - Ring mirrors (sum node, input diode, legs, transconductor)
+     - 5 with the stages
+     - 7.26
+     - 7.07
+     - 6.94
+   * - Ring stages, through the impulse sensitivity
+     - (above)
+     - 2.37
+     - 2.88
+     - 2.32
+   * - Noise-shaped DAC truncation
+     - 4 with the sign loop
+     - 4.38
+     - 3.13
+     - 4.72
+   * - Sign loop (sense flop quantisation)
+     - (above)
+     - 1.40
+     - 1.56
+     - 1.28
+   * - Pump, Rp and vref
+     - 4
+     - 1.55
+     - 1.61
+     - 1.32
+   * - DAC current noise
+     - 2.5
+     - 1.09
+     - 1.12
+     - 1.26
+   * - Total, root sum of squares
+     - 9.0
+     - 9.53
+     - 9.16
+     - 9.34
+
+The ring's own mirrors now carry the largest share. The bias chain was the largest before the
+noise redesign (23 to 24 ps), as ``failures.rst`` records.

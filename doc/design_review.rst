@@ -76,7 +76,9 @@ A run named as *later* does not exist yet and is listed in ``signoff/pending``.
      - bias-chain current noise reaches the ring as frequency noise, 7 to 16 ps
      - major
      - 200 kHz low-pass on the ring and DAC mirror gates, bypassed during start-up
-     - ``spice/bias.spice`` (filter and bypass); noise estimate later
+     - ``spice/bias.spice`` (filter and bypass, degenerated sinks); the ``model`` bench's jitter
+       estimate gives the bias chain its own line at every corner (2.5 to 3.1 ps after the
+       noise redesign, 23 to 24 ps before it)
    * - R10
      - cold lock needs 19 to 33 us with a one-sided search and a 1-LSB acquisition step
      - major
@@ -87,9 +89,9 @@ A run named as *later* does not exist yet and is listed in ``signoff/pending``.
      - the transistor loop takes 12 to 40 minutes a corner
      - major
      - timed 100 ns runs first, preset codes, two-run form where a corner exceeds 30 minutes
-     - timed runs in section 3 of the README; the ``loop`` bench runs every corner whole (ff
-       took 35.5 minutes in the sign-off run of 2026-12-20, over 30; the two-run form waits
-       for the loop model and is listed in ``signoff/pending``)
+     - the ``loop`` bench's two-run form at every corner (the fitted settling run and ten
+       reference cycles on transistors from lock), and the README's timing table from the whole
+       sign-off run of CI
    * - R12
      - P and S registers allow ratios outside 16 to 24
      - minor
@@ -192,7 +194,8 @@ each finding with its fix and the case or run that covers it.
      - the ``dac`` bench loads the DAC with the parked ring at every range; the loaded bench
        found the fault (DNL -11 LSB at range 3, 1.71 V, -40 C), mended by PMOS output and
        dump switches
-     - ``dac`` bench at every range, with 10 mismatch samples at tt
+     - ``dac`` bench at every range, at each corner and its supply and temperature ends (row
+       dac_monotonic_corners), and with 10 mismatch samples at tt (dac_monotonic)
    * - F4
      - out_en gated phase0 through a plain NAND, so an enable edge inside a high phase sent a
        runt pulse into the clock tree

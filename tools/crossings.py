@@ -31,7 +31,7 @@ CROSSINGS = {
 BENCHES = {
     "bias":     ("bias",     []),
     "detector": ("pfd, sense, cp", ["--samples", "0"]),
-    "dac":      ("dac",      ["--samples", "1"]),
+    "dac":      ("dac",      ["--samples", "0"]),
     "ring":     ("ring",     []),
     "dividers": ("prescaler, counters, retime, div32", []),
     "outbuf":   ("outbuf",   []),

@@ -6,7 +6,8 @@ path is analog: a tri-state PFD drives a charge pump into a res_high_po resistor
 voltage on the ring's control node moves the ring current at once. The integral path is
 digital: a symmetric sense flop reads which edge came first, and logic clocked by the
 reference integrates that sign into an 8-bit current DAC. Band, range, DAC code and divider
-ratio are digital state, which is what will make relock after a reference dropout fast.
+ratio are digital state, which is what makes relock after a reference dropout fast: the loop
+holds them through the dropout and only has to settle its phase when the reference returns.
 
 ```
  ref_clk ──┬──────────────────────────────► logic (REF domain) ──► range, band, code, park, fb_rst, N
@@ -22,53 +23,150 @@ ratio are digital state, which is what will make relock after a reference dropou
 
 ## 1. Results
 
-From the whole sign-off run `signoff run signoff/pll.toml` (signoff 1.6c) of 2026-12-20,
-schematic netlists:
+All figures come from one run: the whole sign-off (`signoff run signoff/pll.toml`, signoff
+1.6c) that `.ci/run` made on a clean clone of commit b397a84 on 2026-12-21, on the schematic
+netlists; no layout is drawn yet. Its verdict was SIGNOFF OPEN: every row below was met except
+the four rows of the OpenROAD flow, which is not written yet, and the three faults were caught.
+The datasheet (`doc/datasheet.rst`) gives the loop figures, power by block and jitter by
+source.
 
-| Row              | Limit        | Figure (worst)  | Run: bench, condition of the worst value, netlist    |
-|------------------|--------------|-----------------|------------------------------------------------------|
-| lock_typical     | <= 100 ps    | 24.5 ps         | loop, tt, schematic                                  |
-| lock_corners     | <= 100 ps    | 24.5 ps         | loop, tt (ss 22.9, ff 12.4), schematic               |
-| ref_spur         | <= -30 dBc   | -57.3 dBc       | loop, ff (tt -71.9, ss -63.5), schematic             |
-| range_low        | <= 0.8 GHz   | 0.749 GHz       | ring, tt 1.71 V 125 C, schematic                     |
-| range_high       | >= 1.2 GHz   | 1.379 GHz       | ring, ff 1.71 V 125 C, schematic                     |
-| band_overlap     | >= 25 %      | 106 %           | ring, ss 1.71 V 125 C, schematic                     |
-| band_ceiling     | <= 2.4 GHz   | 1.755 GHz       | ring, ss 1.89 V -40 C, schematic                     |
-| dac_monotonic    | >= -0.9 LSB  | -0.44 LSB       | dac, tt, 10 mismatch samples, fixed seeds, schematic |
-| static_phase     | <= 50 ps     | 28.0 ps         | detector, tt, 20 mismatch samples, fixed seeds, schematic |
-| static_phase_corners | <= 50 ps | 0.1 ps         | detector, tt, ss, ff (within the search's 0.2 ps step), schematic |
-| feedback_count   | 0 periods    | 0               | dividers, tt, ss, ff at 2.2 GHz, schematic           |
-| monitor_divider  | 32           | 32              | dividers, tt, ss, ff, schematic                      |
-| bias_start       | <= 2 us      | 1.31 us         | bias, ss (ff 1.10, tt 1.20), schematic               |
-| model_agreement  | <= 20 %      | not measured    | open: the loop model is not built yet                |
-| power, cold_lock, relock, jitter | | not measured | open: no bench yet (see `signoff/pending`)        |
-| monitor_error, logic_* |         | not measured    | open: the logic bench and the flow are not built yet |
+| Row                   | Limit        | Figure (worst)   | Bench and condition of the worst value (others)           | Source     |
+|-----------------------|--------------|------------------|-----------------------------------------------------------|------------|
+| range_low             | <= 0.8 GHz   | 0.740 GHz        | ring, tt 1.71 V 125 C (12 conditions)                     | schematic  |
+| range_high            | >= 1.2 GHz   | 1.371 GHz        | ring, ff 1.71 V 125 C                                     | schematic  |
+| band_overlap          | >= 25 %      | 123 %            | ring, ss 1.71 V 125 C                                     | schematic  |
+| band_ceiling          | <= 2.4 GHz   | 1.744 GHz        | ring, ss 1.89 V -40 C                                     | schematic  |
+| dac_monotonic         | >= -0.9 LSB  | -0.41 LSB        | dac into the parked ring, every range, tt, 10 mismatch samples | schematic |
+| static_phase          | <= 50 ps     | 28.0 ps          | detector, tt, 20 mismatch samples                         | schematic  |
+| static_phase_corners  | <= 50 ps     | 0.12 ps          | detector, ff (tt 0.12, ss 0.12)                           | schematic  |
+| feedback_count        | 0 periods    | 0                | dividers at 2.2 GHz, tt, ss, ff                           | schematic  |
+| monitor_divider       | 32           | 32               | dividers, tt, ss, ff                                      | schematic  |
+| bias_start            | <= 2 us      | 1.56 us          | bias, ss 1.71 V -40 C (tt 1.37, ff 1.26), 5 points a corner | schematic |
+| lock_typical          | <= 100 ps    | 13.2 ps          | loop, tt: settling run                                    | model with transistor pump, PFD and bias |
+| lock_corners          | <= 100 ps    | 30.8 ps          | loop, ss (tt 13.2, ff 14.1): settling run                 | as above   |
+| model_agreement       | <= 20 %      | 3.9 %            | loop, ff (tt 2.7, ss 3.4): lock run against the model     | schematic and model |
+| ref_spur              | <= -30 dBc   | -37.1 dBc        | loop, ss (tt -41.9, ff -45.2): lock run's last 4 cycles   | schematic  |
+| power                 | <= 14 mW     | 4.83 mW          | power, tt, 1.2 GHz in lock, analog blocks                 | schematic  |
+| cold_lock             | <= 20 us     | 12.8 us          | model, ss, worst of N = 16, 20, 24 (tt 12.0, ff 12.0)     | model      |
+| relock                | <= 2 us      | 0.70 us          | model, ss, worst N (tt 0.62, ff 0.60); stretch 1 us met   | model      |
+| jitter                | <= 12 ps     | 9.53 ps          | model, tt (ss 9.16, ff 9.34); stretch 10 ps met           | model estimate |
+| monitor_error         | <= 0.25 %    | 0.071 %          | logic, 0.8 to 1.2 GHz, 4 phases                           | logic bench |
+| logic_bench           | 0 checks     | 0                | logic, 50 cases                                           | logic bench |
+| logic_reset           | 0 outputs    | 0                | logic, Icarus, 30 reset lengths and phases                | logic bench |
+| logic_routed, logic_setup, logic_hold, logic_power | | not measured | open: the OpenROAD flow script is not written (`signoff/pending`) | |
+| stray_recovery        | <= 1 period  | 1                | dividers, ff (tt 0, ss 0), counter started in each unused state at N = 16, 20, 24 | schematic |
+| stray_miscounts       | 0 periods    | 0                | dividers, tt, ss, ff                                      | schematic  |
+| realign_count         | 0 releases   | 0                | dividers, tt, ss, ff, N changed only under reset          | schematic  |
+| output_no_runt        | >= 333 ps    | 415 ps           | outbuf, ff (tt 434, ss 447), out_en across a high phase at 1.2 GHz | schematic |
+| dac_monotonic_corners | >= -0.9 LSB  | -0.18 LSB        | dac, ss (tt -0.12, ff -0.10), every range, 5 points a corner | schematic |
 
-All figures come from that one run, on the circuits and benches of this commit; no layout is
-drawn yet. Each row names its bench and the condition of its worst value. Corners: tt 1.80 V
-27 C; ss 1.71 V 125 C with high resistors and capacitors; ff 1.89 V -40 C with low ones. The
-ring rows run at ss, tt and ff, each at 1.71 and 1.89 V and at -40 and 125 C (12
-conditions).
+The last five rows are the project's own. Corners: tt 1.80 V 27 C; ss 1.71 V 125 C with high
+resistors and capacitors; ff 1.89 V -40 C with low ones. The ring, bias and dac rows also run
+at 1.71 and 1.89 V and at -40 and 125 C at each corner.
 
-The loop bench starts from preset codes found by its own tuning runs at that corner, with
-the reference 1 ns late on the first edge after realignment, and runs 0.8 us. The first
-FB - REF edge errors of that run were -0.83 ns (tt), -1.30 ns (ss) and -0.98 ns (ff), FB
-early as the late reference makes it; the largest error over the last 16 reference cycles
-is the figure above. The dividers bench also prints
-`late_step_miscounts`, the same N steps taken in the half-cycle where the prescaler takes
-the swallow count: 1 at ss, listed in `signoff/pending`.
+The loop bench uses the specification's two-run form at every corner, because the whole
+transistor loop took 24 to 36 minutes a corner on an idle machine and up to twice that on a
+shared one. Its settling run has the Verilog-A ring and the XSPICE dividers fitted at the
+corner, with the transistor bias, PFD, sense flop and pump, and starts from the preset codes
+with the reference 1 ns late; settled error is the largest REF to FB edge error of its last
+16 cycles. Its lock run is ten reference cycles on transistors alone, started in lock, with
+the reference stepped 1 ns late at the third: every feedback period held exactly N ring
+cycles and every correction had the right sign at every corner. model_agreement is the
+largest difference between the lock run's edge errors after that step and the model's, as a
+share of the step. The spur is read over the lock run's last 4 cycles, which still hold the
+step's tail, so it errs high; the whole transistor runs below gave -51 to -60 dBc.
 
-## 2. Running it
+## 2. Logic
 
-Two commands set up a fresh machine and run the main job, the transistor loop at the
-typical corner with N = 20, which prints its figures:
+The logic top is `pll_logic` (`rtl/pll_logic.sv`). It runs on the reference, except three
+counters that no REF-clocked logic can make: the band search's FB-edge counter and the
+loss-of-reference detector in the FB domain, and the monitor's counter in the domain of the
+divide-by-32. Each count crosses to REF as a Gray code through two flops, and each flag
+through a two-flop synchroniser. Its ports are listed below; everything is in the REF domain
+unless noted.
+
+| Port             | Dir | Width | Function                                                                  |
+|------------------|-----|-------|---------------------------------------------------------------------------|
+| ref_clk          | in  | 1     | reference and logic clock                                                 |
+| rst_n            | in  | 1     | asynchronous reset, active low                                            |
+| early            | in  | 1     | sense flop decision, 1 when REF came first, captured on the falling REF edge |
+| fb               | in  | 1     | feedback divider output (FB domain): search counter and loss detector    |
+| mon              | in  | 1     | divide-by-32 output (MON domain): monitor counter                         |
+| addr, wdata, we  | in  | 4, 16, 1 | register port                                                          |
+| rdata            | out | 16    | register read data, combinational from addr                               |
+| code             | out | 8     | DAC code                                                                  |
+| band             | out | 4     | band, 0 fastest, 15 slowest                                               |
+| range            | out | 2     | range trim, higher is faster                                              |
+| park             | out | 1     | pump parked; also forced high by ref_lost                                 |
+| fb_rst           | out | 1     | PFD and divider realignment, high = held                                  |
+| p, s             | out | 3, 3  | N = 4P + S, changed only while fb_rst is high                             |
+| fast             | out | 1     | bias filter bypass, high in BIAS                                          |
+| pd_n             | out | 1     | bias enable, low in reset and while control.enable is low                 |
+| out_en           | out | 1     | output enable, set at the first lock, cleared by reset                    |
+| mon_rst          | out | 1     | divide-by-32 reset, high in BIAS                                          |
+| lock             | out | 1     | lock flag, forced low at once by ref_lost                                 |
+| ref_lost         | out | 1     | loss of reference (FB domain), set on the 8th FB edge after the last REF edge, held until the sequencer acknowledges it |
+| fail             | out | 1     | sequencer in FAIL                                                         |
+
+The sequencer steps through the states below. A dropout in RANGE or SEARCH restarts RANGE; in
+ACQUIRE or TRACK it goes through FREEZE and REALIGN back to the state it left.
+
+| State   | Action                                                                                     |
+|---------|--------------------------------------------------------------------------------------------|
+| BIAS    | 128 reference cycles, bias filters bypassed, pump parked, DAC at 128, dividers held        |
+| RANGE   | band 8 at code 128 counted for 64 cycles, the range moved once by 0, +-1 or +2              |
+| SEARCH  | four binary trials and the neighbour trial, 66 cycles each; the count nearest target wins  |
+| ACQUIRE | realignment, 1 LSB a cycle to the first reversal, then 1/8 LSB; exit on the 4th fine reversal with the mean code of those four; a saturated accumulator or 512 cycles re-run RANGE, FAIL on the 3rd attempt |
+| TRACK   | step from register 1; 64 cycles within 8 LSB of a rail step the band toward that rail's side, with the accumulator moved by the band step in the same cycle; a reversal or a second step without lock in between goes to FAIL |
+| FREEZE  | pump parked, codes held, loss flag acknowledged                                            |
+| REALIGN | 3 cycles, back to ACQUIRE or TRACK with the lock window cleared                            |
+| FAIL    | until restart or reset; the cause is in the status register                                |
+
+Lock is taken on a 32-cycle window with 8 to 24 early signs and the DAC away from its rails,
+and lost after two windows in a row with no reversal or with the DAC on a rail. The registers
+of this release are listed below; other addresses read 0.
+
+| Addr | Name     | Bits                                                                                         | Reset |
+|------|----------|----------------------------------------------------------------------------------------------|-------|
+| 0    | n        | [4:0] N, 16 to 24; other values are refused and flagged, and an accepted write re-runs RANGE and SEARCH | 20 |
+| 1    | step     | [3:0] TRACK step, 2^step/1024 LSB a cycle                                                    | 4     |
+| 2    | control  | [0] enable, [1] restart (self-clearing), [2] acknowledge the ref_lost status (self-clearing)  | 1     |
+| 3    | status   | [3:0] state, [4] lock, [5] ref_lost (sticky), [6] fail, [9:7] fail cause, [10] N refused     | 0     |
+| 4    | readback | [7:0] code, [11:8] band, [13:12] range                                                       | -     |
+| 5    | monitor  | [11:0] divide-by-32 edges in the last 2048-cycle window (1024 at 0.8 GHz, 1536 at 1.2 GHz)    | 0     |
+
+Fail causes: 1 three ACQUIRE attempts spent, 2 a rail-rule reversal without lock in between,
+3 a second rail step without lock, 4 the end band on its rail without lock.
+
+## 3. Loop model
+
+The loop model (`model/`) runs in ngspice. Its ring is a Verilog-A phase integrator compiled
+with OpenVAF, whose frequency follows the ring law fitted at the corner,
+
+    f = f0 * r^(range - 1) * (1 + d * (1 + s * band) * code / 255) / (1 + c * band) * (1 + kv * (vctrl - vref))
+
+with a fixed delay added to every period. The divider, PFD and sense flop are XSPICE gates with
+every delay set, the pump is a behavioural current into Rp and Cr, and `pll_logic` runs
+through d_cosim and Verilator. `pll/fit.py` measures the blocks at the corner with short
+transistor runs (ring law, pump currents, Rp, Cr, detector offset, reset pulse, divider
+latency, realignment error, bias start-up) and the model takes every parameter from it; the
+`model` and `loop` benches each fit again, since benches share no results.
+
+The ring's output runs at a quarter of its frequency, where the prescaler's output would be,
+so the model's divider counts prescaler edges and the model holds N = 16, 20 and 24 (S = 0).
+The transconductor's saturation and the bias filters are not modelled.
+
+## 4. Running it
+
+Two commands set up a fresh machine and run the main job, the loop bench at the typical
+corner with N = 20, which prints its figures:
 
     make setup loop
 
-It takes about half an hour on one core (tuning, a parked run and 0.8 us of closed loop).
-`signoff sim` itself ends with status 1 while a row of the bench has no value
-(model_agreement waits for the loop model), so `make loop` takes its status from the
-lock_typical row: 0 when it is met, non-zero on a miss, a crash or a missing line.
+It takes about a quarter of an hour on one core: the fit, two short parked runs, ten reference
+cycles on transistors and the settling run. `signoff sim` ends with status 1 when any row of
+the bench has no value, so `make loop` takes its status from the lock_typical row: 0 when it
+is met, non-zero on a miss, a crash or a missing line.
 
 The tests that CI runs (pytest, then the whole sign-off, then the open items) are run by
 
@@ -83,41 +181,100 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OP
 that everything that failed stands in `signoff/pending`, the list of rows not met and parts
 not built yet, which CI prints.
 
-Other targets: `make ring` (tuning curves at tt), `make tables` (gm/ID and inverter delay
-tables for sizing, written to `build/tables`), `make plots` (tuning curves and lock
-transient under `doc/`), `make sweep-detector` (the sense flop's resolution over a REF to FB
-offset of +-10 ps).
+Other targets, none of them run in CI:
 
-## 3. Simulation time
+| Target                | What it runs                                                                 |
+|-----------------------|------------------------------------------------------------------------------|
+| `make loop-n16`       | the whole transistor loop at N = 16 at ff, where 0.8 GHz is hardest (about 40 minutes) |
+| `make loop-n24`       | the whole transistor loop at N = 24 at ss, where 1.2 GHz is hardest (about 25 minutes) |
+| `make crossings`      | every block's shortest bench at the corner crossings, into `build/crossings/results.md` |
+| `make ring`           | tuning curves at tt                                                          |
+| `make tables`         | gm/ID and inverter delay tables for sizing, in `build/tables`                |
+| `make plots`          | tuning curves and lock transient under `doc/`                                |
+| `make sweep-detector` | the sense flop's resolution over a REF to FB offset of +-10 ps               |
 
-The closed loop on transistors is the longest run. It holds about 600 MOSFETs (with the
-kit cells that meet the logic) and the dividers' fast edges, at a fixed 20 ps maximum step.
-A 110 ns run of the whole loop (from the operating point to two reference periods after
-realignment, the bench's parked run) took 2.4 CPU minutes at tt and 3.5 at ff (hand runs of
-`benches/loop.py --parked` on 2026-12-20, on the ring before its starving devices were cut);
-these timings set the loop bench's form. In the whole sign-off run of
-2026-12-20, with every bench sharing the eight cores, a loop corner took:
+The whole transistor loop ran once at each end of N, outside CI, where that end is hardest:
+N = 16 at ff (the fastest ring, for 0.8 GHz) and N = 24 at ss (the slowest, for 1.2 GHz). Both
+locked, so nothing needed mending. They ran `benches/loop.py --whole` on 2026-12-20 through
+scratch configurations, on the circuits before the noise redesign of the bias, ring and DAC
+(the targets above run the same form on the present ones).
 
-| Corner | Tuning | Parked run | 0.8 us closed loop | Whole corner |
-|--------|--------|------------|--------------------|--------------|
-| tt     | 0.5    | 3.2        | 24.7               | 28.5 minutes |
-| ss     | 0.5    | 2.7        | 20.9               | 24.1 minutes |
-| ff     | 0.7    | 4.3        | 30.5               | 35.5 minutes |
+| Corner | N  | Preset (code, band, range) | First FB - REF | Settled error | Spur      | Wall minutes |
+|--------|----|----------------------------|----------------|---------------|-----------|--------------|
+| ss     | 24 | 128, 4, 3                  | -934 ps        | 60.5 ps       | -51.2 dBc | 21.8         |
+| ff     | 16 | 83, 15, 1                  | -878 ps        | 19.7 ps       | -59.8 dBc | 36.4         |
 
-ff is over the 30-minute bound, where the specification asks for its two-run form. That
-form needs the fitted loop model, which is not built yet, so ff still runs whole on
-transistors; this stands in `signoff/pending` (loop_two_run_form). The whole sign-off took
-43 minutes of wall time for its specification rows, above the 30-minute aim of CI.
+At ss, N = 24, the error fell to -69 ps within 16 cycles and the integral path then removed a
+static -50 ps slowly; at ff, N = 16, it overshot to +47 ps at the 6th cycle and stayed within
++-20 ps from the 8th.
 
-## 4. Layout of the repository
+Every block's shortest bench ran once, outside CI, at four crossings of the specification's
+ranges (`make crossings`, 2026-12-21, on the circuits of commit b397a84): ss at 1.71 V and
+-40 C with high passives (ss_cold), ff at 1.71 V and 125 C with low passives (ff_hot_low),
+and passives against transistors: ss devices with low passives at 1.71 V and 125 C
+(ss_res_low), ff devices with high passives at 1.89 V and -40 C (ff_res_high). The ring's
+rows run at both supply and temperature ends there too.
+
+| Bench    | ss_cold                      | ff_hot_low          | ss_res_low          | ff_res_high         |
+|----------|------------------------------|---------------------|---------------------|---------------------|
+| bias     | 1.56 us                      | 1.26 us             | 1.53 us             | 1.42 us             |
+| detector | 0.06 ps                      | 0.12 ps             | 0.12 ps             | 0.12 ps             |
+| dac      | -0.18 LSB                    | -0.10 LSB           | -0.65 LSB           | -0.07 LSB           |
+| ring     | all four rows met            | all four rows met   | all four rows met   | all met, ceiling 1.95 GHz |
+| dividers | **no feedback edge at 2.2 GHz** | all rows met     | all rows met        | all rows met        |
+| outbuf   | 439 ps                       | 426 ps              | 447 ps              | 415 ps              |
+
+At ss_cold the dividers bench's prescaler gave no feedback edge at its 2.2 GHz, with the first
+loop's output gate as well as with this one. The ring's fastest band reaches 1.52 GHz at that
+condition, so this may lie above any frequency the loop can ask for there, but the divider's
+limit at that crossing is not measured yet; it stands in `signoff/pending`
+(crossing_dividers_ss_cold). The detailed results are in `build/crossings/results.md` after
+the target runs.
+
+## 5. Simulation time
+
+The whole of `.ci/run` on a clean clone of commit b397a84 (2026-12-21, with an empty HOME)
+took 152 core-minutes (8955 s user and 168 s system, from `/usr/bin/time`) and 38 minutes of
+wall time on 8 cores, which were shared with other runs at the time. On a 2-core machine that
+is about 76 minutes of the 120 that CI allows. The table below gives each bench's runs in
+that sign-off, by the times of their run folders (wall minutes on the shared machine).
+
+| Bench     | Runs | Wall minutes, all runs | Longest run       | Time-out |
+|-----------|------|------------------------|-------------------|----------|
+| loop      | 3    | 55.2                   | 21.3 (ff)         | 60       |
+| dac       | 13   | 42.5                   | 14.3 (ff)         | 40       |
+| dividers  | 3    | 26.0                   | 9.4               | 30       |
+| ring      | 12   | 16.3                   | 1.5               | 15       |
+| model     | 3    | 14.6                   | 5.9               | 20       |
+| detector  | 23   | 10.8                   | 1.0               | 30       |
+| power     | 1    | 8.6                    | 8.6               | 20       |
+| outbuf    | 3    | 4.5                    | 1.6               | 30       |
+| bias, logic | 4  | 0.6                    | 0.3               | 30, 10   |
+
+The dac bench ran under the default time-out of 30 minutes there; its longest run came within
+a minute of half of that on the shared machine, so its time-out is now 40 minutes. The faults
+reran their rows (bias at three corners, the logic bench, the model at three
+corners) in 452 s of wall time, and pytest took under 3 minutes. The longest run is the ff
+loop corner at 21.3 minutes: its fit took 3.3, its parked runs 4.3, the ten transistor cycles
+10.8 and the settling run 2.7. The dac bench is the slowest per run, because signoff's
+ngbehavior=hsa makes the bias's VGS/R loop step gmin at every cold DC point
+(`signoff/pending`, dac_bench_time).
+
+## 6. Layout of the repository
 
 | Folder       | Contents                                                                 |
 |--------------|--------------------------------------------------------------------------|
 | `spice/`     | one hand-written subcircuit a block, and `pll_top.spice` above them      |
-| `rtl/`       | synthesisable SystemVerilog of the logic                                 |
+| `rtl/`       | synthesisable SystemVerilog of the logic, under `pll_logic`              |
+| `model/`     | the loop model: Verilog-A ring, logic drivers for d_cosim, model decks   |
 | `benches/`   | ngspice decks and command benches that signoff runs                      |
-| `pll/`       | measurement code (edges, edge error, frequency, spur) and the raw reader |
-| `tools/`     | gm/ID and delay sweep, plots                                             |
-| `tests/`     | pytest tests, logic testbenches under `tests/rtl/`                       |
+| `pll/`       | measurement code, the block fit and the jitter estimate                  |
+| `tools/`     | gm/ID and delay sweep, plots, the crossings runner                       |
+| `tests/`     | pytest tests, logic testbenches under `tests/rtl/`, fault patches under `tests/faults/` |
 | `signoff/`   | sign-off configuration, the locked limits and the open items             |
 | `doc/`       | datasheet, design review, design faults and plots                        |
+
+The plots are `doc/phase_noise.png` (phase noise by source at tt, an estimate, written by the
+`model` bench's run of 2026-12-20 through `pll/jitter.py`), and `doc/tuning_curves.png` and
+`doc/lock_transient.png` from the first loop's sign-off run (before the noise redesign of the
+bias and ring, which moved the range figures by about 1%, and before the two-run form).
