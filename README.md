@@ -23,12 +23,8 @@ holds them through the dropout and only has to settle its phase when the referen
 
 ## 1. Results
 
-All figures come from one run: the whole sign-off (`signoff run signoff/pll.toml`, signoff
-1.6c) that `.ci/run` made on a clean clone of commit b397a84 on 2026-12-21, on the schematic
-netlists; no layout is drawn yet. Its verdict was SIGNOFF OPEN: every row below was met except
-the four rows of the OpenROAD flow, which is not written yet, and the three faults were caught.
-The datasheet (`doc/datasheet.rst`) gives the loop figures, power by block and jitter by
-source.
+All figures come from the whole sign-off that `.ci/run` made on a clean clone of commit
+b397a84 on 2026-12-21, on the schematic netlists (no layout is drawn yet):
 
 | Row                   | Limit        | Figure (worst)   | Bench and condition of the worst value (others)           | Source     |
 |-----------------------|--------------|------------------|-----------------------------------------------------------|------------|
@@ -59,6 +55,12 @@ source.
 | realign_count         | 0 releases   | 0                | dividers, tt, ss, ff, N changed only under reset          | schematic  |
 | output_no_runt        | >= 333 ps    | 415 ps           | outbuf, ff (tt 434, ss 447), out_en across a high phase at 1.2 GHz | schematic |
 | dac_monotonic_corners | >= -0.9 LSB  | -0.18 LSB        | dac, ss (tt -0.12, ff -0.10), every range, 5 points a corner | schematic |
+
+Its verdict (`signoff run signoff/pll.toml`, signoff 1.6c) was SIGNOFF OPEN: every row above
+was met except the four rows of the OpenROAD flow, which is not written yet, and the three
+faults were caught. A second clean-clone run, of commit 07c3f76, gave the same figure for every
+row. The datasheet (`doc/datasheet.rst`) gives the loop figures, power by block and jitter by
+source.
 
 The last five rows are the project's own. Corners: tt 1.80 V 27 C; ss 1.71 V 125 C with high
 resistors and capacitors; ff 1.89 V -40 C with low ones. The ring, bias and dac rows also run
@@ -186,27 +188,31 @@ Other targets, none of them run in CI:
 | Target                | What it runs                                                                 |
 |-----------------------|------------------------------------------------------------------------------|
 | `make loop-n16`       | the whole transistor loop at N = 16 at ff, where 0.8 GHz is hardest (about 40 minutes) |
-| `make loop-n24`       | the whole transistor loop at N = 24 at ss, where 1.2 GHz is hardest (about 25 minutes) |
+| `make loop-n24`       | the whole transistor loop at N = 24 at ss, where 1.2 GHz is hardest (about 30 minutes) |
 | `make crossings`      | every block's shortest bench at the corner crossings, into `build/crossings/results.md` |
 | `make ring`           | tuning curves at tt                                                          |
 | `make tables`         | gm/ID and inverter delay tables for sizing, in `build/tables`                |
 | `make plots`          | tuning curves and lock transient under `doc/`                                |
 | `make sweep-detector` | the sense flop's resolution over a REF to FB offset of +-10 ps               |
 
-The whole transistor loop ran once at each end of N, outside CI, where that end is hardest:
-N = 16 at ff (the fastest ring, for 0.8 GHz) and N = 24 at ss (the slowest, for 1.2 GHz). Both
-locked, so nothing needed mending. They ran `benches/loop.py --whole` on 2026-12-20 through
-scratch configurations, on the circuits before the noise redesign of the bias, ring and DAC
-(the targets above run the same form on the present ones).
+The whole transistor loop ran at each end of N, outside CI, where that end is hardest: N = 16
+at ff (the fastest ring, for 0.8 GHz) and N = 24 at ss (the slowest, for 1.2 GHz). The first
+pair ran `benches/loop.py --whole` on 2026-12-20 through scratch configurations, on the
+circuits before the noise redesign of the bias, ring and DAC; the second pair ran `make
+loop-n24` and `make loop-n16` on 2026-12-21 on the circuits of commit 07c3f76. All locked, so
+nothing needed mending.
 
-| Corner | N  | Preset (code, band, range) | First FB - REF | Settled error | Spur      | Wall minutes |
-|--------|----|----------------------------|----------------|---------------|-----------|--------------|
-| ss     | 24 | 128, 4, 3                  | -934 ps        | 60.5 ps       | -51.2 dBc | 21.8         |
-| ff     | 16 | 83, 15, 1                  | -878 ps        | 19.7 ps       | -59.8 dBc | 36.4         |
+| Circuits      | Corner | N  | Loop code, band, range     | First FB - REF | Settled error | Spur      | Wall minutes |
+|---------------|--------|----|----------------------------|----------------|---------------|-----------|--------------|
+| before        | ss     | 24 | 128, 4, 3                  | -934 ps        | 60.5 ps       | -51.2 dBc | 21.8         |
+| before        | ff     | 16 | 83, 15, 1                  | -878 ps        | 19.7 ps       | -59.8 dBc | 36.4         |
+| 07c3f76       | ss     | 24 | 135, 4, 3                  | -1159 ps       | 29.3 ps       | -55.9 dBc | 31.7         |
+| 07c3f76       | ff     | 16 | 91, 15, 1                  | -501 ps        | 16.8 ps       | -61.3 dBc | 38.0         |
 
-At ss, N = 24, the error fell to -69 ps within 16 cycles and the integral path then removed a
-static -50 ps slowly; at ff, N = 16, it overshot to +47 ps at the 6th cycle and stayed within
-+-20 ps from the 8th.
+In the run of 07c3f76 at ss, N = 24, the error fell from -1159 ps to -42 ps within 16 cycles
+and the integral path then walked the rest out to within +-12 ps by the 35th cycle. At ff,
+N = 16, the whole form's placement left only -501 ps of first error; the loop overshot to
++77 ps at the 7th cycle and stayed within +-17 ps from the 14th.
 
 Every block's shortest bench ran once, outside CI, at four crossings of the specification's
 ranges (`make crossings`, 2026-12-21, on the circuits of commit b397a84): ss at 1.71 V and
@@ -233,32 +239,32 @@ the target runs.
 
 ## 5. Simulation time
 
-The whole of `.ci/run` on a clean clone of commit b397a84 (2026-12-21, with an empty HOME)
-took 152 core-minutes (8955 s user and 168 s system, from `/usr/bin/time`) and 38 minutes of
-wall time on 8 cores, which were shared with other runs at the time. On a 2-core machine that
-is about 76 minutes of the 120 that CI allows. The table below gives each bench's runs in
-that sign-off, by the times of their run folders (wall minutes on the shared machine).
+The whole of `.ci/run` on a clean clone of commit 07c3f76 (2026-12-21, with an empty HOME)
+took 137 core-minutes (8042 s user and 163 s system, from `/usr/bin/time`) and 33 minutes of
+wall time on 8 cores, which two long loop runs shared at the time; the run of b397a84 before
+it took 152 core-minutes on a machine busier still. On a 2-core machine 137 core-minutes are
+about 70 minutes of the 120 that CI allows. The table below gives each bench's runs in the
+sign-off of 07c3f76, by the times of their run folders (wall minutes on the shared machine).
 
-| Bench     | Runs | Wall minutes, all runs | Longest run       | Time-out |
-|-----------|------|------------------------|-------------------|----------|
-| loop      | 3    | 55.2                   | 21.3 (ff)         | 60       |
-| dac       | 13   | 42.5                   | 14.3 (ff)         | 40       |
-| dividers  | 3    | 26.0                   | 9.4               | 30       |
-| ring      | 12   | 16.3                   | 1.5               | 15       |
-| model     | 3    | 14.6                   | 5.9               | 20       |
-| detector  | 23   | 10.8                   | 1.0               | 30       |
-| power     | 1    | 8.6                    | 8.6               | 20       |
-| outbuf    | 3    | 4.5                    | 1.6               | 30       |
-| bias, logic | 4  | 0.6                    | 0.3               | 30, 10   |
+| Bench       | Runs | Wall minutes, all runs | Longest run  | Time-out |
+|-------------|------|------------------------|--------------|----------|
+| loop        | 3    | 45.5                   | 17.2 (ff)    | 60       |
+| dac         | 13   | 33.8                   | 11.8 (ff)    | 40       |
+| dividers    | 3    | 21.6                   | 8.2 (ff)     | 30       |
+| model       | 3    | 13.9                   | 4.9 (ff)     | 20       |
+| ring        | 12   | 10.6                   | 1.0          | 15       |
+| power       | 1    | 8.1                    | 8.1 (tt)     | 20       |
+| detector    | 23   | 5.2                    | 0.5          | 30       |
+| outbuf      | 3    | 4.0                    | 1.4          | 30       |
+| bias, logic | 4    | 0.5                    | 0.3          | 30, 10   |
 
-The dac bench ran under the default time-out of 30 minutes there; its longest run came within
-a minute of half of that on the shared machine, so its time-out is now 40 minutes. The faults
-reran their rows (bias at three corners, the logic bench, the model at three
-corners) in 452 s of wall time, and pytest took under 3 minutes. The longest run is the ff
-loop corner at 21.3 minutes: its fit took 3.3, its parked runs 4.3, the ten transistor cycles
+The faults reran their rows (bias at three corners, the logic bench, the model at three
+corners) in 464 s of wall time, and pytest took 84 s. The longest run is the ff loop corner:
+in the run of b397a84 its fit took 3.3 minutes, its parked runs 4.3, the ten transistor cycles
 10.8 and the settling run 2.7. The dac bench is the slowest per run, because signoff's
 ngbehavior=hsa makes the bias's VGS/R loop step gmin at every cold DC point
-(`signoff/pending`, dac_bench_time).
+(`signoff/pending`, dac_bench_time); its time-out was raised from the default 30 to 40
+minutes after its longest run in the run of b397a84 came within a minute of half of 30.
 
 ## 6. Layout of the repository
 
