@@ -32,31 +32,7 @@ module logic_reset;
     logic        ref_lost;
     logic        fail;
 
-    pll_logic dut (
-        .ref_clk  (ref_clk),
-        .rst_n    (rst_n),
-        .early    (early),
-        .fb       (fb),
-        .mon      (mon),
-        .addr     (addr),
-        .wdata    (wdata),
-        .we       (we),
-        .rdata    (rdata),
-        .code     (code),
-        .band     (band),
-        .range    (range),
-        .park     (park),
-        .fb_rst   (fb_rst),
-        .p        (p),
-        .s        (s),
-        .fast     (fast),
-        .pd_n     (pd_n),
-        .out_en   (out_en),
-        .mon_rst  (mon_rst),
-        .lock     (lock),
-        .ref_lost (ref_lost),
-        .fail     (fail)
-    );
+    pll_logic dut (.*);
 
     // FB and MON run from time 0 at unrelated rates, as they can after power-up
     always #10.0  ref_clk = ~ref_clk;

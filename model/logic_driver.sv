@@ -55,31 +55,7 @@ module logic_driver (
     assign addr  = we ? ADDRESS_N : ADDRESS_STATUS;
     assign wdata = {11'd0, n};
 
-    pll_logic logic_top (
-        .ref_clk  (ref_clk),
-        .rst_n    (rst_n),
-        .early    (early),
-        .fb       (fb),
-        .mon      (mon),
-        .addr     (addr),
-        .wdata    (wdata),
-        .we       (we),
-        .rdata    (rdata),
-        .code     (code),
-        .band     (band),
-        .range    (range),
-        .park     (park),
-        .fb_rst   (fb_rst),
-        .p        (p),
-        .s        (s),
-        .fast     (fast),
-        .pd_n     (pd_n),
-        .out_en   (out_en),
-        .mon_rst  (mon_rst),
-        .lock     (lock),
-        .ref_lost (ref_lost),
-        .fail     (fail)
-    );
+    pll_logic logic_top (.*);
 
     // The state is read through the status register, which the N write
     // borrows for one cycle in BIAS. The model's divider counts prescaler

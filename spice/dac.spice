@@ -10,12 +10,12 @@
 * Reference diode with range legs
 * -----------------------------------------------------------------------------
 * Every leg is built from the unit source so that the ratio holds at every
-* corner. Units in the diode are 319, 236, 176 and 130 for range 0 to 3.
+* corner. Units in the diode are 638, 472, 352 and 260 for range 0 to 3.
 xdbase   idac    idac    vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=8    m=260 mult=260 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on
 xdleg2   dleg2   idac    vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=8    m=92  mult=92  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off at range 3
 xdleg1   dleg1   idac    vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=8    m=120  mult=120  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on at range 0, 1
 xdleg0   dleg0   idac    vdd     vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=8    m=166  mult=166  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on at range 0
-xsleg2a  dleg2   rangen0 idac    vss  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15               ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ either bit low
+xsleg2a  dleg2   rangen0 idac    vss  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15               ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ either bit low; twice the 0.84 um of the 20 uA DAC for twice its current
 xsleg2b  dleg2   rangen1 idac    vss  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15               ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xsleg1   dleg1   rangen1 idac    vss  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15               ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xsleg0a  dleg0   rangen1 leg0mid vss  sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15               ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ both bits low

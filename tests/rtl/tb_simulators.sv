@@ -33,31 +33,7 @@ module tb_simulators;
     logic [31:0] noise = 32'd1;
     int          cycle = 0;
 
-    pll_logic dut (
-        .ref_clk  (ref_clk),
-        .rst_n    (rst_n),
-        .early    (early),
-        .fb       (fb),
-        .mon      (mon),
-        .addr     (addr),
-        .wdata    (wdata),
-        .we       (we),
-        .rdata    (rdata),
-        .code     (code),
-        .band     (band),
-        .range    (range),
-        .park     (park),
-        .fb_rst   (fb_rst),
-        .p        (p),
-        .s        (s),
-        .fast     (fast),
-        .pd_n     (pd_n),
-        .out_en   (out_en),
-        .mon_rst  (mon_rst),
-        .lock     (lock),
-        .ref_lost (ref_lost),
-        .fail     (fail)
-    );
+    pll_logic dut (.*);
 
     // FB and MON edges never fall on a REF edge, so no result hangs on event order
     always #10 ref_clk = ref_on ? ~ref_clk : 1'b0;
