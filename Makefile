@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 export TMPDIR ?= /tmp
 
-.PHONY: setup check test signoff pending loop loop-n16 loop-n24 ring tables plots sweep-detector crossings clean
+.PHONY: setup check test layout layout-png signoff pending loop loop-n16 loop-n24 ring tables plots sweep-detector crossings clean
 
 # -----------------------------------------------------------------------------
 # Set-up and the main job
@@ -39,12 +39,23 @@ ring:
 # -----------------------------------------------------------------------------
 # Tests and sign-off, as CI runs them
 # -----------------------------------------------------------------------------
-check: test signoff pending
+check: test layout signoff pending
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# Magic writes the drawn ring a finger an instance; the folded copy that the
+# benches simulate has one instance for each set of parallel fingers.
+layout:
+	$(PYTHON) layout/ring.py build/gds/ring.gds
+	$(SIGNOFF) extract signoff/ring.toml ring -D folded=
+	$(PYTHON) tools/parallel.py build/extracted/ring.spice build/extracted/ring_folded.spice
+
+layout-png: layout
+	PDK_ROOT=$${PDK_ROOT:-/opt/pdk} $${PYTHON_EXE:-python3} tools/layout_png.py build/gds/ring.gds doc/ring_layout.png 900
+
 signoff:
+	$(SIGNOFF) run signoff/ring.toml
 	$(SIGNOFF) run $(CONFIG)
 
 pending:

@@ -346,3 +346,44 @@ Each fault met while building the design is kept here with its cause and its fix
        of the enable flop before the last)
      - the clock chain skews the flop by a large share of the 227 ps half period
      - open, listed in ``signoff/pending``; out_en moves only in lock, at 1.2 GHz at most
+
+7. Ring layout
+==============
+
+The table below lists what the drawn ring showed on its extracted netlist (``layout/ring.py``,
+Magic's C-only extraction) and how it was mended. The probes ran the ring bench's own
+segments at all 12 conditions of the range rows on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Fault
+     - Cause
+     - Fix
+   * - first drawing: 100 to 108 fF of wiring on each ring node against the 20 fF
+       estimated, and 18 fF from n0 to the sum node iout; band 8 at range 0 ran at 0.65 of
+       the schematic at tt
+     - the three node lines ran side by side on met4 across the whole block, next to the
+       bias lines, and the node and input tracks of a stage were neighbours
+     - node lines under the stages only, each between vss shields, the input track at the far
+       side of each stage's channel: 61 fF a node, equal within 1.5% on the three
+   * - on the second drawing (stage mirrors of 26 and 20), range_high 1.08 GHz at ss,
+       1.71 V, -40 C and range_low 0.84 GHz at ff, 1.89 V, 125 C
+     - band 8 at range 3 reached only 0.72 GHz at ss cold, and each range step is 1.2 in
+       frequency on the drawn ring, not the 1.35 of its current, so four ranges span less than
+       the 1.8 : 1 spread of the corners; one range covered 1.8 : 1 against the 2.3 : 1 that
+       the range step needs
+     - starving mirrors 1.5 times wider (40 and 31 fingers), bank unit from 1.67 to 2.2 um
+       (6.6 to 9.7 fF): range_high 1.30 GHz, range_low 0.76 GHz at worst (ring bench)
+   * - band_overlap 22% at ss, 1.71 V, 125 C with the wider mirrors (limit 25%)
+     - the inverters (28 and 10 um) set the current there: the range step fell to 1.15 and
+       the DAC span to 9% while the larger unit made the first band step 7%
+     - inverters of 40 and 14 um: DAC span 12% and overlap above 100% there
+   * - the ring bench took 12 minutes a corner on the extracted ring against 1 on the
+       schematic
+     - Magic writes each finger as its own instance, some 800 BSIM instances against the
+       schematic's 100
+     - ``tools/parallel.py`` folds identical parallel fingers into one instance with m (same
+       frequencies within 0.1%, five times faster); signoff simulates the folded netlist
+       through the cell's ``extracted`` key and checks it against the schematic

@@ -697,15 +697,22 @@ def _isf(folder, header, netlist, vdd, state, period, log):
 
 
 def _stage_devices(netlist):
-    """Noise vector names of the ring's devices on each ring node (inverters, starving devices, bank switches)."""
+    """Noise vector names of the ring's devices on each ring node (inverters, starving devices, bank switches).
+
+    A bank switch is found through its MIM, whose first terminal is the ring
+    node: an extracted bank's plates carry the extractor's own net names.
+    """
+    devices = subcircuit_devices(netlist, "ring")
+    plates = [{nodes[1] for _, nodes, model in devices if "cap_mim" in model and nodes[0] == f"n{k}"}
+              for k in range(3)]
     groups = [[] for _ in range(3)]
-    for instance, nodes, model in subcircuit_devices(netlist, "ring"):
+    for instance, nodes, model in devices:
         if "fet" not in model:
             continue
         channel = set(nodes[0:1] + nodes[2:3])
         for k in range(3):
-            stage = {f"n{k}", f"top{k}", f"bot{k}"}
-            if channel & stage or any(node.startswith(f"plate{k}_") for node in channel):
+            stage = {f"n{k}", f"top{k}", f"bot{k}"} | plates[k]
+            if channel & stage:
                 groups[k].append(f"onoise.m.xring.{instance}.m{model}")
     if not all(groups):
         raise JitterError("no ring stage devices found on a ring node")

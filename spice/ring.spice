@@ -32,13 +32,13 @@ xmnand2n     nand_mid  range1    vss       vss  sky130_fd_pr__nfet_01v8     w=1 
 * see the same drain voltage and the range ratios hold.
 xmdiode      iring     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=160 mult=160 $ 160 uA, gm/ID 10, 1.0 uA/um at L 1
 xmleg_base   leg_base  iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=80 mult=80 $ 80 uA
-xmsw_base    iout      vss       leg_base  vdd  sky130_fd_pr__pfet_01v8     w=16   l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmsw_base    iout      vss       leg_base  vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.28 as=0.28 pd=2.28 ps=2.28              m=8 mult=8 $ drawn as fingers of 2 um
 xmleg_a      leg_a     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=28 mult=28 $ 28 uA, range 1 to 3
-xmsw_a       iout      leg_a_n   leg_a     vdd  sky130_fd_pr__pfet_01v8     w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsw_a       iout      leg_a_n   leg_a     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.28 as=0.28 pd=2.28 ps=2.28              m=4 mult=4
 xmleg_b      leg_b     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=38 mult=38 $ 38 uA, range 2 and 3
-xmsw_b       iout      r1_n      leg_b     vdd  sky130_fd_pr__pfet_01v8     w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsw_b       iout      r1_n      leg_b     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.28 as=0.28 pd=2.28 ps=2.28              m=4 mult=4
 xmleg_c      leg_c     iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=50 mult=50 $ 50 uA, range 3
-xmsw_c       iout      leg_c_n   leg_c     vdd  sky130_fd_pr__pfet_01v8     w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsw_c       iout      leg_c_n   leg_c     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.28 as=0.28 pd=2.28 ps=2.28              m=4 mult=4
 
 * -----------------------------------------------------------------------------
 * Transconductor
@@ -81,104 +81,129 @@ xmpbp        pbias     pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5 
 * still at its operating point, and at band 0 in ff it ran a partial-swing
 * mode near 2.6 GHz. The higher threshold and length narrow that window, so the
 * operating point is unstable and the swing reaches both rails at every range.
-* They are wide (28 and 10 um) so that at ss, 1.71 V and 125 C the starving
-* devices rather than the inverters still set the current.
-xmstp0       top0      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=26 mult=26 $ 6.5 x the sum, 0.92 mA at mid code; 8.25 x ran ff hot too fast
-xminvp0      n0        n2        top0      vdd  sky130_fd_pr__pfet_01v8     w=28   l=0.18 ad=8.12 as=8.12 pd=56.58 ps=56.58                  $ stage 0
-xminvn0      n0        n2        bot0      vss  sky130_fd_pr__nfet_01v8     w=10   l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58                $ regular threshold for start-up
-xmstn0       bot0      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=20 mult=20 $ 5 x the sum, 0.71 mA at mid code
-xmstp1       top1      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=26 mult=26
-xminvp1      n1        n0        top1      vdd  sky130_fd_pr__pfet_01v8     w=28   l=0.18 ad=8.12 as=8.12 pd=56.58 ps=56.58                  $ stage 1
-xminvn1      n1        n0        bot1      vss  sky130_fd_pr__nfet_01v8     w=10   l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmstn1       bot1      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=20 mult=20
-xmstp2       top2      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=26 mult=26
-xminvp2      n2        n1        top2      vdd  sky130_fd_pr__pfet_01v8     w=28   l=0.18 ad=8.12 as=8.12 pd=56.58 ps=56.58                  $ stage 2
-xminvn2      n2        n1        bot2      vss  sky130_fd_pr__nfet_01v8     w=10   l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmstn2       bot2      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=20 mult=20
+* They are wide (40 and 14 um) so that at ss, 1.71 V and 125 C the starving
+* devices rather than the inverters still set the current. At 28 and 10 um,
+* with the drawn ring's stage current, the range step there fell to 1.15 and
+* the DAC span to 9%, and the band overlap to 22%.
+xmstp0       top0      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=40 mult=40 $ 10 x the sum, 1.4 mA at mid code
+xminvp0      n0        n2        top0      vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.18 ad=0.7 as=0.7 pd=5.28 ps=5.28                m=8 mult=8 $ stage 0, 40 um in eight fingers
+xminvn0      n0        n2        bot0      vss  sky130_fd_pr__nfet_01v8     w=3.5  l=0.18 ad=0.49 as=0.49 pd=3.78 ps=3.78              m=4 mult=4 $ regular threshold for start-up
+xmstn0       bot0      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=31 mult=31 $ 7.75 x the sum, 1.1 mA at mid code
+xmstp1       top1      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=40 mult=40
+xminvp1      n1        n0        top1      vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.18 ad=0.7 as=0.7 pd=5.28 ps=5.28                m=8 mult=8
+xminvn1      n1        n0        bot1      vss  sky130_fd_pr__nfet_01v8     w=3.5  l=0.18 ad=0.49 as=0.49 pd=3.78 ps=3.78              m=4 mult=4
+xmstn1       bot1      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=31 mult=31
+xmstp2       top2      pbias     vdd       vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.3  ad=1.45 as=1.45 pd=10.58 ps=10.58            m=40 mult=40
+xminvp2      n2        n1        top2      vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.18 ad=0.7 as=0.7 pd=5.28 ps=5.28                m=8 mult=8
+xminvn2      n2        n1        bot2      vss  sky130_fd_pr__nfet_01v8     w=3.5  l=0.18 ad=0.49 as=0.49 pd=3.78 ps=3.78              m=4 mult=4
+xmstn2       bot2      iout      vss       vss  sky130_fd_pr__nfet_01v8_lvt w=2.7  l=0.3  ad=0.783 as=0.783 pd=5.98 ps=5.98            m=31 mult=31
 
 * -----------------------------------------------------------------------------
 * Band bank
 * -----------------------------------------------------------------------------
-* Binary 1, 2, 4 and 8 units of a 1.67 um MIM (6.6 fF) on every node. An open
-* switch leaves the plate floating, so the MIM's series remainder stays on the
-* node. Plate wire scales with the weight to keep the binary steps equal.
-xcap0_0        n0        plate0_0                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=1 $ 6.6 fF unit
-xmband0_0    plate0_0  band0     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ unit switch, 1 um per unit
-xcap0_1        n0        plate0_1                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=2
-xmband0_1    plate0_1  band1     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=2
-xcap0_2        n0        plate0_2                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=4
-xmband0_2    plate0_2  band2     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=4
-xcap0_3        n0        plate0_3                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=8
-xmband0_3    plate0_3  band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=8
-xcap1_0        n1        plate1_0                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=1
-xmband1_0    plate1_0  band0     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcap1_1        n1        plate1_1                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=2
-xmband1_1    plate1_1  band1     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=2
-xcap1_2        n1        plate1_2                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=4
-xmband1_2    plate1_2  band2     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=4
-xcap1_3        n1        plate1_3                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=8
-xmband1_3    plate1_3  band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=8
-xcap2_0        n2        plate2_0                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=1
-xmband2_0    plate2_0  band0     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcap2_1        n2        plate2_1                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=2
-xmband2_1    plate2_1  band1     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=2
-xcap2_2        n2        plate2_2                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=4
-xmband2_2    plate2_2  band2     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=4
-xcap2_3        n2        plate2_3                 sky130_fd_pr__cap_mim_m3_1 w=1.67 l=1.67                                         m=8
-xmband2_3    plate2_3  band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              m=8
+* Binary 1, 2, 4 and 8 units of a 2.2 um MIM (9.7 fF) on every node, each
+* unit with its own switch below it, in a 3 x 5 array around a common centre
+* (unit rc: row r, column c). An open switch leaves its plate floating, so
+* the MIM's series remainder stays on the node.
+xcap0_00     n0        plate0_00                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2  $ 9.7 fF unit
+xmband0_00   plate0_00 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56 $ unit switch
+xcap0_01     n0        plate0_01                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband0_01   plate0_01 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap0_02     n0        plate0_02                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband0_02   plate0_02 band2     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap0_03     n0        plate0_03                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband0_03   plate0_03 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap0_04     n0        plate0_04                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband0_04   plate0_04 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap0_10     n0        plate0_10                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband0_10   plate0_10 band2     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap0_11     n0        plate0_11                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband0_11   plate0_11 band1     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap0_12     n0        plate0_12                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband0_12   plate0_12 band0     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap0_13     n0        plate0_13                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband0_13   plate0_13 band1     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap0_14     n0        plate0_14                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband0_14   plate0_14 band2     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap0_20     n0        plate0_20                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband0_20   plate0_20 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap0_21     n0        plate0_21                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband0_21   plate0_21 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap0_22     n0        plate0_22                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband0_22   plate0_22 band2     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap0_23     n0        plate0_23                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband0_23   plate0_23 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap0_24     n0        plate0_24                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband0_24   plate0_24 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap1_00     n1        plate1_00                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband1_00   plate1_00 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap1_01     n1        plate1_01                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband1_01   plate1_01 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap1_02     n1        plate1_02                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband1_02   plate1_02 band2     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap1_03     n1        plate1_03                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband1_03   plate1_03 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap1_04     n1        plate1_04                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband1_04   plate1_04 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap1_10     n1        plate1_10                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband1_10   plate1_10 band2     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap1_11     n1        plate1_11                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband1_11   plate1_11 band1     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap1_12     n1        plate1_12                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband1_12   plate1_12 band0     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap1_13     n1        plate1_13                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband1_13   plate1_13 band1     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap1_14     n1        plate1_14                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband1_14   plate1_14 band2     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap1_20     n1        plate1_20                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband1_20   plate1_20 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap1_21     n1        plate1_21                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband1_21   plate1_21 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap1_22     n1        plate1_22                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband1_22   plate1_22 band2     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap1_23     n1        plate1_23                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband1_23   plate1_23 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap1_24     n1        plate1_24                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband1_24   plate1_24 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap2_00     n2        plate2_00                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband2_00   plate2_00 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap2_01     n2        plate2_01                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband2_01   plate2_01 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap2_02     n2        plate2_02                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband2_02   plate2_02 band2     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap2_03     n2        plate2_03                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband2_03   plate2_03 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap2_04     n2        plate2_04                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband2_04   plate2_04 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap2_10     n2        plate2_10                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband2_10   plate2_10 band2     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap2_11     n2        plate2_11                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband2_11   plate2_11 band1     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap2_12     n2        plate2_12                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband2_12   plate2_12 band0     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap2_13     n2        plate2_13                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband2_13   plate2_13 band1     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap2_14     n2        plate2_14                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband2_14   plate2_14 band2     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap2_20     n2        plate2_20                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband2_20   plate2_20 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap2_21     n2        plate2_21                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband2_21   plate2_21 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap2_22     n2        plate2_22                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband2_22   plate2_22 band2     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap2_23     n2        plate2_23                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband2_23   plate2_23 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
+xcap2_24     n2        plate2_24                sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+xmband2_24   plate2_24 band3     vss       vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.28 as=0.28 pd=2.56 ps=2.56
 
 * -----------------------------------------------------------------------------
 * Output buffers
 * -----------------------------------------------------------------------------
-xmbufp0      p0        n0        vdd       vdd  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                    $ about 95 ps into 30 fF
+xmbufp0      p0        n0        vdd       vdd  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 ad=0.21 as=0.21 pd=1.78 ps=1.78              m=2 mult=2 $ about 95 ps into 30 fF
 xmbufn0      p0        n0        vss       vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmbufp1      p1        n1        vdd       vdd  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbufp1      p1        n1        vdd       vdd  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 ad=0.21 as=0.21 pd=1.78 ps=1.78              m=2 mult=2
 xmbufn1      p1        n1        vss       vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmbufp2      p2        n2        vdd       vdd  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbufp2      p2        n2        vdd       vdd  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 ad=0.21 as=0.21 pd=1.78 ps=1.78              m=2 mult=2
 xmbufn2      p2        n2        vss       vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-cw_r1_n       r1_n       vss 2f
-cw_nor_mid    nor_mid    vss 2f
-cw_leg_a_n    leg_a_n    vss 2f
-cw_leg_c_n    leg_c_n    vss 2f
-cw_nand_mid   nand_mid   vss 2f
-cw_leg_base   leg_base   vss 2f
-cw_leg_a      leg_a      vss 2f
-cw_leg_b      leg_b      vss 2f
-cw_leg_c      leg_c      vss 2f
-cw_tleg_base  tleg_base  vss 1f
-cw_tleg_a     tleg_a     vss 1f
-cw_tleg_b     tleg_b     vss 1f
-cw_tleg_c     tleg_c     vss 1f
-cw_tail_ref   tail_ref   vss 2f
-cw_tail       tail       vss 2f
-cw_fold       fold       vss 2f
-cw_dump       dump       vss 2f
-cw_iout       iout       vss 5f
-cw_pbias      pbias      vss 5f
-cw_top0       top0       vss 3f
-cw_bot0       bot0       vss 3f
-cw_n0         n0         vss 20f
-cw_plate0_0   plate0_0   vss 0.5f
-cw_plate0_1   plate0_1   vss 1f
-cw_plate0_2   plate0_2   vss 2f
-cw_plate0_3   plate0_3   vss 4f
-cw_top1       top1       vss 3f
-cw_bot1       bot1       vss 3f
-cw_n1         n1         vss 20f
-cw_plate1_0   plate1_0   vss 0.5f
-cw_plate1_1   plate1_1   vss 1f
-cw_plate1_2   plate1_2   vss 2f
-cw_plate1_3   plate1_3   vss 4f
-cw_top2       top2       vss 3f
-cw_bot2       bot2       vss 3f
-cw_n2         n2         vss 20f
-cw_plate2_0   plate2_0   vss 0.5f
-cw_plate2_1   plate2_1   vss 1f
-cw_plate2_2   plate2_2   vss 2f
-cw_plate2_3   plate2_3   vss 4f
 
 .ends ring

@@ -387,6 +387,12 @@ def test_stage_devices_by_node():
     assert groups[1][1] == "onoise.m.xring.xmstn1.msky130_fd_pr__nfet_01v8_lvt"
     assert all("xmsum" not in name for group in groups for name in group)
 
+    # an extracted switch is found through its MIM on n2, in either diffusion order;
+    # a switch on a plate with no MIM belongs to no stage
+    assert groups[2][-1] == "onoise.m.xring.x2.msky130_fd_pr__nfet_01v8"
+    assert all("xring.x3." not in name for group in groups for name in group)
+    assert all("xring.x2." not in name for group in groups[:2] for name in group)
+
 
 def test_netlist_without_the_ring_raises(tmp_path):
     path = tmp_path / "cells.spice"

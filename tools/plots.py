@@ -50,7 +50,7 @@ def tuning(path, out):
     axis.axhspan(0.8, 1.2, color="0.9", zorder=0)
     axis.set_xlabel("DAC code")
     axis.set_ylabel("frequency, GHz")
-    axis.set_title(f"Ring tuning, range {chosen}, vctrl parked (ring bench, {path.parent.name}, schematic)", fontsize=9)
+    axis.set_title(f"Ring tuning, range {chosen}, vctrl parked (ring bench, {path.parent.name}, extracted ring)", fontsize=9)
     axis.legend(title="band", fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(out)
