@@ -39,6 +39,8 @@ DRIFT_LIMIT = 0.01
 STEPS_PER_PERIOD = 50
 
 # range 0 at band 8, mid code: 0.465 GHz at ss, 1.71 V, -40 C to 0.983 at ff, 1.89 V, 125 C
+# on the schematic; the drawn ring runs 0.418 to 0.832 GHz there, and the
+# segments' 10% margin covers its slowest
 RANGE0_FASTEST = 1.0e9
 RANGE0_SLOWEST = 0.44e9
 

@@ -18,8 +18,9 @@ current DAC that feeds the ring. No large loop-filter capacitor is needed.
 
 The ring is a three-stage current-starved ring. Its sum node adds a base current, the DAC
 current and the transconductor current, and every stage mirrors that sum. A 4-bit bank of
-cap_mim_m3_1 units on each of the three nodes selects one of 16 bands, and a 2-bit range
-trim scales the base, DAC and transconductor currents together by about 1.35 a step. Because
+2.2 um cap_mim_m3_1 units, each with its own switch, on each of the three nodes selects one of
+16 bands, and a 2-bit range trim scales the base, DAC and transconductor currents together by
+about 1.35 a step, which moves the drawn ring's frequency by 1.15 to 1.27 a step. Because
 the transconductor takes a fixed share of the ring's own current, the loop gain does not
 depend on band, range or N. The ring and DAC currents come from sinks with 0.24 V of source
 degeneration behind a 1 Mohm gate filter, so the bias chain's noise reaches the ring current
@@ -270,3 +271,41 @@ bench run named in section 2. The phase noise by source at tt is plotted in
 
 The ring's own mirrors now carry the largest share. The bias chain was the largest before the
 noise redesign (23 to 24 ps), as ``failures.rst`` records.
+
+7. Layout
+=========
+
+The ring and its band bank are the one drawn block. ``layout/ring.py`` draws them with gdstk,
+and ``signoff/ring.toml`` signs them off as a block of kind analog. The other blocks are
+schematics with estimated wire loads. The picture below comes from ``make layout-png``: the
+core with the range decode, the current legs and the sum node at the left, the three stages
+side by side at the right with their banks below them, and the met4 lines of the supplies,
+the bias and the three ring nodes between them.
+
+.. image:: ring_layout.png
+
+The table below gives the drawn ring's figures from the sign-off of ``signoff/ring.toml`` in
+the clean-clone CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Value
+   * - Size
+     - 210.0 x 145.2 um, 30 483 um2
+   * - DRC
+     - 0 errors, the kit's KLayout deck and Magic's full rules
+   * - LVS
+     - netgen match, 45 MIM units and every transistor
+   * - Extracted wiring (C only)
+     - 2485 fF in all, 73 fF on each ring node, equal within 1.5%
+   * - Instances
+     - 870 as Magic extracts them, 100 after folding parallel fingers
+   * - drawn_range_high (band 0, code 255, vctrl parked)
+     - 1.63 GHz at tt, 1.39 GHz at ss, 1.67 GHz at ff
+
+The tuning curves in ``tuning_curves.png`` are the extracted ring's at tt, range 3, from
+``make ring`` on 2026-12-21.
+

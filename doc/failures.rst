@@ -387,3 +387,16 @@ segments at all 12 conditions of the range rows on 2026-12-21.
      - ``tools/parallel.py`` folds identical parallel fingers into one instance with m (same
        frequencies within 0.1%, five times faster); signoff simulates the folded netlist
        through the cell's ``extracted`` key and checks it against the schematic
+   * - the jitter estimate refused the extracted ring: the listed stage devices carried only
+       59% of a ring node's noise
+     - netgen names only the bank plates that it can tell apart, so most extracted plates
+       kept Magic's names and ``pll/jitter.py``, which found bank switches by the plate's
+       name, left them out
+     - bank switches are found through their MIM, whose first terminal is the ring node
+       (jitter estimate 7.6 ps at tt)
+   * - loop bandwidth 2.0 MHz at tt and 1.50 MHz at ss on the drawn ring (2.5 and 1.51 on
+       the schematic), against the specification's 2.5 MHz
+     - kv fell from 0.56 to 0.43 per volt at tt: the drawn ring's frequency rises more slowly
+       with its current, and the transconductor's share of the current was unchanged
+     - transconductor tail legs 1.3 times wider (26, 8, 13 and 16 fingers): kv 0.54 per
+       volt and 2.44 MHz at tt

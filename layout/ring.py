@@ -32,7 +32,6 @@ PSDM = (94, 20)
 LVTN = (125, 44)
 NPC = (95, 20)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
-PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
 
 # -----------------------------------------------------------------------------
 # Rules in nm
@@ -45,7 +44,6 @@ BUS_GAP = 200
 COLUMN = 260         # met1 strap over a source or drain
 TAP_W = 410
 TRACK = 400          # met3 channel track
-TRACK_PITCH = 800
 PLATE_GAP = 1200     # bottom plates, and bottom plate to other met3
 NODE_LINE = 400
 NODE_GAP = 800
@@ -285,7 +283,7 @@ class Channel:
             via2(cx + 100, mid)
         self.reach(net, mid)
 
-    def drop(self, net, y, wide=False):
+    def drop(self, net, y):
         """A via3 from the track to a met4 line at y."""
         for cx in self.cuts(net):
             via3(cx + 100, y)
@@ -395,15 +393,15 @@ CORE_PMOS = [
          Device("nand2p", 1000, 150, 1, "vdd", "leg_c_n", "range1")]),
     Row([Device("fold_d", 1000, 1000, 16, "vdd", "fold", "fold"),
          Device("fold_o", 1000, 1000, 16, "vdd", "iout", "fold")]),
-    Row([Device("dump", 1000, 1000, 16, "vdd", "dump", "dump"), mirror("tleg_base", 20, "tleg_base")]),
-    Row([mirror("leg_a", 28, "leg_a"), mirror("tleg_a", 6, "tleg_a")]),
+    Row([Device("dump", 1000, 1000, 16, "vdd", "dump", "dump"), mirror("tleg_base", 26, "tleg_base")]),
+    Row([mirror("leg_a", 28, "leg_a"), mirror("tleg_a", 8, "tleg_a")]),
     Row([mirror("leg_base", 40, "leg_base")]),
     Row([mirror("diode", 40, "iring")]),
-    Row([mirror("leg_c", 26, "leg_c"), mirror("tleg_c", 12, "tleg_c")]),
+    Row([mirror("leg_c", 26, "leg_c"), mirror("tleg_c", 16, "tleg_c")]),
     Row([mirror("diode", 40, "iring")]),
     Row([mirror("leg_b", 38, "leg_b")]),
     Row([mirror("diode", 40, "iring")]),
-    Row([mirror("leg_c", 24, "leg_c"), mirror("tleg_b", 10, "tleg_b")]),
+    Row([mirror("leg_c", 24, "leg_c"), mirror("tleg_b", 13, "tleg_b")]),
     Row([mirror("diode", 40, "iring")]),
     Row([mirror("leg_base", 40, "leg_base")]),
 ]

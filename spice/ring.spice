@@ -43,15 +43,18 @@ xmsw_c       iout      leg_c_n   leg_c     vdd  sky130_fd_pr__pfet_01v8     w=2 
 * -----------------------------------------------------------------------------
 * Transconductor
 * -----------------------------------------------------------------------------
-* The tail is a quarter of the base current and follows the range. The vctrl
+* The tail is a third of the base current and follows the range. The vctrl
 * drain is folded into the sum node, so vctrl above vref speeds the ring up.
-xmtleg_base  tleg_base iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=20 mult=20 $ 20 uA
+* At a quarter, the drawn ring's gain fell to 0.43 per volt at tt and the
+* loop bandwidth to 2.0 MHz, because its frequency rises more slowly with
+* current than the schematic's.
+xmtleg_base  tleg_base iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=26 mult=26 $ 26 uA
 xmtsw_base   tail_ref  vss       tleg_base vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtleg_a     tleg_a    iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=6 mult=6 $ range 1 to 3
+xmtleg_a     tleg_a    iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=8 mult=8 $ range 1 to 3
 xmtsw_a      tail_ref  leg_a_n   tleg_a    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtleg_b     tleg_b    iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=10 mult=10 $ range 2 and 3
+xmtleg_b     tleg_b    iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=13 mult=13 $ range 2 and 3
 xmtsw_b      tail_ref  r1_n      tleg_b    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtleg_c     tleg_c    iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=12 mult=12 $ range 3
+xmtleg_c     tleg_c    iring     vdd       vdd  sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58              m=16 mult=16 $ range 3
 xmtsw_c      tail_ref  leg_c_n   tleg_c    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtref       tail_ref  tail_ref  vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58              m=6 mult=6 $ gm/ID 11, 3.6 uA/um at L 1
 xmtail       tail      tail_ref  vss       vss  sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58              m=6 mult=6

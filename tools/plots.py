@@ -72,7 +72,7 @@ def lock(path, out, vdd=1.8):
     upper.plot([1e6 * edge for edge, _ in pairs], [1e12 * error for _, error in pairs], marker=".")
     upper.axhspan(-100, 100, color="0.9", zorder=0)
     upper.set_ylabel("FB - REF edge, ps")
-    upper.set_title(f"Closed loop on transistors, N = 20 (loop bench, {path.parent.name}, schematic)", fontsize=9)
+    upper.set_title(f"Transistor loop, N = 20, REF 1 ns late (loop bench lock run, {path.parent.name}, extracted ring)", fontsize=8)
     shown = time > ref_edges[0] - 20e-9
     lower.plot(1e6 * time[shown], 1e3 * (data["v(vctrl)"] - data["v(xpll.vref)"])[shown], linewidth=0.6)
     lower.set_ylabel("vctrl - vref, mV")

@@ -78,7 +78,51 @@ largest difference between the lock run's edge errors after that step and the mo
 share of the step. The spur is read over the lock run's last 4 cycles, which still hold the
 step's tail, so it errs high; the whole transistor runs below gave -51 to -60 dBc.
 
-## 2. Logic
+## 2. Ring layout
+
+The ring and its band bank are the one drawn block. `layout/ring.py` draws them with gdstk
+into `build/gds/ring.gds` (`make layout`, which also extracts and folds the netlist below);
+the GDS is built, never committed. The drawing, pictured in `doc/ring_layout.png`, has three
+parts:
+
+- the core at the left: the range decode, the 1 um by 1 um mirror fingers of the input diode
+  and the range legs (diode rows interleaved with the leg rows), the range switches, the
+  transconductor and the sum node, a PMOS region over an NMOS region;
+- the three stages side by side, each a PMOS row (starving device, inverter, output buffer)
+  over an NMOS row, drawn alike, each with its bank of 15 MIM units below it;
+- met4 lines: the supplies and the bias nets over the stages, and the three ring nodes
+  between the stages and the banks, each between vss shields.
+
+Every transistor is a row of fingers. Sources and drains rise on met1 straps to met2 buses
+below the row, gates reach met2 buses above it, and the buses run out to a channel of met3
+tracks, one a net. Each region lies in a contacted guard ring with a tap strip between every
+two rows. A bank unit is a 2.2 um MIM with its own 1 um switch below it. In each 3 x 5 array
+the units of every weight are placed about the array's centre (the 1 in the middle, the 2, 4
+and 8 in point-symmetric pairs), so the binary steps stay binary under a gradient. The ring
+nodes carry 73 fF of wiring each, equal within 1.5%, on met4 lines about 90 um long, the
+length that the return from the third stage to the first needs. The supplies are 1.5 um met4
+lines and 1.2 um met3 tracks.
+
+`signoff/ring.toml` (kind analog) checks the drawing: zero DRC errors in the kit's KLayout
+deck and in Magic's full rules, an LVS match by netgen, and the row drawn_range_high on the
+C-only extraction at tt, ss and ff. It also plants the layout fault (the via2 under every
+bank plate left out), which LVS catches. Magic writes each finger as its own instance, some
+870 in all, and the ring bench on that netlist ran twelve times as long as on the schematic.
+`tools/parallel.py` folds identical parallel fingers into one instance with m (100
+instances), which gave the same frequencies within 0.1%. Both configurations simulate the
+folded netlist through the cell's `extracted` key, which signoff checks against the schematic
+and against Magic's capacitance. In `signoff/pll.toml` the ring has its layout, so every bench
+that holds the ring (ring, dac, loop, model, power) simulates the extracted ring; the other
+blocks are schematics with estimated wire loads.
+
+The first drawing ran at 0.65 of the schematic, with 100 fF of wiring on each node where
+20 fF had been estimated. With the node lines moved and shielded, the starving mirrors (now
+40 and 31 fingers), the inverters (40 and 14 um) and the bank unit (2.2 um) were re-sized on
+the extracted ring (`doc/failures.rst`, section 7). Each range step moves the drawn ring's
+frequency by 1.15 to 1.27 for 1.35 in current, and one range covers 2.1 to 2.4 : 1 from band 15
+at code 0 to band 0 at code 255.
+
+## 3. Logic
 
 The logic top is `pll_logic` (`rtl/pll_logic.sv`). It runs on the reference, except three
 counters that no REF-clocked logic can make: the band search's FB-edge counter and the
@@ -140,7 +184,7 @@ of this release are listed below; other addresses read 0.
 Fail causes: 1 three ACQUIRE attempts spent, 2 a rail-rule reversal without lock in between,
 3 a second rail step without lock, 4 the end band on its rail without lock.
 
-## 3. Loop model
+## 4. Loop model
 
 The loop model (`model/`) runs in ngspice. Its ring is a Verilog-A phase integrator compiled
 with OpenVAF, whose frequency follows the ring law fitted at the corner,
@@ -158,7 +202,7 @@ The ring's output runs at a quarter of its frequency, where the prescaler's outp
 so the model's divider counts prescaler edges and the model holds N = 16, 20 and 24 (S = 0).
 The transconductor's saturation and the bias filters are not modelled.
 
-## 4. Running it
+## 5. Running it
 
 Two commands set up a fresh machine and run the main job, the loop bench at the typical
 corner with N = 20, which prints its figures:
@@ -170,15 +214,17 @@ cycles on transistors and the settling run. `signoff sim` ends with status 1 whe
 the bench has no value, so `make loop` takes its status from the lock_typical row: 0 when it
 is met, non-zero on a miss, a crash or a missing line.
 
-The tests that CI runs (pytest, then the whole sign-off, then the open items) are run by
+The tests that CI runs (pytest, the layout and its folded extraction, the whole sign-off of
+both configurations, then the open items) are run by
 
     make check
 
 and `.ci/run` installs what it needs and then runs `make check`.
 
 The project needs `signoff`, the sign-off command installed on this machine
-(`signoff help`). It runs every bench of `signoff/pll.toml` at the typical, slow and fast
-corners and holds each figure to the specification's limits in `signoff/pll.limits.toml`.
+(`signoff help`). `signoff/ring.toml` checks the drawn ring (DRC, LVS, extraction and its
+row), and `signoff/pll.toml` runs every bench at the typical, slow and fast corners and holds
+each figure to the specification's limits in `signoff/pll.limits.toml`.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed stands in `signoff/pending`, the list of rows not met and parts
 not built yet, which CI prints.
@@ -191,6 +237,7 @@ Other targets, none of them run in CI:
 | `make loop-n24`       | the whole transistor loop at N = 24 at ss, where 1.2 GHz is hardest (about 30 minutes) |
 | `make crossings`      | every block's shortest bench at the corner crossings, into `build/crossings/results.md` |
 | `make ring`           | tuning curves at tt                                                          |
+| `make layout-png`     | `doc/ring_layout.png` from the drawn ring                                    |
 | `make tables`         | gm/ID and inverter delay tables for sizing, in `build/tables`                |
 | `make plots`          | tuning curves and lock transient under `doc/`                                |
 | `make sweep-detector` | the sense flop's resolution over a REF to FB offset of +-10 ps               |
@@ -237,7 +284,7 @@ limit at that crossing is not measured yet; it stands in `signoff/pending`
 (crossing_dividers_ss_cold). The detailed results are in `build/crossings/results.md` after
 the target runs.
 
-## 5. Simulation time
+## 6. Simulation time
 
 The whole of `.ci/run` on a clean clone of commit 07c3f76 (2026-12-21, with an empty HOME)
 took 137 core-minutes (8042 s user and 163 s system, from `/usr/bin/time`) and 33 minutes of
@@ -266,16 +313,17 @@ ngbehavior=hsa makes the bias's VGS/R loop step gmin at every cold DC point
 (`signoff/pending`, dac_bench_time); its time-out was raised from the default 30 to 40
 minutes after its longest run in the run of b397a84 came within a minute of half of 30.
 
-## 6. Layout of the repository
+## 7. Layout of the repository
 
 | Folder       | Contents                                                                 |
 |--------------|--------------------------------------------------------------------------|
 | `spice/`     | one hand-written subcircuit a block, and `pll_top.spice` above them      |
+| `layout/`    | the gdstk script that draws the ring and its bank                        |
 | `rtl/`       | synthesisable SystemVerilog of the logic, under `pll_logic`              |
 | `model/`     | the loop model: Verilog-A ring, logic drivers for d_cosim, model decks   |
 | `benches/`   | ngspice decks and command benches that signoff runs                      |
 | `pll/`       | measurement code, the block fit and the jitter estimate                  |
-| `tools/`     | gm/ID and delay sweep, plots, the crossings runner                       |
+| `tools/`     | gm/ID and delay sweep, plots, layout picture, finger folding, crossings  |
 | `tests/`     | pytest tests, logic testbenches under `tests/rtl/`, fault patches under `tests/faults/` |
 | `signoff/`   | sign-off configuration, the locked limits and the open items             |
 | `doc/`       | datasheet, design review, design faults and plots                        |
