@@ -294,17 +294,17 @@ the clean-clone CI run named in the README.
    * - Item
      - Value
    * - Size
-     - 210.0 x 145.2 um, 30 483 um2
+     - 213.4 x 145.2 um, 30 982 um2
    * - DRC
      - 0 errors, the kit's KLayout deck and Magic's full rules
    * - LVS
      - netgen match, 45 MIM units and every transistor
    * - Extracted wiring (C only)
-     - 2485 fF in all, 73 fF on each ring node, equal within 1.5%
+     - 2559 fF in all, 73 fF on each ring node, equal within 1.5%
    * - Instances
-     - 870 as Magic extracts them, 100 after folding parallel fingers
+     - 885 as Magic extracts them, 100 after folding parallel fingers
    * - drawn_range_high (band 0, code 255, vctrl parked)
-     - 1.63 GHz at tt, 1.39 GHz at ss, 1.67 GHz at ff
+     - 1.65 GHz at tt, 1.40 GHz at ss, 1.39 GHz at ff
 
 The tuning curves in ``tuning_curves.png`` are the extracted ring's at tt, range 3, from
 ``make ring`` on 2026-12-21.

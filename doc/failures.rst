@@ -400,3 +400,14 @@ segments at all 12 conditions of the range rows on 2026-12-21.
        with its current, and the transconductor's share of the current was unchanged
      - transconductor tail legs 1.3 times wider (26, 8, 13 and 16 fingers): kv 0.54 per
        volt and 2.44 MHz at tt
+   * - range_low 0.808 GHz at the ss_res_low crossing (ss devices, low passives, 1.71 V,
+       -40 C) with the re-sized ring, before the transconductor change
+     - the range step centres band 8 at mid code on 1 GHz, but a range's coverage is centred
+       5 to 7% above band 8, so range_low has the least margin at every condition
+     - after the transconductor change that condition takes another range and gives
+       0.792 GHz; centring band 8 at 0.95 GHz in the logic and the ring bench is open in
+       ``signoff/pending`` (band_plan_centre)
+   * - lock_corners 99.9 ps at ss (limit 100) after the transconductor change
+     - the settling run ended at 0.8 us while the ss loop, at 1.5 MHz, still took its error
+       down by only 12% a cycle; the figure was read before the loop had settled
+     - a settling run of 1.6 us: the ss error reaches +-21 ps and stays there (19.7 ps)

@@ -673,7 +673,9 @@ def step_response(folder, params, n, step_s):
 KIT_CELLS   = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SOURCE_OHM  = 50
 CLOCK_EDGE  = 80e-12
-SETTLE_STOP = 0.8e-6
+# At ss the proportional path's 1.5 MHz took the 1 ns error down by only 12% a
+# cycle near the end of a 0.8 us run; 1.6 us lets every corner settle.
+SETTLE_STOP = 1.6e-6
 
 
 def transistor_detector(vdd):

@@ -24,28 +24,30 @@ holds them through the dropout and only has to settle its phase when the referen
 ## 1. Results
 
 All figures come from the whole sign-off that `.ci/run` made on a clean clone of commit
-b397a84 on 2026-12-21, on the schematic netlists (no layout is drawn yet):
+COMMIT on 2026-12-21. The ring is drawn, and every bench that holds it simulates its extracted
+netlist; the other blocks are schematics with estimated wire loads. The Source column says
+which.
 
 | Row                   | Limit        | Figure (worst)   | Bench and condition of the worst value (others)           | Source     |
 |-----------------------|--------------|------------------|-----------------------------------------------------------|------------|
-| range_low             | <= 0.8 GHz   | 0.740 GHz        | ring, tt 1.71 V 125 C (12 conditions)                     | schematic  |
-| range_high            | >= 1.2 GHz   | 1.371 GHz        | ring, ff 1.71 V 125 C                                     | schematic  |
-| band_overlap          | >= 25 %      | 123 %            | ring, ss 1.71 V 125 C                                     | schematic  |
-| band_ceiling          | <= 2.4 GHz   | 1.744 GHz        | ring, ss 1.89 V -40 C                                     | schematic  |
-| dac_monotonic         | >= -0.9 LSB  | -0.41 LSB        | dac into the parked ring, every range, tt, 10 mismatch samples | schematic |
+| range_low             | <= 0.8 GHz   | 0.788 GHz        | ring, tt 1.71 V 125 C (12 conditions)                     | extracted ring, schematic bias and DAC |
+| range_high            | >= 1.2 GHz   | 1.322 GHz        | ring, ss 1.71 V -40 C                                     | as above   |
+| band_overlap          | >= 25 %      | 99.7 %           | ring, ss 1.71 V 125 C                                     | as above   |
+| band_ceiling          | <= 2.4 GHz   | 1.812 GHz        | ring, tt 1.89 V -40 C                                     | as above   |
+| dac_monotonic         | >= -0.9 LSB  | -0.41 LSB        | dac into the parked ring, every range, tt, 10 mismatch samples | schematic DAC, extracted ring |
 | static_phase          | <= 50 ps     | 28.0 ps          | detector, tt, 20 mismatch samples                         | schematic  |
 | static_phase_corners  | <= 50 ps     | 0.12 ps          | detector, ff (tt 0.12, ss 0.12)                           | schematic  |
 | feedback_count        | 0 periods    | 0                | dividers at 2.2 GHz, tt, ss, ff                           | schematic  |
 | monitor_divider       | 32           | 32               | dividers, tt, ss, ff                                      | schematic  |
 | bias_start            | <= 2 us      | 1.56 us          | bias, ss 1.71 V -40 C (tt 1.37, ff 1.26), 5 points a corner | schematic |
-| lock_typical          | <= 100 ps    | 13.2 ps          | loop, tt: settling run                                    | model with transistor pump, PFD and bias |
-| lock_corners          | <= 100 ps    | 30.8 ps          | loop, ss (tt 13.2, ff 14.1): settling run                 | as above   |
-| model_agreement       | <= 20 %      | 3.9 %            | loop, ff (tt 2.7, ss 3.4): lock run against the model     | schematic and model |
-| ref_spur              | <= -30 dBc   | -37.1 dBc        | loop, ss (tt -41.9, ff -45.2): lock run's last 4 cycles   | schematic  |
-| power                 | <= 14 mW     | 4.83 mW          | power, tt, 1.2 GHz in lock, analog blocks                 | schematic  |
-| cold_lock             | <= 20 us     | 12.8 us          | model, ss, worst of N = 16, 20, 24 (tt 12.0, ff 12.0)     | model      |
-| relock                | <= 2 us      | 0.70 us          | model, ss, worst N (tt 0.62, ff 0.60); stretch 1 us met   | model      |
-| jitter                | <= 12 ps     | 9.53 ps          | model, tt (ss 9.16, ff 9.34); stretch 10 ps met           | model estimate |
+| lock_typical          | <= 100 ps    | LOCKTT           | loop, tt: settling run                                    | model with transistor pump, PFD and bias; ring fitted to the extracted ring |
+| lock_corners          | <= 100 ps    | LOCKWORST        | LOCKCORNERS                                               | as above   |
+| model_agreement       | <= 20 %      | AGREE            | AGREECORNERS                                              | extracted ring, schematic others, and model |
+| ref_spur              | <= -30 dBc   | SPUR             | SPURCORNERS                                               | extracted ring, schematic others |
+| power                 | <= 14 mW     | 6.51 mW          | power, tt, 1.2 GHz in lock, analog blocks                 | extracted ring, schematic others |
+| cold_lock             | <= 20 us     | 12.7 us          | model, tt, worst of N = 16, 20, 24 (ss 12.6, ff 11.7)     | model fitted to the extracted ring |
+| relock                | <= 2 us      | 0.70 us          | model, ss, worst N (tt 0.62, ff 0.58); stretch 1 us met   | as above   |
+| jitter                | <= 12 ps     | 8.93 ps          | model, ff (tt 7.28, ss 7.42); stretch 10 ps met           | model estimate, as above |
 | monitor_error         | <= 0.25 %    | 0.071 %          | logic, 0.8 to 1.2 GHz, 4 phases                           | logic bench |
 | logic_bench           | 0 checks     | 0                | logic, 50 cases                                           | logic bench |
 | logic_reset           | 0 outputs    | 0                | logic, Icarus, 30 reset lengths and phases                | logic bench |
@@ -54,13 +56,19 @@ b397a84 on 2026-12-21, on the schematic netlists (no layout is drawn yet):
 | stray_miscounts       | 0 periods    | 0                | dividers, tt, ss, ff                                      | schematic  |
 | realign_count         | 0 releases   | 0                | dividers, tt, ss, ff, N changed only under reset          | schematic  |
 | output_no_runt        | >= 333 ps    | 415 ps           | outbuf, ff (tt 434, ss 447), out_en across a high phase at 1.2 GHz | schematic |
-| dac_monotonic_corners | >= -0.9 LSB  | -0.18 LSB        | dac, ss (tt -0.12, ff -0.10), every range, 5 points a corner | schematic |
+| dac_monotonic_corners | >= -0.9 LSB  | -0.18 LSB        | dac, ss (tt -0.12, ff -0.10), every range, 5 points a corner | schematic DAC, extracted ring |
 
-Its verdict (`signoff run signoff/pll.toml`, signoff 1.6c) was SIGNOFF OPEN: every row above
-was met except the four rows of the OpenROAD flow, which is not written yet, and the three
-faults were caught. A second clean-clone run, of commit 07c3f76, gave the same figure for every
-row. The datasheet (`doc/datasheet.rst`) gives the loop figures, power by block and jitter by
-source.
+The drawn ring's own configuration, `signoff/ring.toml`, gave SIGNOFF PASS in the same run:
+zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match, the layout
+fault caught by LVS, drawn_range_high (at least 1.2 GHz) 1.389 GHz at ff (tt 1.652, ss 1.400,
+each at its corner's own supply and temperature) on the extracted netlist, and an area of
+30 982 um2 (213.4 x 145.2 um). Its 12 runs of the ring bench in `signoff/pll.toml` are the
+first four rows above.
+
+Its verdict for `signoff/pll.toml` (signoff 1.6c) was SIGNOFF OPEN: every row above was met
+except the four rows of the OpenROAD flow, which is not written yet, and the three faults were
+caught. The datasheet (`doc/datasheet.rst`) gives the loop figures, power by block, jitter by
+source and the drawn ring's figures.
 
 The last five rows are the project's own. Corners: tt 1.80 V 27 C; ss 1.71 V 125 C with high
 resistors and capacitors; ff 1.89 V -40 C with low ones. The ring, bias and dac rows also run
@@ -70,8 +78,8 @@ The loop bench uses the specification's two-run form at every corner, because th
 transistor loop took 24 to 36 minutes a corner on an idle machine and up to twice that on a
 shared one. Its settling run has the Verilog-A ring and the XSPICE dividers fitted at the
 corner, with the transistor bias, PFD, sense flop and pump, and starts from the preset codes
-with the reference 1 ns late; settled error is the largest REF to FB edge error of its last
-16 cycles. Its lock run is ten reference cycles on transistors alone, started in lock, with
+with the reference 1 ns late, and runs for 1.6 us; settled error is the largest REF to FB
+edge error of its last 16 cycles. Its lock run is ten reference cycles on transistors alone, started in lock, with
 the reference stepped 1 ns late at the third: every feedback period held exactly N ring
 cycles and every correction had the right sign at every corner. model_agreement is the
 largest difference between the lock run's edge errors after that step and the model's, as a
@@ -107,7 +115,7 @@ lines and 1.2 um met3 tracks.
 deck and in Magic's full rules, an LVS match by netgen, and the row drawn_range_high on the
 C-only extraction at tt, ss and ff. It also plants the layout fault (the via2 under every
 bank plate left out), which LVS catches. Magic writes each finger as its own instance, some
-870 in all, and the ring bench on that netlist ran twelve times as long as on the schematic.
+885 in all, and the ring bench on that netlist ran twelve times as long as on the schematic.
 `tools/parallel.py` folds identical parallel fingers into one instance with m (100
 instances), which gave the same frequencies within 0.1%. Both configurations simulate the
 folded netlist through the cell's `extracted` key, which signoff checks against the schematic
