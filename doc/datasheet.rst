@@ -20,7 +20,7 @@ The ring is a three-stage current-starved ring. Its sum node adds a base current
 current and the transconductor current, and every stage mirrors that sum. A 4-bit bank of
 2.2 um cap_mim_m3_1 units, each with its own switch, on each of the three nodes selects one of
 16 bands, and a 2-bit range trim scales the base, DAC and transconductor currents together by
-about 1.35 a step, which moves the drawn ring's frequency by 1.15 to 1.27 a step. Because
+about 1.35 a step, which moves the drawn ring's frequency by 1.17 to 1.25 a step. Because
 the transconductor takes a fixed share of the ring's own current, the loop gain does not
 depend on band, range or N. The ring and DAC currents come from sinks with 0.24 V of source
 degeneration behind a 1 Mohm gate filter, so the bias chain's noise reaches the ring current
@@ -36,9 +36,9 @@ changes state only while the ring phase is low, so it never cuts a pulse.
 ===============
 
 The loop is designed from the measured oscillator gain. The table below gives the values that
-``pll/fit.py`` measured at each corner on the schematic netlists, in the ``model`` bench of
-the whole sign-off run of CI on a clean clone of 2026-12-21 (the same figures as the
-one-corner runs of 2026-12-20). The bandwidth and phase margin come from these values: the
+``pll/fit.py`` measured at each corner, on the extracted ring and the other blocks'
+schematics, in the ``model`` bench of the whole sign-off run of CI on a clean clone of
+commit 504b6b9 (2026-12-21). The bandwidth and phase margin come from these values: the
 first pair from the proportional path with its ripple pole and half a reference period of
 delay, the second with the sense flop's integral path linearised at its rms error, as the
 jitter estimate uses it.
@@ -64,25 +64,27 @@ jitter estimate uses it.
      - 2.94 pF
      - 2.36 pF
    * - kv, fractional frequency per volt of vctrl - vref
-     - 0.559 per volt
-     - 0.317 per volt
-     - 0.706 per volt
+     - 0.542 per volt
+     - 0.314 per volt
+     - 0.827 per volt
    * - Bandwidth, proportional path
-     - 2.52 MHz
-     - 1.51 MHz
-     - 3.10 MHz
+     - 2.44 MHz
+     - 1.49 MHz
+     - 3.59 MHz
    * - Phase margin, proportional path
-     - 67 degrees
-     - 73 degrees
-     - 66 degrees
+     - 68 degrees
+     - 74 degrees
+     - 62 degrees
    * - Bandwidth / phase margin with the integral path (TRACK step 1/64 LSB)
-     - 2.53 MHz / 54 degrees
-     - 1.64 MHz / 49 degrees
-     - 3.06 MHz / 57 degrees
+     - 2.47 MHz / 53 degrees
+     - 1.61 MHz / 50 degrees
+     - 3.54 MHz / 55 degrees
 
 The specification asks for a bandwidth near 2.5 MHz. The ss corner is lower because its kv
-is lower (0.32 per volt) and the bandwidth follows Icp Rp kv; it stays within the plan's 1.5
-to 4 MHz.
+is lower (0.31 per volt) and the bandwidth follows Icp Rp kv; it lies at the low end of the
+plan's 1.5 to 4 MHz. On the drawn ring the transconductor's tail is 1.3 times the schematic's
+first value, which brought kv at tt from 0.43 back to 0.54 per volt; at ss the fitted kv did
+not rise with it (0.316 before, 0.314 after), which has not been traced yet.
 
 3. Ports
 ========
@@ -149,8 +151,9 @@ clock needs beyond those rows.
 
 The table below gives each analog block's supply power in lock at 1.2 GHz (N = 24), tt, with
 clk_out into a clkbuf_16 input and 50 fF, against the plan's budget. It comes from the
-``power`` bench in the whole sign-off run of CI on a clean clone of 2026-12-21, which gives
-every block its own supply in a top made from ``spice/pll_top.spice`` at run time.
+``power`` bench in the whole sign-off run of CI on a clean clone of commit 504b6b9, which
+gives every block its own supply in a top made from ``spice/pll_top.spice`` at run time; the
+ring is the extracted one.
 
 .. list-table::
    :header-rows: 1
@@ -167,37 +170,38 @@ every block its own supply in a top made from ``spice/pll_top.spice`` at run tim
      - 0.030
    * - sense
      - 0.1
-     - 0.009
+     - 0.011
    * - cp
      - 0.4
      - 0.249
    * - dac
      - 0.3
-     - 0.175
+     - 0.212
    * - ring
      - 2.0
-     - 2.781
+     - 4.426
    * - prescaler
      - 1.0
-     - 0.194
+     - 0.193
    * - counters
      - 0.5
      - 0.025
    * - retime
      - 0.2
-     - 0.057
+     - 0.056
    * - div32
      - 0.4
-     - 0.115
+     - 0.114
    * - outbuf
      - 2.0
      - 0.519
    * - analog total
      - 7.8
-     - 4.826
+     - 6.508
 
-The ring is over its budget, because the noise redesign doubled every current into its sum
-node; the total stays far below the specification's 14 mW. The logic's power comes from the
+The ring is over its budget. The noise redesign doubled every current into its sum node, and
+the drawn ring's wiring (73 fF a node) took starving mirrors 1.5 times wider to keep its
+range. The total stays far below the specification's 14 mW. The logic's power comes from the
 OpenROAD flow, which is not run yet.
 
 6. Jitter estimate
@@ -216,8 +220,8 @@ unkicked run. The sense flop is linearised at the rms detector error. The divide
 retiming and the reference's own noise are not included.
 
 The table below gives each source in ps rms against the plan's budget, from the ``model``
-bench run named in section 2. The phase noise by source at tt is plotted in
-``phase_noise.png``, from the one-corner run at tt of 2026-12-20, whose figures are the same.
+bench run named in section 2, on the extracted ring. The phase noise by source at tt in
+``phase_noise.png`` is from that bench's run at tt of 2026-12-21 on the same circuits.
 
 .. list-table::
    :header-rows: 1
@@ -230,44 +234,44 @@ bench run named in section 2. The phase noise by source at tt is plotted in
      - ff
    * - Ring current from the bias chain
      - 4
-     - 2.79
-     - 3.10
-     - 2.52
+     - 2.29
+     - 2.53
+     - 2.28
    * - Ring mirrors (sum node, input diode, legs, transconductor)
      - 5 with the stages
-     - 7.26
-     - 7.07
-     - 6.94
+     - 5.37
+     - 5.71
+     - 6.55
    * - Ring stages, through the impulse sensitivity
      - (above)
-     - 2.37
-     - 2.88
-     - 2.32
+     - 1.53
+     - 2.34
+     - 1.70
    * - Noise-shaped DAC truncation
      - 4 with the sign loop
-     - 4.38
-     - 3.13
-     - 4.72
+     - 3.55
+     - 2.36
+     - 4.88
    * - Sign loop (sense flop quantisation)
      - (above)
-     - 1.40
-     - 1.56
-     - 1.28
+     - 1.13
+     - 1.22
+     - 1.16
    * - Pump, Rp and vref
      - 4
-     - 1.55
-     - 1.61
-     - 1.32
+     - 1.43
+     - 1.54
+     - 1.49
    * - DAC current noise
      - 2.5
-     - 1.09
-     - 1.12
-     - 1.26
+     - 0.75
+     - 1.00
+     - 1.10
    * - Total, root sum of squares
      - 9.0
-     - 9.53
-     - 9.16
-     - 9.34
+     - 7.28
+     - 7.42
+     - 8.93
 
 The ring's own mirrors now carry the largest share. The bias chain was the largest before the
 noise redesign (23 to 24 ps), as ``failures.rst`` records.

@@ -23,10 +23,8 @@ holds them through the dropout and only has to settle its phase when the referen
 
 ## 1. Results
 
-All figures come from the whole sign-off that `.ci/run` made on a clean clone of commit
-COMMIT on 2026-12-21. The ring is drawn, and every bench that holds it simulates its extracted
-netlist; the other blocks are schematics with estimated wire loads. The Source column says
-which.
+All figures come from the sign-off that `.ci/run` made on a clean clone of commit 504b6b9 on
+2026-12-21; the Source column says which come from the extracted ring.
 
 | Row                   | Limit        | Figure (worst)   | Bench and condition of the worst value (others)           | Source     |
 |-----------------------|--------------|------------------|-----------------------------------------------------------|------------|
@@ -40,10 +38,10 @@ which.
 | feedback_count        | 0 periods    | 0                | dividers at 2.2 GHz, tt, ss, ff                           | schematic  |
 | monitor_divider       | 32           | 32               | dividers, tt, ss, ff                                      | schematic  |
 | bias_start            | <= 2 us      | 1.56 us          | bias, ss 1.71 V -40 C (tt 1.37, ff 1.26), 5 points a corner | schematic |
-| lock_typical          | <= 100 ps    | LOCKTT           | loop, tt: settling run                                    | model with transistor pump, PFD and bias; ring fitted to the extracted ring |
-| lock_corners          | <= 100 ps    | LOCKWORST        | LOCKCORNERS                                               | as above   |
-| model_agreement       | <= 20 %      | AGREE            | AGREECORNERS                                              | extracted ring, schematic others, and model |
-| ref_spur              | <= -30 dBc   | SPUR             | SPURCORNERS                                               | extracted ring, schematic others |
+| lock_typical          | <= 100 ps    | 12.0 ps          | loop, tt: settling run                                    | model with transistor pump, PFD and bias; ring fitted to the extracted ring |
+| lock_corners          | <= 100 ps    | 19.7 ps          | loop, ss (tt 12.0, ff 12.7): settling run                 | as above   |
+| model_agreement       | <= 20 %      | 6.9 %            | loop, ff (tt 4.1, ss 1.1): lock run against the model     | extracted ring, schematic others, and model |
+| ref_spur              | <= -30 dBc   | -38.3 dBc        | loop, ss (tt -42.7, ff -49.7): lock run's last 4 cycles   | extracted ring, schematic others |
 | power                 | <= 14 mW     | 6.51 mW          | power, tt, 1.2 GHz in lock, analog blocks                 | extracted ring, schematic others |
 | cold_lock             | <= 20 us     | 12.7 us          | model, tt, worst of N = 16, 20, 24 (ss 12.6, ff 11.7)     | model fitted to the extracted ring |
 | relock                | <= 2 us      | 0.70 us          | model, ss, worst N (tt 0.62, ff 0.58); stretch 1 us met   | as above   |
@@ -84,7 +82,7 @@ the reference stepped 1 ns late at the third: every feedback period held exactly
 cycles and every correction had the right sign at every corner. model_agreement is the
 largest difference between the lock run's edge errors after that step and the model's, as a
 share of the step. The spur is read over the lock run's last 4 cycles, which still hold the
-step's tail, so it errs high; the whole transistor runs below gave -51 to -60 dBc.
+step's tail, so it errs high; the whole transistor runs below gave -51 to -67 dBc.
 
 ## 2. Ring layout
 
@@ -127,8 +125,8 @@ The first drawing ran at 0.65 of the schematic, with 100 fF of wiring on each no
 20 fF had been estimated. With the node lines moved and shielded, the starving mirrors (now
 40 and 31 fingers), the inverters (40 and 14 um) and the bank unit (2.2 um) were re-sized on
 the extracted ring (`doc/failures.rst`, section 7). Each range step moves the drawn ring's
-frequency by 1.15 to 1.27 for 1.35 in current, and one range covers 2.1 to 2.4 : 1 from band 15
-at code 0 to band 0 at code 255.
+frequency by 1.17 to 1.25 (the geometric mean over three steps) for 1.35 in current, and one
+range covers 2.0 to 2.4 : 1 from band 15 at code 0 to band 0 at code 255.
 
 ## 3. Logic
 
@@ -254,8 +252,9 @@ The whole transistor loop ran at each end of N, outside CI, where that end is ha
 at ff (the fastest ring, for 0.8 GHz) and N = 24 at ss (the slowest, for 1.2 GHz). The first
 pair ran `benches/loop.py --whole` on 2026-12-20 through scratch configurations, on the
 circuits before the noise redesign of the bias, ring and DAC; the second pair ran `make
-loop-n24` and `make loop-n16` on 2026-12-21 on the circuits of commit 07c3f76. All locked, so
-nothing needed mending.
+loop-n24` and `make loop-n16` on 2026-12-21 on the schematic circuits of commit 07c3f76; the
+third pair ran the same targets on 2026-12-21 on the drawn ring of commit f4d9cc9, extracted.
+All locked, so nothing needed mending.
 
 | Circuits      | Corner | N  | Loop code, band, range     | First FB - REF | Settled error | Spur      | Wall minutes |
 |---------------|--------|----|----------------------------|----------------|---------------|-----------|--------------|
@@ -263,25 +262,31 @@ nothing needed mending.
 | before        | ff     | 16 | 83, 15, 1                  | -878 ps        | 19.7 ps       | -59.8 dBc | 36.4         |
 | 07c3f76       | ss     | 24 | 135, 4, 3                  | -1159 ps       | 29.3 ps       | -55.9 dBc | 31.7         |
 | 07c3f76       | ff     | 16 | 91, 15, 1                  | -501 ps        | 16.8 ps       | -61.3 dBc | 38.0         |
+| f4d9cc9, drawn ring | ss | 24 | 141, 2, 3                | -1423 ps       | 12.6 ps       | -66.5 dBc | 32.7         |
+| f4d9cc9, drawn ring | ff | 16 | 121, 11, 1               | -1478 ps       | 15.2 ps       | -59.5 dBc | 41.8         |
 
 In the run of 07c3f76 at ss, N = 24, the error fell from -1159 ps to -42 ps within 16 cycles
 and the integral path then walked the rest out to within +-12 ps by the 35th cycle. At ff,
 N = 16, the whole form's placement left only -501 ps of first error; the loop overshot to
-+77 ps at the 7th cycle and stayed within +-17 ps from the 14th.
++77 ps at the 7th cycle and stayed within +-17 ps from the 14th. On the drawn ring the ss
+run fell from -1423 ps to -20 ps within 15 cycles and stayed within +-13 ps; the ff run
+overshot to +119 ps at the 6th cycle and stayed within +-15 ps from the 21st.
 
 Every block's shortest bench ran once, outside CI, at four crossings of the specification's
 ranges (`make crossings`, 2026-12-21, on the circuits of commit b397a84): ss at 1.71 V and
 -40 C with high passives (ss_cold), ff at 1.71 V and 125 C with low passives (ff_hot_low),
 and passives against transistors: ss devices with low passives at 1.71 V and 125 C
 (ss_res_low), ff devices with high passives at 1.89 V and -40 C (ff_res_high). The ring's
-rows run at both supply and temperature ends there too.
+rows run at both supply and temperature ends there too. Once the ring was drawn, its bench ran
+again at the four crossings (`tools/crossings.py ring`, 2026-12-21, on the extracted ring of
+commit f4d9cc9), and the ring row below is from that run.
 
 | Bench    | ss_cold                      | ff_hot_low          | ss_res_low          | ff_res_high         |
 |----------|------------------------------|---------------------|---------------------|---------------------|
 | bias     | 1.56 us                      | 1.26 us             | 1.53 us             | 1.42 us             |
 | detector | 0.06 ps                      | 0.12 ps             | 0.12 ps             | 0.12 ps             |
 | dac      | -0.18 LSB                    | -0.10 LSB           | -0.65 LSB           | -0.07 LSB           |
-| ring     | all four rows met            | all four rows met   | all four rows met   | all met, ceiling 1.95 GHz |
+| ring     | all four rows met            | all four rows met   | all met, range_low 0.792 GHz | all met, ceiling 1.81 GHz |
 | dividers | **no feedback edge at 2.2 GHz** | all rows met     | all rows met        | all rows met        |
 | outbuf   | 439 ps                       | 426 ps              | 447 ps              | 415 ps              |
 
@@ -294,32 +299,33 @@ the target runs.
 
 ## 6. Simulation time
 
-The whole of `.ci/run` on a clean clone of commit 07c3f76 (2026-12-21, with an empty HOME)
-took 137 core-minutes (8042 s user and 163 s system, from `/usr/bin/time`) and 33 minutes of
-wall time on 8 cores, which two long loop runs shared at the time; the run of b397a84 before
-it took 152 core-minutes on a machine busier still. On a 2-core machine 137 core-minutes are
-about 70 minutes of the 120 that CI allows. The table below gives each bench's runs in the
-sign-off of 07c3f76, by the times of their run folders (wall minutes on the shared machine).
+The whole of `.ci/run` on a clean clone of commit 504b6b9 (2026-12-21, with an empty HOME)
+took 181 core-minutes (10688 s user and 183 s system, from `/usr/bin/time`) and 40 minutes of
+wall time on 8 cores. On a 2-core machine 181 core-minutes are about 90 minutes of the 120
+that CI allows. The last run on the schematic ring, of commit 07c3f76, took 137: the loop and
+dac benches now run the extracted ring, the settling run is twice as long, and
+`signoff/ring.toml` takes about 1.5 minutes. Folding its parallel fingers (section 2) keeps the
+extracted ring's benches near the schematic's speed; without it the ring bench ran about
+twelve times as long. The table below gives each bench's runs in that sign-off, by the times of
+their run folders (wall minutes).
 
 | Bench       | Runs | Wall minutes, all runs | Longest run  | Time-out |
 |-------------|------|------------------------|--------------|----------|
-| loop        | 3    | 45.5                   | 17.2 (ff)    | 60       |
-| dac         | 13   | 33.8                   | 11.8 (ff)    | 40       |
-| dividers    | 3    | 21.6                   | 8.2 (ff)     | 30       |
-| model       | 3    | 13.9                   | 4.9 (ff)     | 20       |
-| ring        | 12   | 10.6                   | 1.0          | 15       |
-| power       | 1    | 8.1                    | 8.1 (tt)     | 20       |
-| detector    | 23   | 5.2                    | 0.5          | 30       |
-| outbuf      | 3    | 4.0                    | 1.4          | 30       |
+| dac         | 13   | 54.7                   | 15.5 (ff)    | 40       |
+| loop        | 3    | 49.5                   | 18.9 (ff)    | 60       |
+| dividers    | 3    | 18.7                   | 7.0 (ff)     | 30       |
+| model       | 3    | 13.0                   | 4.6 (tt)     | 20       |
+| ring        | 12   | 11.9                   | 1.0          | 15       |
+| power       | 1    | 6.8                    | 6.8 (tt)     | 20       |
+| detector    | 23   | 5.4                    | 0.5          | 30       |
+| outbuf      | 3    | 3.3                    | 1.2          | 30       |
 | bias, logic | 4    | 0.5                    | 0.3          | 30, 10   |
 
-The faults reran their rows (bias at three corners, the logic bench, the model at three
-corners) in 464 s of wall time, and pytest took 84 s. The longest run is the ff loop corner:
-in the run of b397a84 its fit took 3.3 minutes, its parked runs 4.3, the ten transistor cycles
-10.8 and the settling run 2.7. The dac bench is the slowest per run, because signoff's
-ngbehavior=hsa makes the bias's VGS/R loop step gmin at every cold DC point
-(`signoff/pending`, dac_bench_time); its time-out was raised from the default 30 to 40
-minutes after its longest run in the run of b397a84 came within a minute of half of 30.
+The faults of `signoff/pll.toml` reran their rows (bias at three corners, the logic bench, the
+model at three corners) in 513 s of wall time, the layout fault took 3 s, and pytest took
+81 s. The dac bench is the slowest per run, because signoff's ngbehavior=hsa makes the bias's
+VGS/R loop step gmin at every cold DC point (`signoff/pending`, dac_bench_time); its longest
+run, 15.5 minutes, is within half of its 40-minute time-out.
 
 ## 7. Layout of the repository
 
@@ -337,6 +343,7 @@ minutes after its longest run in the run of b397a84 came within a minute of half
 | `doc/`       | datasheet, design review, design faults and plots                        |
 
 The plots are `doc/phase_noise.png` (phase noise by source at tt, an estimate, written by the
-`model` bench's run of 2026-12-20 through `pll/jitter.py`), and `doc/tuning_curves.png` and
-`doc/lock_transient.png` from the first loop's sign-off run (before the noise redesign of the
-bias and ring, which moved the range figures by about 1%, and before the two-run form).
+`model` bench through `pll/jitter.py` in the CI run named in section 1), `doc/lock_transient.png`
+(the loop bench's lock run at tt in that run), `doc/tuning_curves.png` (`make ring` at tt on
+2026-12-21, on the extracted ring of commit f4d9cc9) and `doc/ring_layout.png` (`make
+layout-png`). All four show the drawn ring.
