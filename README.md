@@ -105,7 +105,7 @@ tracks, one a net. Each region lies in a contacted guard ring with a tap strip b
 two rows. A bank unit is a 2.2 um MIM with its own 1 um switch below it. In each 3 x 5 array
 the units of every weight are placed about the array's centre (the 1 in the middle, the 2, 4
 and 8 in point-symmetric pairs), so the binary steps stay binary under a gradient. The ring
-nodes carry 73 fF of wiring each, equal within 1.5%, on met4 lines about 90 um long, the
+nodes carry 73 fF of wiring each, equal within 1.5%, on met4 lines 97 um long, the
 length that the return from the third stage to the first needs. The supplies are 1.5 um met4
 lines and 1.2 um met3 tracks.
 
