@@ -362,8 +362,8 @@ segments at all 12 conditions of the range rows on 2026-12-21.
      - Cause
      - Fix
    * - first drawing: 100 to 108 fF of wiring on each ring node against the 20 fF
-       estimated, and 18 fF from n0 to the sum node iout; band 8 at range 0 ran at 0.65 of
-       the schematic at tt
+       estimated, and 18 fF from n0 to the sum node iout; band 8 at range 0, mid code, ran at
+       0.48 GHz at tt
      - the three node lines ran side by side on met4 across the whole block, next to the
        bias lines, and the node and input tracks of a stage were neighbours
      - node lines under the stages only, each between vss shields, the input track at the far
@@ -380,8 +380,8 @@ segments at all 12 conditions of the range rows on 2026-12-21.
      - the inverters (28 and 10 um) set the current there: the range step fell to 1.15 and
        the DAC span to 9% while the larger unit made the first band step 7%
      - inverters of 40 and 14 um: DAC span 12% and overlap above 100% there
-   * - the ring bench took 12 minutes a corner on the extracted ring against 1 on the
-       schematic
+   * - the ring bench's tt run on the extracted ring had not finished after 12 minutes (it
+       was stopped there), against 1 minute on the schematic
      - Magic writes each finger as its own instance, some 800 BSIM instances against the
        schematic's 100
      - ``tools/parallel.py`` folds identical parallel fingers into one instance with m (same

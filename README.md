@@ -113,7 +113,8 @@ lines and 1.2 um met3 tracks.
 deck and in Magic's full rules, an LVS match by netgen, and the row drawn_range_high on the
 C-only extraction at tt, ss and ff. It also plants the layout fault (the via2 under every
 bank plate left out), which LVS catches. Magic writes each finger as its own instance, some
-885 in all, and the ring bench on that netlist ran twelve times as long as on the schematic.
+885 in all, and the ring bench on that netlist had not finished its tt run after 12 minutes,
+where the schematic's took 1.
 `tools/parallel.py` folds identical parallel fingers into one instance with m (100
 instances), which gave the same frequencies within 0.1%. Both configurations simulate the
 folded netlist through the cell's `extracted` key, which signoff checks against the schematic
@@ -121,8 +122,9 @@ and against Magic's capacitance. In `signoff/pll.toml` the ring has its layout, 
 that holds the ring (ring, dac, loop, model, power) simulates the extracted ring; the other
 blocks are schematics with estimated wire loads.
 
-The first drawing ran at 0.65 of the schematic, with 100 fF of wiring on each node where
-20 fF had been estimated. With the node lines moved and shielded, the starving mirrors (now
+The first drawing ran band 8 at range 0, mid code, at 0.48 GHz at tt, with 100 fF of wiring
+on each node where 20 fF had
+been estimated. With the node lines moved and shielded, the starving mirrors (now
 40 and 31 fingers), the inverters (40 and 14 um) and the bank unit (2.2 um) were re-sized on
 the extracted ring (`doc/failures.rst`, section 7). Each range step moves the drawn ring's
 frequency by 1.17 to 1.25 (the geometric mean over three steps) for 1.35 in current, and one
@@ -305,8 +307,8 @@ wall time on 8 cores. On a 2-core machine 181 core-minutes are about 90 minutes 
 that CI allows. The last run on the schematic ring, of commit 07c3f76, took 137: the loop and
 dac benches now run the extracted ring, the settling run is twice as long, and
 `signoff/ring.toml` takes about 1.5 minutes. Folding its parallel fingers (section 2) keeps the
-extracted ring's benches near the schematic's speed; without it the ring bench ran about
-twelve times as long. The table below gives each bench's runs in that sign-off, by the times of
+extracted ring's benches near the schematic's speed; without it the ring bench's tt run had
+not finished after 12 minutes. The table below gives each bench's runs in that sign-off, by the times of
 their run folders (wall minutes).
 
 | Bench       | Runs | Wall minutes, all runs | Longest run  | Time-out |
