@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 export TMPDIR ?= /tmp
 
-.PHONY: setup check test layout layout-png signoff pending loop loop-n16 loop-n24 ring tables plots sweep-detector crossings clean
+.PHONY: setup check test layout layout-png signoff pending loop loop-n16 loop-n24 ring tables plots datasheet flow sweep-detector crossings clean
 
 # -----------------------------------------------------------------------------
 # Set-up and the main job
@@ -52,7 +52,7 @@ layout:
 	$(PYTHON) tools/parallel.py build/extracted/ring.spice build/extracted/ring_folded.spice
 
 layout-png: layout
-	PDK_ROOT=$${PDK_ROOT:-/opt/pdk} $${PYTHON_EXE:-python3} tools/layout_png.py build/gds/ring.gds doc/ring_layout.png 900
+	$${PYTHON_EXE:-python3} tools/layout_png.py build/gds/ring.gds doc/ring_layout.png 900
 
 signoff:
 	$(SIGNOFF) run signoff/ring.toml
@@ -72,6 +72,14 @@ tables:
 
 plots:
 	$(PYTHON) tools/plots.py
+
+# doc/electrical.rst from the whole sign-off run in build/signoff
+datasheet:
+	$(PYTHON) tools/datasheet.py build/signoff
+
+# pll_logic through the stock flow on sky130hd, run and reports in build/flow
+flow:
+	$(PYTHON) benches/flow.py
 
 sweep-detector:
 	mkdir -p build/detector_sweep

@@ -2,7 +2,7 @@ bias bench: start-up from a supply ramp against the operating point
 * =============================================================================
 * bias.sp              bias start-up against the operating point
 * =============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $ROOT/benches/kit.spice
 .include $ROOT/spice/bias.spice
 
 * -----------------------------------------------------------------------------

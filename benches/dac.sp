@@ -2,7 +2,7 @@ dac bench: least DNL at every range into the parked ring
 * =============================================================================
 * dac.sp               DAC linearity and headroom into the parked ring
 * =============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $ROOT/benches/kit.spice
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/dac.spice
 .include $ROOT/spice/ring.spice
@@ -74,11 +74,20 @@ xring   vdd 0 vctrl vref iring iout band0 band1 band2 band3 range0 range1 p0 p1 
 * reset, and in that order.
 * A mismatch sample runs point 1 alone: the ring's balance point makes each
 * point cost 15 to 30 s, and the ends are judged at every corner without it.
+* A point at the corner's own supply and temperature reads point 1's sweep
+* again. Under signoff's ngbehavior=hsa every DC point starts cold, and at
+* point 2 none converges so at any corner (gmin stepping at 1032 of 1032):
+* there the first Newton pass is skipped for the same gmin steps and a
+* quarter less time.
 .csparam mismatch_run = {MC_MM_SWITCH}
 .control
 set num_threads=1
 set supplies = ( 0 1.71 1.71 1.89 1.89 )
 set temperatures = ( 0 -40 125 -40 125 )
+set cold_starts = ( 0 1 0 0 0 )
+let corner_supply_now = @vsup[dc]
+set corner_supply = "$&corner_supply_now"
+set corner_temperature = "$temp"
 set dnl_low = 1
 set dnl_high = -1
 set sum_high = 0
@@ -92,16 +101,34 @@ else
 end
 
 foreach point $points
+  set again = 0
   if $point > 1
-    alterparam vdd = $supplies[$point]
-    reset
-    option temp = $temperatures[$point]
     set label = "$supplies[$point] V, $temperatures[$point] C"
+    if $supplies[$point] = $corner_supply
+      if $temperatures[$point] = $corner_temperature
+        set again = 1
+      end
+    end
   else
     set label = "corner as given"
   end
 
-  dc vcode 0 257 1 vrange 0 3 1
+  if $again > 0
+    setplot $corner_plot
+  else
+    if $point > 1
+      alterparam vdd = $supplies[$point]
+      reset
+      option temp = $temperatures[$point]
+      if $cold_starts[$point] > 0
+        option noopiter
+      end
+    end
+    dc vcode 0 257 1 vrange 0 3 1
+  end
+  if $point = 1
+    set corner_plot = $curplot
+  end
   let current = i(vmeas)
   let sum = v(iout)
 

@@ -2,8 +2,8 @@ detector bench: static phase of pfd, sense and pump
 * =============================================================================
 * detector.sp          static phase error of pfd, sense and pump
 * =============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/benches/kit.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/pfd.spice
 .include $ROOT/spice/sense.spice
 .include $ROOT/spice/cp.spice
@@ -18,8 +18,14 @@ vref_clk    ref_src 0       pulse(0 {vdd} 5n 80p 80p 9.92n 20n)
 vfb_clk     fb_src  0       pulse(0 {vdd} 5n 80p 80p 9.92n 20n)
 rref_src    ref_src ref_in  100
 rfb_src     fb_src  fb_in   100
-xref_buf    ref_in  0 0 vdd vdd ref_pfd sky130_fd_sc_hd__clkbuf_2
-xfb_buf     fb_in   0 0 vdd vdd fb_pfd  sky130_fd_sc_hd__clkbuf_2
+xref_buf    ref_in  0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_2
+xfb_buf     fb_in   0 0 vdd vdd fb_buf  sky130_fd_sc_hd__clkbuf_2
+
+* reference gate, open, and its twin on fb, as in the top
+xref_gate   ref_buf vdd 0 0 vdd vdd ref_pfd sky130_fd_sc_hd__dlclkp_1
+xfb_gate    fb_buf  vdd 0 0 vdd vdd fb_pfd  sky130_fd_sc_hd__dlclkp_1
+cw_ref_buf  ref_buf 0 3f
+cw_fb_buf   fb_buf  0 3f
 
 * rst clears the pfd until 3 ns, park stays low, the bias runs with its filters in
 vrst_ctl    rst_src 0       pwl(0 {vdd} 3n {vdd} 3.08n 0)

@@ -2,8 +2,6 @@
 # =============================================================================
 # detector_sweep.py    arbiter resolution around the balance point
 # =============================================================================
-"""Sweep the REF to FB offset around the sense flop's balance point at tt."""
-
 import argparse
 import csv
 import re
@@ -150,7 +148,7 @@ def trial_figures(path, offset, centre_ps):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="arbiter resolution around the balance point")
     parser.add_argument("csv", type=Path, help="table to write")
     parser.add_argument("--balance-ps", type=float, help="FB offset of the balance point; searched when absent")
     parser.add_argument("--folder", type=Path, help="folder for decks and waveforms (default: a temporary one)")

@@ -2,13 +2,13 @@ dividers bench: feedback and monitor dividers from three clock phases
 * =============================================================================
 * dividers.sp          feedback and monitor dividers, realignment, stray states
 * =============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $ROOT/benches/kit.spice
 .include $ROOT/spice/prescaler.spice
 .include $ROOT/spice/counters.spice
 .include $ROOT/spice/retime.spice
 .include $ROOT/spice/div32.spice
 .include $ROOT/spice/outbuf.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * -----------------------------------------------------------------------------
 * Run kinds
@@ -16,8 +16,7 @@ dividers bench: feedback and monitor dividers from three clock phases
 * kind = 0   count: N steps and the monitor divider at the fastest band
 * kind = 1   realignment: four releases of rst at the lock frequency
 * kind = 2   stray: the program counter starts in a state that its P never visits
-* The control section runs them in turn. The monitor divider is held in reset
-* outside the count run.
+* The monitor divider is held in reset outside the count run.
 .param kind=0 tfast=454.55p tslow=1000.00p
 .param period={kind == 1 ? tslow : tfast}
 .param start={kind == 1 ? 0.8n : 0}

@@ -36,6 +36,8 @@ module logic_bench;
     logic        lock;
     logic        ref_lost;
     logic        fail;
+    logic        ref_en;
+    logic        ref_gated;
     logic        ref_clk;
     logic        early;
     logic        fb;
@@ -44,18 +46,20 @@ module logic_bench;
     pll_logic dut (.*);
 
     logic_model model (
-        .code    (code),
-        .band    (band),
-        .range   (range),
-        .park    (park),
-        .fb_rst  (fb_rst),
-        .p       (p),
-        .s       (s),
-        .mon_rst (mon_rst),
-        .ref_clk (ref_clk),
-        .early   (early),
-        .fb      (fb),
-        .mon     (mon)
+        .code      (code),
+        .band      (band),
+        .range     (range),
+        .park      (park),
+        .fb_rst    (fb_rst),
+        .p         (p),
+        .s         (s),
+        .mon_rst   (mon_rst),
+        .ref_en    (ref_en),
+        .ref_clk   (ref_clk),
+        .ref_gated (ref_gated),
+        .early     (early),
+        .fb        (fb),
+        .mon       (mon)
     );
 
     // -------------------------------------------------------------------------
@@ -205,22 +209,34 @@ module logic_bench;
         return chosen_distance <= best_distance + 2.0 / 64.0;
     endfunction
 
-    // range whose band 8 at mid code is nearest 1 GHz; the other one of a pair
-    // is taken where the two lie within a count of each other
+    // band plan: band 8 at mid code aimed at 0.96 GHz, in steps of 1.25 from
+    // its count at range 1
+    localparam real PLAN_CENTRE_HZ = 0.96e9;
+    localparam real PLAN_STEP      = 1.25;
+
+    function automatic real plan_steps();
+        return -$ln(model.table_hz(1, 8, 128.0) / PLAN_CENTRE_HZ) / $ln(PLAN_STEP);
+    endfunction
+
+    // range the band plan gives; the other one of a pair is taken where the
+    // count at range 1 lies within one count of their threshold
     function automatic int nearest_range();
         real steps;
-        steps = -$ln(model.table_hz(1, 8, 128.0) / 1.0e9) / $ln(1.35);
+        steps = plan_steps();
         return (steps < -0.5) ? 0 : (steps >= 1.5) ? 3 : (steps >= 0.5) ? 2 : 1;
     endfunction
 
     function automatic bit range_acceptable(input int chosen);
         real steps;
         real margin;
-        steps  = -$ln(model.table_hz(1, 8, 128.0) / 1.0e9) / $ln(1.35) + 1.0;
-        margin = steps - $floor(steps);
+        real one_count;
+        steps     = plan_steps() + 1.0;
+        margin    = steps - $floor(steps) - 0.5;
+        one_count = $ln(1.0 + real'(4 * p + s) / (model.table_hz(1, 8, 128.0) * 1.28e-6)) / $ln(PLAN_STEP);
         if (chosen == nearest_range())
             return 1'b1;
-        return (margin > 0.45 && margin < 0.55) && (chosen == int'($floor(steps)) || chosen == int'($floor(steps)) + 1);
+        return (margin > -one_count && margin < one_count)
+               && (chosen == int'($floor(steps)) || chosen == int'($floor(steps)) + 1);
     endfunction
 
     // -------------------------------------------------------------------------
@@ -446,16 +462,20 @@ module logic_bench;
     // A 14% DAC span and a 12.7% step from band 8 to band 9, with the target
     // 9.5% below band 8 at mid code and 2% above band 9. A one-sided search
     // stops at band 8, out of the DAC's reach; the neighbour trial takes band 9.
+    // The target is 0.9 GHz, because the band plan keeps band 8 at mid code
+    // within 12% of 0.96 GHz and moves a ring this fast at 1 GHz to range 1.
     task automatic neighbour_case();
         real lock_us;
         real ring_scale;
+        real target_hz;
         case_begin("neighbour_trial_target_9pct_below");
+        target_hz        = 18 * REF_HZ;
         model.scale      = 1.0;
         model.dac_span   = 0.14;
         model.gap_band   = 9;
         model.gap_factor = 0.923;
-        ring_scale = 1.0e9 / (1.02 * model.table_hz(2, 9, 128.0));
-        start(20, ring_scale);
+        ring_scale = target_hz / (1.02 * model.table_hz(2, 9, 128.0));
+        start(18, ring_scale);
         model.dac_span   = 0.14;
         model.gap_band   = 9;
         model.gap_factor = 0.923;
@@ -464,7 +484,7 @@ module logic_bench;
         check(range == 2'd2 && band == 4'd9, $sformatf("band 9 at range 2 (band %0d, range %0d)", band, range));
         check(code >= 8'd40 && code <= 8'd215, $sformatf("code %0d away from the rails", code));
         $display("INFO %s target %0.2f%% below band 8 at mid code, lock %0.2f us, code %0d", case_name,
-                 100.0 * (1.0 - 1.0e9 / model.table_hz(2, 8, 128.0)), lock_us, code);
+                 100.0 * (1.0 - target_hz / model.table_hz(2, 8, 128.0)), lock_us, code);
         case_end();
     endtask
 
@@ -888,8 +908,9 @@ module logic_bench;
             temperature_case(1'b0);
         end
         if (wanted("rail")) begin
-            rail_case(20, 0.5, 0, 1'b1);
-            rail_case(20, 0.5, 0, 1'b0);
+            // band 0 at range 3, mid code, 1% below 1 GHz
+            rail_case(20, 0.553, 0, 1'b1);
+            rail_case(20, 0.553, 0, 1'b0);
             rail_case(21, 1.0, 7, 1'b1);
             rail_case(21, 1.0, 7, 1'b0);
             rail_case(16, 1.0, 15, 1'b1);

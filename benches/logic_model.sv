@@ -13,7 +13,9 @@ module logic_model (
     input  logic [2:0] p,
     input  logic [2:0] s,
     input  logic       mon_rst,
+    input  logic       ref_en,
     output logic       ref_clk,
+    output logic       ref_gated,
     output logic       early,
     output logic       fb,
     output logic       mon
@@ -30,8 +32,9 @@ module logic_model (
     // DAC: 0.080% of f a code at band 8, range 2 (loop bench tuning at tt,
     // sign-off run of 2026-12-20, datasheet section 2), linear in code
     localparam real DAC_SPAN        = 0.204;
-    // range trim: 1.35 a step (datasheet section 1)
-    localparam real RANGE_RATIO     = 1.35;
+    // range trim: 1.22 a step in frequency, the mean of the extracted ring's
+    // 1.19 to 1.25 at tt (ring bench, both supply and temperature ends)
+    localparam real RANGE_RATIO     = 1.22;
     // proportional path: kv 0.536 /V (ring bench at tt, sign-off run of
     // 2026-12-20), Icp 100 uA, Rp 6 kohm and Cr 2.5 pF (design values,
     // datasheet section 2); linear over 0.15 V and limited at 8% of f, the
@@ -117,11 +120,22 @@ module logic_model (
     // -------------------------------------------------------------------------
     initial ref_clk = 1'b0;
 
+    // Clock gate as the kit's dlclkp: the enable passes its latch while the
+    // reference is low, and the PFD's reference is the AND of the two.
+    logic enable_latched = 1'b1;
+
+    always @(ref_clk or ref_en)
+        if (ref_clk === 1'b0)
+            enable_latched = ref_en;
+
+    assign ref_gated = ref_clk & enable_latched;
+
     always begin
         #(REF_PERIOD_NS / 2.0);
         if (ref_on && ref_skip == 0) begin
             ref_clk = 1'b1;
-            ref_edge();
+            if (enable_latched === 1'b1)
+                ref_edge();
         end else if (ref_skip > 0) begin
             ref_skip = ref_skip - 1;
         end

@@ -43,8 +43,10 @@ module logic_monitor;
         .out_en   (),
         .mon_rst  (mon_rst),
         .lock     (),
-        .ref_lost (),
-        .fail     ()
+        .ref_lost  (),
+        .fail      (),
+        .ref_en    (),
+        .ref_gated (ref_clk)
     );
 
     always #(REF_PERIOD_NS / 2.0) ref_clk = ~ref_clk;

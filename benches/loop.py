@@ -4,25 +4,17 @@
 # =============================================================================
 """Closed loop on transistors from preset codes, in the two-run form.
 
-The block fit at the corner (pll/fit.py) gives the loop parameters and the
-preset, and two parked runs of the whole loop correct the code and find the
-first feedback edge after realignment.
-
-- lock run: ten reference cycles on transistors, started in lock, with the
-  reference stepped 1 ns late at the third. It prints count_errors (feedback
-  periods that are not N ring cycles), correction_sign_ok, its edge errors,
-  and spur_dbc from its last four reference cycles. That window is short
-  (12.5 MHz resolution) and still holds the step's tail, so the figure errs
-  high.
-- settling run: the model's settling run (behavioural ring and dividers,
-  transistor bias, PFD, sense flop and pump) from the loop's preset with the
-  reference 1 ns late gives settled_error_ps.
-- step_error_pct compares the lock run's edge errors after the step with the
+- lock run: count_errors (feedback periods that are not N ring cycles),
+  correction_sign_ok, the edge errors, and spur_dbc from the last four
+  reference cycles, which errs high (12.5 MHz resolution, the step's tail
+  still in the window).
+- settling run: settled_error_ps, from the model's settling run.
+- step_error_pct: the lock run's edge errors after the step against the
   model's step response at the same corner and N.
 
-`--whole` runs the whole transistor loop alone from its own tuning, as the
-first loop did (the long runs at N = 16 and 24). `--parked` and
-`--lock-only` stop after those runs.
+`--whole` runs the whole transistor loop alone from its own tuning (the long
+runs at N = 16 and 24). `--parked` stops after the parked runs and
+`--lock-only` after the lock run.
 """
 
 import argparse
@@ -63,7 +55,7 @@ LOCK_CYCLES  = 10          # compared reference edges in the lock run
 STEP_CYCLE   = 2           # the third compared edge is the first one late
 SPUR_CYCLES  = 4
 LOCK_TAIL    = 3e-9        # the lock run ends this long after its last reference edge
-KIT_CELLS    = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS    = ngspice.kit_file(ngspice.KIT_CELLS)
 TOP          = {"file": ROOT / "spice/pll_top.spice", "name": "pll_top", "supplies": []}
 
 
@@ -198,15 +190,21 @@ def deck(header, netlist, vdd, preset, stop, shifts, parked, divide, form, top=T
         "xtie 0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1",
         "",
         "* analog core",
-        f"xpll {' '.join(supplies)} vdd 0 ref fb_rst park tie_high fast tie_high tie_low",
+        f"xpll {' '.join(supplies)} vdd 0 ref tie_high fb_rst park tie_high fast tie_high tie_low",
         "+ code0 code1 code2 code3 code4 code5 code6 code7 band0 band1 band2 band3 range0 range1",
-        f"+ pdiv0 pdiv1 pdiv2 sdiv0 sdiv1 sdiv2 early fb clk_out mon vctrl {top['name']}",
+        f"+ pdiv0 pdiv1 pdiv2 sdiv0 sdiv1 sdiv2 early fb clk_out mon vctrl ref_gated {top['name']}",
         "",
         "* next stages",
         "xclk_load clk_out 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_16",
         "cw_clk_out clk_out 0 50f",
         "xmon_load mon tie_low 0 0 vdd vdd mon_q sky130_fd_sc_hd__dfxtp_1",
         "cw_mon_q mon_q 0 2f",
+        "xgated_load ref_gated tie_low 0 0 vdd vdd gated_q sky130_fd_sc_hd__dfxtp_1",
+        "cw_gated_q gated_q 0 2f",
+        "",
+        "* reference gate and its twin open, as in lock; fb starts high, which",
+        "* would leave the twin's latch undecided at the operating point",
+        ".ic v(xpll.xgate.xlatch.a_642_307#)={vdd} v(xpll.xgate.xtwin.a_642_307#)={vdd}",
         "cw_clk_load clk_load 0 5f",
         "",
         ".option method=trap" + (" klu" if form.klu else ""),

@@ -2,9 +2,9 @@ outbuf bench: narrowest clk_out pulse as out_en moves across a high phase
 * =============================================================================
 * outbuf.sp            output gate runts across one high phase
 * =============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $ROOT/benches/kit.spice
 .include $ROOT/spice/outbuf.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * 1.2 GHz, the highest output frequency; the next three are set by the
 * calibration run below

@@ -33,7 +33,7 @@ LOCK_PS     = 100          # the lock rows' edge error limit
 # Top with a supply per block
 # -----------------------------------------------------------------------------
 def power_top(folder):
-    """spice/pll_top.spice with each block instance's vdd on its own port, ahead of the others.
+    """spice/pll_top.spice with each block's vdd on its own port, ahead of the others.
 
     Returns the top's file, subcircuit name and block names in port order.
     """
@@ -53,15 +53,15 @@ def power_top(folder):
             ports, inside = words[2:], True
             body.append(None)
             continue
-        if words[:1] == [".ends"]:
+        if words[:2] == [".ends", "pll_top"]:
             inside = False
             line = ".ends pll_power"
         elif inside and words and words[0].lower().startswith("x"):
             if words[1] != "vdd":
                 raise ngspice.SimulationError(f"{words[0]} in pll_top does not take vdd first")
-            if words[-1] in blocks:
-                raise ngspice.SimulationError(f"two instances of {words[-1]} in pll_top")
-            blocks.append(words[-1])
+            # instances of one block share its supply
+            if words[-1] not in blocks:
+                blocks.append(words[-1])
             line = " ".join([words[0], f"vdd_{words[-1]}"] + words[2:])
         body.append(line)
     if not blocks:

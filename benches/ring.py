@@ -15,7 +15,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-CENTRE_HZ = 1.0e9
+# A range's coverage is centred 3 to 7% above band 8 at mid code, so band 8
+# is aimed below 0.98 GHz, the middle of 0.8 to 1.2 GHz in log. The logic
+# predicts the ranges from range 1 in steps of 1.25 about 0.96 GHz; over the
+# measured steps of 1.15 to 1.27 the nearest range to 0.95 GHz is the same.
+CENTRE_HZ = 0.95e9
 LIMIT_V = 0.5
 KV_STEP_V = 0.05
 PARK_OHM = 6e3

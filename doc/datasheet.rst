@@ -32,65 +32,30 @@ counter output first on the prescaler output and then on the ring. A TSPC divide
 the frequency monitor, and a tapered buffer drives the clock tree behind an enable gate that
 changes state only while the ring phase is low, so it never cuts a pulse.
 
-2. Loop figures
-===============
+The block diagram below shows the signal path. The logic runs on the reference clock REF, and
+the feedback clock FB and the monitor's divide-by-32 output each have a counter in their own
+domain.
 
-The loop is designed from the measured oscillator gain. The table below gives the values that
-``pll/fit.py`` measured at each corner, on the extracted ring and the other blocks'
-schematics, in the ``model`` bench of the whole sign-off run of CI on a clean clone of
-commit 504b6b9 (2026-12-21). The bandwidth and phase margin come from these values: the
-first pair from the proportional path with its ripple pole and half a reference period of
-delay, the second with the sense flop's integral path linearised at its rms error, as the
-jitter estimate uses it.
+::
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
+ ref_clk ──┬──────────────────────────────► logic (REF domain) ──► range, band, code, park, fb_rst, N
+           │                                     ▲ early (captured on REF fall)      │
+           └─► PFD ─┬─► sense flop ──────────────┘                                   │
+               ▲    └─► CP ─► Rp ║ Cr ─► vctrl ─┐                                    ▼
+               │                                ├─► ring ◄── DAC ◄── code
+               │            bias ─► RC ─► iring ┘   │ ▲ band, range
+               │                                    ├──────► outbuf ──► clk_out
+               └─ retime(ring) ◄ retime(pre) ◄ counters ◄ 4/5 prescaler ◄┤
+                                                                └─► div32 ──► monitor
 
-   * - Quantity
-     - tt
-     - ss
-     - ff
-   * - Pump current, UP / DN
-     - 96.4 / 98.1 uA
-     - 85.4 / 86.3 uA
-     - 110.6 / 113.2 uA
-   * - Rp, res_high_po
-     - 5.99 kohm
-     - 7.09 kohm
-     - 5.06 kohm
-   * - Capacitance on vctrl (Cr with the ring's input and wiring)
-     - 2.65 pF
-     - 2.94 pF
-     - 2.36 pF
-   * - kv, fractional frequency per volt of vctrl - vref
-     - 0.542 per volt
-     - 0.314 per volt
-     - 0.827 per volt
-   * - Bandwidth, proportional path
-     - 2.44 MHz
-     - 1.49 MHz
-     - 3.59 MHz
-   * - Phase margin, proportional path
-     - 68 degrees
-     - 74 degrees
-     - 62 degrees
-   * - Bandwidth / phase margin with the integral path (TRACK step 1/64 LSB)
-     - 2.47 MHz / 53 degrees
-     - 1.61 MHz / 50 degrees
-     - 3.54 MHz / 55 degrees
+2. Pins
+=======
 
-The specification asks for a bandwidth near 2.5 MHz. The ss corner is lower because its kv
-is lower (0.31 per volt) and the bandwidth follows Icp Rp kv; it lies at the low end of the
-plan's 1.5 to 4 MHz. On the drawn ring the transconductor's tail is 1.3 times the schematic's
-first value, which brought kv at tt from 0.43 back to 0.54 per volt; at ss the fitted kv did
-not rise with it (0.316 before, 0.314 after), which has not been traced yet.
+2.1 Analog core
+---------------
 
-3. Ports
-========
-
-The analog core ``pll_top`` has the ports listed below. The logic drives every digital
-input through kit standard cells.
+The analog core ``pll_top`` has the ports listed below. The logic drives every digital input
+through kit standard cells.
 
 .. list-table::
    :header-rows: 1
@@ -105,6 +70,10 @@ input through kit standard cells.
    * - ref
      - in
      - reference clock after its input buffer
+   * - ref_en
+     - in
+     - reference gate enable, high to pass the reference to the PFD (a kit clock gate latched
+       while ref is low)
    * - fb_rst
      - in
      - holds the PFD, the prescaler and the counters in reset (realignment)
@@ -132,152 +101,459 @@ input through kit standard cells.
    * - vctrl
      - out
      - control node, for test
+   * - ref_gated
+     - out
+     - the PFD's reference after the gate, to the logic's loss detector
 
-The logic is ``pll_logic``, described with its ports, states and registers in the README: a
-start-up sequencer, the band search on Gray-coded FB-edge counts, the integral accumulator
-with its programmable step, lock and loss-of-lock detection, the loss-of-reference freeze, the
-monitor counter, and the registers for N, the step, control, status, read-back and the
-monitor count. The self-test and its reference gate are not built yet (``signoff/pending``).
+2.2 Logic
+---------
 
-4. Results
-==========
-
-The figures of the closed loop, the model and the blocks per corner are in the README's
-results table, each with the run that made it. The sections below give what a user of the
-clock needs beyond those rows.
-
-5. Power
-========
-
-The table below gives each analog block's supply power in lock at 1.2 GHz (N = 24), tt, with
-clk_out into a clkbuf_16 input and 50 fF, against the plan's budget. It comes from the
-``power`` bench in the whole sign-off run of CI on a clean clone of commit 504b6b9, which
-gives every block its own supply in a top made from ``spice/pll_top.spice`` at run time; the
-ring is the extracted one.
+The logic ``pll_logic`` has the ports listed below. Every port is in the REF domain unless
+noted.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 18 8 10 64
 
-   * - Block
-     - Budget, mW
-     - Measured, mW
-   * - bias
-     - 0.7
-     - 0.672
-   * - pfd
-     - 0.2
-     - 0.030
-   * - sense
-     - 0.1
-     - 0.011
-   * - cp
-     - 0.4
-     - 0.249
-   * - dac
-     - 0.3
-     - 0.212
-   * - ring
-     - 2.0
-     - 4.426
-   * - prescaler
-     - 1.0
-     - 0.193
-   * - counters
-     - 0.5
-     - 0.025
-   * - retime
-     - 0.2
-     - 0.056
-   * - div32
-     - 0.4
-     - 0.114
-   * - outbuf
-     - 2.0
-     - 0.519
-   * - analog total
-     - 7.8
-     - 6.508
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - ref_clk
+     - in
+     - 1
+     - reference and logic clock
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - early
+     - in
+     - 1
+     - sense flop decision, 1 when REF came first, captured on the falling REF edge
+   * - fb
+     - in
+     - 1
+     - feedback divider output (FB domain), for the search counter and the loss detector
+   * - mon
+     - in
+     - 1
+     - divide-by-32 output (MON domain), for the monitor counter
+   * - ref_gated
+     - in
+     - 1
+     - the PFD's reference after the gate (its own domain), for the loss detector
+   * - addr, wdata, we
+     - in
+     - 4, 16, 1
+     - register port
+   * - rdata
+     - out
+     - 16
+     - register read data, combinational from addr
+   * - code
+     - out
+     - 8
+     - DAC code
+   * - band
+     - out
+     - 4
+     - band, 0 fastest, 15 slowest
+   * - range
+     - out
+     - 2
+     - range trim, higher is faster
+   * - park
+     - out
+     - 1
+     - pump parked, also forced high by ref_lost
+   * - fb_rst
+     - out
+     - 1
+     - PFD and divider realignment, high while held
+   * - p, s
+     - out
+     - 3, 3
+     - N = 4P + S, changed only while fb_rst is high
+   * - fast
+     - out
+     - 1
+     - bias filter bypass, high in BIAS
+   * - pd_n
+     - out
+     - 1
+     - bias enable, low in reset and while the control register's enable is low
+   * - out_en
+     - out
+     - 1
+     - output enable, set at the first lock, cleared by reset and while the self-test sweeps
+       the bands
+   * - ref_en
+     - out
+     - 1
+     - reference gate enable, low only while the self-test times a relock
+   * - mon_rst
+     - out
+     - 1
+     - divide-by-32 reset, high in BIAS
+   * - lock
+     - out
+     - 1
+     - lock flag, forced low at once by ref_lost
+   * - ref_lost
+     - out
+     - 1
+     - loss of reference (FB domain), set on the 8th FB edge after the last REF edge and held
+       until the sequencer acknowledges it
+   * - fail
+     - out
+     - 1
+     - sequencer in FAIL
 
-The ring is over its budget. The noise redesign doubled every current into its sum node, and
-the drawn ring's wiring (73 fF a node) took starving mirrors 1.5 times wider to keep its
-range. The total stays far below the specification's 14 mW. The logic's power comes from the
-OpenROAD flow, which is not run yet.
+3. Operation
+============
 
-6. Jitter estimate
-==================
-
-The random jitter at 1.0 GHz is an estimate. ngspice has no periodic noise analysis and its
-devices are silent in a transient, so every figure below comes from small-signal noise and
-simulated sensitivities. Each source is referred to the ring as a fractional frequency noise,
-shaped by the loop's transfer function from the parameters fitted at its corner, and
-integrated from 10 kHz to 25 MHz. The pump, the bias chain, the DAC and the ring's mirrors
-come from .noise at the loop's operating point. The pump's noise counts while its switches
-conduct, for the PFD reset pulse and half the detector offset in each cycle. The ring's stage
-devices come from their noise currents at 24 bias points of the cycle, each through the
-ring's impulse sensitivity function, which 24 kicks of 2 fC on one ring node gave against an
-unkicked run. The sense flop is linearised at the rms detector error. The dividers, the
-retiming and the reference's own noise are not included.
-
-The table below gives each source in ps rms against the plan's budget, from the ``model``
-bench run named in section 2, on the extracted ring. The phase noise by source at tt in
-``phase_noise.png`` is from that bench's run at tt of 2026-12-21 on the same circuits.
+The logic runs on REF, except four counters that REF-clocked logic cannot make. These are the
+band search's FB-edge counter and the loss-of-reference detector in the FB domain, the
+monitor's counter in the domain of the divide-by-32, and the count of gated reference edges
+that the loss detector samples. Each count crosses to REF as a Gray code
+through two flops, and each flag through a two-flop synchroniser. The sequencer's states are
+listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 15 85
 
-   * - Source
-     - Budget
-     - tt
-     - ss
-     - ff
-   * - Ring current from the bias chain
+   * - State
+     - Action
+   * - BIAS
+     - 128 reference cycles with the bias filters bypassed, the pump parked, the DAC at 128 and
+       the dividers held
+   * - RANGE
+     - band 8 at code 128 counted for 64 cycles, and the range moved once by 0, -1, +1 or +2
+   * - SEARCH
+     - four binary trials and the neighbour trial, 66 cycles each, where the count nearest the
+       target wins
+   * - ACQUIRE
+     - realignment, then 1 LSB a cycle to the first reversal and 1/8 LSB after it, ending on the
+       4th fine reversal with the mean code of those four
+   * - TRACK
+     - the step of register 1, with lock detection and the rail rule active
+   * - FREEZE
+     - pump parked, codes held, loss flag acknowledged
+   * - REALIGN
+     - 3 cycles, then back to ACQUIRE or TRACK with the lock window cleared
+   * - FAIL
+     - held until restart or reset, with the cause in the status register
+   * - SELFTEST
+     - the self-test's band sweep, with the pump parked, the accumulator held and the lock
+       detector off; then ACQUIRE with the codes held before it
+
+3.1 Start-up sequence
+---------------------
+
+After reset, the sequencer holds BIAS for 128 reference cycles. The bias starts with its
+mirror filters bypassed (``fast`` high), the pump is parked with vctrl tied to vref, the DAC
+sits at code 128 and the dividers and the divide-by-32 are held in reset. In RANGE the ring
+runs at band 8 and code 128 at the default range 1, and its FB edges are counted over 64
+reference cycles. The count times N selects the range whose band 8 lies nearest the target,
+and the range is moved once.
+
+3.2 Band search
+---------------
+
+SEARCH finds the band by four binary trials on 64-cycle counts of FB edges, 66 cycles each,
+and then one trial of the neighbour toward the target. The band whose
+count lies nearest N times 64 wins. A write of N re-runs RANGE and SEARCH.
+
+3.3 Lock
+--------
+
+ACQUIRE releases the PFD and the counters together on a REF edge, unparks the pump and
+integrates the sense flop's sign at 1 LSB a cycle up to the first reversal, then at 1/8 LSB.
+It ends on the fourth fine reversal and loads the accumulator with the mean code of those
+four. A saturated accumulator or 512 cycles without an exit re-run RANGE, and the third
+attempt goes to FAIL. TRACK integrates at the step of register 1 (1/64 LSB by default).
+
+Lock is taken on a 32-cycle window with 8 to 24 early signs and the DAC away from its rails,
+and lost after two windows in a row with no reversal or with the DAC on a rail. The output
+enable is set at the first lock. Where the accumulator stays within 8 LSB of a rail for 64
+cycles in TRACK, the band steps toward that rail's side and the accumulator moves by that
+band's step in the same cycle, so that the step is hitless. A reversal of that rule, or a
+second step without lock in between, goes to FAIL.
+
+3.4 Loss of reference and relock
+--------------------------------
+
+A detector in the FB domain counts FB edges since the last REF edge that reached the PFD. On the eighth it parks
+the pump and sets ref_lost, which also forces the lock flag low at once. The sequencer enters
+FREEZE and holds the range, band and DAC code. When REF returns, REALIGN resets the PFD and the
+counters to the first returning REF edge, unparks the pump and returns to ACQUIRE or TRACK, so
+that relock is a phase settling rather than a frequency search. A dropout during BIAS, RANGE
+or SEARCH restarts RANGE with the pump parked.
+
+3.5 Self-test sequence
+----------------------
+
+The self-test is started by bit 3 of the control register, and only from TRACK with lock. A
+request in any other state, or while the ref_lost status is set or unacknowledged, is refused
+and its cause is written to register 6. The test runs the steps below and returns to TRACK.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 70
+
+   * - Step
+     - Length
+     - Action
+   * - 1
+     - 1 cycle
+     - out_en falls, so that the sweep never reaches the clock tree; the sequencer enters
+       SELFTEST, parks the pump and holds the accumulator
+   * - 2
+     - 32 windows of 2065 cycles (1.32 ms)
+     - bands 0 to 15 at the range the search chose, each at code 0 and then at code 255;
+       each point waits 16 cycles for the ring, the divide-by-32 and the monitor's sampling
+       flops to carry the new frequency, and is then counted over one 2048-cycle monitor
+       window into the band table
+   * - 3
+     - about 2 us
+     - the band and code held before the sweep are restored and the loop re-acquires from
+       them in ACQUIRE until lock
+   * - 4
+     - 500 cycles (10 us)
+     - ref_en falls and the kit clock gate ahead of the PFD holds the reference back. The loss
+       detector, which watches the gated reference, sets ref_lost and parks the pump. The
+       accumulator stays frozen, and the acknowledgement of ref_lost and REALIGN are withheld
+       until the gate opens
+   * - 5
+     - until lock
+     - the gate opens, REALIGN runs, and the cycles from the first gated edge to lock are
+       counted into register 7; no lock within 4095 cycles aborts the test (cause 6)
+
+A band's lower and upper edge are its counts at code 0 and code 255 (divide-by-32 edges in
+2048 reference cycles, 1280 at 1.0 GHz). Band 0 is the fastest, so the pair of bands b and
+b + 1 has a gap where the lower edge of band b lies above the upper edge of band b + 1. Each
+pair's flag and a summary flag are in register 11. After a completed test the rail rule of
+TRACK takes its band step from the table's counts at that range rather than from the 64-cycle
+search counts. FAIL, a loss of the real reference, enable low, a restart or a write of N
+abort the test and write their cause. A loss of the real reference during step 4 cannot be
+told from the gate's own until the gate opens, because the logic's clock stops with it.
+
+4. Programming
+==============
+
+The divider ratio is written as one register N from 16 to 24 and decoded as P = N div 4 and
+S = N mod 4, so that S never exceeds P and no other ratio can be set. Values outside 16 to 24
+are refused and flagged, and the last good ratio is kept. The table below gives each ratio
+with its output frequency from a 50 MHz reference and the highest prescaler output in lock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 15 15 20 20
+
+   * - N
+     - P
+     - S
+     - pdiv2..0
+     - sdiv2..0
+     - Output, GHz
+     - Prescaler output at most, MHz
+   * - 16
      - 4
-     - 2.29
-     - 2.53
-     - 2.28
-   * - Ring mirrors (sum node, input diode, legs, transconductor)
-     - 5 with the stages
-     - 5.37
-     - 5.71
-     - 6.55
-   * - Ring stages, through the impulse sensitivity
-     - (above)
-     - 1.53
-     - 2.34
-     - 1.70
-   * - Noise-shaped DAC truncation
-     - 4 with the sign loop
-     - 3.55
-     - 2.36
-     - 4.88
-   * - Sign loop (sense flop quantisation)
-     - (above)
-     - 1.13
-     - 1.22
-     - 1.16
-   * - Pump, Rp and vref
+     - 0
+     - 100
+     - 000
+     - 0.80
+     - 200
+   * - 17
      - 4
-     - 1.43
-     - 1.54
-     - 1.49
-   * - DAC current noise
-     - 2.5
-     - 0.75
+     - 1
+     - 100
+     - 001
+     - 0.85
+     - 212
+   * - 18
+     - 4
+     - 2
+     - 100
+     - 010
+     - 0.90
+     - 225
+   * - 19
+     - 4
+     - 3
+     - 100
+     - 011
+     - 0.95
+     - 238
+   * - 20
+     - 5
+     - 0
+     - 101
+     - 000
      - 1.00
+     - 250
+   * - 21
+     - 5
+     - 1
+     - 101
+     - 001
+     - 1.05
+     - 262
+   * - 22
+     - 5
+     - 2
+     - 101
+     - 010
      - 1.10
-   * - Total, root sum of squares
-     - 9.0
-     - 7.28
-     - 7.42
-     - 8.93
+     - 275
+   * - 23
+     - 5
+     - 3
+     - 101
+     - 011
+     - 1.15
+     - 288
+   * - 24
+     - 6
+     - 0
+     - 110
+     - 000
+     - 1.20
+     - 300
 
-The ring's own mirrors now carry the largest share. The bias chain was the largest before the
-noise redesign (23 to 24 ps), as ``failures.rst`` records.
+The logic sets the range, the band and the DAC code, and the table below gives what each
+selects. The currents are those of the ring and DAC netlists, and the ratios are the ring
+bench's over its 12 conditions in the whole sign-off of commit 46dbcf5 (clean working tree),
+finished 2026-12-21, on the extracted ring.
 
-7. Layout
-=========
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Control
+     - Values
+     - Meaning
+   * - range1..0
+     - 0 to 3
+     - Ring base current of 80, 108, 146 and 196 uA, with the transconductor tail and the DAC's
+       full scale in proportion (DAC full scale 31.8, 42.9, 57.5 and 77.7 uA at tt). Each step
+       moves the drawn ring's frequency by 1.17 to 1.25, and higher is faster.
+   * - band3..0
+     - 0 to 15
+     - Binary 1, 2, 4 and 8 units of a 9.7 fF MIM switched onto each ring node. Band 0 is the
+       fastest and band 15 the slowest, and the band step falls from 4.9 to 6.9% of the
+       frequency at band 0 to 2.7 to 3.6% at band 15.
+   * - code7..0
+     - 0 to 255
+     - DAC current into the ring's sum node, code / 255 of the range's full scale, with the top
+       three bits thermometer coded. Full code spans 13 to 26% of the frequency at its band.
+
+5. Register map
+===============
+
+The registers are on the REF-domain port (addr[3:0], wdata[15:0], we, rdata[15:0]). A write
+takes effect at the next REF edge, and rdata follows addr combinationally. Writes to read-only
+addresses change nothing. The table below gives every address, and addresses 12 to 15 read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 8 8 66
+
+   * - Addr
+     - Name
+     - Access
+     - Reset
+     - Fields
+   * - 0
+     - n
+     - RW
+     - 20
+     - [4:0] N from 16 to 24. Any other value (or a bit set above bit 4) is refused, N is
+       kept and status bit 10 is set; an accepted write clears that bit and re-runs RANGE and
+       SEARCH
+   * - 1
+     - step
+     - RW
+     - 4
+     - [3:0] TRACK step, 2^step / 1024 LSB a cycle
+   * - 2
+     - control
+     - RW
+     - 0x0001
+     - [0] enable, [1] restart, [2] acknowledge the ref_lost status, [3] self-test start;
+       bits 1 to 3 clear themselves and read 0
+   * - 3
+     - status
+     - RO
+     - 0
+     - [3:0] state (0 BIAS, 1 RANGE, 2 SEARCH, 3 ACQUIRE, 4 TRACK, 5 FREEZE, 6 REALIGN,
+       7 FAIL, 8 SELFTEST), [4] lock, [5] ref_lost (sticky until acknowledged), [6] fail,
+       [9:7] fail cause, [10] N refused, [11] self-test busy, [12] self-test done, [13]
+       self-test refused, [14] band gap found, [15] self-test aborted
+   * - 4
+     - readback
+     - RO
+     - 0x1880
+     - [7:0] code, [11:8] band, [13:12] range, as the ring receives them (the forced values
+       during the sweep)
+   * - 5
+     - monitor
+     - RO
+     - 0
+     - [11:0] divide-by-32 edges in the last 2048-cycle window (1024 at 0.8 GHz, 1536 at
+       1.2 GHz)
+   * - 6
+     - selftest
+     - RO
+     - 0
+     - [2:0] self-test cause (1 refused, not locked; 2 refused, ref_lost set or
+       unacknowledged; 3 aborted by FAIL; 4 aborted by a loss of the reference; 5 aborted by
+       enable low, a restart or a write of N; 6 no relock within 4095 cycles), [5:4] range of
+       the band table
+   * - 7
+     - relock
+     - RO
+     - 0
+     - [11:0] reference cycles from the gate's first passed edge to lock
+   * - 8
+     - index
+     - RW
+     - 0
+     - [3:0] band whose table entry registers 9 and 10 read
+   * - 9
+     - table lower
+     - RO
+     - 0
+     - [11:0] monitor count of band[index] at code 0
+   * - 10
+     - table upper
+     - RO
+     - 0
+     - [11:0] monitor count of band[index] at code 255
+   * - 11
+     - gaps
+     - RO
+     - 0
+     - [14:0] bit b set when bands b and b + 1 do not overlap, [15] any gap
+
+The fail causes of the sequencer are 1 for three ACQUIRE attempts spent, 2 for a reversal of
+the rail rule without lock in between, 3 for a second rail step without lock, and 4 for the
+end band on its rail without lock.
+
+.. include:: electrical.rst
+
+11. Logic area and power
+========================
+
+.. The logic's area and power from the flow follow here.
+
+The logic's area and power from the OpenROAD flow follow in the next release of this
+datasheet.
+
+12. Layout
+==========
 
 The ring and its band bank are the one drawn block. ``layout/ring.py`` draws them with gdstk,
 and ``signoff/ring.toml`` signs them off as a block of kind analog. The other blocks are
@@ -288,28 +564,5 @@ the bias and the three ring nodes between them.
 
 .. image:: ring_layout.png
 
-The table below gives the drawn ring's figures from the sign-off of ``signoff/ring.toml`` in
-the clean-clone CI run named in the README.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 60
-
-   * - Item
-     - Value
-   * - Size
-     - 213.4 x 145.2 um, 30 982 um2
-   * - DRC
-     - 0 errors, the kit's KLayout deck and Magic's full rules
-   * - LVS
-     - netgen match, 45 MIM units and every transistor
-   * - Extracted wiring (C only)
-     - 2559 fF in all, 73 fF on each ring node, equal within 1.5%
-   * - Instances
-     - 885 as Magic extracts them, 100 after folding parallel fingers
-   * - drawn_range_high (band 0, code 255, vctrl parked)
-     - 1.65 GHz at tt, 1.40 GHz at ss, 1.39 GHz at ff
-
 The tuning curves in ``tuning_curves.png`` are the extracted ring's at tt, range 3, from
 ``make ring`` on 2026-12-21.
-

@@ -103,7 +103,7 @@ A run named as *later* does not exist yet and is listed in ``signoff/pending``.
 ================
 
 A second reading of the plan found the cases below. The State column names the logic case or
-run that shows each rule, from the ``logic`` bench of 2026-12-20 (50 cases, none missed).
+run that shows each rule, from the ``logic`` bench (58 cases) of 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -144,15 +144,19 @@ run that shows each rule, from the ``logic`` bench of 2026-12-20 (50 cases, none
        takes 36 us to remove
      - the band step comes from 2048-cycle band-table counts where they exist; otherwise the
        ACQUIRE steps run after a band change until the sign reverses
-     - partly: the step takes its size from the 64-cycle search counts, or the band plan where
-       a band was not counted, and the ACQUIRE gears run after it (``logic`` bench rail cases,
-       worst edge error 0.93 ns with the lock flag kept). The 2048-cycle band table comes with
-       the self-test, which is not built
+     - fixed: after a self-test the step takes its size from the band table's 2048-cycle
+       counts at that range (``logic`` bench selftest_table_rail_step: 60 codes, 0.05%
+       frequency error across the step, where the search counts gave 40 codes and 1.6%);
+       without a table it comes from the search counts or the band plan, and the ACQUIRE gears
+       run after it (rail cases, worst edge error 0.93 ns with the lock flag kept)
    * - 6
      - the self-test's gated reference neither freezes the codes nor times a relock from them
      - the loss detector watches the gated reference; while the gate is closed the accumulator
        is frozen and the acknowledgement and REALIGN are withheld; timing starts when it opens
-     - open: the freeze is built, the self-test and its reference gate are not
+     - fixed: ``logic`` bench selftest_relock_timed (500 reference pulses held back by the
+       gate, ref_lost and a parked pump while it is closed, codes frozen, no acknowledgement
+       or REALIGN until it opens, relock timed from the first gated edge: 40 cycles); with the
+       loss detector clocked by the ungated reference the case misses
 
 3. Review of the first loop
 ===========================

@@ -411,3 +411,100 @@ segments at all 12 conditions of the range rows on 2026-12-21.
      - the settling run ended at 0.8 us while the ss loop, at 1.5 MHz, still took its error
        down by only 12% a cycle; the figure was read before the loop had settled
      - a settling run of 1.6 us: the ss error reaches +-21 ps and stays there (19.7 ps)
+
+8. Self-test, reference gate and band plan
+==========================================
+
+The table below lists what the self-test, the reference gate, the band plan's centring and the
+fastest-band runs showed on 2026-12-21, and how each was mended. The logic runs are the
+``logic`` bench in Icarus; the circuit runs are single benches at one corner (``signoff sim``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Fault
+     - Cause
+     - Fix
+   * - with the reference gate ahead of the PFD, the loop bench's lock run at tt erred by
+       -1.30 and -2.92 ns in its second and third cycles (the step comes at the third) and the
+       spur read -32.0 dBc against -42.7
+     - fb_rst is released just after the REF edge that restarts the dividers, by about 110 ps
+       in the bench; the gate delays the PFD's reference by about 170 ps, so the PFD took that
+       edge and pumped up for a whole period
+     - the PFD's reset passes a kit latch (dlxtn) that opens only while ref is low, so the
+       restarting edge is always ignored
+   * - the gate and its always-open twin on fb (to keep the PFD inputs matched) raised the
+       worst static phase error under mismatch from 28.0 to 32.2 ps (limit 50)
+     - the two kit latches' random mismatch adds to the detector's
+     - kept: a gate on the reference alone would move the detector's balance point by its
+       whole delay (about 170 ps at tt)
+   * - the self-test's band sweep put 0.4 to 2.2 GHz on clk_out while out_en was high
+     - out_en was cleared only by reset
+     - out_en falls as the sweep starts, one cycle before the forced codes reach the ring,
+       and rises again in lock
+   * - the behavioural model's PFD took the ungated reference, so the gate had no effect in
+       the logic bench
+     - the model's detector was wired to ref_clk
+     - the model latches the enable while the reference is low and feeds only gated edges to
+       its PFD and to the loss detector, as the kit cell does
+   * - the band plan left range_low 1.57% inside its limit (0.788 GHz at tt, 1.71 V, 125 C),
+       and the logic's thresholds chose a lower range than the ring bench at four of the 12
+       conditions (the chip's range_high at ss, 1.71 V, 125 C was then about 1.207 GHz)
+     - the range step aimed band 8 at mid code at 1 GHz with half steps of 1.35, but a range's
+       coverage is centred 3 to 7% above band 8, and the drawn ring steps by 1.15 to 1.27, not
+       1.35
+     - band 8 aimed at 0.95 GHz in the ring bench and the logic's thresholds at half steps of
+       1.25 about 0.96 GHz (1374, 1099, 879 counts x N): least margin 8.79% on the 12
+       conditions and 6.94% with the crossings, bench, fit and logic choosing the same range
+   * - range_step_ring50 (a ring at half speed) misses with the logic bench's ring at the drawn
+       ring's range step of 1.22
+     - two range steps span 1.49, so band 0 at range 3 reaches 0.98 GHz; the logic steps to
+       range 3, does not lock, and was still searching when the case's 30 us ended
+     - none: the case stays in the bench as a listed miss (``benches/logic.py``) and in
+       ``signoff/pending``; the corners' own spread is covered by the range rows
+   * - the jitter estimate's dividers term at first made an internal node of a series stack
+       (0.45 fF) its largest edge-noise source
+     - a node that drives no gate looked as if it carried the edge
+     - only nodes that drive a gate, and the path's ends, are counted: 0.25 ps at tt
+   * - at ss, 1.71 V, -40 C the dividers bench gave no feedback edge at 1.9 GHz and above
+     - the bench's clock driver (the kit's inv_2, with a high-threshold pull-up, on the
+       prescaler and output buffer load) left p0 a 1.34 V triangle
+     - none needed: the dividers count right at 1.6 GHz there with the bench as it is (the
+       ring reaches 1.52 GHz), and to 2.2 GHz with the ring's own buffer as the driver; the
+       bench's weaker driver is kept as the harder case
+   * - out_en falling at one phase of the ring, in a window of about 1.5 ps at 1.52 GHz (ss,
+       1.71 V, -40 C) and 0.2 ps at 1.81 GHz (tt, 1.89 V, -40 C), let pulses of 0 to 325 ps
+       through to clk_out; the bench row at 1.2 GHz, ten steps across a high phase, had not
+       seen it. The new fastest-band bench on the old circuit gives 55% of a normal pulse at
+       ss
+     - one flop on the falling edge of phase0 took the asynchronous out_en, its clock chain was
+       slow (a minimum-size first inverter), and a metastable master left held falling up to
+       190 ps after the next rising edge, so the NAND cut a live high phase
+     - a buffered clock that both flops and the NAND take, so held moves only while it is
+       low, and a ring-clocked synchroniser flop ahead of the gate flop, with a whole period
+       to resolve: 99.0 to 99.8% of a normal pulse at 1.81 GHz at tt, ss and ff, the search
+       taken to within 10 as of the sampling point (row output_no_runt_fastest)
+   * - the kit path moved into ``benches/kit.spice``: the cosim test failed on an unknown
+       kit subcircuit
+     - ngspice loads nothing, and reports nothing, for an unquoted ``.lib $PDK_ROOT/...``
+       inside an included file
+     - the path is quoted; every deck bench gave its old figures at tt
+   * - the half-cycle path from the falling-edge sign flop to the DAC code missed setup by
+       1.47 ns at the slow corner after routing (flow bench)
+     - the kit's ripple adder map made the accumulator's carry chain too slow for 10 ns
+     - adders kept as their own modules so that timing repair swaps in faster ones
+       (SWAP_ARITH_OPERATORS, OPENROAD_HIERARCHICAL): +0.14 ns at the slow corner
+   * - logic power 4.04 mW against the specification's 2 mW (flow bench, tt, 40% utilisation)
+     - the self-test and its band table doubled the flops (476 to 947), and every flop and the
+       clock tree switch at 50 MHz whether or not the flop can change
+     - open (``signoff/pending``): 30% utilisation gave 3.99 mW; latch clock gates on the
+       self-test and its table made the Icarus and Verilator traces differ from cycle 141 (a
+       ref_lost flag one cycle early in Verilator, which clocks flops on a derived clock after
+       the REF domain's updates) and were taken out
+   * - the dac bench took about 23 CPU minutes, 13 of them at the two -40 C points
+     - under ngbehavior=hsa every DC point is solved cold, and the bias's VGS/R core steps gmin
+       there at every point; an earlier reading blamed Newton's continuation and tried itl2,
+       which was slower
+     - noopiter at 1.71 V, -40 C, and the corner's own sweep reused where a point repeats its
+       supply and temperature: about 18 CPU minutes, every figure identical

@@ -37,6 +37,9 @@ module logic_driver (
     logic        lock;
     logic        ref_lost;
     logic        fail;
+    logic        ref_en;
+    logic        ref_gated;
+    logic        enable_latched;
 
     // vlnggen reorders ports, so every input arrives in one vector, MSB first
     assign {ref_clk, rst_n, early, fb, mon, n} = drive;
@@ -54,6 +57,14 @@ module logic_driver (
     assign we    = (written == 2'd1) && (n != RESET_N);
     assign addr  = we ? ADDRESS_N : ADDRESS_STATUS;
     assign wdata = {11'd0, n};
+
+    // The reference gate of the analog top, as its clock-gate cell: the
+    // enable passes while the reference is low.
+    always_latch
+        if (!ref_clk)
+            enable_latched = ref_en;
+
+    assign ref_gated = ref_clk && enable_latched;
 
     pll_logic logic_top (.*);
 

@@ -670,7 +670,6 @@ def step_response(folder, params, n, step_s):
 # -----------------------------------------------------------------------------
 # Settling run: transistor detector and pump, behavioural ring and dividers
 # -----------------------------------------------------------------------------
-KIT_CELLS   = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SOURCE_OHM  = 50
 CLOCK_EDGE  = 80e-12
 # At ss the proportional path's 1.5 MHz took the 1 ns error down by only 12% a
@@ -756,7 +755,7 @@ def settling_run(folder, header, netlist, vdd, params, preset, phase_error_s):
                                analog=transistor_detector(vdd))
     lines.insert(1, f'.include "{header}"')
     lines.insert(2, f'.include "{netlist}"')
-    lines.insert(3, f'.include "{KIT_CELLS}"')
+    lines.insert(3, f'.include "{ngspice.kit_file(ngspice.KIT_CELLS)}"')
     folder = Path(folder)
     source_file(folder / "reference.txt", rises)
     step = 1 / (50 * n * F_REF)

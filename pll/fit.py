@@ -2,16 +2,9 @@
 # =============================================================================
 # fit.py               loop parameters from short block runs
 # =============================================================================
-"""Loop parameters of one corner, measured on the blocks' transistors.
-
-As a command bench (signoff's environment) it prints every figure and writes
-fit.json to the run folder: python3 pll/fit.py [--n 20] [--measure ring pump ...]
-"""
-
 import argparse
 import json
 import math
-import os
 import resource
 import sys
 from pathlib import Path
@@ -28,7 +21,6 @@ import ring as ring_bench  # noqa: E402
 F_REF          = 50e6
 SOURCE_OHM     = 100
 EDGE           = 80e-12
-KIT_CELLS      = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 GROUPS         = ("ring", "pump", "detector", "dividers", "bias")
 
 # ring points
@@ -351,7 +343,8 @@ def level_pwl(steps, stop):
 
 
 def opening(title, header, netlist, vdd):
-    return [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', f'.include "{KIT_CELLS}"', "",
+    cells = ngspice.kit_file(ngspice.KIT_CELLS)
+    return [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', f'.include "{cells}"', "",
             "vsup        vdd      0 {vdd}", ""]
 
 
@@ -692,7 +685,7 @@ def fit(folder, header, netlist, vdd, n, measure=("all",)):
         raise FitError(f"n must be an integer from 16 to 24, got {n!r}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for path in (header, netlist, KIT_CELLS):
+    for path in (header, netlist, ngspice.kit_file(ngspice.KIT_CELLS)):
         if not Path(path).is_file():
             raise FitError(f"missing file {path}")
 
@@ -732,7 +725,7 @@ def fit(folder, header, netlist, vdd, n, measure=("all",)):
 # Command bench
 # -----------------------------------------------------------------------------
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="loop parameters from short block runs")
     parser.add_argument("--n", type=int, default=20)
     parser.add_argument("--measure", nargs="+", default=["all"])
     options = parser.parse_args()

@@ -7,7 +7,13 @@ ngspice has no periodic noise analysis and its devices are silent in a
 transient, so every figure here is an estimate built from small-signal noise
 and simulated sensitivities. Each source is referred to the ring as a
 fractional frequency noise S_y(f), 1/Hz one-sided, and reaches the output as
-excess time S_t = S_y / (2 pi f)^2 / |1 + L|^2.
+excess time S_t = S_y / (2 pi f)^2 / |1 + L|^2. The edge noise of the
+feedback divider's retime and of the PFD's inputs is an excess time at the
+detector and reaches the output as S_t |L / (1 + L)|^2.
+
+The reference's own phase noise is outside the IP and is left out: the loop
+passes it inside its bandwidth, 20 log10(N) dB up, and reference_jitter gives
+what a given reference floor adds.
 """
 
 import math
@@ -62,10 +68,22 @@ KV_TOLERANCE    = 0.3
 COVERAGE_LIMIT  = 0.9
 RUN_MINUTES     = 10
 
+# dividers and retiming
+TOP_NETLIST     = Path(__file__).resolve().parent.parent / "spice" / "pll_top.spice"
+RELEASE_AT      = 4e-9        # fb_rst falls
+REF_AT          = 6e-9        # the one reference edge of the REF run
+REF_WINDOW      = 1.5e-9
+FB_SPARE_CYCLES = 12          # ring cycles past N after the release for the first FB edge
+STAGE_LIMIT     = 0.25e-9     # longest delay from a node's crossing to the next node's on the path
+SWING_SHARE     = 0.6         # a node switches when it swings from 20% to 80% of the supply
+SOURCE_OHM      = 50
+EDGE_S          = 80e-12
+AC_PROBE_HZ     = 1e9
+
 # bias devices that belong to the vref divider and buffer, counted with the pump
 VREF_NODES = {"vref", "vdiv", "omir", "tail", "dtop", "dbot"}
 
-SOURCES = ("pump", "bias", "dac", "ring_mirrors", "ring_stages", "dac_truncation", "sign_loop")
+SOURCES = ("pump", "bias", "dac", "ring_mirrors", "ring_stages", "dac_truncation", "sign_loop", "dividers")
 
 PARAMETER_KEYS = ("f_ref_hz", "icp_up_a", "icp_dn_a", "rp_ohm", "cr_f", "kv_per_v", "dac_lsb_frac", "step_lsb",
                   "reset_delay_s", "detector_offset_s")
@@ -580,6 +598,422 @@ def device_path(name):
 
 
 # -----------------------------------------------------------------------------
+# Dividers and retiming
+# -----------------------------------------------------------------------------
+def edge_timing(frequency, current_noise, capacitance, slew, vdd, white_index=-1):
+    """Timing noise that one switching node adds to an edge, from its noise current at mid-rail.
+
+    current_noise is the node's noise current density (A/sqrt(Hz)) with the circuit frozen where the node
+    crosses vdd/2, capacitance its total capacitance there and slew its slope (V/s, either sign). The
+    node collects noise charge for the time T = (vdd/2)/|slew| that its edge takes to reach mid-rail,
+    and a charge q moves the crossing by q / (C |slew|). The white part (the density at white_index)
+    gives each edge an independent rms shift sqrt(S T / 2) / (C |slew|); the excess at low offsets
+    modulates the delay and gives a delay density (T / (C |slew|))^2 (S(f) - S_white).
+    Returns (rms seconds per edge, delay density s^2/Hz at `frequency`).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(current_noise, dtype=float) ** 2
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise JitterError("frequency and noise current must be equal one-dimensional arrays of two or more points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise JitterError("the node's noise current holds NaN or infinite values")
+    if np.any(np.asarray(current_noise) < 0):
+        raise JitterError("a noise current density is negative")
+    for name, value in (("capacitance", capacitance), ("vdd", vdd)):
+        if not (isinstance(value, (int, float, np.number)) and math.isfinite(value) and value > 0):
+            raise JitterError(f"node {name} must be positive and finite, got {value!r}")
+    if not (isinstance(slew, (int, float, np.number)) and math.isfinite(slew) and slew != 0):
+        raise JitterError(f"node slew must be finite and not zero, got {slew!r}")
+    slope = abs(float(slew))
+    window = vdd / 2 / slope
+    current = capacitance * slope
+    white = float(density[white_index])
+    sigma = math.sqrt(white * window / 2) / current
+    delay_density = (window / current) ** 2 * np.maximum(density - white, 0.0)
+    return sigma, delay_density
+
+
+def detector_time_noise(frequency, edges, f_ref):
+    """Excess-time density (s^2/Hz) at the detector of edge noise sampled once a reference period.
+
+    edges: (rms seconds, delay density at `frequency`) of each node. The white shifts are independent
+    from edge to edge, so they spread evenly from 0 to fref/2; the slow part passes as it is.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    if not (math.isfinite(f_ref) and f_ref > 0):
+        raise JitterError(f"reference frequency must be positive, got {f_ref!r}")
+    if not edges:
+        raise JitterError("no edge nodes to sum")
+    total = np.zeros_like(frequency)
+    for sigma, delay_density in edges:
+        total = total + 2 * sigma ** 2 / f_ref + np.asarray(delay_density, dtype=float)
+    return total
+
+
+def closed_loop(loop):
+    """|L / (1 + L)|^2, the path of reference and detector timing noise to the output."""
+    loop = np.asarray(loop)
+    return np.abs(loop / (1 + loop)) ** 2
+
+
+def reference_jitter(level_dbc, gains, f_ref, low=BAND_LOW_HZ, high=BAND_HIGH_HZ):
+    """Output rms jitter (s) that a white reference phase-noise floor adds, integrated from low to high.
+
+    level_dbc is the reference's single-sideband floor in dBc/Hz at f_ref. The loop passes the
+    reference's excess time inside its bandwidth, so at the output the floor is 20 log10(N) higher in
+    dBc/Hz; the estimate of this module leaves the reference out, and this adds it in quadrature.
+    gains: the loop's kp, ki, tau, delay_p and delay_i, as from loop_gains.
+    """
+    if isinstance(level_dbc, bool) or not isinstance(level_dbc, (int, float, np.number)) or not math.isfinite(level_dbc):
+        raise JitterError(f"reference floor must be a finite level in dBc/Hz, got {level_dbc!r}")
+    if level_dbc > -60:
+        raise JitterError(f"reference floor {level_dbc!r} dBc/Hz is not a phase-noise floor")
+    if not (isinstance(f_ref, (int, float)) and math.isfinite(f_ref) and f_ref > 0):
+        raise JitterError(f"reference frequency must be positive, got {f_ref!r}")
+    try:
+        loop_gain = {key: float(gains[key]) for key in ("kp", "ki", "tau", "delay_p", "delay_i")}
+    except (KeyError, TypeError, ValueError):
+        raise JitterError(f"loop gains must hold kp, ki, tau, delay_p and delay_i, got {gains!r}") from None
+    loop_figures(**loop_gain)
+    grid = np.logspace(math.log10(low), math.log10(high), 4 * GRID_POINTS)
+    density = time_noise_from_dbc(level_dbc, f_ref) * closed_loop(open_loop(grid, **loop_gain))
+    return rms_jitter(grid, density, low, high)
+
+
+def top_ports(path=None):
+    """Port names of pll_top, in order."""
+    path = Path(path or TOP_NETLIST)
+    try:
+        text = path.read_text().lower()
+    except OSError as error:
+        raise JitterError(f"{path}: cannot read the top level ({error.strerror})") from None
+    for line in _logical_lines(text):
+        words = line.split()
+        if words[:2] == [".subckt", "pll_top"]:
+            return words[2:]
+    raise JitterError(f"{path}: no .subckt pll_top")
+
+
+def _logical_lines(text):
+    logical = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:]
+        else:
+            logical.append(line)
+    return logical
+
+
+def read_subcircuits(paths):
+    """{name: (ports, element lines)} of every .subckt in the files, the first definition kept."""
+    found = {}
+    for path in paths:
+        try:
+            text = Path(path).read_text().lower()
+        except OSError as error:
+            raise JitterError(f"{path}: cannot read netlist ({error.strerror})") from None
+        name, body = None, []
+        for line in _logical_lines(text):
+            words = line.split()
+            if words[0] == ".subckt":
+                name, body = words[1], []
+                ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+            elif words[0] == ".ends" and name is not None:
+                found.setdefault(name, (ports, body))
+                name = None
+            elif name is not None and not words[0].startswith("."):
+                body.append(words)
+    return found
+
+
+def flatten(subcircuits, name, instance, connections):
+    """Leaf devices of one instance, as (element, model, hierarchical nodes), ngspice's naming.
+
+    Kit devices (sky130_fd_pr__ models) are leaves, as are R and C elements; other X elements open.
+    """
+    if name not in subcircuits:
+        raise JitterError(f"no .subckt {name} to flatten")
+    ports, body = subcircuits[name]
+    if len(ports) != len(connections):
+        raise JitterError(f"{instance}: {name} has {len(ports)} ports, {len(connections)} given")
+    mapping = dict(zip(ports, connections))
+
+    def node(word):
+        return word if word == "0" else mapping.get(word, f"{instance}.{word}")
+
+    devices = []
+    for words in body:
+        element = words[0]
+        plain = [word for word in words if "=" not in word]
+        if element.startswith("x"):
+            model = plain[-1]
+            nodes = [node(word) for word in plain[1:-1]]
+            if model.startswith("sky130_fd_pr__"):
+                devices.append((f"{instance}.{element}", model, nodes))
+            else:
+                devices += flatten(subcircuits, model, f"{instance}.{element}", nodes)
+        elif element[0] in "rc" and len(plain) >= 3:
+            devices.append((f"{instance}.{element}", element[0], [node(word) for word in plain[1:3]]))
+    return devices
+
+
+def device_links(devices):
+    """{node: nodes it can drive}: a FET's gate drives its channel ends, and a channel or resistor both ways."""
+    links = {}
+    for _, model, nodes in devices:
+        if "fet" in model and len(nodes) >= 3:
+            drain, gate, source = nodes[:3]
+            pairs = [(gate, drain), (gate, source), (drain, source), (source, drain)]
+        elif model == "r" or model.startswith("sky130_fd_pr__res"):
+            pairs = [(nodes[0], nodes[1]), (nodes[1], nodes[0])]
+        else:
+            continue
+        for driver, driven in pairs:
+            if driver != driven:
+                links.setdefault(driver, set()).add(driven)
+    return links
+
+
+def gate_nodes(devices):
+    """Nodes that drive a FET gate; a node that drives none (a series stack's inside) hands no edge on."""
+    return {nodes[1] for _, model, nodes in devices if "fet" in model and len(nodes) >= 3}
+
+
+def trace_path(links, crossings, start, ends, after, limit=STAGE_LIMIT, quiet=("0", "vdd")):
+    """The switching nodes that carry an edge from `start` to `ends`, as (node, crossing time) in time order.
+
+    crossings: {node: increasing mid-rail crossing times}. The ends' first crossings after `after` are
+    followed back, each node to the latest crossing of a node that drives it within `limit` before,
+    as far as `start`; then forward from there. A node on both ways lies on the path; `start` is
+    first in the list. Raises when an end does not switch or the edge does not come from `start`.
+    """
+    drivers = {}
+    for driver, driven in links.items():
+        for node in driven:
+            drivers.setdefault(node, set()).add(driver)
+
+    def times(node):
+        return np.asarray(crossings.get(node, ()), dtype=float)
+
+    backward, queue = {}, []
+    for end in ends:
+        found = times(end)
+        found = found[found > after]
+        if found.size == 0:
+            raise JitterError(f"{end} does not switch after {after:.4g} s")
+        backward[end] = float(found[0])
+        queue.append(end)
+    while queue:
+        node = queue.pop(0)
+        if node == start:
+            continue
+        for driver in sorted(drivers.get(node, ())):
+            if driver in backward or driver in quiet:
+                continue
+            found = times(driver)
+            found = found[(found < backward[node]) & (found >= backward[node] - limit)]
+            if found.size:
+                backward[driver] = float(found[-1])
+                queue.append(driver)
+    if start not in backward:
+        raise JitterError(f"the edge at {', '.join(ends)} is not traced back to {start}")
+
+    forward, queue = {start: backward[start]}, [start]
+    while queue:
+        node = queue.pop(0)
+        if node in ends:
+            continue
+        for driven in sorted(links.get(node, ())):
+            if driven in forward or driven in quiet:
+                continue
+            found = times(driven)
+            found = found[(found > forward[node]) & (found <= forward[node] + limit)]
+            if found.size:
+                forward[driven] = float(found[0])
+                queue.append(driven)
+    path = [(node, time) for node, time in backward.items() if forward.get(node) == time]
+    missing = [end for end in ends if end not in dict(path)]
+    if missing:
+        raise JitterError(f"{', '.join(missing)} not reached forward from {start}")
+    return sorted(path, key=lambda item: item[1])
+
+
+def divider_deck(header, netlist, vdd, state, divide, stop, ref_at=None, ports=None):
+    """pll_top with its ring at the lock state, the pump parked, fb_rst released at RELEASE_AT.
+
+    With ref_at, one reference edge arrives then; without, the reference stays low and the first
+    feedback edge after the release runs into the PFD alone.
+    """
+    ring_range, band, code = state
+    ports = ports or top_ports()
+    levels = {"pd_n": 1, "fast": 0, "park": 1, "out_en": 0, "mon_rst": 1, "ref_en": 1}
+    for bit in range(8):
+        levels[f"code{bit}"] = (code >> bit) & 1
+    for bit in range(4):
+        levels[f"band{bit}"] = (band >> bit) & 1
+    for bit in range(3):
+        levels[f"pdiv{bit}"] = (divide // 4 >> bit) & 1
+        levels[f"sdiv{bit}"] = (divide % 4 >> bit) & 1
+    for bit in range(2):
+        levels[f"range{bit}"] = (ring_range >> bit) & 1
+    loads = {"early": "10f", "fb": "10f", "clk_out": "50f", "mon": "5f", "vctrl": None, "ref_gated": "5f"}
+
+    lines, connections = [], []
+    for port in ports:
+        if port in ("vdd", "vss"):
+            connections.append("vdd" if port == "vdd" else "0")
+            continue
+        connections.append(port)
+        if port in levels:
+            lines += [f"v{port}_drive {port}_drive 0 {vdd * levels[port]:g}",
+                      f"r{port}_drive {port}_drive {port} {DATA_OHM:g}"]
+        elif port in loads:
+            if loads[port]:
+                lines.append(f"cload_{port} {port} 0 {loads[port]}")
+        elif port not in ("ref", "fb_rst"):
+            raise JitterError(f"pll_top port {port} has no drive or load in the dividers deck")
+    lines = ["* jitter estimate: edge path of the dividers, retime and PFD (estimate)",
+             f'.include "{header}"', f'.include "{netlist}"', f'.include "{TOP_NETLIST}"',
+             f'.include "{ngspice.kit_file(ngspice.KIT_CELLS)}"', "", f"vsup vdd 0 {vdd:g}", ""] + lines
+
+    edge = _pwl([(0.0, 0.0), (stop, 0.0)])
+    if ref_at is not None:
+        edge = _pwl([(0.0, 0.0), (ref_at, 0.0), (ref_at + EDGE_S, vdd), (stop, vdd)])
+    release = _pwl([(0.0, vdd), (RELEASE_AT, vdd), (RELEASE_AT + EDGE_S, 0.0), (stop, 0.0)])
+    lines += ["", f"vref_source ref_source 0 {edge}", f"rref_source ref_source ref_pin {SOURCE_OHM:g}",
+              "xref_buffer ref_pin 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4",
+              "cw_ref_pin ref_pin 0 5f", "cw_ref ref 0 15f",
+              f"vrst_drive fb_rst_drive 0 {release}", f"rrst_drive fb_rst_drive fb_rst {DATA_OHM:g}",
+              "", "xtop " + " ".join(connections) + " pll_top",
+              f"istart 0 xtop.xring.n0 {_pwl(_start_kick())}"]
+    return lines
+
+
+def divider_run_deck(lines, name, stop):
+    step = 1 / (CARRIER_HZ * ISF_STEPS)
+    return "\n".join(lines + ["", ".option method=trap klu", ".control", "set num_threads=1",
+                              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"write {name}.raw", ".endc",
+                              ".end"]) + "\n"
+
+
+def snapshot_deck(lines, events, forced, label):
+    """The same circuit frozen at each event: every node near the path held at its value then.
+
+    Each event's node gives its capacitance (AC current at AC_PROBE_HZ) and its noise current.
+    """
+    index = {node: number for number, node in enumerate(forced)}
+    text = list(lines) + ["", "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
+    text += [f"vforce{number} {node} 0 dc {events[0][2][node]:.6f}" for number, node in enumerate(forced)]
+    text += [f"hsense{number} sense{number} 0 vforce{index[node]} 1" for number, (node, _, _) in enumerate(events)]
+    text += ["", ".option sparse", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for number, (node, _, values) in enumerate(events):
+        text += [f"alter vforce{index[name]} dc = {values[name]:.6f}" for name in forced]
+        probe = f"vforce{index[node]}"
+        text += [f"alter @{probe}[acmag] = 1", f"ac lin 1 {AC_PROBE_HZ:g} {AC_PROBE_HZ:g}",
+                 f"let cap_{number} = abs(imag(v(sense{number}))) / (2 * pi * {AC_PROBE_HZ:g})",
+                 f"print cap_{number}", f"alter @{probe}[acmag] = 0", "destroy all",
+                 f"noise v(sense{number}) vnoise_in dec 4 {NOISE_START_HZ:g} {RING_STOP_HZ:g} 1",
+                 "setplot noise1", f"wrdata jitter_edge_{label}_{number}.txt onoise_spectrum", "destroy all"]
+    text += [".endc", ".end"]
+    return "\n".join(text) + "\n"
+
+
+def _node_crossings(data, vdd):
+    found = {}
+    for name, values in data.items():
+        if name == "time" or "#branch" in name or name.startswith("i("):
+            continue
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if np.ptp(values) < SWING_SHARE * vdd:
+            continue
+        both = [measure.edges(data["time"], values, vdd / 2, direction, SWING_SHARE * vdd)
+                for direction in ("rise", "fall")]
+        found[node] = np.sort(np.concatenate(both))
+    return found
+
+
+def _vector(data, node):
+    for key in (node, f"v({node})"):
+        if key in data:
+            return data[key]
+    raise JitterError(f"node {node} is not in the run's vectors")
+
+
+def _slew(time, values, at):
+    index = int(np.clip(np.searchsorted(time, at), 2, time.size - 3))
+    span = slice(index - 2, index + 2)
+    return float(np.polyfit(time[span], values[span], 1)[0])
+
+
+def _neighbours(devices, nodes):
+    touching = set()
+    for _, _, terminals in devices:
+        if set(terminals) & nodes:
+            touching |= set(terminals)
+    return touching
+
+
+def _divider_edges(folder, header, netlist, vdd, state, f_ref, log):
+    """Per-edge noise of each node that carries the FB edge (ring phase1 to dn, dnb) or the REF edge.
+
+    The FB edge is counted from the ring's phase1 buffer on, the REF edge from the reference's entry
+    into the IP on. Each run traces its path from the waveforms and the flattened netlist, then freezes
+    the circuit at each node's crossing for its capacitance and noise current.
+    """
+    divide = int(round(CARRIER_HZ / f_ref))
+    ports = top_ports()
+    connections = ["vdd" if port == "vdd" else "0" if port == "vss" else port for port in ports]
+    devices = flatten(read_subcircuits([netlist, TOP_NETLIST, ngspice.kit_file(ngspice.KIT_CELLS)]),
+                      "pll_top", "xtop", connections)
+    links = device_links(devices)
+
+    runs = (("ref", REF_AT, REF_AT + REF_WINDOW, "ref", ("xtop.up", "xtop.upb"), REF_AT, False),
+            ("fb", None, RELEASE_AT + (divide + FB_SPARE_CYCLES) / CARRIER_HZ, "xtop.phase1",
+             ("xtop.dn", "xtop.dnb"), RELEASE_AT, True))
+    nodes, edges, frequency = [], [], None
+    for label, ref_at, stop, start, ends, after, counted in runs:
+        lines = divider_deck(header, netlist, vdd, state, divide, stop, ref_at, ports)
+        name = f"jitter_edges_{label}"
+        _run(folder, name, divider_run_deck(lines, name, stop), log, [f"{name}.raw"])
+        data = rawfile.read_raw(folder / f"{name}.raw")
+        # the run keeps every node, tens of megabytes, and only the snapshots below are needed
+        (folder / f"{name}.raw").unlink()
+        path = trace_path(links, _node_crossings(data, vdd), start, ends, after)
+        if not counted:
+            path = path[1:]
+        gates = gate_nodes(devices) | set(ends)
+        path = [(node, at) for node, at in path if node in gates]
+        if not path:
+            raise JitterError(f"no IP node carries the {label} edge")
+
+        forced = sorted(_neighbours(devices, {node for node, _ in path}) - {"0", "vdd"})
+        time = data["time"]
+        waves = {node: _vector(data, node) for node in forced}
+        events = [(node, at, {other: float(np.interp(at, time, waves[other])) for other in forced})
+                  for node, at in path]
+        outputs = [f"jitter_edge_{label}_{number}.txt" for number in range(len(events))]
+        figures = _run(folder, f"{name}_noise", snapshot_deck(lines, events, forced, label), log, outputs)
+        for number, (node, at, _) in enumerate(events):
+            key = f"cap_{number}"
+            if key not in figures:
+                raise JitterError(f"{name}_noise: no capacitance printed for {node}")
+            frequency, spectra = read_spectra(folder / outputs[number])
+            if "onoise_spectrum" not in spectra:
+                raise JitterError(f"{outputs[number]}: no onoise_spectrum")
+            slew = _slew(time, waves[node], at)
+            sigma, delay_density = edge_timing(frequency, spectra["onoise_spectrum"], figures[key], slew, vdd)
+            edges.append((sigma, delay_density))
+            nodes.append({"edge": label, "node": node, "time_s": at, "slew_v_per_s": slew,
+                          "capacitance_f": figures[key], "sigma_s": sigma})
+    if frequency is None:
+        raise JitterError("no edge node was measured")
+    return frequency, detector_time_noise(frequency, edges, f_ref), nodes
+
+
+# -----------------------------------------------------------------------------
 # Estimate
 # -----------------------------------------------------------------------------
 def _cpu():
@@ -593,10 +1027,11 @@ def _run(folder, name, text, log, outputs=()):
         (Path(folder) / output).unlink(missing_ok=True)
     before = _cpu()
     try:
-        ngspice.run(folder, name, text, minutes=RUN_MINUTES)
+        figures = ngspice.run(folder, name, text, minutes=RUN_MINUTES)
     except ngspice.SimulationError as error:
         raise JitterError(str(error)) from None
     log.append((name, _cpu() - before))
+    return figures
 
 
 def _sensitivities(folder, header, netlist, vdd, state, log):
@@ -793,7 +1228,7 @@ def estimate(folder, header, netlist, vdd, params, plot=None):
     """Integrated random jitter at 1.0 GHz, 10 kHz to 25 MHz, by source, an estimate.
 
     Returns {"total_ps", "sources": {name: ps}, "bandwidth_hz", "phase_margin_deg"} with "label" set to
-    "estimate" and the run's details.
+    "estimate" and the run's details. The reference's phase noise is not included (see reference_jitter).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -821,6 +1256,7 @@ def estimate(folder, header, netlist, vdd, params, plot=None):
         ring = _isf(folder, header, netlist, vdd, state, sensitivity["period"], log)
         slow_f, slow, kv_noise = _slow_sources(folder, header, netlist, vdd, state, sensitivity, duty, stage_names, log)
         ring_f, stages, coverage = _ring_stages(folder, header, netlist, vdd, state, ring, stage_names, log)
+        edge_f, detector, edge_nodes = _divider_edges(folder, header, netlist, vdd, state, checked["f_ref_hz"], log)
     except measure.MeasureError as error:
         raise JitterError(f"waveform of a jitter run: {error}") from None
 
@@ -828,7 +1264,7 @@ def estimate(folder, header, netlist, vdd, params, plot=None):
     densities = {source: _loglog(slow_f, density, grid) for source, density in slow.items()}
     densities["ring_stages"] = _loglog(ring_f, stages, grid)
     densities["dac_truncation"] = truncation_noise(grid, checked)
-    result = combine(grid, densities, checked)
+    result = combine(grid, densities, checked, detector=_loglog(edge_f, detector, grid))
     for source, density in result["output"].items():
         if not np.all(np.isfinite(density)):
             raise JitterError(f"{source}: the output spectrum is not finite")
@@ -842,6 +1278,8 @@ def estimate(folder, header, netlist, vdd, params, plot=None):
                "isf_settle_spread_s": ring["spread"], "ring_period_spread_s": ring["drift"],
                "stage_noise_coverage": coverage, "pump_duty": duty, "error_rms_s": result["error_rms_s"],
                "bang_bang_per_s": result["bang_bang_per_s"],
+               "edge_nodes": edge_nodes, "reference_gain_db": 20 * math.log10(CARRIER_HZ / checked["f_ref_hz"]),
+               "reference_noise_bandwidth_hz": result["noise_bandwidth_hz"], "loop_gains": result["gains"],
                "cpu_s": {name: round(seconds, 1) for name, seconds in log},
                "cpu_total_s": round(sum(seconds for _, seconds in log), 1)}
     figures = {"label": LABEL, "total_ps": result["total_ps"], "sources": result["sources_ps"],
@@ -855,11 +1293,12 @@ def estimate(folder, header, netlist, vdd, params, plot=None):
     return figures
 
 
-def combine(grid, densities, params, iterations=200):
+def combine(grid, densities, params, iterations=200, detector=None):
     """Shape each ring-referred S_y by the loop and integrate; the sense flop's gain is solved with the error.
 
     The sense flop's linearised gain is sqrt(2/pi) / sigma_e, where sigma_e is the rms FB - REF error from
     ERROR_LOW_HZ to fref/2, and that error depends on the gain through the loop, so the two are iterated.
+    detector: excess-time density (s^2/Hz) of the edges at the detector, on the grid, as "dividers".
     """
     error_rms = 5e-12
     for _ in range(iterations):
@@ -870,6 +1309,10 @@ def combine(grid, densities, params, iterations=200):
         sources["sign_loop"] = sign_loop_noise(grid, params)
         output = {source: output_time_noise(grid, density, loop) for source, density in sources.items()}
         total = sum(output.values())
+        if detector is not None:
+            output["dividers"] = np.asarray(detector, dtype=float) * closed_loop(loop)
+            # the detector sees its own edge noise through 1 / (1 + L), not through the loop's pass band
+            total = total + np.asarray(detector, dtype=float) / np.abs(1 + loop) ** 2
         updated = math.sqrt(np.trapezoid(total, grid))
         if not math.isfinite(updated) or updated <= 0:
             raise JitterError("the detector error is not finite")
@@ -884,8 +1327,10 @@ def combine(grid, densities, params, iterations=200):
         raise JitterError(f"the loop has {margin:.1f} degrees of phase margin, so the estimate has no steady state")
     sources_ps = {source: 1e12 * rms_jitter(grid, density) for source, density in output.items()}
     total_ps = math.sqrt(sum(value ** 2 for value in sources_ps.values()))
+    noise_bandwidth = rms_jitter(grid, closed_loop(loop)) ** 2
     return {"output": output, "sources_ps": sources_ps, "total_ps": total_ps, "bandwidth_hz": bandwidth,
-            "phase_margin_deg": margin, "error_rms_s": updated, "bang_bang_per_s": bang_bang}
+            "phase_margin_deg": margin, "error_rms_s": updated, "bang_bang_per_s": bang_bang,
+            "noise_bandwidth_hz": noise_bandwidth, "gains": gains}
 
 
 # -----------------------------------------------------------------------------

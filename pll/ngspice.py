@@ -14,8 +14,22 @@ FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|T
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)", re.M)
 
 
+# kit files under $PDK_ROOT
+KIT_NAME   = "sky130A"
+KIT_CELLS  = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_MODELS = "libs.tech/combined/sky130.lib.spice"
+
+
 class SimulationError(RuntimeError):
     """An ngspice run that failed, timed out or left a figure unmeasured."""
+
+
+def kit_file(relative):
+    """A file of the SKY130 kit, found through $PDK_ROOT and never a default path."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError(f"PDK_ROOT is not set; it names the folder that holds {KIT_NAME}")
+    return Path(root) / KIT_NAME / relative
 
 
 def environment():

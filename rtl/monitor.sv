@@ -7,7 +7,9 @@ module monitor (
     input  logic        rst_n,
     input  logic        mon_rst_n,
     input  logic        mon,
-    output logic [11:0] count
+    input  logic        restart,
+    output logic [11:0] count,
+    output logic        done
 );
 
     localparam int WIDTH = 12;
@@ -40,17 +42,26 @@ module monitor (
         .binary (sampled)
     );
 
-    // back-to-back windows share their end samples
+    // Back-to-back windows share their end samples. A restart opens a new
+    // window at once and drops the one in progress, without a done pulse.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             cycle        <= '0;
             window_start <= '0;
             count        <= '0;
+            done         <= 1'b0;
         end else begin
-            cycle <= cycle + 1'b1;
-            if (cycle == '1) begin
+            done <= 1'b0;
+            if (restart) begin
+                cycle        <= '0;
                 window_start <= sampled;
-                count        <= sampled - window_start;
+            end else begin
+                cycle <= cycle + 1'b1;
+                if (cycle == '1) begin
+                    window_start <= sampled;
+                    count        <= sampled - window_start;
+                    done         <= 1'b1;
+                end
             end
         end
     end

@@ -25,10 +25,13 @@ module pll_logic (
     output logic        mon_rst,
     output logic        lock,
     output logic        ref_lost,
-    output logic        fail
+    output logic        fail,
+    output logic        ref_en,
+    input  logic        ref_gated
 );
 
     logic        ref_rst_n;
+    logic        gated_rst_n;
     logic        fb_rst_n;
     logic        mon_rst_n;
 
@@ -38,6 +41,9 @@ module pll_logic (
     logic [3:0]  track_step;
     logic        enable;
     logic        restart;
+    logic        test_start;
+    logic [3:0]  table_index;
+    logic        ref_lost_status;
 
     logic [2:0]  ref_phase;
     logic        acknowledge;
@@ -54,10 +60,12 @@ module pll_logic (
     logic        search_done;
     logic [3:0]  search_band;
     logic [3:0]  pair_band;
+    logic        pair_upper;
     logic [7:0]  pair_step;
 
     logic        sign;
     logic [17:0] accumulator;
+    logic [7:0]  integral_code;
     logic        hold;
     logic        load;
     logic [7:0]  preset_code;
@@ -73,7 +81,29 @@ module pll_logic (
     logic        park_request;
     logic        apply_n;
     logic [2:0]  fail_cause;
+    logic [3:0]  held_band;
     logic [11:0] monitor_count;
+    logic        monitor_done;
+    logic        monitor_restart;
+
+    logic        test_sweep;
+    logic        forcing;
+    logic [3:0]  sweep_band;
+    logic [7:0]  sweep_code;
+    logic        loss_expected;
+    logic [7:0]  table_step;
+    logic        table_step_valid;
+    logic [11:0] table_lower;
+    logic [11:0] table_upper;
+    logic [1:0]  table_range;
+    logic [14:0] gaps;
+    logic        gap_found;
+    logic [11:0] relock_cycles;
+    logic        test_busy;
+    logic        test_done;
+    logic        test_refused;
+    logic        test_aborted;
+    logic [2:0]  test_cause;
 
     // -------------------------------------------------------------------------
     // Reset release in each domain
@@ -82,6 +112,12 @@ module pll_logic (
         .clk            (ref_clk),
         .rst_n          (rst_n),
         .synchronised_n (ref_rst_n)
+    );
+
+    reset_synchroniser gated_reset (
+        .clk            (ref_gated),
+        .rst_n          (rst_n),
+        .synchronised_n (gated_rst_n)
     );
 
     reset_synchroniser fb_reset (
@@ -116,22 +152,39 @@ module pll_logic (
         .code          (code),
         .band          (band),
         .range         (range),
-        .monitor_count (monitor_count),
-        .n             (n),
-        .n_written     (n_written),
-        .step_select   (track_step),
-        .enable        (enable),
-        .restart       (restart)
+        .monitor_count   (monitor_count),
+        .test_busy       (test_busy),
+        .test_done       (test_done),
+        .test_refused    (test_refused),
+        .test_aborted    (test_aborted),
+        .test_cause      (test_cause),
+        .table_range     (table_range),
+        .relock_cycles   (relock_cycles),
+        .table_lower     (table_lower),
+        .table_upper     (table_upper),
+        .gaps            (gaps),
+        .gap_found       (gap_found),
+        .loss_expected   (loss_expected),
+        .n               (n),
+        .n_written       (n_written),
+        .step_select     (track_step),
+        .enable          (enable),
+        .restart         (restart),
+        .test_start      (test_start),
+        .table_index     (table_index),
+        .ref_lost_status (ref_lost_status)
     );
 
     // -------------------------------------------------------------------------
     // Loss of reference (FB domain)
     // -------------------------------------------------------------------------
+    // The detector watches the PFD's reference after the self-test's gate, so
+    // a closed gate reads as a lost reference.
     gray_counter #(
         .WIDTH (3)
     ) ref_counter (
-        .clk   (ref_clk),
-        .rst_n (ref_rst_n),
+        .clk   (ref_gated),
+        .rst_n (gated_rst_n),
         .gray  (ref_phase)
     );
 
@@ -213,7 +266,7 @@ module pll_logic (
         .early       (sign),
         .step_select (step_select),
         .accumulator (accumulator),
-        .code        (code)
+        .code        (integral_code)
     );
 
     lock_detect lock_detector (
@@ -241,6 +294,10 @@ module pll_logic (
         .track_step          (track_step),
         .lost                (lost),
         .acknowledge         (acknowledge),
+        .test_sweep          (test_sweep),
+        .test_gate           (!ref_en),
+        .table_step          (table_step),
+        .table_step_valid    (table_step_valid),
         .sign                (sign),
         .accumulator         (accumulator),
         .hold                (hold),
@@ -256,6 +313,7 @@ module pll_logic (
         .search_done         (search_done),
         .search_band         (search_band),
         .pair_band           (pair_band),
+        .pair_upper          (pair_upper),
         .pair_step           (pair_step),
         .lock_active         (lock_active),
         .lock_sample         (lock_sample),
@@ -263,7 +321,7 @@ module pll_logic (
         .lock_judged         (lock_judged),
         .lock_settled        (lock_settled),
         .state               (state),
-        .band                (band),
+        .band                (held_band),
         .range               (range),
         .park                (park_request),
         .fb_rst              (fb_rst),
@@ -293,19 +351,75 @@ module pll_logic (
         .rst_n     (ref_rst_n),
         .mon_rst_n (mon_rst_n),
         .mon       (mon),
-        .count     (monitor_count)
+        .restart   (monitor_restart),
+        .count     (monitor_count),
+        .done      (monitor_done)
+    );
+
+    // -------------------------------------------------------------------------
+    // Self-test
+    // -------------------------------------------------------------------------
+    self_test test (
+        .ref_clk          (ref_clk),
+        .rst_n            (ref_rst_n),
+        .start            (test_start),
+        .forcing          (forcing),
+        .interrupt        (!enable || restart || n_written),
+        .state            (state),
+        .lock             (lock_flag),
+        .lost             (lost),
+        .lost_status      (ref_lost_status),
+        .range            (range),
+        .window_done      (monitor_done),
+        .window_count     (monitor_count),
+        .window_restart   (monitor_restart),
+        .sweep            (test_sweep),
+        .sweep_band       (sweep_band),
+        .sweep_code       (sweep_code),
+        .ref_en           (ref_en),
+        .loss_expected    (loss_expected),
+        .pair_band        (pair_band),
+        .pair_upper       (pair_upper),
+        .table_step       (table_step),
+        .table_step_valid (table_step_valid),
+        .table_index      (table_index),
+        .table_lower      (table_lower),
+        .table_upper      (table_upper),
+        .gaps             (gaps),
+        .gap_found        (gap_found),
+        .relock_cycles    (relock_cycles),
+        .table_range      (table_range),
+        .busy             (test_busy),
+        .done             (test_done),
+        .refused          (test_refused),
+        .aborted          (test_aborted),
+        .cause            (test_cause)
     );
 
     // -------------------------------------------------------------------------
     // Outputs
     // -------------------------------------------------------------------------
     // The FB-domain flag parks the pump and drops lock at once, with or
-    // without REF edges to clock the sequencer.
-    assign park = park_request || ref_lost;
-    assign lock = lock_flag && !ref_lost;
+    // without REF edges to clock the sequencer. The sweep's band and code
+    // reach the ring one cycle after the sequencer has parked the pump and
+    // out_en has fallen, so the output buffer stops before the ring leaves
+    // the locked frequency.
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            forcing <= 1'b0;
+        else
+            forcing <= test_sweep && (state == 4'd8);
+    end
+
+    assign band    = forcing ? sweep_band : held_band;
+    assign code    = forcing ? sweep_code : integral_code;
+    assign park    = park_request || ref_lost || !ref_en;
+    assign lock    = lock_flag && !ref_lost;
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n)
+            out_en <= 1'b0;
+        else if (test_sweep)
             out_en <= 1'b0;
         else if (lock_flag)
             out_en <= 1'b1;

@@ -20,11 +20,27 @@ module registers (
     input  logic [1:0]  range,
     input  logic [11:0] monitor_count,
 
+    input  logic        test_busy,
+    input  logic        test_done,
+    input  logic        test_refused,
+    input  logic        test_aborted,
+    input  logic [2:0]  test_cause,
+    input  logic [1:0]  table_range,
+    input  logic [11:0] relock_cycles,
+    input  logic [11:0] table_lower,
+    input  logic [11:0] table_upper,
+    input  logic [14:0] gaps,
+    input  logic        gap_found,
+    input  logic        loss_expected,
+
     output logic [4:0]  n,
     output logic        n_written,
     output logic [3:0]  step_select,
     output logic        enable,
-    output logic        restart
+    output logic        restart,
+    output logic        test_start,
+    output logic [3:0]  table_index,
+    output logic        ref_lost_status
 );
 
     localparam logic [3:0] ADDRESS_N        = 4'd0;
@@ -33,6 +49,12 @@ module registers (
     localparam logic [3:0] ADDRESS_STATUS   = 4'd3;
     localparam logic [3:0] ADDRESS_READBACK = 4'd4;
     localparam logic [3:0] ADDRESS_MONITOR  = 4'd5;
+    localparam logic [3:0] ADDRESS_TEST     = 4'd6;
+    localparam logic [3:0] ADDRESS_RELOCK   = 4'd7;
+    localparam logic [3:0] ADDRESS_INDEX    = 4'd8;
+    localparam logic [3:0] ADDRESS_LOWER    = 4'd9;
+    localparam logic [3:0] ADDRESS_UPPER    = 4'd10;
+    localparam logic [3:0] ADDRESS_GAPS     = 4'd11;
 
     localparam logic [4:0] N_RESET    = 5'd20;
     localparam logic [4:0] N_MINIMUM  = 5'd16;
@@ -41,7 +63,6 @@ module registers (
 
     logic n_accepted;
     logic n_refused;
-    logic ref_lost_status;
     logic acknowledge;
 
     // a value above 31 is refused as well
@@ -59,10 +80,13 @@ module registers (
             enable      <= 1'b1;
             restart     <= 1'b0;
             acknowledge <= 1'b0;
+            test_start  <= 1'b0;
+            table_index <= '0;
         end else begin
             n_written   <= 1'b0;
             restart     <= 1'b0;
             acknowledge <= 1'b0;
+            test_start  <= 1'b0;
             if (we) begin
                 case (addr)
                     ADDRESS_N: begin
@@ -77,18 +101,21 @@ module registers (
                         enable      <= wdata[0];
                         restart     <= wdata[1];
                         acknowledge <= wdata[2];
+                        test_start  <= wdata[3];
                     end
+                    ADDRESS_INDEX:   table_index <= wdata[3:0];
                     default: ;
                 endcase
             end
         end
     end
 
-    // the flag wins over an acknowledgement in the same cycle
+    // The flag wins over an acknowledgement in the same cycle. The self-test's
+    // own gated loss is not a loss of the reference and leaves it alone.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n)
             ref_lost_status <= 1'b0;
-        else if (ref_lost)
+        else if (ref_lost && !loss_expected)
             ref_lost_status <= 1'b1;
         else if (acknowledge)
             ref_lost_status <= 1'b0;
@@ -102,9 +129,16 @@ module registers (
             ADDRESS_N:        rdata = {11'd0, n};
             ADDRESS_STEP:     rdata = {12'd0, step_select};
             ADDRESS_CONTROL:  rdata = {15'd0, enable};
-            ADDRESS_STATUS:   rdata = {5'd0, n_refused, fail_cause, fail, ref_lost_status, lock, state};
+            ADDRESS_STATUS:   rdata = {test_aborted, gap_found, test_refused, test_done, test_busy, n_refused,
+                                       fail_cause, fail, ref_lost_status, lock, state};
             ADDRESS_READBACK: rdata = {2'd0, range, band, code};
             ADDRESS_MONITOR:  rdata = {4'd0, monitor_count};
+            ADDRESS_TEST:     rdata = {10'd0, table_range, 1'b0, test_cause};
+            ADDRESS_RELOCK:   rdata = {4'd0, relock_cycles};
+            ADDRESS_INDEX:    rdata = {12'd0, table_index};
+            ADDRESS_LOWER:    rdata = {4'd0, table_lower};
+            ADDRESS_UPPER:    rdata = {4'd0, table_upper};
+            ADDRESS_GAPS:     rdata = {gap_found, gaps};
             default:          rdata = 16'd0;
         endcase
     end

@@ -21,6 +21,12 @@ module sequencer #(
     input  logic        lost,
     output logic        acknowledge,
 
+    // self-test
+    input  logic        test_sweep,
+    input  logic        test_gate,
+    input  logic [7:0]  table_step,
+    input  logic        table_step_valid,
+
     // integral path
     input  logic        sign,
     input  logic [17:0] accumulator,
@@ -39,6 +45,7 @@ module sequencer #(
     input  logic        search_done,
     input  logic [3:0]  search_band,
     output logic [3:0]  pair_band,
+    output logic        pair_upper,
     input  logic [7:0]  pair_step,
 
     // lock detector
@@ -73,6 +80,7 @@ module sequencer #(
     localparam logic [3:0]  FREEZE         = 4'd5;
     localparam logic [3:0]  REALIGN        = 4'd6;
     localparam logic [3:0]  FAIL           = 4'd7;
+    localparam logic [3:0]  SELFTEST       = 4'd8;
 
     localparam logic [2:0]  CAUSE_NONE     = 3'd0;
     localparam logic [2:0]  CAUSE_ATTEMPTS = 3'd1;
@@ -94,10 +102,12 @@ module sequencer #(
     localparam logic [9:0]  BIAS_LAST      = 10'(BIAS_CYCLES - 1);
     localparam logic [9:0]  ACQUIRE_LAST   = 10'(ACQUIRE_CYCLES - 1);
 
-    // range step thresholds on count x N (1280 at 1 GHz), half steps of 1.35
-    localparam logic [12:0] RANGE_DOWN_ONE = 13'd1487;
-    localparam logic [12:0] RANGE_UP_ONE   = 13'd1102;
-    localparam logic [12:0] RANGE_UP_TWO   = 13'd817;
+    // range step thresholds on count x N (1280 at 1 GHz), half steps of 1.25
+    // about 0.96 GHz. Band 8 at mid code is aimed below the middle of 0.8 to
+    // 1.2 GHz because a range's coverage is centred 3 to 7% above it.
+    localparam logic [12:0] RANGE_DOWN_ONE = 13'd1374;
+    localparam logic [12:0] RANGE_UP_ONE   = 13'd1099;
+    localparam logic [12:0] RANGE_UP_TWO   = 13'd879;
 
     // -------------------------------------------------------------------------
     // State
@@ -141,6 +151,7 @@ module sequencer #(
     logic        end_band;
     logic        rail_fail;
     logic        rail_step;
+    logic [7:0]  band_step;
     logic [8:0]  moved_code;
     logic [7:0]  rail_code;
 
@@ -151,7 +162,7 @@ module sequencer #(
     assign saturated    = (accumulator == '0) || (accumulator == '1);
     assign in_zone_low  = accumulator_code < ZONE_LOW;
     assign in_zone_high = accumulator_code > ZONE_HIGH;
-    assign running      = !fb_rst && !settle && !park && !lost;
+    assign running      = !fb_rst && !settle && !park && !lost && !test_gate;
 
     // -------------------------------------------------------------------------
     // Sign reversals
@@ -167,15 +178,19 @@ module sequencer #(
     // -------------------------------------------------------------------------
     // Upper rail: the next faster band (band - 1), with the accumulator moved
     // down by that band's step. Lower rail: the next slower band (band + 1).
+    // The step comes from the self-test's band table where it holds the pair
+    // at this range, else from the search counts or the band plan.
     assign zone_due  = (state == TRACK) && running && (in_zone_low || in_zone_high)
                        && (zone_timer == ZONE_CYCLES);
     assign end_band  = in_zone_high ? (band == 4'd0) : (band == 4'd15);
-    assign pair_band = in_zone_high ? band - 1'b1 : band;
+    assign pair_band  = in_zone_high ? band - 1'b1 : band;
+    assign pair_upper = in_zone_high;
+    assign band_step  = table_step_valid ? table_step : pair_step;
     assign rail_fail = zone_due && !end_band && history;
     assign rail_step = zone_due && !end_band && !history;
 
-    assign moved_code = in_zone_high ? {1'b0, accumulator_code} - {1'b0, pair_step}
-                                     : {1'b0, accumulator_code} + {1'b0, pair_step};
+    assign moved_code = in_zone_high ? {1'b0, accumulator_code} - {1'b0, band_step}
+                                     : {1'b0, accumulator_code} + {1'b0, band_step};
     assign rail_code  = !moved_code[8] ? moved_code[7:0] : (in_zone_high ? 8'd0 : 8'd255);
 
     // -------------------------------------------------------------------------
@@ -244,9 +259,15 @@ module sequencer #(
                     end else if (zone_due && end_band && saturated && !lock) begin
                         next_state = FAIL;
                         next_cause = CAUSE_END_BAND;
+                    end else if (test_sweep) begin
+                        next_state = SELFTEST;
                     end
+                SELFTEST:
+                    if (!test_sweep)
+                        next_state = ACQUIRE;
+                // the self-test's closed gate withholds REALIGN
                 FREEZE:
-                    if (!lost) begin
+                    if (!lost && !test_gate) begin
                         if (n_pending || resume == RANGE)
                             next_state = RANGE;
                         else
@@ -438,12 +459,14 @@ module sequencer #(
                     end
 
                     FREEZE: begin
-                        acknowledge  <= 1'b1;
+                        acknowledge  <= !test_gate;
                         park         <= 1'b1;
                         lock_active  <= 1'b0;
                         search_abort <= 1'b1;
                         if (state == ACQUIRE || state == TRACK)
                             resume <= state;
+                        else if (state == SELFTEST)
+                            resume <= ACQUIRE;
                         else if (state != REALIGN)
                             resume <= RANGE;
                         if (n_written)
@@ -461,6 +484,11 @@ module sequencer #(
                         park        <= 1'b1;
                         fail        <= 1'b1;
                         fail_cause  <= next_cause;
+                        lock_active <= 1'b0;
+                    end
+
+                    SELFTEST: begin
+                        park        <= 1'b1;
                         lock_active <= 1'b0;
                     end
 
@@ -482,6 +510,11 @@ module sequencer #(
 
                     FAIL: begin
                         acknowledge <= lost;
+                    end
+
+                    // the acknowledgement waits for the self-test's gate to open
+                    FREEZE: begin
+                        acknowledge <= !test_gate;
                     end
 
                     RANGE: begin

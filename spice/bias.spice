@@ -23,7 +23,7 @@ xoffv vref  pd_b vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as
 * Beta multiplier
 * -----------------------------------------------------------------------------
 xpa   pbias pbias vdd   vdd sky130_fd_pr__pfet_01v8     w=10   l=1 m=6  ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 16, 0.16 uA/um at L 1
-xpb   gate1 pbias vdd   vdd sky130_fd_pr__pfet_01v8     w=10   l=1 m=6  ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 16, 0.16 uA/um at L 1
+xpb   gate1 pbias vdd   vdd sky130_fd_pr__pfet_01v8     w=10   l=1 m=6  ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm1   gate1 gate1 vss   vss sky130_fd_pr__nfet_01v8_lvt w=10   l=2      ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 18, 0.9 uA/um at L 2
 xm2   pbias gate1 src2  vss sky130_fd_pr__nfet_01v8_lvt w=10   l=2 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 24, 0.05 uA/um at L 2
 xrs   src2  vss   vss       sky130_fd_pr__res_high_po_1p41 l=50 $ 11.8 kohm
@@ -36,7 +36,7 @@ xrs   src2  vss   vss       sky130_fd_pr__res_high_po_1p41 l=50 $ 11.8 kohm
 * xcc makes cdrn the dominant pole. Without it, or with a large xma, the loop
 * rings for microseconds after start-up at ff and -40 C.
 xpc   ctop  ctop  vdd   vdd sky130_fd_pr__pfet_01v8     w=10   l=0.5 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 17, 0.05 uA/um at L 0.5
-xpd   cdrn  ctop  vdd   vdd sky130_fd_pr__pfet_01v8     w=10   l=0.5 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 17, 0.05 uA/um at L 0.5
+xpd   cdrn  ctop  vdd   vdd sky130_fd_pr__pfet_01v8     w=10   l=0.5 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xma   cdrn  cgate vss   vss sky130_fd_pr__nfet_01v8_lvt w=10   l=2   m=4  ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 21, 0.15 uA/um at L 2
 xmb   ctop  cdrn  cgate vss sky130_fd_pr__nfet_01v8_lvt w=10   l=1   m=4  ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 24, 0.15 uA/um at L 1
 xrc   cgate vss   vss       sky130_fd_pr__res_high_po_0p35 l=80 $ 81 kohm
@@ -106,15 +106,15 @@ xbyp  nfilt fast  ndeg  vss sky130_fd_pr__nfet_01v8_lvt w=5    l=0.15 m=2 ad=1.4
 xdsw  dtop  pd_b  vdd   vdd sky130_fd_pr__pfet_01v8     w=4    l=0.15     ad=1.16  as=1.16  pd=8.58  ps=8.58
 xdsn  dbot  pd_n  vss   vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15     ad=0.244 as=0.244 pd=2.26  ps=2.26  $ matches xdsw on-resistance
 xrd1  dtop  vdiv  vss       sky130_fd_pr__res_high_po_0p35 l=128 $ 128 kohm
-xrd2  vdiv  dbot  vss       sky130_fd_pr__res_high_po_0p35 l=128 $ 128 kohm
+xrd2  vdiv  dbot  vss       sky130_fd_pr__res_high_po_0p35 l=128
 xcd   vdiv  vss             sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, holds the input against the tail swing
 
 * one-stage OTA in unity gain, compensated by its own load capacitor
 xtail tail  ngate vss   vss sky130_fd_pr__nfet_01v8     w=16   l=2 m=15   ad=4.64  as=4.64  pd=32.58 ps=32.58 $ 300 uA tail
 xina  vref  vref  tail  vss sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5 m=16 ad=2.9   as=2.9   pd=20.58 ps=20.58 $ gm/ID 21, 0.94 uA/um at L 0.5
-xinb  omir  vdiv  tail  vss sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5 m=16 ad=2.9   as=2.9   pd=20.58 ps=20.58 $ gm/ID 21, 0.94 uA/um at L 0.5
+xinb  omir  vdiv  tail  vss sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5 m=16 ad=2.9   as=2.9   pd=20.58 ps=20.58
 xlda  omir  omir  vdd   vdd sky130_fd_pr__pfet_01v8     w=10   l=0.5 m=10 ad=2.9   as=2.9   pd=20.58 ps=20.58 $ gm/ID 11, 1.5 uA/um at L 0.5
-xldb  vref  omir  vdd   vdd sky130_fd_pr__pfet_01v8     w=10   l=0.5 m=10 ad=2.9   as=2.9   pd=20.58 ps=20.58 $ gm/ID 11, 1.5 uA/um at L 0.5
+xldb  vref  omir  vdd   vdd sky130_fd_pr__pfet_01v8     w=10   l=0.5 m=10 ad=2.9   as=2.9   pd=20.58 ps=20.58
 xcref vref  vss             sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF
 
 * -----------------------------------------------------------------------------

@@ -2,9 +2,9 @@
 * pll_top.spice        analog core of the clock generator
 * =============================================================================
 
-.subckt pll_top vdd vss ref fb_rst park pd_n fast out_en mon_rst
+.subckt pll_top vdd vss ref ref_en fb_rst park pd_n fast out_en mon_rst
 + code0 code1 code2 code3 code4 code5 code6 code7 band0 band1 band2 band3 range0 range1
-+ pdiv0 pdiv1 pdiv2 sdiv0 sdiv1 sdiv2 early fb clk_out mon vctrl
++ pdiv0 pdiv1 pdiv2 sdiv0 sdiv1 sdiv2 early fb clk_out mon vctrl ref_gated
 
 * -----------------------------------------------------------------------------
 * Bias
@@ -12,9 +12,10 @@
 xbias  vdd vss pd_n fast vref icp iring idac                          bias
 
 * -----------------------------------------------------------------------------
-* Proportional path
+* Reference gate and proportional path
 * -----------------------------------------------------------------------------
-xpfd   vdd vss ref fb fb_rst up upb dn dnb                             pfd
+xgate  vdd vss ref ref_en fb fb_rst ref_gated fb_pfd pfd_rst         ref_gate
+xpfd   vdd vss ref_gated fb_pfd pfd_rst up upb dn dnb                  pfd
 xsense vdd vss up dn early                                             sense
 xcp    vdd vss up upb dn dnb park icp vref vctrl                       cp
 
@@ -43,6 +44,9 @@ cw_iring  iring  vss 20f
 cw_idac   idac   vss 20f
 cw_vctrl  vctrl  vss 20f
 cw_iout   iout   vss 15f
+cw_gated  ref_gated vss 10f
+cw_fb_pfd fb_pfd vss 5f
+cw_pfdrst pfd_rst vss 5f
 cw_up     up     vss 8f
 cw_upb    upb    vss 8f
 cw_dn     dn     vss 8f
@@ -57,3 +61,21 @@ cw_fbraw  fbraw  vss 5f
 cw_fb     fb     vss 10f
 cw_mon    mon    vss 10f
 .ends pll_top
+
+* -----------------------------------------------------------------------------
+* Reference gate
+* -----------------------------------------------------------------------------
+* The self-test stops the PFD's reference here, never the logic's clock. The
+* clock gate's latch is transparent while ref is low, so ref_en can change at
+* any time without cutting a reference pulse, and an always-open twin on fb
+* keeps the two PFD inputs' delays matched.
+*
+* fb_rst is released just after the REF edge that restarts the dividers, by
+* less than the gate's delay, so the PFD would take that edge and pump up for
+* a whole period. Its reset is therefore held by a latch that opens only
+* while ref is low.
+.subckt ref_gate vdd vss ref ref_en fb fb_rst ref_gated fb_pfd pfd_rst
+xlatch   ref    ref_en vss vss vdd vdd ref_gated sky130_fd_sc_hd__dlclkp_1
+xtwin    fb     vdd    vss vss vdd vdd fb_pfd    sky130_fd_sc_hd__dlclkp_1
+xrelease fb_rst ref    vss vss vdd vdd pfd_rst   sky130_fd_sc_hd__dlxtn_1
+.ends ref_gate

@@ -413,3 +413,200 @@ def test_estimate_raises_on_a_failed_run(tmp_path):
     header.write_text(".include /nonexistent/models.spice\n")
     with pytest.raises(JitterError):
         jitter.estimate(tmp_path / "run", header, CASES / "jitter_ring_stub.spice", 1.8, PROVISIONAL)
+
+
+# -----------------------------------------------------------------------------
+# Dividers, retime and PFD edges
+# -----------------------------------------------------------------------------
+
+EDGE_FREQUENCY = np.array([1e3, 1e6, 1e9, 1e10])
+
+
+def test_white_node_noise_through_its_slope_gives_a_known_time():
+    # 1 pA/rtHz on 10 fF at 20 V/ns: T = 0.9 V / slew = 45 ps, sigma_v = sqrt(S T / 2) / C = 0.474 mV
+    noise = np.full(4, 1e-12)
+    sigma_v = math.sqrt(1e-24 * 45e-12 / 2) / 10e-15
+
+    sigma, delay_density = jitter.edge_timing(EDGE_FREQUENCY, noise, 10e-15, 20e9, 1.8)
+
+    assert sigma_v == pytest.approx(0.4743e-3, rel=1e-3)
+    assert sigma == pytest.approx(sigma_v / 20e9, rel=1e-9)
+    assert sigma == pytest.approx(23.72e-15, rel=1e-3)
+    assert np.all(delay_density == 0)
+
+
+def test_edge_timing_scales_with_slew_and_capacitance_and_ignores_the_edge_sign():
+    noise = np.full(4, 1e-12)
+    base, _ = jitter.edge_timing(EDGE_FREQUENCY, noise, 10e-15, 20e9, 1.8)
+
+    falling, _ = jitter.edge_timing(EDGE_FREQUENCY, noise, 10e-15, -20e9, 1.8)
+    faster, _ = jitter.edge_timing(EDGE_FREQUENCY, noise, 10e-15, 40e9, 1.8)
+    larger, _ = jitter.edge_timing(EDGE_FREQUENCY, noise, 20e-15, 20e9, 1.8)
+    louder, _ = jitter.edge_timing(EDGE_FREQUENCY, 2 * noise, 10e-15, 20e9, 1.8)
+
+    assert falling == pytest.approx(base, rel=1e-12)
+    assert faster == pytest.approx(base / 2 ** 1.5, rel=1e-9)
+    assert larger == pytest.approx(base / 2, rel=1e-9)
+    assert louder == pytest.approx(2 * base, rel=1e-9)
+
+
+def test_flicker_excess_modulates_the_delay():
+    noise = np.array([10e-12, 2e-12, 1e-12, 1e-12])
+    window, current = 0.9 / 20e9, 10e-15 * 20e9
+
+    _, delay_density = jitter.edge_timing(EDGE_FREQUENCY, noise, 10e-15, 20e9, 1.8)
+
+    assert delay_density[0] == pytest.approx((window / current) ** 2 * (100e-24 - 1e-24), rel=1e-9)
+    assert delay_density[1] == pytest.approx((window / current) ** 2 * 3e-24, rel=1e-9)
+    assert delay_density[3] == 0
+
+
+@pytest.mark.parametrize("change", ["nan", "negative", "short", "capacitance", "slew", "vdd"])
+def test_edge_timing_rejects_garbled_inputs(change):
+    frequency, noise, capacitance, slew, vdd = EDGE_FREQUENCY, np.full(4, 1e-12), 10e-15, 20e9, 1.8
+    if change == "nan":
+        noise[1] = float("nan")
+    elif change == "negative":
+        noise[1] = -1e-12
+    elif change == "short":
+        noise = noise[:-1]
+    elif change == "capacitance":
+        capacitance = -10e-15
+    elif change == "slew":
+        slew = 0.0
+    elif change == "vdd":
+        vdd = None
+    with pytest.raises(JitterError):
+        jitter.edge_timing(frequency, noise, capacitance, slew, vdd)
+
+
+def test_edges_sampled_once_a_reference_period():
+    frequency = np.array([1e4, 1e6])
+    edges = [(100e-15, np.array([1e-32, 0.0])), (200e-15, np.zeros(2))]
+
+    density = jitter.detector_time_noise(frequency, edges, 50e6)
+
+    white = 2 * (100e-15 ** 2 + 200e-15 ** 2) / 50e6
+    assert density == pytest.approx([white + 1e-32, white], rel=1e-9)
+    with pytest.raises(JitterError):
+        jitter.detector_time_noise(frequency, [], 50e6)
+
+
+def test_edge_noise_reaches_the_output_through_the_closed_loop():
+    params = jitter.check_parameters(PROVISIONAL)
+    grid = np.logspace(2, math.log10(25e6), jitter.GRID_POINTS)
+    detector = np.full(grid.size, 1e-32)
+
+    result = jitter.combine(grid, {}, params, detector=detector)
+    plain = jitter.combine(grid, {}, params)
+
+    loop = jitter.open_loop(grid, **result["gains"])
+    expected = 1e12 * jitter.rms_jitter(grid, detector * np.abs(loop / (1 + loop)) ** 2)
+    assert result["sources_ps"]["dividers"] == pytest.approx(expected, rel=1e-9)
+    assert "dividers" not in plain["sources_ps"]
+    # in band the pass is unity: a white 1e-32 s^2/Hz over the loop's noise bandwidth
+    assert expected == pytest.approx(1e12 * math.sqrt(1e-32 * result["noise_bandwidth_hz"]), rel=1e-6)
+    assert result["total_ps"] == pytest.approx(math.sqrt(sum(value ** 2 for value in result["sources_ps"].values())))
+
+
+def test_reference_floor_through_a_first_order_loop():
+    corner = 2.5e6
+    gains = {"kp": 2 * math.pi * corner, "ki": 0.0, "tau": 0.0, "delay_p": 0.0, "delay_i": 0.0}
+    floor = 2 * 10 ** (-150 / 10) / (2 * math.pi * 50e6) ** 2
+    expected = math.sqrt(floor * corner * (math.atan(25e6 / corner) - math.atan(10e3 / corner)))
+
+    found = jitter.reference_jitter(-150.0, gains, 50e6)
+
+    assert found == pytest.approx(expected, rel=1e-3)
+    assert found == pytest.approx(0.2524e-12, rel=1e-3)
+    assert jitter.reference_jitter(-147.0, gains, 50e6) == pytest.approx(found * 10 ** (3 / 20), rel=1e-6)
+    # at the output, 20 log10(N) above the reference floor: the same jitter at 1.0 GHz
+    assert jitter.time_noise_from_dbc(-150 + 20 * math.log10(20)) == pytest.approx(floor, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", ["nan", "bool", "not a floor", "gains", "f_ref"])
+def test_reference_jitter_rejects_garbled_inputs(change):
+    level, gains, f_ref = -150.0, {"kp": 1.6e7, "ki": 0.0, "tau": 0.0, "delay_p": 0.0, "delay_i": 0.0}, 50e6
+    if change == "nan":
+        level = float("nan")
+    elif change == "bool":
+        level = True
+    elif change == "not a floor":
+        level = -20.0
+    elif change == "gains":
+        del gains["tau"]
+    elif change == "f_ref":
+        f_ref = 0.0
+    with pytest.raises(JitterError):
+        jitter.reference_jitter(level, gains, f_ref)
+
+
+def chain_links():
+    return {"start": {"a"}, "a": {"b", "start"}, "b": {"up", "dn", "side", "a"}, "old": {"b"}, "up": {"dn"},
+            "dn": {"up"}}
+
+
+def chain_crossings():
+    return {"start": [0.5e-9, 1.0e-9, 1.5e-9], "a": [1.05e-9], "b": [1.12e-9], "up": [1.2e-9],
+            "dn": [1.21e-9], "side": [1.18e-9], "old": [0.2e-9, 1.9e-9]}
+
+
+def test_edge_path_traced_from_start_to_ends():
+    path = jitter.trace_path(chain_links(), chain_crossings(), "start", ("up", "dn"), after=0.0)
+
+    assert path == [("start", 1.0e-9), ("a", 1.05e-9), ("b", 1.12e-9), ("up", 1.2e-9), ("dn", 1.21e-9)]
+
+
+@pytest.mark.parametrize("change", ["broken", "silent end", "early end", "stale"])
+def test_edge_path_breaks_raise(change):
+    crossings = chain_crossings()
+    after = 0.0
+    if change == "broken":
+        crossings["a"] = [0.3e-9]
+    elif change == "silent end":
+        del crossings["dn"]
+    elif change == "early end":
+        after = 1.3e-9
+    elif change == "stale":
+        crossings["b"] = [1.5e-9]
+        crossings["a"] = [1.05e-9, 1.4e-9]
+        crossings["start"] = [0.5e-9, 1.0e-9]
+    with pytest.raises(JitterError):
+        jitter.trace_path(chain_links(), crossings, "start", ("up", "dn"), after=after)
+
+
+def test_netlist_flattened_with_ngspice_names():
+    subcircuits = jitter.read_subcircuits([CASES / "jitter_edge_stub.spice"])
+    devices = jitter.flatten(subcircuits, "stub_top", "xtop", ["vdd", "0", "in", "en", "out"])
+    links = jitter.device_links(devices)
+    names = {name for name, _, _ in devices}
+
+    assert ("xtop.xfirst.xp", "sky130_fd_pr__pfet_01v8", ["xtop.mid", "in", "vdd", "vdd"]) in devices
+    assert "xtop.xgate.x2" in names and "xtop.xlast.xn" in names
+    assert ("xtop.xfirst.cw", "c", ["xtop.mid", "0"]) in devices
+    assert {"xtop.mid", "vdd"} <= links["in"]
+    assert "xtop.far" in links["xtop.gated"] and "xtop.gated" in links["xtop.far"]
+    assert "out" in links["xtop.far"]
+    gates = jitter.gate_nodes(devices)
+    assert {"in", "xtop.mid", "en", "xtop.far"} <= gates
+    assert "xtop.xgate.a_1#" not in gates and "xtop.gated" not in gates
+
+
+def test_flatten_missing_or_mismatched_raises(tmp_path):
+    subcircuits = jitter.read_subcircuits([CASES / "jitter_edge_stub.spice"])
+    with pytest.raises(JitterError):
+        jitter.flatten(subcircuits, "stub_top", "xtop", ["vdd", "0", "in"])
+    with pytest.raises(JitterError):
+        jitter.flatten(subcircuits, "absent", "xtop", [])
+    with pytest.raises(JitterError):
+        jitter.read_subcircuits([tmp_path / "absent.spice"])
+
+
+def test_top_ports_read_and_unknown_port_refused(tmp_path):
+    ports = jitter.top_ports()
+
+    assert ports[:2] == ["vdd", "vss"] and {"ref", "fb", "fb_rst", "park"} <= set(ports)
+    with pytest.raises(JitterError):
+        jitter.top_ports(tmp_path / "absent.spice")
+    with pytest.raises(JitterError):
+        jitter.divider_deck(tmp_path / "h", tmp_path / "n", 1.8, (2, 8, 104), 20, 10e-9, ports=["vdd", "vss", "mystery"])

@@ -45,6 +45,27 @@ def test_misses_are_counted():
     assert [name for name, ok in verdicts.items() if not ok] == list(misses)
 
 
+def test_listed_miss_is_not_counted():
+    misses = ("range_step_ring50", "dropout_track")
+    text = bench_output(misses)
+    _, verdicts = logic.judge(text)
+    assert logic.counted_failures(text, verdicts) == 1
+    assert logic.counted_failures(text, verdicts, listed={}) == 2
+
+
+def test_listed_miss_that_passes_fails():
+    text = bench_output()
+    _, verdicts = logic.judge(text)
+    with pytest.raises(logic.BenchError):
+        logic.counted_failures(text, verdicts, listed={"dropout_track": "a reason"})
+
+
+def test_garbled_fail_line_fails():
+    text = bench_output(("dropout_track",)).replace("FAIL dropout_track:", "FAIL dropout_track")
+    with pytest.raises(logic.BenchError):
+        logic.counted_failures(text, {"dropout_track": False}, listed={})
+
+
 def test_missing_summary_fails():
     with pytest.raises(logic.BenchError):
         logic.judge(bench_output(summary=False))
@@ -79,6 +100,28 @@ def test_miss_without_failed_check_fails():
         logic.judge(text)
 
 
+def selftest_output(misses=()):
+    lines = [f"CASE {name} {'miss' if name in misses else 'pass'}" for name in logic.SELFTEST_CASES]
+    lines = [f"FAIL {name}: a check" for name in misses] + lines
+    lines.append(f"logic_selftest: 60 passed, {len(misses)} failed, {len(misses)} cases missed")
+    return "\n".join(lines) + "\n"
+
+
+def test_selftest_bench_is_judged_on_its_own_cases():
+    failed, verdicts = logic.judge(selftest_output(), "logic_selftest", logic.SELFTEST_CASES)
+    assert failed == 0 and set(verdicts) == set(logic.SELFTEST_CASES)
+    failed, verdicts = logic.judge(selftest_output(("selftest_planted_gap",)), "logic_selftest",
+                                   logic.SELFTEST_CASES)
+    assert failed == 1 and not verdicts["selftest_planted_gap"]
+    with pytest.raises(logic.BenchError, match="summary"):
+        logic.judge(selftest_output(), "logic_bench", logic.SELFTEST_CASES)
+    with pytest.raises(logic.BenchError, match="register_readback"):
+        logic.judge(selftest_output().replace("CASE register_readback pass\n", ""), "logic_selftest",
+                    logic.SELFTEST_CASES)
+    with pytest.raises(logic.BenchError, match="not known"):
+        logic.judge(selftest_output(), "logic_selftest", logic.SELFTEST_CASES[1:])
+
+
 def test_figures():
     assert logic.parse_figure("x\nmonitor_error_pct = 0.0710\n", "monitor_error_pct") == pytest.approx(0.071)
     assert logic.parse_figure("reset_unknowns = 3\n", "reset_unknowns") == 3
@@ -105,13 +148,13 @@ module pll_logic (
     output logic [1:0]  range, output logic park, output logic fb_rst,
     output logic [2:0]  p, output logic [2:0] s, output logic fast, output logic pd_n,
     output logic        out_en, output logic mon_rst, output logic lock, output logic ref_lost,
-    output logic        fail
+    output logic        fail, output logic ref_en, input logic ref_gated
 );
     logic [11:0] count;
     always_ff @(posedge mon or negedge rst_n)
         if (!rst_n) count <= '0; else count <= count + 1'b1;
     assign rdata = {4'd0, count};
-    assign {code, band, range, park, fb_rst, p, s, fast, pd_n, out_en, mon_rst, lock, fail} = '0;
+    assign {code, band, range, park, fb_rst, p, s, fast, pd_n, out_en, mon_rst, lock, fail, ref_en} = '0;
 endmodule
 """
 

@@ -15,8 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 BENCHES = ROOT / "tests" / "rtl"
 RTL_FILES = sorted(RTL.glob("*.sv"))
-LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / (
-    "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 COMPILE_TIMEOUT = 60
 RUN_TIMEOUT = 120
@@ -35,9 +34,15 @@ def tool(name):
     return path
 
 
+def kit_root():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set, so the kit's files cannot be found")
+    return Path(os.environ["PDK_ROOT"])
+
+
 def run(command, cwd, timeout, what):
     # abc inside yosys hangs with a long TMPDIR
-    environment = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM", "xterm"))
+    environment = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM", "xterm"), ROOT=str(ROOT))
     try:
         return subprocess.run(command, cwd=cwd, capture_output=True, text=True,
                               timeout=timeout, env=environment)
@@ -243,20 +248,21 @@ def test_icarus_and_verilator_agree(tmp_path):
 # -----------------------------------------------------------------------------
 @pytest.mark.parametrize("top", ["loop_core", "pll_logic"])
 def test_synthesises_to_kit_cells(top, tmp_path):
-    if not LIBERTY.exists():
-        pytest.fail(f"liberty file {LIBERTY} is missing, so synthesis cannot be checked")
+    liberty = kit_root() / LIBERTY
+    if not liberty.exists():
+        pytest.fail(f"liberty file {liberty} is missing, so synthesis cannot be checked")
     sources = " ".join(str(source) for source in RTL_FILES)
     script = "; ".join([
-        f"read_liberty -lib {LIBERTY}",
+        f"read_liberty -lib {liberty}",
         f"read_slang {sources} --top {top}",
         f"synth -top {top} -flatten",
         "tee -o latches.txt select -list t:$*latch*",
-        f"dfflibmap -liberty {LIBERTY} -dont_use *lpflow*",
-        f"abc -liberty {LIBERTY} -dont_use *lpflow*",
+        f"dfflibmap -liberty {liberty} -dont_use *lpflow*",
+        f"abc -liberty {liberty} -dont_use *lpflow*",
         "opt_clean",
         "check",
         "tee -o unmapped.txt select -list t:$*",
-        f"tee -o statistics.txt stat -liberty {LIBERTY}",
+        f"tee -o statistics.txt stat -liberty {liberty}",
     ])
     result = run([tool("yosys"), "-p", script], tmp_path, RUN_TIMEOUT, "yosys synthesis")
     log = result.stdout + result.stderr
@@ -317,6 +323,7 @@ def test_walk_check_rejects_bad_walks():
 
 def test_cosim_smoke(tmp_path):
     tool("ngspice")
+    kit_root()
     compile_icarus([BENCHES / "cosim_loop_core.sv"] + RTL_FILES, "cosim_loop_core",
                    tmp_path / "cosim_loop_core.vvp")
     deck = tmp_path / "cosim_smoke.sp"

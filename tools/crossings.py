@@ -2,13 +2,6 @@
 # =============================================================================
 # crossings.py         block benches at the corner crossings
 # =============================================================================
-"""Each block's shortest bench at the crossings of process, supply, temperature and passives.
-
-Writes build/crossings/pll.toml (signoff/pll.toml with the crossing corners added), runs
-`signoff sim` once a bench and crossing, and writes build/crossings/results.md. Exits 1 when a
-row is missed or a run fails, 2 when it can't start.
-"""
-
 import argparse
 import re
 import subprocess
@@ -68,7 +61,7 @@ def run(config, bench, corner, options):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="block benches at the corner crossings")
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("benches", nargs="*", default=list(BENCHES))
     options = parser.parse_args()

@@ -2,14 +2,7 @@
 # =============================================================================
 # gmid_sweep.py        gm/ID and inverter delay tables for sizing
 # =============================================================================
-"""Sweep the kit's core devices and a loaded inverter, and write the tables.
-
-The tables go to build/tables (generated, never committed).  Each netlist
-names the row of the table that set a device's size.
-"""
-
 import argparse
-import os
 import subprocess
 import sys
 import tempfile
@@ -18,7 +11,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+sys.path.insert(0, str(ROOT))
+
+from pll import ngspice  # noqa: E402
 
 DEVICES = {
     "nfet_01v8":     ("sky130_fd_pr__nfet_01v8",     +1),
@@ -54,9 +49,9 @@ def read_columns(path, count):
 # -----------------------------------------------------------------------------
 # Device sweep
 # -----------------------------------------------------------------------------
-def sweep_device(name, corner, temp, vds, folder):
+def sweep_device(name, library, corner, temp, vds, folder):
     model, sign = DEVICES[name]
-    lines = [f"* gm/ID sweep of {name}", f".lib {LIBRARY} {corner}", f".temp {temp}",
+    lines = [f"* gm/ID sweep of {name}", f".lib {library} {corner}", f".temp {temp}",
              f"vg g 0 0", f"vd d 0 {sign * vds}"]
     saves = []
     for index, length in enumerate(LENGTHS):
@@ -82,9 +77,9 @@ def sweep_device(name, corner, temp, vds, folder):
 # -----------------------------------------------------------------------------
 # Inverter delay
 # -----------------------------------------------------------------------------
-def sweep_inverter(corner, temp, vdd, folder, loads=(5, 10, 20, 50, 100, 200), widths=(0.42, 1, 2, 4, 8)):
+def sweep_inverter(library, corner, temp, vdd, folder, loads=(5, 10, 20, 50, 100, 200), widths=(0.42, 1, 2, 4, 8)):
     """Mean of rise and fall delay of an inverter, PMOS 2x NMOS, into a load capacitor."""
-    lines = ["* inverter delay table", f".lib {LIBRARY} {corner}", f".temp {temp}",
+    lines = ["* inverter delay table", f".lib {library} {corner}", f".temp {temp}",
              f"vdd vdd 0 {vdd}",
              f"vin a 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)",
              "rin a in 200"]
@@ -117,19 +112,23 @@ def sweep_inverter(corner, temp, vdd, folder, loads=(5, 10, 20, 50, 100, 200), w
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="gm/ID and inverter delay tables for sizing")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, default=27)
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--out", default=str(ROOT / "build/tables"))
     options = parser.parse_args()
+    try:
+        library = ngspice.kit_file(ngspice.KIT_MODELS)
+    except ngspice.SimulationError as error:
+        sys.exit(f"gmid_sweep.py: {error}")
     out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
     tag = f"{options.corner}_{options.temp:g}C"
 
     for name in DEVICES:
         with tempfile.TemporaryDirectory() as folder:
-            tables = sweep_device(name, options.corner, options.temp, options.vdd / 2, folder)
+            tables = sweep_device(name, library, options.corner, options.temp, options.vdd / 2, folder)
         rows = ["length_um,vgs_v,gm_id_per_v,id_ua_per_um,gm_gds,ft_ghz,vth_v,cgg_ff_per_um"]
         for length, table in tables.items():
             for k in range(len(table["vgs"])):
@@ -146,7 +145,7 @@ def main():
             print(f"  L = {length:4.2f} um: " + " ".join(picks))
 
     with tempfile.TemporaryDirectory() as folder:
-        delays = sweep_inverter(options.corner, options.temp, options.vdd, folder)
+        delays = sweep_inverter(library, options.corner, options.temp, options.vdd, folder)
     rows = ["nmos_w_um,load_ff,delay_ps"] + [f"{w},{c},{d:.2f}" for (w, c), d in sorted(delays.items())]
     (out / f"inverter_delay_{tag}.csv").write_text("\n".join(rows) + "\n")
     print(f"inverter delay at {tag}, ps (NMOS W down, load fF across)")

@@ -2,13 +2,6 @@
 # =============================================================================
 # jitter_run.py        jitter estimate at one corner, as a command bench
 # =============================================================================
-"""Run pll.jitter.estimate through signoff's header and netlist and print its figures.
-
-The loop parameters come from pll.fit at the corner, or from a JSON file given
-with --params (the provisional values under tests/cases while the fit is not
-ready).
-"""
-
 import argparse
 import json
 import os
@@ -35,8 +28,8 @@ def parameters(option, folder, header, netlist, vdd):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--params", help="JSON parameters; {corner} is replaced by the corner's name")
+    parser = argparse.ArgumentParser(description="jitter estimate at one corner")
+    parser.add_argument("--params", help="JSON parameters in place of pll.fit; {corner} is replaced by the corner's name")
     parser.add_argument("--plot", help="phase noise PNG to write")
     arguments = parser.parse_args()
 

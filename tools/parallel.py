@@ -2,16 +2,6 @@
 # =============================================================================
 # parallel.py          fold parallel fingers of an extracted netlist
 # =============================================================================
-"""Folds identical parallel MOS fingers of a flat extracted netlist into one
-instance with m, and sums the wiring capacitors of each node pair.
-
-Magic writes one instance a finger, so the drawn ring has some 800 BSIM
-instances where the schematic has 100, and simulates about ten times slower.
-Fingers that share gate, bulk, both diffusions, width and length are exactly
-parallel; the folded instance keeps their mean junction areas and perimeters,
-so the junction totals are unchanged. Sizes stay in the extractor's units.
-"""
-
 import re
 import sys
 from collections import defaultdict
@@ -44,6 +34,10 @@ def parameters(text):
     return pairs
 
 
+# Magic writes one instance a finger, some 800 for the ring against 100 in the
+# schematic, and the ring simulates ten times slower for it. Fingers that share
+# gate, bulk, both diffusions, width and length are folded into one instance
+# with their mean junction areas and perimeters, so the totals are unchanged.
 def fold(lines):
     """Returns the folded netlist's lines."""
     header, footer, kept = [], [], []

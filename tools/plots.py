@@ -2,12 +2,6 @@
 # =============================================================================
 # plots.py             tuning curves and lock transient for the datasheet
 # =============================================================================
-"""Draw doc/tuning_curves.png and doc/lock_transient.png from the tt runs.
-
-The inputs are the run folders that `make ring` and `make loop` leave under
-build/signoff; each figure is titled with the run that made it.
-"""
-
 import argparse
 import csv
 import sys
@@ -82,7 +76,7 @@ def lock(path, out, vdd=1.8):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="tuning curves and lock transient for the datasheet")
     parser.add_argument("--tuning", type=Path)
     parser.add_argument("--loop", type=Path)
     options = parser.parse_args()

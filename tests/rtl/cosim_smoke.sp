@@ -2,8 +2,8 @@
 * cosim_smoke.sp       loop_core in Icarus through d_cosim, kit cells
 * =============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/benches/kit.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param supply = 1.8
 

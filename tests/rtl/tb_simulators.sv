@@ -30,10 +30,20 @@ module tb_simulators;
     logic        lock;
     logic        ref_lost;
     logic        fail;
+    logic        ref_en;
+    logic        ref_gated;
+    logic        enable_latched = 1'b1;
     logic [31:0] noise = 32'd1;
     int          cycle = 0;
 
     pll_logic dut (.*);
+
+    // reference gate, latch transparent while the reference is low
+    always @(ref_clk or ref_en)
+        if (!ref_clk)
+            enable_latched = ref_en;
+
+    assign ref_gated = ref_clk & enable_latched;
 
     // FB and MON edges never fall on a REF edge, so no result hangs on event order
     always #10 ref_clk = ref_on ? ~ref_clk : 1'b0;

@@ -1,0 +1,4 @@
+* The cells of bench detector
+* pfd
+.subckt pfd a b
+.ends pfd

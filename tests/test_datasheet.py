@@ -1,0 +1,243 @@
+# =============================================================================
+# test_datasheet.py    datasheet tables from a known sign-off run
+# =============================================================================
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+import datasheet  # noqa: E402
+from datasheet import DatasheetError, Row, Value  # noqa: E402
+
+CASE = Path(__file__).resolve().parent / "cases" / "datasheet_run"
+TOOL = Path(__file__).resolve().parents[1] / "tools" / "datasheet.py"
+
+
+@pytest.fixture
+def case(tmp_path):
+    """A copy of the case that a test may change."""
+    root = tmp_path / "case"
+    shutil.copytree(CASE, root)
+    return root
+
+
+def configurations(root):
+    return {name: datasheet.read_configuration(root / "run", root, name) for name in datasheet.CONFIGURATIONS}
+
+
+def render(root):
+    return datasheet.render(root / "run", root, configurations(root), "the test run", "make datasheet")
+
+
+def summaries(root):
+    result = {}
+    for configuration in configurations(root).values():
+        for row in configuration.rows.values():
+            result[row.name] = datasheet.summarise(configuration, row)
+    return result
+
+
+def row(minimum=None, maximum=None):
+    return Row("row", "pll", "ring.f_low_ghz", "a row", "GHz", minimum, maximum, ["tt"], "", False, False)
+
+
+def value(number, where="tt"):
+    return Value("row", "tt", where, number, "GHz", "schematic", 1.8, 27.0, None)
+
+
+# -----------------------------------------------------------------------------
+# Known figures
+# -----------------------------------------------------------------------------
+def test_min_typical_max():
+    rows = summaries(CASE)
+
+    assert (rows["lock_corners"].minimum, rows["lock_corners"].typical, rows["lock_corners"].maximum) == (12.0, 12.0, 19.7)
+    assert (rows["range_low"].minimum, rows["range_low"].maximum) == (0.60, 0.78)
+    assert rows["range_low"].typical is None
+    assert rows["static_phase"].typical is None
+    assert rows["drawn_range_high"].typical == 1.65
+    assert rows["power"].typical == 6.5
+
+
+def test_worst_at_each_corner():
+    rows = summaries(CASE)
+
+    low = rows["range_low"].corner_worst
+    assert [low[corner].value for corner in ("tt", "ss", "ff")] == [0.78, 0.69, 0.77]
+    assert (low["ff"].vdd, low["ff"].temp) == (1.71, -40.0)
+    high = rows["range_high"].corner_worst
+    assert [high[corner].value for corner in ("tt", "ss", "ff")] == [1.45, 1.30, 1.38]
+    assert rows["range_high"].worst.where == "ss temp=-40 vdd=1.71"
+    assert rows["static_phase"].worst.sample == 2
+    assert set(rows["static_phase"].corner_worst) == {"tt"}
+
+
+@pytest.mark.parametrize("numbers", [(1.0, 3.0), (3.0, 1.0)])
+def test_worst_in_both_orders(numbers):
+    values = [value(number) for number in numbers]
+
+    assert datasheet.worst(row(maximum=4.0), values).value == 3.0
+    assert datasheet.worst(row(minimum=0.5), values).value == 1.0
+
+
+@pytest.mark.parametrize("numbers", [(32.0, 33.0), (33.0, 32.0)])
+def test_worst_of_an_exact_limit(numbers):
+    values = [value(number) for number in numbers]
+
+    assert datasheet.worst(row(minimum=32, maximum=32), values).value == 33.0
+
+
+def test_ends_inside_a_corner():
+    bias = summaries(CASE)["bias_start"]
+
+    assert bias.typical is None
+    assert (bias.minimum, bias.maximum) == (1.2, 1.6)
+    assert bias.condition == "tt, ss, ff, each the worst of the corner and 1.71 and 1.89 V at -40 and 125 C"
+    assert "1.6, worst of 5 points" in render(CASE)
+
+
+def test_sources():
+    rows = summaries(CASE)
+
+    assert rows["range_low"].source == "extracted ring, schematic bias and DAC"
+    assert rows["static_phase"].source == "schematic"
+    assert rows["jitter"].source.startswith("model estimate")
+    assert rows["lock_corners"].run == "loop bench, settling run"
+    assert rows["logic_power"].source == "flow"
+
+
+def test_device_area():
+    areas = datasheet.device_areas(CASE / "run" / "pll" / "spec" / "loop" / "tt" / "cells.spice", ["bias", "ring"])
+
+    # ring: 10 fingers of (1 + 0.4) x (0.4 + 0.6), two 2 x 2.5 MIM units
+    assert areas["ring"] == pytest.approx((14.0, 10.0))
+    # bias: three 0.6 x 0.4 fingers, a 0.35 x 20 resistor and a 1 x 1 MIM
+    assert areas["bias"] == pytest.approx((3.0, 8.0))
+
+
+def test_rendered_tables():
+    text = render(CASE)
+
+    assert "not measured, the flow script is not written yet" in text
+    assert "The ring draws 4.20 mW against its budget of 2.0." in text
+    assert "   * - Total, root sum of squares\n     - 9.0\n     - 5.00\n     - 6.00\n     - 7.00" in text
+    assert "     - 2.40 MHz\n     - 1.50 MHz\n     - 3.60 MHz" in text
+    assert "1/64 LSB a cycle" in text
+    assert "     - 38, estimate" in text
+    assert "0.78 at 1.89 V, 125 C" in text
+
+
+def test_flow_rows_never_zero():
+    text = render(CASE)
+
+    logic = text[text.index("(logic_power)"):].split("   * - ")[0]
+    assert "not measured" in logic
+    assert "\n     - 0\n" not in logic
+
+
+def test_command(tmp_path):
+    out = tmp_path / "electrical.rst"
+    done = subprocess.run([sys.executable, str(TOOL), str(CASE / "run"), "--root", str(CASE), "--run-name", "the test run",
+                           "--out", str(out)], capture_output=True, text=True)
+
+    assert done.returncode == 0, done.stderr
+    assert out.read_text().startswith(".. ====")
+    assert "Generated by" in out.read_text().splitlines()[3]
+
+
+# -----------------------------------------------------------------------------
+# Missing and garbled input
+# -----------------------------------------------------------------------------
+def test_missing_log(case):
+    (case / "run" / "pll" / "spec" / "power" / "tt" / "command.log").unlink()
+
+    with pytest.raises(DatasheetError, match="power/tt/command.log: cannot read"):
+        render(case)
+
+
+def test_missing_report(case, tmp_path):
+    (case / "run" / "ring" / "report.json").unlink()
+    out = tmp_path / "electrical.rst"
+    done = subprocess.run([sys.executable, str(TOOL), str(case / "run"), "--root", str(case), "--run-name", "x",
+                           "--out", str(out)], capture_output=True, text=True)
+
+    assert done.returncode == 1
+    assert "report.json: cannot read" in done.stderr
+    assert not out.exists()
+
+
+def test_missing_row(case):
+    path = case / "run" / "pll" / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith("jitter,")))
+
+    with pytest.raises(DatasheetError, match="row jitter has no value"):
+        configurations(case)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("range_low,tt temp=-40 vdd=1.71,0.70,", "range_low,tt temp=-40 vdd=1.71,0.7O,", "not a number"),
+    ("range_low,tt temp=-40 vdd=1.71,", "range_low,tt volts=1.71,", "not vdd= or temp="),
+    ("power,tt,6.5,mW,", "power,tt,6.5,uW,", "unit 'uW'"),
+    ("power,tt,6.5,mW,schematic", "power,tt,6.5,mW", "4 fields"),
+    ("jitter,ss,", "jiter,ss,", "row jiter is not in the configuration"),
+])
+def test_garbled_values(case, old, new, message):
+    path = case / "run" / "pll" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace(old, new, 1))
+
+    with pytest.raises(DatasheetError, match=message):
+        configurations(case)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("jitter_ps = 6", "jitter_ps = 6x", "has no number"),
+    ("jitter_dac_ps = 1\n", "", "no line jitter_dac_ps"),
+    ("jitter_pump_ps = 2", "jitter_pump_ps = 3", "the sources add to"),
+    ("jitter_bandwidth_mhz", "jitter_bandwith_mhz", "jitter_bandwidth_mhz = number"),
+])
+def test_garbled_model_log(case, old, new, message):
+    path = case / "run" / "pll" / "spec" / "model" / "ss" / "command.log"
+    path.write_text(path.read_text().replace(old, new, 1))
+
+    with pytest.raises(DatasheetError, match=message):
+        render(case)
+
+
+def test_ends_garbled(case):
+    path = case / "run" / "pll" / "spec" / "bias" / "ss" / "run.sp"
+    path.write_text(path.read_text().replace("set temperatures", "* temperatures"))
+
+    with pytest.raises(DatasheetError, match="sets supplies or temperatures but not both"):
+        summaries(case)
+
+
+def test_power_blocks_must_add_up(case):
+    path = case / "run" / "pll" / "spec" / "power" / "tt" / "command.log"
+    path.write_text(path.read_text().replace("ring_mw = 4.200", "ring_mw = 2.100"))
+
+    with pytest.raises(DatasheetError, match="the blocks add to"):
+        render(case)
+
+
+def test_report_worst_must_agree(case):
+    path = case / "run" / "pll" / "report.json"
+    path.write_text(path.read_text().replace('"spec.range_low": 0.78', '"spec.range_low": 0.70'))
+
+    with pytest.raises(DatasheetError, match="row range_low: worst 0.78 here, 0.7 in the report"):
+        summaries(case)
+
+
+def test_ring_view_from_the_cell_files(case):
+    for path in (case / "run" / "pll" / "spec").glob("*/*/cells.spice"):
+        path.write_text(path.read_text().replace("* ring, extracted by the project\n", ""))
+
+    with pytest.raises(DatasheetError, match="disagree on the extracted ring"):
+        summaries(case)
+
+    path = case / "run" / "pll" / "report.json"
+    path.write_text(path.read_text().replace("build/extracted/ring_folded.spice", "spice/ring.spice"))
+    assert summaries(case)["range_low"].source == "schematic ring, schematic bias and DAC"

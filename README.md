@@ -128,69 +128,40 @@ been estimated. With the node lines moved and shielded, the starving mirrors (no
 40 and 31 fingers), the inverters (40 and 14 um) and the bank unit (2.2 um) were re-sized on
 the extracted ring (`doc/failures.rst`, section 7). Each range step moves the drawn ring's
 frequency by 1.17 to 1.25 (the geometric mean over three steps) for 1.35 in current, and one
-range covers 2.0 to 2.4 : 1 from band 15 at code 0 to band 0 at code 255.
+range covers 2.0 to 2.4 : 1 from band 15 at code 0 to band 0 at code 255. A range's coverage
+is centred 3 to 7% above its band 8 at mid code, so the range step aims band 8 at 0.95 GHz
+(the ring bench) with the logic's thresholds at half steps of 1.25 about 0.96 GHz; this
+raised the least margin of the two range rows from 1.6% to 8.8% (`doc/failures.rst`,
+section 8).
 
 ## 3. Logic
 
-The logic top is `pll_logic` (`rtl/pll_logic.sv`). It runs on the reference, except three
+The logic top is `pll_logic` (`rtl/pll_logic.sv`). It runs on the reference, except four
 counters that no REF-clocked logic can make: the band search's FB-edge counter and the
-loss-of-reference detector in the FB domain, and the monitor's counter in the domain of the
-divide-by-32. Each count crosses to REF as a Gray code through two flops, and each flag
-through a two-flop synchroniser. Its ports are listed below; everything is in the REF domain
-unless noted.
+loss-of-reference detector in the FB domain, the monitor's counter in the domain of the
+divide-by-32, and the count of reference edges that passed the reference gate, which the
+loss detector samples. Each count crosses to REF as a Gray code through two flops, and each
+flag through a two-flop synchroniser. The datasheet (`doc/datasheet.rst`) gives its ports
+(section 2.2), the sequencer's states and sequences (section 3) and the register map
+(section 5).
 
-| Port             | Dir | Width | Function                                                                  |
-|------------------|-----|-------|---------------------------------------------------------------------------|
-| ref_clk          | in  | 1     | reference and logic clock                                                 |
-| rst_n            | in  | 1     | asynchronous reset, active low                                            |
-| early            | in  | 1     | sense flop decision, 1 when REF came first, captured on the falling REF edge |
-| fb               | in  | 1     | feedback divider output (FB domain): search counter and loss detector    |
-| mon              | in  | 1     | divide-by-32 output (MON domain): monitor counter                         |
-| addr, wdata, we  | in  | 4, 16, 1 | register port                                                          |
-| rdata            | out | 16    | register read data, combinational from addr                               |
-| code             | out | 8     | DAC code                                                                  |
-| band             | out | 4     | band, 0 fastest, 15 slowest                                               |
-| range            | out | 2     | range trim, higher is faster                                              |
-| park             | out | 1     | pump parked; also forced high by ref_lost                                 |
-| fb_rst           | out | 1     | PFD and divider realignment, high = held                                  |
-| p, s             | out | 3, 3  | N = 4P + S, changed only while fb_rst is high                             |
-| fast             | out | 1     | bias filter bypass, high in BIAS                                          |
-| pd_n             | out | 1     | bias enable, low in reset and while control.enable is low                 |
-| out_en           | out | 1     | output enable, set at the first lock, cleared by reset                    |
-| mon_rst          | out | 1     | divide-by-32 reset, high in BIAS                                          |
-| lock             | out | 1     | lock flag, forced low at once by ref_lost                                 |
-| ref_lost         | out | 1     | loss of reference (FB domain), set on the 8th FB edge after the last REF edge, held until the sequencer acknowledges it |
-| fail             | out | 1     | sequencer in FAIL                                                         |
+The self-test, started from lock by bit 3 of the control register, sweeps every band at the
+selected range with the DAC at 0 and at 255 through the monitor's 2048-cycle window, keeps the
+counts as a band table, flags any gap between adjacent bands, and then times a relock: a kit
+clock gate ahead of the PFD (in `spice/pll_top.spice`, driven by ref_en) holds the reference
+back for 500 cycles while the logic keeps its own clock. The loss detector watches the gated
+reference, so it parks the pump, and the accumulator stays frozen with the acknowledgement and
+REALIGN withheld until the gate opens; the cycles from the first passed edge to lock are the
+result. After a self-test the rail rule's band step takes its size from the table.
 
-The sequencer steps through the states below. A dropout in RANGE or SEARCH restarts RANGE; in
-ACQUIRE or TRACK it goes through FREEZE and REALIGN back to the state it left.
-
-| State   | Action                                                                                     |
-|---------|--------------------------------------------------------------------------------------------|
-| BIAS    | 128 reference cycles, bias filters bypassed, pump parked, DAC at 128, dividers held        |
-| RANGE   | band 8 at code 128 counted for 64 cycles, the range moved once by 0, +-1 or +2              |
-| SEARCH  | four binary trials and the neighbour trial, 66 cycles each; the count nearest target wins  |
-| ACQUIRE | realignment, 1 LSB a cycle to the first reversal, then 1/8 LSB; exit on the 4th fine reversal with the mean code of those four; a saturated accumulator or 512 cycles re-run RANGE, FAIL on the 3rd attempt |
-| TRACK   | step from register 1; 64 cycles within 8 LSB of a rail step the band toward that rail's side, with the accumulator moved by the band step in the same cycle; a reversal or a second step without lock in between goes to FAIL |
-| FREEZE  | pump parked, codes held, loss flag acknowledged                                            |
-| REALIGN | 3 cycles, back to ACQUIRE or TRACK with the lock window cleared                            |
-| FAIL    | until restart or reset; the cause is in the status register                                |
-
-Lock is taken on a 32-cycle window with 8 to 24 early signs and the DAC away from its rails,
-and lost after two windows in a row with no reversal or with the DAC on a rail. The registers
-of this release are listed below; other addresses read 0.
-
-| Addr | Name     | Bits                                                                                         | Reset |
-|------|----------|----------------------------------------------------------------------------------------------|-------|
-| 0    | n        | [4:0] N, 16 to 24; other values are refused and flagged, and an accepted write re-runs RANGE and SEARCH | 20 |
-| 1    | step     | [3:0] TRACK step, 2^step/1024 LSB a cycle                                                    | 4     |
-| 2    | control  | [0] enable, [1] restart (self-clearing), [2] acknowledge the ref_lost status (self-clearing)  | 1     |
-| 3    | status   | [3:0] state, [4] lock, [5] ref_lost (sticky), [6] fail, [9:7] fail cause, [10] N refused     | 0     |
-| 4    | readback | [7:0] code, [11:8] band, [13:12] range                                                       | -     |
-| 5    | monitor  | [11:0] divide-by-32 edges in the last 2048-cycle window (1024 at 0.8 GHz, 1536 at 1.2 GHz)    | 0     |
-
-Fail causes: 1 three ACQUIRE attempts spent, 2 a rail-rule reversal without lock in between,
-3 a second rail step without lock, 4 the end band on its rail without lock.
+The `logic` bench (`benches/logic.py`) closes the loop around a behavioural ring, dividers and
+monitor in Icarus: 50 cases of start-up, search, acquisition, rail steps, dropouts and
+registers, and 8 of the self-test and registers (a planted gap in the model's band table, the
+timed relock against the model, a self-test while the reference is lost, writes to read-only
+addresses, refused values of N). One case stays in as a listed miss: a ring at half speed is
+out of reach of the drawn ring's range step (`signoff/pending`, range_step_ring50). The reset
+test runs the whole top through 30 reset lengths and phases and fails on any unknown output
+or register read.
 
 ## 4. Loop model
 
@@ -249,6 +220,8 @@ Other targets, none of them run in CI:
 | `make tables`         | gm/ID and inverter delay tables for sizing, in `build/tables`                |
 | `make plots`          | tuning curves and lock transient under `doc/`                                |
 | `make sweep-detector` | the sense flop's resolution over a REF to FB offset of +-10 ps               |
+| `make flow`           | `pll_logic` through the stock OpenROAD flow, into `build/flow`               |
+| `make datasheet`      | `doc/electrical.rst` from the whole sign-off run in `build/signoff`          |
 
 The whole transistor loop ran at each end of N, outside CI, where that end is hardest: N = 16
 at ff (the fastest ring, for 0.8 GHz) and N = 24 at ss (the slowest, for 1.2 GHz). The first
@@ -336,10 +309,11 @@ run, 15.5 minutes, is within half of its 40-minute time-out.
 | `spice/`     | one hand-written subcircuit a block, and `pll_top.spice` above them      |
 | `layout/`    | the gdstk script that draws the ring and its bank                        |
 | `rtl/`       | synthesisable SystemVerilog of the logic, under `pll_logic`              |
+| `flow/`      | the logic's OpenROAD flow settings and constraints on sky130hd           |
 | `model/`     | the loop model: Verilog-A ring, logic drivers for d_cosim, model decks   |
 | `benches/`   | ngspice decks and command benches that signoff runs                      |
 | `pll/`       | measurement code, the block fit and the jitter estimate                  |
-| `tools/`     | gm/ID and delay sweep, plots, layout picture, finger folding, crossings  |
+| `tools/`     | gm/ID and delay sweep, plots, layout picture, finger folding, crossings, datasheet tables |
 | `tests/`     | pytest tests, logic testbenches under `tests/rtl/`, fault patches under `tests/faults/` |
 | `signoff/`   | sign-off configuration, the locked limits and the open items             |
 | `doc/`       | datasheet, design review, design faults and plots                        |
