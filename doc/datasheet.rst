@@ -547,10 +547,47 @@ end band on its rail without lock.
 11. Logic area and power
 ========================
 
-.. The logic's area and power from the flow follow here.
+The logic ``pll_logic`` is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd
+(``flow/``), timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners
+with a 5% derate. REF is a 50 MHz clock, and FB (bounded at 150 MHz), MON (75 MHz) and the
+gated reference each form an asynchronous group of their own, whose crossings are Gray counts
+or two-flop synchronisers. The sense flop's input is a half-cycle path to the falling REF
+edge, with 7 ns of the 10 ns given to the sense flop. The flow bench's figures are in the
+electrical characteristics (section 6) and in the table below.
 
-The logic's area and power from the OpenROAD flow follow in the next release of this
-datasheet.
+The table below gives the flow bench's figures from the sign-off run of commit c83aef9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Limit
+   * - Routing and antenna violations
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast corners, 5% derate
+     - +0.136 ns
+     - at least 0
+   * - Worst hold slack, slow and fast corners, 5% derate
+     - +0.098 ns
+     - at least 0
+   * - Power at the typical corner, in lock
+     - 3.99 mW
+     - at most 2
+   * - Standard cells, taps and fillers left out
+     - 6660 cells, 75 535 um2
+     -
+   * - Flow run time, one core
+     - 27 CPU minutes
+     -
+
+Power is a vectorless estimate at the typical corner with REF, FB and the gated reference at
+50 MHz and MON at 31.25 MHz, which is nearly all clock power: 947 flops switch their clock
+pins every REF cycle, and the clock tree feeds them. It is above the specification's 2 mW
+(``signoff/pending``); the self-test's band table, written 32 times a test, holds 384 of those
+flops.
 
 12. Layout
 ==========

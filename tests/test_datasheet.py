@@ -124,7 +124,9 @@ def test_rendered_tables():
 
     assert "not measured, the flow script is not written yet" in text
     assert "The ring draws 4.20 mW against its budget of 2.0." in text
-    assert "   * - Total, root sum of squares\n     - 9.0\n     - 5.00\n     - 6.00\n     - 7.00" in text
+    assert "   * - Total, root sum of squares\n     - 9.0\n     - 5.02\n     - 6.02\n     - 7.02" in text
+    assert "   * - Retiming and the PFD's input paths, edge noise\n     - 1\n     - 0.50" in text
+    assert "6660 standard cells of 75535 um2" in text
     assert "     - 2.40 MHz\n     - 1.50 MHz\n     - 3.60 MHz" in text
     assert "1/64 LSB a cycle" in text
     assert "     - 38, estimate" in text

@@ -39,6 +39,11 @@ POWER_BUDGET = {
     "logic":     1.0,
 }
 
+# blocks that the plan's budget has no line for, with what they are
+UNBUDGETED = {
+    "ref_gate": "reference gate, its twin on fb and the PFD's reset latch, added with the self-test",
+}
+
 # the plan's jitter budget at 1.0 GHz, 10 kHz to 25 MHz (architecture, section 5), ps rms
 JITTER_BUDGET = {
     "bias":     ("Ring current from the bias chain, filtered", 4.0),
@@ -58,6 +63,7 @@ JITTER_SOURCES = {
     "jitter_dac_truncation_ps": ("Noise-shaped DAC truncation", "shaping"),
     "jitter_sign_loop_ps":      ("Sign loop (sense flop quantisation)", "shaping"),
     "jitter_dac_ps":            ("DAC current noise", "dac"),
+    "jitter_dividers_ps":       ("Retiming and the PFD's input paths, edge noise", "dividers"),
 }
 
 # units whose figures are counts
@@ -522,7 +528,7 @@ def power_figures(configuration):
     total = blocks.pop("analog", None)
     if total is None:
         raise DatasheetError(f"{path}: no line analog_mw = number")
-    unknown = sorted(set(blocks) - set(POWER_BUDGET))
+    unknown = sorted(set(blocks) - set(POWER_BUDGET) - set(UNBUDGETED))
     if unknown:
         raise DatasheetError(f"{path}: block {', '.join(unknown)} has no budget line")
     missing = sorted(set(POWER_BUDGET) - set(blocks) - {"logic"})
@@ -886,17 +892,20 @@ def render(run, root, configurations, label, command):
     table = []
     for block, budget in POWER_BUDGET.items():
         if block == "logic":
-            if logic_power is None or logic_power.pending or logic_power.typical is None:
-                reason = logic_power.pending if logic_power and logic_power.pending else "no figure at tt"
-                table.append([block, f"{budget:.1f}", f"not measured, {reason}"])
+            if logic_power is None or logic_power.typical is None:
+                table.append([block, f"{budget:.1f}", "not measured, no figure at tt"])
             else:
-                table.append([block, f"{budget:.1f}", f"{logic_power.typical:.3f}"])
+                table.append([block, f"{budget:.1f}", f"{logic_power.typical:.3f}, flow estimate"])
             continue
         table.append([block, f"{budget:.1f}", f"{blocks[block]:.3f}"])
+    for block, what in UNBUDGETED.items():
+        if block in blocks:
+            table.append([f"{block} ({what})", "none", f"{blocks[block]:.3f}"])
     analog_budget = sum(budget for block, budget in POWER_BUDGET.items() if block != "logic")
+    budgeted = {block: value for block, value in blocks.items() if block in POWER_BUDGET}
     table.append(["analog total", f"{analog_budget:.1f}", f"{total:.3f}"])
     lines += list_table(["Block", "Budget, mW", "Measured, mW"], table, [40, 30, 30])
-    over = [block for block in blocks if blocks[block] > POWER_BUDGET[block]]
+    over = [block for block in budgeted if blocks[block] > POWER_BUDGET[block]]
     if not over:
         text = "Every analog block is within its budget."
     else:
@@ -916,8 +925,10 @@ def render(run, root, configurations, label, command):
         "25 MHz. The pump, the bias chain, the DAC and the ring's mirrors come from .noise at the loop's "
         "operating point. The ring's stage devices come from their noise currents at bias points of the cycle, "
         "each through the ring's impulse sensitivity function from small charge kicks against an unkicked run. "
-        "The sense flop is linearised at the rms detector error. The dividers, the retiming and the "
-        "reference's own noise are not included.")
+        "The sense flop is linearised at the rms detector error. The retiming and the PFD's input paths "
+        "come from the edge noise of every node that an edge passes on its way to the PFD, sampled once a "
+        "reference period; the counters' noise is retimed away. The reference's own phase noise is not "
+        "included: the loop passes it within its bandwidth, 20 log N higher.")
     lines += paragraph(
         f"The table below gives each source in ps rms against the plan's jitter budget, from the model bench "
         f"in {label}, on the {ring_source}.")
@@ -975,7 +986,20 @@ def render(run, root, configurations, label, command):
                   f"{sum(passive for _, passive in devices.values()):.0f}", f"{estimate:.0f}, estimate"])
     lines += list_table(["Block", "Transistor area, um2", "MIM and resistor area, um2", "Area, um2"], table,
                         [25, 25, 25, 25])
+    flow = flow_figures(pll)
+    lines += paragraph(
+        f"The logic is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd (flow bench, {label}): "
+        f"{flow['cells']:.0f} standard cells of {flow['area_um2']:.0f} um2, taps and fillers left out.")
     return "\n".join(lines).rstrip() + "\n"
+
+
+def flow_figures(configuration):
+    folders = sorted((configuration.folder / "spec" / "flow").glob("*/command.log"))
+    if len(folders) != 1:
+        raise DatasheetError(f"{configuration.folder}: {len(folders)} flow bench logs, not one")
+    figures = read_figures(folders[0])
+    require(figures, ["cells", "area_um2"], folders[0])
+    return figures
 
 
 def main():
