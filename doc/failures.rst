@@ -508,3 +508,8 @@ fastest-band runs showed on 2026-12-21, and how each was mended. The logic runs 
        which was slower
      - noopiter at 1.71 V, -40 C, and the corner's own sweep reused where a point repeats its
        supply and temperature: about 18 CPU minutes, every figure identical
+   * - a whole sign-off of commit c83aef9 gave no cold_lock, relock or jitter figure: the
+       model bench at ff had not finished after its 20 minutes
+     - the dividers term of the jitter estimate added four ngspice runs a corner (ss took 10
+       CPU minutes), and a second whole run shared the machine
+     - the model bench's time-out raised to 40 minutes, so that a run stays within half of it

@@ -23,52 +23,59 @@ holds them through the dropout and only has to settle its phase when the referen
 
 ## 1. Results
 
-All figures come from the sign-off that `.ci/run` made on a clean clone of commit 504b6b9 on
-2026-12-21; the Source column says which come from the extracted ring.
+All figures come from the sign-off that `.ci/run` made on a clean clone of commit f522389 on
+2026-12-21 (section 6); the Source column says which come from the extracted ring. The
+datasheet (`doc/datasheet.rst`) gives every row per corner with its source, the loop's
+bandwidth and phase margin, power by block, jitter by source, the register map and the area.
 
 | Row                   | Limit        | Figure (worst)   | Bench and condition of the worst value (others)           | Source     |
 |-----------------------|--------------|------------------|-----------------------------------------------------------|------------|
-| range_low             | <= 0.8 GHz   | 0.788 GHz        | ring, tt 1.71 V 125 C (12 conditions)                     | extracted ring, schematic bias and DAC |
+| range_low             | <= 0.8 GHz   | 0.733 GHz        | ring, ff 1.71 V -40 C (12 conditions)                     | extracted ring, schematic bias and DAC |
 | range_high            | >= 1.2 GHz   | 1.322 GHz        | ring, ss 1.71 V -40 C                                     | as above   |
 | band_overlap          | >= 25 %      | 99.7 %           | ring, ss 1.71 V 125 C                                     | as above   |
-| band_ceiling          | <= 2.4 GHz   | 1.812 GHz        | ring, tt 1.89 V -40 C                                     | as above   |
+| band_ceiling          | <= 2.4 GHz   | 1.638 GHz        | ring, ss 1.89 V 125 C                                     | as above   |
 | dac_monotonic         | >= -0.9 LSB  | -0.41 LSB        | dac into the parked ring, every range, tt, 10 mismatch samples | schematic DAC, extracted ring |
-| static_phase          | <= 50 ps     | 28.0 ps          | detector, tt, 20 mismatch samples                         | schematic  |
+| static_phase          | <= 50 ps     | 32.2 ps          | detector with the reference gate and its twin, tt, 20 mismatch samples | schematic and kit cells |
 | static_phase_corners  | <= 50 ps     | 0.12 ps          | detector, ff (tt 0.12, ss 0.12)                           | schematic  |
 | feedback_count        | 0 periods    | 0                | dividers at 2.2 GHz, tt, ss, ff                           | schematic  |
 | monitor_divider       | 32           | 32               | dividers, tt, ss, ff                                      | schematic  |
 | bias_start            | <= 2 us      | 1.56 us          | bias, ss 1.71 V -40 C (tt 1.37, ff 1.26), 5 points a corner | schematic |
-| lock_typical          | <= 100 ps    | 12.0 ps          | loop, tt: settling run                                    | model with transistor pump, PFD and bias; ring fitted to the extracted ring |
-| lock_corners          | <= 100 ps    | 19.7 ps          | loop, ss (tt 12.0, ff 12.7): settling run                 | as above   |
-| model_agreement       | <= 20 %      | 6.9 %            | loop, ff (tt 4.1, ss 1.1): lock run against the model     | extracted ring, schematic others, and model |
-| ref_spur              | <= -30 dBc   | -38.3 dBc        | loop, ss (tt -42.7, ff -49.7): lock run's last 4 cycles   | extracted ring, schematic others |
-| power                 | <= 14 mW     | 6.51 mW          | power, tt, 1.2 GHz in lock, analog blocks                 | extracted ring, schematic others |
-| cold_lock             | <= 20 us     | 12.7 us          | model, tt, worst of N = 16, 20, 24 (ss 12.6, ff 11.7)     | model fitted to the extracted ring |
-| relock                | <= 2 us      | 0.70 us          | model, ss, worst N (tt 0.62, ff 0.58); stretch 1 us met   | as above   |
-| jitter                | <= 12 ps     | 8.93 ps          | model, ff (tt 7.28, ss 7.42); stretch 10 ps met           | model estimate, as above |
+| lock_typical          | <= 100 ps    | 13.7 ps          | loop, tt: settling run                                    | model with transistor pump, PFD and bias; ring fitted to the extracted ring |
+| lock_corners          | <= 100 ps    | 19.9 ps          | loop, ss (tt 13.7, ff 19.1): settling run                 | as above   |
+| model_agreement       | <= 20 %      | 9.9 %            | loop, ff (tt 8.2, ss 8.3): lock run against the model     | extracted ring, schematic others, and model |
+| ref_spur              | <= -30 dBc   | -38.3 dBc        | loop, ss (tt -46.1, ff -51.6): lock run's last 4 cycles   | extracted ring, schematic others |
+| power                 | <= 14 mW     | 5.97 mW          | power, tt, 1.2 GHz in lock, analog blocks                 | extracted ring, schematic others |
+| cold_lock             | <= 20 us     | 12.6 us          | model, ss, worst of N = 16, 20, 24 (tt 11.8, ff 11.7)     | model fitted to the extracted ring |
+| relock                | <= 2 us      | 0.72 us          | model, ss, worst N (tt 0.60, ff 0.58); stretch 1 us met   | as above   |
+| jitter                | <= 12 ps     | 8.93 ps          | model, ff (tt 8.35, ss 7.42); stretch 10 ps met           | model estimate, as above |
 | monitor_error         | <= 0.25 %    | 0.071 %          | logic, 0.8 to 1.2 GHz, 4 phases                           | logic bench |
-| logic_bench           | 0 checks     | 0                | logic, 50 cases                                           | logic bench |
-| logic_reset           | 0 outputs    | 0                | logic, Icarus, 30 reset lengths and phases                | logic bench |
-| logic_routed, logic_setup, logic_hold, logic_power | | not measured | open: the OpenROAD flow script is not written (`signoff/pending`) | |
+| logic_bench           | 0 checks     | 0                | logic, 58 cases, one listed miss (range_step_ring50)      | logic bench |
+| logic_reset           | 0 outputs    | 0                | logic, Icarus, 30 reset lengths and phases, every address | logic bench |
+| logic_routed          | 0            | 0                | flow, routing and antenna violations                      | stock OpenROAD flow |
+| logic_setup           | >= 0 ns      | +0.136 ns        | flow, worst of the slow and fast corners, 5% derate       | as above   |
+| logic_hold            | >= 0 ns      | +0.098 ns        | flow, as above                                            | as above   |
+| logic_power           | <= 2 mW      | **3.99 mW, not met** | flow, tt, in lock (`signoff/pending`)                 | as above   |
 | stray_recovery        | <= 1 period  | 1                | dividers, ff (tt 0, ss 0), counter started in each unused state at N = 16, 20, 24 | schematic |
 | stray_miscounts       | 0 periods    | 0                | dividers, tt, ss, ff                                      | schematic  |
 | realign_count         | 0 releases   | 0                | dividers, tt, ss, ff, N changed only under reset          | schematic  |
-| output_no_runt        | >= 333 ps    | 415 ps           | outbuf, ff (tt 434, ss 447), out_en across a high phase at 1.2 GHz | schematic |
+| output_no_runt        | >= 333 ps    | 400 ps           | outbuf, ff (tt 403, ss 410), out_en across a high phase at 1.2 GHz | schematic |
+| output_no_runt_fastest | >= 90 %     | 99.0 %           | outbuf_fast, ss (tt 99.7, ff 99.8), out_en within 10 as of the sampling point at 1.81 GHz | schematic |
 | dac_monotonic_corners | >= -0.9 LSB  | -0.18 LSB        | dac, ss (tt -0.12, ff -0.10), every range, 5 points a corner | schematic DAC, extracted ring |
 
-The drawn ring's own configuration, `signoff/ring.toml`, gave SIGNOFF PASS in the same run:
-zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match, the layout
-fault caught by LVS, drawn_range_high (at least 1.2 GHz) 1.389 GHz at ff (tt 1.652, ss 1.400,
-each at its corner's own supply and temperature) on the extracted netlist, and an area of
+The goal total_power_mw (analog and logic power, at most 14 mW) is 9.96 mW. The drawn ring's
+own configuration, `signoff/ring.toml`, gave SIGNOFF PASS in the same run: zero DRC errors
+(the kit's KLayout deck and Magic's full rules), an LVS match, the layout fault caught by LVS,
+drawn_range_high (at least 1.2 GHz) on the extracted netlist at tt, ss and ff, and an area of
 30 982 um2 (213.4 x 145.2 um). Its 12 runs of the ring bench in `signoff/pll.toml` are the
 first four rows above.
 
-Its verdict for `signoff/pll.toml` (signoff 1.6c) was SIGNOFF OPEN: every row above was met
-except the four rows of the OpenROAD flow, which is not written yet, and the three faults were
-caught. The datasheet (`doc/datasheet.rst`) gives the loop figures, power by block, jitter by
-source and the drawn ring's figures.
+The verdict for `signoff/pll.toml` (signoff 1.6c) was SIGNOFF OPEN: every row above was met
+except logic_power, which stands in `signoff/pending` with its attempts, and the three faults
+were caught. `signoff run signoff/pll.toml --release` was started once on this code and
+stopped before its end (section 6), so its verdict is not recorded; with logic_power open it
+cannot pass.
 
-The last five rows are the project's own. Corners: tt 1.80 V 27 C; ss 1.71 V 125 C with high
+The last six rows are the project's own. Corners: tt 1.80 V 27 C; ss 1.71 V 125 C with high
 resistors and capacitors; ff 1.89 V -40 C with low ones. The ring, bias and dac rows also run
 at 1.71 and 1.89 V and at -40 and 125 C at each corner.
 
@@ -77,12 +84,13 @@ transistor loop took 24 to 36 minutes a corner on an idle machine and up to twic
 shared one. Its settling run has the Verilog-A ring and the XSPICE dividers fitted at the
 corner, with the transistor bias, PFD, sense flop and pump, and starts from the preset codes
 with the reference 1 ns late, and runs for 1.6 us; settled error is the largest REF to FB
-edge error of its last 16 cycles. Its lock run is ten reference cycles on transistors alone, started in lock, with
-the reference stepped 1 ns late at the third: every feedback period held exactly N ring
-cycles and every correction had the right sign at every corner. model_agreement is the
-largest difference between the lock run's edge errors after that step and the model's, as a
-share of the step. The spur is read over the lock run's last 4 cycles, which still hold the
-step's tail, so it errs high; the whole transistor runs below gave -51 to -67 dBc.
+edge error of its last 16 cycles. Its lock run is ten reference cycles on transistors alone,
+started in lock, with the reference stepped 1 ns late at the third: every feedback period
+held exactly N ring cycles and every correction had the right sign at every corner.
+model_agreement is the largest difference between the lock run's edge errors after that step
+and the model's, as a share of the step. The spur is read over the lock run's last 4 cycles,
+which still hold the step's tail, so it errs high; the whole transistor runs below gave -51
+to -67 dBc.
 
 ## 2. Ring layout
 
@@ -265,42 +273,43 @@ commit f4d9cc9), and the ring row below is from that run.
 | dividers | **no feedback edge at 2.2 GHz** | all rows met     | all rows met        | all rows met        |
 | outbuf   | 439 ps                       | 426 ps              | 447 ps              | 415 ps              |
 
-At ss_cold the dividers bench's prescaler gave no feedback edge at its 2.2 GHz, with the first
-loop's output gate as well as with this one. The ring's fastest band reaches 1.52 GHz at that
-condition, so this may lie above any frequency the loop can ask for there, but the divider's
-limit at that crossing is not measured yet; it stands in `signoff/pending`
-(crossing_dividers_ss_cold). The detailed results are in `build/crossings/results.md` after
-the target runs.
+At ss_cold the dividers bench's prescaler gave no feedback edge at its 2.2 GHz. The ring's
+fastest band reaches 1.52 GHz there, and a copy of the bench with its timing stretched for
+1.6 GHz, run at ss, 1.71 V, -40 C on 2026-12-21, counted every N from 16 to 24 right (0
+miscounts, divide-by-32 exact). Its count run still counted right at 1.8 GHz and stopped at
+1.9 GHz, where the bench's own clock driver (the kit's inv_2) leaves the prescaler input a
+1.34 V triangle; with the ring's output buffer as the driver it counted right up to 2.2 GHz.
+The outbuf figures in the table above are of the earlier output gate; the present one is
+judged at the fastest band by the row output_no_runt_fastest.
 
 ## 6. Simulation time
 
-The whole of `.ci/run` on a clean clone of commit 504b6b9 (2026-12-21, with an empty HOME)
-took 181 core-minutes (10688 s user and 183 s system, from `/usr/bin/time`) and 40 minutes of
-wall time on 8 cores. On a 2-core machine 181 core-minutes are about 90 minutes of the 120
-that CI allows. The last run on the schematic ring, of commit 07c3f76, took 137: the loop and
-dac benches now run the extracted ring, the settling run is twice as long, and
-`signoff/ring.toml` takes about 1.5 minutes. Folding its parallel fingers (section 2) keeps the
-extracted ring's benches near the schematic's speed; without it the ring bench's tt run had
-not finished after 12 minutes. The table below gives each bench's runs in that sign-off, by the times of
-their run folders (wall minutes).
+The whole of `.ci/run` on a clean clone of commit f522389 (2026-12-21, with an empty HOME)
+ran its pll specification stage in 2252 s of wall time on 8 cores. Its total in core-minutes
+had not been read when this text was written. By the bench times below it is above the 200
+core-minutes that CI allows a 2-core machine: the logic's flow bench alone takes about 27 CPU minutes on one core,
+most of it in two passes of pin access and in detailed routing, and the jitter estimate's
+dividers term adds four ngspice runs a corner to the model bench. The run of commit 504b6b9
+took 181. The table below gives each bench's runs in this sign-off, by the times of their run
+folders (wall minutes).
 
 | Bench       | Runs | Wall minutes, all runs | Longest run  | Time-out |
 |-------------|------|------------------------|--------------|----------|
-| dac         | 13   | 54.7                   | 15.5 (ff)    | 40       |
-| loop        | 3    | 49.5                   | 18.9 (ff)    | 60       |
-| dividers    | 3    | 18.7                   | 7.0 (ff)     | 30       |
-| model       | 3    | 13.0                   | 4.6 (tt)     | 20       |
-| ring        | 12   | 11.9                   | 1.0          | 15       |
-| power       | 1    | 6.8                    | 6.8 (tt)     | 20       |
-| detector    | 23   | 5.4                    | 0.5          | 30       |
-| outbuf      | 3    | 3.3                    | 1.2          | 30       |
-| bias, logic | 4    | 0.5                    | 0.3          | 30, 10   |
+| loop        | 3    | 52.5                   | 20.0 (ff)    | 60       |
+| dac         | 13   | 39.6                   | 7.9 (tt)     | 40       |
+| model       | 3    | 30.2                   | 12.9 (ff)    | 40       |
+| flow        | 1    | 26.2 (1569 s of CPU)   | 26.2         | 90       |
+| dividers    | 3    | 17.3                   | 6.5 (ff)     | 30       |
+| ring        | 12   | 10.2                   | 0.9          | 15       |
+| outbuf_fast | 3    | 9.9                    | 3.5 (ss)     | 30       |
+| power       | 1    | 7.2                    | 7.2 (tt)     | 20       |
+| detector    | 23   | 5.7                    | 0.5          | 30       |
+| outbuf      | 3    | 3.9                    | 1.4 (ss)     | 30       |
+| bias, logic | 4    | 0.6                    | 0.4          | 30, 10   |
 
-The faults of `signoff/pll.toml` reran their rows (bias at three corners, the logic bench, the
-model at three corners) in 513 s of wall time, the layout fault took 3 s, and pytest took
-81 s. The dac bench is the slowest per run, because signoff's ngbehavior=hsa makes the bias's
-VGS/R loop step gmin at every cold DC point (`signoff/pending`, dac_bench_time); its longest
-run, 15.5 minutes, is within half of its 40-minute time-out.
+The dac bench is the slowest per run, because signoff's ngbehavior=hsa solves every DC point
+cold and the bias's VGS/R core steps gmin at every point at 1.71 V, -40 C (`signoff/pending`,
+dac_bench_time).
 
 ## 7. Layout of the repository
 
