@@ -23,10 +23,7 @@ holds them through the dropout and only has to settle its phase when the referen
 
 ## 1. Results
 
-All figures come from the sign-off that `.ci/run` made on a clean clone of commit f522389 on
-2026-12-21 (section 6); the Source column says which come from the extracted ring. The
-datasheet (`doc/datasheet.rst`) gives every row per corner with its source, the loop's
-bandwidth and phase margin, power by block, jitter by source, the register map and the area.
+Every figure is from the clean-clone `.ci/run` of commit f522389 on 2026-12-21 (section 6).
 
 | Row                   | Limit        | Figure (worst)   | Bench and condition of the worst value (others)           | Source     |
 |-----------------------|--------------|------------------|-----------------------------------------------------------|------------|
@@ -61,6 +58,10 @@ bandwidth and phase margin, power by block, jitter by source, the register map a
 | output_no_runt        | >= 333 ps    | 400 ps           | outbuf, ff (tt 403, ss 410), out_en across a high phase at 1.2 GHz | schematic |
 | output_no_runt_fastest | >= 90 %     | 99.0 %           | outbuf_fast, ss (tt 99.7, ff 99.8), out_en within 10 as of the sampling point at 1.81 GHz | schematic |
 | dac_monotonic_corners | >= -0.9 LSB  | -0.18 LSB        | dac, ss (tt -0.12, ff -0.10), every range, 5 points a corner | schematic DAC, extracted ring |
+
+The Source column says which figures come from the extracted ring. The datasheet
+(`doc/datasheet.rst`) gives every row per corner with its source, the loop's bandwidth and
+phase margin, power by block, jitter by source, the register map and the area.
 
 The goal total_power_mw (analog and logic power, at most 14 mW) is 9.96 mW. The drawn ring's
 own configuration, `signoff/ring.toml`, gave SIGNOFF PASS in the same run: zero DRC errors
