@@ -555,7 +555,7 @@ or two-flop synchronisers. The sense flop's input is a half-cycle path to the fa
 edge, with 7 ns of the 10 ns given to the sense flop. The flow bench's figures are in the
 electrical characteristics (section 6) and in the table below.
 
-The table below gives the flow bench's figures from the sign-off run of commit c83aef9.
+The table below gives the flow bench's figures from the clean-clone sign-off of commit f522389.
 
 .. list-table::
    :header-rows: 1
