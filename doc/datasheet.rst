@@ -580,7 +580,7 @@ The table below gives the flow bench's figures from the clean-clone sign-off of 
      - 6660 cells, 75 535 um2
      -
    * - Flow run time, one core
-     - 27 CPU minutes
+     - 26 CPU minutes (1569 s)
      -
 
 Power is a vectorless estimate at the typical corner with REF, FB and the gated reference at
