@@ -54,7 +54,9 @@ layout:
 layout-png: layout
 	$${PYTHON_EXE:-python3} tools/layout_png.py build/gds/ring.gds doc/ring_layout.png 900
 
+# the datasheet generator refuses a run whose recorded sources differ from the checkout's
 signoff:
+	$(PYTHON) tools/sources.py build/signoff/sources.txt
 	$(SIGNOFF) run signoff/ring.toml
 	$(SIGNOFF) run $(CONFIG)
 

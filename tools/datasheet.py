@@ -11,13 +11,15 @@ import hashlib
 import json
 import math
 import re
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import sources  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 CONFIGURATIONS = ("pll", "ring")
@@ -726,19 +728,21 @@ def paragraph(text):
 
 
 def run_name(run, root, given):
+    """The run's name; a run whose record of its sources differs from the checkout's is refused."""
+    try:
+        head, state, recorded = sources.read(run / "sources.txt")
+        changed = sources.differences(recorded, sources.digests(root))
+    except sources.SourcesError as error:
+        raise DatasheetError(str(error)) from None
+    if changed:
+        shown = ", ".join(changed[:5]) + (f" and {len(changed) - 5} more" if len(changed) > 5 else "")
+        raise DatasheetError(f"{run} was made on other sources than the checkout at {root}: {shown}")
     if given:
         return given
     report = run / "pll" / "report.json"
     day = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc).date().isoformat()
-    try:
-        commit = subprocess.run(["git", "-C", str(root), "log", "-1", "--format=%h"], capture_output=True,
-                                text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        raise DatasheetError(f"{root} is not a git checkout, so the run cannot be named; give --run") from None
-    state = "with local changes" if dirty else "clean"
-    return f"the whole sign-off of commit {commit} ({state} working tree), finished {day}"
+    words = "clean" if state == "clean" else "with local changes"
+    return f"the whole sign-off of commit {head} ({words} working tree), finished {day}"
 
 
 def render(run, root, configurations, label, command):

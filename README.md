@@ -10,15 +10,17 @@ ratio are digital state, which is what makes relock after a reference dropout fa
 holds them through the dropout and only has to settle its phase when the reference returns.
 
 ```
- ref_clk ──┬──────────────────────────────► logic (REF domain) ──► range, band, code, park, fb_rst, N
-           │                                     ▲ early (captured on REF fall)      │
-           └─► PFD ─┬─► sense flop ──────────────┘                                   │
-               ▲    └─► CP ─► Rp ║ Cr ─► vctrl ─┐                                    ▼
-               │                                ├─► ring ◄── DAC ◄── code
-               │            bias ─► RC ─► iring ┘   │ ▲ band, range
-               │                                    ├──────► outbuf ──► clk_out
-               └─ retime(ring) ◄ retime(pre) ◄ counters ◄ 4/5 prescaler ◄┤
-                                                                └─► div32 ──► monitor
+ ref_clk ──┬─────────────────────────────────────► logic (REF domain) ──► range, band, code, park, fb_rst, N, ref_en
+           │                                        ▲ ref_gated   ▲ early (captured on REF fall)   │
+           │      ┌──────────┐ ─────────────────────┘             │                                │
+           └────► │ ref gate │  ref_pfd ┌─────┐                   │                                │
+       ref_en ──► │ and twin │ ───────► │ PFD │ ─┬─► sense flop ──┘                                │
+          fb ───► │          │ ───────► │     │  └─► CP ─► Rp ║ Cr ─► vctrl ─┐                      ▼
+          ▲       └──────────┘  fb_pfd  └─────┘                             ├─► ring ◄── DAC ◄── code
+          │                                   bias ─► RC ─► iring ──────────┘   │ ▲ band, range
+          │                                                                     ├──────► outbuf ──► clk_out
+          └─ retime(ring) ◄ retime(pre) ◄ counters ◄ 4/5 prescaler ◄────────────┤
+             fb also feeds the search counter and loss detector (FB domain)     └─► div32 ──► monitor (MON domain)
 ```
 
 ## 1. Results
