@@ -4,7 +4,7 @@
 
 module logic_driver (
     input  logic [9:0]  drive,
-    output logic [30:0] levels
+    output logic [32:0] levels
 );
 
     localparam logic [3:0] ADDRESS_N      = 4'd0;
@@ -69,9 +69,8 @@ module logic_driver (
     pll_logic logic_top (.*);
 
     // The state is read through the status register, which the N write
-    // borrows for one cycle in BIAS. The model's divider counts prescaler
-    // edges, so S must stay 0.
-    assign levels = {code, band, range, park, fb_rst, p, s == 3'd0, fast, pd_n, out_en, mon_rst,
+    // borrows for one cycle in BIAS.
+    assign levels = {code, band, range, park, fb_rst, p, s, fast, pd_n, out_en, mon_rst,
                      lock, ref_lost, fail, we ? 4'd0 : rdata[3:0]};
 
 endmodule

@@ -23,12 +23,17 @@ LOCK_WINDOW    = 100e-12
 LOCK_CYCLES    = 16
 DROPOUT        = 10e-6
 PRESCALE       = 4
+MONITOR        = 32
+N_MIN          = 16
+N_MAX          = 24
 VDD_MODEL      = 1.8
 
 # delays of the model's digital parts, every one set
 GATE           = 1e-12
 COSIM_DELAY    = 300e-12   # clock to output of the logic and its buffers, after the REF edge has left the PFD
 HOLD_EDGE      = 1e-12
+MOD_EDGE       = 1e-12
+LANDING        = 0.2e-12   # ring's time step past each output edge
 LEVEL_EDGE     = 100e-12
 HOLD_MARGIN    = 0.05      # prescaler cycles between the held phase and an output edge
 PUMP_EDGE      = 5e-12
@@ -43,7 +48,7 @@ KEYS = ("f_ref_hz", "n", "icp_up_a", "icp_dn_a", "rp_ohm", "cr_f", "kv_per_v", "
 CORE_OUTPUTS  = ([f"code{bit}" for bit in range(7, -1, -1)] + [f"band{bit}" for bit in range(3, -1, -1)]
                  + ["range1", "range0", "park", "fb_rst", "p2", "p1", "p0", "s2", "s1", "s0", "fast"])
 LOGIC_OUTPUTS = ([f"code{bit}" for bit in range(7, -1, -1)] + [f"band{bit}" for bit in range(3, -1, -1)]
-                 + ["range1", "range0", "park", "fb_rst", "p2", "p1", "p0", "s_zero", "fast", "pd_n", "out_en",
+                 + ["range1", "range0", "park", "fb_rst", "p2", "p1", "p0", "s2", "s1", "s0", "fast", "pd_n", "out_en",
                     "mon_rst", "lock", "ref_lost", "fail", "state3", "state2", "state1", "state0"])
 RTL_SOURCES   = ("loop_core.sv", "integral_path.sv", "sign_capture.sv", "divider_ratio.sv")
 
@@ -193,26 +198,44 @@ def source_file(path, rises):
 # -----------------------------------------------------------------------------
 # Realignment
 # -----------------------------------------------------------------------------
+def program_swallow(n):
+    """P and S of a ratio: N = 4 P + S ring cycles, P prescaler cycles of which the first S are of 5."""
+    if not (isinstance(n, (int, np.integer)) and N_MIN <= n <= N_MAX):
+        raise ModelError(f"the dividers take N from {N_MIN} to {N_MAX}, not {n!r}")
+    return int(n) // PRESCALE, int(n) % PRESCALE
+
+
+def cycle_lengths(n):
+    """Ring cycles in each prescaler cycle of a feedback period, first to last."""
+    program, swallow = program_swallow(n)
+    return [PRESCALE + 1 if cycle < swallow else PRESCALE for cycle in range(program)]
+
+
 def realignment(values, n):
     """Divider restart (hot flop, prescaler phase, release delay) for the first error realign_error_s.
 
     The REF edge that releases fb_rst reaches the ring's hold COSIM_DELAY + GATE + HOLD_EDGE / 2
-    later. At the lock frequency the first feedback edge then comes N - 4 (hot + phase) ring
-    cycles plus the divider latency and the release delay after that. The held phase keeps
-    HOLD_MARGIN from the output's edges, so the held output is clearly high or low.
+    later. The first feedback edge should then come N ring cycles less that lead, plus the
+    divider latency. The lead is taken out of the period's first prescaler cycles, 5 ring
+    cycles each while the swallow count runs and 4 after, as the held hot flop and the held
+    phase of its cycle; any surplus is a release delay. The held phase keeps HOLD_MARGIN from
+    the output's edges, so the held output is clearly high or low.
     """
-    prescaled = PRESCALE / (n * F_REF)
-    lead = COSIM_DELAY + GATE + HOLD_EDGE / 2 + values["divider_latency_s"] - values["realign_error_s"]
-    cycles = lead / prescaled
+    ring = 1 / (n * F_REF)
+    lengths = cycle_lengths(n)
+    lead = (COSIM_DELAY + GATE + HOLD_EDGE / 2 + values["divider_latency_s"] - values["realign_error_s"]) / ring
+    starts = np.concatenate([[0], np.cumsum(lengths)])
+
+    # the lead in prescaler cycles
+    inside = min(max(int(np.searchsorted(starts, lead, side="right")) - 1, 0), len(lengths) - 1)
+    cycles = inside + (lead - starts[inside]) / lengths[inside]
     hot = max(0, int(math.floor(cycles + HOLD_MARGIN)))
-    phase = cycles - hot
-    release = 0.0
-    if phase < HOLD_MARGIN:
-        release, phase = (HOLD_MARGIN - phase) * prescaled, HOLD_MARGIN
-    if abs(phase - 0.5) < HOLD_MARGIN:
-        release, phase = release + (0.5 + HOLD_MARGIN - phase) * prescaled, 0.5 + HOLD_MARGIN
-    if hot >= n // PRESCALE - 1:
+    if hot >= len(lengths) - 1:
         raise ModelError(f"realignment error {values['realign_error_s']:g} s is beyond the divider's reach")
+    phase = float(max(cycles - hot, HOLD_MARGIN))
+    if abs(phase - 0.5) < HOLD_MARGIN:
+        phase = 0.5 + HOLD_MARGIN
+    release = max(0.0, float(starts[hot] + phase * lengths[hot] - lead) * ring)
     return hot, phase, release
 
 
@@ -230,7 +253,7 @@ def ring_lines(values, phase, release, bias_source):
     ring = (f"f0={values['ring_f0_hz']:.9g} range_ratio={values['ring_range_ratio']:.9g} "
             f"band_c={values['ring_band_c']:.9g} dac_span={values['ring_dac_span']:.9g} "
             f"dac_slope={values['ring_dac_band_slope']:.9g} delay={values['ring_delay_s']:.9g} kv={values['kv_per_v']:.9g} "
-            f"prescale={PRESCALE} hold_phase={phase:.9g} high={VDD_MODEL}")
+            f"prescale={PRESCALE} monitor={MONITOR} hold_phase={phase:.9g} high={VDD_MODEL} landing={LANDING:g}")
     lines = [
         "* -----------------------------------------------------------------------------",
         "* Ring",
@@ -245,6 +268,9 @@ def ring_lines(values, phase, release, bias_source):
         "ahold [hold_d] [hold] hold",
         digital_model("hold", "dac_bridge", out_low=0.0, out_high=1.0, out_undef=0.0, input_load=1e-15,
                       t_rise=HOLD_EDGE, t_fall=HOLD_EDGE),
+        "amodulus [mod_d] [mod] modulus",
+        digital_model("modulus", "dac_bridge", out_low=0.0, out_high=1.0, out_undef=0.0, input_load=1e-15,
+                      t_rise=MOD_EDGE, t_fall=MOD_EDGE),
     ]
     if bias_source:
         lines += [f"abias [{bias_source}] [bias] bias",
@@ -254,9 +280,9 @@ def ring_lines(values, phase, release, bias_source):
         lines += ["vbias bias 0 1"]
     lines += [
         f".model ring ring_model {ring}",
-        "nring pre vctrl vref hold bias c7 c6 c5 c4 c3 c2 c1 c0 b3 b2 b1 b0 r1 r0 ring",
+        "nring pre mon vctrl vref hold bias mod c7 c6 c5 c4 c3 c2 c1 c0 b3 b2 b1 b0 r1 r0 ring",
         f"cring_input vctrl 0 {RING_INPUT_F:g}",
-        "apre [pre] [pre_d] edge",
+        "apre [pre mon] [pre_d mon_d] edge",
         digital_model("edge", "adc_bridge", in_low=VDD_MODEL / 2, in_high=VDD_MODEL / 2, rise_delay=GATE,
                       fall_delay=GATE),
         "",
@@ -264,8 +290,23 @@ def ring_lines(values, phase, release, bias_source):
     return lines
 
 
+# mod switches SWITCH_UP after the ring's phase crosses a prescaler edge (edge
+# bridge, hot flop, swallow gate, mod gate). The cycle that mod enters runs
+# SWITCH_UP / 4 short, so mod falls SWITCH_UP / 4 later, and the cycle it leaves
+# runs SWITCH_DOWN / 5 long by as much: each feedback period keeps N ring cycles.
+# The rate steps on the first time step after mod's breakpoint, which ngspice
+# takes in backward Euler; within MOD_EDGE / 2 if not. So a period errs by the
+# landing time plus MOD_EDGE / 2 over 20, 0.035 ps at most.
+SWITCH_UP   = 5 * GATE
+SWITCH_DOWN = SWITCH_UP * (PRESCALE + 1) / PRESCALE
+
+
 def divider_lines(values, hot):
-    """Feedback divider on prescaler edges with P from p2..p0, realigned by fb_rst; monitor divider."""
+    """Pulse-swallow divider: one hot flop a prescaler cycle, wrapping after P of them, mod high in the first S.
+
+    P comes from p2..p0 and S from s2..s0; fb_rst sets the hot flop that gives the first error
+    and clears the others, so both counts restart together.
+    """
     latency_buffer = values["divider_latency_s"] - 3 * GATE
     if latency_buffer < GATE:
         raise ModelError(f"divider latency {values['divider_latency_s']:g} s is below the model's own gate delays")
@@ -273,8 +314,9 @@ def divider_lines(values, hot):
         "* -----------------------------------------------------------------------------",
         "* Feedback divider",
         "* -----------------------------------------------------------------------------",
-        "* One hot flop a prescaler edge, wrapping after P of them; fb rises as the hot",
-        "* flop wraps. The realignment sets the hot flop that gives the first error.",
+        "* Program count: one hot flop a prescaler edge, wrapping after P of them; fb",
+        "* rises as the hot flop wraps. The realignment sets the hot flop that gives",
+        "* the first error.",
         "aselect4 [p2_d ~p1_d ~p0_d] select4 select",
         "aselect5 [p2_d ~p1_d p0_d] select5 select",
         "aselect6 [p2_d p1_d ~p0_d] select6 select",
@@ -285,6 +327,24 @@ def divider_lines(values, hot):
         digital_model("wrap", "d_and", rise_delay=GATE / 10, fall_delay=GATE / 10, input_load=1e-15),
         "awrap [wrap4 wrap5 wrap6] wrap anyof",
         digital_model("anyof", "d_or", rise_delay=GATE / 10, fall_delay=GATE / 10, input_load=1e-15),
+        "",
+        "* Swallow count: mod is high in the first S prescaler cycles of each period,",
+        "* those of hot0 to hot(S-1), so the prescaler divides by 5 in them.",
+        "aswallow1 [s2_d s1_d s0_d] swallow1 anyof",
+        "aswallow2 [s2_d s1_d] swallow2 anyof",
+        "aswallow3_odd [s1_d s0_d] swallow3_odd swallow",
+        "aswallow3 [s2_d swallow3_odd] swallow3 anyof",
+        "aswallow4 s2_d swallow4 swallow_copy",
+        digital_model("swallow_copy", "d_buffer", rise_delay=GATE, fall_delay=GATE, input_load=1e-15),
+    ]
+    for flop in range(4):
+        lines.append(f"amod{flop} [hot{flop} swallow{flop + 1}] mod{flop} swallow")
+    lines += [
+        digital_model("swallow", "d_and", rise_delay=GATE, fall_delay=GATE, input_load=1e-15),
+        "amod_any [mod0 mod1 mod2 mod3] mod_d modulus_gate",
+        digital_model("modulus_gate", "d_or", rise_delay=SWITCH_UP - 4 * GATE, fall_delay=SWITCH_DOWN - 4 * GATE,
+                      input_load=1e-15),
+        "",
     ]
     for flop in range(6):
         data = "wrap" if flop == 0 else f"hot{flop - 1}"
@@ -296,9 +356,6 @@ def divider_lines(values, hot):
                       fall_delay=GATE, data_load=1e-15, clk_load=1e-15, set_load=1e-15, reset_load=1e-15),
         "alatency fb_raw fb_d latency",
         digital_model("latency", "d_buffer", rise_delay=latency_buffer, fall_delay=latency_buffer, input_load=1e-15),
-        "amonitor pre_d mon_d monitor",
-        digital_model("monitor", "d_fdiv", div_factor=32 // PRESCALE, high_cycles=32 // PRESCALE // 2, i_count=0,
-                      rise_delay=GATE, fall_delay=GATE, freq_in_load=1e-15),
         "",
     ]
     return lines
@@ -367,8 +424,7 @@ def loop_deck(values, n, driver, settings, analog=None):
     `analog` replaces the behavioural detector and pump with lines that connect ref_d, fb_d,
     fb_rst_d and park_d to transistor blocks and return early_d.
     """
-    if n % PRESCALE or not 16 <= n <= 24:
-        raise ModelError(f"the model's divider counts prescaler edges, so N must be 16, 20 or 24, not {n}")
+    program_swallow(n)
     outputs = CORE_OUTPUTS if driver == "core_driver" else LOGIC_OUTPUTS
     hot, phase, release = realignment(values, n)
     inputs = ["ref_d", "rst_d", "early_d"] + (["fb_d", "mon_d"] if driver == "logic_driver" else [])
@@ -430,7 +486,7 @@ def simulate(folder, name, lines, stop, probes, saves=("v(vctrl)",)):
     return data
 
 
-def run_model(folder, name, values, n, driver, settings, rises, stop):
+def run_model(folder, name, values, n, driver, settings, rises, stop, extra_probes=()):
     """Write the reference and the loop deck, run it, and return its data."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -438,9 +494,9 @@ def run_model(folder, name, values, n, driver, settings, rises, stop):
     probes = ["ref", "fb", "fb_rst", "park", "early", "up", "dn"] + [f"code{bit}" for bit in range(7, -1, -1)] \
         + [f"band{bit}" for bit in range(3, -1, -1)] + ["range1", "range0"]
     if driver == "logic_driver":
-        probes += ["lock", "ref_lost", "fail", "state3", "state2", "state1", "state0", "s_zero"]
+        probes += ["lock", "ref_lost", "fail", "state3", "state2", "state1", "state0", "p2", "p1", "p0", "s2", "s1", "s0"]
     lines, _, _, _ = loop_deck(values, n, driver, settings)
-    return simulate(folder, name, lines, stop, probes)
+    return simulate(folder, name, lines, stop, probes + list(extra_probes))
 
 
 # -----------------------------------------------------------------------------
@@ -586,8 +642,9 @@ def lock_figures(folder, params, n, built=False):
     stop = back + RELOCK_SPAN
     rises = reference_edges(stop, drop_from=DROP_AT, drop_until=back)
     data = run_model(folder, f"lock_n{n}", values, n, "logic_driver", n_settings(n), rises, stop)
-    if word(data, ["s_zero"], [stop - PERIOD])[0] != 1:
-        raise ModelError(f"the logic left S at a nonzero value at N = {n}")
+    ratio = (int(word(data, ["p2", "p1", "p0"], [stop - PERIOD])[0]), int(word(data, ["s2", "s1", "s0"], [stop - PERIOD])[0]))
+    if ratio != program_swallow(n):
+        raise ModelError(f"the logic set P = {ratio[0]} and S = {ratio[1]} for N = {n}")
 
     ref_edges = clock_edges(data, "ref")
     fb_edges = clock_edges(data, "fb")

@@ -6,12 +6,12 @@
 // a control bit read as a level from 0 to 1
 `define LEVEL(x) min(max(x, 0.0), 1.0)
 
-module ring_model(out, vctrl, vref, hold, bias, c7, c6, c5, c4, c3, c2, c1, c0,
+module ring_model(out, mon, vctrl, vref, hold, bias, mod, c7, c6, c5, c4, c3, c2, c1, c0,
                   b3, b2, b1, b0, r1, r0);
-    output out;
-    input  vctrl, vref, hold, bias, c7, c6, c5, c4, c3, c2, c1, c0, b3, b2, b1, b0, r1, r0;
-    electrical out, vctrl, vref, hold, bias, c7, c6, c5, c4, c3, c2, c1, c0, b3, b2, b1, b0, r1, r0;
-    electrical phase;
+    output out, mon;
+    input  vctrl, vref, hold, bias, mod, c7, c6, c5, c4, c3, c2, c1, c0, b3, b2, b1, b0, r1, r0;
+    electrical out, mon, vctrl, vref, hold, bias, mod, c7, c6, c5, c4, c3, c2, c1, c0, b3, b2, b1, b0, r1, r0;
+    electrical phase, phase_mon;
 
     // -------------------------------------------------------------------------
     // Law and output
@@ -24,6 +24,7 @@ module ring_model(out, vctrl, vref, hold, bias, c7, c6, c5, c4, c3, c2, c1, c0,
     parameter real delay       = 0;
     parameter real kv          = 0.5;
     parameter real prescale    = 4;
+    parameter real monitor     = 32;
     parameter real hold_phase  = 0;
     parameter real high        = 1.8;
     parameter real sharpness   = 8;
@@ -33,7 +34,7 @@ module ring_model(out, vctrl, vref, hold, bias, c7, c6, c5, c4, c3, c2, c1, c0,
     parameter real scale       = 1e-12;
     parameter real hold_rate   = 1e12;
 
-    real code, band, trim, base, drive, pull, f, cycles, next_edge;
+    real code, band, trim, base, drive, pull, f, cycles, next_edge, swallow, settle, monitor_drive;
 
     analog begin
         code  = 128 * `LEVEL(V(c7)) + 64 * `LEVEL(V(c6)) + 32 * `LEVEL(V(c5)) + 16 * `LEVEL(V(c4))
@@ -46,21 +47,39 @@ module ring_model(out, vctrl, vref, hold, bias, c7, c6, c5, c4, c3, c2, c1, c0,
         if (f < 0)
             f = 0;
 
+        // The output is the prescaler's: a cycle of prescale ring cycles, or
+        // prescale + 1 while mod is high. The rate is linear in the level of
+        // mod, so a ramp acts as a step at its middle.
+        swallow = `LEVEL(V(mod));
+        drive   = f * ((1 - swallow) / prescale + swallow / (prescale + 1));
+
         // While hold is high, and at the operating point, the phase is held at
         // hold_phase, as the prescaler restarts when the divider is released.
-        drive = f / prescale;
         pull  = ($abstime > 0) ? `LEVEL(V(hold)) : 1;
         I(phase) <+ scale * (ddt(V(phase)) - (1 - pull) * drive + pull * hold_rate * (V(phase) - hold_phase))
                   + 1e-6 * scale * V(phase);
 
         V(out) <+ 0.5 * high * (1 + tanh(sharpness * sin(6.283185307179586 * V(phase))));
 
+        // Monitor divider on the ring itself, free from the hold and the
+        // swallow. Its edges land on any step: it only counts cycles.
+        settle        = ($abstime > 0) ? 0 : 1;
+        monitor_drive = f / monitor;
+        I(phase_mon) <+ scale * (ddt(V(phase_mon)) - (1 - settle) * monitor_drive + settle * hold_rate * V(phase_mon))
+                      + 1e-6 * scale * V(phase_mon);
+
+        V(mon) <+ 0.5 * high * (1 + tanh(sharpness * sin(6.283185307179586 * V(phase_mon))));
+
         // A step lands just past each rising edge, so the bridge that reads the
-        // output places the edge within the landing time.
-        cycles = floor(V(phase)) + 1 - V(phase);
+        // output places the edge within the landing time. One also lands in
+        // each low half, so that no step passes over a falling edge unseen.
+        next_edge = 1e-6;
         if (drive > 0 && pull < 0.5) begin
+            cycles = floor(V(phase)) + 1 - V(phase);
+            if (cycles > 0.25)
+                cycles = cycles - 0.25;
             next_edge = cycles / drive;
-            $bound_step(next_edge + landing);
         end
+        $bound_step(next_edge + landing);
     end
 endmodule

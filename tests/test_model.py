@@ -47,19 +47,25 @@ def bus(prefix, value, width):
 # -----------------------------------------------------------------------------
 # Ring law
 # -----------------------------------------------------------------------------
-@pytest.mark.parametrize("ring_range, band, code, offset, slope, delay",
-                         [(2, 5, 200, 0.10, 0.0, 0.0), (0, 12, 17, -0.05, 0.0, 0.0), (3, 9, 90, 0.03, 0.04, 60e-12)])
-def test_ring_runs_at_the_law(folder, ring_range, band, code, offset, slope, delay):
+@pytest.mark.parametrize("ring_range, band, code, offset, slope, delay, swallow",
+                         [(2, 5, 200, 0.10, 0.0, 0.0, 0), (0, 12, 17, -0.05, 0.0, 0.0, 1),
+                          (3, 9, 90, 0.03, 0.04, 60e-12, 0)])
+def test_ring_runs_at_the_law(folder, ring_range, band, code, offset, slope, delay, swallow):
     values = loop.checked(dict(PARAMS, ring_dac_band_slope=slope, ring_delay_s=delay))
     lines = ["* ring alone", *loop.constant_lines(),
              *copies(bus("code", code, 8) + bus("band", band, 4) + bus("range", ring_range, 2)
-                     + [("park_d", 0), ("fb_rst_d", 0)]),
+                     + [("park_d", 0), ("fb_rst_d", 0), ("mod_d", swallow)]),
              *loop.ring_lines(values, 0.0, 0.0, None),
              "vvref vref 0 0.9", f"vcontrol vctrl vref {offset}"]
-    data = loop.simulate(folder, f"ring_{code}", lines, 300e-9, ["pre"])
-    rises = loop.clock_edges(data, "pre")
-    measured = loop.PRESCALE / np.mean(np.diff(rises[rises > 20e-9]))
+    data = loop.simulate(folder, f"ring_{code}", lines, 300e-9, ["pre", "mon"])
     expected = loop.ring_frequency(values, ring_range, band, code, offset)
+
+    # the prescaler's output at a quarter, or a fifth with mod high; the monitor's at 1/32
+    rises = loop.clock_edges(data, "pre")
+    measured = (loop.PRESCALE + swallow) / np.mean(np.diff(rises[rises > 20e-9]))
+    assert abs(measured / expected - 1) < 1e-3
+    rises = loop.clock_edges(data, "mon")
+    measured = loop.MONITOR * (rises.size - 1) / (rises[-1] - rises[0])
     assert abs(measured / expected - 1) < 1e-3
 
 
@@ -78,15 +84,33 @@ def test_law_moves_each_way():
 # -----------------------------------------------------------------------------
 # Divider and realignment
 # -----------------------------------------------------------------------------
-# the last two put the held prescaler phase on its rising and its falling edge
-@pytest.mark.parametrize("n, realign_error", [(16, 0.6e-9), (24, 1.1015e-9), (20, -0.8985e-9)])
-def test_divider_divides_by_n_and_realigns(core_folder, n, realign_error):
+def test_program_and_swallow_counts():
+    assert loop.program_swallow(17) == (4, 1) and loop.cycle_lengths(17) == [5, 4, 4, 4]
+    assert loop.program_swallow(23) == (5, 3) and loop.cycle_lengths(23) == [5, 5, 5, 4, 4]
+    assert loop.program_swallow(24) == (6, 0) and sum(loop.cycle_lengths(24)) == 24
+    for n in (15, 25, 20.0, "20"):
+        with pytest.raises(loop.ModelError):
+            loop.program_swallow(n)
+
+
+def parked_run(folder, n, realign_error, probes=()):
     values = loop.checked(dict(PARAMS, n=n, realign_error_s=realign_error))
     preset = loop.preset_for(values, n)
     frequency = loop.ring_frequency(values, preset[2], preset[1], preset[0])
     rises = loop.reference_edges(0.6e-6)
-    data = loop.run_model(core_folder, f"parked_{n}", values, n, "core_driver",
-                          loop.core_settings(preset, n, 7, parked=True), rises, 0.6e-6)
+    data = loop.run_model(folder, f"parked_{n}", values, n, "core_driver",
+                          loop.core_settings(preset, n, 7, parked=True), rises, 0.6e-6, extra_probes=probes)
+    return data, frequency
+
+
+# The FB period is N ring periods within 0.02 ps (1e-6 of 20 ns): a swapped P and S, a
+# wrong modulus or a mod switch without its compensation (0.3 ps a period) fails. The
+# last two put the held prescaler phase on its rising and its falling edge; 17 and 23
+# restart the swallow count with the first cycle of 5 held.
+@pytest.mark.parametrize("n, realign_error", [(16, 0.6e-9), (17, 0.6e-9), (23, 0.6e-9), (24, 1.1015e-9),
+                                              (20, -0.8985e-9)])
+def test_divider_divides_by_n_and_realigns(core_folder, n, realign_error):
+    data, frequency = parked_run(core_folder, n, realign_error)
     feedback = loop.clock_edges(data, "fb")
     assert np.allclose(np.diff(feedback), n / frequency, rtol=1e-6, atol=0)
 
@@ -97,17 +121,42 @@ def test_divider_divides_by_n_and_realigns(core_folder, n, realign_error):
     assert feedback[0] - first == pytest.approx(expected, abs=2e-12)
 
 
-def test_realignment_reaches_both_ways():
-    late = loop.realignment(loop.checked(dict(PARAMS, realign_error_s=3e-9)), 20)
-    early = loop.realignment(loop.checked(dict(PARAMS, realign_error_s=-2.5e-9)), 20)
+def test_modulus_switch_lands_as_stated(core_folder):
+    """At N = 23 the prescaler's cycles are 5 5 5 4 4 ring cycles, the first short and the
+    fourth long by a quarter of the switch delay, each within 0.02 ps; the switch delay is
+    SWITCH_UP and the ring's landing past the edge."""
+    data, frequency = parked_run(core_folder, 23, 0.6e-9, probes=["pre"])
+    ring = 1 / frequency
+    feedback = loop.clock_edges(data, "fb")
+    prescaler = loop.clock_edges(data, "pre")
+    # the prescaler edge that starts a period leads fb by the divider latency
+    start = prescaler[np.argmin(np.abs(prescaler - (feedback[2] - PARAMS["divider_latency_s"])))]
+    cycles = np.diff(prescaler[(prescaler >= start - 1e-12)][:6])
+    expected = np.array([5 * ring - (loop.SWITCH_UP + loop.LANDING) / 4, 5 * ring, 5 * ring,
+                         4 * ring + (loop.SWITCH_DOWN + loop.LANDING) / 5, 4 * ring])
+    assert loop.SWITCH_DOWN / 5 == pytest.approx(loop.SWITCH_UP / 4)
+    assert np.max(np.abs(cycles - expected)) < 0.02e-12
+
+
+@pytest.mark.parametrize("n", [20, 23])
+def test_realignment_reaches_both_ways(n):
+    late = loop.realignment(loop.checked(dict(PARAMS, realign_error_s=3e-9)), n)
+    early = loop.realignment(loop.checked(dict(PARAMS, realign_error_s=-2.5e-9)), n)
     path = loop.COSIM_DELAY + loop.GATE + loop.HOLD_EDGE / 2 + PARAMS["divider_latency_s"]
     margin = loop.HOLD_MARGIN
-    assert late[:2] == (0, margin) and late[2] == pytest.approx(3e-9 - path + 4 * margin * 1e-9)
-    assert early[2] == 0.0 and 4 * (early[0] + early[1]) * 1e-9 == pytest.approx(path + 2.5e-9)
-    for error in np.linspace(-3e-9, 3e-9, 61):
-        hot, phase, release = loop.realignment(loop.checked(dict(PARAMS, realign_error_s=error)), 20)
+    ring = 1 / (n * loop.F_REF)
+    first = loop.cycle_lengths(n)[0]
+    assert late[:2] == (0, margin) and late[2] == pytest.approx(3e-9 - path + first * margin * ring)
+    assert early[2] == 0.0 and first * (early[0] + early[1]) * ring == pytest.approx(path + 2.5e-9)
+    starts = np.concatenate([[0], np.cumsum(loop.cycle_lengths(n))])
+    held = []
+    for error in np.linspace(-6e-9, 3e-9, 91):
+        hot, phase, release = loop.realignment(loop.checked(dict(PARAMS, realign_error_s=error)), n)
         assert margin <= phase <= 1 - margin and abs(phase - 0.5) >= margin
-        assert 4e-9 * (hot + phase) - release == pytest.approx(path - error)
+        length = loop.cycle_lengths(n)[hot]
+        assert (starts[hot] + phase * length) * ring - release == pytest.approx(path - error)
+        held.append(hot)
+    assert max(held) >= 1
 
 
 # -----------------------------------------------------------------------------
@@ -190,7 +239,7 @@ def test_missing_or_garbled_parameters_raise():
     with pytest.raises(loop.ModelError):
         loop.checked(dict(PARAMS, ring_f0_hz=float("nan")))
     with pytest.raises(loop.ModelError):
-        loop.loop_deck(loop.checked(PARAMS), 21, "core_driver", [])
+        loop.loop_deck(loop.checked(PARAMS), 25, "core_driver", [])
 
 
 def test_garbled_vcd_raises(tmp_path):
@@ -210,7 +259,9 @@ def test_garbled_vcd_raises(tmp_path):
 def test_failed_simulation_raises(tmp_path):
     # no ring.osdi in this folder, so the ring's model never loads
     lines = ["* ring without its model", *loop.constant_lines(),
-             *loop.ring_lines(loop.checked(PARAMS), 0.0, 0.0, None), "vvref vref 0 0.9", "vcontrol vctrl 0 0.9"]
+             *loop.ring_lines(loop.checked(PARAMS), 0.0, 0.0, None), "vvref vref 0 0.9", "vcontrol vctrl 0 0.9",
+             "amod_level low_d mod_d low_copy", loop.digital_model("low_copy", "d_buffer", rise_delay=1e-12,
+                                                                   fall_delay=1e-12, input_load=1e-15)]
     with pytest.raises(loop.ModelError):
         loop.simulate(tmp_path, "broken", lines, 10e-9, ["pre"])
 
