@@ -4,7 +4,7 @@
 
 module logic_driver (
     input  logic [9:0]  drive,
-    output logic [32:0] levels
+    output logic [30:0] levels
 );
 
     localparam logic [3:0] ADDRESS_N      = 4'd0;
@@ -69,8 +69,9 @@ module logic_driver (
     pll_logic logic_top (.*);
 
     // The state is read through the status register, which the N write
-    // borrows for one cycle in BIAS.
-    assign levels = {code, band, range, park, fb_rst, p, s, fast, pd_n, out_en, mon_rst,
+    // borrows for one cycle in BIAS. out_en and mon_rst drive nothing in the
+    // model and stay out: a vector over 32 bits comes out garbled.
+    assign levels = {code, band, range, park, fb_rst, p, s, fast, pd_n,
                      lock, ref_lost, fail, we ? 4'd0 : rdata[3:0]};
 
 endmodule

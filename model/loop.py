@@ -48,8 +48,8 @@ KEYS = ("f_ref_hz", "n", "icp_up_a", "icp_dn_a", "rp_ohm", "cr_f", "kv_per_v", "
 CORE_OUTPUTS  = ([f"code{bit}" for bit in range(7, -1, -1)] + [f"band{bit}" for bit in range(3, -1, -1)]
                  + ["range1", "range0", "park", "fb_rst", "p2", "p1", "p0", "s2", "s1", "s0", "fast"])
 LOGIC_OUTPUTS = ([f"code{bit}" for bit in range(7, -1, -1)] + [f"band{bit}" for bit in range(3, -1, -1)]
-                 + ["range1", "range0", "park", "fb_rst", "p2", "p1", "p0", "s2", "s1", "s0", "fast", "pd_n", "out_en",
-                    "mon_rst", "lock", "ref_lost", "fail", "state3", "state2", "state1", "state0"])
+                 + ["range1", "range0", "park", "fb_rst", "p2", "p1", "p0", "s2", "s1", "s0", "fast", "pd_n", "lock",
+                    "ref_lost", "fail", "state3", "state2", "state1", "state0"])
 RTL_SOURCES   = ("loop_core.sv", "integral_path.sv", "sign_capture.sv", "divider_ratio.sv")
 
 
