@@ -2,7 +2,7 @@
 # =============================================================================
 # model.py             fitted loop model: cold lock, relock, jitter
 # =============================================================================
-"""Fits the loop at this corner from short block runs, then runs the model at N = 16, 20 and 24."""
+"""Fits the loop at this corner from short block runs, then runs the model at every N from 16 to 24."""
 
 import resource
 import sys
@@ -16,7 +16,7 @@ from model import loop  # noqa: E402
 from pll import fit as fitting, jitter, measure, ngspice  # noqa: E402
 
 FIT_N   = 20
-N_RANGE = (16, 20, 24)
+N_RANGE = tuple(range(loop.N_MIN, loop.N_MAX + 1))
 
 
 def cpu_minutes():
@@ -48,7 +48,7 @@ def main():
     show("proportional_phase_margin_deg", margin)
 
     # -------------------------------------------------------------------------
-    # Cold lock and relock at each N
+    # Cold lock and relock at each N, one run each
     # -------------------------------------------------------------------------
     started = time.time()
     loop.build_ring(folder / "lock")
@@ -73,10 +73,11 @@ def main():
             failures.append(f"no relock at N = {n}")
         else:
             show(f"relock_us_n{n}", again[n])
-    if len(cold) == len(N_RANGE) and None not in cold.values():
-        show("cold_lock_us", max(cold.values()))
-    if len(again) == len(N_RANGE) and None not in again.values():
-        show("relock_us", max(again.values()))
+    for name, figures in (("cold_lock", cold), ("relock", again)):
+        found = loop.worst(figures, N_RANGE)
+        if found is not None:
+            show(f"{name}_worst_n", found[0])
+            show(f"{name}_us", found[1], f"worst N, {found[0]}")
     print(f"lock_minutes = {(time.time() - started) / 60:.2f}")
 
     # -------------------------------------------------------------------------

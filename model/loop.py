@@ -37,6 +37,11 @@ LANDING        = 0.2e-12   # ring's time step past each output edge
 LEVEL_EDGE     = 100e-12
 HOLD_MARGIN    = 0.05      # prescaler cycles between the held phase and an output edge
 PUMP_EDGE      = 5e-12
+TIME_STEP      = PERIOD / 40
+# The ring lands a step past each output edge and in each low half, and the
+# bridges' breakpoints set the steps near every event; a lock run at PERIOD / 5
+# gave the same lock times as at PERIOD / 40 at tt, ss and ff, every N.
+LOCK_STEP      = PERIOD / 5
 PARK_OHM       = 750       # the pump's two park switches of about 1.5 kohm in parallel
 VREF           = 0.9
 RING_INPUT_F   = 0.1e-12   # gate of the ring's transconductor pair on vctrl, 16 um2 of lvt oxide
@@ -153,7 +158,9 @@ def build_logic(folder, driver):
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     script = Path(os.environ.get("VLNGGEN", "/usr/local/share/ngspice/scripts/vlnggen"))
-    command = ["ngspice", str(script), "--", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", driver,
+    # unoptimised C++ builds in 3 s less; the logic's share of a run is under 1%
+    quick = [flag for name in ("OPT_FAST", "OPT_SLOW", "OPT_GLOBAL") for flag in ("-MAKEFLAGS", f"{name}=-O0")]
+    command = ["ngspice", str(script), "--", "-Wno-fatal", "-Wno-lint", "-Wno-style", *quick, "--top-module", driver,
                *map(str, sources)]
     done = subprocess.run(command, cwd=work, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     objects = work / "_obj_dir"
@@ -468,10 +475,9 @@ def control(osdi, stop, saves, probes, step):
     ]
 
 
-def simulate(folder, name, lines, stop, probes, saves=("v(vctrl)",)):
+def simulate(folder, name, lines, stop, probes, saves=("v(vctrl)",), step=TIME_STEP):
     """Run a model deck with ring.osdi from the folder; the raw data plus each probe from the VCD."""
     folder = Path(folder)
-    step = PERIOD / 40
     text = "\n".join(lines + control(folder / "ring.osdi", stop, ["time", *saves], probes, step)) + "\n"
     for stale in ("model.raw", "model.vcd"):
         (folder / stale).unlink(missing_ok=True)
@@ -486,7 +492,7 @@ def simulate(folder, name, lines, stop, probes, saves=("v(vctrl)",)):
     return data
 
 
-def run_model(folder, name, values, n, driver, settings, rises, stop, extra_probes=()):
+def run_model(folder, name, values, n, driver, settings, rises, stop, extra_probes=(), step=TIME_STEP):
     """Write the reference and the loop deck, run it, and return its data."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -496,7 +502,7 @@ def run_model(folder, name, values, n, driver, settings, rises, stop, extra_prob
     if driver == "logic_driver":
         probes += ["lock", "ref_lost", "fail", "state3", "state2", "state1", "state0", "p2", "p1", "p0", "s2", "s1", "s0"]
     lines, _, _, _ = loop_deck(values, n, driver, settings)
-    return simulate(folder, name, lines, stop, probes + list(extra_probes))
+    return simulate(folder, name, lines, stop, probes + list(extra_probes), step=step)
 
 
 # -----------------------------------------------------------------------------
@@ -628,7 +634,7 @@ def n_settings(n):
     return [(n >> bit) & 1 for bit in range(4, -1, -1)]
 
 
-def lock_figures(folder, params, n, built=False):
+def lock_figures(folder, params, n, built=False, step=LOCK_STEP):
     """One run from reset: cold lock, then a 10 us loss of reference and the relock.
 
     Returns cold lock from reset release and relock from the reference's return, both in us
@@ -641,7 +647,7 @@ def lock_figures(folder, params, n, built=False):
     back = DROP_AT + DROPOUT
     stop = back + RELOCK_SPAN
     rises = reference_edges(stop, drop_from=DROP_AT, drop_until=back)
-    data = run_model(folder, f"lock_n{n}", values, n, "logic_driver", n_settings(n), rises, stop)
+    data = run_model(folder, f"lock_n{n}", values, n, "logic_driver", n_settings(n), rises, stop, step=step)
     ratio = (int(word(data, ["p2", "p1", "p0"], [stop - PERIOD])[0]), int(word(data, ["s2", "s1", "s0"], [stop - PERIOD])[0]))
     if ratio != program_swallow(n):
         raise ModelError(f"the logic set P = {ratio[0]} and S = {ratio[1]} for N = {n}")
@@ -656,6 +662,14 @@ def lock_figures(folder, params, n, built=False):
     cold_us = None if cold is None else (cold - RESET_END) * 1e6
     relock_us = None if relocked is None else (relocked - returned[0]) * 1e6
     return cold_us, relock_us, data
+
+
+def worst(figures, wanted):
+    """(N, figure) of the largest figure over every N wanted; None when any of them has none."""
+    if any(figures.get(n) is None for n in wanted):
+        return None
+    n = max(wanted, key=lambda key: figures[key])
+    return n, figures[n]
 
 
 def cold_lock(folder, params, n):

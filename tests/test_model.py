@@ -226,6 +226,22 @@ def test_lock_time_without_lock_is_none():
     assert loop.lock_time(reference, reference + error, 0) is None
 
 
+def test_worst_n_takes_the_largest_in_either_order():
+    wanted = tuple(range(16, 25))
+    rising = {n: 10 + 0.1 * (n - 16) for n in wanted}
+    falling = {n: 10 - 0.1 * (n - 16) for n in wanted}
+    assert loop.worst(rising, wanted) == (24, rising[24])
+    assert loop.worst(falling, wanted) == (16, falling[16])
+    assert loop.worst({**rising, 19: 12.5}, wanted) == (19, 12.5)
+
+
+def test_worst_n_needs_every_n():
+    wanted = tuple(range(16, 25))
+    figures = {n: 1.0 for n in wanted}
+    assert loop.worst({n: 1.0 for n in (16, 20, 24)}, wanted) is None
+    assert loop.worst({**figures, 21: None}, wanted) is None
+
+
 # -----------------------------------------------------------------------------
 # Failures
 # -----------------------------------------------------------------------------
