@@ -37,11 +37,9 @@ LANDING        = 0.2e-12   # ring's time step past each output edge
 LEVEL_EDGE     = 100e-12
 HOLD_MARGIN    = 0.05      # prescaler cycles between the held phase and an output edge
 PUMP_EDGE      = 5e-12
+# Lock runs at PERIOD / 20 and coarser moved cold lock by up to 0.06 us from
+# PERIOD / 40, which PERIOD / 80 and / 160 repeat.
 TIME_STEP      = PERIOD / 40
-# The ring lands a step past each output edge and in each low half, and the
-# bridges' breakpoints set the steps near every event; a lock run at PERIOD / 5
-# gave the same lock times as at PERIOD / 40 at tt, ss and ff, every N.
-LOCK_STEP      = PERIOD / 5
 PARK_OHM       = 750       # the pump's two park switches of about 1.5 kohm in parallel
 VREF           = 0.9
 RING_INPUT_F   = 0.1e-12   # gate of the ring's transconductor pair on vctrl, 16 um2 of lvt oxide
@@ -475,9 +473,10 @@ def control(osdi, stop, saves, probes, step):
     ]
 
 
-def simulate(folder, name, lines, stop, probes, saves=("v(vctrl)",), step=TIME_STEP):
+def simulate(folder, name, lines, stop, probes, saves=("v(vctrl)",)):
     """Run a model deck with ring.osdi from the folder; the raw data plus each probe from the VCD."""
     folder = Path(folder)
+    step = TIME_STEP
     text = "\n".join(lines + control(folder / "ring.osdi", stop, ["time", *saves], probes, step)) + "\n"
     for stale in ("model.raw", "model.vcd"):
         (folder / stale).unlink(missing_ok=True)
@@ -492,7 +491,7 @@ def simulate(folder, name, lines, stop, probes, saves=("v(vctrl)",), step=TIME_S
     return data
 
 
-def run_model(folder, name, values, n, driver, settings, rises, stop, extra_probes=(), step=TIME_STEP):
+def run_model(folder, name, values, n, driver, settings, rises, stop, extra_probes=()):
     """Write the reference and the loop deck, run it, and return its data."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -502,7 +501,7 @@ def run_model(folder, name, values, n, driver, settings, rises, stop, extra_prob
     if driver == "logic_driver":
         probes += ["lock", "ref_lost", "fail", "state3", "state2", "state1", "state0", "p2", "p1", "p0", "s2", "s1", "s0"]
     lines, _, _, _ = loop_deck(values, n, driver, settings)
-    return simulate(folder, name, lines, stop, probes + list(extra_probes), step=step)
+    return simulate(folder, name, lines, stop, probes + list(extra_probes))
 
 
 # -----------------------------------------------------------------------------
@@ -634,7 +633,7 @@ def n_settings(n):
     return [(n >> bit) & 1 for bit in range(4, -1, -1)]
 
 
-def lock_figures(folder, params, n, built=False, step=LOCK_STEP):
+def lock_figures(folder, params, n, built=False):
     """One run from reset: cold lock, then a 10 us loss of reference and the relock.
 
     Returns cold lock from reset release and relock from the reference's return, both in us
@@ -647,7 +646,7 @@ def lock_figures(folder, params, n, built=False, step=LOCK_STEP):
     back = DROP_AT + DROPOUT
     stop = back + RELOCK_SPAN
     rises = reference_edges(stop, drop_from=DROP_AT, drop_until=back)
-    data = run_model(folder, f"lock_n{n}", values, n, "logic_driver", n_settings(n), rises, stop, step=step)
+    data = run_model(folder, f"lock_n{n}", values, n, "logic_driver", n_settings(n), rises, stop)
     ratio = (int(word(data, ["p2", "p1", "p0"], [stop - PERIOD])[0]), int(word(data, ["s2", "s1", "s0"], [stop - PERIOD])[0]))
     if ratio != program_swallow(n):
         raise ModelError(f"the logic set P = {ratio[0]} and S = {ratio[1]} for N = {n}")

@@ -48,8 +48,7 @@ module ring_model(out, mon, vctrl, vref, hold, bias, mod, c7, c6, c5, c4, c3, c2
             f = 0;
 
         // The output is the prescaler's: a cycle of prescale ring cycles, or
-        // prescale + 1 while mod is high. The rate is linear in the level of
-        // mod, so a ramp acts as a step at its middle.
+        // prescale + 1 while mod is high.
         swallow = `LEVEL(V(mod));
         drive   = f * ((1 - swallow) / prescale + swallow / (prescale + 1));
 
@@ -71,15 +70,11 @@ module ring_model(out, mon, vctrl, vref, hold, bias, mod, c7, c6, c5, c4, c3, c2
         V(mon) <+ 0.5 * high * (1 + tanh(sharpness * sin(6.283185307179586 * V(phase_mon))));
 
         // A step lands just past each rising edge, so the bridge that reads the
-        // output places the edge within the landing time. One also lands in
-        // each low half, so that no step passes over a falling edge unseen.
-        next_edge = 1e-6;
+        // output places the edge within the landing time.
+        cycles = floor(V(phase)) + 1 - V(phase);
         if (drive > 0 && pull < 0.5) begin
-            cycles = floor(V(phase)) + 1 - V(phase);
-            if (cycles > 0.25)
-                cycles = cycles - 0.25;
             next_edge = cycles / drive;
+            $bound_step(next_edge + landing);
         end
-        $bound_step(next_edge + landing);
     end
 endmodule
