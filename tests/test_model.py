@@ -134,7 +134,7 @@ def test_modulus_switch_lands_as_stated(core_folder):
     cycles = np.diff(prescaler[(prescaler >= start - 1e-12)][:6])
     expected = np.array([5 * ring - (loop.SWITCH_UP + loop.LANDING) / 4, 5 * ring, 5 * ring,
                          4 * ring + (loop.SWITCH_DOWN + loop.LANDING) / 5, 4 * ring])
-    assert loop.SWITCH_DOWN / 5 == pytest.approx(loop.SWITCH_UP / 4)
+    assert loop.SWITCH_DOWN / 5 == pytest.approx(loop.SWITCH_UP / 4, rel=1e-9, abs=0)
     assert np.max(np.abs(cycles - expected)) < 0.02e-12
 
 
@@ -146,15 +146,15 @@ def test_realignment_reaches_both_ways(n):
     margin = loop.HOLD_MARGIN
     ring = 1 / (n * loop.F_REF)
     first = loop.cycle_lengths(n)[0]
-    assert late[:2] == (0, margin) and late[2] == pytest.approx(3e-9 - path + first * margin * ring)
-    assert early[2] == 0.0 and first * (early[0] + early[1]) * ring == pytest.approx(path + 2.5e-9)
+    assert late[:2] == (0, margin) and late[2] == pytest.approx(3e-9 - path + first * margin * ring, abs=1e-15)
+    assert early[2] == 0.0 and first * (early[0] + early[1]) * ring == pytest.approx(path + 2.5e-9, abs=1e-15)
     starts = np.concatenate([[0], np.cumsum(loop.cycle_lengths(n))])
     held = []
     for error in np.linspace(-6e-9, 3e-9, 91):
         hot, phase, release = loop.realignment(loop.checked(dict(PARAMS, realign_error_s=error)), n)
         assert margin <= phase <= 1 - margin and abs(phase - 0.5) >= margin
         length = loop.cycle_lengths(n)[hot]
-        assert (starts[hot] + phase * length) * ring - release == pytest.approx(path - error)
+        assert (starts[hot] + phase * length) * ring - release == pytest.approx(path - error, abs=1e-15)
         held.append(hot)
     assert max(held) >= 1
 
