@@ -69,9 +69,9 @@ module logic_driver (
     pll_logic logic_top (.*);
 
     // The state is read through the status register, which the N write
-    // borrows for one cycle in BIAS. The model's divider counts prescaler
-    // edges, so S must stay 0.
-    assign levels = {code, band, range, park, fb_rst, p, s == 3'd0, fast, pd_n, out_en, mon_rst,
+    // borrows for one cycle in BIAS. out_en and mon_rst drive nothing in the
+    // model and stay out: a vector over 32 bits comes out garbled.
+    assign levels = {code, band, range, park, fb_rst, p, s, fast, pd_n,
                      lock, ref_lost, fail, we ? 4'd0 : rdata[3:0]};
 
 endmodule
