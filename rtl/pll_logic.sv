@@ -329,6 +329,7 @@ module pll_logic (
         .fast                (fast),
         .pd_n                (pd_n),
         .mon_rst             (mon_rst),
+        .out_en              (out_en),
         .fail                (fail),
         .fail_cause          (fail_cause)
     );
@@ -415,14 +416,5 @@ module pll_logic (
     assign code    = forcing ? sweep_code : integral_code;
     assign park    = park_request || ref_lost || !ref_en;
     assign lock    = lock_flag && !ref_lost;
-
-    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n)
-            out_en <= 1'b0;
-        else if (test_sweep)
-            out_en <= 1'b0;
-        else if (lock_flag)
-            out_en <= 1'b1;
-    end
 
 endmodule

@@ -65,6 +65,7 @@ module sequencer #(
     output logic        fast,
     output logic        pd_n,
     output logic        mon_rst,
+    output logic        out_en,
     output logic        fail,
     output logic [2:0]  fail_cause
 );
@@ -226,7 +227,7 @@ module sequencer #(
         end else if (restart && state != BIAS && state != FREEZE) begin
             next_state = RANGE;
             reenter    = 1'b1;
-        end else if (n_written && state != BIAS && state != FREEZE && state != FAIL) begin
+        end else if (n_written && state != BIAS && state != FREEZE) begin
             next_state = RANGE;
             reenter    = 1'b1;
         end else begin
@@ -234,8 +235,9 @@ module sequencer #(
                 BIAS:
                     if (timer == BIAS_LAST)
                         next_state = RANGE;
+                // a done beside a new window's start is the old window's
                 RANGE:
-                    if (window_done && counting)
+                    if (window_done && counting && !window_start)
                         next_state = SEARCH;
                 SEARCH:
                     if (search_done)
@@ -337,6 +339,7 @@ module sequencer #(
             fast              <= 1'b1;
             pd_n              <= 1'b0;
             mon_rst           <= 1'b1;
+            out_en            <= 1'b0;
             fail              <= 1'b0;
             fail_cause        <= CAUSE_NONE;
             acknowledge       <= 1'b0;
@@ -421,7 +424,7 @@ module sequencer #(
                         history       <= 1'b0;
                         regear        <= '0;
                         fail          <= 1'b0;
-                        if (restart || n_written) begin
+                        if (restart || n_written || n_pending) begin
                             attempts   <= '0;
                             fail_cause <= CAUSE_NONE;
                         end else if (state == ACQUIRE) begin
@@ -469,7 +472,7 @@ module sequencer #(
                             resume <= ACQUIRE;
                         else if (state != REALIGN)
                             resume <= RANGE;
-                        if (n_written)
+                        if (n_written || restart)
                             n_pending <= 1'b1;
                     end
 
@@ -499,7 +502,7 @@ module sequencer #(
                     timer <= '0;
                 else if (timer != '1)
                     timer <= timer + 10'd1;
-                if (n_written)
+                if (n_written || restart)
                     n_pending <= 1'b1;
 
                 case (state)
@@ -570,6 +573,13 @@ module sequencer #(
                     default: ;
                 endcase
             end
+
+            // Output enable: off wherever the ring leaves the locked setting;
+            // FREEZE and REALIGN hold the codes and keep it.
+            if (test_sweep || (entry && next_state != TRACK && next_state != FREEZE && next_state != REALIGN))
+                out_en <= 1'b0;
+            else if (state == TRACK && lock)
+                out_en <= 1'b1;
         end
     end
 
