@@ -47,11 +47,13 @@ if {$corner ne "typical"} {
 # Power in lock
 # -----------------------------------------------------------------------------
 # FB at the reference rate and MON at 1.0 GHz / 32; the gated reference is
-# open and follows REF. Data inputs are held quiet.
+# open and follows REF. The sense flop's decision toggles about every other
+# REF cycle in lock; the register port and reset are held quiet.
 create_clock -name fb  -period 20.000 [get_ports fb]
 create_clock -name mon -period 32.000 [get_ports mon]
 set_propagated_clock [all_clocks]
 set_power_activity -input -activity 0.0
+set_power_activity -input_ports [get_ports early] -activity 0.5 -duty 0.5 -clock ref_clk
 report_power > $folder/power.rpt
 
 puts "power total [format %.6e [lindex [sta::design_power [sta::cmd_scene]] 3]]"
