@@ -82,9 +82,8 @@ module logic_model (
     int     pfd_state      = 0;
     real    pfd_start_ns   = 0.0;
     bit     decision       = 1'b0;
-    int     ratio;
-
-    assign ratio = 4 * p + s;
+    int     period_fives   = 0;
+    int     release_fives  = -1;
 
     function automatic real ring_hz();
         real f;
@@ -174,6 +173,31 @@ module logic_model (
     // -------------------------------------------------------------------------
     // Feedback divider
     // -------------------------------------------------------------------------
+    // Pulse swallow as the transistor counters: a period is P prescaler
+    // cycles, by 5 while the swallow count loaded with S lasts and by 4 after
+    // it. Both counts load at the release and at each FB edge.
+    task automatic count_period(output int cycles, output int fives);
+        int program_count;
+        int swallow_count;
+        program_count = int'(p);
+        swallow_count = int'(s);
+        // a 3-bit program count loaded with 0 runs through 8
+        if (program_count == 0)
+            program_count = 8;
+        cycles = 0;
+        fives  = 0;
+        while (program_count > 0) begin
+            if (swallow_count > 0) begin
+                cycles        = cycles + 5;
+                fives         = fives + 1;
+                swallow_count = swallow_count - 1;
+            end else begin
+                cycles = cycles + 4;
+            end
+            program_count = program_count - 1;
+        end
+    endtask
+
     // A rise of fb_rst or mon_rst starts a new generation. The generator of
     // the old one sleeps at most WAKE_NS, shorter than the two-cycle fb_rst
     // pulse, so it always leaves before the next release.
@@ -212,9 +236,12 @@ module logic_model (
 
     always begin : feedback
         int generation;
+        int cycles;
         wait (fb_rst === 1'b0 && released_generation == fb_generation);
         generation = fb_generation;
-        next_fb_ns = released_ns + (real'(ratio) + LATENCY_CYCLES) / ring_hz() * 1e9;
+        count_period(cycles, period_fives);
+        release_fives = period_fives;
+        next_fb_ns = released_ns + (real'(cycles) + LATENCY_CYCLES) / ring_hz() * 1e9;
         while (generation == fb_generation) begin
             // DN pulses move next_fb_ns later while the generator sleeps
             sleep_until(next_fb_ns, generation);
@@ -224,7 +251,8 @@ module logic_model (
                 break;
             fb       = 1'b1;
             fb_edges = fb_edges + 1;
-            next_fb_ns = $realtime + real'(ratio) / ring_hz() * 1e9;
+            count_period(cycles, period_fives);
+            next_fb_ns = $realtime + real'(cycles) / ring_hz() * 1e9;
             if (pfd_state == 0) begin
                 pfd_state    = -1;
                 pfd_start_ns = $realtime;
