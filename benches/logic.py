@@ -27,7 +27,7 @@ SIMULATIONS = {
 
 CASES = (
     [f"cold_lock_n{ratio}_ring{sign}{size}"
-     for ratio in (16, 20, 24)
+     for ratio in range(16, 25)
      for sign, size in (("m", 10), ("m", 5), ("p", 0), ("p", 5), ("p", 10))]
     + ["bias_128_cycles", "range_step_ring50", "range_step_ring70", "range_step_ring140",
        "range_step_ring200", "enable_low_holds_bias", "acquire_timeout_reruns_search",
@@ -37,14 +37,17 @@ CASES = (
        "target_below_band15_fails"]
     + [f"dropout_{where}" for where in ("bias", "range", "search_trial1", "search_trial2",
                                         "search_trial3", "search_trial4", "search_trial5",
-                                        "acquire", "track", "realign", "fail")]
+                                        "acquire", "track", "track_n21", "track_n23", "realign", "fail")]
     + ["missing_ref_cycles_in_search", "n_write_in_track", "n_refused_and_every_n",
-       "early_at_capture_edge", "ratio_only_under_fb_rst"]
+       "early_at_capture_edge", "restart_in_track", "n_write_in_fail"]
+    + [f"window_phase_{kind}_{where}" for kind in ("n_write", "restart", "dropout") for where in ("range", "search")]
+    + ["ratio_only_under_fb_rst"]
 )
 
 SELFTEST_CASES = [
     "selftest_band_table", "selftest_relock_timed", "register_readback", "register_read_only_write",
     "selftest_planted_gap", "selftest_while_ref_lost", "register_refused_n", "selftest_table_rail_step",
+    "selftest_restart_in_freeze",
 ]
 
 # Cases that miss for a known reason: printed, but their failed checks are not

@@ -73,6 +73,23 @@ module logic_bench;
     real   released_ns;
     int    ratio_changes_unheld = 0;
 
+    // -------------------------------------------------------------------------
+    // Output enable in every state
+    // -------------------------------------------------------------------------
+    // high only in TRACK, FREEZE and REALIGN, rising only with lock
+    int       output_wrong;
+    int       output_wrong_state;
+    bit [8:0] output_on_states;
+    bit [8:0] output_off_states;
+    logic     output_before = 1'b0;
+
+    task automatic output_reset();
+        output_wrong       = 0;
+        output_wrong_state = -1;
+        output_on_states   = '0;
+        output_off_states  = '0;
+    endtask
+
     function automatic int state();
         return int'(dut.state);
     endfunction
@@ -91,9 +108,13 @@ module logic_bench;
     task automatic case_begin(input string name);
         case_name   = name;
         case_failed = 0;
+        output_reset();
     endtask
 
     task automatic case_end();
+        check(output_wrong == 0,
+              $sformatf("out_en only in TRACK, FREEZE and REALIGN and raised only in lock (%0d cycles wrong, first in state %0d)",
+                        output_wrong, output_wrong_state));
         if (case_failed == 0) begin
             $display("CASE %s pass", case_name);
         end else begin
@@ -101,6 +122,25 @@ module logic_bench;
             $display("CASE %s miss", case_name);
         end
     endtask
+
+    // output enable after each edge
+    always @(posedge ref_clk) begin
+        #1;
+        if (rst_n === 1'b1 && dut.ref_rst_n === 1'b1) begin
+            if (out_en === 1'b1)
+                output_on_states[state()] = 1'b1;
+            else
+                output_off_states[state()] = 1'b1;
+            if ((out_en !== 1'b0 && out_en !== 1'b1)
+                || (out_en === 1'b1 && state() != TRACK && state() != FREEZE && state() != REALIGN)
+                || (out_en === 1'b1 && output_before !== 1'b1 && lock !== 1'b1)) begin
+                if (output_wrong == 0)
+                    output_wrong_state = state();
+                output_wrong++;
+            end
+        end
+        output_before = out_en;
+    end
 
     // p and s may change only while fb_rst holds the counters
     always @(p or s)
@@ -523,6 +563,7 @@ module logic_bench;
                         ($realtime - first_step_ns) / 1000.0));
         check(cause == 2, $sformatf("fail cause 2, rail rule reversal (%0d)", cause));
         check(park && !lock && state() == FAIL, "FAIL parks the pump and drops lock");
+        check(out_en === 1'b0, "out_en low in FAIL after lock");
         $display("INFO %s FAIL %0.2f us after the first band step, cause %0d", case_name,
                  ($realtime - first_step_ns) / 1000.0, cause);
         case_end();
@@ -560,6 +601,11 @@ module logic_bench;
     // Reference dropout (R5, case 2)
     // -------------------------------------------------------------------------
     int reference_band;
+    real last_fb_ns = 0.0;
+
+    always @(posedge fb)
+        last_fb_ns = $realtime;
+    int reference_bands[25];
 
     task automatic wait_state(input int wanted, input real limit_us);
         real deadline;
@@ -580,8 +626,9 @@ module logic_bench;
         repeat (30) @(posedge ref_clk);
     endtask
 
-    task automatic dropout_case(input string where, input int trial);
+    task automatic dropout_case(input string where, input int trial, input int ratio = 20);
         real         lock_us;
+        real         worst_ns;
         real         back_ns;
         logic [7:0]  held_code;
         logic [3:0]  held_band;
@@ -590,8 +637,11 @@ module logic_bench;
         int          left_state;
         int          edges_at_stop;
         int          trip_edges;
-        case_begin($sformatf("dropout_%s", where));
-        start(20, 1.0);
+        if (ratio == 20)
+            case_begin($sformatf("dropout_%s", where));
+        else
+            case_begin($sformatf("dropout_%s_n%0d", where, ratio));
+        start(ratio, 1.0);
         if (where == "bias")
             run_us(1.0);
         else if (where == "range")
@@ -606,7 +656,8 @@ module logic_bench;
 
         @(negedge ref_clk);
         model.ref_on = 1'b0;
-        edges_at_stop = model.fb_edges;
+        // counted from the last REF edge, which an FB edge may follow before the stop
+        edges_at_stop = model.fb_edges - ((last_fb_ns > model.last_ref_ns) ? 1 : 0);
         if (where == "track") begin
             fork
                 begin
@@ -635,8 +686,16 @@ module logic_bench;
         wait_lock(40.0, lock_us);
         check(lock === 1'b1 && ($realtime - back_ns) <= 20000.0,
               $sformatf("lock within 20 us of the return (%0.2f us)", ($realtime - back_ns) / 1000.0));
-        check(band == reference_band, $sformatf("band %0d as without the dropout (%0d)", reference_band, band));
-        if (where == "track") begin
+        check(band == reference_bands[ratio], $sformatf("band %0d as without the dropout (%0d)",
+                                                        reference_bands[ratio], band));
+        if (ratio != 20) begin
+            // REALIGN's release reloads the swallow count: S cycles by 5 first
+            check(model.release_fives == int'(s) && 4 * p + s == ratio,
+                  $sformatf("first period after REALIGN with %0d cycles by 5 (%0d)", ratio % 4, model.release_fives));
+            worst_error(16, worst_ns);
+            check(worst_ns < 0.1, $sformatf("edge error %0.1f ps over 16 cycles after relock", worst_ns * 1000.0));
+        end
+        if (where == "track" && ratio == 20) begin
             read_register(4'd3, status);
             check(status[5] == 1'b1, "ref_lost status sticky after the return");
             write_register(4'd2, 16'h0005);
@@ -800,8 +859,16 @@ module logic_bench;
         repeat (2) @(posedge ref_clk);
         #1;
         check(state() == RANGE && fb_rst, "write of N in TRACK re-runs RANGE under fb_rst");
+        check(out_en === 1'b0, "out_en falls on leaving TRACK");
         released_ns = written_ns;
         wait_lock(30.0, lock_us);
+        repeat (2) @(posedge ref_clk);
+        #2;
+        check(output_off_states[RANGE] && output_off_states[SEARCH] && output_off_states[ACQUIRE]
+              && !output_on_states[RANGE] && !output_on_states[SEARCH] && !output_on_states[ACQUIRE],
+              $sformatf("out_en low in RANGE, SEARCH and ACQUIRE (on in %b, off in %b)", output_on_states,
+                        output_off_states));
+        check(out_en === 1'b1, "out_en high again in lock");
         check(lock === 1'b1 && lock_us <= 20.0, $sformatf("lock at the new N within 20 us (%0.2f us)", lock_us));
         check(p == 3'd5 && s == 3'd2, "P 5 S 2 for N 22");
         check(ratio_changes_unheld == unheld_before, "p and s changed only while fb_rst was high");
@@ -842,6 +909,201 @@ module logic_bench;
     endtask
 
     // -------------------------------------------------------------------------
+    // An event at every phase of a count window (review G3)
+    // -------------------------------------------------------------------------
+    // From N 20, a write of N 24, a restart or a dropout at each of 72 cycles
+    // into RANGE or SEARCH. A count from before the event must not end the
+    // next RANGE.
+    localparam int PHASES       = 72;
+    localparam int RANGE_CYCLES = 71;
+
+    // to 1 ns after the edge that enters a state
+    task automatic enter_state(input int wanted);
+        int guard;
+        guard = 0;
+        do begin
+            @(posedge ref_clk);
+            #1;
+            guard++;
+        end while (!(state() == wanted && dut.control.timer == 10'd0) && guard < 5000);
+    endtask
+
+    // RANGE runs and those of them that retry from ACQUIRE; the lock flag
+    // outlasts TRACK by an edge, so lock counts once it has been low
+    task automatic relock_runs(input real limit_us, output real lock_us, output int runs, output int retries,
+                               output int shortest);
+        real deadline;
+        bit  was_low;
+        int  previous;
+        int  length;
+        deadline = $realtime + limit_us * 1000.0;
+        runs     = 0;
+        retries  = 0;
+        shortest = 1000;
+        length   = -1;
+        lock_us  = -1.0;
+        was_low  = lock !== 1'b1;
+        previous   = state();
+        while ($realtime < deadline && !(was_low && lock === 1'b1)) begin
+            @(posedge ref_clk);
+            #1;
+            if (state() == RANGE && dut.control.timer == 10'd0) begin
+                runs++;
+                length = 0;
+                if (previous == ACQUIRE)
+                    retries++;
+            end
+            if (state() == RANGE && length >= 0)
+                length++;
+            if (state() == SEARCH && previous == RANGE && length >= 0 && length < shortest)
+                shortest = length;
+            previous  = state();
+            was_low = was_low || lock !== 1'b1;
+        end
+        if (was_low && lock === 1'b1)
+            lock_us = ($realtime - released_ns) / 1000.0;
+    endtask
+
+    task automatic window_phase_case(input string kind, input int where);
+        int    lengths;
+        real   lock_us;
+        real   fastest_us;
+        real   slowest_us;
+        int    runs;
+        int    retries;
+        int    shortest;
+        int    shortest_all;
+        int    ratio;
+        string missed;
+        if (where == RANGE)
+            case_begin($sformatf("window_phase_%s_range", kind));
+        else
+            case_begin($sformatf("window_phase_%s_search", kind));
+        ratio = kind == "n_write" ? 24 : 20;
+        start(20, 1.0);
+        wait_lock(30.0, lock_us);
+        fastest_us = 1e9;
+        slowest_us = 0.0;
+        missed       = " none";
+        shortest_all = 1000;
+        // The FB domain's round trip of the loss flag takes 8 or 9 REF
+        // cycles by FB's phase at the return, so dropouts of three lengths
+        // a REF cycle apart reach every window cycle.
+        lengths = kind == "dropout" ? 3 : 1;
+        for (int trial = 0; trial < lengths * PHASES; trial++) begin
+            int    phase;
+            string at;
+            phase = trial % PHASES;
+            if (kind == "dropout")
+                at = $sformatf("phase %0d, %0.2f us dropout", phase, 2.0 + 0.02 * (trial / PHASES));
+            else
+                at = $sformatf("phase %0d", phase);
+            write_register(4'd0, 16'd20);
+            enter_state(RANGE);
+            if (where == SEARCH)
+                enter_state(SEARCH);
+            repeat (phase) @(posedge ref_clk);
+            if (kind == "n_write") begin
+                write_register(4'd0, 16'd24);
+            end else if (kind == "restart") begin
+                write_register(4'd2, 16'h0003);
+            end else begin
+                @(negedge ref_clk);
+                model.ref_on = 1'b0;
+                run_us(2.0 + 0.02 * (trial / PHASES));
+                model.ref_on = 1'b1;
+            end
+            released_ns = $realtime;
+            relock_runs(30.0, lock_us, runs, retries, shortest);
+            if (shortest < shortest_all)
+                shortest_all = shortest;
+            // an undisturbed RANGE: 4 cycles to the window's start, 67 to its done
+            check(shortest >= RANGE_CYCLES, $sformatf("%s: RANGE counts a window of its own (%0d cycles)",
+                                                      at, shortest));
+            // a dropout under fb_rst is not seen, and RANGE runs on
+            if (kind != "dropout")
+                check(runs == 1, $sformatf("%s: the event re-runs RANGE (%0d runs)", at, runs));
+            check(lock === 1'b1 && lock_us <= 20.0 && retries == 0 && 4 * p + s == ratio,
+                  $sformatf("%s: lock at N %0d within 20 us without a retry (%0d retries, %0.2f us)",
+                            at, ratio, retries, lock_us));
+            if (lock === 1'b1 && lock_us > slowest_us)
+                slowest_us = lock_us;
+            if (lock === 1'b1 && lock_us < fastest_us)
+                fastest_us = lock_us;
+            if (lock !== 1'b1 || lock_us > 20.0 || retries != 0 || (kind != "dropout" && runs != 1)
+                || shortest < RANGE_CYCLES)
+                if (missed == " none")
+                    missed = $sformatf(" %0d", trial);
+                else
+                    missed = $sformatf("%s %0d", missed, trial);
+        end
+        check(band_acceptable(band, ratio * REF_HZ), $sformatf("band %0d against nearest %0d", band,
+                                                               nearest_band(ratio * REF_HZ)));
+        $display("INFO %s %0d trials over %0d phases, lock %0.2f to %0.2f us after the event, shortest RANGE %0d cycles, trials missed:%s",
+                 case_name, lengths * PHASES, PHASES, fastest_us, slowest_us, shortest_all, missed);
+        case_end();
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Output enable through a restart from lock (review G2)
+    // -------------------------------------------------------------------------
+    task automatic restart_in_track_case();
+        real lock_us;
+        int  runs;
+        int  retries;
+        int  shortest;
+        case_begin("restart_in_track");
+        start(20, 1.0);
+        wait_lock(30.0, lock_us);
+        run_us(1.0);
+        check(out_en === 1'b1, "output enabled in lock");
+        output_reset();
+        write_register(4'd2, 16'h0003);
+        released_ns = $realtime;
+        relock_runs(30.0, lock_us, runs, retries, shortest);
+        repeat (2) @(posedge ref_clk);
+        #2;
+        check(lock === 1'b1 && lock_us <= 20.0 && runs == 1,
+              $sformatf("restart re-runs RANGE and locks within 20 us (%0d runs, %0.2f us)", runs, lock_us));
+        check(output_off_states[RANGE] && output_off_states[SEARCH] && output_off_states[ACQUIRE]
+              && !output_on_states[RANGE] && !output_on_states[SEARCH] && !output_on_states[ACQUIRE],
+              $sformatf("out_en low in RANGE, SEARCH and ACQUIRE (on in %b, off in %b)", output_on_states,
+                        output_off_states));
+        check(out_en === 1'b1, "out_en high again in lock");
+        case_end();
+    endtask
+
+    // -------------------------------------------------------------------------
+    // N written in FAIL (review G6)
+    // -------------------------------------------------------------------------
+    task automatic n_write_in_fail_case();
+        real lock_us;
+        int  cause;
+        case_begin("n_write_in_fail");
+        start(24, 0.55);
+        while (fail !== 1'b1 && $realtime - released_ns < 60000.0)
+            @(posedge ref_clk);
+        read_cause(cause);
+        check(fail === 1'b1 && state() == FAIL && cause == 1, $sformatf("FAIL with cause 1 (cause %0d)", cause));
+        check(out_en === 1'b0, "output off in FAIL");
+        model.scale = 1.0;
+        output_reset();
+        write_register(4'd0, 16'd20);
+        released_ns = $realtime;
+        repeat (2) @(posedge ref_clk);
+        #1;
+        check(state() == RANGE && fail === 1'b0 && fb_rst === 1'b1, "a write of N in FAIL re-runs RANGE under fb_rst");
+        wait_lock(30.0, lock_us);
+        read_cause(cause);
+        check(lock === 1'b1 && lock_us <= 20.0 && !fail && cause == 0,
+              $sformatf("lock at the new N within 20 us, cause cleared (%0.2f us, cause %0d)", lock_us, cause));
+        check(p == 3'd5 && s == 3'd0, $sformatf("P 5 S 0 applied for N 20 (P %0d S %0d)", p, s));
+        check(!output_on_states[RANGE] && !output_on_states[SEARCH] && !output_on_states[ACQUIRE],
+              $sformatf("out_en low until lock (on in %b)", output_on_states));
+        case_end();
+    endtask
+
+    // -------------------------------------------------------------------------
     // Decision changing at the capture edge (R6)
     // -------------------------------------------------------------------------
     task automatic capture_edge_case();
@@ -873,9 +1135,10 @@ module logic_bench;
     // -------------------------------------------------------------------------
     // Cases
     // -------------------------------------------------------------------------
-    int ratios[3]   = '{16, 20, 24};
+    int ratios[9]   = '{16, 17, 18, 19, 20, 21, 22, 23, 24};
     int percents[5] = '{-10, -5, 0, 5, 10};
     string only     = "";
+    string window_kinds[3] = '{"n_write", "restart", "dropout"};
 
     // +only=PREFIX runs the cases whose group starts with it
     function automatic bit wanted(input string group);
@@ -886,8 +1149,10 @@ module logic_bench;
         void'($value$plusargs("only=%s", only));
         foreach (ratios[r])
             foreach (percents[q]) begin
-                if (wanted("cold") || (ratios[r] == 20 && percents[q] == 0))
+                if (wanted("cold") || percents[q] == 0)
                     cold_lock(ratios[r], percents[q]);
+                if (percents[q] == 0)
+                    reference_bands[ratios[r]] = band;
                 if (ratios[r] == 20 && percents[q] == 0)
                     reference_band = band;
             end
@@ -931,6 +1196,8 @@ module logic_bench;
                 dropout_case($sformatf("search_trial%0d", trial), trial);
             dropout_case("acquire", 0);
             dropout_case("track", 0);
+            dropout_case("track", 0, 21);
+            dropout_case("track", 0, 23);
             dropout_realign_case();
             dropout_fail_case();
         end
@@ -942,6 +1209,16 @@ module logic_bench;
             n_refused_case();
         if (wanted("capture"))
             capture_edge_case();
+        if (wanted("restart"))
+            restart_in_track_case();
+        if (wanted("n_"))
+            n_write_in_fail_case();
+        if (wanted("window")) begin
+            foreach (window_kinds[k]) begin
+                window_phase_case(window_kinds[k], RANGE);
+                window_phase_case(window_kinds[k], SEARCH);
+            end
+        end
 
         case_begin("ratio_only_under_fb_rst");
         check(ratio_changes_unheld == 0, $sformatf("p and s changed only under fb_rst (%0d changes)",
