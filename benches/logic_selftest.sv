@@ -721,6 +721,47 @@ module logic_selftest;
     endtask
 
     // -------------------------------------------------------------------------
+    // Restart behind the gate (review G6)
+    // -------------------------------------------------------------------------
+    // A restart written while the gate holds the loop in FREEZE aborts the
+    // test and is itself carried out: RANGE runs once the gate opens.
+    task automatic restart_in_freeze_case();
+        real         lock_us;
+        real         deadline;
+        real         restart_ns;
+        bit          range_seen;
+        logic [15:0] value;
+        case_begin("selftest_restart_in_freeze");
+        start(20, 1.0, 99, 1.0);
+        wait_lock(30.0, lock_us);
+        check(lock === 1'b1, $sformatf("locked before the self-test (%0.2f us)", lock_us));
+        observe_reset();
+        write_register(ADDRESS_CONTROL, CONTROL_TEST);
+        deadline = $realtime + 3.0e6;
+        while (ref_en !== 1'b0 && $realtime < deadline)
+            @(posedge ref_clk);
+        repeat (40) @(posedge ref_clk);
+        #1;
+        check(state() == FREEZE && ref_en === 1'b0, $sformatf("FREEZE behind the closed gate (state %0d)", state()));
+        write_register(ADDRESS_CONTROL, 16'h0003);
+        restart_ns = $realtime;
+        range_seen = 1'b0;
+        deadline   = $realtime + 30000.0;
+        while ($realtime < deadline && !(range_seen && lock === 1'b1)) begin
+            @(posedge ref_clk);
+            #1;
+            range_seen = range_seen || state() == RANGE;
+        end
+        read_register(ADDRESS_TEST, value);
+        check(dut.test_aborted === 1'b1 && value[2:0] == 3'd5 && ref_en === 1'b1,
+              $sformatf("test aborted with cause 5 and the gate open (cause %0d)", value[2:0]));
+        check(range_seen, "the restart re-runs RANGE once the gate opens");
+        check(lock === 1'b1 && fail === 1'b0 && $realtime - restart_ns <= 20000.0,
+              $sformatf("locks within 20 us of the restart (%0.2f us)", ($realtime - restart_ns) / 1000.0));
+        case_end();
+    endtask
+
+    // -------------------------------------------------------------------------
     // Cases
     // -------------------------------------------------------------------------
     initial begin
@@ -735,6 +776,7 @@ module logic_selftest;
         refused_case();
         refused_n_case();
         table_step_case();
+        restart_in_freeze_case();
         $display("logic_selftest: %0d passed, %0d failed, %0d cases missed", passed, failed, cases_missed);
         $finish;
     end
