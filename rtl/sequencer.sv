@@ -186,7 +186,17 @@ module sequencer #(
     assign end_band  = in_zone_high ? (band == 4'd0) : (band == 4'd15);
     assign pair_band  = in_zone_high ? band - 1'b1 : band;
     assign pair_upper = in_zone_high;
-    assign band_step  = table_step_valid ? table_step : pair_step;
+
+    // Registered to cut the path from the accumulator through the pair's
+    // counts into the preset. The zone side has held for ZONE_CYCLES when
+    // the step is taken, so last cycle's step is this cycle's.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            band_step <= '0;
+        else
+            band_step <= table_step_valid ? table_step : pair_step;
+    end
+
     assign rail_fail = zone_due && !end_band && history;
     assign rail_step = zone_due && !end_band && !history;
 
