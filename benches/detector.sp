@@ -4,6 +4,7 @@ detector bench: static phase of pfd, sense and pump
 * =============================================================================
 .include $ROOT/benches/kit.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/spice/ref_gate.spice
 .include $ROOT/spice/pfd.spice
 .include $ROOT/spice/sense.spice
 .include $ROOT/spice/cp.spice
@@ -21,9 +22,6 @@ rfb_src     fb_src  fb_in   100
 xref_buf    ref_in  0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_2
 xfb_buf     fb_in   0 0 vdd vdd fb_buf  sky130_fd_sc_hd__clkbuf_2
 
-* reference gate, open, and its twin on fb, as in the top
-xref_gate   ref_buf vdd 0 0 vdd vdd ref_pfd sky130_fd_sc_hd__dlclkp_1
-xfb_gate    fb_buf  vdd 0 0 vdd vdd fb_pfd  sky130_fd_sc_hd__dlclkp_1
 cw_ref_buf  ref_buf 0 3f
 cw_fb_buf   fb_buf  0 3f
 
@@ -38,21 +36,25 @@ xpark_buf   park_in 0 0 vdd vdd park sky130_fd_sc_hd__buf_1
 * -----------------------------------------------------------------------------
 * Detector chain
 * -----------------------------------------------------------------------------
-xpfd        vdd 0 ref_pfd fb_pfd rst up upb dn dnb              pfd
+* the top's gate, open, its twin, taps and reset latch
+xgate       vdd 0 ref_buf tie_high fb_buf rst ref_pfd fb_pfd pfd_rst ref_gated ref_gate
+xpfd        vdd 0 ref_pfd fb_pfd pfd_rst up upb dn dnb          pfd
 xsense      vdd 0 up dn early                                   sense
 xcp         vdd 0 up upb dn dnb park icp vref vctrl             cp
+xtie        0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1
 
-cw_ref_pfd  ref_pfd 0 3f
-cw_fb_pfd   fb_pfd  0 3f
-cw_up       up      0 5f
-cw_upb      upb     0 5f
-cw_dn       dn      0 5f
-cw_dnb      dnb     0 5f
-cw_early    early   0 5f
-cw_vctrl    vctrl   0 10f
+* wires as in pll_top
+cw_gated    ref_gated 0 10f
+cw_pfd_rst  pfd_rst 0 5f
+cw_up       up      0 8f
+cw_upb      upb     0 8f
+cw_dn       dn      0 8f
+cw_dnb      dnb     0 8f
+cw_early    early   0 10f
+cw_vctrl    vctrl   0 20f
 
 * -----------------------------------------------------------------------------
-* Loads: ring transconductor inputs, logic capture flop
+* Loads: ring transconductor inputs, logic flops
 * -----------------------------------------------------------------------------
 xmload_ctrl 0       vctrl   0 0     sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmload_ref  0       vref    0 0     sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -60,6 +62,8 @@ xcap_clk    ref_in  0 0 vdd vdd capture_clk sky130_fd_sc_hd__inv_1
 xcap_flop   capture_clk early 0 0 vdd vdd captured sky130_fd_sc_hd__dfxtp_1
 xtwin_clk   fb_in   0 0 vdd vdd twin_clk sky130_fd_sc_hd__inv_1
 xtwin_flop  twin_clk 0 0 0 vdd vdd twin_q sky130_fd_sc_hd__dfxtp_1
+* logic flop on the gate's tap, as in the loop bench
+xgated_flop ref_gated tie_low 0 0 vdd vdd gated_q sky130_fd_sc_hd__dfxtp_1
 
 * -----------------------------------------------------------------------------
 * Bias block and the other consumers of its currents

@@ -14,8 +14,8 @@ xbias  vdd vss pd_n fast vref icp iring idac                          bias
 * -----------------------------------------------------------------------------
 * Reference gate and proportional path
 * -----------------------------------------------------------------------------
-xgate  vdd vss ref ref_en fb fb_rst ref_gated fb_pfd pfd_rst         ref_gate
-xpfd   vdd vss ref_gated fb_pfd pfd_rst up upb dn dnb                  pfd
+xgate  vdd vss ref ref_en fb fb_rst ref_pfd fb_pfd pfd_rst ref_gated ref_gate
+xpfd   vdd vss ref_pfd fb_pfd pfd_rst up upb dn dnb                    pfd
 xsense vdd vss up dn early                                             sense
 xcp    vdd vss up upb dn dnb park icp vref vctrl                       cp
 
@@ -45,7 +45,6 @@ cw_idac   idac   vss 20f
 cw_vctrl  vctrl  vss 20f
 cw_iout   iout   vss 15f
 cw_gated  ref_gated vss 10f
-cw_fb_pfd fb_pfd vss 5f
 cw_pfdrst pfd_rst vss 5f
 cw_up     up     vss 8f
 cw_upb    upb    vss 8f
@@ -61,21 +60,3 @@ cw_fbraw  fbraw  vss 5f
 cw_fb     fb     vss 10f
 cw_mon    mon    vss 10f
 .ends pll_top
-
-* -----------------------------------------------------------------------------
-* Reference gate
-* -----------------------------------------------------------------------------
-* The self-test stops the PFD's reference here, never the logic's clock. The
-* clock gate's latch is transparent while ref is low, so ref_en can change at
-* any time without cutting a reference pulse, and an always-open twin on fb
-* keeps the two PFD inputs' delays matched.
-*
-* fb_rst is released just after the REF edge that restarts the dividers, by
-* less than the gate's delay, so the PFD would take that edge and pump up for
-* a whole period. Its reset is therefore held by a latch that opens only
-* while ref is low.
-.subckt ref_gate vdd vss ref ref_en fb fb_rst ref_gated fb_pfd pfd_rst
-xlatch   ref    ref_en vss vss vdd vdd ref_gated sky130_fd_sc_hd__dlclkp_1
-xtwin    fb     vdd    vss vss vdd vdd fb_pfd    sky130_fd_sc_hd__dlclkp_1
-xrelease fb_rst ref    vss vss vdd vdd pfd_rst   sky130_fd_sc_hd__dlxtn_1
-.ends ref_gate
