@@ -106,8 +106,9 @@ destroy all
 * Balance: one REF edge at 1 ns, FB offset by the trial, early read 2.2 ns later
 * -----------------------------------------------------------------------------
 * The first trial, at zero offset, gives the PFD's own skew from its UP and DN
-* edges. The bracket is centred there, widened eightfold, to 400 ps at most,
-* until its ends read late and early, then bisected to 0.25 ps.
+* edges, and its decision is one end of the bracket. The other end lies 4 ps
+* beyond that skew, widened eightfold, to 400 ps at most, until it reads the
+* other way; the bracket is then bisected to 0.25 ps.
 alter @vrst_ctl[pwl] = [ 0 $vs 0.3n $vs 0.38n 0 ]
 alter @vref_clk[pulse] = [ 0 $vs 1n 80p 80p 9.92n 20n ]
 set phase = 0
@@ -116,7 +117,6 @@ set centre = 0
 set half_width = 4e-12
 set low = 0
 set high = 0
-set high_known = 0
 set widen = 0
 set failed = 0
 while $phase < 4
@@ -132,27 +132,30 @@ while $phase < 4
     meas tran up_edge when v(up)=$vhalf rise=1
     meas tran dn_edge when v(dn)=$vhalf rise=1
     let zero_skew = up_edge - dn_edge
-    set centre = $&zero_skew
-    let next = $centre - $half_width
-    set low = $&next
-    set trial = $low
-    set phase = 1
+    if $decision = 1
+      set high = 0
+      let anchor = zero_skew lt 0 ? zero_skew : 0
+      set centre = $&anchor
+      let next = $centre - $half_width
+      set low = $&next
+      set trial = $low
+      set phase = 1
+    else
+      set low = 0
+      let anchor = zero_skew gt 0 ? zero_skew : 0
+      set centre = $&anchor
+      let next = $centre + $half_width
+      set high = $&next
+      set trial = $high
+      set phase = 2
+    end
   else
     if $phase = 1
       if $decision = 1
         set high = $low
-        set high_known = 1
         set widen = 1
       else
-        if $high_known = 1
-          set phase = 3
-        else
-          let next = $centre + $half_width
-          set high = $&next
-          set trial = $high
-          set high_known = 1
-          set phase = 2
-        end
+        set phase = 3
       end
     else
       if $phase = 2

@@ -678,7 +678,11 @@ SETTLE_STOP = 1.6e-6
 
 
 def transistor_detector(vdd):
-    """Bias, PFD, sense flop and pump on transistors, driven and read through kit cells."""
+    """Bias, reference gate, PFD, sense flop and pump on transistors, driven and read through kit cells.
+
+    The gate, its twin and reset latch are the top's ref_gate with the top's loads, so the
+    settling run's REF to FB error at the gate's inputs holds any skew between the PFD's inputs.
+    """
     lines = [
         "* -----------------------------------------------------------------------------",
         "* Bias, detector, sense flop and pump on transistors",
@@ -705,7 +709,8 @@ def transistor_detector(vdd):
     lines += [
         "",
         "xbias  vdd 0 tie_high fast vref icp iring idac bias",
-        "xpfd   vdd 0 ref fb fb_rst up upb dn dnb pfd",
+        "xgate  vdd 0 ref tie_high fb fb_rst ref_pfd fb_pfd pfd_rst ref_gated ref_gate",
+        "xpfd   vdd 0 ref_pfd fb_pfd pfd_rst up upb dn dnb pfd",
         "xsense vdd 0 up dn early sense",
         "xcp    vdd 0 up upb dn dnb park icp vref vctrl cp",
         "",
@@ -713,7 +718,13 @@ def transistor_detector(vdd):
         "xiring_load iring iring vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 mult=20",
         "xidac_load  idac  idac  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=130 mult=130",
         "",
+        "* the logic's flop on the gate's tap; gate and twin open, as in the loop bench",
+        "xgated_load ref_gated tie_low 0 0 vdd vdd gated_q sky130_fd_sc_hd__dfxtp_1",
+        f".ic v(xgate.xlatch.a_642_307#)={vdd:g} v(xgate.xtwin.a_642_307#)={vdd:g}",
+        "",
         "* wire loads as in pll_top",
+        "cw_gated ref_gated 0 10f",
+        "cw_pfd_rst pfd_rst 0 5f",
         "cw_vref  vref  0 30f",
         "cw_icp   icp   0 20f",
         "cw_iring iring 0 20f",

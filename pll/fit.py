@@ -356,9 +356,11 @@ def driven(name, source, cell, vdd):
 
 
 def detector_deck(header, netlist, vdd, offsets, sweep_start, stop, name):
-    """PFD, sense flop and pump with the bias; vctrl held at vref through an ammeter.
+    """Reference gate, PFD, sense flop and pump with the bias; vctrl held at vref through an ammeter.
 
-    A full deck starts with static UP and DN windows and the AC and DC runs for
+    The gate, its twin and reset latch are the top's ref_gate with the top's
+    loads, so the offset holds any skew between the PFD's two inputs. A full
+    deck starts with static UP and DN windows and the AC and DC runs for
     Rp and Cr; every deck has one cycle for each FB - REF offset from sweep_start.
     """
     static = sweep_start == SWEEP_START
@@ -380,21 +382,26 @@ def detector_deck(header, netlist, vdd, offsets, sweep_start, stop, name):
     lines += driven("fast", "0", "sky130_fd_sc_hd__buf_1", vdd)
     lines += [
         "",
-        "xpfd        vdd 0 ref fb rst up upb dn dnb                      pfd",
+        "xgate       vdd 0 ref tie_high fb rst ref_pfd fb_pfd pfd_rst ref_gated ref_gate",
+        "xpfd        vdd 0 ref_pfd fb_pfd pfd_rst up upb dn dnb          pfd",
         "xsense      vdd 0 up dn early                                   sense",
         "xcp         vdd 0 up upb dn dnb park icp vref vctrl             cp",
         "xbias       vdd 0 pd_n fast vref icp iring idac                 bias",
         "vamm        vctrl vref dc 0 ac 1",
+        "xtie        0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1",
         "",
-        "* ring transconductor gates, capture flop, bias consumers, wires",
+        "* ring transconductor gates, logic flops, bias consumers, wires as in pll_top",
         "xload_ctrl  0 vctrl 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4",
         "xload_ref   0 vref  0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4",
         "xcap_clk    ref_in 0 0 vdd vdd capture_clk sky130_fd_sc_hd__inv_1",
         "xcap_flop   capture_clk early 0 0 vdd vdd captured sky130_fd_sc_hd__dfxtp_1",
+        "xgated_flop ref_gated tie_low 0 0 vdd vdd gated_q sky130_fd_sc_hd__dfxtp_1",
         "xring_load  iring iring vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16",
         "xdac_load   idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=638",
         "cw_ref      ref   0 3f",
         "cw_fb       fb    0 3f",
+        "cw_gated    ref_gated 0 10f",
+        "cw_pfd_rst  pfd_rst 0 5f",
         "cw_up       up    0 8f",
         "cw_upb      upb   0 8f",
         "cw_dn       dn    0 8f",
