@@ -859,7 +859,8 @@ def divider_deck(header, netlist, vdd, state, divide, stop, ref_at=None, ports=N
         levels[f"sdiv{bit}"] = (divide % 4 >> bit) & 1
     for bit in range(2):
         levels[f"range{bit}"] = (ring_range >> bit) & 1
-    loads = {"early": "10f", "fb": "10f", "clk_out": "50f", "mon": "5f", "vctrl": None, "ref_gated": "5f"}
+    # ref_gated: the logic flop's clock pin, behind the gate's tap buffer
+    loads = {"early": "10f", "fb": "10f", "clk_out": "50f", "mon": "5f", "vctrl": None, "ref_gated": "2f"}
 
     lines, connections = [], []
     for port in ports:
