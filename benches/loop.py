@@ -247,6 +247,20 @@ def whole_figures(raw, vdd, form):
     return errors, settled, spur
 
 
+def ring_counts(out_edges, fb_edges):
+    """Ring cycles in each feedback period, counted between points half a ring cycle before the FB edges.
+
+    FB is retimed on a ring edge and clk_out is buffered from one, so an FB edge
+    can fall within a picosecond of a clk_out edge, where the count would turn on
+    rounding; half a ring cycle earlier lies midway between two clk_out edges.
+    """
+    out_edges = np.asarray(out_edges, dtype=float)
+    if out_edges.size < 3:
+        raise measure.MeasureError("too few output edges for a ring period")
+    half = 0.5 * float(np.median(np.diff(out_edges)))
+    return measure.cycle_counts(out_edges, np.asarray(fb_edges, dtype=float) - half)
+
+
 def lock_figures(raw, vdd):
     """Edge errors, ring cycles per feedback period, and the spur of the lock run's last cycles."""
     data = rawfile.read_raw(raw)
@@ -256,7 +270,7 @@ def lock_figures(raw, vdd):
     errors = measure.edge_errors(ref_edges, fb_edges)
     out_edges = measure.edges(data["time"], data["v(clk_out)"], vdd / 2)
     paired = fb_edges[np.searchsorted(fb_edges, ref_edges - PERIOD / 2)]
-    counts = measure.cycle_counts(out_edges, paired)
+    counts = ring_counts(out_edges, paired)
     window = out_edges[out_edges > ref_edges[-SPUR_CYCLES - 1]]
     spur = measure.spur_dbc(window, F_REF)
     return errors, counts, spur
