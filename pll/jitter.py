@@ -902,10 +902,7 @@ def divider_run_deck(lines, name, stop):
 def snapshot_deck(lines, events, forced, label):
     """The same circuit frozen at each event: every node near the path held at its value then.
 
-    Each event's node gives its capacitance (AC current at AC_PROBE_HZ) and its noise current. Every
-    device on an event's node has all its terminals held, so both figures depend on the held values
-    alone; the AC passes run first and the noise passes after, as an AC operating point that follows
-    a noise analysis converges far more slowly.
+    Each event's node gives its capacitance (AC current at AC_PROBE_HZ) and its noise current.
     """
     index = {node: number for number, node in enumerate(forced)}
     text = list(lines) + ["", "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
@@ -917,10 +914,8 @@ def snapshot_deck(lines, events, forced, label):
         probe = f"vforce{index[node]}"
         text += [f"alter @{probe}[acmag] = 1", f"ac lin 1 {AC_PROBE_HZ:g} {AC_PROBE_HZ:g}",
                  f"let cap_{number} = abs(imag(v(sense{number}))) / (2 * pi * {AC_PROBE_HZ:g})",
-                 f"print cap_{number}", f"alter @{probe}[acmag] = 0", "destroy all"]
-    for number, (node, _, values) in enumerate(events):
-        text += [f"alter vforce{index[name]} dc = {values[name]:.6f}" for name in forced]
-        text += [f"noise v(sense{number}) vnoise_in dec 4 {NOISE_START_HZ:g} {RING_STOP_HZ:g} 1",
+                 f"print cap_{number}", f"alter @{probe}[acmag] = 0", "destroy all",
+                 f"noise v(sense{number}) vnoise_in dec 4 {NOISE_START_HZ:g} {RING_STOP_HZ:g} 1",
                  "setplot noise1", f"wrdata jitter_edge_{label}_{number}.txt onoise_spectrum", "destroy all"]
     text += [".endc", ".end"]
     return "\n".join(text) + "\n"

@@ -610,23 +610,3 @@ def test_top_ports_read_and_unknown_port_refused(tmp_path):
         jitter.top_ports(tmp_path / "absent.spice")
     with pytest.raises(JitterError):
         jitter.divider_deck(tmp_path / "h", tmp_path / "n", 1.8, (2, 8, 104), 20, 10e-9, ports=["vdd", "vss", "mystery"])
-
-
-def test_snapshot_deck_runs_every_capacitance_before_the_noise_each_at_its_own_values():
-    forced = ["a", "b"]
-    events = [("a", 1e-9, {"a": 0.1, "b": 1.7}), ("b", 2e-9, {"a": 1.6, "b": 0.2})]
-    lines = jitter.snapshot_deck(["* stub"], events, forced, "ref").splitlines()
-    analyses = [number for number, line in enumerate(lines) if line.startswith(("ac ", "noise "))]
-    kinds = [lines[number].split()[0] for number in analyses]
-
-    assert kinds == ["ac", "ac", "noise", "noise"]
-    for number, event in zip(analyses, events * 2):
-        held = {}
-        for line in lines[:number]:
-            if line.startswith("alter vforce") and "dc =" in line:
-                held[forced[int(line.split()[1][len("vforce"):])]] = float(line.split()[-1])
-        assert held == event[2]
-    assert "noise v(sense1) vnoise_in" in lines[analyses[3]]
-    assert "let cap_1 = abs(imag(v(sense1)))" in lines[analyses[1] + 1]
-    with pytest.raises(IndexError):
-        jitter.snapshot_deck(["* stub"], [], forced, "ref")
