@@ -188,8 +188,8 @@ noted.
    * - out_en
      - out
      - 1
-     - output enable, set at the first lock, cleared by reset and while the self-test sweeps
-       the bands
+     - output enable, set at each lock in TRACK, kept through FREEZE and REALIGN, and cleared
+       by reset and on entering BIAS, RANGE, SEARCH, ACQUIRE, FAIL or SELFTEST
    * - ref_en
      - out
      - 1
@@ -246,7 +246,7 @@ listed below.
    * - REALIGN
      - 3 cycles, then back to ACQUIRE or TRACK with the lock window cleared
    * - FAIL
-     - held until restart or reset, with the cause in the status register
+     - held until a restart, a write of N or reset, with the cause in the status register
    * - SELFTEST
      - the self-test's band sweep, with the pump parked, the accumulator held and the lock
        detector off; then ACQUIRE with the codes held before it
@@ -266,7 +266,9 @@ and the range is moved once.
 
 SEARCH finds the band by four binary trials on 64-cycle counts of FB edges, 66 cycles each,
 and then one trial of the neighbour toward the target. The band whose
-count lies nearest N times 64 wins. A write of N re-runs RANGE and SEARCH.
+count lies nearest N times 64 wins. A write of N re-runs RANGE and SEARCH, in FAIL too. A
+count window that was open when an N write, a restart or a dropout started RANGE again is
+discarded, so RANGE always counts a whole window of its own.
 
 3.3 Lock
 --------
@@ -279,7 +281,10 @@ attempt goes to FAIL. TRACK integrates at the step of register 1 (1/64 LSB by de
 
 Lock is taken on a 32-cycle window with 8 to 24 early signs and the DAC away from its rails,
 and lost after two windows in a row with no reversal or with the DAC on a rail. The output
-enable is set at the first lock. Where the accumulator stays within 8 LSB of a rail for 64
+enable rises with each lock in TRACK and falls on entering any state but FREEZE and REALIGN,
+so a new search, a parked ring or FAIL never reaches clk_out. On leaving TRACK for RANGE or
+BIAS it falls on the same reference edge that moves the band, code and range; the output
+gate's synchroniser can pass a ring cycle or two while the ring moves (``signoff/pending``). Where the accumulator stays within 8 LSB of a rail for 64
 cycles in TRACK, the band steps toward that rail's side and the accumulator moves by that
 band's step in the same cycle, so that the step is hitless. A reversal of that rule, or a
 second step without lock in between, goes to FAIL.
@@ -292,7 +297,8 @@ the pump and sets ref_lost, which also forces the lock flag low at once. The seq
 FREEZE and holds the range, band and DAC code. When REF returns, REALIGN resets the PFD and the
 counters to the first returning REF edge, unparks the pump and returns to ACQUIRE or TRACK, so
 that relock is a phase settling rather than a frequency search. A dropout during BIAS, RANGE
-or SEARCH restarts RANGE with the pump parked.
+or SEARCH restarts RANGE with the pump parked. A restart or a write of N during FREEZE is
+kept and runs RANGE once FREEZE ends.
 
 3.5 Self-test sequence
 ----------------------

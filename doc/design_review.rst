@@ -214,3 +214,106 @@ each finding with its fix and the case or run that covers it.
      - the loop bench's two-run form at every corner, a quarter of the detector bench's
        search, half the ring bench's launches, a budget of 200 core-minutes
      - the README's timing table, from the whole sign-off run of CI
+
+4. Review of the logic, the drawn ring and the self-test
+========================================================
+
+The landed RTL, netlists, benches and datasheet were read again after the self-test, the
+reference gate and the drawn ring, with short runs of kit cells and a clean-clone CI run. The
+table below gives each finding with its fix and the case or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - ref_gated carried 10 fF and the logic's clock pin, fb_pfd 5 fF, so REF reached the PFD
+       46 to 55 ps after FB; no bench held the gate with the top's loads
+     - major
+     - the gate is its own block with the logic's tap behind a buffer, an identical dummy and a
+       dummy reset latch on fb, and equal wires; every detector deck takes it
+     - ``detector`` bench (rows static_phase and static_phase_corners; the old gate reads 61 to
+       88 ps there), the fit's detector deck, the settling run, ``tests/test_ref_gate.py``, and
+       the whole transistor loops of README section 5
+   * - G2
+     - out_en stayed high while the loop searched again, so band 0 or a parked ring at code
+       255 reached clk_out
+     - major
+     - out_en falls on entering BIAS, RANGE, SEARCH, ACQUIRE, FAIL or SELFTEST and rises with
+       lock in TRACK
+     - ``logic`` bench: every case ends with a check of out_en in every state, and
+       n_write_in_track, restart_in_track, gap_at_target_fails and n_write_in_fail check it on
+       the way
+   * - G3
+     - RANGE could leave on a count window that an N write, restart or dropout had abandoned
+     - major
+     - RANGE ignores a window done that arrives beside its own start
+     - ``logic`` bench: window_phase cases of N writes, restarts and dropouts at every one of 72
+       phases in RANGE and in SEARCH (the old RTL missed at phases 58, 64 and 65)
+   * - G4
+     - the worst-N rows and the logic bench ran N = 16, 20 and 24 only, never an odd S
+     - major
+     - the model's divider and the logic bench's take P and S as the transistor counters do
+     - ``model`` bench cold_lock and relock at every N from 16 to 24 at every corner;
+       ``logic`` bench cold lock at every N and ring scale and dropouts at N = 21 and 23;
+       ``tests/test_model.py`` (N ring periods a feedback period at odd S)
+   * - G5
+     - the datasheet's per-corner tables came from the sign-off of an earlier commit
+     - major
+     - the tables are written again from the sign-off of the commit that lands, and the
+       generator refuses a run whose recorded sources differ from the checkout's
+     - ``tests/test_datasheet.py`` (runs of other and of fewer sources, a missing or garbled
+       record); ``doc/electrical.rst`` from the CI run named in README section 1
+   * - G6
+     - a restart in the self-test's FREEZE was dropped; an N written in FAIL was not acted on;
+       the logic power held early quiet; the block diagrams left out the reference gate
+     - minor
+     - restart kept through FREEZE; a write of N in FAIL re-runs RANGE; early toggles every
+       other cycle in the power figure; the gate, its twin and ref_gated in the diagrams
+     - ``logic`` bench selftest_restart_in_freeze and n_write_in_fail; the flow bench's
+       logic_power figure (still not met, ``signoff/pending``)
+
+5. Review of the rows added beyond the specification
+====================================================
+
+The locked limits gained the rows bandwidth, supply_step, supply_lock and supply_pushing and
+the drawn detector's and prescaler's limits. A reading of those rows before they were locked
+changed their definitions, and no limit moved. The table below keeps each finding and its state
+here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Row
+     - Failing case
+     - Rule for the part
+     - State
+   * - H1
+     - the lock holds the new rows before the work that builds them
+     - copy the lock first and list the unbuilt rows
+     - done: ``signoff/pending`` lists bandwidth, supply_step, supply_lock, supply_pushing and
+       the drawn detector and prescaler as not built
+   * - H2
+     - every model row comes from the one model bench, so a fault on it reruns that bench
+     - the supply rows' fault sits on the short supply bench
+     - not built yet
+   * - H3
+     - gains fitted from static points credit a regulator or filter with rejection it has only
+       at low frequency
+     - the model's supply response is fitted from a transistor transient for its fast part and
+       from static points for its slow part
+     - not built yet
+   * - H4
+     - 100 ps of error through a supply step can still drop lock
+     - a row supply_lock, no fall of the lock flag
+     - not built yet
+   * - H5
+     - supply conditions outside 1.71 to 1.89 V
+     - the pulse stays inside the range; pushing over the same 20 mV at the lock point
+     - not built yet

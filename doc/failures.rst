@@ -513,3 +513,76 @@ fastest-band runs showed on 2026-12-21, and how each was mended. The logic runs 
      - the dividers term of the jitter estimate added four ngspice runs a corner (ss took 10
        CPU minutes), and a second whole run shared the machine
      - the model bench's time-out raised to 40 minutes, so that a run stays within half of it
+
+9. Review repairs: reference gate, output enable, count windows and every N
+===========================================================================
+
+The table below lists what the repairs after the review of the logic, the drawn ring and the
+self-test showed on 2026-12-21, and how each was mended. The logic runs are the ``logic`` bench
+in Icarus and the flow bench; the model runs are the ``model`` bench and ``tests/test_model.py``;
+the circuit runs are single benches at one corner and the whole transistor loops of section 5
+of the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Fault
+     - Cause
+     - Fix
+   * - REF reached the PFD 51.5, 60.5 and 48.4 ps after FB from equal pins (tt, ss, ff), and a
+       whole transistor loop at ss settled with FB 70 to 83 ps late; no row saw it
+     - ref_gated also clocked the logic through a 10 fF route while the twin's fb_pfd carried
+       5 fF; the detector bench put 3 fF on both, and neither the fit's detector deck nor the
+       settling run held the gate
+     - the gate is its own block (``spice/ref_gate.spice``): the logic's tap behind a clkbuf_2,
+       an identical dummy on fb_pfd, a dummy of the reset latch on fb, equal wires; every
+       detector deck takes it with the top's loads. The skew reads below 1 ps at every corner,
+       and the detector bench with the old gate reads 70.1, 87.8 and 61.0 ps
+   * - without the dummy reset latch on fb the REF pin still ran 2.3 to 3.0 ps late
+     - the reset latch's clock pin loaded the reference side alone
+     - a dlxtn_1 with its data tied low on fb
+   * - the loop bench's lock run at tt counted 21 and 19 ring cycles in two periods though the
+       divider never miscounted
+     - with the new pin on fb the retimed FB edge came within 1.4 ps of a clk_out edge, so the
+       count's sampling raced the ring
+     - ring cycles are counted from half a ring cycle before each FB edge, midway between
+       clk_out edges; a real miscount still reads N plus or minus 1
+   * - out_en stayed high through RANGE, SEARCH, ACQUIRE, FAIL and BIAS after a first lock, so
+       a new search or a ring parked at band 0, code 255 reached clk_out
+     - out_en was cleared only by reset and the self-test's sweep
+     - out_en falls on entering any state but TRACK, FREEZE and REALIGN, and rises again with
+       lock in TRACK
+   * - RANGE left 4 cycles after an N write, restart or dropout at one phase of the count window
+       in 66, with a count that spanned the event (a retry of 10 to 17 us)
+     - the old window closed on the edge where RANGE's settle started a new one, and RANGE left
+       on window_done and counting
+     - RANGE ignores a done that arrives beside its own window start
+   * - a restart written in the self-test's FREEZE aborted the test but was dropped; an N
+       written in FAIL was stored but not applied
+     - FREEZE ignored restart while the self-test aborted on it, and FAIL was left out of the
+       N-write re-run
+     - a restart in FREEZE is held pending and FREEZE ends in RANGE; a write of N in FAIL re-runs
+       RANGE and SEARCH
+   * - after these changes the flow missed setup by 0.25 ns at the slow corner
+     - the path ran from the accumulator through the rail zone, the search counts, the step
+       times 20 and the moved code into the integral preset in one cycle
+     - the band step is registered; the rail zone has held for 63 cycles when the step is
+       taken, so the registered value is the present one
+   * - the logic bench's dropout case at N = 21 and 23 read a 7th FB edge where there was none
+     - it counted FB edges from the REF stop, not from the last REF edge, and at odd S the FB
+       edge lags REF by 5 ps
+     - the count starts at the last REF edge, as the datasheet defines it
+   * - with the S bits exported, the model's logic driver gave wrong levels (code 192 where the
+       logic held 128) and no N locked
+     - the driver's output vector grew to 33 bits; through vlnggen and d_cosim a vector over
+       32 bits came out wrong (seen, not traced in the shim)
+     - out_en and mon_rst, which drive nothing in the model, left the vector: 31 bits, and the
+       old N = 20 figures came back exactly
+   * - each model feedback period was 0.04 ps long at odd S
+     - the swallow compensation assumed the mod bridge acts at the middle of its ramp, but
+       ngspice's first step after a breakpoint is backward Euler, so it acts at the event
+     - the switch delays are counted from the event: -0.01 ps a period
+   * - a 2 or 4 ns step limit, tried to pay for nine N, moved cold lock by up to 0.06 us
+     - the lock time is read on edges that the coarser steps place late
+     - lock runs stay at 0.5 ns, which 0.25 and 0.125 ns repeat

@@ -188,9 +188,15 @@ transistor runs (ring law, pump currents, Rp, Cr, detector offset, reset pulse, 
 latency, realignment error, bias start-up) and the model takes every parameter from it; the
 `model` and `loop` benches each fit again, since benches share no results.
 
-The ring's output runs at a quarter of its frequency, where the prescaler's output would be,
-so the model's divider counts prescaler edges and the model holds N = 16, 20 and 24 (S = 0).
-The transconductor's saturation and the bias filters are not modelled.
+The ring's output is the prescaler's: its phase advances at a quarter of the ring frequency,
+or a fifth while the divider's mod is high. The divider is a pulse-swallow divider like the
+transistor one: a one-hot program count of P prescaler cycles, with mod high for the first S
+of them, both restarted by fb_rst, so every N from 16 to 24 runs (N = 4P + S). The swallow
+switch is timed so that each feedback period holds N ring periods to within 0.02 ps
+(`tests/test_model.py`). Where realignment holds the program count inside the swallow cycles,
+the first feedback edge after the release lands about 1 ps late, which is left as it is. The divide-by-32 runs on the ring itself, free of the divider. The
+model bench runs cold lock and relock at all nine N and the rows take the worst. The
+transconductor's saturation and the bias filters are not modelled.
 
 ## 5. Running it
 
