@@ -105,7 +105,9 @@ through kit standard cells.
      - control node, for test
    * - ref_gated
      - out
-     - the PFD's reference after the gate, to the logic's loss detector
+     - the PFD's reference after the gate, through a clkbuf_2 tap that an identical dummy on
+       the FB side balances, to the logic's loss detector, so it lags the PFD's reference by
+       that buffer's delay
 
 2.2 Logic
 ---------
@@ -563,7 +565,7 @@ or two-flop synchronisers. The sense flop's input is a half-cycle path to the fa
 edge, with 7 ns of the 10 ns given to the sense flop. The flow bench's figures are in the
 electrical characteristics (section 6) and in the table below.
 
-The table below gives the flow bench's figures from the clean-clone sign-off of commit f522389.
+The table below gives the flow bench's figures from the clean-clone sign-off of commit 6b211c8.
 
 .. list-table::
    :header-rows: 1
@@ -576,24 +578,26 @@ The table below gives the flow bench's figures from the clean-clone sign-off of 
      - 0
      - 0
    * - Worst setup slack, slow and fast corners, 5% derate
-     - +0.136 ns
+     - +0.140 ns
      - at least 0
    * - Worst hold slack, slow and fast corners, 5% derate
-     - +0.098 ns
+     - +0.120 ns
      - at least 0
    * - Power at the typical corner, in lock
-     - 3.99 mW
+     - 4.06 mW
      - at most 2
    * - Standard cells, taps and fillers left out
-     - 6660 cells, 75 535 um2
+     - 6607 cells, 73 863 um2
      -
    * - Flow run time, one core
-     - 26 CPU minutes (1569 s)
+     - 30 CPU minutes (1800 s)
      -
 
 Power is a vectorless estimate at the typical corner with REF, FB and the gated reference at
-50 MHz and MON at 31.25 MHz, which is nearly all clock power: 947 flops switch their clock
-pins every REF cycle, and the clock tree feeds them. It is above the specification's 2 mW
+50 MHz, MON at 31.25 MHz and the sense flop's decision early toggling every other REF cycle, as
+in lock, with the register port quiet. It is nearly all clock power (1.92 mW at the flops'
+clock pins and 2.13 mW in the clock tree): about 950 flops switch their clock pins every REF
+cycle, and the clock tree feeds them. It is above the specification's 2 mW
 (``signoff/pending``); the self-test's band table, written 32 times a test, holds 384 of those
 flops.
 

@@ -586,3 +586,17 @@ of the README.
    * - a 2 or 4 ns step limit, tried to pay for nine N, moved cold lock by up to 0.06 us
      - the lock time is read on edges that the coarser steps place late
      - lock runs stay at 0.5 ns, which 0.25 and 0.125 ns repeat
+   * - the datasheet generator stopped on the clean-clone run of commit 6b211c8: the stretch row
+       supply_pushing had no value and no reason, and the outbuf_fast bench had no known source
+     - the report gives a stretch row with no bench a note, not an item, and outbuf_fast was
+       added after the last run of the generator, so the tables had not been made since
+     - a stretch row takes its reason from the report's note, a row whose bench does not exist
+       yet reads as not built, and outbuf_fast is a schematic bench; the generator and its
+       record of sources are left out of the comparison of sources, since no figure depends
+       on them
+   * - the clean-clone CI run of commit 6b211c8 took 262 core-minutes against 200
+     - the loop bench's settling run with the gate's kit cells, nine N in the model bench and
+       its fault, and a longer flow added about 17 to a CI that was already near the budget
+     - open (``signoff/pending``, ci_core_minutes); a cut of the jitter estimate's dividers
+       term within 2% of its figures saved under a minute, and a coarser settling step moved
+       single cycles by up to 15 ps, so neither was kept

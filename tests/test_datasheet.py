@@ -1,6 +1,7 @@
 # =============================================================================
 # test_datasheet.py    datasheet tables from a known sign-off run
 # =============================================================================
+import json
 import shutil
 import subprocess
 import sys
@@ -312,3 +313,41 @@ def test_ring_view_from_the_cell_files(case):
     path = case / "run" / "pll" / "report.json"
     path.write_text(path.read_text().replace("build/extracted/ring_folded.spice", "spice/ring.spice"))
     assert summaries(case)["range_low"].source == "schematic ring, schematic bias and DAC"
+
+
+# -----------------------------------------------------------------------------
+# Rows with no bench yet
+# -----------------------------------------------------------------------------
+def unbuilt_rows(case, note=True):
+    limits = case / "signoff" / "pll.limits.toml"
+    limits.write_text(limits.read_text() + '\n[[spec]]\nname    = "supply_pushing"\nfigure  = "supply.pushing_magnitude"\n'
+                      'max     = 0.05\nunit    = "%/%"\nabout   = "Pushing"\nstretch = true\n')
+    path = case / "run" / "pll" / "report.json"
+    report = json.loads(path.read_text())
+    if note:
+        report["checks"]["spec"]["notes"] = ["stretch row supply_pushing, not measured: there is no [[bench]] named supply yet"]
+    path.write_text(json.dumps(report))
+
+
+def test_stretch_row_without_bench(case):
+    unbuilt_rows(case)
+
+    row = summaries(case)["supply_pushing"]
+    assert row.pending == "there is no [[bench]] named supply yet"
+    assert (row.source, row.run) == ("not built", "no supply bench yet")
+    assert row.minimum is None
+
+
+def test_stretch_row_without_reason(case):
+    unbuilt_rows(case, note=False)
+
+    with pytest.raises(DatasheetError, match="row supply_pushing has no value and the report gives no reason"):
+        configurations(case)
+
+
+def test_generator_may_change_after_the_run(checkout, tmp_path):
+    (checkout / "tools").mkdir()
+    (checkout / "tools" / "datasheet.py").write_text("# a later generator\n")
+    git(checkout, "add", "tools")
+
+    assert generate(checkout, tmp_path / "electrical.rst").returncode == 0

@@ -266,16 +266,31 @@ def read_configuration(run, root, name):
 
     # every row has values or a written reason
     items = {item["name"]: item for item in report["checks"]["spec"].get("items", [])}
+    notes = stretch_notes(report["checks"]["spec"].get("notes", []))
     measured = {value.row for value in values}
     for row in rows.values():
         if row.name in measured:
             continue
         item = items.get(row.name)
-        reason = item and (item.get("pending") or item.get("text"))
+        reason = (item.get("pending") or item.get("text")) if item else notes.get(row.name) if row.stretch else None
         if not reason:
             raise DatasheetError(f"{folder}: row {row.name} has no value and the report gives no reason")
-        configuration.pending[row.name] = item.get("pending") or item["text"]
+        configuration.pending[row.name] = reason
     return configuration
+
+
+STRETCH_NOTE = re.compile(r"^stretch row ([a-z][a-z0-9_]*), not measured: (.+)$")
+
+
+def stretch_notes(notes):
+    """{row: reason} of the report's notes on stretch rows that have no value; a stretch row gates nothing,
+    so the report gives it a note rather than an item."""
+    found = {}
+    for note in notes:
+        match = STRETCH_NOTE.match(note)
+        if match:
+            found[match.group(1)] = match.group(2)
+    return found
 
 
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(.*)$")
@@ -382,7 +397,7 @@ def source_and_run(configuration, row, measured_corners):
     if bench == "flow":
         return "flow", "flow"
     ring = ring_view(configuration, bench)
-    if bench in ("detector", "dividers", "bias", "outbuf"):
+    if bench in ("detector", "dividers", "bias", "outbuf", "outbuf_fast"):
         return "schematic", f"{bench} bench"
     if ring is None:
         raise DatasheetError(f"{configuration.folder}: no cell file of the {bench} bench names the ring")
@@ -396,7 +411,7 @@ def source_and_run(configuration, row, measured_corners):
     if bench == "model":
         if row.figure == "model.jitter_ps":
             return f"model estimate, fitted to the {ring} and schematic others", "model bench, jitter estimate"
-        return f"model, fitted to the {ring} and schematic others", "model bench, lock runs at N = 16, 20, 24"
+        return f"model, fitted to the {ring} and schematic others", "model bench, lock runs at N = 16 to 24"
     if bench == "loop":
         forms = {loop_form(configuration, corner) for corner in measured_corners}
         if row.figure == "loop.step_error_pct":
@@ -404,7 +419,8 @@ def source_and_run(configuration, row, measured_corners):
         if forms == {"settling"}:
             if row.figure == "loop.spur_dbc":
                 return f"{ring}, schematic others", "loop bench, lock run"
-            return (f"model ring and dividers fitted to the {ring}, schematic bias, PFD, sense flop and pump",
+            return (f"model ring and dividers fitted to the {ring}, schematic bias, reference gate, PFD, sense flop "
+                    "and pump",
                     "loop bench, settling run")
         if forms == {"whole"}:
             return f"{ring}, schematic others", "loop bench, whole transistor run"
@@ -488,6 +504,8 @@ def summarise(configuration, row):
     values = [value for value in configuration.values if value.row == row.name]
     pending = configuration.pending.get(row.name, "")
     corners = sorted({value.corner for value in values}, key=CORNERS.index)
+    if not values and not (configuration.folder / "spec" / row.bench).is_dir():
+        return Summary(row, values, pending, "not built", f"no {row.bench} bench yet")
     source, run = source_and_run(configuration, row, corners)
     summary = Summary(row, values, pending, source, run)
     if not values:

@@ -12,8 +12,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# documents that the runs' figures are written into
-DOCUMENTS = ("doc/",)
+# documents that the runs' figures are written into, and the generator that
+# writes them from a finished run, which no figure depends on
+DOCUMENTS = ("doc/", "tools/datasheet.py", "tools/sources.py", "tests/test_datasheet.py",
+             "tests/cases/datasheet_run/")
 DOCUMENT_SUFFIXES = (".md",)
 
 HEADER = "# sources of a sign-off run, written by tools/sources.py before the run"
@@ -91,8 +93,9 @@ def read(path):
 
 
 def differences(recorded, current):
-    """Paths whose digest differs, or that only one side has."""
-    return sorted(name for name in set(recorded) | set(current) if recorded.get(name) != current.get(name))
+    """Source paths whose digest differs, or that only one side has."""
+    names = {name for name in set(recorded) | set(current) if is_source(name)}
+    return sorted(name for name in names if recorded.get(name) != current.get(name))
 
 
 def main():

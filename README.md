@@ -25,7 +25,7 @@ holds them through the dropout and only has to settle its phase when the referen
 
 ## 1. Results
 
-Every figure is from the clean-clone `.ci/run` of commit f522389 on 2026-12-21 (section 6).
+Every figure is from the clean-clone `.ci/run` of commit 6b211c8 on 2026-12-21 (section 6).
 
 | Row                   | Limit        | Figure (worst)   | Bench and condition of the worst value (others)           | Source     |
 |-----------------------|--------------|------------------|-----------------------------------------------------------|------------|
@@ -34,26 +34,26 @@ Every figure is from the clean-clone `.ci/run` of commit f522389 on 2026-12-21 (
 | band_overlap          | >= 25 %      | 99.7 %           | ring, ss 1.71 V 125 C                                     | as above   |
 | band_ceiling          | <= 2.4 GHz   | 1.638 GHz        | ring, ss 1.89 V 125 C                                     | as above   |
 | dac_monotonic         | >= -0.9 LSB  | -0.41 LSB        | dac into the parked ring, every range, tt, 10 mismatch samples | schematic DAC, extracted ring |
-| static_phase          | <= 50 ps     | 32.2 ps          | detector with the reference gate and its twin, tt, 20 mismatch samples | schematic and kit cells |
-| static_phase_corners  | <= 50 ps     | 0.12 ps          | detector, ff (tt 0.12, ss 0.12)                           | schematic  |
+| static_phase          | <= 50 ps     | 25.7 ps          | detector with the reference gate block and the top's loads, tt, 20 mismatch samples | schematic and kit cells |
+| static_phase_corners  | <= 50 ps     | 0.13 ps          | detector, tt and ss (ff 0.06)                             | schematic  |
 | feedback_count        | 0 periods    | 0                | dividers at 2.2 GHz, tt, ss, ff                           | schematic  |
 | monitor_divider       | 32           | 32               | dividers, tt, ss, ff                                      | schematic  |
 | bias_start            | <= 2 us      | 1.56 us          | bias, ss 1.71 V -40 C (tt 1.37, ff 1.26), 5 points a corner | schematic |
-| lock_typical          | <= 100 ps    | 13.7 ps          | loop, tt: settling run                                    | model with transistor pump, PFD and bias; ring fitted to the extracted ring |
-| lock_corners          | <= 100 ps    | 19.9 ps          | loop, ss (tt 13.7, ff 19.1): settling run                 | as above   |
-| model_agreement       | <= 20 %      | 9.9 %            | loop, ff (tt 8.2, ss 8.3): lock run against the model     | extracted ring, schematic others, and model |
-| ref_spur              | <= -30 dBc   | -38.3 dBc        | loop, ss (tt -46.1, ff -51.6): lock run's last 4 cycles   | extracted ring, schematic others |
-| power                 | <= 14 mW     | 5.97 mW          | power, tt, 1.2 GHz in lock, analog blocks                 | extracted ring, schematic others |
-| cold_lock             | <= 20 us     | 12.6 us          | model, ss, worst of N = 16, 20, 24 (tt 11.8, ff 11.7)     | model fitted to the extracted ring |
-| relock                | <= 2 us      | 0.72 us          | model, ss, worst N (tt 0.60, ff 0.58); stretch 1 us met   | as above   |
+| lock_typical          | <= 100 ps    | 7.2 ps           | loop, tt: settling run                                    | model with transistor gate, PFD, pump and bias; ring fitted to the extracted ring |
+| lock_corners          | <= 100 ps    | 15.9 ps          | loop, ss and ff (tt 7.2): settling run                    | as above   |
+| model_agreement       | <= 20 %      | 3.8 %            | loop, ff (tt 3.7, ss 2.4): lock run against the model     | extracted ring, schematic others, and model |
+| ref_spur              | <= -30 dBc   | -38.7 dBc        | loop, ss (tt -45.7, ff -53.1): lock run's last 4 cycles   | extracted ring, schematic others |
+| power                 | <= 14 mW     | 5.98 mW          | power, tt, 1.2 GHz in lock, analog blocks                 | extracted ring, schematic others |
+| cold_lock             | <= 20 us     | 12.97 us         | model, ss, N = 21, worst of N = 16 to 24 (tt 12.05 at 22, ff 11.81 at 19) | model fitted to the extracted ring |
+| relock                | <= 2 us      | 0.72 us          | model, ss, worst of N = 16 to 24 (tt 0.60, ff 0.58); stretch 1 us met | as above |
 | jitter                | <= 12 ps     | 8.93 ps          | model, ff (tt 8.35, ss 7.42); stretch 10 ps met           | model estimate, as above |
 | monitor_error         | <= 0.25 %    | 0.071 %          | logic, 0.8 to 1.2 GHz, 4 phases                           | logic bench |
-| logic_bench           | 0 checks     | 0                | logic, 58 cases, one listed miss (range_step_ring50)      | logic bench |
+| logic_bench           | 0 checks     | 0                | logic, 99 cases, one listed miss (range_step_ring50)      | logic bench |
 | logic_reset           | 0 outputs    | 0                | logic, Icarus, 30 reset lengths and phases, every address | logic bench |
 | logic_routed          | 0            | 0                | flow, routing and antenna violations                      | stock OpenROAD flow |
-| logic_setup           | >= 0 ns      | +0.136 ns        | flow, worst of the slow and fast corners, 5% derate       | as above   |
-| logic_hold            | >= 0 ns      | +0.098 ns        | flow, as above                                            | as above   |
-| logic_power           | <= 2 mW      | **3.99 mW, not met** | flow, tt, in lock (`signoff/pending`)                 | as above   |
+| logic_setup           | >= 0 ns      | +0.140 ns        | flow, worst of the slow and fast corners, 5% derate       | as above   |
+| logic_hold            | >= 0 ns      | +0.120 ns        | flow, as above                                            | as above   |
+| logic_power           | <= 2 mW      | **4.06 mW, not met** | flow, tt, in lock, early toggling every other cycle (`signoff/pending`) | as above |
 | stray_recovery        | <= 1 period  | 1                | dividers, ff (tt 0, ss 0), counter started in each unused state at N = 16, 20, 24 | schematic |
 | stray_miscounts       | 0 periods    | 0                | dividers, tt, ss, ff                                      | schematic  |
 | realign_count         | 0 releases   | 0                | dividers, tt, ss, ff, N changed only under reset          | schematic  |
@@ -65,7 +65,7 @@ The Source column says which figures come from the extracted ring. The datasheet
 (`doc/datasheet.rst`) gives every row per corner with its source, the loop's bandwidth and
 phase margin, power by block, jitter by source, the register map and the area.
 
-The goal total_power_mw (analog and logic power, at most 14 mW) is 9.96 mW. The drawn ring's
+The goal total_power_mw (analog and logic power, at most 14 mW) is 10.04 mW. The drawn ring's
 own configuration, `signoff/ring.toml`, gave SIGNOFF PASS in the same run: zero DRC errors
 (the kit's KLayout deck and Magic's full rules), an LVS match, the layout fault caught by LVS,
 drawn_range_high (at least 1.2 GHz) on the extracted netlist at tt, ss and ff, and an area of
@@ -74,9 +74,10 @@ first four rows above.
 
 The verdict for `signoff/pll.toml` (signoff 1.6c) was SIGNOFF OPEN: every row above was met
 except logic_power, which stands in `signoff/pending` with its attempts, and the three faults
-were caught. `signoff run signoff/pll.toml --release` was started once on this code and
-stopped before its end (section 6), so its verdict is not recorded; with logic_power open it
-cannot pass.
+were caught. The rows that the locked limits added beyond the specification (bandwidth,
+supply_step, supply_lock and the stretch supply_pushing) have no bench yet and stand in
+`signoff/pending` as not built, as do the drawn detector and prescaler. `signoff run
+signoff/pll.toml --release` was not run on this code; with those items open it cannot pass.
 
 The last six rows are the project's own. Corners: tt 1.80 V 27 C; ss 1.71 V 125 C with high
 resistors and capacitors; ff 1.89 V -40 C with low ones. The ring, bias and dac rows also run
@@ -85,7 +86,7 @@ at 1.71 and 1.89 V and at -40 and 125 C at each corner.
 The loop bench uses the specification's two-run form at every corner, because the whole
 transistor loop took 24 to 36 minutes a corner on an idle machine and up to twice that on a
 shared one. Its settling run has the Verilog-A ring and the XSPICE dividers fitted at the
-corner, with the transistor bias, PFD, sense flop and pump, and starts from the preset codes
+corner, with the transistor bias, reference gate, PFD, sense flop and pump, and starts from the preset codes
 with the reference 1 ns late, and runs for 1.6 us; settled error is the largest REF to FB
 edge error of its last 16 cycles. Its lock run is ten reference cycles on transistors alone,
 started in lock, with the reference stepped 1 ns late at the third: every feedback period
@@ -165,14 +166,18 @@ reference, so it parks the pump, and the accumulator stays frozen with the ackno
 REALIGN withheld until the gate opens; the cycles from the first passed edge to lock are the
 result. After a self-test the rail rule's band step takes its size from the table.
 
-The `logic` bench (`benches/logic.py`) closes the loop around a behavioural ring, dividers and
-monitor in Icarus: 50 cases of start-up, search, acquisition, rail steps, dropouts and
-registers, and 8 of the self-test and registers (a planted gap in the model's band table, the
-timed relock against the model, a self-test while the reference is lost, writes to read-only
-addresses, refused values of N). One case stays in as a listed miss: a ring at half speed is
-out of reach of the drawn ring's range step (`signoff/pending`, range_step_ring50). The reset
-test runs the whole top through 30 reset lengths and phases and fails on any unknown output
-or register read.
+The `logic` bench (`benches/logic.py`) closes the loop around a behavioural ring, pulse-swallow
+dividers and monitor in Icarus: 90 cases of start-up, search, acquisition, rail steps, dropouts
+and registers, and 9 of the self-test and registers (a planted gap in the model's band table,
+the timed relock against the model, a self-test while the reference is lost, a restart behind
+the closed gate, writes to read-only addresses, refused values of N). Cold lock runs at every N
+from 16 to 24 with the ring at five scales, and dropouts run at N = 21 and 23, where the
+swallow count restarts at REALIGN. N writes, restarts and dropouts are each swept over the 72
+phases of a count window in RANGE and in SEARCH. Every case ends by checking that out_en is
+high only in TRACK, FREEZE and REALIGN and rises only with lock. One case stays in as a listed
+miss: a ring at half speed is out of reach of the drawn ring's range step (`signoff/pending`,
+range_step_ring50). The reset test runs the whole top through 30 reset lengths and phases and
+fails on any unknown output or register read.
 
 ## 4. Loop model
 
@@ -245,8 +250,9 @@ at ff (the fastest ring, for 0.8 GHz) and N = 24 at ss (the slowest, for 1.2 GHz
 pair ran `benches/loop.py --whole` on 2026-12-20 through scratch configurations, on the
 circuits before the noise redesign of the bias, ring and DAC; the second pair ran `make
 loop-n24` and `make loop-n16` on 2026-12-21 on the schematic circuits of commit 07c3f76; the
-third pair ran the same targets on 2026-12-21 on the drawn ring of commit f4d9cc9, extracted.
-All locked, so nothing needed mending.
+third pair ran the same targets on 2026-12-21 on the drawn ring of commit f4d9cc9, extracted,
+and the fourth pair on 2026-12-21 on commit 97857f8, where the reference gate gives the PFD's
+two inputs equal cells, loads and wires. All locked, so nothing needed mending.
 
 | Circuits      | Corner | N  | Loop code, band, range     | First FB - REF | Settled error | Spur      | Wall minutes |
 |---------------|--------|----|----------------------------|----------------|---------------|-----------|--------------|
@@ -256,13 +262,20 @@ All locked, so nothing needed mending.
 | 07c3f76       | ff     | 16 | 91, 15, 1                  | -501 ps        | 16.8 ps       | -61.3 dBc | 38.0         |
 | f4d9cc9, drawn ring | ss | 24 | 141, 2, 3                | -1423 ps       | 12.6 ps       | -66.5 dBc | 32.7         |
 | f4d9cc9, drawn ring | ff | 16 | 121, 11, 1               | -1478 ps       | 15.2 ps       | -59.5 dBc | 41.8         |
+| 97857f8, equal gate loads | ss | 24 | 141, 2, 3          | -830 ps        | 18.9 ps       | -67.9 dBc | 43.4         |
+| 97857f8, equal gate loads | ff | 16 | 121, 11, 1         | -1532 ps       | 17.6 ps       | -58.1 dBc | 59.1         |
 
 In the run of 07c3f76 at ss, N = 24, the error fell from -1159 ps to -42 ps within 16 cycles
 and the integral path then walked the rest out to within +-12 ps by the 35th cycle. At ff,
 N = 16, the whole form's placement left only -501 ps of first error; the loop overshot to
 +77 ps at the 7th cycle and stayed within +-17 ps from the 14th. On the drawn ring the ss
 run fell from -1423 ps to -20 ps within 15 cycles and stayed within +-13 ps; the ff run
-overshot to +119 ps at the 6th cycle and stayed within +-15 ps from the 21st.
+overshot to +119 ps at the 6th cycle and stayed within +-15 ps from the 21st. With the gate's
+loads equal, the ss run fell to -8 ps within 16 cycles and its last 16 cycles ran from -1 to
++19 ps, a slow wander of the integral path, where a run of the same kind with the unequal gate
+had settled with FB 70 to 83 ps late; the ff run overshot to +112 ps at the 6th cycle and
+stayed within +-18 ps from the 16th. Those two ran on a shared machine, so their wall minutes
+are long.
 
 Every block's shortest bench ran once, outside CI, at four crossings of the specification's
 ranges (`make crossings`, 2026-12-21, on the circuits of commit b397a84): ss at 1.71 V and
@@ -293,32 +306,37 @@ judged at the fastest band by the row output_no_runt_fastest.
 
 ## 6. Simulation time
 
-The whole of `.ci/run` on a clean clone of commit f522389 (2026-12-21, with an empty HOME)
-ran its pll specification stage in 2252 s of wall time on 8 cores. Its total in core-minutes
-had not been read when this text was written. By the bench times below it is above the 200
-core-minutes that CI allows a 2-core machine: the logic's flow bench alone takes about 27 CPU minutes on one core,
-most of it in two passes of pin access and in detailed routing, and the jitter estimate's
-dividers term adds four ngspice runs a corner to the model bench. The run of commit 504b6b9
-took 181. The table below gives each bench's runs in this sign-off, by the times of their run
-folders (wall minutes).
+The whole of `.ci/run` on a clean clone of commit 6b211c8 (2026-12-21, with an empty HOME)
+took 262 core-minutes by `/usr/bin/time` (15 470 s of user and 278 s of system time) and 66
+minutes of wall time on 8 cores. That is above the 200 core-minutes that CI allows, so a
+2-core machine would need about 131 of its 120 minutes (`signoff/pending`, ci_core_minutes).
+The table below gives each bench's runs in that sign-off, by the times of their run folders
+(wall minutes; each run is one ngspice or flow process on one core, so these are close to its
+CPU minutes). The three planted faults rerun their rows at every corner, and the model's fault
+reruns the whole model bench.
 
 | Bench       | Runs | Wall minutes, all runs | Longest run  | Time-out |
 |-------------|------|------------------------|--------------|----------|
-| loop        | 3    | 52.5                   | 20.0 (ff)    | 60       |
-| dac         | 13   | 39.6                   | 7.9 (tt)     | 40       |
-| model       | 3    | 30.2                   | 12.9 (ff)    | 40       |
-| flow        | 1    | 26.2 (1569 s of CPU)   | 26.2         | 90       |
-| dividers    | 3    | 17.3                   | 6.5 (ff)     | 30       |
-| ring        | 12   | 10.2                   | 0.9          | 15       |
-| outbuf_fast | 3    | 9.9                    | 3.5 (ss)     | 30       |
-| power       | 1    | 7.2                    | 7.2 (tt)     | 20       |
-| detector    | 23   | 5.7                    | 0.5          | 30       |
-| outbuf      | 3    | 3.9                    | 1.4 (ss)     | 30       |
-| bias, logic | 4    | 0.6                    | 0.4          | 30, 10   |
+| loop        | 3    | 60.6                   | 23.1 (ff)    | 60       |
+| dac         | 13   | 42.2                   | 10.2 (ff)    | 40       |
+| model       | 3    | 31.5                   | 13.6 (ff)    | 40       |
+| model fault | 3    | 34.3                   | 13.6 (ff)    | 40       |
+| flow        | 1    | 30.4 (1800 s of CPU)   | 30.4         | 90       |
+| dividers    | 3    | 15.7                   | 6.0 (ff)     | 30       |
+| ring        | 12   | 12.6                   | 1.2          | 15       |
+| outbuf_fast | 3    | 9.9                    | 3.8 (ff)     | 30       |
+| power       | 1    | 7.7                    | 7.7 (tt)     | 20       |
+| detector    | 23   | 6.4                    | 0.6          | 30       |
+| outbuf      | 3    | 4.1                    | 1.4 (tt)     | 30       |
+| logic, bias and their faults | 8 | 3.1          | 1.4          | 10, 30   |
 
+The loop bench is the largest: at each corner it fits the blocks (2 minutes), runs two parked
+runs (2.5 to 4.5), ten reference cycles on transistors (6.6 to 9.9) and the settling run (6.3
+to 6.5), which took 3.8 minutes at tt before the reference gate's kit cells joined it.
 The dac bench is the slowest per run, because signoff's ngbehavior=hsa solves every DC point
 cold and the bias's VGS/R core steps gmin at every point at 1.71 V, -40 C (`signoff/pending`,
-dac_bench_time).
+dac_bench_time). In the model bench the jitter estimate takes 4.6 (tt) to 10.2 minutes (ff),
+most of it in the dividers term's snapshot decks.
 
 ## 7. Layout of the repository
 
