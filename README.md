@@ -26,6 +26,9 @@ holds them through the dropout and only has to settle its phase when the referen
 ## 1. Results
 
 Every figure is from the clean-clone `.ci/run` of commit 6b211c8 on 2026-12-21 (section 6).
+The commits after it change documents, the reasons and project rows of `signoff/pending`, and
+the datasheet generator with its tests; on a clean clone of commit 9e2d8f5 the tests passed
+(352) and the sign-off was not run again.
 
 | Row                   | Limit        | Figure (worst)   | Bench and condition of the worst value (others)           | Source     |
 |-----------------------|--------------|------------------|-----------------------------------------------------------|------------|
