@@ -220,27 +220,27 @@ def realignment(values, n):
     """Divider restart (hot flop, prescaler phase, release delay) for the first error realign_error_s.
 
     The REF edge that releases fb_rst reaches the ring's hold COSIM_DELAY + GATE + HOLD_EDGE / 2
-    later. The first feedback edge should then come N ring cycles less that lead, plus the
-    divider latency. The lead is taken out of the period's first prescaler cycles, 5 ring
+    later. The first feedback edge should then come N ring cycles less that advance, plus the
+    divider latency. The advance is taken out of the period's first prescaler cycles, 5 ring
     cycles each while the swallow count runs and 4 after, as the held hot flop and the held
     phase of its cycle; any surplus is a release delay. The held phase keeps HOLD_MARGIN from
     the output's edges, so the held output is clearly high or low.
     """
     ring = 1 / (n * F_REF)
     lengths = cycle_lengths(n)
-    lead = (COSIM_DELAY + GATE + HOLD_EDGE / 2 + values["divider_latency_s"] - values["realign_error_s"]) / ring
+    advance = (COSIM_DELAY + GATE + HOLD_EDGE / 2 + values["divider_latency_s"] - values["realign_error_s"]) / ring
     starts = np.concatenate([[0], np.cumsum(lengths)])
 
-    # the lead in prescaler cycles
-    inside = min(max(int(np.searchsorted(starts, lead, side="right")) - 1, 0), len(lengths) - 1)
-    cycles = inside + (lead - starts[inside]) / lengths[inside]
+    # the advance in prescaler cycles
+    inside = min(max(int(np.searchsorted(starts, advance, side="right")) - 1, 0), len(lengths) - 1)
+    cycles = inside + (advance - starts[inside]) / lengths[inside]
     hot = max(0, int(math.floor(cycles + HOLD_MARGIN)))
     if hot >= len(lengths) - 1:
         raise ModelError(f"realignment error {values['realign_error_s']:g} s is beyond the divider's reach")
     phase = float(max(cycles - hot, HOLD_MARGIN))
     if abs(phase - 0.5) < HOLD_MARGIN:
         phase = 0.5 + HOLD_MARGIN
-    release = max(0.0, float(starts[hot] + phase * lengths[hot] - lead) * ring)
+    release = max(0.0, float(starts[hot] + phase * lengths[hot] - advance) * ring)
     return hot, phase, release
 
 

@@ -129,7 +129,8 @@ def test_sources():
     assert rows["static_phase"].source == "schematic"
     assert rows["jitter"].source.startswith("model estimate")
     assert rows["lock_corners"].run == "loop bench, settling run"
-    assert rows["logic_power"].source == "flow"
+    # the case's report says that no flow bench existed for logic_power
+    assert (rows["logic_power"].source, rows["logic_power"].run) == ("not built", "no flow bench yet")
 
 
 def test_device_area():
@@ -351,3 +352,16 @@ def test_generator_may_change_after_the_run(checkout, tmp_path):
     git(checkout, "add", "tools")
 
     assert generate(checkout, tmp_path / "electrical.rst").returncode == 0
+
+
+def test_missing_bench_folder_is_not_unbuilt(case):
+    shutil.rmtree(case / "run" / "pll" / "spec" / "power")
+    path = case / "run" / "pll" / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith("power,")))
+    report = case / "run" / "pll" / "report.json"
+    data = json.loads(report.read_text())
+    data["checks"]["spec"]["items"].append({"name": "power", "status": "fail", "text": "1 of 1 runs gave no value"})
+    report.write_text(json.dumps(data))
+
+    with pytest.raises(DatasheetError, match="no cell file of the power bench names the ring"):
+        summaries(case)

@@ -145,6 +145,7 @@ class Configuration:
     report: dict
     folder: Path
     pending: dict = field(default_factory=dict)
+    unbuilt: set = field(default_factory=set)
 
 
 def read_toml(path):
@@ -276,6 +277,9 @@ def read_configuration(run, root, name):
         if not reason:
             raise DatasheetError(f"{folder}: row {row.name} has no value and the report gives no reason")
         configuration.pending[row.name] = reason
+        said = item.get("text", "") if item else notes.get(row.name, "")
+        if said == f"there is no [[bench]] named {row.bench} yet":
+            configuration.unbuilt.add(row.name)
     return configuration
 
 
@@ -504,7 +508,7 @@ def summarise(configuration, row):
     values = [value for value in configuration.values if value.row == row.name]
     pending = configuration.pending.get(row.name, "")
     corners = sorted({value.corner for value in values}, key=CORNERS.index)
-    if not values and not (configuration.folder / "spec" / row.bench).is_dir():
+    if row.name in configuration.unbuilt:
         return Summary(row, values, pending, "not built", f"no {row.bench} bench yet")
     source, run = source_and_run(configuration, row, corners)
     summary = Summary(row, values, pending, source, run)
