@@ -61,9 +61,9 @@ Every figure is from the clean-clone `.ci/run` of commit 6b211c8 on 2026-12-21 (
 | output_no_runt_fastest | >= 90 %     | 99.0 %           | outbuf_fast, ss (tt 99.7, ff 99.8), out_en within 10 as of the sampling point at 1.81 GHz | schematic |
 | dac_monotonic_corners | >= -0.9 LSB  | -0.18 LSB        | dac, ss (tt -0.12, ff -0.10), every range, 5 points a corner | schematic DAC, extracted ring |
 
-The commits after that run change documents, the reasons and project rows of `signoff/pending`, and
-the datasheet generator with its tests; on a clean clone of commit 9e2d8f5 the tests passed
-(352) and the sign-off was not run again.
+The commits after that run change documents, the reasons and project rows of `signoff/pending`,
+the datasheet generator with its tests, and one variable's name in the model's realignment; on
+a clean clone of the last of them the tests passed (353) and the sign-off was not run again.
 
 The Source column says which figures come from the extracted ring. The datasheet
 (`doc/datasheet.rst`) gives every row per corner with its source, the loop's bandwidth and
