@@ -21,6 +21,7 @@ import os
 import re
 import resource
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -708,7 +709,11 @@ def _logical_lines(text):
 
 
 def read_subcircuits(paths):
-    """{name: (ports, element lines)} of every .subckt in the files, the first definition kept."""
+    """{name: (ports, element lines)} of every .subckt in the files, the first definition kept.
+
+    Raises on a .subckt that declares parameters: flatten copies device values as written and could
+    not give a device the value its instance passes down.
+    """
     found = {}
     for path in paths:
         try:
@@ -721,6 +726,8 @@ def read_subcircuits(paths):
             if words[0] == ".subckt":
                 name, body = words[1], []
                 ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+                if len(ports) != len(words) - 2:
+                    raise JitterError(f"{path}: .subckt {name} declares parameters, which flatten cannot pass down")
             elif words[0] == ".ends" and name is not None:
                 found.setdefault(name, (ports, body))
                 name = None
@@ -729,10 +736,19 @@ def read_subcircuits(paths):
     return found
 
 
+class Device(NamedTuple):
+    """One leaf of a flattened netlist: a kit device, or an R or C element (model "r" or "c")."""
+    name: str            # hierarchical, as ngspice names it: xtop.xgate.x3
+    model: str
+    nodes: list
+    params: tuple = ()   # the words after the nodes: key=value for a kit device, the value for R and C
+
+
 def flatten(subcircuits, name, instance, connections):
-    """Leaf devices of one instance, as (element, model, hierarchical nodes), ngspice's naming.
+    """Leaf devices of one instance, as Devices with ngspice's hierarchical names.
 
     Kit devices (sky130_fd_pr__ models) are leaves, as are R and C elements; other X elements open.
+    Raises on an element it cannot place, and on parameters given to an instance that opens.
     """
     if name not in subcircuits:
         raise JitterError(f"no .subckt {name} to flatten")
@@ -740,30 +756,51 @@ def flatten(subcircuits, name, instance, connections):
     if len(ports) != len(connections):
         raise JitterError(f"{instance}: {name} has {len(ports)} ports, {len(connections)} given")
     mapping = dict(zip(ports, connections))
+    return _flatten_body(subcircuits, body, f"{instance}.",
+                         lambda word: word if word == "0" else mapping.get(word, f"{instance}.{word}"))
 
-    def node(word):
-        return word if word == "0" else mapping.get(word, f"{instance}.{word}")
 
+def _flatten_body(subcircuits, body, prefix, node):
     devices = []
     for words in body:
         element = words[0]
-        plain = [word for word in words if "=" not in word]
+        where = f"{prefix}{element}"
         if element.startswith("x"):
+            plain = [word for word in words if "=" not in word]
             model = plain[-1]
             nodes = [node(word) for word in plain[1:-1]]
             if model.startswith("sky130_fd_pr__"):
-                devices.append((f"{instance}.{element}", model, nodes))
+                devices.append(Device(where, model, nodes, tuple(words[len(plain):])))
+            elif len(plain) != len(words):
+                raise JitterError(f"{where}: instance parameters of {model} ({' '.join(words[len(plain):])}) "
+                                  "would not reach its devices")
             else:
-                devices += flatten(subcircuits, model, f"{instance}.{element}", nodes)
-        elif element[0] in "rc" and len(plain) >= 3:
-            devices.append((f"{instance}.{element}", element[0], [node(word) for word in plain[1:3]]))
+                devices += flatten(subcircuits, model, where, nodes)
+        elif element[0] in "rc" and len(words) >= 4:
+            devices.append(Device(where, element[0], [node(word) for word in words[1:3]], tuple(words[3:])))
+        else:
+            raise JitterError(f"{where}: element not understood: {' '.join(words)}")
     return devices
+
+
+def deck_devices(subcircuits, lines):
+    """Leaf devices of a deck's top level, its instances opened, and the nodes its V and I sources touch."""
+    body, sourced = [], set()
+    for line in _logical_lines("\n".join(lines).lower()):
+        words = line.split()
+        if words[0].startswith("."):
+            continue
+        if words[0][0] in "vi":
+            sourced |= set(words[1:3])
+        else:
+            body.append(words)
+    return _flatten_body(subcircuits, body, "", lambda word: word), sourced
 
 
 def device_links(devices):
     """{node: nodes it can drive}: a FET's gate drives its channel ends, and a channel or resistor both ways."""
     links = {}
-    for _, model, nodes in devices:
+    for _, model, nodes, _ in devices:
         if "fet" in model and len(nodes) >= 3:
             drain, gate, source = nodes[:3]
             pairs = [(gate, drain), (gate, source), (drain, source), (source, drain)]
@@ -779,7 +816,7 @@ def device_links(devices):
 
 def gate_nodes(devices):
     """Nodes that drive a FET gate; a node that drives none (a series stack's inside) hands no edge on."""
-    return {nodes[1] for _, model, nodes in devices if "fet" in model and len(nodes) >= 3}
+    return {nodes[1] for _, model, nodes, _ in devices if "fet" in model and len(nodes) >= 3}
 
 
 def trace_path(links, crossings, start, ends, after, limit=STAGE_LIMIT, quiet=("0", "vdd")):
@@ -900,13 +937,65 @@ def divider_run_deck(lines, name, stop):
                               ".end"]) + "\n"
 
 
-def snapshot_deck(lines, events, forced, label):
-    """The same circuit frozen at each event: every node near the path held at its value then.
+# a plain SPICE number with an optional scale and unit (3f, 420000u, 4.07e-14, 1k); anything else
+# (an expression, a parameter's name) would need the hierarchy the path-only deck leaves behind
+PLAIN_VALUE = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?[a-z]*", re.IGNORECASE)
+
+
+def device_line(device, number):
+    """A flat ngspice line for a flattened device, named by its number and hierarchical name.
+
+    Raises when a value is not a plain number.
+    """
+    for word in device.params:
+        value = word.split("=", 1)[-1]
+        if not PLAIN_VALUE.fullmatch(value):
+            raise JitterError(f"{device.name}: value {word!r} is not a plain number; the flat line cannot resolve it")
+    if device.model in ("r", "c"):
+        if not device.params:
+            raise JitterError(f"{device.name}: no value for the {device.model.upper()} element")
+        letter, model = device.model, []
+    else:
+        letter, model = "x", [device.model]
+    name = f"{letter}{number}_" + re.sub(r"[^a-z0-9_]", "_", device.name.lower())
+    return " ".join([name] + list(device.nodes) + model + list(device.params))
+
+
+def path_devices(devices, nodes, sourced=()):
+    """The devices with a terminal on any of the nodes.
+
+    Raises on a node that no device touches, and on one that a source of the bench touches (`sourced`):
+    the snapshot holds devices only, so such a source would be left out.
+    """
+    touching = [device for device in devices if set(device.nodes) & set(nodes)]
+    reached = {node for device in touching for node in device.nodes}
+    untouched = sorted(set(nodes) - reached)
+    if untouched:
+        raise JitterError(f"no device touches path node {', '.join(untouched)}")
+    driven = sorted(set(nodes) & set(sourced))
+    if driven:
+        raise JitterError(f"a source of the bench touches path node {', '.join(driven)}")
+    return touching
+
+
+def snapshot_deck(header, vdd, devices, events, forced, label):
+    """The devices on the path, each terminal held at its node's value at each event.
 
     Each event's node gives its capacitance (AC current at AC_PROBE_HZ) and its noise current.
     """
+    # Every terminal of a device on the path is forced, so only the devices on an event's node can put
+    # current or noise into that node's source: the rest of the circuit, present or not, changes
+    # neither figure, and leaving it out makes each pass a few devices instead of the whole pll_top.
+    held = set(forced) | {"0", "vdd"}
+    for device in devices:
+        loose = sorted(set(device.nodes) - held)
+        if loose:
+            raise JitterError(f"{device.name}: terminal {', '.join(loose)} is not held in the snapshot")
     index = {node: number for number, node in enumerate(forced)}
-    text = list(lines) + ["", "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
+    text = [f"* jitter estimate: {label} edge path, the devices on it held at each event (estimate)",
+            f'.include "{header}"', "", f"vsup vdd 0 {vdd:g}", ""]
+    text += [device_line(device, number) for number, device in enumerate(devices)]
+    text += ["", "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
     text += [f"vforce{number} {node} 0 dc {events[0][2][node]:.6f}" for number, node in enumerate(forced)]
     text += [f"hsense{number} sense{number} 0 vforce{index[node]} 1" for number, (node, _, _) in enumerate(events)]
     text += ["", ".option sparse", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
@@ -949,27 +1038,16 @@ def _slew(time, values, at):
     return float(np.polyfit(time[span], values[span], 1)[0])
 
 
-def _neighbours(devices, nodes):
-    touching = set()
-    for _, _, terminals in devices:
-        if set(terminals) & nodes:
-            touching |= set(terminals)
-    return touching
-
-
 def _divider_edges(folder, header, netlist, vdd, state, f_ref, log):
     """Per-edge noise of each node that carries the FB edge (ring phase1 to dn, dnb) or the REF edge.
 
     The FB edge is counted from the ring's phase1 buffer on, the REF edge from the reference's entry
-    into the IP on. Each run traces its path from the waveforms and the flattened netlist, then freezes
-    the circuit at each node's crossing for its capacitance and noise current.
+    into the IP on. Each run traces its path from the waveforms and the flattened netlist, then holds
+    the devices on the path at each node's crossing for its capacitance and noise current.
     """
     divide = int(round(CARRIER_HZ / f_ref))
     ports = top_ports()
-    connections = ["vdd" if port == "vdd" else "0" if port == "vss" else port for port in ports]
-    devices = flatten(read_subcircuits([netlist, TOP_NETLIST, ngspice.kit_file(ngspice.KIT_CELLS)]),
-                      "pll_top", "xtop", connections)
-    links = device_links(devices)
+    subcircuits = read_subcircuits([netlist, TOP_NETLIST, ngspice.kit_file(ngspice.KIT_CELLS)])
 
     runs = (("ref", REF_AT, REF_AT + REF_WINDOW, "ref", ("xtop.up", "xtop.upb"), REF_AT, False),
             ("fb", None, RELEASE_AT + (divide + FB_SPARE_CYCLES) / CARRIER_HZ, "xtop.phase1",
@@ -977,6 +1055,10 @@ def _divider_edges(folder, header, netlist, vdd, state, f_ref, log):
     nodes, edges, frequency = [], [], None
     for label, ref_at, stop, start, ends, after, counted in runs:
         lines = divider_deck(header, netlist, vdd, state, divide, stop, ref_at, ports)
+        devices, sourced = deck_devices(subcircuits, lines)
+        # the edge is traced through the IP's devices; the bench's loads on its ports still go in the snapshot
+        ip = [device for device in devices if device.name.startswith("xtop.")]
+        links = device_links(ip)
         name = f"jitter_edges_{label}"
         _run(folder, name, divider_run_deck(lines, name, stop), log, [f"{name}.raw"])
         data = rawfile.read_raw(folder / f"{name}.raw")
@@ -985,18 +1067,19 @@ def _divider_edges(folder, header, netlist, vdd, state, f_ref, log):
         path = trace_path(links, _node_crossings(data, vdd), start, ends, after)
         if not counted:
             path = path[1:]
-        gates = gate_nodes(devices) | set(ends)
+        gates = gate_nodes(ip) | set(ends)
         path = [(node, at) for node, at in path if node in gates]
         if not path:
             raise JitterError(f"no IP node carries the {label} edge")
 
-        forced = sorted(_neighbours(devices, {node for node, _ in path}) - {"0", "vdd"})
+        on_path = path_devices(devices, {node for node, _ in path}, sourced)
+        forced = sorted({node for device in on_path for node in device.nodes} - {"0", "vdd"})
         time = data["time"]
         waves = {node: _vector(data, node) for node in forced}
         events = [(node, at, {other: float(np.interp(at, time, waves[other])) for other in forced})
                   for node, at in path]
         outputs = [f"jitter_edge_{label}_{number}.txt" for number in range(len(events))]
-        figures = _run(folder, f"{name}_noise", snapshot_deck(lines, events, forced, label), log, outputs)
+        figures = _run(folder, f"{name}_noise", snapshot_deck(header, vdd, on_path, events, forced, label), log, outputs)
         for number, (node, at, _) in enumerate(events):
             key = f"cap_{number}"
             if key not in figures:

@@ -3,6 +3,7 @@
 # =============================================================================
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -579,11 +580,12 @@ def test_netlist_flattened_with_ngspice_names():
     subcircuits = jitter.read_subcircuits([CASES / "jitter_edge_stub.spice"])
     devices = jitter.flatten(subcircuits, "stub_top", "xtop", ["vdd", "0", "in", "en", "out"])
     links = jitter.device_links(devices)
-    names = {name for name, _, _ in devices}
+    names = {device.name for device in devices}
 
-    assert ("xtop.xfirst.xp", "sky130_fd_pr__pfet_01v8", ["xtop.mid", "in", "vdd", "vdd"]) in devices
+    assert ("xtop.xfirst.xp", "sky130_fd_pr__pfet_01v8", ["xtop.mid", "in", "vdd", "vdd"],
+            ("w=1", "l=0.15")) in devices
     assert "xtop.xgate.x2" in names and "xtop.xlast.xn" in names
-    assert ("xtop.xfirst.cw", "c", ["xtop.mid", "0"]) in devices
+    assert ("xtop.xfirst.cw", "c", ["xtop.mid", "0"], ("1f",)) in devices
     assert {"xtop.mid", "vdd"} <= links["in"]
     assert "xtop.far" in links["xtop.gated"] and "xtop.gated" in links["xtop.far"]
     assert "out" in links["xtop.far"]
@@ -610,3 +612,127 @@ def test_top_ports_read_and_unknown_port_refused(tmp_path):
         jitter.top_ports(tmp_path / "absent.spice")
     with pytest.raises(JitterError):
         jitter.divider_deck(tmp_path / "h", tmp_path / "n", 1.8, (2, 8, 104), 20, 10e-9, ports=["vdd", "vss", "mystery"])
+
+
+# -----------------------------------------------------------------------------
+# Path-only snapshot of the edge path
+# -----------------------------------------------------------------------------
+
+def stub_devices():
+    subcircuits = jitter.read_subcircuits([CASES / "jitter_edge_stub.spice"])
+    return jitter.flatten(subcircuits, "stub_top", "xtop", ["vdd", "0", "in", "en", "out"])
+
+
+def stub_snapshot(devices, nodes):
+    """Path devices, forced nodes and one event at mid-rail for each path node."""
+    on_path = jitter.path_devices(devices, nodes)
+    forced = sorted({node for device in on_path for node in device.nodes} - {"0", "vdd"})
+    events = [(node, 1e-9 * (number + 1), {other: 0.9 for other in forced}) for number, node in enumerate(sorted(nodes))]
+    return on_path, forced, events
+
+
+def deck_elements(text):
+    """Names of a snapshot deck's device lines (the deck's own probe resistor left out)."""
+    return [line.split()[0] for line in text.splitlines() if re.match(r"[xrc]\d+_", line)]
+
+
+def test_flatten_keeps_each_devices_parameters():
+    devices = {device.name: device for device in stub_devices()}
+
+    assert devices["xtop.xgate.x3"].params == ("w=420000u", "l=150000u")
+    assert devices["xtop.xlast.xn"].params == ("w=0.5", "l=0.15")
+    assert devices["xtop.rlink"] == ("xtop.rlink", "r", ["xtop.gated", "xtop.far"], ("100",))
+    assert jitter.device_line(devices["xtop.xgate.x2"], 7) == (
+        "x7_xtop_xgate_x2 xtop.gated xtop.mid xtop.xgate.a_1# 0 sky130_fd_pr__nfet_01v8 w=420000u l=150000u")
+    assert jitter.device_line(devices["xtop.rlink"], 3) == "r3_xtop_rlink xtop.gated xtop.far 100"
+
+
+def test_path_deck_holds_exactly_the_devices_on_the_path(tmp_path):
+    devices = stub_devices()
+    on_path, forced, events = stub_snapshot(devices, {"xtop.mid", "xtop.far"})
+    text = jitter.snapshot_deck(tmp_path / "header.spice", 1.8, on_path, events, forced, "stub")
+
+    assert {device.name for device in on_path} == {
+        "xtop.xfirst.xp", "xtop.xfirst.xn", "xtop.xfirst.cw", "xtop.xgate.x0", "xtop.xgate.x2",
+        "xtop.rlink", "xtop.xlast.xp", "xtop.xlast.xn"}
+    assert forced == ["in", "out", "xtop.far", "xtop.gated", "xtop.mid", "xtop.xgate.a_1#"]
+    elements = deck_elements(text)
+    assert len(elements) == len(on_path) and len(set(elements)) == len(elements)
+    assert all(f"vforce{number} {node} 0 dc" in text for number, node in enumerate(forced))
+    assert [line for line in text.splitlines() if line.startswith(".include")] == [f'.include "{tmp_path / "header.spice"}"']
+    assert "pll_top" not in text and "wrdata jitter_edge_stub_1.txt" in text
+
+
+def test_path_node_untouched_or_sourced_or_a_loose_terminal_raises(tmp_path):
+    devices = stub_devices()
+    with pytest.raises(JitterError, match="no device touches"):
+        jitter.path_devices(devices, {"xtop.mid", "xtop.nowhere"})
+    with pytest.raises(JitterError, match="source of the bench"):
+        jitter.path_devices(devices, {"xtop.mid", "xtop.far"}, sourced={"0", "vdd", "xtop.far"})
+    on_path, forced, events = stub_snapshot(devices, {"xtop.mid"})
+    with pytest.raises(JitterError, match="not held"):
+        jitter.snapshot_deck(tmp_path / "h", 1.8, on_path, events, [node for node in forced if node != "in"], "stub")
+
+
+@pytest.mark.parametrize("params", [("w={wn}", "l=0.15"), ("w=wn", "l=0.15"), ("w=", "l=0.15"), ("w=1", "l='2*x'")])
+def test_device_value_not_resolved_raises(tmp_path, params):
+    device = jitter.Device("xtop.xa.xn", "sky130_fd_pr__nfet_01v8", ["xtop.y", "xtop.a", "0", "0"], params)
+    with pytest.raises(JitterError, match="not a plain number"):
+        jitter.device_line(device, 0)
+    events = [("xtop.y", 1e-9, {"xtop.a": 0.0, "xtop.y": 0.9})]
+    with pytest.raises(JitterError):
+        jitter.snapshot_deck(tmp_path / "h", 1.8, [device], events, ["xtop.a", "xtop.y"], "stub")
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt inv a y params: wn=1\nxn y a 0 0 sky130_fd_pr__nfet_01v8 w={wn} l=0.15\n.ends\n",
+    ".subckt inv a y wn=1\nxn y a 0 0 sky130_fd_pr__nfet_01v8 w={wn} l=0.15\n.ends\n"])
+def test_subcircuit_parameters_refused(tmp_path, text):
+    (tmp_path / "cell.spice").write_text(text)
+    with pytest.raises(JitterError, match="declares parameters"):
+        jitter.read_subcircuits([tmp_path / "cell.spice"])
+
+
+@pytest.mark.parametrize("line", ["xi a y inv m=2", "m1 y a 0 0 nmos w=1 l=1", "v1 a 0 1"])
+def test_flatten_refuses_what_it_cannot_place(tmp_path, line):
+    (tmp_path / "cell.spice").write_text(".subckt inv a y\nxn y a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n"
+                                         f".subckt top a y\n{line}\n.ends\n")
+    subcircuits = jitter.read_subcircuits([tmp_path / "cell.spice"])
+    with pytest.raises(JitterError):
+        jitter.flatten(subcircuits, "top", "xtop", ["a", "y"])
+
+
+def test_deck_devices_bring_the_benchs_loads_and_name_its_sources():
+    subcircuits = jitter.read_subcircuits([CASES / "jitter_edge_stub.spice"])
+    lines = ["* bench", '.include "h"', "vsup vdd 0 1.8", "cload_out out 0 10f",
+             "xtop vdd 0 in en out stub_top", "istart 0 xtop.mid pwl(0 0 1n 0)"]
+    devices, sourced = jitter.deck_devices(subcircuits, lines)
+
+    assert [device for device in devices if device.name.startswith("xtop.")] == stub_devices()
+    assert ("cload_out", "c", ["out", "0"], ("10f",)) in devices
+    assert sourced == {"vdd", "0", "xtop.mid"}
+
+
+def test_path_deck_matches_the_whole_circuit_in_ngspice(tmp_path):
+    # an RC net: the path node a, its neighbours b and c, and d, e beyond them with their own noise
+    netlist = ["r1 a b 1k", "c1 a 0 2f", "r2 a c 2k", "c2 a b 1f", "r3 b d 5k", "c3 d 0 3f", "r4 c e 1k",
+               "r5 e 0 10k", "r6 d vdd 3k", "c4 e c 4f", "r7 b 0 7k"]
+    devices = [jitter.Device(words[0], words[0][0], words[1:3], (words[3],)) for words in map(str.split, netlist)]
+    on_path, forced, events = stub_snapshot(devices, {"a"})
+    events = [("a", 1e-9, {"a": 0.9, "b": 0.4, "c": 1.2})]
+    (tmp_path / "header.spice").write_text("* no models\n")
+    path_text = jitter.snapshot_deck(tmp_path / "header.spice", 1.8, on_path, events, forced, "path")
+    rest = [jitter.device_line(device, 100 + number) for number, device in enumerate(devices) if device not in on_path]
+    whole_text = jitter.snapshot_deck(tmp_path / "header.spice", 1.8, on_path, events, forced, "whole").replace(
+        "vsup vdd 0 1.8\n", "vsup vdd 0 1.8\n" + "\n".join(rest) + "\n")
+
+    assert len(deck_elements(path_text)) == 4 and len(deck_elements(whole_text)) == 11
+    found = {}
+    for name, text in (("path", path_text), ("whole", whole_text)):
+        figures = jitter.ngspice.run(tmp_path, name, text, minutes=1)
+        found[name] = figures["cap_0"], jitter.read_spectra(tmp_path / f"jitter_edge_{name}_0.txt")[1]["onoise_spectrum"]
+    assert found["path"][0] == pytest.approx(3e-15, rel=1e-6)
+    assert found["whole"][0] == pytest.approx(found["path"][0], rel=1e-9)
+    thermal = math.sqrt(4 * 1.380649e-23 * 300.15 * (1 / 1e3 + 1 / 2e3))
+    assert found["path"][1][0] == pytest.approx(thermal, rel=1e-3)
+    assert np.allclose(found["whole"][1], found["path"][1], rtol=1e-9, atol=0)
