@@ -2,7 +2,9 @@
 // band_search.sv       binary band search with the neighbour trial
 // =============================================================================
 
-module band_search #(
+module band_search
+    import adamant_pkg::*;
+#(
     parameter logic [7:0] TARGET    = 8'd64,
     parameter logic [7:0] COUNT_LSB = 8'd20
 ) (
@@ -58,7 +60,7 @@ module band_search #(
             bit_mask     <= 4'b1000;
             result       <= '0;
             result_valid <= 1'b0;
-            band         <= 4'd8;
+            band         <= MID_BAND;
             window_start <= 1'b0;
             done         <= 1'b0;
             counted      <= '0;
@@ -76,7 +78,7 @@ module band_search #(
                 bit_mask     <= 4'b1000;
                 result       <= '0;
                 result_valid <= 1'b0;
-                band         <= 4'd8;
+                band         <= MID_BAND;
                 window_start <= 1'b1;
                 counted      <= '0;
             end else if (busy && window_done) begin

@@ -2,7 +2,9 @@
 // registers.sv         register block on the REF-domain port
 // =============================================================================
 
-module registers (
+module registers
+    import adamant_pkg::*;
+(
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic [3:0]  addr,
@@ -56,9 +58,6 @@ module registers (
     localparam logic [3:0] ADDRESS_UPPER    = 4'd10;
     localparam logic [3:0] ADDRESS_GAPS     = 4'd11;
 
-    localparam logic [4:0] N_RESET    = 5'd20;
-    localparam logic [4:0] N_MINIMUM  = 5'd16;
-    localparam logic [4:0] N_MAXIMUM  = 5'd24;
     localparam logic [3:0] STEP_RESET = 4'd4;
 
     logic n_accepted;

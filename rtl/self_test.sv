@@ -2,7 +2,9 @@
 // self_test.sv         band sweep on the monitor and timed relock
 // =============================================================================
 
-module self_test #(
+module self_test
+    import adamant_pkg::*;
+#(
     parameter int SETTLE_CYCLES = 16,
     parameter int GATE_CYCLES   = 500
 ) (
@@ -55,9 +57,6 @@ module self_test #(
     // -------------------------------------------------------------------------
     // Encodings and constants
     // -------------------------------------------------------------------------
-    localparam logic [3:0] TRACK            = 4'd4;
-    localparam logic [3:0] FAIL             = 4'd7;
-
     localparam logic [2:0] IDLE             = 3'd0;
     localparam logic [2:0] SWEEP            = 3'd1;
     localparam logic [2:0] RESTORE          = 3'd2;
