@@ -2,10 +2,13 @@
 // lock_detect.sv       sign balance over 32 cycles, DAC off its rails
 // =============================================================================
 
-module lock_detect (
+module lock_detect
+    import adamant_pkg::*;
+(
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       active,
+    input  logic       clear,
     input  logic       sample,
     input  logic       sign,
     input  logic [7:0] code,
@@ -18,8 +21,6 @@ module lock_detect (
     localparam logic [5:0] SET_HIGH   = 6'd24;
     localparam logic [5:0] KEEP_LOW   = 6'd1;
     localparam logic [5:0] KEEP_HIGH  = 6'd31;
-    localparam logic [7:0] ZONE_LOW   = 8'd8;
-    localparam logic [7:0] ZONE_HIGH  = 8'd247;
 
     logic [4:0] cycle;
     logic [5:0] early_count;
@@ -48,7 +49,7 @@ module lock_detect (
             missed      <= 1'b0;
             judged      <= 1'b0;
             settled     <= 1'b0;
-        end else if (!active) begin
+        end else if (!active || clear) begin
             cycle       <= '0;
             early_count <= '0;
             lock        <= 1'b0;

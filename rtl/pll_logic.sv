@@ -2,7 +2,9 @@
 // pll_logic.sv         PLL control logic, REF domain with FB and MON counters
 // =============================================================================
 
-module pll_logic (
+module pll_logic
+    import adamant_pkg::*;
+(
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        early,
@@ -72,6 +74,7 @@ module pll_logic (
     logic [3:0]  step_select;
 
     logic        lock_active;
+    logic        lock_clear;
     logic        lock_sample;
     logic        lock_flag;
     logic        lock_judged;
@@ -273,6 +276,7 @@ module pll_logic (
         .ref_clk (ref_clk),
         .rst_n   (ref_rst_n),
         .active  (lock_active),
+        .clear   (lock_clear),
         .sample  (lock_sample),
         .sign    (sign),
         .code    (accumulator[17:10]),
@@ -316,6 +320,7 @@ module pll_logic (
         .pair_upper          (pair_upper),
         .pair_step           (pair_step),
         .lock_active         (lock_active),
+        .lock_clear          (lock_clear),
         .lock_sample         (lock_sample),
         .lock                (lock_flag),
         .lock_judged         (lock_judged),
@@ -409,7 +414,7 @@ module pll_logic (
         if (!ref_rst_n)
             forcing <= 1'b0;
         else
-            forcing <= test_sweep && (state == 4'd8);
+            forcing <= test_sweep && (state == SELFTEST);
     end
 
     assign band    = forcing ? sweep_band : held_band;

@@ -2,7 +2,9 @@
 // sequencer.sv         start-up, acquisition, tracking and freeze control
 // =============================================================================
 
-module sequencer #(
+module sequencer
+    import adamant_pkg::*;
+#(
     parameter int BIAS_CYCLES    = 128,
     parameter int ACQUIRE_CYCLES = 512,
     parameter int ATTEMPTS       = 3
@@ -50,6 +52,7 @@ module sequencer #(
 
     // lock detector
     output logic        lock_active,
+    output logic        lock_clear,
     output logic        lock_sample,
     input  logic        lock,
     input  logic        lock_judged,
@@ -73,16 +76,6 @@ module sequencer #(
     // -------------------------------------------------------------------------
     // Encodings and constants
     // -------------------------------------------------------------------------
-    localparam logic [3:0]  BIAS           = 4'd0;
-    localparam logic [3:0]  RANGE          = 4'd1;
-    localparam logic [3:0]  SEARCH         = 4'd2;
-    localparam logic [3:0]  ACQUIRE        = 4'd3;
-    localparam logic [3:0]  TRACK          = 4'd4;
-    localparam logic [3:0]  FREEZE         = 4'd5;
-    localparam logic [3:0]  REALIGN        = 4'd6;
-    localparam logic [3:0]  FAIL           = 4'd7;
-    localparam logic [3:0]  SELFTEST       = 4'd8;
-
     localparam logic [2:0]  CAUSE_NONE     = 3'd0;
     localparam logic [2:0]  CAUSE_ATTEMPTS = 3'd1;
     localparam logic [2:0]  CAUSE_REVERSAL = 3'd2;
@@ -92,11 +85,6 @@ module sequencer #(
     localparam logic [3:0]  STEP_ONE       = 4'd10;
     localparam logic [3:0]  STEP_EIGHTH    = 4'd7;
 
-    localparam logic [7:0]  MID_CODE       = 8'd128;
-    localparam logic [3:0]  MID_BAND       = 4'd8;
-    localparam logic [1:0]  DEFAULT_RANGE  = 2'd1;
-    localparam logic [7:0]  ZONE_LOW       = 8'd8;
-    localparam logic [7:0]  ZONE_HIGH      = 8'd247;
     localparam logic [5:0]  ZONE_CYCLES    = 6'd63;
     localparam logic [2:0]  FINE_REVERSALS = 3'd4;
     localparam logic [1:0]  LAST_ATTEMPT   = 2'(ATTEMPTS - 1);
@@ -142,6 +130,8 @@ module sequencer #(
     logic        history;
     logic        history_up;
     logic        window_after_step;
+    logic        gate_first;
+    logic        gate_wait;
 
     logic        running;
     logic [7:0]  accumulator_code;
@@ -277,10 +267,11 @@ module sequencer #(
                 SELFTEST:
                     if (!test_sweep)
                         next_state = ACQUIRE;
-                // the self-test's closed gate withholds REALIGN
+                // the self-test's closed gate withholds REALIGN; a restart
+                // or N written on the leaving edge counts as pending
                 FREEZE:
                     if (!lost && !test_gate) begin
-                        if (n_pending || resume == RANGE)
+                        if (n_pending || restart || n_written || resume == RANGE)
                             next_state = RANGE;
                         else
                             next_state = REALIGN;
@@ -295,6 +286,13 @@ module sequencer #(
 
     assign entry = (next_state != state) || reenter;
 
+    // With the output on, BIAS and RANGE hold the ring's settings for one
+    // cycle, so out_en falls a full cycle before they move.
+    assign gate_first = entry && out_en && (next_state == BIAS || next_state == RANGE);
+
+    // lock falls on the edge that leaves TRACK
+    assign lock_clear = entry && state == TRACK;
+
     // -------------------------------------------------------------------------
     // Integral path controls
     // -------------------------------------------------------------------------
@@ -303,6 +301,8 @@ module sequencer #(
         load        = 1'b0;
         preset_code = MID_CODE;
         if (entry && (next_state == BIAS || next_state == RANGE)) begin
+            load = !gate_first;
+        end else if (gate_wait && !entry) begin
             load = 1'b1;
         end else if (entry && next_state == TRACK && state == ACQUIRE) begin
             load        = 1'b1;
@@ -369,6 +369,7 @@ module sequencer #(
             history           <= 1'b0;
             history_up        <= 1'b0;
             window_after_step <= 1'b0;
+            gate_wait         <= 1'b0;
         end else begin
             window_start <= 1'b0;
             search_start <= 1'b0;
@@ -396,21 +397,24 @@ module sequencer #(
             end
 
             if (entry) begin
-                state <= next_state;
-                timer <= '0;
+                state     <= next_state;
+                timer     <= '0;
+                gate_wait <= gate_first;
                 if (next_state != FREEZE)
                     acknowledge <= 1'b0;
 
                 case (next_state)
                     BIAS: begin
-                        pd_n          <= 1'b0;
-                        fast          <= 1'b1;
+                        if (!gate_first) begin
+                            pd_n  <= 1'b0;
+                            fast  <= 1'b1;
+                            band  <= MID_BAND;
+                            range <= DEFAULT_RANGE;
+                        end
                         park          <= 1'b1;
                         fb_rst        <= 1'b1;
                         realign_count <= '0;
                         mon_rst       <= 1'b1;
-                        band          <= MID_BAND;
-                        range         <= DEFAULT_RANGE;
                         attempts      <= '0;
                         fail          <= 1'b0;
                         fail_cause    <= CAUSE_NONE;
@@ -424,10 +428,14 @@ module sequencer #(
                         mon_rst       <= 1'b0;
                         park          <= 1'b1;
                         fb_rst        <= 1'b1;
-                        realign_count <= 2'd2;
                         counting      <= 1'b0;
-                        band          <= MID_BAND;
-                        range         <= DEFAULT_RANGE;
+                        if (gate_first) begin
+                            realign_count <= '0;
+                        end else begin
+                            realign_count <= 2'd2;
+                            band          <= MID_BAND;
+                            range         <= DEFAULT_RANGE;
+                        end
                         lock_active   <= 1'b0;
                         search_abort  <= 1'b1;
                         n_pending     <= 1'b0;
@@ -515,6 +523,17 @@ module sequencer #(
                 if (n_written || restart)
                     n_pending <= 1'b1;
 
+                // the held cycle's settings, out_en low since the last edge
+                gate_wait <= 1'b0;
+                if (gate_wait) begin
+                    band  <= MID_BAND;
+                    range <= DEFAULT_RANGE;
+                    if (state == BIAS)
+                        fast <= 1'b1;
+                    else
+                        realign_count <= 2'd2;
+                end
+
                 case (state)
                     BIAS: begin
                         pd_n        <= enable;
@@ -531,7 +550,7 @@ module sequencer #(
                     end
 
                     RANGE: begin
-                        if (settle) begin
+                        if (settle && !gate_wait) begin
                             window_start <= 1'b1;
                             counting     <= 1'b1;
                         end
