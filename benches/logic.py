@@ -41,6 +41,7 @@ CASES = (
     + ["missing_ref_cycles_in_search", "n_write_in_track", "n_refused_and_every_n",
        "early_at_capture_edge", "restart_in_track", "n_write_in_fail"]
     + [f"window_phase_{kind}_{where}" for kind in ("n_write", "restart", "dropout") for where in ("range", "search")]
+    + ["exit_phase_restart", "exit_phase_n_write", "exit_phase_enable"]
     + ["ratio_only_under_fb_rst"]
 )
 

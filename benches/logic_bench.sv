@@ -109,12 +109,14 @@ module logic_bench;
         case_name   = name;
         case_failed = 0;
         output_reset();
+        ring_reset();
     endtask
 
     task automatic case_end();
         check(output_wrong == 0,
               $sformatf("out_en only in TRACK, FREEZE and REALIGN and raised only in lock (%0d cycles wrong, first in state %0d)",
                         output_wrong, output_wrong_state));
+        ring_end();
         if (case_failed == 0) begin
             $display("CASE %s pass", case_name);
         end else begin
@@ -141,6 +143,59 @@ module logic_bench;
         end
         output_before = out_en;
     end
+
+    // -------------------------------------------------------------------------
+    // Ring settings behind the output gate, and lock only in TRACK
+    // -------------------------------------------------------------------------
+    // band, code, range, pd_n and fast move only after out_en has been low
+    // for a full REF cycle, but for TRACK's own code updates and rail steps
+    int    ring_early;
+    string ring_early_first;
+    int    lock_outside;
+    int    lock_outside_state;
+    logic [15:0] ring_before  = 'x;
+    int          state_before = -1;
+    logic        gate_before  = 1'b0;
+
+    task automatic ring_reset();
+        ring_early         = 0;
+        ring_early_first   = "none";
+        lock_outside       = 0;
+        lock_outside_state = -1;
+    endtask
+
+    function automatic bit output_state(input int code_state);
+        return code_state == TRACK || code_state == FREEZE || code_state == REALIGN;
+    endfunction
+
+    always @(posedge ref_clk) begin
+        #1;
+        if (rst_n === 1'b1 && dut.ref_rst_n === 1'b1) begin
+            if (gate_before === 1'b1 && {band, code, range, pd_n, fast} !== ring_before
+                && !(output_state(state_before) && output_state(state()))) begin
+                if (ring_early == 0)
+                    ring_early_first = $sformatf("state %0d to %0d", state_before, state());
+                ring_early++;
+            end
+            if (lock !== 1'b0 && state() != TRACK) begin
+                if (lock_outside == 0)
+                    lock_outside_state = state();
+                lock_outside++;
+            end
+        end
+        ring_before  = {band, code, range, pd_n, fast};
+        state_before = state();
+        gate_before  = out_en;
+    end
+
+    task automatic ring_end();
+        check(ring_early == 0,
+              $sformatf("ring settings held while out_en was high at the last edge (%0d moves, first %s)",
+                        ring_early, ring_early_first));
+        check(lock_outside == 0,
+              $sformatf("lock only in TRACK (%0d cycles outside, first in state %0d)",
+                        lock_outside, lock_outside_state));
+    endtask
 
     // p and s may change only while fb_rst holds the counters
     always @(p or s)
@@ -1133,6 +1188,71 @@ module logic_bench;
     endtask
 
     // -------------------------------------------------------------------------
+    // Leaving lock from TRACK, FREEZE and REALIGN
+    // -------------------------------------------------------------------------
+    // A restart, N or enable low written at each REF cycle after a dropout's
+    // return leaves FREEZE, REALIGN or TRACK with out_en still high.
+    localparam int EXIT_PHASES = 16;
+
+    task automatic exit_phase_case(input string kind);
+        real      lock_us;
+        bit [8:0] left_on;
+        int       from_state;
+        int       was_state;
+        logic     gate;
+        int       failures;
+        case_begin($sformatf("exit_phase_%s", kind));
+        start(20, 1.0);
+        wait_lock(30.0, lock_us);
+        left_on  = '0;
+        failures = 0;
+        for (int phase = 0; phase < EXIT_PHASES; phase++) begin
+            run_us(2.0);
+            @(negedge ref_clk);
+            model.ref_on = 1'b0;
+            run_us(2.0);
+            model.ref_on = 1'b1;
+            repeat (phase) @(posedge ref_clk);
+            fork
+                if (kind == "n_write")
+                    write_register(4'd0, 16'd20);
+                else
+                    write_register(4'd2, kind == "restart" ? 16'h0003 : 16'h0000);
+            join_none
+            // the edge that leaves for RANGE or BIAS
+            from_state = -1;
+            gate       = 1'bx;
+            for (int cycle = 0; cycle < 40 && from_state < 0; cycle++) begin
+                @(negedge ref_clk);
+                was_state = state();
+                gate   = out_en;
+                @(posedge ref_clk);
+                #1;
+                if (state() != was_state && (state() == RANGE || state() == BIAS))
+                    from_state = was_state;
+            end
+            if (from_state >= 0 && gate === 1'b1)
+                left_on[from_state] = 1'b1;
+            if (kind == "enable") begin
+                run_us(1.0);
+                write_register(4'd2, 16'h0001);
+            end
+            released_ns = $realtime;
+            wait_lock(30.0, lock_us);
+            if (from_state < 0 || lock !== 1'b1 || lock_us > 20.0) begin
+                failures++;
+                $display("INFO %s phase %0d: left state %0d, lock %0.2f us", case_name, phase, from_state, lock_us);
+            end
+        end
+        check(failures == 0, $sformatf("each phase leaves for %s and relocks within 20 us (%0d misses)",
+                                       kind == "enable" ? "BIAS" : "RANGE", failures));
+        check(left_on[TRACK] && left_on[FREEZE] && left_on[REALIGN],
+              $sformatf("left TRACK, FREEZE and REALIGN with out_en high (states %b)", left_on));
+        $display("INFO %s left with out_en high from states %b", case_name, left_on);
+        case_end();
+    endtask
+
+    // -------------------------------------------------------------------------
     // Cases
     // -------------------------------------------------------------------------
     int ratios[9]   = '{16, 17, 18, 19, 20, 21, 22, 23, 24};
@@ -1213,6 +1333,11 @@ module logic_bench;
             restart_in_track_case();
         if (wanted("n_"))
             n_write_in_fail_case();
+        if (wanted("exit")) begin
+            exit_phase_case("restart");
+            exit_phase_case("n_write");
+            exit_phase_case("enable");
+        end
         if (wanted("window")) begin
             foreach (window_kinds[k]) begin
                 window_phase_case(window_kinds[k], RANGE);
