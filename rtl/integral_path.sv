@@ -27,16 +27,10 @@ module integral_path #(
     logic [WIDTH:0]           lowered;
     logic [WIDTH-1:0]         raised_limited;
     logic [WIDTH-1:0]         lowered_limited;
-    logic [WIDTH-1:0]         base_up;
-    logic [WIDTH-1:0]         base_down;
     logic [WIDTH-1:0]         accumulator_next;
     logic [FRACTION_BITS-1:0] residue;
     logic [FRACTION_BITS-1:0] residue_in;
-    logic [WIDTH:0]           shaped_up;
-    logic [WIDTH:0]           shaped_down;
-    logic [FRACTION_BITS-1:0] residue_next;
-    logic [7:0]               code_up;
-    logic [7:0]               code_down;
+    logic [WIDTH:0]           shaped;
     logic [7:0]               code_next;
 
     // -------------------------------------------------------------------------
@@ -50,19 +44,16 @@ module integral_path #(
     assign raised_limited  = raised[WIDTH]  ? {WIDTH{1'b1}} : raised[WIDTH-1:0];
     assign lowered_limited = lowered[WIDTH] ? {WIDTH{1'b0}} : lowered[WIDTH-1:0];
 
-    // load over hold over enable; one base for each sign, so the sign from
-    // the falling-edge flop picks between finished sums
+    // load over hold over enable
     always_comb begin
-        if (load) begin
-            base_up   = {preset_code, {FRACTION_BITS{1'b0}}};
-            base_down = {preset_code, {FRACTION_BITS{1'b0}}};
-        end else if (hold || !enable) begin
-            base_up   = accumulator;
-            base_down = accumulator;
-        end else begin
-            base_up   = raised_limited;
-            base_down = lowered_limited;
-        end
+        if (load)
+            accumulator_next = {preset_code, {FRACTION_BITS{1'b0}}};
+        else if (hold || !enable)
+            accumulator_next = accumulator;
+        else if (early)
+            accumulator_next = raised_limited;
+        else
+            accumulator_next = lowered_limited;
     end
 
     // -------------------------------------------------------------------------
@@ -72,16 +63,9 @@ module integral_path #(
     // A sum past 255 is clipped, because the next code up would read as 0 in an
     // 8-bit DAC. The sum never goes below the accumulator, so the lower rail
     // cannot wrap.
-    assign residue_in  = load ? {FRACTION_BITS{1'b0}} : residue;
-    assign shaped_up   = {1'b0, base_up}   + {{(WIDTH + 1 - FRACTION_BITS){1'b0}}, residue_in};
-    assign shaped_down = {1'b0, base_down} + {{(WIDTH + 1 - FRACTION_BITS){1'b0}}, residue_in};
-    assign code_up     = shaped_up[WIDTH]   ? 8'd255 : shaped_up[WIDTH-1:FRACTION_BITS];
-    assign code_down   = shaped_down[WIDTH] ? 8'd255 : shaped_down[WIDTH-1:FRACTION_BITS];
-
-    // sign select
-    assign accumulator_next = early ? base_up   : base_down;
-    assign residue_next     = early ? shaped_up[FRACTION_BITS-1:0] : shaped_down[FRACTION_BITS-1:0];
-    assign code_next        = early ? code_up   : code_down;
+    assign residue_in = load ? {FRACTION_BITS{1'b0}} : residue;
+    assign shaped     = {1'b0, accumulator_next} + {{(WIDTH + 1 - FRACTION_BITS){1'b0}}, residue_in};
+    assign code_next  = shaped[WIDTH] ? 8'd255 : shaped[WIDTH-1:FRACTION_BITS];
 
     // -------------------------------------------------------------------------
     // State
@@ -93,7 +77,7 @@ module integral_path #(
             code        <= RESET_CODE;
         end else if (load || !hold) begin
             accumulator <= accumulator_next;
-            residue     <= residue_next;
+            residue     <= shaped[FRACTION_BITS-1:0];
             code        <= code_next;
         end
     end
