@@ -118,6 +118,7 @@ module sequencer
     logic        reversal;
     logic        fine;
     logic [2:0]  fine_reversals;
+    logic        acquired;
     logic [9:0]  reversal_sum;
     logic [9:0]  mean_sum;
     logic [7:0]  mean_code;
@@ -161,7 +162,14 @@ module sequencer
     // Signs already in flight when the band moves or the dividers realign say
     // nothing about the new setting, so reversals wait them out.
     assign reversal = running && sign_valid && (sign != previous_sign) && (reversal_wait == 3'd0);
-    assign mean_sum = reversal_sum + {2'b00, accumulator_code} + 10'd2;
+
+    // ACQUIRE's exit is taken from the registered count of fine reversals:
+    // the fourth is counted on its own edge and TRACK is entered on the
+    // next. The sign from the falling-edge flop then reaches only flops of
+    // its own half cycle, and no longer the state change, the load and the
+    // integral path's sum behind them. The sum holds all four codes by then.
+    assign acquired = fine_reversals == FINE_REVERSALS;
+    assign mean_sum = reversal_sum + 10'd2;
     assign {mean_code, mean_rounding_unused} = mean_sum;
 
     // -------------------------------------------------------------------------
@@ -242,8 +250,12 @@ module sequencer
                 SEARCH:
                     if (search_done)
                         next_state = ACQUIRE;
+                // the fourth fine reversal was counted on the last edge, when
+                // the timeout and saturation had been checked before it
                 ACQUIRE:
-                    if (running && (saturated || timer == ACQUIRE_LAST)) begin
+                    if (acquired) begin
+                        next_state = TRACK;
+                    end else if (running && (saturated || timer == ACQUIRE_LAST)) begin
                         reenter = 1'b1;
                         if (attempts == LAST_ATTEMPT) begin
                             next_state = FAIL;
@@ -251,8 +263,6 @@ module sequencer
                         end else begin
                             next_state = RANGE;
                         end
-                    end else if (reversal && fine && fine_reversals == FINE_REVERSALS - 3'd1) begin
-                        next_state = TRACK;
                     end
                 TRACK:
                     if (rail_fail) begin
@@ -561,6 +571,9 @@ module sequencer
                         window_start <= search_window_start;
                     end
 
+                    // the first reversal turns to fine steps; the codes of
+                    // the next four are summed for TRACK's preset, which is
+                    // entered on the edge after the fourth
                     ACQUIRE: begin
                         if (reversal) begin
                             fine <= 1'b1;
