@@ -74,6 +74,71 @@ module logic_bench;
     int    ratio_changes_unheld = 0;
 
     // -------------------------------------------------------------------------
+    // ACQUIRE's exit
+    // -------------------------------------------------------------------------
+    // The first sign reversal in ACQUIRE turns to fine steps and the next four
+    // are counted, each on its own edge; TRACK follows on the next edge,
+    // preset to the rounded mean of the codes at those four, and nothing else
+    // leaves ACQUIRE for TRACK.
+    int    acquire_reversals = 0;
+    int    acquire_sum       = 0;
+    bit    acquire_due       = 1'b0;
+    int    acquire_exits;
+    int    acquire_exits_all = 0;
+    int    acquire_exit_wrong;
+    string acquire_exit_first;
+
+    // the count in flight is the sequencer's, kept across a case's start
+    task automatic acquire_reset();
+        acquire_exits      = 0;
+        acquire_exit_wrong = 0;
+        acquire_exit_first = "none";
+    endtask
+
+    task automatic acquire_wrong(input string what);
+        if (acquire_exit_wrong == 0)
+            acquire_exit_first = $sformatf("%s at %0.3f us", what, $realtime / 1000.0);
+        acquire_exit_wrong++;
+    endtask
+
+    always @(posedge ref_clk) begin : acquire_exit
+        int   state_pre;
+        logic reversal_pre;
+        int   code_pre;
+        bit   live_pre;
+        bit   live;
+        // the sequencer's flops take the edge after this block has read them
+        live_pre     = rst_n === 1'b1 && dut.ref_rst_n === 1'b1;
+        state_pre    = state();
+        reversal_pre = dut.control.reversal;
+        code_pre     = int'(dut.accumulator[17:10]);
+        #1;
+        live = live_pre && rst_n === 1'b1 && dut.ref_rst_n === 1'b1;
+        if (live && state_pre == ACQUIRE && state() == TRACK) begin
+            acquire_exits++;
+            acquire_exits_all++;
+            if (!acquire_due)
+                acquire_wrong($sformatf("TRACK after %0d reversals", acquire_reversals));
+            else if (int'(dut.accumulator[17:10]) != (acquire_sum + 2) / 4
+                     || dut.accumulator[9:0] !== 10'd0)
+                acquire_wrong($sformatf("preset %0d against %0d", dut.accumulator[17:10], (acquire_sum + 2) / 4));
+        end
+        if (!live || state_pre != ACQUIRE || state() != ACQUIRE) begin
+            acquire_reversals = 0;
+            acquire_sum       = 0;
+            acquire_due       = 1'b0;
+        end else if (acquire_due) begin
+            acquire_wrong("ACQUIRE kept an edge past its fourth fine reversal");
+            acquire_due = 1'b0;
+        end else if (reversal_pre === 1'b1) begin
+            acquire_reversals++;
+            if (acquire_reversals > 1)
+                acquire_sum += code_pre;
+            acquire_due = acquire_reversals == 5;
+        end
+    end
+
+    // -------------------------------------------------------------------------
     // Output enable in every state
     // -------------------------------------------------------------------------
     // high only in TRACK, FREEZE and REALIGN, rising only with lock
@@ -110,6 +175,7 @@ module logic_bench;
         case_failed = 0;
         output_reset();
         ring_reset();
+        acquire_reset();
     endtask
 
     task automatic case_end();
@@ -117,6 +183,9 @@ module logic_bench;
               $sformatf("out_en only in TRACK, FREEZE and REALIGN and raised only in lock (%0d cycles wrong, first in state %0d)",
                         output_wrong, output_wrong_state));
         ring_end();
+        check(acquire_exit_wrong == 0,
+              $sformatf("TRACK entered on the edge after ACQUIRE's fourth fine reversal, preset to their mean (%0d of %0d exits wrong, first %s)",
+                        acquire_exit_wrong, acquire_exits, acquire_exit_first));
         if (case_failed == 0) begin
             $display("CASE %s pass", case_name);
         end else begin
@@ -1349,6 +1418,7 @@ module logic_bench;
         check(ratio_changes_unheld == 0, $sformatf("p and s changed only under fb_rst (%0d changes)",
                                                    ratio_changes_unheld));
         case_end();
+        $display("INFO ACQUIRE left for TRACK %0d times in all cases", acquire_exits_all);
         $display("logic_bench: %0d passed, %0d failed, %0d cases missed", passed, failed, cases_missed);
         $finish;
     end
