@@ -277,16 +277,17 @@ discarded, so RANGE always counts a whole window of its own.
 
 ACQUIRE releases the PFD and the counters together on a REF edge, unparks the pump and
 integrates the sense flop's sign at 1 LSB a cycle up to the first reversal, then at 1/8 LSB.
-It ends on the fourth fine reversal and loads the accumulator with the mean code of those
-four. A saturated accumulator or 512 cycles without an exit re-run RANGE, and the third
+It counts the fourth fine reversal on its own edge, and on the next edge enters TRACK and
+loads the accumulator with the rounded mean code of those four. A saturated accumulator or 512 cycles without an exit re-run RANGE, and the third
 attempt goes to FAIL. TRACK integrates at the step of register 1 (1/64 LSB by default).
 
 Lock is taken on a 32-cycle window with 8 to 24 early signs and the DAC away from its rails,
 and lost after two windows in a row with no reversal or with the DAC on a rail. The output
 enable rises with each lock in TRACK and falls on entering any state but FREEZE and REALIGN,
 so a new search, a parked ring or FAIL never reaches clk_out. On leaving TRACK for RANGE or
-BIAS it falls on the same reference edge that moves the band, code and range; the output
-gate's synchroniser can pass a ring cycle or two while the ring moves (``signoff/pending``). Where the accumulator stays within 8 LSB of a rail for 64
+BIAS the band, code and range hold one REF cycle after it falls, so the output gate's
+synchroniser has closed before the ring moves. The lock flag falls on the edge that leaves
+TRACK. Where the accumulator stays within 8 LSB of a rail for 64
 cycles in TRACK, the band steps toward that rail's side and the accumulator moves by that
 band's step in the same cycle, so that the step is hitless. A reversal of that rule, or a
 second step without lock in between, goes to FAIL.

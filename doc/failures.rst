@@ -594,6 +594,24 @@ of the README.
        yet reads as not built, and outbuf_fast is a schematic bench; the generator and its
        record of sources are left out of the comparison of sources, since no figure depends
        on them
+   * - on leaving TRACK, FREEZE or REALIGN for RANGE or BIAS, out_en fell on the same reference
+       edge that moved the band, code and range, so the output gate's synchroniser could pass a
+       ring cycle or two of a moving ring; lock stayed high one cycle after TRACK was left; a
+       restart or N write on the edge that left FREEZE was lost
+     - the ring's settings and out_en changed on one edge; the lock detector cleared on the
+       edge after its enable fell; a pending flag was set only on edges that kept the state
+     - the ring's settings hold one REF cycle after out_en falls; lock falls on the edge that
+       leaves TRACK; a restart or N on FREEZE's leaving edge re-runs RANGE; the state codes come
+       from one package (``rtl/adamant_pkg.sv``)
+   * - with the settings held, the flow missed setup at the slow corner by 0.59 ns after global
+       route, on the half-cycle path from the falling-edge sign flop
+     - the path ran from the sign through the fourth fine reversal's compare, ACQUIRE's exit,
+       the load and preset mux and the noise shaper's adder into the integral code
+     - attempt 1, a sum for each sign with the sign picking between them, missed by 1.16 ns:
+       the sign still reached the load through ACQUIRE's exit; attempt 2, back to one sum, missed
+       by 5 ps; attempt 3, kept: the fourth reversal is counted on its own edge and TRACK is
+       entered on the next, preset to the rounded mean of the four codes (slow setup +0.198 ns,
+       fast hold +0.094 ns, no violation, flow bench run on the repaired logic)
    * - the clean-clone CI run of commit 6b211c8 took 262 core-minutes against 200
      - the loop bench's settling run with the gate's kit cells, nine N in the model bench and
        its fault, and a longer flow added about 17 to a CI that was already near the budget
