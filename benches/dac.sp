@@ -75,10 +75,18 @@ xring   vdd 0 vctrl vref iring iout band0 band1 band2 band3 range0 range1 p0 p1 
 * A mismatch sample runs point 1 alone: the ring's balance point makes each
 * point cost 15 to 30 s, and the ends are judged at every corner without it.
 * A point at the corner's own supply and temperature reads point 1's sweep
-* again. Under signoff's ngbehavior=hsa every DC point starts cold, and at
-* point 2 none converges so at any corner (gmin stepping at 1032 of 1032):
-* there the first Newton pass is skipped for the same gmin steps and a
-* quarter less time.
+* again.
+* A code that Newton does not reach from the code before is solved again from
+* cold: first a plain Newton pass (itl1, 100 iterations), then gmin stepping.
+* Where most codes of a sweep fail so, that pass is skipped (noopiter): every
+* code then steps gmin, and the sweep gives the same figures in 15 to 30%
+* less time. In the CI run of 6b211c8 most codes failed at 1.71 V, -40 C at
+* every corner (1032 of 1032), at every point of ff (1032, 1032, 768, 767)
+* and in every mismatch sample (476 to 609). Elsewhere few codes fail (0 to
+* 257, and 1032 at tt, 1.89 V, -40 C alone), and there the pass stays: once
+* gmin has been stepped at a sweep's first code, every later code of that
+* sweep fails too, so skipping it where few fail costs more than it saves.
+* The option does not outlive a reset, so it is set again at every point.
 .csparam mismatch_run = {MC_MM_SWITCH}
 .control
 set num_threads=1
@@ -94,10 +102,15 @@ set sum_high = 0
 set sum_limit = 0
 set headroom = 2
 
+set skip_pass = 0
 if mismatch_run > 0
   set points = ( 1 )
+  set skip_pass = 1
 else
   set points = ( 1 2 3 4 5 )
+  if $corner_temperature = -40
+    set skip_pass = 1
+  end
 end
 
 foreach point $points
@@ -120,9 +133,12 @@ foreach point $points
       alterparam vdd = $supplies[$point]
       reset
       option temp = $temperatures[$point]
-      if $cold_starts[$point] > 0
-        option noopiter
-      end
+    end
+    if $skip_pass > 0
+      option noopiter
+    end
+    if $cold_starts[$point] > 0
+      option noopiter
     end
     dc vcode 0 257 1 vrange 0 3 1
   end
