@@ -41,7 +41,11 @@ DN_WINDOW      = (16.5e-9, 19.8e-9)
 SWEEP_START    = 24e-9
 FINE_START     = 5e-9
 DETECTOR_STEP  = 10e-12                # the pump's zero moves 3 ps at 25 ps, 0.1 ps at 4 ps
-COARSE_PS      = (-64, -48, -32, -16, 0, 16, 32, 48, 64)
+# The coarse sweep runs first over +-32 ps, which holds both flips at every
+# corner (the sense balance and the pump zero lie within 10 ps of zero); only
+# where a flip falls outside it does the wide sweep run, as the one sweep did.
+COARSE_PS      = (-32, -16, 0, 16, 32)
+WIDE_PS        = (-64, -48, -32, -16, 0, 16, 32, 48, 64)
 FINE_STEP_PS   = 4
 AC_HZ          = 10e6
 
@@ -576,14 +580,27 @@ def measure_ring(folder, header, netlist, vdd, divide):
     }, errors
 
 
+def brackets(data, offsets, vdd):
+    """Whether a coarse sweep's first and last cycles hold both flips: the sense decision
+    turns from 0 to 1, and the pump's charge from one sign to the other, inside it."""
+    time_axis = data["time"]
+    first, last = SWEEP_START, SWEEP_START + (len(offsets) - 1) * CYCLE
+    early = [np.interp(start + CYCLE / 2 - 0.1e-9, time_axis, data["v(early)"]) for start in (first, last)]
+    charges = [wave.average(time_axis, data["i(vamm)"], start - 1e-9, start + CYCLE - 1e-9) for start in (first, last)]
+    idle = wave.average(time_axis, data["i(vamm)"], *IDLE_WINDOW)
+    return bool(early[0] < vdd / 2 < early[1] and (charges[0] - idle) * (charges[1] - idle) < 0)
+
+
 def measure_pump_and_detector(folder, header, netlist, vdd, groups):
     """Pump currents, Rp and Cr, then the sense balance, pump zero and reset pulse from offset sweeps."""
     results = {}
-    coarse = [value * 1e-12 for value in COARSE_PS]
-    stop = SWEEP_START + len(coarse) * CYCLE
-    values = ngspice.run(folder, "fit_detector", detector_deck(header, netlist, vdd, coarse, SWEEP_START, stop, "fit_detector"),
-                         minutes=10)
-    data = rawfile.read_raw(folder / "fit_detector.raw")
+    for sweep_ps, name in ((COARSE_PS, "fit_detector"), (WIDE_PS, "fit_detector_wide")):
+        coarse = [value * 1e-12 for value in sweep_ps]
+        stop = SWEEP_START + len(coarse) * CYCLE
+        values = ngspice.run(folder, name, detector_deck(header, netlist, vdd, coarse, SWEEP_START, stop, name), minutes=10)
+        data = rawfile.read_raw(folder / f"{name}.raw")
+        if "detector" not in groups or brackets(data, coarse, vdd):
+            break
     time_axis, current = data["time"], data["i(vamm)"]
 
     idle = wave.average(time_axis, current, *IDLE_WINDOW)
@@ -621,7 +638,7 @@ def measure_pump_and_detector(folder, header, netlist, vdd, groups):
         return decisions, charges
 
     decisions, charges = sweep(data, coarse, SWEEP_START)
-    middle = SWEEP_START + COARSE_PS.index(0) * CYCLE - 1e-9
+    middle = SWEEP_START + list(sweep_ps).index(0) * CYCLE - 1e-9
     reset = 0.5 * (pulse_width(time_axis, data["v(up)"], vdd / 2, middle)
                    + pulse_width(time_axis, data["v(dn)"], vdd / 2, middle))
     pump_zero = crossing(coarse, charges)

@@ -193,6 +193,40 @@ def test_balance_refuses_a_wrong_decision_run(decisions):
         fit.balance([-8, -4, 0, 4, 8], decisions)
 
 
+def sweep_record(offsets, balance_ps, zero_ps, vdd=1.8):
+    """A detector record: early decides 1 where FB is later than balance_ps, and the
+    pump's charge in each cycle is proportional to the offset less zero_ps."""
+    time = np.arange(0, fit.SWEEP_START + len(offsets) * fit.CYCLE, 10e-12)
+    early = np.zeros_like(time)
+    current = np.full_like(time, 1e-6)
+    for index, offset in enumerate(offsets):
+        start = fit.SWEEP_START + index * fit.CYCLE
+        inside = (time >= start) & (time < start + fit.CYCLE)
+        early[inside] = vdd if offset > balance_ps * 1e-12 else 0.0
+        pulse = inside & (time < start + 1e-9)
+        current[pulse] += 1e-3 * (offset - zero_ps * 1e-12) / 1e-9
+    return {"time": time, "v(early)": early, "i(vamm)": current}
+
+
+def test_narrow_sweep_brackets_flips_near_zero():
+    offsets = [value * 1e-12 for value in fit.COARSE_PS]
+    assert fit.brackets(sweep_record(offsets, 2, 7), offsets, 1.8)
+    assert fit.brackets(sweep_record(offsets, -20, -28), offsets, 1.8)
+
+
+@pytest.mark.parametrize("balance_ps, zero_ps", [(40, 7), (-40, 7), (2, 35), (2, -35)])
+def test_narrow_sweep_misses_a_flip_outside_it(balance_ps, zero_ps):
+    offsets = [value * 1e-12 for value in fit.COARSE_PS]
+    assert not fit.brackets(sweep_record(offsets, balance_ps, zero_ps), offsets, 1.8)
+    wide = [value * 1e-12 for value in fit.WIDE_PS]
+    assert fit.brackets(sweep_record(wide, balance_ps, zero_ps), wide, 1.8)
+
+
+def test_sweeps_share_the_coarse_step_and_zero():
+    assert set(fit.COARSE_PS) <= set(fit.WIDE_PS) and 0 in fit.COARSE_PS
+    assert set(np.diff(fit.COARSE_PS)) == set(np.diff(fit.WIDE_PS)) == {fit.COARSE_PS[1] - fit.COARSE_PS[0]}
+
+
 def test_pulse_width_of_a_trapezoid():
     time = np.arange(0, 4e-9, 1e-12)
     pulse = np.interp(time, [0, 1e-9, 1.05e-9, 1.30e-9, 1.35e-9, 4e-9], [0, 0, 1.8, 1.8, 0, 0])
