@@ -285,3 +285,63 @@ def test_failed_simulation_raises(tmp_path):
 def test_unreachable_target_raises():
     with pytest.raises(loop.ModelError):
         loop.preset_for(loop.checked(dict(PARAMS, ring_f0_hz=0.2e9)), 20)
+
+
+# -----------------------------------------------------------------------------
+# Settling run's time step
+# -----------------------------------------------------------------------------
+def pwl_levels(text, times):
+    values = [float(value) for value in text[text.index("(") + 1:text.rindex(")")].split()]
+    return np.interp(times, values[0::2], values[1::2])
+
+
+def test_pace_windows_hold_every_reference_edge():
+    rises = loop.reference_edges(loop.SETTLE_STOP, shift_from=loop.RELEASE + 1, shift=2.0e-9)
+    windows = loop.pace_windows(rises, loop.SETTLE_STOP)
+    starts, ends = np.array(windows).T
+    assert starts[0] == 0 and ends[0] >= loop.FIRST_EDGE + loop.PACE_TAIL
+    assert np.all(starts < ends) and np.all(ends[:-1] < starts[1:])
+
+    def inside(begin, finish):
+        return np.any((starts <= begin) & (ends >= finish))
+
+    for rise in rises:
+        assert inside(rise - loop.PACE_LEAD, min(rise + loop.PACE_TAIL, loop.SETTLE_STOP))
+        fall = rise + loop.PERIOD / 2
+        assert inside(fall - loop.PACE_FALL[0], min(fall + loop.PACE_FALL[1], loop.SETTLE_STOP))
+    # the step grows over most of each cycle
+    assert np.sum(ends - starts) < 0.4 * loop.SETTLE_STOP
+
+
+def test_pace_source_is_high_in_the_windows_alone():
+    windows = [(0.0, 2e-9), (5e-9, 6e-9), (9e-9, 10e-9)]
+    text = loop.pace_source(windows, 10e-9)
+    assert list(pwl_levels(text, [0, 1.9e-9, 5.5e-9, 9.5e-9])) == [1, 1, 1, 1]
+    assert list(pwl_levels(text, [3e-9, 4.9e-9, 8e-9])) == [0, 0, 0]
+    late = loop.pace_source([(1e-9, 2e-9)], 5e-9)
+    assert pwl_levels(late, 0.5e-9) == 0 and pwl_levels(late, 1.5e-9) == 1 and pwl_levels(late, 5e-9) == 0
+
+
+def test_pace_bounds_the_step(tmp_path):
+    loop.build_ring(tmp_path, "pace")
+    windows = [(0.0, 2e-9), (6e-9, 7e-9)]
+    text = "\n".join([
+        "* pace alone",
+        f"vpace pace 0 {loop.pace_source(windows, 10e-9)}",
+        "npace pace pace_bound",
+        ".model pace_bound pace fine=10p coarse=200p",
+        "vin in 0 sin(0 1 100meg)",
+        "rload in 0 1k",
+        ".control",
+        f"pre_osdi {tmp_path / 'pace.osdi'}",
+        "tran 10p 10n 0 200p",
+        "write pace.raw v(in)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    loop.ngspice.run(tmp_path, "pace", text, minutes=1)
+    time = loop.rawfile.read_raw(tmp_path / "pace.raw")["time"]
+    steps, middle = np.diff(time), (time[1:] + time[:-1]) / 2
+    fine = ((middle > 0.1e-9) & (middle < 1.9e-9)) | ((middle > 6.1e-9) & (middle < 6.9e-9))
+    assert np.max(steps[fine]) <= 10.01e-12
+    assert np.max(steps[(middle > 2.5e-9) & (middle < 5.5e-9)]) > 100e-12
