@@ -55,6 +55,11 @@ LOCK_CYCLES  = 10          # compared reference edges in the lock run
 STEP_CYCLE   = 2           # the third compared edge is the first one late
 SPUR_CYCLES  = 4
 LOCK_TAIL    = 3e-9        # the lock run ends this long after its last reference edge
+# The placement run's first feedback edge comes a reference period after release
+# (N ring cycles at the corrected code), the divider's latency (at most 0.4 ns)
+# and at most one ring cycle of realignment (1.25 ns at N = 16) later: 20.7 to
+# 21.5 ns after release at N = 20. The run ends this long after the period.
+PLACEMENT_TAIL = 2.5e-9
 KIT_CELLS    = ngspice.kit_file(ngspice.KIT_CELLS)
 TOP          = {"file": ROOT / "spice/pll_top.spice", "name": "pll_top", "supplies": []}
 
@@ -389,9 +394,9 @@ def start_in_lock(folder, header, netlist, vdd, divide, preset, lsb_pct, top=TOP
         parked = measure.frequency(out_edges[out_edges > FIRST_EDGE])
         print(f"parked_ghz = {parked / 1e9:.5f}")
         preset = corrected(preset, {"lsb_pct": lsb_pct}, parked, divide * F_REF)
-    out_edges, fb_edges, ref_edges = parked_run(folder, header, netlist, vdd, preset, "placement", divide, LOCK,
-                                                LOCK.release_time + 1.3 * PERIOD, False, [(LOCK.release + 1, PERIOD / 2)],
-                                                top)
+    stop = LOCK.release_time + PERIOD + PLACEMENT_TAIL
+    out_edges, fb_edges, ref_edges = parked_run(folder, header, netlist, vdd, preset, "placement", divide, LOCK, stop,
+                                                False, [(LOCK.release + 1, PERIOD / 2)], top)
     feedback = first_feedback(fb_edges, LOCK)
 
     # the reference buffer's delay, from the source's edges to the detector's input

@@ -52,3 +52,13 @@ def test_counts_missing_input():
         bench.ring_counts([1e-9, 2e-9], [1.5e-9, 3e-9])
     with pytest.raises((MeasureError, ValueError, TypeError)):
         bench.ring_counts("garbled", [1e-9])
+
+
+@pytest.mark.parametrize("divide", [16, 20, 24])
+def test_placement_run_holds_the_latest_first_feedback_edge(divide):
+    """N ring cycles at the target, the divider's latency and a ring cycle of realignment, with room to spare."""
+    ring = 1 / (divide * bench.F_REF)
+    latest = divide * ring + 0.4e-9 + ring
+    assert bench.PLACEMENT_TAIL + bench.PERIOD > latest + 0.5e-9
+    # and the reference, held back half a period, comes after the run
+    assert bench.PLACEMENT_TAIL < bench.PERIOD / 2
