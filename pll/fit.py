@@ -52,8 +52,9 @@ AC_HZ          = 10e6
 # divider releases
 RELEASES       = 4
 HOLD_CYCLES    = 8
-# the first feedback edge comes N ring cycles and the latency after a release,
-# a ring cycle later still where realignment holds it: at most 1.4 cycles past N
+# the first feedback edge comes N ring cycles and the latency (0.24 to 0.36 ns)
+# after a release, a ring cycle later still where realignment holds it: at most
+# 1.5 cycles past N at N = 24
 RELEASE_CYCLES = 3
 
 # bias start-up
