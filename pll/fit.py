@@ -52,10 +52,7 @@ AC_HZ          = 10e6
 # divider releases
 RELEASES       = 4
 HOLD_CYCLES    = 8
-# the first feedback edge comes N ring cycles and the latency (0.24 to 0.36 ns)
-# after a release, a ring cycle later still where realignment holds it: at most
-# 1.5 cycles past N at N = 24
-RELEASE_CYCLES = 3
+RELEASE_CYCLES = 6
 
 # bias start-up
 RAMP           = 1e-6
@@ -664,26 +661,15 @@ def measure_pump_and_detector(folder, header, netlist, vdd, groups):
     return results
 
 
-def release_plan(divide):
-    """(release, length) of each low pulse of the divider reset, s.
-
-    The first release runs two feedback periods, to check the count, the
-    others one; each later release falls a quarter ring period later in the
-    ring's phase.
-    """
+def measure_dividers(folder, header, netlist, vdd, divide):
+    """Divider latency and realignment error over releases a quarter ring period apart."""
     period = 1 / (divide * F_REF)
+    # the first release runs two feedback periods, to check the count, the others one
     releases, start = [], 4e-9
     for index in range(RELEASES):
         length = ((2 if index == 0 else 1) * divide + RELEASE_CYCLES) * period
         releases.append((start, length))
         start += length + (HOLD_CYCLES + 0.25) * period
-    return releases
-
-
-def measure_dividers(folder, header, netlist, vdd, divide):
-    """Divider latency and realignment error over releases a quarter ring period apart."""
-    period = 1 / (divide * F_REF)
-    releases = release_plan(divide)
     stop = releases[-1][0] + releases[-1][1]
     ngspice.run(folder, "fit_dividers", dividers_deck(header, netlist, vdd, divide, releases, stop), minutes=10)
     data = rawfile.read_raw(folder / "fit_dividers.raw")

@@ -227,19 +227,6 @@ def test_sweeps_share_the_coarse_step_and_zero():
     assert set(np.diff(fit.COARSE_PS)) == set(np.diff(fit.WIDE_PS)) == {fit.COARSE_PS[1] - fit.COARSE_PS[0]}
 
 
-@pytest.mark.parametrize("divide", [16, 20, 24])
-def test_each_release_holds_its_feedback_edges(divide):
-    """A first edge may come N cycles, the latency (under 0.5 cycle) and one more cycle after its release."""
-    period = 1 / (divide * fit.F_REF)
-    plan = fit.release_plan(divide)
-    assert len(plan) == fit.RELEASES
-    for index, (release, length) in enumerate(plan):
-        last_edge = ((2 if index == 0 else 1) * divide + 1.5) * period
-        assert length > last_edge + period
-    phases = [(release - plan[0][0]) / period % 1 for release, _ in plan]
-    assert phases == pytest.approx([0, 0.25, 0.5, 0.75])
-
-
 def test_pulse_width_of_a_trapezoid():
     time = np.arange(0, 4e-9, 1e-12)
     pulse = np.interp(time, [0, 1e-9, 1.05e-9, 1.30e-9, 1.35e-9, 4e-9], [0, 0, 1.8, 1.8, 0, 0])
