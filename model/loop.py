@@ -131,14 +131,14 @@ def bandwidth(values):
 # -----------------------------------------------------------------------------
 # Builds into the run folder
 # -----------------------------------------------------------------------------
-def build_ring(folder, name="ring"):
-    """A Verilog-A module of model/ (the ring, or the settling run's pace) through OpenVAF, as NAME.osdi in the folder."""
+def build_ring(folder):
+    """The Verilog-A ring through OpenVAF, as ring.osdi in the folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    target = folder / f"{name}.osdi"
-    done = subprocess.run(["openvaf", str(MODEL / f"{name}.va"), "-o", str(target)], capture_output=True, text=True)
+    target = folder / "ring.osdi"
+    done = subprocess.run(["openvaf", str(MODEL / "ring.va"), "-o", str(target)], capture_output=True, text=True)
     if done.returncode or not target.exists():
-        raise ModelError(f"openvaf failed on {name}.va: " + (done.stderr or done.stdout)[-1000:])
+        raise ModelError("openvaf failed on ring.va: " + (done.stderr or done.stdout)[-1000:])
     return target
 
 
@@ -745,16 +745,6 @@ CLOCK_EDGE  = 80e-12
 # At ss the proportional path's 1.5 MHz took the 1 ns error down by only 12% a
 # cycle near the end of a 0.8 us run; 1.6 us lets every corner settle.
 SETTLE_STOP = 1.6e-6
-# The transistor blocks act only about the reference edges: FB comes within
-# 1.1 ns of REF (the first error), the pump's pulse and reset are over 2.5 ns
-# after REF, and the falling edge moves the buffers for about a nanosecond.
-# Between them the ring's phase grows smoothly and each prescaler edge has a
-# step of its own, so the step may grow there from the ring's 50 a cycle to
-# PACE_COARSE.
-PACE_LEAD   = 1.6e-9
-PACE_TAIL   = 3e-9
-PACE_FALL   = (0.1e-9, 1.5e-9)
-PACE_COARSE = 100e-12
 
 
 def transistor_detector(vdd):
@@ -825,38 +815,6 @@ def transistor_detector(vdd):
     return lines
 
 
-def pace_windows(rises, stop, edge=1e-12):
-    """(start, end) spans, s, in which the settling run keeps the ring's fine step: from the start
-    to PACE_TAIL after FIRST_EDGE, and about each reference edge; spans closer than 10 edges merged."""
-    spans = [(0.0, FIRST_EDGE + PACE_TAIL)]
-    for rise in rises:
-        spans.append((rise - PACE_LEAD, rise + PACE_TAIL))
-        spans.append((rise + PERIOD / 2 - PACE_FALL[0], rise + PERIOD / 2 + PACE_FALL[1]))
-    merged = []
-    for start, end in sorted(spans):
-        start, end = max(start, 0.0), min(end, stop)
-        if start >= end:
-            continue
-        if merged and start <= merged[-1][1] + 10 * edge:
-            merged[-1][1] = max(merged[-1][1], end)
-        else:
-            merged.append([start, end])
-    return [(float(start), float(end)) for start, end in merged]
-
-
-def pace_source(windows, stop, edge=1e-12):
-    """PWL of the pace input: 1 inside the windows, 0 between, with edge-long ramps."""
-    points = []
-    for start, end in windows:
-        points += [(start, 0), (start + edge, 1)] if start > 0 else [(0.0, 1)]
-        points += [(end, 1), (end + edge, 0)]
-    if not points or points[0][0] > 0:
-        points.insert(0, (0.0, 0))
-    if points[-1][0] < stop:
-        points.append((stop, 0))
-    return "pwl(" + " ".join(f"{time:.12g} {level}" for time, level in points) + ")"
-
-
 def settling_run(folder, header, netlist, vdd, params, preset, phase_error_s):
     """FB - REF edge errors, s, of the two-run form's settling run, from the first edge after release.
 
@@ -869,7 +827,6 @@ def settling_run(folder, header, netlist, vdd, params, preset, phase_error_s):
     if not (0 <= code <= 255 and 0 <= band <= 15 and 0 <= ring_range <= 3):
         raise ModelError(f"preset {preset!r} is not a code, band and range")
     build_ring(folder)
-    build_ring(folder, "pace")
     build_logic(folder, "core_driver")
 
     first = RELEASE + 1
@@ -885,18 +842,12 @@ def settling_run(folder, header, netlist, vdd, params, preset, phase_error_s):
     step = 1 / (50 * n * F_REF)
     text = "\n".join(lines + [
         "",
-        "* time step: the ring's 50 a cycle about the reference edges, PACE_COARSE between",
-        f"vpace pace 0 {pace_source(pace_windows(rises, SETTLE_STOP), SETTLE_STOP)}",
-        "npace pace pace_bound",
-        f".model pace_bound pace fine={step:.4g} coarse={max(step, PACE_COARSE):.4g}",
-        "",
         ".options method=trap",
         ".control",
         "set num_threads=1",
         f"pre_osdi {folder / 'ring.osdi'}",
-        f"pre_osdi {folder / 'pace.osdi'}",
         "save time v(ref) v(fb) v(vctrl)",
-        f"tran {step:.4g} {SETTLE_STOP:.6g} 0 {max(step, PACE_COARSE):.4g}",
+        f"tran {step:.4g} {SETTLE_STOP:.6g} 0 {step:.4g}",
         "write settling.raw",
         "rusage totiter traniter tranpoints trantime",
         ".endc",
