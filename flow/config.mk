@@ -86,5 +86,6 @@ export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/pre_grt.tcl
 # repair after detailed routing costs a route with its own pin access. It
 # repaired 13 nets but the loop after detailed routing still had one round, for
 # 4 nets (run f_grtadj); with diodes alone at 20% and 50% it left 6 and 7
-# (runs f_d20, f_d50). It is kept as the configuration that was measured.
+# (runs f_d20, f_d50). It stays because the timed configuration holds it; a run
+# without it and pre_grt.tcl's derating together was not made.
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/post_grt.tcl
