@@ -612,6 +612,56 @@ of the README.
        by 5 ps; attempt 3, kept: the fourth reversal is counted on its own edge and TRACK is
        entered on the next, preset to the rounded mean of the four codes (slow setup +0.198 ns,
        fast hold +0.094 ns, no violation, flow bench run on the repaired logic)
+   * - the flow's route after the antenna repair failed (DRT-0218, guide not connected) once
+       detailed routing reused global route's pin access
+     - the diodes that the repair adds after detailed routing have no access points
+     - ``flow/post_drt.tcl`` is the stock antenna loop with pin access kept for its reroute;
+       the first detailed route keeps -no_pin_access (flow CPU 1259 to 1039 s, runs f_base and
+       f_pa2 on commit 9605512's logic)
+   * - a spread placement (PLACE_DENSITY 0.33), and met1 and met2 derated through the flow's
+       FASTROUTE_TCL, raised the logic power from 4.06 to 4.23 mW
+     - routability-driven placement spread the cells and the clock tree grew; the clock
+       network is about half the logic's power
+     - placement unchanged; the derating is applied in PRE_GLOBAL_ROUTE_TCL, after placement,
+       for global route alone (981 s of CPU, 4.057 mW, run f_grtadj)
+   * - a flow without OPENROAD_HIERARCHICAL and SWAP_ARITH_OPERATORS left -1.82 ns of setup
+       slack at slow after global route's repair, and its first detailed route took 1225 s
+     - the kit's ripple adders lie on the sense flop's half-cycle path
+     - both settings kept; they cost about 10 s before routing
+   * - an antenna repair with a margin after global route (20%, or diodes alone at 20% or 50%)
+       still left 4 to 7 nets for the repair after detailed routing
+     - global route's wire does not predict detailed routing's antenna ratios
+     - open; the 20% repair stays in the timed configuration
+   * - divider releases in the fit shortened from N + 6 to N + 3 ring cycles moved
+       model_agreement at ff from 3.8 to 6.7%
+     - the divider latency moved by 0.0008 ps, and the model's step response follows such a
+       change chaotically: its first cycles moved 12 to 30 ps
+     - not kept; the fit's detector runs its coarse sweep over +-32 ps first and over +-64 ps
+       only where a flip falls outside (a third fewer steps, every downstream figure the same),
+       and the loop bench's placement run ends 2.5 ns after a period from release
+   * - a settling run paced at 20 ps near the edges and 100 ps between them moved settled_error
+       at ff from 15.9 to 10.0 ps; a plain 18 ps step moved single cycles by up to 19 ps
+     - the bang-bang limit cycle's phase moves with any change of time steps, so its occasional
+       16 ps excursion leaves or enters the last 16 cycles
+     - not kept: the settling run keeps the ring's 50 steps a cycle; a reading of
+       settled_error that a limit cycle's phase cannot move would let the step change
+   * - the lock run with xtrtol=7 moved its edge errors by 4 to 6 ps and the spur by 1.6 dB
+     - ngspice holds trtol at 1 with XSPICE devices present, and lifting it loosens the
+       truncation control
+     - not kept
+   * - the dac bench's codes, within a sweep, failed their warm start at every code once the
+       sweep had needed gmin stepping, about 300 iterations a code against 25
+     - at 1.71 V, -40 C the bias's VGS/R loop alone reproduces it; a .nodeset on the bias cured
+       that point but made other sweeps worse and moved DNL by up to 7e-3 LSB
+     - noopiter for whole mismatch samples and the -40 C corner, where most codes fail the
+       plain Newton pass anyway: identical figures, ff 26% and a sample 15 to 20% faster
+       (runs of commit adecea5 at tt and ff with two samples)
+   * - the jitter estimate's dividers term took 54, 256 and 396 s (tt, ss, ff) in its snapshot
+       decks, twice a CI run
+     - each deck held the whole top, solved again at every event, though only the devices on
+       the path's nodes can put current or noise into that node's force source
+     - the decks hold the path's devices alone (56 and 90 of 1827), every terminal forced:
+       identical capacitance and sigma on every event at tt and ff, about 2 s a corner
    * - the clean-clone CI run of commit 6b211c8 took 262 core-minutes against 200
      - the loop bench's settling run with the gate's kit cells, nine N in the model bench and
        its fault, and a longer flow added about 17 to a CI that was already near the budget
