@@ -4,6 +4,8 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
+# the drawn ring's folded extraction, which every bench that holds the ring reads
+RING_FOLDED := build/extracted/ring_folded.spice
 export TMPDIR ?= /tmp
 
 .PHONY: setup check test layout layout-png signoff pending loop loop-n16 loop-n24 ring tables plots datasheet flow sweep-detector crossings clean
@@ -17,23 +19,23 @@ setup:
 # signoff sim exits 1 while a row of the bench has no value (model_agreement
 # waits for the loop model), so the main job's status is that of lock_typical:
 # a crash or a miss prints no 'met' line and fails.
-loop:
+loop: $(RING_FOLDED)
 	mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt | tee build/loop_tt.txt
 	grep -q "^row lock_typical, met" build/loop_tt.txt
 
 # whole transistor loops at the ends of N, each where that end is hardest (about an hour each)
-loop-n16:
+loop-n16: $(RING_FOLDED)
 	mkdir -p build
 	LOOP_DIVIDE=16 LOOP_WHOLE=1 $(SIGNOFF) sim $(CONFIG) loop --corner ff --out build/loop_n16_ff | tee build/loop_n16_ff.txt
 	grep -q "^row lock_corners, met" build/loop_n16_ff.txt
 
-loop-n24:
+loop-n24: $(RING_FOLDED)
 	mkdir -p build
 	LOOP_DIVIDE=24 LOOP_WHOLE=1 $(SIGNOFF) sim $(CONFIG) loop --corner ss --out build/loop_n24_ss | tee build/loop_n24_ss.txt
 	grep -q "^row lock_corners, met" build/loop_n24_ss.txt
 
-ring:
+ring: $(RING_FOLDED)
 	RING_CURVES=1 $(SIGNOFF) sim $(CONFIG) ring --corner tt --at vdd=1.8 --at temp=27
 
 # -----------------------------------------------------------------------------
@@ -45,17 +47,20 @@ test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Magic writes the drawn ring a finger an instance; the folded copy that the
-# benches simulate has one instance for each set of parallel fingers.
-layout:
+# benches simulate has one instance for each set of parallel fingers. Every
+# target that simulates the ring takes it as a prerequisite.
+layout: $(RING_FOLDED)
+
+$(RING_FOLDED): layout/ring.py tools/parallel.py signoff/ring.toml
 	$(PYTHON) layout/ring.py build/gds/ring.gds
 	$(SIGNOFF) extract signoff/ring.toml ring -D folded=
-	$(PYTHON) tools/parallel.py build/extracted/ring.spice build/extracted/ring_folded.spice
+	$(PYTHON) tools/parallel.py build/extracted/ring.spice $@
 
 layout-png: layout
 	$${PYTHON_EXE:-python3} tools/layout_png.py build/gds/ring.gds doc/ring_layout.png 900
 
 # the datasheet generator refuses a run whose recorded sources differ from the checkout's
-signoff:
+signoff: $(RING_FOLDED)
 	$(PYTHON) tools/sources.py build/signoff/sources.txt
 	$(SIGNOFF) run signoff/ring.toml
 	$(SIGNOFF) run $(CONFIG)
@@ -88,7 +93,7 @@ sweep-detector:
 	$(PYTHON) benches/detector_sweep.py build/detector_sweep/detector_sweep.csv --folder build/detector_sweep
 
 # every block's shortest bench at the corner crossings, results in build/crossings/results.md
-crossings:
+crossings: $(RING_FOLDED)
 	$(PYTHON) tools/crossings.py -j 2
 
 clean:
