@@ -245,10 +245,13 @@ table below gives each finding with its fix and the case or run that covers it.
        255 reached clk_out
      - major
      - out_en falls on entering BIAS, RANGE, SEARCH, ACQUIRE, FAIL or SELFTEST and rises with
-       lock in TRACK
-     - ``logic`` bench: every case ends with a check of out_en in every state, and
+       lock in TRACK; on leaving for RANGE or BIAS the band, code and range hold one REF cycle
+       after it falls, and the lock flag falls on the edge that leaves TRACK
+     - ``logic`` bench: every case ends with a check of out_en in every state and checks that
+       the ring's settings stay still while out_en is high and that lock is high only in TRACK;
        n_write_in_track, restart_in_track, gap_at_target_fails and n_write_in_fail check it on
-       the way
+       the way, and a restart, an N write and an enable low land at each cycle after a
+       dropout's return
    * - G3
      - RANGE could leave on a count window that an N write, restart or dropout had abandoned
      - major
