@@ -566,7 +566,7 @@ or two-flop synchronisers. The sense flop's input is a half-cycle path to the fa
 edge, with 7 ns of the 10 ns given to the sense flop. The flow bench's figures are in the
 electrical characteristics (section 6) and in the table below.
 
-The table below gives the flow bench's figures from the clean-clone sign-off of commit 6b211c8.
+The table below gives the flow bench's figures from the clean-clone sign-off of commit 9612003.
 
 .. list-table::
    :header-rows: 1
@@ -579,25 +579,25 @@ The table below gives the flow bench's figures from the clean-clone sign-off of 
      - 0
      - 0
    * - Worst setup slack, slow and fast corners, 5% derate
-     - +0.140 ns
+     - +0.254 ns
      - at least 0
    * - Worst hold slack, slow and fast corners, 5% derate
-     - +0.120 ns
+     - +0.097 ns
      - at least 0
    * - Power at the typical corner, in lock
-     - 4.06 mW
+     - 4.24 mW
      - at most 2
    * - Standard cells, taps and fillers left out
-     - 6607 cells, 73 863 um2
+     - 6575 cells, 73 666 um2
      -
-   * - Flow run time, one core
-     - 30 CPU minutes (1800 s)
+   * - Flow run time, two threads
+     - 16 CPU minutes (981 s), 9 minutes of wall time
      -
 
 Power is a vectorless estimate at the typical corner with REF, FB and the gated reference at
 50 MHz, MON at 31.25 MHz and the sense flop's decision early toggling every other REF cycle, as
 in lock, with the register port quiet. It is nearly all clock power (1.92 mW at the flops'
-clock pins and 2.13 mW in the clock tree): about 950 flops switch their clock pins every REF
+clock pins and 2.31 mW in the clock tree): about 950 flops switch their clock pins every REF
 cycle, and the clock tree feeds them. It is above the specification's 2 mW
 (``signoff/pending``); the self-test's band table, written 32 times a test, holds 384 of those
 flops.

@@ -248,7 +248,8 @@ table below gives each finding with its fix and the case or run that covers it.
        lock in TRACK; on leaving for RANGE or BIAS the band, code and range hold one REF cycle
        after it falls, and the lock flag falls on the edge that leaves TRACK
      - ``logic`` bench: every case ends with a check of out_en in every state and checks that
-       the ring's settings stay still while out_en is high and that lock is high only in TRACK;
+       the ring's settings move on leaving TRACK, FREEZE and REALIGN only after an edge with
+       out_en low and that lock is high only in TRACK;
        n_write_in_track, restart_in_track, gap_at_target_fails and n_write_in_fail check it on
        the way, and a restart, an N write and an enable low land at each cycle after a
        dropout's return
@@ -280,6 +281,27 @@ table below gives each finding with its fix and the case or run that covers it.
        other cycle in the power figure; the gate, its twin and ref_gated in the diagrams
      - ``logic`` bench selftest_restart_in_freeze and n_write_in_fail; the flow bench's
        logic_power figure (still not met, ``signoff/pending``)
+   * - F5, again
+     - CI took 367 core-minutes on b8ac697 (92 minutes of wall time, with two other loops on the
+       machine) and 262 on 6b211c8 (66 minutes), against 200 and 45
+     - major
+     - the jitter estimate's snapshot decks hold the edge path's devices alone; the flow runs pin
+       access once, derates met1 and met2 for global route alone and routes on two threads;
+       the dac bench skips the plain Newton pass where most codes fail it; the fit's detector
+       sweeps +-32 ps first; the dac bench's corner row leads the project rows, since signoff
+       starts runs in row order
+     - README section 6's timing table from the clean-clone CI run named there;
+       ``tests/test_jitter.py`` (a path-only deck against the whole deck on an RC net),
+       ``tests/test_fit.py`` and ``tests/test_loop_bench.py``
+   * - fresh clone
+     - in a fresh clone with an empty HOME, ``make setup loop`` stopped at once: the folded ring
+       extraction did not exist
+     - major
+     - the folded extraction is a file target, and loop, loop-n16, loop-n24, ring, crossings and
+       signoff take it as a prerequisite
+     - ``tests/test_makefile.py``: ``make -n`` of each target in a tree with no build folder runs
+       the drawing, extraction and folding before the target's first simulation, and a Makefile
+       without the prerequisite fails it
 
 5. Review of the rows added beyond the specification
 ====================================================

@@ -665,6 +665,8 @@ of the README.
    * - the clean-clone CI run of commit 6b211c8 took 262 core-minutes against 200
      - the loop bench's settling run with the gate's kit cells, nine N in the model bench and
        its fault, and a longer flow added about 17 to a CI that was already near the budget
-     - open (``signoff/pending``, ci_core_minutes); a cut of the jitter estimate's dividers
-       term within 2% of its figures saved under a minute, and a coarser settling step moved
-       single cycles by up to 15 ps, so neither was kept
+     - the cuts of the rows above, about 17 core-minutes at the speed of the next run by
+       their own before-and-after runs; the clean-clone CI run of 8c0025d took 135
+       core-minutes and 25 minutes of wall time. Most of the drop from 262 is the machine's:
+       the loop bench's lock run at tt, the same 23 634 time points, took 473 s of CPU in the
+       run of 6b211c8 and 227 s in that of 8c0025d (README section 6)

@@ -25,7 +25,7 @@ holds them through the dropout and only has to settle its phase when the referen
 
 ## 1. Results
 
-Every figure is from the clean-clone `.ci/run` of commit 6b211c8 on 2026-12-21 (section 6).
+Every figure is from the clean-clone `.ci/run` of commit 9612003 on 2026-12-21 (section 6).
 
 | Row                   | Limit        | Figure (worst)   | Bench and condition of the worst value (others)           | Source     |
 |-----------------------|--------------|------------------|-----------------------------------------------------------|------------|
@@ -48,12 +48,12 @@ Every figure is from the clean-clone `.ci/run` of commit 6b211c8 on 2026-12-21 (
 | relock                | <= 2 us      | 0.72 us          | model, ss, worst of N = 16 to 24 (tt 0.60, ff 0.58); stretch 1 us met | as above |
 | jitter                | <= 12 ps     | 8.93 ps          | model, ff (tt 8.35, ss 7.42); stretch 10 ps met           | model estimate, as above |
 | monitor_error         | <= 0.25 %    | 0.071 %          | logic, 0.8 to 1.2 GHz, 4 phases                           | logic bench |
-| logic_bench           | 0 checks     | 0                | logic, 99 cases, one listed miss (range_step_ring50)      | logic bench |
+| logic_bench           | 0 checks     | 0                | logic, 102 cases, one listed miss (range_step_ring50)     | logic bench |
 | logic_reset           | 0 outputs    | 0                | logic, Icarus, 30 reset lengths and phases, every address | logic bench |
 | logic_routed          | 0            | 0                | flow, routing and antenna violations                      | stock OpenROAD flow |
-| logic_setup           | >= 0 ns      | +0.140 ns        | flow, worst of the slow and fast corners, 5% derate       | as above   |
-| logic_hold            | >= 0 ns      | +0.120 ns        | flow, as above                                            | as above   |
-| logic_power           | <= 2 mW      | **4.06 mW, not met** | flow, tt, in lock, early toggling every other cycle (`signoff/pending`) | as above |
+| logic_setup           | >= 0 ns      | +0.254 ns        | flow, worst of the slow and fast corners, 5% derate       | as above   |
+| logic_hold            | >= 0 ns      | +0.097 ns        | flow, as above                                            | as above   |
+| logic_power           | <= 2 mW      | **4.24 mW, not met** | flow, tt, in lock, early toggling every other cycle (`signoff/pending`) | as above |
 | stray_recovery        | <= 1 period  | 1                | dividers, ff (tt 0, ss 0), counter started in each unused state at N = 16, 20, 24 | schematic |
 | stray_miscounts       | 0 periods    | 0                | dividers, tt, ss, ff                                      | schematic  |
 | realign_count         | 0 releases   | 0                | dividers, tt, ss, ff, N changed only under reset          | schematic  |
@@ -61,15 +61,13 @@ Every figure is from the clean-clone `.ci/run` of commit 6b211c8 on 2026-12-21 (
 | output_no_runt_fastest | >= 90 %     | 99.0 %           | outbuf_fast, ss (tt 99.7, ff 99.8), out_en within 10 as of the sampling point at 1.81 GHz | schematic |
 | dac_monotonic_corners | >= -0.9 LSB  | -0.18 LSB        | dac, ss (tt -0.12, ff -0.10), every range, 5 points a corner | schematic DAC, extracted ring |
 
-The commits after that run change documents, the reasons and project rows of `signoff/pending`,
-the datasheet generator with its tests, and one variable's name in the model's realignment; on
-a clean clone of the last of them the tests passed (353) and the sign-off was not run again.
+The commits after that run change only documents (README, `doc/`).
 
 The Source column says which figures come from the extracted ring. The datasheet
 (`doc/datasheet.rst`) gives every row per corner with its source, the loop's bandwidth and
 phase margin, power by block, jitter by source, the register map and the area.
 
-The goal total_power_mw (analog and logic power, at most 14 mW) is 10.04 mW. The drawn ring's
+The goal total_power_mw (analog and logic power, at most 14 mW) is 10.23 mW. The drawn ring's
 own configuration, `signoff/ring.toml`, gave SIGNOFF PASS in the same run: zero DRC errors
 (the kit's KLayout deck and Magic's full rules), an LVS match, the layout fault caught by LVS,
 drawn_range_high (at least 1.2 GHz) on the extracted netlist at tt, ss and ff, and an area of
@@ -171,17 +169,21 @@ REALIGN withheld until the gate opens; the cycles from the first passed edge to 
 result. After a self-test the rail rule's band step takes its size from the table.
 
 The `logic` bench (`benches/logic.py`) closes the loop around a behavioural ring, pulse-swallow
-dividers and monitor in Icarus: 90 cases of start-up, search, acquisition, rail steps, dropouts
+dividers and monitor in Icarus: 93 cases of start-up, search, acquisition, rail steps, dropouts
 and registers, and 9 of the self-test and registers (a planted gap in the model's band table,
 the timed relock against the model, a self-test while the reference is lost, a restart behind
 the closed gate, writes to read-only addresses, refused values of N). Cold lock runs at every N
 from 16 to 24 with the ring at five scales, and dropouts run at N = 21 and 23, where the
 swallow count restarts at REALIGN. N writes, restarts and dropouts are each swept over the 72
-phases of a count window in RANGE and in SEARCH. Every case ends by checking that out_en is
-high only in TRACK, FREEZE and REALIGN and rises only with lock. One case stays in as a listed
-miss: a ring at half speed is out of reach of the drawn ring's range step (`signoff/pending`,
-range_step_ring50). The reset test runs the whole top through 30 reset lengths and phases and
-fails on any unknown output or register read.
+phases of a count window in RANGE and in SEARCH, and a restart, an N write and an enable low
+at each cycle after a dropout's return. Every case ends by checking that out_en is high only in
+TRACK, FREEZE and REALIGN and rises only with lock, that the ring's band, code and range move
+on leaving those three states only after an edge with out_en low, that lock is high only in
+TRACK, and that every exit from ACQUIRE comes on the edge after the fourth fine reversal with
+the rounded mean of their codes. One case stays in as a listed miss: a ring at half speed is
+out of reach of the drawn ring's range step (`signoff/pending`, range_step_ring50). The reset
+test runs the whole top through 30 reset lengths and phases and fails on any unknown output or
+register read.
 
 ## 4. Loop model
 
@@ -310,37 +312,47 @@ judged at the fastest band by the row output_no_runt_fastest.
 
 ## 6. Simulation time
 
-The whole of `.ci/run` on a clean clone of commit 6b211c8 (2026-12-21, with an empty HOME)
-took 262 core-minutes by `/usr/bin/time` (15 470 s of user and 278 s of system time) and 66
-minutes of wall time on 8 cores. That is above the 200 core-minutes that CI allows, so a
-2-core machine would need about 131 of its 120 minutes (`signoff/pending`, ci_core_minutes).
-The table below gives each bench's runs in that sign-off, by the times of their run folders
-(wall minutes; each run is one ngspice or flow process on one core, so these are close to its
-CPU minutes). The three planted faults rerun their rows at every corner, and the model's fault
-reruns the whole model bench.
+The whole of `.ci/run` on a clean clone of commit 9612003 (2026-12-21, with an empty HOME)
+took 148 core-minutes by `/usr/bin/time` (8 666 s of user and 204 s of system time) and 28
+minutes of wall time on 8 cores, against CI's 200 core-minutes and 45 minutes; on 2 cores that
+is about 74 minutes. The clean-clone run of 8c0025d, whose code differs only in the reasons of
+`signoff/pending`, took 135 core-minutes and 25 minutes with every figure the same. The table
+below gives each bench's runs in the sign-off of 9612003, by the times of their run folders
+(wall minutes; each run is one ngspice process on one core, so these are close to its CPU
+minutes; the flow routes on two threads and took 17 CPU minutes). The three planted faults
+rerun their rows at every corner, and the model's fault reruns the whole model bench.
 
 | Bench       | Runs | Wall minutes, all runs | Longest run  | Time-out |
 |-------------|------|------------------------|--------------|----------|
-| loop        | 3    | 60.6                   | 23.1 (ff)    | 60       |
-| dac         | 13   | 42.2                   | 10.2 (ff)    | 40       |
-| model       | 3    | 31.5                   | 13.6 (ff)    | 40       |
-| model fault | 3    | 34.3                   | 13.6 (ff)    | 40       |
-| flow        | 1    | 30.4 (1800 s of CPU)   | 30.4         | 90       |
-| dividers    | 3    | 15.7                   | 6.0 (ff)     | 30       |
-| ring        | 12   | 12.6                   | 1.2          | 15       |
-| outbuf_fast | 3    | 9.9                    | 3.8 (ff)     | 30       |
-| power       | 1    | 7.7                    | 7.7 (tt)     | 20       |
-| detector    | 23   | 6.4                    | 0.6          | 30       |
-| outbuf      | 3    | 4.1                    | 1.4 (tt)     | 30       |
-| logic, bias and their faults | 8 | 3.1          | 1.4          | 10, 30   |
+| loop        | 3    | 39.5                   | 15.2 (ff)    | 60       |
+| dac         | 13   | 27.9                   | 6.4 (tt)     | 40       |
+| model       | 3    | 12.8                   | 4.6 (ff)     | 40       |
+| model fault | 3    | 12.9                   | 4.5 (ff)     | 40       |
+| dividers    | 3    | 11.0                   | 4.1 (ff)     | 30       |
+| flow        | 1    | 10.2 (1034 s of CPU on two threads) | 10.2 | 90    |
+| ring        | 12   | 7.3                    | 0.7          | 15       |
+| outbuf_fast | 3    | 6.7                    | 2.3 (tt)     | 30       |
+| detector    | 23   | 5.0                    | 0.4          | 30       |
+| power       | 1    | 4.6                    | 4.6 (tt)     | 20       |
+| outbuf      | 3    | 3.3                    | 1.1 (ff)     | 30       |
+| logic, bias and their faults | 8 | 2.2          | 0.9          | 10, 30   |
 
-The loop bench is the largest: at each corner it fits the blocks (2 minutes), runs two parked
-runs (2.5 to 4.5), ten reference cycles on transistors (6.6 to 9.9) and the settling run (6.3
-to 6.5), which took 3.8 minutes at tt before the reference gate's kit cells joined it.
-The dac bench is the slowest per run, because signoff's ngbehavior=hsa solves every DC point
-cold and the bias's VGS/R core steps gmin at every point at 1.71 V, -40 C (`signoff/pending`,
-dac_bench_time). In the model bench the jitter estimate takes 4.6 (tt) to 10.2 minutes (ff),
-most of it in the dividers term's snapshot decks.
+The sign-off stage took 18 minutes and the faults 9; the tests, the layout and the ring's own
+sign-off the rest. The loop bench is the largest: at each corner it fits the blocks (1.2 to
+1.4 minutes), runs two parked runs (1.7 to 2.6), ten reference cycles on transistors (3.7 to
+6.6) and the settling run (4.3 to 4.4).
+
+The CI run of 6b211c8 took 262 core-minutes and 66 minutes. These cut it, each with figures
+unchanged by its own before-and-after runs (`doc/failures.rst`, section 9): the jitter
+estimate's snapshot decks hold the edge path's devices alone (from 54 to 396 s a corner to
+about 2 s); the flow runs pin access once and derates met1 and met2 for global route alone
+(1259 to 981 s of CPU on one thread) and routes on two threads; the dac bench skips the plain
+Newton pass where most codes fail it; the fit's detector sweeps +-32 ps first; and the dac
+bench's corner row, whose runs signoff started last, leads the project rows. By those runs the
+cuts are worth about 17 core-minutes at this machine's speed. The rest of the drop is the
+machine's: the loop bench's lock run at tt, the same 23 634 time points, took 473 s of CPU in
+the run of 6b211c8, 227 s in that of 8c0025d and 319 s in that of 9612003. On a machine as
+slow as the one that ran 6b211c8, this CI would be near or above the budget.
 
 ## 7. Layout of the repository
 
