@@ -78,8 +78,10 @@ The verdict for `signoff/pll.toml` (signoff 1.6c) was SIGNOFF OPEN: every row ab
 except logic_power, which stands in `signoff/pending` with its attempts, and the three faults
 were caught. The rows that the locked limits added beyond the specification (bandwidth,
 supply_step, supply_lock and the stretch supply_pushing) have no bench yet and stand in
-`signoff/pending` as not built, as do the drawn detector and prescaler. `signoff run
-signoff/pll.toml --release` was not run on this code; with those items open it cannot pass.
+`signoff/pending` as not built, as do the drawn detector and prescaler. `signoff run signoff/pll.toml
+--release` ran once on a clean clone of 9612003 (2026-12-22, 30 minutes): SIGNOFF FAIL, with
+spec 30 of 34 (bandwidth, supply_step and supply_lock not built, logic_power 4.24 mW), goals
+and the three faults passed, and every figure as in the CI run above.
 
 The last six rows are the project's own. Corners: tt 1.80 V 27 C; ss 1.71 V 125 C with high
 resistors and capacitors; ff 1.89 V -40 C with low ones. The ring, bias and dac rows also run
