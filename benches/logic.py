@@ -177,7 +177,7 @@ def run(command, folder, timeout, what):
 
 def simulate(top, sources, folder):
     image = folder / f"{top}.vvp"
-    compiled = run([tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", str(image)]
+    compiled = run([tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-I", str(BENCHES), "-s", top, "-o", str(image)]
                    + [str(BENCHES / source) for source in sources] + [str(path) for path in RTL],
                    folder, COMPILE_TIMEOUT, f"{top}_compile")
     log = compiled.stdout + compiled.stderr
