@@ -61,7 +61,9 @@ Every figure is from the clean-clone `.ci/run` of commit 9612003 on 2026-12-21 (
 | output_no_runt_fastest | >= 90 %     | 99.0 %           | outbuf_fast, ss (tt 99.7, ff 99.8), out_en within 10 as of the sampling point at 1.81 GHz | schematic |
 | dac_monotonic_corners | >= -0.9 LSB  | -0.18 LSB        | dac, ss (tt -0.12, ff -0.10), every range, 5 points a corner | schematic DAC, extracted ring |
 
-The commits after that run change only documents (README, `doc/`).
+After that run, e5b0783 moved the logic benches' ring-settings check into one include and added
+a check that ACQUIRE's exit was seen; its clean-clone `.ci/run` (2026-12-22) gave every figure
+the same. The commits after it change only documents (README, `doc/`).
 
 The Source column says which figures come from the extracted ring. The datasheet
 (`doc/datasheet.rst`) gives every row per corner with its source, the loop's bandwidth and
@@ -318,8 +320,9 @@ The whole of `.ci/run` on a clean clone of commit 9612003 (2026-12-21, with an e
 took 148 core-minutes by `/usr/bin/time` (8 666 s of user and 204 s of system time) and 28
 minutes of wall time on 8 cores, against CI's 200 core-minutes and 45 minutes; on 2 cores that
 is about 74 minutes. The clean-clone run of 8c0025d, whose code differs only in the reasons of
-`signoff/pending`, took 135 core-minutes and 25 minutes with every figure the same. The table
-below gives each bench's runs in the sign-off of 9612003, by the times of their run folders
+`signoff/pending`, took 135 core-minutes and 25 minutes, and that of e5b0783, whose logic benches
+share one check, 162 core-minutes (9 508 s user, 214 s system) and 31 minutes, each with every
+figure the same. The table below gives each bench's runs in the sign-off of 9612003, by the times of their run folders
 (wall minutes; each run is one ngspice process on one core, so these are close to its CPU
 minutes; the flow routes on two threads and took 17 CPU minutes). The three planted faults
 rerun their rows at every corner, and the model's fault reruns the whole model bench.
@@ -353,7 +356,8 @@ Newton pass where most codes fail it; the fit's detector sweeps +-32 ps first; a
 bench's corner row, whose runs signoff started last, leads the project rows. By those runs the
 cuts are worth about 17 core-minutes at this machine's speed. The rest of the drop is the
 machine's: the loop bench's lock run at tt, the same 23 634 time points, took 473 s of CPU in
-the run of 6b211c8, 227 s in that of 8c0025d and 319 s in that of 9612003. On a machine as
+the run of 6b211c8, 227 s in that of 8c0025d, 319 s in that of 9612003 and 329 s in that of
+e5b0783. On a machine as
 slow as the one that ran 6b211c8, this CI would be near or above the budget.
 
 ## 7. Layout of the repository
