@@ -36,11 +36,12 @@ xpark_buf   park_in 0 0 vdd vdd park sky130_fd_sc_hd__buf_1
 * -----------------------------------------------------------------------------
 * Detector chain
 * -----------------------------------------------------------------------------
-* the top's gate, open, its twin, taps and reset latch
+* the top's gate, open, its twin, taps and reset latch; the pump at range 2,
+* its 100 uA, since the offset is a ratio of its currents
 xgate       vdd 0 ref_buf tie_high fb_buf rst ref_pfd fb_pfd pfd_rst ref_gated ref_gate
 xpfd        vdd 0 ref_pfd fb_pfd pfd_rst up upb dn dnb          pfd
 xsense      vdd 0 up dn early                                   sense
-xcp         vdd 0 up upb dn dnb park icp vref vctrl             cp
+xcp         vdd 0 up upb dn dnb park tie_low tie_high icp vref vctrl cp
 xtie        0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1
 
 * wires as in pll_top

@@ -44,8 +44,8 @@ def main():
             show(f"fit_{key}", params[key])
     values = loop.checked(params)
     crossing, margin = loop.bandwidth(values)
-    show("proportional_bandwidth_mhz", crossing / 1e6)
-    show("proportional_phase_margin_deg", margin)
+    show("bandwidth_mhz", crossing / 1e6, f"N = {FIT_N}")
+    show("bandwidth_phase_margin_deg", margin)
 
     # -------------------------------------------------------------------------
     # Cold lock and relock at each N, one run each

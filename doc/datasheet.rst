@@ -7,8 +7,9 @@ adamant-tick integer-N hybrid PLL, SKY130
 
 adamant-tick synthesises 0.8 to 1.2 GHz from a 50 MHz reference for a system-on-chip clock
 tree. The divider ratio is N = 4P + S from 16 to 24. The loop has two paths. The proportional
-path is analog: a tri-state PFD drives a 100 uA charge pump into a 6 kohm res_high_po resistor
-Rp returned to vref, with a 2.5 pF ripple capacitor on the control node vctrl. A
+path is analog: a tri-state PFD drives a charge pump of about 90 uA at range 2 into a 6 kohm
+res_high_po resistor Rp returned to vref, with a 2.5 pF ripple capacitor on the control node
+vctrl. A
 transconductor in the ring turns vctrl - vref into a share of the ring current, so the phase
 error moves the ring frequency within the same reference cycle. The integral path is digital:
 a symmetric arbiter decides whether the REF or the FB edge came first, the logic captures that
@@ -22,7 +23,11 @@ current and the transconductor current, and every stage mirrors that sum. A 4-bi
 16 bands, and a 2-bit range trim scales the base, DAC and transconductor currents together by
 about 1.35 a step, which moves the drawn ring's frequency by 1.17 to 1.25 a step. Because
 the transconductor takes a fixed share of the ring's own current, the loop gain does not
-depend on band, range or N. The ring and DAC currents come from sinks with 0.24 V of source
+depend on band or N. Its gain per volt still falls where the ring is slow and hot, so the
+pump current follows both: its reference is the beta multiplier's current alone, which rises
+with temperature and with a low resistor corner, and it scales with the range trim, 1.33, 1,
+0.73 and 0.53 times at ranges 3 to 0. The bandwidth then stays near 2.5 MHz at every corner.
+The ring and DAC currents come from sinks with 0.24 V of source
 degeneration behind a 1 Mohm gate filter, so the bias chain's noise reaches the ring current
 about four times smaller than from a plain mirror.
 

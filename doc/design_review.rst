@@ -342,3 +342,159 @@ here.
      - supply conditions outside 1.71 to 1.89 V
      - the pulse stays inside the range; pushing over the same 20 mV at the lock point
      - not built yet
+
+6. Bandwidth and supply change
+==============================
+
+6.1 The change
+--------------
+
+The loop's bandwidth spreads 2.4 to 1 over the corners, and the ring follows its supply. This
+section is the plan for both, written before the design and read by a reviewer who had no part
+in it. Its findings are in section 6.2.
+
+Bandwidth. The proportional crossing is fc = Icp Rp kv fref / 2 pi. The fitted model of the
+clean-clone CI run of commit 9612003 gives the figures below at N = 20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range chosen
+     - Icp, uA
+     - Rp, kohm
+     - kv, 1/V
+     - fc, MHz
+   * - tt, 1.80 V, 27 C
+     - 2
+     - 97
+     - 5.99
+     - 0.61
+     - 2.71
+   * - ss, 1.71 V, 125 C
+     - 3
+     - 86
+     - 7.09
+     - 0.31
+     - 1.49
+   * - ff, 1.89 V, -40 C
+     - 1
+     - 112
+     - 5.06
+     - 0.83
+     - 3.59
+
+The range is chosen from band 8's count at mid code against a fixed centre, so it does not
+depend on N, and it is highest where the ring is slow. The pump's reference diode gets range
+legs, each with a series switch as the ring's legs have, so that the pump current is 1.33, 1,
+0.73 and 0.53 times its range 2 value at ranges 3 to 0 (a diode of 6, 8, 11 and 15 units of
+1.625 um, its copies in the same unit). UP and DN follow the same diode. The cp gains the two
+range inputs. After the review (J1) the pump's reference is also taken from the beta
+multiplier alone, whose current rises with temperature and falls with the resistor corner, as
+kv falls with temperature and Rp rises with the resistor corner. From the bias's currents and
+Rp at the fifteen conditions (DC runs) and the ring bench's kv at the selected range, fc
+spans 2.0 to 3.1 MHz, and 2.5, 2.0 and 2.2 MHz at tt, ss and ff, where the sum of the PTAT and
+CTAT shares with range legs gives 1.8 to 4.1 MHz. The model bench prints the crossing at
+N = 20 as bandwidth_mhz with its phase margin.
+
+Supply, as measured. With ring, bias and DAC on one supply and codes held at the N = 20 lock
+point, a 20 mV step moves the ring by +0.91 %/% at tt, +1.29 at ss and +0.78 at ff (static,
+extracted ring). The ring alone gives 0.80, 1.19 and 0.63, the bias 0.18, 0.09 and 0.20 through
+its filtered mirrors, and the DAC under 0.05. Inside the ring, the stages (starving PMOS, the
+inverters and the pbias diode) carry nearly all of it, and the mirror legs and transconductor
+0.06 at most. The stage current rises 1.9% for a 1.1% supply step at tt while pbias follows the
+supply within 0.5 mV, so the starving devices at 0.3 um are poor current sources, and the ring's
+frequency, near I / (C V), rises with the supply. With fc = 2.5 MHz a step leaves a time error
+near (df/f) / (2 pi fc), so 100 ps needs a fast pushing under about 0.14 %/%, and the integral
+path must walk the frequency out within 64 cycles to keep lock.
+
+Supply, the design. Three parts:
+
+- The stages' supply rejection is raised until the fast pushing of ring, bias and DAC is under
+  0.1 %/% at tt, ss and ff. Candidates, to be chosen by measurement: (a) starving devices that
+  are better current sources (longer, or cascoded where 1.71 V at ss leaves headroom); (b) the
+  stages on a local low-dropout rail from vdd, with its own reference, start-up and decoupling,
+  the mirrors left on vdd; (c) a current-fed stage top. Whatever changes in the ring is redrawn,
+  extracted again, and every ring row is met on the extracted ring.
+- The integral path gets a gear in TRACK: after 16 alike signs in a row the step becomes eight
+  times the TRACK step, after 32 alike thirty-two times, at most 1 LSB, back to the TRACK step on
+  the first reversed sign. With the reset step of 1/64 LSB that walks out 18 LSB within the 64
+  cycles after which the lock detector drops lock, so a supply step of a few LSB keeps lock while
+  a lost lock, whose signs stay alike, still drops it.
+- A supply bench: on transistors, the ring's frequency at the lock point over the 20 mV, static
+  and through the step's transient (codes held, vctrl on Rp and Cr); then the fitted model with a
+  fast and a slow supply term in its ring law and in its pump gain, in TRACK at N = 20 through
+  the pulse, giving the step error and the lock flag's falls.
+
+6.2 Findings
+------------
+
+The reviewer worked the cases below through section 6.1 with hand calculations, a Python model
+of the TRACK gear against the lock detector's windows, and about 40 short ngspice runs (bias
+and pump at the twelve crossings, the ring with its stages on a separate rail). The plan above
+already holds the fixes taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - J1
+     - kv follows temperature more than the range chosen (range 3: 0.61 per volt at ss, -40 C,
+       against 0.35 at ss, 125 C), so a range-scaled pump alone gives 1.6 MHz at ff, 125 C,
+       1.71 V and 3.8 MHz at ss, -40 C, 1.89 V
+     - high
+     - the pump's reference is the beta multiplier's PTAT current alone, with the range legs:
+       2.0 to 3.1 MHz at the fifteen conditions by the same estimate
+     - model bench bandwidth at tt, ss and ff in CI; the crossings by estimate only
+   * - J2
+     - diode legs of 1.625 um against copies of 3.25 um fall in another width bin: 1.09
+       instead of 1.31 at ss, 125 C
+     - medium
+     - every device of the mirror is a 1.625 um unit; 1.31 to 1.32 at tt, ss and ff
+     - DC run of the pump at every range (section 10 of the failures record)
+   * - J3
+     - at ss, -40 C, 1.71 V the starving PMOS is a resistor (Vsd 45 mV on average, vdsat
+       0.26 V); a cascode, a low-dropout rail or a current-fed top costs 150 mV or more, and
+       150 mV less for the stages takes f_high from 1.32 to 1.12 GHz against 1.2
+     - high
+     - no candidate fits the present ring; supply rejection needs a ring re-sized for the
+       headroom and run again at all twelve conditions
+     - ring bench at twelve conditions on any changed ring
+   * - J4
+     - at ss a 20 mV step is 1.17% of the supply, so 0.1 %/% gives 93 ps at 2.0 MHz and 106 ps
+       at 1.75 MHz
+     - medium
+     - the fast pushing target is 0.07 %/% at every corner
+     - supply_step
+   * - J5
+     - with the gear, a 5 LSB step at ss ends 1.7 LSB past its code, and the walk back takes 32
+       opposite signs that fill the next window: lock falls; 25 of 72 step sizes from 1 to 19
+       LSB fail for some window alignment
+     - high
+     - on the first reversal after a geared run the last three geared steps are taken back
+     - logic bench: frequency steps in TRACK at several window offsets, lock kept
+   * - J6
+     - in a noiseless loop the gear limit-cycles after a 1 to 2 LSB step (runs of 20 alike
+       signs every 40 cycles); with 1 ps rms of noise it dies out
+     - low
+     - the take-back of J5; the supply bench fails if the error does not settle
+     - supply bench
+   * - J7
+     - at ss, -40 C, 1.71 V the pump's UP and DN differ by 3.96% at range 3 against 1.62% at
+       range 2, about 7 ps more offset (static_phase near 33 of 50 ps by estimate)
+     - low
+     - none yet; the detector bench runs at range 2
+     - the detector's crossing run outside CI
+   * - J8
+     - a supply bench at the three corners alone misses ss, -40 C, 1.71 V, where a regulator
+       would have the least headroom; and a fast part read at one time with a slow part from
+       static points misses an error that peaks between 30 ns and 1 us
+     - medium
+     - the model is driven by the transistor transient's own frequency waveform, with the
+       static points for its end
+     - supply bench

@@ -670,3 +670,29 @@ of the README.
        core-minutes and 25 minutes of wall time. Most of the drop from 262 is the machine's:
        the loop bench's lock run at tt, the same 23 634 time points, took 473 s of CPU in the
        run of 6b211c8 and 227 s in that of 8c0025d (README section 6)
+
+10. Bandwidth and supply
+========================
+
+The table below lists what the bandwidth and supply change of the design review's section 6
+showed, from 2026-12-22 on. The pump runs are DC runs of bias and cp at each range; the
+bandwidth figures are the model bench's at one corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Fault
+     - Cause
+     - Fix
+   * - loop bandwidth 2.71, 1.49 and 3.59 MHz at tt, ss and ff (clean-clone CI run of commit
+       9612003), against 1.75 to 3.25
+     - kv falls from 0.83 per volt at ff, -40 C to 0.31 at ss, 125 C, the transconductor's gm
+       per unit of ring current falling with temperature, while the pump current and Rp hold
+     - pump current 1.33, 1, 0.73 and 0.53 times its range 2 value at ranges 3 to 0: 2.71,
+       1.96 and 2.71 MHz (model bench at ss and ff), but by estimate 1.6 MHz at ff, 125 C,
+       1.71 V and 3.8 MHz at ss, -40 C, 1.89 V (design review, J1)
+   * - the same, at the crossings
+     - the range chosen follows the ring's speed, and kv its temperature
+     - the pump's reference from the beta multiplier alone as well: 2.04 MHz at ss (model
+       bench), and 2.0 to 3.1 MHz at the fifteen conditions by estimate

@@ -747,12 +747,15 @@ CLOCK_EDGE  = 80e-12
 SETTLE_STOP = 1.6e-6
 
 
-def transistor_detector(vdd):
+def transistor_detector(vdd, ring_range):
     """Bias, reference gate, PFD, sense flop and pump on transistors, driven and read through kit cells.
+
+    The pump runs at the preset's range, whose current it follows.
 
     The gate, its twin and reset latch are the top's ref_gate with the top's loads, so the
     settling run's REF to FB error at the gate's inputs holds any skew between the PFD's inputs.
     """
+    range_nets = " ".join("tie_high" if (ring_range >> bit) & 1 else "tie_low" for bit in range(2))
     lines = [
         "* -----------------------------------------------------------------------------",
         "* Bias, detector, sense flop and pump on transistors",
@@ -782,7 +785,7 @@ def transistor_detector(vdd):
         "xgate  vdd 0 ref tie_high fb fb_rst ref_pfd fb_pfd pfd_rst ref_gated ref_gate",
         "xpfd   vdd 0 ref_pfd fb_pfd pfd_rst up upb dn dnb pfd",
         "xsense vdd 0 up dn early sense",
-        "xcp    vdd 0 up upb dn dnb park icp vref vctrl cp",
+        f"xcp    vdd 0 up upb dn dnb park {range_nets} icp vref vctrl cp",
         "",
         "* ring and DAC input mirrors as the bias's loads",
         "xiring_load iring iring vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 mult=20",
@@ -833,7 +836,7 @@ def settling_run(folder, header, netlist, vdd, params, preset, phase_error_s):
     shift = values["realign_error_s"] + float(phase_error_s)
     rises = reference_edges(SETTLE_STOP, shift_from=first, shift=shift)
     lines, _, _, _ = loop_deck(values, n, "core_driver", core_settings((code, band, ring_range), n, 7),
-                               analog=transistor_detector(vdd))
+                               analog=transistor_detector(vdd, ring_range))
     lines.insert(1, f'.include "{header}"')
     lines.insert(2, f'.include "{netlist}"')
     lines.insert(3, f'.include "{ngspice.kit_file(ngspice.KIT_CELLS)}"')

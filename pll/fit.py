@@ -359,7 +359,7 @@ def driven(name, source, cell, vdd):
             f"x{name}_buf  {name}_in 0 0 vdd vdd {name} {cell}"]
 
 
-def detector_deck(header, netlist, vdd, offsets, sweep_start, stop, name):
+def detector_deck(header, netlist, vdd, offsets, sweep_start, stop, name, ring_range):
     """Reference gate, PFD, sense flop and pump with the bias; vctrl held at vref through an ammeter.
 
     The gate, its twin and reset latch are the top's ref_gate with the top's
@@ -377,6 +377,8 @@ def detector_deck(header, netlist, vdd, offsets, sweep_start, stop, name):
         start = sweep_start + index * CYCLE
         ref.append((start, CYCLE / 2))
         fb.append((start + offset, CYCLE / 2))
+    # the pump current follows the range, so it runs at the lock's
+    range_nets = " ".join("tie_high" if (ring_range >> bit) & 1 else "tie_low" for bit in range(2))
     lines = opening("fit, detector and pump", header, netlist, vdd)
     lines += driven("ref", pwl(ref, stop, vdd), "sky130_fd_sc_hd__clkbuf_2", vdd)
     lines += driven("fb", pwl(fb, stop, vdd), "sky130_fd_sc_hd__clkbuf_2", vdd)
@@ -389,7 +391,7 @@ def detector_deck(header, netlist, vdd, offsets, sweep_start, stop, name):
         "xgate       vdd 0 ref tie_high fb rst ref_pfd fb_pfd pfd_rst ref_gated ref_gate",
         "xpfd        vdd 0 ref_pfd fb_pfd pfd_rst up upb dn dnb          pfd",
         "xsense      vdd 0 up dn early                                   sense",
-        "xcp         vdd 0 up upb dn dnb park icp vref vctrl             cp",
+        f"xcp         vdd 0 up upb dn dnb park {range_nets} icp vref vctrl cp",
         "xbias       vdd 0 pd_n fast vref icp iring idac                 bias",
         "vamm        vctrl vref dc 0 ac 1",
         "xtie        0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1",
@@ -591,13 +593,14 @@ def brackets(data, offsets, vdd):
     return bool(early[0] < vdd / 2 < early[1] and (charges[0] - idle) * (charges[1] - idle) < 0)
 
 
-def measure_pump_and_detector(folder, header, netlist, vdd, groups):
+def measure_pump_and_detector(folder, header, netlist, vdd, groups, ring_range):
     """Pump currents, Rp and Cr, then the sense balance, pump zero and reset pulse from offset sweeps."""
     results = {}
     for sweep_ps, name in ((COARSE_PS, "fit_detector"), (WIDE_PS, "fit_detector_wide")):
         coarse = [value * 1e-12 for value in sweep_ps]
         stop = SWEEP_START + len(coarse) * CYCLE
-        values = ngspice.run(folder, name, detector_deck(header, netlist, vdd, coarse, SWEEP_START, stop, name), minutes=10)
+        values = ngspice.run(folder, name, detector_deck(header, netlist, vdd, coarse, SWEEP_START, stop, name, ring_range),
+                            minutes=10)
         data = rawfile.read_raw(folder / f"{name}.raw")
         if "detector" not in groups or brackets(data, coarse, vdd):
             break
@@ -649,7 +652,8 @@ def measure_pump_and_detector(folder, header, netlist, vdd, groups):
     fine = [low + FINE_STEP_PS * 1e-12 * step for step in range(1, count)]
     stop = FINE_START + len(fine) * CYCLE
     ngspice.run(folder, "fit_detector_fine",
-                detector_deck(header, netlist, vdd, fine, FINE_START, stop, "fit_detector_fine"), minutes=10)
+                detector_deck(header, netlist, vdd, fine, FINE_START, stop, "fit_detector_fine", ring_range),
+                minutes=10)
     fine_decisions, _ = sweep(rawfile.read_raw(folder / "fit_detector_fine.raw"), fine, FINE_START)
     fine = [low] + fine + [low + (COARSE_PS[1] - COARSE_PS[0]) * 1e-12]
     fine_decisions = [0] + fine_decisions + [1]
@@ -725,7 +729,9 @@ def fit(folder, header, netlist, vdd, n, measure=("all",)):
             if abs(worst["error_steps"]) > LAW_LIMIT:
                 print(f"fit: the law misses by more than {LAW_LIMIT} of a band step")
         if groups & {"pump", "detector"}:
-            result.update(measure_pump_and_detector(folder, header, netlist, vdd, groups))
+            if "ring_range_selected" not in result:
+                raise FitError("the pump and detector run at the lock's range, so they need the ring group")
+            result.update(measure_pump_and_detector(folder, header, netlist, vdd, groups, result["ring_range_selected"]))
         if "dividers" in groups:
             result.update(measure_dividers(folder, header, netlist, vdd, n))
         if "bias" in groups:

@@ -436,7 +436,7 @@ def _circuit(header, netlist, vdd, state, pump_on=False, probe="dc 0"):
              "rpd    vdd      pd_n     1k",
              "rfast  fast     0        1k",
              "xbias  vdd 0 pd_n fast vref icp iring idac bias",
-             "xcp    vdd 0 up upb dn dnb park icp vref vctrl cp",
+             "xcp    vdd 0 up upb dn dnb park range0 range1 icp vref vctrl cp",
              "xdac   vdd 0 code0 code1 code2 code3 code4 code5 code6 code7 range0 range1 idac iout dac",
              "xring  vdd 0 vctrl_ring vref iring iout band0 band1 band2 band3 range0 range1 p0 p1 p2 ring",
              f"vprobe vctrl_ring vctrl {probe}", ""]

@@ -15,6 +15,7 @@ xoffc ctop  pd_n vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as
 xoffy cdrn  pd_b vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xoffj kickc pd_n vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xoffm ngate pd_b vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xoffq npump pd_b vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xoffd ndeg  pd_b vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xofff nfilt pd_b vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xoffv vref  pd_b vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -66,7 +67,15 @@ xinc  cdrn  kickc vdd   vdd sky130_fd_pr__pfet_01v8     w=0.42 l=1        ad=0.1
 xp3   ngate pbias vdd   vdd sky130_fd_pr__pfet_01v8     w=10   l=1 m=5  ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PTAT share, 9 uA
 xpe   ngate ctop  vdd   vdd sky130_fd_pr__pfet_01v8     w=10   l=0.5 m=22 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ CTAT share, 11 uA
 xmr   ngate ngate vss   vss sky130_fd_pr__nfet_01v8     w=15.4 l=2        ad=4.466 as=4.466 pd=31.38 ps=31.38 $ gm/ID 13, 1.25 uA/um at L 2
-xmcp  icp   ngate vss   vss sky130_fd_pr__nfet_01v8     w=16   l=2        ad=4.64  as=4.64  pd=32.58 ps=32.58 $ icp sink, unfiltered
+xmcp  icp   npump vss   vss sky130_fd_pr__nfet_01v8     w=16   l=2        ad=4.64  as=4.64  pd=32.58 ps=32.58 $ icp sink, unfiltered
+
+* Pump reference from the beta multiplier alone. Its current rises with
+* temperature and falls with the resistor corner, as the transconductor's gm
+* per ring current falls and Rp rises, so the loop bandwidth holds: 2.0 to
+* 3.1 MHz over the corners and their crossings against 1.5 to 3.7 with the
+* PTAT and CTAT sum, counting the cp's range legs.
+xp3p  npump pbias vdd   vdd sky130_fd_pr__pfet_01v8     w=10   l=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ PTAT, 17.5 uA at tt
+xmrp  npump npump vss   vss sky130_fd_pr__nfet_01v8     w=15.4 l=2        ad=4.466 as=4.466 pd=31.38 ps=31.38 $ as xmr, 18 uA to the pump
 xmri  iring nfilt sri   vss sky130_fd_pr__nfet_01v8     w=16   l=2 m=8 mult=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ iring sink, 160 uA, gm/ID 13 and 0.24 V degeneration
 xmda  idac  nfilt sda   vss sky130_fd_pr__nfet_01v8     w=16   l=2 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ idac sink, 40 uA, two xmrd units for a DAC of twice the units
 
@@ -85,8 +94,8 @@ xrda1 sda   vss   vss       sky130_fd_pr__res_high_po_1p41 l=52
 * Filtered reference. The ring and DAC sinks copy a degenerated diode of
 * their own, so their gate-to-current gain is 3.2 /V rather than 13 /V and the
 * filter's kT/C and the sinks' own noise reach the ring 4 times smaller.
-* The pump sink and the vref tail keep the plain diode xmr, whose gate they
-* share, because the vref tail has no headroom for 0.24 V of degeneration.
+* The vref tail keeps the plain diode xmr, because it has no headroom for
+* 0.24 V of degeneration.
 xp3d  ndeg  pbias vdd   vdd sky130_fd_pr__pfet_01v8     w=10.7 l=1 m=5  ad=3.1 as=3.1 pd=22 ps=22 $ PTAT share, as xp3 but 7% wider for 0.24 V less drain voltage
 xped  ndeg  ctop  vdd   vdd sky130_fd_pr__pfet_01v8     w=10.7 l=0.5 m=22 ad=3.1 as=3.1 pd=22 ps=22 $ CTAT share, as xp3d
 xmrd  ndeg  ndeg  srd   vss sky130_fd_pr__nfet_01v8     w=16   l=2        ad=4.64  as=4.64  pd=32.58 ps=32.58 $ gm/ID 13, 1.25 uA/um at L 2
@@ -136,6 +145,7 @@ cw_bleed3 bleed3 vss 1f
 cw_bleed4 bleed4 vss 1f
 cw_bleed6 bleed6 vss 1f
 cw_ngate ngate vss 5f
+cw_npump npump vss 3f
 cw_nfilt nfilt vss 5f
 cw_ndeg  ndeg  vss 5f
 cw_sri   sri   vss 3f

@@ -17,7 +17,7 @@ xbias  vdd vss pd_n fast vref icp iring idac                          bias
 xgate  vdd vss ref ref_en fb fb_rst ref_pfd fb_pfd pfd_rst ref_gated ref_gate
 xpfd   vdd vss ref_pfd fb_pfd pfd_rst up upb dn dnb                    pfd
 xsense vdd vss up dn early                                             sense
-xcp    vdd vss up upb dn dnb park icp vref vctrl                       cp
+xcp    vdd vss up upb dn dnb park range0 range1 icp vref vctrl         cp
 
 * -----------------------------------------------------------------------------
 * Oscillator and integral DAC

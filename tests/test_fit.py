@@ -317,3 +317,17 @@ def test_fit_refuses_bad_arguments(tmp_path, n, measure):
 def test_fit_refuses_a_missing_header(tmp_path):
     with pytest.raises(FitError, match="missing file"):
         fit.fit(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8, 20, ("bias",))
+
+
+def test_fit_runs_the_pump_at_the_lock_range_only(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    with pytest.raises(FitError, match="ring group"):
+        fit.fit(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8, 20, ("pump",))
+
+
+def test_detector_deck_drives_the_pump_range():
+    for ring_range, nets in ((1, "tie_high tie_low"), (2, "tie_low tie_high"), (3, "tie_high tie_high")):
+        text = fit.detector_deck("header.spice", "netlist.spice", 1.8, [0.0], fit.FINE_START, 30e-9, "trial", ring_range)
+        line = next(line for line in text.splitlines() if line.startswith("xcp"))
+        assert f"park {nets} icp" in line

@@ -152,7 +152,7 @@ def test_detector_bench_holds_the_gate():
 
 def test_fit_deck_holds_the_gate():
     names = ports(GATE.read_text(), "ref_gate")
-    text = fit.detector_deck("header.spice", "netlist.spice", 1.8, [0.0, 1e-11], fit.FINE_START, 30e-9, "trial")
+    text = fit.detector_deck("header.spice", "netlist.spice", 1.8, [0.0, 1e-11], fit.FINE_START, 30e-9, "trial", 2)
     check_deck(text, names)
     with pytest.raises(AssertionError):
         check_deck(text.replace("xgated_flop ref_gated", "xgated_flop ref_pfd"), names)
@@ -160,7 +160,7 @@ def test_fit_deck_holds_the_gate():
 
 def test_settling_run_holds_the_gate():
     names = ports(GATE.read_text(), "ref_gate")
-    text = "\n".join(model.transistor_detector(1.8))
+    text = "\n".join(model.transistor_detector(1.8, 2))
     net = check_deck(text, names)
     assert net["ref"] == "ref" and net["fb"] == "fb" and net["fb_rst"] == "fb_rst"
     assert "v(xgate.xlatch.a_642_307#)=1.8" in text

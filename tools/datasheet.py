@@ -570,7 +570,7 @@ def model_figures(configuration):
         path = configuration.folder / "spec" / "model" / corner / "command.log"
         figures[corner] = read_figures(path)
         require(figures[corner], ["fit_icp_up_a", "fit_icp_dn_a", "fit_rp_ohm", "fit_cr_f", "fit_kv_per_v",
-                                  "fit_step_lsb", "proportional_bandwidth_mhz", "proportional_phase_margin_deg",
+                                  "fit_step_lsb", "bandwidth_mhz", "bandwidth_phase_margin_deg",
                                   "jitter_bandwidth_mhz", "jitter_phase_margin_deg", "jitter_ps"], path)
         sources = {name for name in figures[corner] if name.startswith("jitter_") and name.endswith("_ps")}
         sources.discard("jitter_ps")
@@ -886,8 +886,8 @@ def render(run, root, configurations, label, command):
         ("Capacitance on vctrl (Cr with the ring's input and wiring)", lambda f: f"{f['fit_cr_f'] * 1e12:.2f} pF"),
         ("kv, fractional frequency per volt of vctrl - vref", lambda f: f"{f['fit_kv_per_v']:.3f} per volt"),
         ("TRACK step", lambda f: fraction(f["fit_step_lsb"]) + " LSB a cycle"),
-        ("Bandwidth, proportional path", lambda f: f"{f['proportional_bandwidth_mhz']:.2f} MHz"),
-        ("Phase margin, proportional path", lambda f: f"{f['proportional_phase_margin_deg']:.0f} degrees"),
+        ("Bandwidth, proportional path", lambda f: f"{f['bandwidth_mhz']:.2f} MHz"),
+        ("Phase margin, proportional path", lambda f: f"{f['bandwidth_phase_margin_deg']:.0f} degrees"),
         ("Bandwidth with the integral path", lambda f: f"{f['jitter_bandwidth_mhz']:.2f} MHz"),
         ("Phase margin with the integral path", lambda f: f"{f['jitter_phase_margin_deg']:.0f} degrees"),
     ]
