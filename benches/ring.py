@@ -93,6 +93,28 @@ def drives(vdd, segments, stop):
     return texts
 
 
+def kick_and_loads(vdd):
+    """The ring's start kick on p0, and its outputs' loads, on the node vdd."""
+    # start kick: the operating point is the ring's metastable point, and left to
+    # numerical noise alone the first swing came after 4 to over 40 ns
+    return [f"vkick  kick_drive 0 pwl(0 0 {KICK_AT:g} 0 {KICK_AT + EDGE:g} {vdd:g} "
+            f"{KICK_AT + 3 * EDGE:g} {vdd:g} {KICK_AT + 4 * EDGE:g} 0)",
+            f"rkick  kick_drive kick {DATA_OHM:g}",
+            "xkick  p0 kick 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            "cw_kick kick 0 1f", "", *output_loads()]
+
+
+def output_loads():
+    """Each ring phase into a next-stage inverter, plus its output wire."""
+    lines = []
+    for k in range(3):
+        lines += [f"xloadp{k} load{k} p{k} vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+                  f"xloadn{k} load{k} p{k} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+                  f"cw_load{k} load{k} 0 2f",
+                  f"cw_p{k} p{k} 0 20f"]
+    return lines
+
+
 def deck(header, netlist, vdd, runs, title):
     """Transients of (segments, stop, step), each from its own operating point, in one ngspice run.
 
@@ -123,20 +145,7 @@ def deck(header, netlist, vdd, runs, title):
     lines += ["", f"voffset vctrl_drive vref {first['voffset']}",
               f"rpark   vctrl_drive vctrl {PARK_OHM:g}", ""]
 
-    # start kick: the operating point is the ring's metastable point, and left to
-    # numerical noise alone the first swing came after 4 to over 40 ns
-    lines += [f"vkick  kick_drive 0 pwl(0 0 {KICK_AT:g} 0 {KICK_AT + EDGE:g} {vdd:g} "
-              f"{KICK_AT + 3 * EDGE:g} {vdd:g} {KICK_AT + 4 * EDGE:g} 0)",
-              f"rkick  kick_drive kick {DATA_OHM:g}",
-              "xkick  p0 kick 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-              "cw_kick kick 0 1f", ""]
-
-    # next-stage gates as inverters, plus output wire
-    for k in range(3):
-        lines += [f"xloadp{k} load{k} p{k} vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-                  f"xloadn{k} load{k} p{k} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-                  f"cw_load{k} load{k} 0 2f",
-                  f"cw_p{k} p{k} 0 20f"]
+    lines += kick_and_loads(vdd)
 
     half = vdd / 2
     control = []

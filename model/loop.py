@@ -47,6 +47,8 @@ RING_INPUT_F   = 0.1e-12   # gate of the ring's transconductor pair on vctrl, 16
 KEYS = ("f_ref_hz", "n", "icp_up_a", "icp_dn_a", "rp_ohm", "cr_f", "kv_per_v", "step_lsb", "detector_offset_s",
         "reset_delay_s", "divider_latency_s", "realign_error_s", "bias_start_s", "ring_f0_hz", "ring_range_ratio",
         "ring_band_c", "ring_dac_span", "ring_dac_band_slope", "ring_delay_s")
+# supply response, each optional: ring pushing per volt, fast and through a lag, and the pump's
+SUPPLY_KEYS = {"push_fast_per_v": 0.0, "push_slow_per_v": 0.0, "push_tau_s": 1e-6, "icp_push_per_v": 0.0}
 
 CORE_OUTPUTS  = ([f"code{bit}" for bit in range(7, -1, -1)] + [f"band{bit}" for bit in range(3, -1, -1)]
                  + ["range1", "range0", "park", "fb_rst", "p2", "p1", "p0", "s2", "s1", "s0", "fast"])
@@ -78,6 +80,15 @@ def checked(params):
             raise ModelError(f"parameter {key} is not a number: {params[key]!r}") from None
         if not math.isfinite(values[key]):
             raise ModelError(f"parameter {key} is not finite: {params[key]!r}")
+    for key, default in SUPPLY_KEYS.items():
+        try:
+            values[key] = float(params.get(key, default))
+        except (TypeError, ValueError):
+            raise ModelError(f"parameter {key} is not a number: {params[key]!r}") from None
+        if not math.isfinite(values[key]):
+            raise ModelError(f"parameter {key} is not finite: {params[key]!r}")
+    if values["push_tau_s"] <= 0:
+        raise ModelError(f"parameter push_tau_s must be positive, got {values['push_tau_s']!r}")
     for key in ("f_ref_hz", "icp_up_a", "icp_dn_a", "rp_ohm", "cr_f", "ring_f0_hz", "ring_range_ratio",
                 "reset_delay_s", "divider_latency_s"):
         if values[key] <= 0:
@@ -253,12 +264,17 @@ def digital_model(name, kind, **settings):
     return f".model {name} {kind}({text})"
 
 
-def ring_lines(values, phase, release, bias_source):
-    """The Verilog-A ring with its level bridges, hold and bias; bias_source is a digital node or None."""
+def ring_lines(values, phase, release, bias_source, supply="0"):
+    """The Verilog-A ring with its level bridges, hold and bias; bias_source is a digital node or None.
+
+    supply is the value of the supply deviation's source, volts from the nominal supply.
+    """
     ring = (f"f0={values['ring_f0_hz']:.9g} range_ratio={values['ring_range_ratio']:.9g} "
             f"band_c={values['ring_band_c']:.9g} dac_span={values['ring_dac_span']:.9g} "
             f"dac_slope={values['ring_dac_band_slope']:.9g} delay={values['ring_delay_s']:.9g} kv={values['kv_per_v']:.9g} "
-            f"prescale={PRESCALE} monitor={MONITOR} hold_phase={phase:.9g} high={VDD_MODEL} landing={LANDING:g}")
+            f"prescale={PRESCALE} monitor={MONITOR} hold_phase={phase:.9g} high={VDD_MODEL} landing={LANDING:g} "
+            f"push_fast={values['push_fast_per_v']:.9g} push_slow={values['push_slow_per_v']:.9g} "
+            f"push_tau={values['push_tau_s']:.9g}")
     lines = [
         "* -----------------------------------------------------------------------------",
         "* Ring",
@@ -285,7 +301,8 @@ def ring_lines(values, phase, release, bias_source):
         lines += ["vbias bias 0 1"]
     lines += [
         f".model ring ring_model {ring}",
-        "nring pre mon vctrl vref hold bias mod c7 c6 c5 c4 c3 c2 c1 c0 b3 b2 b1 b0 r1 r0 ring",
+        f"vsupply supply 0 {supply}",
+        "nring pre mon vctrl vref hold bias mod c7 c6 c5 c4 c3 c2 c1 c0 b3 b2 b1 b0 r1 r0 supply ring",
         f"cring_input vctrl 0 {RING_INPUT_F:g}",
         "apre [pre mon] [pre_d mon_d] edge",
         digital_model("edge", "adc_bridge", in_low=VDD_MODEL / 2, in_high=VDD_MODEL / 2, rise_delay=GATE,
@@ -399,12 +416,15 @@ def detector_lines(values):
 
 
 def pump_lines(values):
-    """Pump currents from up_d and dn_d into vctrl, park switch, Rp and Cr."""
+    """Pump currents from up_d and dn_d into vctrl, park switch, Rp and Cr; with a supply
+    sensitivity, the currents follow the ring's supply node."""
+    supply = f" * (1 + {values['icp_push_per_v']:.9g} * v(supply))" if values["icp_push_per_v"] else ""
     return [
         "apump [up_d dn_d] [up_a dn_a] pump",
         digital_model("pump", "dac_bridge", out_low=0.0, out_high=1.0, out_undef=0.0, input_load=1e-15,
                       t_rise=PUMP_EDGE, t_fall=PUMP_EDGE),
-        f"bpump 0 vctrl i=(1 - v(park_a)) * ({values['icp_up_a']:.9g} * v(up_a) - {values['icp_dn_a']:.9g} * v(dn_a))",
+        f"bpump 0 vctrl i=(1 - v(park_a)) * ({values['icp_up_a']:.9g} * v(up_a) - {values['icp_dn_a']:.9g} * v(dn_a))"
+        + supply,
         f"bpark vctrl vref i=v(park_a) * (v(vctrl) - v(vref)) / {PARK_OHM}",
         f"rp vctrl vref {values['rp_ohm']:.9g}",
         f"cr vctrl 0 {values['cr_f']:.9g}",
@@ -423,11 +443,12 @@ def constant_lines():
     ]
 
 
-def loop_deck(values, n, driver, settings, analog=None):
+def loop_deck(values, n, driver, settings, analog=None, supply="0"):
     """The loop model deck. `settings` are the driver's constant inputs, MSB first, as 0 or 1.
 
     `analog` replaces the behavioural detector and pump with lines that connect ref_d, fb_d,
-    fb_rst_d and park_d to transistor blocks and return early_d.
+    fb_rst_d and park_d to transistor blocks and return early_d. `supply` is the value of the
+    supply deviation's source, volts from the nominal supply.
     """
     program_swallow(n)
     outputs = CORE_OUTPUTS if driver == "core_driver" else LOGIC_OUTPUTS
@@ -449,7 +470,7 @@ def loop_deck(values, n, driver, settings, analog=None):
         f"alogic [{' '.join(inputs)}] [{' '.join(name + '_d' for name in outputs)}] logic",
         f'.model logic d_cosim(simulation="./{driver}.so" delay={COSIM_DELAY:g})',
         "",
-        *ring_lines(values, phase, release, "pd_n_d" if driver == "logic_driver" else None),
+        *ring_lines(values, phase, release, "pd_n_d" if driver == "logic_driver" else None, supply),
         *divider_lines(values, hot),
         *(detector_lines(values) if analog is None else analog),
     ]
@@ -491,7 +512,7 @@ def simulate(folder, name, lines, stop, probes, saves=("v(vctrl)",)):
     return data
 
 
-def run_model(folder, name, values, n, driver, settings, rises, stop, extra_probes=()):
+def run_model(folder, name, values, n, driver, settings, rises, stop, extra_probes=(), supply="0", saves=("v(vctrl)",)):
     """Write the reference and the loop deck, run it, and return its data."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -500,8 +521,8 @@ def run_model(folder, name, values, n, driver, settings, rises, stop, extra_prob
         + [f"band{bit}" for bit in range(3, -1, -1)] + ["range1", "range0"]
     if driver == "logic_driver":
         probes += ["lock", "ref_lost", "fail", "state3", "state2", "state1", "state0", "p2", "p1", "p0", "s2", "s1", "s0"]
-    lines, _, _, _ = loop_deck(values, n, driver, settings)
-    return simulate(folder, name, lines, stop, probes + list(extra_probes))
+    lines, _, _, _ = loop_deck(values, n, driver, settings, supply=supply)
+    return simulate(folder, name, lines, stop, probes + list(extra_probes), saves)
 
 
 # -----------------------------------------------------------------------------

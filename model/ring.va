@@ -7,11 +7,11 @@
 `define LEVEL(x) min(max(x, 0.0), 1.0)
 
 module ring_model(out, mon, vctrl, vref, hold, bias, mod, c7, c6, c5, c4, c3, c2, c1, c0,
-                  b3, b2, b1, b0, r1, r0);
+                  b3, b2, b1, b0, r1, r0, supply);
     output out, mon;
-    input  vctrl, vref, hold, bias, mod, c7, c6, c5, c4, c3, c2, c1, c0, b3, b2, b1, b0, r1, r0;
-    electrical out, mon, vctrl, vref, hold, bias, mod, c7, c6, c5, c4, c3, c2, c1, c0, b3, b2, b1, b0, r1, r0;
-    electrical phase, phase_mon;
+    input  vctrl, vref, hold, bias, mod, c7, c6, c5, c4, c3, c2, c1, c0, b3, b2, b1, b0, r1, r0, supply;
+    electrical out, mon, vctrl, vref, hold, bias, mod, c7, c6, c5, c4, c3, c2, c1, c0, b3, b2, b1, b0, r1, r0, supply;
+    electrical phase, phase_mon, supply_slow;
 
     // -------------------------------------------------------------------------
     // Law and output
@@ -23,6 +23,11 @@ module ring_model(out, mon, vctrl, vref, hold, bias, mod, c7, c6, c5, c4, c3, c2
     parameter real dac_slope   = 0;
     parameter real delay       = 0;
     parameter real kv          = 0.5;
+    // supply pushing per volt of supply deviation (the supply node), a fast
+    // part and a slow part through a first-order lag of time constant push_tau
+    parameter real push_fast   = 0;
+    parameter real push_slow   = 0;
+    parameter real push_tau    = 1e-6 from (0:inf);
     parameter real prescale    = 4;
     parameter real monitor     = 32;
     parameter real hold_phase  = 0;
@@ -43,7 +48,11 @@ module ring_model(out, mon, vctrl, vref, hold, bias, mod, c7, c6, c5, c4, c3, c2
         trim  = 2 * `LEVEL(V(r1)) + `LEVEL(V(r0));
         base  = f0 * pow(range_ratio, trim - 1) * (1 + dac_span * (1 + dac_slope * band) * code / 255)
               / (1 + band_c * band);
-        f     = base / (1 + delay * base) * (1 + kv * (V(vctrl) - V(vref))) * `LEVEL(V(bias));
+        // the lag's node current stays near 1 uA for a 10 mV deviation
+        I(supply_slow) <+ 1e-4 * (push_tau * ddt(V(supply_slow)) + V(supply_slow) - V(supply));
+
+        f     = base / (1 + delay * base) * (1 + kv * (V(vctrl) - V(vref))) * `LEVEL(V(bias))
+              * (1 + push_fast * V(supply) + push_slow * V(supply_slow));
         if (f < 0)
             f = 0;
 

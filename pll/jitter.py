@@ -20,12 +20,16 @@ import math
 import os
 import re
 import resource
+import sys
 from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
 from pll import measure, ngspice, rawfile
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import ring as ring_bench  # noqa: E402
 
 LABEL = "estimate"
 
@@ -445,12 +449,7 @@ def _circuit(header, netlist, vdd, state, pump_on=False, probe="dc 0"):
     for name, level in (("up", high), ("upb", low), ("dn", high), ("dnb", low), ("park", 0.0)):
         lines += [f"v{name:<5s} {name}_drive 0 {level:g}", f"r{name:<5s} {name}_drive {name} {DATA_OHM:g}"]
     lines += _bits("code", code, 8, vdd) + _bits("band", band, 4, vdd) + _bits("range", ring_range, 2, vdd)
-    for k in range(3):
-        lines += [f"xloadp{k} load{k} p{k} vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-                  f"xloadn{k} load{k} p{k} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-                  f"cw_load{k} load{k} 0 2f",
-                  f"cw_p{k} p{k} 0 20f"]
-    return lines
+    return lines + ring_bench.output_loads()
 
 
 def _pwl(points):

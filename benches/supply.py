@@ -1,0 +1,535 @@
+#!/usr/bin/env python3
+# =============================================================================
+# supply.py            supply pushing on transistors and the loop through a supply pulse
+# =============================================================================
+"""Supply pushing of ring, bias and DAC at the N = 20 lock point, and the loop model through a pulse.
+
+The loop is fitted at this corner. On transistors, ring, bias, DAC and pump
+share one supply source through its impedance, with the codes held at the
+lock point and vctrl on the pump's own Rp and Cr. Two static points, each
+from its own operating point and read 30 to 230 ns after the ring's start,
+give the pushing; a transient through the 20 mV step, read cycle by cycle
+against the run held at the corner's supply, gives the fast part and, where
+400 ns can show it, the slow part's time constant. A slow part the transient
+cannot resolve enters the model at once with the fast part. A static point of
+the pump gives its current's supply sensitivity.
+
+The loop model with that supply response locks from reset to TRACK and takes
+the 20 mV pulse. step_error_ps is the largest |FB - REF| over every REF rising
+edge from the pulse's first edge to the run's end, each REF edge paired with
+the divider's FB rising edge within half a period of it, nothing taken off.
+lock_losses counts the lock flag's falls from the first edge until the error
+has settled after the second: within the lock window (100 ps) for 16 cycles
+and up to the next edge or the run's end.
+"""
+
+import math
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+ROOT = Path(__file__).resolve().parent.parent
+for place in (ROOT / "benches", ROOT):
+    sys.path.insert(0, str(place))
+
+import ring as ring_bench  # noqa: E402
+from model import loop  # noqa: E402
+from pll import fit as fitting, measure, ngspice, rawfile  # noqa: E402
+
+FIT_N        = 20
+STEP_V       = 0.02
+SUPPLY_EDGE  = 10e-9
+SUPPLY_LOW   = 1.71
+SUPPLY_HIGH  = 1.89
+# the step's direction at each corner: up from the low end, down from the high end
+DIRECTIONS   = {"tt": 1, "ss": 1, "ff": -1}
+
+# transistor decks
+SUPPLY_OHM   = 0.5         # supply source's own impedance into the blocks' rail
+DATA_OHM     = 1e3
+STEPS        = 50          # time steps a ring period
+STATIC_STOP  = 230e-9
+STATIC_FROM  = 30e-9       # vctrl on Rp and Cr and the ring's start settled
+STEP_AT      = 60e-9
+BEFORE_FROM  = 20e-9
+AFTER_SPAN   = 400e-9      # read after the step's edge
+FAST_SPAN    = 20e-9       # after the edge, where the fast part is read alone
+# A held run's shift against the base wanders by up to 0.1% in 10 ns bins at tt
+# (vref moves by 1 mV over some 40 ns in both runs, and apart once they differ);
+# its halves may differ by a fifth of the shift, or by DRIFT_FLOOR.
+DRIFT_SHARE  = 0.2
+DRIFT_FLOOR  = 3e-4
+
+# loop model
+PULSE_AT     = loop.RESET_END + loop.COLD_LIMIT + 2e-6
+# the error settled within 14 us of each edge at tt and 34 us at ss; an error
+# not settled by the next edge or the run's end fails the bench
+PULSE_SPACING = 50e-6
+SETTLE_SPAN  = 50e-6
+
+
+class SupplyError(RuntimeError):
+    """A run or a waveform that cannot give a supply figure."""
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def show(name, value, unit=""):
+    if not (isinstance(value, (int, float, np.number)) and math.isfinite(value)):
+        raise SupplyError(f"figure {name} is not a number: {value!r}")
+    print(f"{name} = {value:.6g}" + (f"  # {unit}" if unit else ""))
+
+
+# -----------------------------------------------------------------------------
+# Corner and step
+# -----------------------------------------------------------------------------
+def corner_name(header, folder):
+    """The corner from signoff's environment, else the header's first line, else the run folder."""
+    if os.environ.get("SIGNOFF_CORNER"):
+        return os.environ["SIGNOFF_CORNER"]
+    first = Path(header).read_text().split("\n", 1)[0].split()
+    if len(first) == 2 and first[0] == "*":
+        return first[1]
+    return Path(folder).name
+
+
+def step_for(corner, vdd):
+    """The signed supply step at a corner; the step must stay inside 1.71 to 1.89 V."""
+    if corner not in DIRECTIONS:
+        raise SupplyError(f"no step direction is set for corner {corner!r}")
+    step = DIRECTIONS[corner] * STEP_V
+    if not (SUPPLY_LOW - 1e-9 <= min(vdd, vdd + step) and max(vdd, vdd + step) <= SUPPLY_HIGH + 1e-9):
+        raise SupplyError(f"a step of {step * 1e3:+g} mV from {vdd:g} V leaves {SUPPLY_LOW} to {SUPPLY_HIGH} V")
+    return step
+
+
+# -----------------------------------------------------------------------------
+# Transistor deck: ring, bias, DAC and idle pump on one supply
+# -----------------------------------------------------------------------------
+def transistor_deck(header, netlist, title, vdd, supply, point, stop, step, saves):
+    """Ring, bias, DAC and pump from `supply` (a source's value) through its impedance, codes held at `point`.
+
+    point is (range, band, code). Every control bit ties to the rail or to ground
+    through DATA_OHM, so a high bit follows the supply as a gate on it would. The
+    pump idles (UP and DN low, not parked), so vctrl sits on vref through its Rp
+    with Cr to ground.
+    """
+    ring_range, band, code = point
+    lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', "",
+             f"vsupply supply 0 {supply}",
+             f"rsupply supply vdd {SUPPLY_OHM:g}",
+             f"rpd     vdd pd_n {DATA_OHM:g}",
+             f"rfast   fast 0 {DATA_OHM:g}",
+             "xbias   vdd 0 pd_n fast vref icp iring idac bias",
+             "xdac    vdd 0 code0 code1 code2 code3 code4 code5 code6 code7 range0 range1 idac iout dac",
+             "xring   vdd 0 vctrl vref iring iout band0 band1 band2 band3 range0 range1 p0 p1 p2 ring",
+             "xcp     vdd 0 up upb dn dnb park icp vref vctrl cp",
+             ""]
+    for name, value, count in (("range", ring_range, 2), ("band", band, 4), ("code", code, 8)):
+        for bit in range(count):
+            rail = "vdd" if (value >> bit) & 1 else "0"
+            lines.append(f"r{name}{bit} {rail} {name}{bit} {DATA_OHM:g}")
+    for name, rail in (("up", "0"), ("upb", "vdd"), ("dn", "0"), ("dnb", "vdd"), ("park", "0")):
+        lines.append(f"r{name} {rail} {name} {DATA_OHM:g}")
+
+    # start kick and output loads, as the ring bench's; wires as in pll_top
+    lines += ["", *ring_bench.kick_and_loads(vdd)]
+    lines += ["cw_vref  vref  0 30f", "cw_vctrl vctrl 0 20f", "cw_icp   icp   0 20f", "cw_iring iring 0 20f",
+              "cw_idac  idac  0 20f", "",
+              ".option method=trap klu bypass=1",
+              ".control",
+              "set num_threads=1",
+              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+              f"write {title}.raw {' '.join(saves)}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def supply_pwl(vdd, step, at, stop):
+    return (f"pwl(0 {vdd:.6g} {at:.6g} {vdd:.6g} {at + SUPPLY_EDGE:.6g} {vdd + step:.6g} "
+            f"{stop:.6g} {vdd + step:.6g})")
+
+
+# -----------------------------------------------------------------------------
+# Ring period sequence
+# -----------------------------------------------------------------------------
+def periods(time_axis, level, threshold):
+    """Rising-edge times and the period that each pair of them spans: (midpoints, periods)."""
+    rises = measure.edges(time_axis, level, threshold, "rise")
+    if rises.size < 3:
+        raise SupplyError(f"the ring gave {rises.size} rising edges; it did not run")
+    return 0.5 * (rises[1:] + rises[:-1]), np.diff(rises)
+
+
+def window_frequency(middles, lengths, start, stop):
+    """Mean frequency over the whole periods inside [start, stop]: periods counted over their time."""
+    inside = (middles - lengths / 2 >= start) & (middles + lengths / 2 <= stop)
+    if np.count_nonzero(inside) < 4:
+        raise SupplyError(f"fewer than 4 ring periods between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return np.count_nonzero(inside) / np.sum(lengths[inside])
+
+
+def static_shift(run, base, start, stop, share=DRIFT_SHARE, floor=DRIFT_FLOOR):
+    """Fractional frequency of a held run against a base run over [start, stop], and the change between halves.
+
+    Each run is (midpoints, periods) from its own operating point. Both drift alike as the ring's
+    start settles, so their ratio is read; a ratio whose halves differ by more than `share` of
+    it, or than `floor` where that is larger, raises.
+    """
+    half = 0.5 * (start + stop)
+    shifts = [window_frequency(*run, low, high) / window_frequency(*base, low, high) - 1
+              for low, high in ((start, stop), (start, half), (half, stop))]
+    if abs(shifts[2] - shifts[1]) > max(share * abs(shifts[0]), floor):
+        raise SupplyError(f"the frequency shift moves from {shifts[1]:+.3e} to {shifts[2]:+.3e} between the halves of "
+                          f"{start * 1e9:.0f} to {stop * 1e9:.0f} ns; it had not settled")
+    return shifts[0], shifts[2] - shifts[1]
+
+
+def shift_sequence(run, base):
+    """Cycle-by-cycle fractional frequency of a run against a base run: (midpoints, shifts).
+
+    The base's period is interpolated at each of the run's midpoints, inside the base's record.
+    """
+    middles, lengths = (np.asarray(values, dtype=float) for values in run)
+    base_middles, base_lengths = (np.asarray(values, dtype=float) for values in base)
+    if middles.size < 2 or base_middles.size < 2 or middles.size != lengths.size or base_middles.size != base_lengths.size:
+        raise SupplyError("a shift sequence needs two or more periods in each run")
+    inside = (middles >= base_middles[0]) & (middles <= base_middles[-1])
+    return middles[inside], np.interp(middles[inside], base_middles, base_lengths) / lengths[inside] - 1
+
+
+def ramp(time_axis, at, edge):
+    """The supply step's shape, 0 before `at` to 1 after `at + edge`, linear between."""
+    return np.clip((np.asarray(time_axis, dtype=float) - at) / edge, 0.0, 1.0)
+
+
+def lagged_ramp(time_axis, at, edge, tau):
+    """A first-order lag of time constant tau driven by ramp(at, edge), in closed form."""
+    since = np.asarray(time_axis, dtype=float) - at
+    during = np.clip(since, 0.0, edge)
+    rising = (during - tau * (1 - np.exp(-during / tau))) / edge
+    after = since > edge
+    late = np.where(after, since - edge, 0.0)
+    settled = 1 - tau / edge * (np.exp(-late / tau) - np.exp(-since.clip(min=0) / tau))
+    return np.where(since <= 0, 0.0, np.where(after, settled, rising))
+
+
+def step_response(times, shifts, at, edge, static):
+    """Fast part and slow time constant of a fractional frequency response to a supply ramp.
+
+    The response is fast * ramp + (static - fast) * lag(ramp, tau): the fast part follows the
+    supply within the edge, and the slow part takes the rest to the static value through a
+    first-order lag. Fitted by least squares over the samples given; returns (fast, tau, rms).
+    tau is None when the slow part is too small against the residual to be resolved.
+    """
+    times = np.asarray(times, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    if times.size != shifts.size or times.size < 8 or not np.all(np.isfinite(shifts)) or not math.isfinite(static):
+        raise SupplyError("a step response needs 8 or more finite samples and a finite static value")
+    if times.min() >= at or times.max() <= at + edge:
+        raise SupplyError("a step response needs samples before the step and after its edge")
+    after = times > at + edge
+    span = times[after].max() - (at + edge)
+    fast_guess = float(np.median(shifts[after & (times < at + edge + min(FAST_SPAN, span))]))
+
+    def residual(values):
+        fast, log_tau = values
+        tau = math.exp(log_tau)
+        return fast * ramp(times, at, edge) + (static - fast) * lagged_ramp(times, at, edge, tau) - shifts
+
+    start = [fast_guess, math.log(max(span, 10 * edge))]
+    found = optimize.least_squares(residual, start, bounds=([-np.inf, math.log(edge / 10)], [np.inf, math.log(1e-3)]))
+    fast, tau = float(found.x[0]), float(math.exp(found.x[1]))
+    rms = float(np.sqrt(np.mean(found.fun ** 2)))
+    # the slow part moves by (static - fast) (1 - exp(-span / tau)) inside the record
+    seen = abs(static - fast) * (1 - math.exp(-span / tau))
+    if seen > 4 * rms:
+        return fast, tau, rms
+    # unresolved: the fast part alone, its least-squares level over the record
+    shape = ramp(times, at, edge)
+    fast = float(shape @ shifts / (shape @ shape))
+    return fast, None, float(np.sqrt(np.mean((fast * shape - shifts) ** 2)))
+
+
+# -----------------------------------------------------------------------------
+# Transistor runs
+# -----------------------------------------------------------------------------
+def run_deck(folder, name, text, minutes=20):
+    ngspice.run(folder, name, text, minutes=minutes)
+    try:
+        return rawfile.read_raw(Path(folder) / f"{name}.raw")
+    except (measure.MeasureError, OSError, ValueError) as error:
+        raise SupplyError(f"{name}.raw: {error}") from None
+
+
+def ring_step(guess_hz):
+    return 1 / (STEPS * guess_hz)
+
+
+def ring_run(folder, header, netlist, vdd, name, supply, point, stop, guess_hz):
+    """A transistor run from its own operating point: the ring's (midpoints, periods), and the rail and vref."""
+    text = transistor_deck(header, netlist, name, vdd, supply, point, stop, ring_step(guess_hz),
+                           ["v(p0)", "v(vdd)", "v(vref)", "v(vctrl)"])
+    data = run_deck(folder, name, text, minutes=30)
+    threshold = 0.5 * float(np.median(data["v(vdd)"]))
+    return periods(data["time"], data["v(p0)"], threshold), data
+
+
+def pump_point(folder, header, netlist, supply):
+    """The pump's UP and DN currents at a held supply, through the fit's detector deck."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = Path(header).read_text().split("\n")
+    found = [index for index, line in enumerate(lines) if line.replace(" ", "").lower().startswith(".paramvdd=")]
+    if len(found) != 1:
+        raise SupplyError(f"{header} does not set vdd once with .param")
+    lines[found[0]] = f".param vdd={supply:.6g}"
+    moved = folder / "header.spice"
+    moved.write_text("\n".join(lines))
+    try:
+        values = fitting.measure_pump_and_detector(folder, moved, netlist, supply, {"pump"})
+    except (fitting.FitError, measure.MeasureError) as error:
+        raise SupplyError(f"pump at {supply:g} V: {error}") from None
+    return values["icp_up_a"], values["icp_dn_a"]
+
+
+# -----------------------------------------------------------------------------
+# Loop model through the pulse
+# -----------------------------------------------------------------------------
+def pulse_source(step, first, second):
+    """The model's supply deviation: 0, then `step` from `first` to `second`, SUPPLY_EDGE edges."""
+    return (f"pwl(0 0 {first:.9g} 0 {first + SUPPLY_EDGE:.9g} {step:.6g} {second:.9g} {step:.6g} "
+            f"{second + SUPPLY_EDGE:.9g} 0)")
+
+
+def settle_edge(ref_edges, errors, start, stop, window=loop.LOCK_WINDOW, cycles=loop.LOCK_CYCLES):
+    """The REF edge from which every |error| up to `stop` stays within the window, among edges after `start`.
+
+    There must be `cycles` such edges before `stop`. None when the error is outside the window
+    at the last edge before `stop`, or it came inside too late to show `cycles` edges.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if ref_edges.size != errors.size or not np.all(np.isfinite(errors)):
+        raise SupplyError("settling needs one finite error for each REF edge")
+    inside = (ref_edges > start) & (ref_edges < stop)
+    if np.count_nonzero(inside) < cycles:
+        raise SupplyError(f"fewer than {cycles} REF edges between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
+    times, values = ref_edges[inside], np.abs(errors[inside])
+    outside = np.flatnonzero(values > window)
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    if times.size - first < cycles:
+        return None
+    return float(times[first])
+
+
+def falls(time_axis, level, start, stop):
+    """Falls of a 0/1 waveform of vertical steps inside (start, stop]."""
+    time_axis, level = np.asarray(time_axis, dtype=float), np.asarray(level, dtype=float)
+    if time_axis.size != level.size or time_axis.size < 2:
+        raise SupplyError("a flag needs a waveform of two or more points")
+    high = level > 0.5
+    down = np.flatnonzero(high[:-1] & ~high[1:]) + 1
+    return int(np.count_nonzero((time_axis[down] > start) & (time_axis[down] <= stop)))
+
+
+def pulse_figures(ref_edges, fb_edges, lock_wave, first, second, stop):
+    """Step error, lock losses and settling of a supply pulse with edges at `first` and `second`.
+
+    Each REF edge pairs with its FB edge; the step error is the largest |FB - REF| of the REF
+    edges from the first supply edge to the end of the run, with nothing taken off. The error
+    must have settled within the lock window before the second edge and before the run's end.
+    Lock losses are the lock flag's falls from the first edge until the error has settled after
+    the second.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    used = ref_edges[(ref_edges > first - loop.LOCK_CYCLES * loop.PERIOD) & (ref_edges < stop - loop.PERIOD / 2)]
+    errors = measure.edge_errors(used, fb_edges)
+    before = used < first
+    if np.count_nonzero(before) < loop.LOCK_CYCLES or np.max(np.abs(errors[before])) > loop.LOCK_WINDOW:
+        raise SupplyError("the loop was not in lock, within the lock window, before the supply pulse")
+    settled_first = settle_edge(used, errors, first, second)
+    if settled_first is None:
+        raise SupplyError(f"the error had not settled {(second - first) * 1e6:g} us after the pulse's first edge, "
+                          "before its second")
+    settled_second = settle_edge(used, errors, second, stop)
+    if settled_second is None:
+        raise SupplyError(f"the error had not settled {(stop - second) * 1e6:g} us after the pulse's second edge")
+    through = used >= first
+    worst = int(np.argmax(np.abs(np.where(through, errors, 0.0))))
+    lock_time, lock_level = lock_wave
+    index = np.searchsorted(lock_time, first, side="right") - 1
+    return {
+        "step_error_ps": abs(errors[worst]) * 1e12,
+        "step_error_signed_ps": errors[worst] * 1e12,
+        "step_error_at_us": (used[worst] - first) * 1e6,
+        "error_before_ps": np.max(np.abs(errors[before])) * 1e12,
+        "settle_first_us": (settled_first - first) * 1e6,
+        "settle_second_us": (settled_second - second) * 1e6,
+        "lock_at_pulse": float(lock_level[max(index, 0)] > 0.5),
+        "lock_losses": falls(lock_time, lock_level, first, settled_second),
+    }
+
+
+def pulse_run(folder, params, step, spacing=PULSE_SPACING):
+    """Cold lock from reset at N = 20 with the supply response, then the pulse in TRACK; the run's data."""
+    values = loop.checked(params)
+    folder = Path(folder)
+    loop.build_ring(folder)
+    loop.build_logic(folder, "logic_driver")
+    first, second = PULSE_AT, PULSE_AT + spacing
+    stop = second + SETTLE_SPAN
+    rises = loop.reference_edges(stop)
+    data = loop.run_model(folder, "pulse", values, FIT_N, "logic_driver", loop.n_settings(FIT_N), rises, stop,
+                          supply=pulse_source(step, first, second), saves=("v(vctrl)", "v(supply)"))
+    return data, first, second, stop
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+def in_parallel(*calls):
+    """Each (function, arguments) call on its own thread, two at a time; their results in order."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(function, *arguments) for function, *arguments in calls]
+        return [future.result() for future in futures]
+
+
+def transistor_figures(folder, header, netlist, vdd, step, params):
+    """Static pushing, the step's fast and slow parts and the pump's supply sensitivity, on transistors."""
+    point = (int(params["ring_range_selected"]), int(params["lock_band"]), int(params["lock_code"]))
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    guess = FIT_N * fitting.F_REF
+    stop = STEP_AT + SUPPLY_EDGE + AFTER_SPAN
+    (base, base_data), (held, held_data) = in_parallel(
+        (ring_run, folder, header, netlist, vdd, "supply_base", f"dc {vdd:.6g}", point, stop, guess),
+        (ring_run, folder, header, netlist, vdd, "supply_held", f"dc {vdd + step:.6g}", point, STATIC_STOP, guess))
+    (stepped, stepped_data), (icp_up, icp_dn) = in_parallel(
+        (ring_run, folder, header, netlist, vdd, "supply_step", supply_pwl(vdd, step, STEP_AT, stop), point, stop, guess),
+        (pump_point, Path(folder) / "pump", header, netlist, vdd + step))
+
+    # static points: frequency and rail over the same window of the base and held runs
+    static, halves = static_shift(held, base, STATIC_FROM, STATIC_STOP)
+    rails = [measure.average(data["time"], data["v(vdd)"], STATIC_FROM, STATIC_STOP) for data in (base_data, held_data)]
+    vrefs = [measure.average(data["time"], data["v(vref)"], STATIC_FROM, STATIC_STOP) for data in (base_data, held_data)]
+    moved = rails[1] - rails[0]
+    if abs(moved) < 0.5 * STEP_V or np.sign(moved) != np.sign(step):
+        raise SupplyError(f"the rail moved {moved * 1e3:+.2f} mV for a {step * 1e3:+g} mV step")
+    pushing = static / (moved / rails[0])
+
+    # the step: cycle by cycle against the base run, fitted from before the step to the end
+    times, shifts = shift_sequence(stepped, base)
+    used = times > BEFORE_FROM
+    fast, tau, rms = step_response(times[used], shifts[used], STEP_AT, SUPPLY_EDGE, static)
+    icp = (icp_up + icp_dn) / (params["icp_up_a"] + params["icp_dn_a"]) - 1
+    return {
+        "point": point, "rail_low": rails[0], "rail_step": moved, "static": static, "halves": halves,
+        "pushing": pushing, "vref_step": vrefs[1] - vrefs[0], "fast": fast, "tau": tau, "rms": rms,
+        "icp": icp, "icp_up": icp_up, "icp_dn": icp_dn, "times": times, "shifts": shifts,
+    }
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    folder, header, netlist, vdd = ngspice.environment()
+    corner = corner_name(header, folder)
+    step = step_for(corner, vdd)
+    print(f"# corner {corner}, supply {vdd:g} V, step {step * 1e3:+g} mV")
+
+    # -------------------------------------------------------------------------
+    # Fit at this corner
+    # -------------------------------------------------------------------------
+    started = time.time()
+    params = fitting.fit(folder / "fit", header, netlist, vdd, FIT_N)
+    show("fit_minutes", (time.time() - started) / 60)
+    # the model's parameters and the lock point
+    for key in (*loop.KEYS, "ring_range_selected", "lock_band", "lock_code", "dac_lsb_frac", "kv_lock_per_v"):
+        show(f"fit_{key}", params[key])
+
+    # -------------------------------------------------------------------------
+    # Ring, bias, DAC and pump on transistors
+    # -------------------------------------------------------------------------
+    started = time.time()
+    found = transistor_figures(folder / "transistors", header, netlist, vdd, step, params)
+    ring_range, band, code = found["point"]
+    print(f"# lock point: range {ring_range} band {band} code {code}")
+    show("rail_step_mv", found["rail_step"] * 1e3, "at the blocks' rail, through the source's impedance")
+    show("static_shift_pct", found["static"] * 100, "ring frequency, static points")
+    show("static_halves_pct", found["halves"] * 100, "change of the static shift between its window's halves")
+    show("pushing_signed", found["pushing"], "%/%")
+    show("pushing_magnitude", abs(found["pushing"]), "%/%")
+    show("vref_step_mv", found["vref_step"] * 1e3)
+    show("fast_shift_pct", found["fast"] * 100, "follows the supply within the edge")
+    show("slow_shift_pct", (found["static"] - found["fast"]) * 100, "the rest to the static shift")
+    show("slow_tau_resolved", float(found["tau"] is not None))
+    if found["tau"] is not None:
+        show("slow_tau_ns", found["tau"] * 1e9)
+    show("step_fit_rms_pct", found["rms"] * 100, "residual of the fast and slow fit, per cycle")
+    show("icp_up_step_ua", found["icp_up"] * 1e6)
+    show("icp_dn_step_ua", found["icp_dn"] * 1e6)
+    show("icp_shift_pct", found["icp"] * 100, "pump current, static points")
+    print(f"transistor_minutes = {(time.time() - started) / 60:.2f}")
+    with open(folder / "step_response.csv", "w") as out:
+        out.write("time_ns,shift_pct\n")
+        for at, shift in zip(found["times"], found["shifts"]):
+            out.write(f"{at * 1e9:.4f},{shift * 100:.5f}\n")
+
+    # -------------------------------------------------------------------------
+    # Loop model through the pulse
+    # -------------------------------------------------------------------------
+    started = time.time()
+    moved = found["rail_step"]
+    # an unresolved slow part is taken at once with the fast part
+    tau = found["tau"] if found["tau"] is not None else SUPPLY_EDGE
+    supplied = dict(params, push_fast_per_v=found["fast"] / moved,
+                    push_slow_per_v=(found["static"] - found["fast"]) / moved, push_tau_s=tau,
+                    icp_push_per_v=found["icp"] / moved)
+    for key in loop.SUPPLY_KEYS:
+        show(f"model_{key}", supplied[key])
+    data, first, second, stop = pulse_run(folder / "model", supplied, step)
+    for at, state, ring_range, band, code, flag in loop.sequence(data):
+        print(f"# {at * 1e6:8.3f} us {state:8s} range {ring_range} band {band:2d} code {code:3d} lock {flag}")
+    states = [row for row in loop.sequence(data) if row[0] <= first]
+    if not states or states[-1][1] != "TRACK":
+        raise SupplyError("the logic was not in TRACK at the pulse's first edge")
+    ref_edges, fb_edges = loop.clock_edges(data, "ref"), loop.clock_edges(data, "fb")
+    figures = pulse_figures(ref_edges, fb_edges, data["lock"], first, second, stop)
+    if figures["lock_at_pulse"] != 1:
+        raise SupplyError("the lock flag was low at the pulse's first edge")
+    if any(row[0] > first and row[1] != "TRACK" for row in loop.sequence(data)):
+        print("# the logic left TRACK during the pulse")
+    show("pulse_first_us", first * 1e6)
+    show("pulse_spacing_us", (second - first) * 1e6)
+    show("error_before_ps", figures["error_before_ps"], "largest |FB - REF| of the 16 cycles before the pulse")
+    show("step_error_signed_ps", figures["step_error_signed_ps"], "FB - REF")
+    show("step_error_at_us", figures["step_error_at_us"], "after the first edge")
+    show("settle_first_us", figures["settle_first_us"], "into +-100 ps for 16 cycles or more")
+    show("settle_second_us", figures["settle_second_us"])
+    show("step_error_ps", figures["step_error_ps"], "largest |FB - REF| of every REF edge through the pulse")
+    show("lock_losses", figures["lock_losses"])
+    print(f"model_minutes = {(time.time() - started) / 60:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    return 0
+
+
+def run():
+    """The bench's exit status: 1 on any failed run or unmeasured figure."""
+    try:
+        return main()
+    except (SupplyError, loop.ModelError, ngspice.SimulationError, measure.MeasureError, fitting.FitError) as error:
+        print(f"supply bench failed: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(run())

@@ -1,0 +1,296 @@
+# =============================================================================
+# test_supply.py       known answers of the supply bench's measurements
+# =============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+for place in (ROOT / "benches", ROOT):
+    sys.path.insert(0, str(place))
+
+import supply as bench  # noqa: E402
+from model import loop  # noqa: E402
+from pll.measure import MeasureError  # noqa: E402
+
+PERIOD = 1e-9
+STEP_AT = 60e-9
+EDGE = 10e-9
+
+
+# -----------------------------------------------------------------------------
+# Step shapes and the fast and slow fit
+# -----------------------------------------------------------------------------
+def test_lagged_ramp_matches_the_lag_integrated():
+    times = np.linspace(0, 400e-9, 40001)
+    tau = 50e-9
+    drive = bench.ramp(times, STEP_AT, EDGE)
+    lagged = np.zeros_like(times)
+    for index in range(1, times.size):
+        rate = (drive[index - 1] - lagged[index - 1]) / tau
+        lagged[index] = lagged[index - 1] + rate * (times[index] - times[index - 1])
+    assert np.max(np.abs(bench.lagged_ramp(times, STEP_AT, EDGE, tau) - lagged)) < 2e-3
+    assert bench.lagged_ramp(np.array([STEP_AT - 1e-9]), STEP_AT, EDGE, tau)[0] == 0
+
+
+def ring_cycles(fast, static, tau, stop=460e-9, seed=1, noise=1e-4):
+    """Cycle midpoints and fractional shifts of a ring with a known fast part and slow lag."""
+    times = np.arange(20e-9, stop, PERIOD)
+    shifts = fast * bench.ramp(times, STEP_AT, EDGE) + (static - fast) * bench.lagged_ramp(times, STEP_AT, EDGE, tau)
+    return times, shifts + np.random.default_rng(seed).normal(0, noise, times.size)
+
+
+@pytest.mark.parametrize("fast, static, tau", [(0.008, 0.012, 80e-9), (-0.006, -0.010, 150e-9),
+                                               (0.004, 0.003, 60e-9)])
+def test_step_response_finds_the_fast_part_and_the_lag(fast, static, tau):
+    times, shifts = ring_cycles(fast, static, tau)
+    found_fast, found_tau, rms = bench.step_response(times, shifts, STEP_AT, EDGE, static)
+    assert found_fast == pytest.approx(fast, rel=0.03)
+    assert found_tau == pytest.approx(tau, rel=0.1)
+    assert rms < 2e-4
+
+
+def test_step_response_leaves_a_lag_it_cannot_see_unresolved():
+    # a slow part of 0.3% through 3 us shows only 0.04% in the record, under the noise
+    times, shifts = ring_cycles(0.0085, 0.0115, 3e-6, noise=3e-4)
+    found_fast, found_tau, _ = bench.step_response(times, shifts, STEP_AT, EDGE, 0.0115)
+    assert found_tau is None
+    assert found_fast == pytest.approx(0.0085, rel=0.05)
+
+
+@pytest.mark.parametrize("times, shifts", [(np.arange(10) * 1e-9, np.zeros(10)),
+                                           (np.arange(20e-9, 400e-9, 1e-9), np.full(380, np.nan)),
+                                           (np.arange(5) * 1e-7, np.zeros(5))])
+def test_step_response_refuses_a_record_that_cannot_show_the_step(times, shifts):
+    with pytest.raises(bench.SupplyError):
+        bench.step_response(times, shifts, STEP_AT, EDGE, 0.01)
+
+
+# -----------------------------------------------------------------------------
+# Ring periods against a base run
+# -----------------------------------------------------------------------------
+def square(frequency, stop, vdd=1.8, step=2e-12):
+    times = np.arange(0, stop, step)
+    return times, vdd * (np.sin(2 * np.pi * np.cumsum(np.full(times.size, frequency)) * step) > 0)
+
+
+def test_periods_of_a_known_clock():
+    times, level = square(1.25e9, 40e-9)
+    middles, lengths = bench.periods(times, level, 0.9)
+    assert np.all(np.abs(lengths - 0.8e-9) < 5e-12)
+    assert np.all(np.diff(middles) > 0)
+
+
+def test_a_ring_that_stands_still_fails():
+    with pytest.raises((bench.SupplyError, MeasureError)):
+        bench.periods(np.arange(1000) * 1e-12, np.full(1000, 0.9), 0.9)
+
+
+def drifting(shift, count=400):
+    """A base run whose period drifts, and a run 1 + shift(t) times faster, each from its own edges."""
+    base = np.cumsum(PERIOD * (1 - 2e-5 * np.arange(count)))
+    rate = lambda at: 1 + shift(at)  # noqa: E731
+    run = [0.0]
+    while run[-1] < base[-1]:
+        at = run[-1]
+        run.append(at + np.interp(at, base[:-1], np.diff(base)) / rate(at))
+    run = np.array(run[:-1])
+    return ((base[1:] + base[:-1]) / 2, np.diff(base)), ((run[1:] + run[:-1]) / 2, np.diff(run))
+
+
+def test_shift_sequence_takes_the_base_drift_out():
+    base, run = drifting(lambda at: 0.01 if at > 100e-9 else 0.0)
+    times, shifts = bench.shift_sequence(run, base)
+    assert np.all(np.abs(shifts[times < 95e-9]) < 1e-4)
+    assert np.all(np.abs(shifts[times > 105e-9] - 0.01) < 1e-4)
+
+
+@pytest.mark.parametrize("shift", [0.0115, -0.0093])
+def test_static_shift_keeps_its_sign(shift):
+    base, run = drifting(lambda at: shift)
+    found, halves = bench.static_shift(run, base, 30e-9, 230e-9)
+    assert found == pytest.approx(shift, rel=3e-3)
+    assert abs(halves) < 1e-4
+
+
+def test_static_shift_that_moves_fails():
+    base, run = drifting(lambda at: 0.01 * at / 100e-9)
+    with pytest.raises(bench.SupplyError):
+        bench.static_shift(run, base, 30e-9, 230e-9)
+    # a shift too small to judge by its share is held to the floor
+    base, run = drifting(lambda at: 1e-3 * at / 100e-9)
+    with pytest.raises(bench.SupplyError):
+        bench.static_shift(run, base, 30e-9, 230e-9)
+
+
+# -----------------------------------------------------------------------------
+# Corner and step
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("corner, vdd, step", [("tt", 1.80, 0.02), ("ss", 1.71, 0.02), ("ff", 1.89, -0.02)])
+def test_step_direction(corner, vdd, step):
+    assert bench.step_for(corner, vdd) == pytest.approx(step)
+
+
+@pytest.mark.parametrize("corner, vdd", [("sf", 1.8), ("ss", 1.89), ("ff", 1.71)])
+def test_a_step_without_a_direction_or_outside_the_range_fails(corner, vdd):
+    with pytest.raises(bench.SupplyError):
+        bench.step_for(corner, vdd)
+
+
+def test_corner_from_the_header(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    header = tmp_path / "header.spice"
+    header.write_text("* ff\n.param vdd=1.89\n")
+    assert bench.corner_name(header, tmp_path / "tt") == "ff"
+    header.write_text(".param vdd=1.89\n")
+    assert bench.corner_name(header, tmp_path / "ss") == "ss"
+
+
+# -----------------------------------------------------------------------------
+# Loop through the pulse
+# -----------------------------------------------------------------------------
+FIRST, SECOND, STOP = 22e-6, 42e-6, 62e-6
+
+
+def pulse(first_peak, second_peak, settle=8e-6, shape=2e-6):
+    """REF edges, FB edges and errors: a peak at each supply edge decaying within `settle`."""
+    ref = loop.FIRST_EDGE + loop.PERIOD * np.arange(int((STOP - loop.FIRST_EDGE) / loop.PERIOD))
+    errors = np.full(ref.size, 5e-12)
+    for at, peak in ((FIRST, first_peak), (SECOND, second_peak)):
+        since = ref - at
+        inside = (since > 0) & (since < settle)
+        errors[inside] += peak * np.exp(-since[inside] / shape) * (since[inside] < settle - 1e-6)
+    return ref, ref + errors, errors
+
+
+def flag(falls_at, rises_at):
+    """A lock flag high from 14 us, falling and rising at the given times, as steps."""
+    events = sorted([(14e-6, 1)] + [(at, 0) for at in falls_at] + [(at, 1) for at in rises_at])
+    times, levels = [0.0], [0.0]
+    for at, level in events:
+        times += [at, at]
+        levels += [levels[-1], level]
+    return np.array(times + [STOP]), np.array(levels + [levels[-1]])
+
+
+@pytest.mark.parametrize("first_peak, second_peak, worst", [(-420e-12, 510e-12, 510e-12), (-510e-12, 420e-12, -510e-12)])
+def test_pulse_takes_the_larger_error_either_way(first_peak, second_peak, worst):
+    ref, fb, _ = pulse(first_peak, second_peak)
+    found = bench.pulse_figures(ref, fb, flag([23e-6], [26e-6]), FIRST, SECOND, STOP)
+    # the largest error is on the first REF edge after a supply edge, 10 ns into the decay
+    signed = worst * np.exp(-10e-9 / 2e-6) + 5e-12
+    assert found["step_error_ps"] == pytest.approx(abs(signed) * 1e12, abs=0.01)
+    assert np.sign(found["step_error_signed_ps"]) == np.sign(worst)
+    assert found["lock_losses"] == 1
+
+
+def test_pulse_counts_lock_falls_in_its_span_alone():
+    ref, fb, _ = pulse(-400e-12, 400e-12)
+    # a fall before the pulse and one long after the second settling are not counted
+    wave = flag([15e-6, 23e-6, 43e-6, 44.5e-6, 60e-6], [16e-6, 24e-6, 44e-6, 44.7e-6])
+    found = bench.pulse_figures(ref, fb, wave, FIRST, SECOND, STOP)
+    assert found["lock_losses"] == 3
+    assert 0 < found["settle_first_us"] < 8
+    assert 0 < found["settle_second_us"] < 8
+
+
+def test_pulse_whose_error_has_not_settled_before_the_second_edge_fails():
+    ref, fb, _ = pulse(-400e-12, 400e-12, settle=30e-6, shape=30e-6)
+    with pytest.raises(bench.SupplyError):
+        bench.pulse_figures(ref, fb, flag([], []), FIRST, SECOND, STOP)
+
+
+def test_pulse_out_of_lock_before_it_fails():
+    ref, fb, errors = pulse(-400e-12, 400e-12)
+    fb[(ref > FIRST - 1e-6) & (ref < FIRST)] += 300e-12
+    with pytest.raises(bench.SupplyError):
+        bench.pulse_figures(ref, fb, flag([], []), FIRST, SECOND, STOP)
+
+
+def test_pulse_with_a_missing_feedback_edge_fails():
+    ref, fb, _ = pulse(-400e-12, 400e-12)
+    with pytest.raises(MeasureError):
+        bench.pulse_figures(ref, np.delete(fb, 1500), flag([], []), FIRST, SECOND, STOP)
+
+
+def test_a_garbled_flag_fails():
+    with pytest.raises(bench.SupplyError):
+        bench.falls(np.array([0.0]), np.array([1.0]), 0, 1)
+    with pytest.raises(bench.SupplyError):
+        bench.falls(np.array([0.0, 1.0]), np.array([1.0]), 0, 1)
+
+
+def test_settle_edge():
+    ref = np.arange(100) * 20e-9
+    errors = np.zeros(100)
+    errors[[10, 30]] = 150e-12
+    assert bench.settle_edge(ref, errors, 0.0, 2e-6) == pytest.approx(ref[31])
+    errors[90] = -150e-12
+    assert bench.settle_edge(ref, errors, 0.0, 2e-6) is None
+    with pytest.raises(bench.SupplyError):
+        bench.settle_edge(ref, errors[:-1], 0.0, 2e-6)
+
+
+def test_show_refuses_a_figure_that_was_not_measured(capsys):
+    with pytest.raises(bench.SupplyError):
+        bench.show("step_error_ps", None)
+    with pytest.raises(bench.SupplyError):
+        bench.show("step_error_ps", float("nan"))
+    assert capsys.readouterr().out == ""
+
+
+# -----------------------------------------------------------------------------
+# Model's supply input
+# -----------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    path = tmp_path_factory.mktemp("supply_model")
+    loop.build_ring(path)
+    return path
+
+
+def ring_alone(folder, name, supply, **pushing):
+    """The model's ring at range 2, band 6, code 147 with a supply deviation; its prescaler's rising edges."""
+    from test_model import PARAMS, bus, copies
+    values = loop.checked(dict(PARAMS, **pushing))
+    lines = ["* ring alone on a supply", *loop.constant_lines(),
+             *copies(bus("code", 147, 8) + bus("band", 6, 4) + bus("range", 2, 2)
+                     + [("park_d", 0), ("fb_rst_d", 0), ("mod_d", 0)]),
+             *loop.ring_lines(values, 0.0, 0.0, None, supply),
+             "vvref vref 0 0.9", "vcontrol vctrl vref 0"]
+    data = loop.simulate(folder, name, lines, 600e-9, ["pre"])
+    return loop.clock_edges(data, "pre"), loop.ring_frequency(values, 2, 6, 147)
+
+
+def test_ring_pushing_at_a_held_supply(folder):
+    rises, law = ring_alone(folder, "held", "-0.02", push_fast_per_v=0.5, push_slow_per_v=0.25, push_tau_s=1e-6)
+    measured = loop.PRESCALE / np.mean(np.diff(rises[rises > 20e-9]))
+    assert measured / law - 1 == pytest.approx(-0.02 * 0.75, rel=0.01)
+
+
+def test_ring_pushing_slow_part_lags(folder):
+    # fast 0.5 /V at once, slow 0.5 /V through 100 ns, for a 20 mV step at 100 ns
+    rises, law = ring_alone(folder, "lag", "pwl(0 0 100n 0 101n 0.02)", push_fast_per_v=0.5, push_slow_per_v=0.5,
+                            push_tau_s=100e-9)
+    middles, shifts = (rises[1:] + rises[:-1]) / 2, loop.PRESCALE / np.diff(rises) / law - 1
+    for at in (150e-9, 250e-9, 450e-9):
+        near = np.abs(middles - at) < 10e-9
+        expected = 0.01 + 0.01 * (1 - np.exp(-(at - 100.5e-9) / 100e-9))
+        assert np.mean(shifts[near]) == pytest.approx(expected, rel=0.02)
+    assert np.all(np.abs(shifts[(middles > 20e-9) & (middles < 95e-9)]) < 1e-4)
+
+
+def test_pump_current_follows_the_supply():
+    from test_model import PARAMS
+    line = [text for text in loop.pump_lines(loop.checked(dict(PARAMS, icp_push_per_v=0.27))) if text.startswith("bpump")]
+    assert line and line[0].endswith("* (1 + 0.27 * v(supply))")
+
+
+def test_a_supply_response_that_is_no_number_fails():
+    from test_model import PARAMS
+    with pytest.raises(loop.ModelError):
+        loop.checked(dict(PARAMS, push_fast_per_v="fast"))
+    with pytest.raises(loop.ModelError):
+        loop.checked(dict(PARAMS, push_tau_s=0.0))
