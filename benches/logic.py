@@ -42,6 +42,8 @@ CASES = (
        "early_at_capture_edge", "restart_in_track", "n_write_in_fail"]
     + [f"window_phase_{kind}_{where}" for kind in ("n_write", "restart", "dropout") for where in ("range", "search")]
     + ["exit_phase_restart", "exit_phase_n_write", "exit_phase_enable"]
+    + ["supply_step_up_0p15pct", "supply_step_down_0p15pct", "supply_step_up_1p5pct",
+       "lock_loss_stuck_sign", "lock_loss_jump_25pct"]
     + ["ratio_only_under_fb_rst"]
 )
 
@@ -56,6 +58,9 @@ SELFTEST_CASES = [
 LISTED_MISSES = {
     "range_step_ring50": "a ring at half speed is out of reach: two range steps of the drawn "
                          "ring (1.22 each) span 1.49, so band 0 at range 3 reaches 0.98 GHz",
+    "supply_step_up_1p5pct": "a 1.5% ring step is about 20 LSB, past the run-length gear's 18 LSB in 64 "
+                             "cycles: the step's run ends after 73 cycles, the lock detector's second window "
+                             "without a reversal drops lock, and TRACK takes it again",
 }
 
 CASE_LINE = re.compile(r"^CASE (\S+) (pass|miss)$")

@@ -139,6 +139,39 @@ module logic_bench;
     end
 
     // -------------------------------------------------------------------------
+    // TRACK's run-length gear
+    // -------------------------------------------------------------------------
+    // Engagements (the gear leaving the TRACK step) and geared cycles, with
+    // lock high, in each case and over all of them. The first lock comes
+    // while the code still settles from ACQUIRE's preset, so steady lock is
+    // watched for STEADY_US from SETTLE_US after it.
+    localparam int SETTLE_US = 2;
+    localparam int STEADY_US = 10;
+
+    int   gear_engaged;
+    int   gear_cycles;
+    int   gear_engaged_all = 0;
+    int   gear_cases       = 0;
+    logic [1:0] gear_before = '0;
+
+    task automatic gear_reset();
+        gear_engaged = 0;
+        gear_cycles  = 0;
+    endtask
+
+    always @(posedge ref_clk) begin
+        #1;
+        if (rst_n === 1'b1 && dut.ref_rst_n === 1'b1 && lock === 1'b1) begin
+            if (dut.gear != 2'd0) begin
+                gear_cycles++;
+                if (gear_before == 2'd0)
+                    gear_engaged++;
+            end
+        end
+        gear_before = dut.gear;
+    end
+
+    // -------------------------------------------------------------------------
     // Output enable in every state
     // -------------------------------------------------------------------------
     // high only in TRACK, FREEZE and REALIGN, rising only with lock
@@ -176,6 +209,7 @@ module logic_bench;
         output_reset();
         ring_reset();
         acquire_reset();
+        gear_reset();
     endtask
 
     task automatic case_end();
@@ -183,6 +217,10 @@ module logic_bench;
               $sformatf("out_en only in TRACK, FREEZE and REALIGN and raised only in lock (%0d cycles wrong, first in state %0d)",
                         output_wrong, output_wrong_state));
         ring_end();
+        $display("INFO %s gear engaged %0d times in lock, %0d geared cycles", case_name, gear_engaged, gear_cycles);
+        gear_engaged_all += gear_engaged;
+        if (gear_engaged > 0)
+            gear_cases++;
         check(acquire_exit_wrong == 0,
               $sformatf("TRACK entered on the edge after ACQUIRE's fourth fine reversal, preset to their mean (%0d of %0d exits wrong, first %s)",
                         acquire_exit_wrong, acquire_exits, acquire_exit_first));
@@ -367,6 +405,7 @@ module logic_bench;
         real lock_us;
         real worst_ns;
         real target_hz;
+        int  settled_engaged;
         case_begin(name);
         target_hz = ratio * REF_HZ;
         start(ratio, ring_scale);
@@ -380,8 +419,14 @@ module logic_bench;
         worst_error(16, worst_ns);
         check(worst_ns < 0.1, $sformatf("edge error %0.1f ps over 16 cycles after lock", worst_ns * 1000.0));
         check(out_en === 1'b1, "output enabled once locked");
-        $display("INFO %s lock_us %0.2f range %0d band %0d code %0d edge_ps %0.1f", case_name,
-                 lock_us, range, band, code, worst_ns * 1000.0);
+        run_us(SETTLE_US);
+        settled_engaged = gear_engaged;
+        run_us(STEADY_US);
+        check(gear_engaged == settled_engaged,
+              $sformatf("gear not engaged in %0d us of steady lock (%0d times)", STEADY_US,
+                        gear_engaged - settled_engaged));
+        $display("INFO %s lock_us %0.2f range %0d band %0d code %0d edge_ps %0.1f settling_gear %0d", case_name,
+                 lock_us, range, band, code, worst_ns * 1000.0, settled_engaged);
         case_end();
     endtask
 
@@ -1274,6 +1319,117 @@ module logic_bench;
     endtask
 
     // -------------------------------------------------------------------------
+    // Supply steps in lock
+    // -------------------------------------------------------------------------
+    // A step of the shared supply moves the ring's frequency within 10 ns. The
+    // proportional path then holds the phase error at one sign until the
+    // integral path has walked the code out; the run-length gear must do so
+    // within 64 cycles, inside the lock detector's two windows.
+    localparam int WALK_CYCLES  = 64;
+    localparam int RUN_SEEN     = 8;
+
+    // cycles from now to the reversal that ends the step's run of alike
+    // signs, sampled after each capture edge, and the longest run
+    task automatic walk_out(input int limit, output int cycles, output int longest);
+        int run;
+        cycles  = -1;
+        longest = 0;
+        run     = 0;
+        for (int cycle = 1; cycle <= limit && cycles < 0; cycle++) begin
+            @(negedge ref_clk);
+            #1;
+            if (dut.control.reversal === 1'b1) begin
+                if (run >= RUN_SEEN)
+                    cycles = cycle;
+                run = 0;
+            end else begin
+                run++;
+                if (run > longest)
+                    longest = run;
+            end
+        end
+    endtask
+
+    task automatic supply_step_case(input string name, input real fraction);
+        real lock_us;
+        int  cycles;
+        int  longest;
+        int  steady_engaged;
+        real code_before;
+        case_begin(name);
+        start(20, 1.0);
+        wait_lock(30.0, lock_us);
+        check(lock_us > 0.0, "locked before the step");
+        run_us(SETTLE_US);
+        steady_engaged = gear_engaged;
+        run_us(STEADY_US);
+        check(gear_engaged == steady_engaged,
+              $sformatf("gear not engaged in %0d us of steady lock (%0d times)", STEADY_US,
+                        gear_engaged - steady_engaged));
+        code_before = real'(dut.accumulator) / 1024.0;
+        watch_start();
+        @(negedge ref_clk);
+        model.drift = fraction;
+        walk_out(4 * WALK_CYCLES, cycles, longest);
+        check(cycles > 0 && cycles <= WALK_CYCLES,
+              $sformatf("error walked out within %0d cycles (%0d, longest run %0d)", WALK_CYCLES, cycles, longest));
+        run_us(20.0);
+        watching = 1'b0;
+        check(lock_drops == 0 && lock === 1'b1, $sformatf("lock held through the step (%0d drops)", lock_drops));
+        check(fail == 1'b0 && state() == TRACK && dut.gear == 2'd0, "TRACK at its own step after the step");
+        $display("INFO %s %0.2f%% is %0.1f LSB, walked out in %0d cycles, accumulator %0.2f to %0.2f LSB, worst edge error %0.1f ps, lock %b after 20 us",
+                 case_name, 100.0 * fraction, fraction * 255.0 / model.dac_span * (1.0 + model.dac_span * code_before / 255.0),
+                 cycles, code_before, real'(dut.accumulator) / 1024.0, watch_error * 1000.0, lock);
+        model.drift = 0.0;
+        case_end();
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Real losses of lock
+    // -------------------------------------------------------------------------
+    // A stuck sign, or a ring jump far past the DAC's and the proportional
+    // path's reach, must still drop lock within the detector's two windows.
+    localparam int DROP_CYCLES = 3 * 32;
+
+    task automatic lock_loss_case(input string name, input bit stuck, input real fraction);
+        real lock_us;
+        int    cycles;
+        bit    geared;
+        string top_gear;
+        case_begin(name);
+        start(20, 1.0);
+        wait_lock(30.0, lock_us);
+        check(lock_us > 0.0, "locked before the loss");
+        run_us(2.0);
+        watch_start();
+        @(negedge ref_clk);
+        if (stuck) begin
+            model.early_override = 1'b1;
+            model.early_forced   = 1'b1;
+        end else begin
+            model.drift = fraction;
+        end
+        cycles = 0;
+        geared = 1'b0;
+        while (lock === 1'b1 && cycles < 4 * DROP_CYCLES) begin
+            @(posedge ref_clk);
+            #1;
+            cycles++;
+            geared = geared || dut.gear == 2'd2;
+        end
+        watching = 1'b0;
+        top_gear = geared ? "reached" : "not reached";
+        check(lock === 1'b0 && cycles <= DROP_CYCLES,
+              $sformatf("lock dropped within %0d cycles (%0d)", DROP_CYCLES, cycles));
+        check(out_en === 1'b0 || state() == TRACK, "out_en falls on leaving TRACK");
+        $display("INFO %s lock dropped after %0d cycles, top gear %s, state %0d band %0d code %0d", case_name,
+                 cycles, top_gear, state(), band, code);
+        model.early_override = 1'b0;
+        model.drift          = 0.0;
+        case_end();
+    endtask
+
+    // -------------------------------------------------------------------------
     // Cases
     // -------------------------------------------------------------------------
     int ratios[9]   = '{16, 17, 18, 19, 20, 21, 22, 23, 24};
@@ -1366,11 +1522,22 @@ module logic_bench;
             end
         end
 
+        if (wanted("supply")) begin
+            supply_step_case("supply_step_up_0p15pct", 0.0015);
+            supply_step_case("supply_step_down_0p15pct", -0.0015);
+            supply_step_case("supply_step_up_1p5pct", 0.015);
+        end
+        if (wanted("lock_loss")) begin
+            lock_loss_case("lock_loss_stuck_sign", 1'b1, 0.0);
+            lock_loss_case("lock_loss_jump_25pct", 1'b0, 0.25);
+        end
+
         case_begin("ratio_only_under_fb_rst");
         check(ratio_changes_unheld == 0, $sformatf("p and s changed only under fb_rst (%0d changes)",
                                                    ratio_changes_unheld));
         case_end();
         $display("INFO ACQUIRE left for TRACK %0d times in all cases", acquire_exits_all);
+        $display("INFO gear engaged in lock %0d times in all cases, in %0d cases", gear_engaged_all, gear_cases);
         // a check of ACQUIRE's exit that never saw one would pass unread
         check(acquire_exits_all > 0, "ACQUIRE left for TRACK at least once in the cases run");
         $display("logic_bench: %0d passed, %0d failed, %0d cases missed", passed, failed, cases_missed);

@@ -13,6 +13,8 @@ module integral_path #(
     input  logic [7:0]  preset_code,
     input  logic        early,
     input  logic [3:0]  step_select,
+    input  logic [3:0]  run_step_select,
+    input  logic        run_early,
     output logic [17:0] accumulator,
     output logic [7:0]  code
 );
@@ -21,8 +23,12 @@ module integral_path #(
     localparam int         WIDTH               = 18;
     localparam logic [3:0] STEP_SELECT_MAXIMUM = 4'd12;
 
-    logic [3:0]               step_shift;
-    logic [WIDTH-1:0]         step;
+    logic [3:0]               raise_select;
+    logic [3:0]               lower_select;
+    logic [3:0]               raise_shift;
+    logic [3:0]               lower_shift;
+    logic [WIDTH-1:0]         raise_step;
+    logic [WIDTH-1:0]         lower_step;
     logic [WIDTH:0]           raised;
     logic [WIDTH:0]           lowered;
     logic [WIDTH-1:0]         raised_limited;
@@ -36,10 +42,17 @@ module integral_path #(
     // -------------------------------------------------------------------------
     // Saturating accumulator
     // -------------------------------------------------------------------------
-    assign step_shift = (step_select > STEP_SELECT_MAXIMUM) ? STEP_SELECT_MAXIMUM : step_select;
-    assign step       = {{(WIDTH - 1){1'b0}}, 1'b1} << step_shift;
-    assign raised     = {1'b0, accumulator} + {1'b0, step};
-    assign lowered    = {1'b0, accumulator} - {1'b0, step};
+    // A sign that continues the run takes the run's step and a reversed sign
+    // the plain one. Both steps and the run's sign come from flops, so the
+    // late sign still only chooses between the two sums.
+    assign raise_select = run_early ? run_step_select : step_select;
+    assign lower_select = run_early ? step_select : run_step_select;
+    assign raise_shift  = (raise_select > STEP_SELECT_MAXIMUM) ? STEP_SELECT_MAXIMUM : raise_select;
+    assign lower_shift  = (lower_select > STEP_SELECT_MAXIMUM) ? STEP_SELECT_MAXIMUM : lower_select;
+    assign raise_step   = {{(WIDTH - 1){1'b0}}, 1'b1} << raise_shift;
+    assign lower_step   = {{(WIDTH - 1){1'b0}}, 1'b1} << lower_shift;
+    assign raised       = {1'b0, accumulator} + {1'b0, raise_step};
+    assign lowered      = {1'b0, accumulator} - {1'b0, lower_step};
 
     assign raised_limited  = raised[WIDTH]  ? {WIDTH{1'b1}} : raised[WIDTH-1:0];
     assign lowered_limited = lowered[WIDTH] ? {WIDTH{1'b0}} : lowered[WIDTH-1:0];

@@ -69,16 +69,18 @@ module loop_core (
     integral_path #(
         .RESET_CODE (RESET_CODE)
     ) integral (
-        .ref_clk     (ref_clk),
-        .rst_n       (rst_n),
-        .enable      (1'b1),
-        .hold        (hold),
-        .load        (realign_request),
-        .preset_code (preset_code),
-        .early       (sign),
-        .step_select (step_select),
-        .accumulator (accumulator_unused),
-        .code        (code)
+        .ref_clk         (ref_clk),
+        .rst_n           (rst_n),
+        .enable          (1'b1),
+        .hold            (hold),
+        .load            (realign_request),
+        .preset_code     (preset_code),
+        .early           (sign),
+        .step_select     (step_select),
+        .run_step_select (step_select),
+        .run_early       (1'b0),
+        .accumulator     (accumulator_unused),
+        .code            (code)
     );
 
     // -------------------------------------------------------------------------

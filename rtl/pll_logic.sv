@@ -72,6 +72,9 @@ module pll_logic
     logic        load;
     logic [7:0]  preset_code;
     logic [3:0]  step_select;
+    logic [3:0]  run_step_select;
+    logic        run_early;
+    logic [1:0]  gear;
 
     logic        lock_active;
     logic        lock_clear;
@@ -155,6 +158,7 @@ module pll_logic
         .code          (code),
         .band          (band),
         .range         (range),
+        .gear          (gear),
         .monitor_count   (monitor_count),
         .test_busy       (test_busy),
         .test_done       (test_done),
@@ -260,16 +264,18 @@ module pll_logic
     );
 
     integral_path integral (
-        .ref_clk     (ref_clk),
-        .rst_n       (ref_rst_n),
-        .enable      (1'b1),
-        .hold        (hold),
-        .load        (load),
-        .preset_code (preset_code),
-        .early       (sign),
-        .step_select (step_select),
-        .accumulator (accumulator),
-        .code        (integral_code)
+        .ref_clk         (ref_clk),
+        .rst_n           (ref_rst_n),
+        .enable          (1'b1),
+        .hold            (hold),
+        .load            (load),
+        .preset_code     (preset_code),
+        .early           (sign),
+        .step_select     (step_select),
+        .run_step_select (run_step_select),
+        .run_early       (run_early),
+        .accumulator     (accumulator),
+        .code            (integral_code)
     );
 
     lock_detect lock_detector (
@@ -308,6 +314,9 @@ module pll_logic
         .load                (load),
         .preset_code         (preset_code),
         .step_select         (step_select),
+        .run_step_select     (run_step_select),
+        .run_early           (run_early),
+        .gear                (gear),
         .window_start        (window_start),
         .window_done         (window_done),
         .window_count        (window_count),

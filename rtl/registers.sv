@@ -20,6 +20,7 @@ module registers
     input  logic [7:0]  code,
     input  logic [3:0]  band,
     input  logic [1:0]  range,
+    input  logic [1:0]  gear,
     input  logic [11:0] monitor_count,
 
     input  logic        test_busy,
@@ -126,7 +127,7 @@ module registers
     always_comb begin
         case (addr)
             ADDRESS_N:        rdata = {11'd0, n};
-            ADDRESS_STEP:     rdata = {12'd0, step_select};
+            ADDRESS_STEP:     rdata = {10'd0, gear, step_select};
             ADDRESS_CONTROL:  rdata = {15'd0, enable};
             ADDRESS_STATUS:   rdata = {test_aborted, gap_found, test_refused, test_done, test_busy, n_refused,
                                        fail_cause, fail, ref_lost_status, lock, state};

@@ -36,6 +36,9 @@ module sequencer
     output logic        load,
     output logic [7:0]  preset_code,
     output logic [3:0]  step_select,
+    output logic [3:0]  run_step_select,
+    output logic        run_early,
+    output logic [1:0]  gear,
 
     // counts
     output logic        window_start,
@@ -84,6 +87,15 @@ module sequencer
 
     localparam logic [3:0]  STEP_ONE       = 4'd10;
     localparam logic [3:0]  STEP_EIGHTH    = 4'd7;
+
+    // TRACK's run-length gear. A supply step holds the sign for 130 to 200
+    // cycles at the reset step, past the lock detector's two 32-cycle
+    // windows. 16 alike signs raise the step 8 times and 32 alike 32 times,
+    // up to 1 LSB, so the reset step walks 18 LSB in 64 cycles.
+    localparam logic [5:0]  GEAR_FIRST_RUN    = 6'd16;
+    localparam logic [5:0]  GEAR_SECOND_RUN   = 6'd32;
+    localparam logic [4:0]  GEAR_FIRST_SHIFT  = 5'd3;
+    localparam logic [4:0]  GEAR_SECOND_SHIFT = 5'd5;
 
     localparam logic [5:0]  ZONE_CYCLES    = 6'd63;
     localparam logic [2:0]  FINE_REVERSALS = 3'd4;
@@ -149,6 +161,12 @@ module sequencer
 
     logic [12:0] range_measure;
     logic [1:0]  range_chosen;
+
+    logic        gear_counting;
+    logic [5:0]  run_length;
+    logic [5:0]  run_next;
+    logic [4:0]  gear_raised;
+    logic [3:0]  gear_step;
 
     assign accumulator_code     = accumulator[17:10];
     assign saturated    = (accumulator == '0) || (accumulator == '1);
@@ -336,6 +354,34 @@ module sequencer
             step_select = track_step;
     end
 
+    // -------------------------------------------------------------------------
+    // Run-length gear
+    // -------------------------------------------------------------------------
+    // Runs are counted only where TRACK integrates at its own step, so never
+    // under the rail rule's gears or on the rail step's load. The sign from
+    // the falling-edge flop reaches only the run count and the gear in its
+    // half cycle; the integral path takes the gear from their flops.
+    assign gear_counting = (state == TRACK) && running && !entry && (regear == 2'd0) && !rail_step;
+
+    always_comb begin
+        if (!gear_counting)
+            run_next = '0;
+        else if (!sign_valid || sign != previous_sign)
+            run_next = 6'd1;
+        else if (run_length == GEAR_SECOND_RUN)
+            run_next = run_length;
+        else
+            run_next = run_length + 6'd1;
+    end
+
+    // never above 1 LSB but for a TRACK step above it, never below the TRACK step
+    assign gear_raised = {1'b0, track_step} + ((gear == 2'd2) ? GEAR_SECOND_SHIFT : GEAR_FIRST_SHIFT);
+    assign gear_step   = (track_step >= STEP_ONE) ? track_step
+                         : (gear_raised > {1'b0, STEP_ONE}) ? STEP_ONE : gear_raised[3:0];
+
+    assign run_step_select = (gear != 2'd0) ? gear_step : step_select;
+    assign run_early       = previous_sign;
+
     assign lock_sample = (state == TRACK) && running;
     assign apply_n     = fb_rst && realign_count == 2'd2;
 
@@ -373,6 +419,8 @@ module sequencer
             fine_reversals    <= '0;
             reversal_sum      <= '0;
             regear            <= '0;
+            run_length        <= '0;
+            gear              <= '0;
             reversal_wait       <= '0;
             zone_timer        <= '0;
             zone_was_high     <= 1'b0;
@@ -397,6 +445,15 @@ module sequencer
                         park <= 1'b0;
                 end
             end
+
+            // the gear of the next cycle from the run up to this sign
+            run_length <= run_next;
+            if (run_next >= GEAR_SECOND_RUN)
+                gear <= 2'd2;
+            else if (run_next >= GEAR_FIRST_RUN)
+                gear <= 2'd1;
+            else
+                gear <= 2'd0;
 
             // reversals, kept in every running cycle
             if (running) begin

@@ -46,11 +46,11 @@ def test_misses_are_counted():
 
 
 def test_listed_miss_is_not_counted():
-    misses = ("range_step_ring50", "dropout_track")
+    misses = tuple(logic.LISTED_MISSES) + ("dropout_track",)
     text = bench_output(misses)
     _, verdicts = logic.judge(text)
     assert logic.counted_failures(text, verdicts) == 1
-    assert logic.counted_failures(text, verdicts, listed={}) == 2
+    assert logic.counted_failures(text, verdicts, listed={}) == len(misses)
 
 
 def test_listed_miss_that_passes_fails():

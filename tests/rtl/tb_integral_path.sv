@@ -18,6 +18,10 @@ module tb_integral_path;
     logic [7:0]  preset_code = 8'd0;
     logic        early   = 1'b0;
     logic [3:0]  step_select = 4'd10;
+    logic [3:0]  run_select  = 4'd0;
+    logic        run_split   = 1'b0;
+    logic        run_early   = 1'b0;
+    logic [3:0]  run_step_select;
     logic [17:0] accumulator;
     logic [7:0]  code;
 
@@ -25,19 +29,24 @@ module tb_integral_path;
     int failed = 0;
 
     integral_path dut (
-        .ref_clk     (ref_clk),
-        .rst_n       (rst_n),
-        .enable      (enable),
-        .hold        (hold),
-        .load        (load),
-        .preset_code (preset_code),
-        .early       (early),
-        .step_select (step_select),
-        .accumulator (accumulator),
-        .code        (code)
+        .ref_clk         (ref_clk),
+        .rst_n           (rst_n),
+        .enable          (enable),
+        .hold            (hold),
+        .load            (load),
+        .preset_code     (preset_code),
+        .early           (early),
+        .step_select     (step_select),
+        .run_step_select (run_step_select),
+        .run_early       (run_early),
+        .accumulator     (accumulator),
+        .code            (code)
     );
 
     always #(PERIOD / 2) ref_clk = ~ref_clk;
+
+    // the run's step is the plain one unless a case splits them
+    assign run_step_select = run_split ? run_select : step_select;
 
     task automatic check(input bit condition, input string label);
         if (condition) begin
@@ -211,6 +220,25 @@ module tb_integral_path;
         $display("shaped mean %.6f against %.6f", mean, target);
         check(wrong == 0 && mean > target - 1.0 / 256 && mean < target + 1.0 / 256,
               "shaped mean within 1/256 LSB of 254 + 832/1024");
+
+        // ---------------------------------------------------------------------
+        // Run step: a sign with the run takes it, a reversed sign the plain step
+        // ---------------------------------------------------------------------
+        run_split  = 1'b1;
+        run_select = 4'd10;
+        run_early  = 1'b1;
+        preset(8'd100);
+        walk(1'b1, 4'd4, 1);
+        check(accumulator == 100 * ONE + 1024, "up with an early run takes the run step");
+        walk(1'b0, 4'd4, 1);
+        check(accumulator == 100 * ONE + 1024 - 16, "down against an early run takes the plain step");
+        run_early = 1'b0;
+        preset(8'd100);
+        walk(1'b0, 4'd4, 1);
+        check(accumulator == 100 * ONE - 1024, "down with a late run takes the run step");
+        walk(1'b1, 4'd4, 1);
+        check(accumulator == 100 * ONE - 1024 + 16, "up against a late run takes the plain step");
+        run_split = 1'b0;
 
         // ---------------------------------------------------------------------
         // Hold and load
