@@ -1329,15 +1329,24 @@ module logic_bench;
     localparam int RUN_SEEN     = 8;
 
     // cycles from now to the reversal that ends the step's run of alike
-    // signs, sampled after each capture edge, and the longest run
-    task automatic walk_out(input int limit, output int cycles, output int longest);
+    // signs, sampled after each capture edge, the longest run, and the
+    // highest gear that register 1 read with the reads that disagreed
+    task automatic walk_out(input int limit, output int cycles, output int longest, output int read_top,
+                            output int read_wrong);
         int run;
-        cycles  = -1;
-        longest = 0;
-        run     = 0;
+        cycles     = -1;
+        longest    = 0;
+        run        = 0;
+        read_top   = 0;
+        read_wrong = 0;
+        addr       = 4'd1;
         for (int cycle = 1; cycle <= limit && cycles < 0; cycle++) begin
             @(negedge ref_clk);
             #1;
+            if (rdata[5:4] !== dut.gear)
+                read_wrong++;
+            else if (int'(rdata[5:4]) > read_top)
+                read_top = int'(rdata[5:4]);
             if (dut.control.reversal === 1'b1) begin
                 if (run >= RUN_SEEN)
                     cycles = cycle;
@@ -1355,6 +1364,8 @@ module logic_bench;
         int  cycles;
         int  longest;
         int  steady_engaged;
+        int  read_top;
+        int  read_wrong;
         real code_before;
         case_begin(name);
         start(20, 1.0);
@@ -1370,9 +1381,11 @@ module logic_bench;
         watch_start();
         @(negedge ref_clk);
         model.drift = fraction;
-        walk_out(4 * WALK_CYCLES, cycles, longest);
+        walk_out(4 * WALK_CYCLES, cycles, longest, read_top, read_wrong);
         check(cycles > 0 && cycles <= WALK_CYCLES,
               $sformatf("error walked out within %0d cycles (%0d, longest run %0d)", WALK_CYCLES, cycles, longest));
+        check(read_wrong == 0 && read_top == 2,
+              $sformatf("register 1 reads the gear up to 2 (top %0d, %0d reads wrong)", read_top, read_wrong));
         run_us(20.0);
         watching = 1'b0;
         check(lock_drops == 0 && lock === 1'b1, $sformatf("lock held through the step (%0d drops)", lock_drops));

@@ -242,7 +242,8 @@ listed below.
      - realignment, then 1 LSB a cycle to the first reversal and 1/8 LSB after it, ending on the
        4th fine reversal with the mean code of those four
    * - TRACK
-     - the step of register 1, with lock detection and the rail rule active
+     - the step of register 1 with the run-length gear, lock detection and the rail rule
+       active
    * - FREEZE
      - pump parked, codes held, loss flag acknowledged
    * - REALIGN
@@ -280,6 +281,17 @@ integrates the sense flop's sign at 1 LSB a cycle up to the first reversal, then
 It counts the fourth fine reversal on its own edge, and on the next edge enters TRACK and
 loads the accumulator with the rounded mean code of those four. A saturated accumulator or 512 cycles without an exit re-run RANGE, and the third
 attempt goes to FAIL. TRACK integrates at the step of register 1 (1/64 LSB by default).
+
+A step of the shared supply moves the ring within a few nanoseconds, and the proportional path
+then holds the phase error at one sign until the integral path has walked the code out. TRACK
+therefore counts the sense flop's alike signs in a row. After 16 the step is 8 times the TRACK
+step, and after 32 it is 32 times, but never above 1 LSB unless the TRACK step is, and never
+below it. A sign against the run takes the TRACK step, and the count starts again. At the
+default step the first 64 cycles of a run walk out 18 LSB, so a ring step of 0.15% (2 LSB) ends
+its run in 35 cycles, inside the lock detector's two windows, where the TRACK step alone took
+124 and 127. The count stops while the rail rule's own gears run after a band step and on
+leaving TRACK, and register 1 reads the gear in use. In steady lock the gear stays at the TRACK
+step.
 
 Lock is taken on a 32-cycle window with 8 to 24 early signs and the DAC away from its rails,
 and lost after two windows in a row with no reversal or with the DAC on a rail. The output
@@ -488,7 +500,8 @@ addresses change nothing. The table below gives every address, and addresses 12 
      - step
      - RW
      - 4
-     - [3:0] TRACK step, 2^step / 1024 LSB a cycle
+     - [3:0] TRACK step, 2^step / 1024 LSB a cycle; [5:4] run-length gear in use, read
+       only (0 the TRACK step, 1 after 16 alike signs, 2 after 32)
    * - 2
      - control
      - RW

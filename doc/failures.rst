@@ -233,6 +233,37 @@ Each fault met while building the design is kept here with its cause and its fix
        locked the logic bench's disturbed-search case two bands off at code 221 after 42 us,
        where the timeout's re-search had given the right band, so it was taken out; cold lock
        stays within its row (12.0 to 12.8 us in the model bench)
+   * - lock dropped on a ring step of 0.15% in TRACK, as a 20 mV supply step gives: the sign
+       stayed alike for 122 and 124 cycles
+     - at the reset step of 1/64 LSB the integral path needs about 128 cycles for the 2 LSB,
+       and the lock detector drops lock after two 32-cycle windows without a reversal
+     - a run-length gear in TRACK: 16 alike signs raise the step 8 times and 32 alike 32
+       times, up to 1 LSB; the run now ends after 35 cycles with lock held. The detector is
+       left as it was
+   * - a ring step of 1.5% in lock (about 20 LSB) still drops lock once
+     - the gear walks 18 LSB in the first 64 cycles, and the run ended after 73
+     - none: the case stays in the bench as a listed miss (``benches/logic.py``) and in
+       ``signoff/pending``; TRACK takes lock again without a band step
+   * - the first check that the gear stays off in steady lock missed in 7 of 45 cold locks
+       (1 to 4 engagements)
+     - its window began 16 cycles after the first lock flag, while the code still settled
+       from ACQUIRE's mean preset: every engagement came within 1.5 us of the flag
+     - the window is 10 us from 2 us after the flag; no engagement in any cold lock or before
+       a ring step. The settling engagements are printed with each case
+   * - the flow's setup slack fell from +0.254 to -1.60 ns with the gear, on the half-cycle
+       path from the sense flop to the DAC code at the slow corner
+     - the raised and lowered sums took their one-hot steps from two shifts, and Yosys's share
+       pass merged the two into one shift whose amount the late sign chose, so the sign ran
+       through the shift, the adder and the shaper
+     - the steps are decoded by compares, which the pass does not share; the sign again only
+       chooses between the two sums, and the flow gave +0.135 ns, on the register read port
+   * - Icarus could not bind the gear counts in the bench's case_end
+     - the counts were declared below the task that reads them
+     - the gear's watch moved above the bookkeeping tasks
+   * - the logic parser's test of a listed miss failed with a second listed miss
+     - the test took range_step_ring50 as the only listed case, so the new one read as a
+       listed case that passes
+     - the test takes every listed case as missed
 
 5. Model and benches
 ====================

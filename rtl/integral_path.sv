@@ -49,8 +49,15 @@ module integral_path #(
     assign lower_select = run_early ? step_select : run_step_select;
     assign raise_shift  = (raise_select > STEP_SELECT_MAXIMUM) ? STEP_SELECT_MAXIMUM : raise_select;
     assign lower_shift  = (lower_select > STEP_SELECT_MAXIMUM) ? STEP_SELECT_MAXIMUM : lower_select;
-    assign raise_step   = {{(WIDTH - 1){1'b0}}, 1'b1} << raise_shift;
-    assign lower_step   = {{(WIDTH - 1){1'b0}}, 1'b1} << lower_shift;
+
+    // The one-hot steps are decoded by compares, not shifts: synthesis shares
+    // two shifts that serve exclusive branches and would steer the shared
+    // shift by the late sign, ahead of the adder.
+    for (genvar bit_index = 0; bit_index < WIDTH; bit_index++) begin : steps
+        assign raise_step[bit_index] = {1'b0, raise_shift} == 5'(bit_index);
+        assign lower_step[bit_index] = {1'b0, lower_shift} == 5'(bit_index);
+    end
+
     assign raised       = {1'b0, accumulator} + {1'b0, raise_step};
     assign lowered      = {1'b0, accumulator} - {1'b0, lower_step};
 

@@ -173,19 +173,23 @@ REALIGN withheld until the gate opens; the cycles from the first passed edge to 
 result. After a self-test the rail rule's band step takes its size from the table.
 
 The `logic` bench (`benches/logic.py`) closes the loop around a behavioural ring, pulse-swallow
-dividers and monitor in Icarus: 93 cases of start-up, search, acquisition, rail steps, dropouts
-and registers, and 9 of the self-test and registers (a planted gap in the model's band table,
-the timed relock against the model, a self-test while the reference is lost, a restart behind
-the closed gate, writes to read-only addresses, refused values of N). Cold lock runs at every N
-from 16 to 24 with the ring at five scales, and dropouts run at N = 21 and 23, where the
-swallow count restarts at REALIGN. N writes, restarts and dropouts are each swept over the 72
+dividers and monitor in Icarus: 98 cases of start-up, search, acquisition, rail steps, dropouts,
+ring steps in lock and registers, and 9 of the self-test and registers (a planted gap in the
+model's band table, the timed relock against the model, a self-test while the reference is
+lost, a restart behind the closed gate, writes to read-only addresses, refused values of N).
+Cold lock runs at every N from 16 to 24 with the ring at five scales, and dropouts run at N =
+21 and 23, where the swallow count restarts at REALIGN. Ring steps of +0.15%, -0.15% and 1.5%
+in lock, a stuck sign and a 25% jump check TRACK's run-length gear, and cold lock and the
+ring steps watch 10 us of steady lock for it. N writes, restarts and dropouts are each swept over the 72
 phases of a count window in RANGE and in SEARCH, and a restart, an N write and an enable low
 at each cycle after a dropout's return. Every case ends by checking that out_en is high only in
 TRACK, FREEZE and REALIGN and rises only with lock, that the ring's band, code and range move
 on leaving those three states only after an edge with out_en low, that lock is high only in
 TRACK, and that every exit from ACQUIRE comes on the edge after the fourth fine reversal with
-the rounded mean of their codes. One case stays in as a listed miss: a ring at half speed is
-out of reach of the drawn ring's range step (`signoff/pending`, range_step_ring50). The reset
+the rounded mean of their codes. Two cases stay in as listed misses (`signoff/pending`): a ring
+at half speed is out of reach of the drawn ring's range step (range_step_ring50), and a ring
+step of 1.5% in lock, about 20 LSB, ends its run of alike signs after 73 cycles, so lock drops
+once (supply_step_up_1p5pct). The reset
 test runs the whole top through 30 reset lengths and phases and fails on any unknown output or
 register read.
 
