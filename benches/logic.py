@@ -44,6 +44,7 @@ CASES = (
     + ["exit_phase_restart", "exit_phase_n_write", "exit_phase_enable"]
     + ["supply_step_up_0p15pct", "supply_step_down_0p15pct", "supply_step_up_1p5pct",
        "lock_loss_stuck_sign", "lock_loss_jump_25pct"]
+    + [f"supply_step_slow_{lsb}lsb_cycle{offset}" for lsb in (3, 5, 9) for offset in (0, 12, 24)]
     + ["ratio_only_under_fb_rst"]
 )
 

@@ -291,6 +291,7 @@ module logic_bench;
         model.gap_band       = 99;
         model.gap_factor     = 1.0;
         model.dac_span       = 0.204;
+        model.gain_scale     = 1.0;
         model.ref_on         = 1'b1;
         model.ref_skip       = 0;
         model.early_override = 1'b0;
@@ -1397,6 +1398,41 @@ module logic_bench;
         case_end();
     endtask
 
+    // A step of a few LSB at the slow corner, where the LSB is smallest (0.046%
+    // of f) and the bandwidth lowest (2.0 MHz, model bench at ss), landing at
+    // several phases of the lock detector's window: the take-back on the
+    // reversal keeps the walk back shorter than a window.
+    localparam real SLOW_DAC_SPAN   = 0.13;
+    localparam real SLOW_GAIN_SCALE = 0.8;
+    int slow_steps[3]     = '{3, 5, 9};
+    int window_offsets[3] = '{0, 12, 24};
+
+    task automatic supply_window_case(input string name, input int lsb, input int offset);
+        real lock_us;
+        real lsb_fraction;
+        case_begin(name);
+        start(20, 1.0);
+        model.dac_span   = SLOW_DAC_SPAN;
+        model.gain_scale = SLOW_GAIN_SCALE;
+        wait_lock(30.0, lock_us);
+        check(lock_us > 0.0, "locked before the step");
+        run_us(SETTLE_US);
+        while (dut.lock_detector.cycle !== 5'(offset))
+            @(negedge ref_clk);
+        lsb_fraction = model.dac_span / 255.0 / (1.0 + model.dac_span * real'(dut.accumulator) / 1024.0 / 255.0);
+        watch_start();
+        model.drift = real'(lsb) * lsb_fraction;
+        run_us(20.0);
+        watching = 1'b0;
+        check(lock_drops == 0 && lock === 1'b1, $sformatf("lock held through a %0d LSB step at window cycle %0d (%0d drops)",
+                                                          lsb, offset, lock_drops));
+        check(fail == 1'b0 && state() == TRACK && dut.gear == 2'd0, "TRACK at its own step after the step");
+        $display("INFO %s %0d LSB at window cycle %0d, worst edge error %0.1f ps, %0d drops",
+                 case_name, lsb, offset, watch_error * 1000.0, lock_drops);
+        model.drift = 0.0;
+        case_end();
+    endtask
+
     // -------------------------------------------------------------------------
     // Real losses of lock
     // -------------------------------------------------------------------------
@@ -1539,6 +1575,10 @@ module logic_bench;
             supply_step_case("supply_step_up_0p15pct", 0.0015);
             supply_step_case("supply_step_down_0p15pct", -0.0015);
             supply_step_case("supply_step_up_1p5pct", 0.015);
+            foreach (slow_steps[step])
+                foreach (window_offsets[offset])
+                    supply_window_case($sformatf("supply_step_slow_%0dlsb_cycle%0d", slow_steps[step], window_offsets[offset]),
+                                       slow_steps[step], window_offsets[offset]);
         end
         if (wanted("lock_loss")) begin
             lock_loss_case("lock_loss_stuck_sign", 1'b1, 0.0);

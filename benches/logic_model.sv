@@ -60,6 +60,7 @@ module logic_model (
     // -------------------------------------------------------------------------
     real    scale          = 1.0;
     real    dac_span       = DAC_SPAN;
+    real    gain_scale     = 1.0;
     real    drift          = 0.0;
     real    forced_hz      = 0.0;
     int     gap_band       = 99;
@@ -110,8 +111,8 @@ module logic_model (
     // the transconductor's range, then at its limit
     function automatic real correction_ns(input real width_ns);
         if (width_ns <= LINEAR_NS)
-            return GAIN * width_ns;
-        return GAIN * LINEAR_NS + LIMIT_FRACTION * (width_ns - LINEAR_NS);
+            return GAIN * gain_scale * width_ns;
+        return GAIN * gain_scale * LINEAR_NS + LIMIT_FRACTION * (width_ns - LINEAR_NS);
     endfunction
 
     // -------------------------------------------------------------------------

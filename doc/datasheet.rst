@@ -291,7 +291,9 @@ A step of the shared supply moves the ring within a few nanoseconds, and the pro
 then holds the phase error at one sign until the integral path has walked the code out. TRACK
 therefore counts the sense flop's alike signs in a row. After 16 the step is 8 times the TRACK
 step, and after 32 it is 32 times, but never above 1 LSB unless the TRACK step is, and never
-below it. A sign against the run takes the TRACK step, and the count starts again. At the
+below it. A sign against a geared run takes the TRACK step and takes back three of the run's
+steps, because the proportional path holds the phase a few cycles behind the frequency, so the
+sign turns about three steps past the right code. The count then starts again. At the
 default step the first 64 cycles of a run walk out 18 LSB, so a ring step of 0.15% (2 LSB) ends
 its run in 35 cycles, inside the lock detector's two windows, where the TRACK step alone took
 124 and 127. The count stops while the rail rule's own gears run after a band step and on

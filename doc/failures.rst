@@ -727,3 +727,11 @@ bandwidth figures are the model bench's at one corner.
      - the range chosen follows the ring's speed, and kv its temperature
      - the pump's reference from the beta multiplier alone as well: 2.04 MHz at ss (model
        bench), and 2.0 to 3.1 MHz at the fifteen conditions by estimate
+   * - the reviewer's model of the TRACK gear dropped lock after a 5 LSB step at ss for some
+       phases of the lock detector's window (design review, J5); without a take-back, the logic
+       bench's slow-corner cases of 3 and 9 LSB at window cycle 12 missed (one lock drop)
+     - the proportional path holds the phase a few cycles behind the frequency, so a geared run
+       ends about three steps past the right code, and the walk back at the TRACK step can hold
+       one sign for a whole window
+     - the reversing sign takes back three of the run's steps: all nine slow-corner cases (3, 5
+       and 9 LSB at window cycles 0, 12 and 24) hold lock

@@ -15,6 +15,7 @@ module integral_path #(
     input  logic [3:0]  step_select,
     input  logic [3:0]  run_step_select,
     input  logic        run_early,
+    input  logic        take_back,
     output logic [17:0] accumulator,
     output logic [7:0]  code
 );
@@ -27,8 +28,12 @@ module integral_path #(
     logic [3:0]               lower_select;
     logic [3:0]               raise_shift;
     logic [3:0]               lower_shift;
-    logic [WIDTH-1:0]         raise_step;
-    logic [WIDTH-1:0]         lower_step;
+    logic [WIDTH-1:0]         raise_unit;
+    logic [WIDTH-1:0]         lower_unit;
+    logic [WIDTH-1:0]         run_unit;
+    logic [WIDTH:0]           returned;
+    logic [WIDTH:0]           raise_step;
+    logic [WIDTH:0]           lower_step;
     logic [WIDTH:0]           raised;
     logic [WIDTH:0]           lowered;
     logic [WIDTH-1:0]         raised_limited;
@@ -54,12 +59,21 @@ module integral_path #(
     // two shifts that serve exclusive branches and would steer the shared
     // shift by the late sign, ahead of the adder.
     for (genvar bit_index = 0; bit_index < WIDTH; bit_index++) begin : steps
-        assign raise_step[bit_index] = {1'b0, raise_shift} == 5'(bit_index);
-        assign lower_step[bit_index] = {1'b0, lower_shift} == 5'(bit_index);
+        assign raise_unit[bit_index] = {1'b0, raise_shift} == 5'(bit_index);
+        assign lower_unit[bit_index] = {1'b0, lower_shift} == 5'(bit_index);
+        assign run_unit[bit_index]   = {1'b0, run_step_select} == 5'(bit_index);
     end
 
-    assign raised       = {1'b0, accumulator} + {1'b0, raise_step};
-    assign lowered      = {1'b0, accumulator} - {1'b0, lower_step};
+    // A sign that reverses a geared run also takes back the run's last three
+    // steps. The proportional path holds the phase a few cycles behind the
+    // frequency, so the sign turns about three steps past the right code, and
+    // without the take-back the walk back can hold one sign for a whole window.
+    assign returned   = take_back ? {1'b0, run_unit} + {run_unit, 1'b0} : '0;
+    assign raise_step = {1'b0, raise_unit} + (run_early ? '0 : returned);
+    assign lower_step = {1'b0, lower_unit} + (run_early ? returned : '0);
+
+    assign raised       = {1'b0, accumulator} + raise_step;
+    assign lowered      = {1'b0, accumulator} - lower_step;
 
     assign raised_limited  = raised[WIDTH]  ? {WIDTH{1'b1}} : raised[WIDTH-1:0];
     assign lowered_limited = lowered[WIDTH] ? {WIDTH{1'b0}} : lowered[WIDTH-1:0];

@@ -79,6 +79,7 @@ module loop_core (
         .step_select     (step_select),
         .run_step_select (step_select),
         .run_early       (1'b0),
+        .take_back       (1'b0),
         .accumulator     (accumulator_unused),
         .code            (code)
     );

@@ -21,6 +21,7 @@ module tb_integral_path;
     logic [3:0]  run_select  = 4'd0;
     logic        run_split   = 1'b0;
     logic        run_early   = 1'b0;
+    logic        take_back   = 1'b0;
     logic [3:0]  run_step_select;
     logic [17:0] accumulator;
     logic [7:0]  code;
@@ -39,6 +40,7 @@ module tb_integral_path;
         .step_select     (step_select),
         .run_step_select (run_step_select),
         .run_early       (run_early),
+        .take_back       (take_back),
         .accumulator     (accumulator),
         .code            (code)
     );
@@ -238,6 +240,21 @@ module tb_integral_path;
         check(accumulator == 100 * ONE - 1024, "down with a late run takes the run step");
         walk(1'b1, 4'd4, 1);
         check(accumulator == 100 * ONE - 1024 + 16, "up against a late run takes the plain step");
+
+        // a reversal of a geared run also takes back three of the run's steps
+        take_back = 1'b1;
+        run_select = 4'd7;
+        run_early  = 1'b1;
+        preset(8'd100);
+        walk(1'b1, 4'd4, 1);
+        check(accumulator == 100 * ONE + 128, "up with a geared early run takes the run step alone");
+        walk(1'b0, 4'd4, 1);
+        check(accumulator == 100 * ONE + 128 - 16 - 3 * 128, "down against a geared early run takes back three run steps");
+        run_early = 1'b0;
+        preset(8'd100);
+        walk(1'b1, 4'd4, 1);
+        check(accumulator == 100 * ONE + 16 + 3 * 128, "up against a geared late run takes back three run steps");
+        take_back = 1'b0;
         run_split = 1'b0;
 
         // ---------------------------------------------------------------------
