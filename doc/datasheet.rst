@@ -575,7 +575,7 @@ end band on its rail without lock.
 
 .. include:: electrical.rst
 
-11. Logic area and power
+12. Logic area and power
 ========================
 
 The logic ``pll_logic`` is placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd
@@ -622,7 +622,7 @@ cycle, and the clock tree feeds them. It is above the specification's 2 mW
 (``signoff/pending``); the self-test's band table, written 32 times a test, holds 384 of those
 flops.
 
-12. Layout
+13. Layout
 ==========
 
 The ring and its band bank are the one drawn block. ``layout/ring.py`` draws them with gdstk,

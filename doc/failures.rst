@@ -735,3 +735,30 @@ bandwidth figures are the model bench's at one corner.
        one sign for a whole window
      - the reversing sign takes back three of the run's steps: all nine slow-corner cases (3, 5
        and 9 LSB at window cycles 0, 12 and 24) hold lock
+   * - supply pushing of ring, bias and DAC 0.95 %/% at tt and 1.30 at ss (static, extracted ring
+       at the N = 20 lock point), against 0.1 for the supply step's error and 0.05 for the
+       stretch row
+     - the starving PMOS is a resistor, not a current source: pbias sits near 0.59 V while the
+       ring runs, so the device has 1.2 V of drive and at most 0.28 V across it (about 170 ohm),
+       and the ring runs as an inverter ring whose speed follows its supply; the starving PMOS
+       and pbias diode give +0.85 (tt) and +1.41 %/% (ss), the bias's own short PMOS mirrors
+       0.1 to 0.2 more
+     - attempt 1, inside the ring (tt, static): starving PMOS and pbias diode at 0.6 um with
+       twice the width 1.03 %/%; starving PMOS at half width 1.20; both starving devices at
+       half width 0.59 but 0.57 GHz, out of range. Not kept
+   * - the same
+     - as above
+     - attempt 2, a current-fed top, the three stages' tops tied on 2 pF: 0.82 %/% at tt, the
+       shared top at 1.75 V, so the PMOS is only a switch. Not kept
+   * - the same
+     - as above
+     - attempt 3, a low-dropout rail for ring and DAC (400 um pass device, 27 pF, a reference
+       from a bias copy into 37 kohm): 1.14, 0.90 and 1.64 %/% at tt, ss and ff, worse, since
+       the reference takes the bias's own supply dependence and a ring on a 1.5 V rail moves 2
+       to 3 %/% of it; 15 dB of loop gain at ss with 0.18 V of dropout; the ring 17 to 25%
+       slower at the held codes. The design review's J3 finds no headroom for any rail or
+       cascode on the present ring (150 mV less for the stages takes f_high at ss, -40 C from
+       1.32 to 1.12 GHz). Not kept. Left, in this order: the bias's mirrors cascoded or longer
+       (a DC check at tt with four times longer mirrors halved the bias's part), then a stage
+       rail with a reference not taken from a supply-referenced mirror, on a ring re-sized and
+       redrawn for the rail's headroom

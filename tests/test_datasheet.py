@@ -266,14 +266,17 @@ def test_garbled_values(case, old, new, message):
         configurations(case)
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("jitter_ps = 6", "jitter_ps = 6x", "has no number"),
-    ("jitter_dac_ps = 1\n", "", "no line jitter_dac_ps"),
-    ("jitter_pump_ps = 2", "jitter_pump_ps = 3", "the sources add to"),
-    ("jitter_bandwidth_mhz", "jitter_bandwith_mhz", "jitter_bandwidth_mhz = number"),
+@pytest.mark.parametrize("bench, corner, old, new, message", [
+    ("model", "ss", "jitter_ps = 6", "jitter_ps = 6x", "has no number"),
+    ("model", "ss", "jitter_dac_ps = 1\n", "", "no line jitter_dac_ps"),
+    ("model", "ss", "jitter_pump_ps = 2", "jitter_pump_ps = 3", "the sources add to"),
+    ("model", "ss", "jitter_bandwidth_mhz", "jitter_bandwith_mhz", "jitter_bandwidth_mhz = number"),
+    ("supply", "ff", "lock_losses = 2\n", "", "no line lock_losses"),
+    ("supply", "ff", "step_error_signed_ps = 423", "step_error_signed_ps = 4x23", "has no number"),
+    ("supply", "ff", "sine_hz", "sine_frequency_hz", "sine_hz = number"),
 ])
-def test_garbled_model_log(case, old, new, message):
-    path = case / "run" / "pll" / "spec" / "model" / "ss" / "command.log"
+def test_garbled_bench_log(case, bench, corner, old, new, message):
+    path = case / "run" / "pll" / "spec" / bench / corner / "command.log"
     path.write_text(path.read_text().replace(old, new, 1))
 
     with pytest.raises(DatasheetError, match=message):
@@ -365,3 +368,19 @@ def test_missing_bench_folder_is_not_unbuilt(case):
 
     with pytest.raises(DatasheetError, match="no cell file of the power bench names the ring"):
         summaries(case)
+
+
+def test_supply_table():
+    text = render(CASE)
+
+    assert "   * - Pushing, static\n     - +0.86 %/%\n     - +1.21 %/%\n     - +0.89 %/%" in text
+    assert "   * - Largest FB - REF through the pulse\n     - -547 ps\n     - -1467 ps\n     - +423 ps" in text
+    assert "   * - Ring frequency change, fast part\n     - +0.794%\n     - +1.310%\n     - -0.853%" in text
+    assert "40.1 ps at 2.49 MHz" in text
+
+
+def test_missing_supply_log(case):
+    (case / "run" / "pll" / "spec" / "supply" / "tt" / "command.log").unlink()
+
+    with pytest.raises(DatasheetError):
+        render(case)

@@ -586,6 +586,20 @@ def model_figures(configuration):
     return figures
 
 
+SUPPLY_FIGURES = ["rail_step_mv", "pushing_signed", "fast_shift_pct", "slow_shift_pct", "icp_shift_pct",
+                  "step_error_signed_ps", "step_error_ps", "lock_losses", "settle_first_us", "settle_second_us",
+                  "sine_jitter_ps", "sine_error_peak_ps", "sine_hz"]
+
+
+def supply_figures(configuration):
+    figures = {}
+    for corner in CORNERS:
+        path = configuration.folder / "spec" / "supply" / corner / "command.log"
+        figures[corner] = read_figures(path)
+        require(figures[corner], SUPPLY_FIGURES, path)
+    return figures
+
+
 def loop_run_figures(configuration):
     figures = {}
     for corner in CORNERS:
@@ -977,6 +991,45 @@ def render(run, root, configurations, label, command):
     if len(set(largest.values())) == 1:
         name = next(iter(largest.values()))
         lines += paragraph(f"The largest source at every corner is {JITTER_SOURCES[name][0].lower()}.")
+
+    # supply
+    section += 1
+    supply = supply_figures(pll)
+    lines += title(f"{section}. Supply", "=")
+    lines += paragraph(
+        "The clock shares its supply with the system on chip. The supply bench steps the supply of ring, bias, "
+        "DAC and pump by 20 mV with a 10 ns edge, up from 1.71 V at ss, down from 1.89 V at ff and up at tt, "
+        "with the codes held at the N = 20 lock point and vctrl on its own Rp and Cr. The ring's frequency "
+        "change as a share of the supply's is the pushing. Its fast part follows the supply within the edge; "
+        "the slow part, which comes through the bias's filtered mirrors, is the rest of the static change. The "
+        "loop model, with that response fitted at the corner, then takes the same step in TRACK and back again "
+        "once the error has settled. The last rows give the rms time error that a 10 mV supply sine at the "
+        f"loop bandwidth adds in the same model. The table below is from the supply bench in {label}, on the "
+        f"{ring_view(pll, 'supply')}.")
+    rows = [
+        ("Supply step at the blocks' rail", lambda f: f"{f['rail_step_mv']:+.1f} mV"),
+        ("Pushing, static", lambda f: f"{f['pushing_signed']:+.2f} %/%"),
+        ("Ring frequency change, fast part", lambda f: f"{f['fast_shift_pct']:+.3f}%"),
+        ("Ring frequency change, slow part", lambda f: f"{f['slow_shift_pct']:+.3f}%"),
+        ("Pump current change", lambda f: f"{f['icp_shift_pct']:+.2f}%"),
+        ("Largest FB - REF through the pulse", lambda f: f"{f['step_error_signed_ps']:+.0f} ps"),
+        ("Falls of the lock flag", lambda f: f"{f['lock_losses']:.0f}"),
+        ("Settling into +-100 ps, first and second edge",
+         lambda f: f"{f['settle_first_us']:.1f} / {f['settle_second_us']:.1f} us"),
+        ("10 mV sine at the bandwidth, rms time error", lambda f: f"{f['sine_jitter_ps']:.1f} ps at "
+                                                                  f"{f['sine_hz'] / 1e6:.2f} MHz"),
+        ("10 mV sine at the bandwidth, peak time error", lambda f: f"{f['sine_error_peak_ps']:.0f} ps"),
+    ]
+    table = [[label_text] + [show(supply[corner]) for corner in CORNERS] for label_text, show in rows]
+    lines += list_table(["Quantity", "tt", "ss", "ff"], table, [46, 18, 18, 18])
+    worst_step = max(supply[corner]["step_error_ps"] for corner in CORNERS)
+    step_row = pll.rows.get("supply_step")
+    if step_row is not None and step_row.maximum is not None and worst_step > step_row.maximum:
+        lines += paragraph(
+            f"The step error of up to {worst_step:.0f} ps misses the specification's {number(step_row.maximum)} ps: "
+            "the ring's frequency follows its supply, and the proportional path holds that shift with a time "
+            "error near the fractional shift over 2 pi times the bandwidth until the integral path has walked "
+            "the code out. The ring's supply rejection is open (failures record, section 10).")
 
     # area
     section += 1
