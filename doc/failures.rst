@@ -735,6 +735,12 @@ bandwidth figures are the model bench's at one corner.
        one sign for a whole window
      - the reversing sign takes back three of the run's steps: all nine slow-corner cases (3, 5
        and 9 LSB at window cycles 0, 12 and 24) hold lock
+   * - the flow stopped in detailed routing: a net ending in VDD inside the accumulator's swapped
+       Han-Carlson adder, typed as a signal, could not connect to its cells' VPWR
+     - the take-back first came as an adder in front of the accumulator's adders, and timing
+       repair swapped one of those for a hierarchical module whose power net kept that name
+     - the take-back is set only where the geared step is above the plain one, so its three
+       one-hot terms never share a bit and an OR adds them, with no adder in front
    * - supply pushing of ring, bias and DAC 0.95 %/% at tt and 1.30 at ss (static, extracted ring
        at the N = 20 lock point), against 0.1 for the supply step's error and 0.05 for the
        stretch row

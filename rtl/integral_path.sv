@@ -31,9 +31,9 @@ module integral_path #(
     logic [WIDTH-1:0]         raise_unit;
     logic [WIDTH-1:0]         lower_unit;
     logic [WIDTH-1:0]         run_unit;
-    logic [WIDTH:0]           returned;
-    logic [WIDTH:0]           raise_step;
-    logic [WIDTH:0]           lower_step;
+    logic [WIDTH-1:0]         returned;
+    logic [WIDTH-1:0]         raise_step;
+    logic [WIDTH-1:0]         lower_step;
     logic [WIDTH:0]           raised;
     logic [WIDTH:0]           lowered;
     logic [WIDTH-1:0]         raised_limited;
@@ -68,12 +68,14 @@ module integral_path #(
     // steps. The proportional path holds the phase a few cycles behind the
     // frequency, so the sign turns about three steps past the right code, and
     // without the take-back the walk back can hold one sign for a whole window.
-    assign returned   = take_back ? {1'b0, run_unit} + {run_unit, 1'b0} : '0;
-    assign raise_step = {1'b0, raise_unit} + (run_early ? '0 : returned);
-    assign lower_step = {1'b0, lower_unit} + (run_early ? returned : '0);
+    // take_back is set only where the run's step is above the plain one, so the
+    // three one-hot terms never share a bit and an OR adds them without an adder.
+    assign returned   = take_back ? run_unit | {run_unit[WIDTH-2:0], 1'b0} : '0;
+    assign raise_step = raise_unit | (run_early ? '0 : returned);
+    assign lower_step = lower_unit | (run_early ? returned : '0);
 
-    assign raised       = {1'b0, accumulator} + raise_step;
-    assign lowered      = {1'b0, accumulator} - lower_step;
+    assign raised       = {1'b0, accumulator} + {1'b0, raise_step};
+    assign lowered      = {1'b0, accumulator} - {1'b0, lower_step};
 
     assign raised_limited  = raised[WIDTH]  ? {WIDTH{1'b1}} : raised[WIDTH-1:0];
     assign lowered_limited = lowered[WIDTH] ? {WIDTH{1'b0}} : lowered[WIDTH-1:0];

@@ -274,7 +274,7 @@ module pll_logic
         .step_select     (step_select),
         .run_step_select (run_step_select),
         .run_early       (run_early),
-        .take_back       (gear != 2'd0),
+        .take_back       (run_step_select != step_select),
         .accumulator     (accumulator),
         .code            (integral_code)
     );
