@@ -26,6 +26,7 @@ and up to the next edge or the run's end.
 import math
 import os
 import resource
+import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -72,6 +73,10 @@ PULSE_AT     = loop.RESET_END + loop.COLD_LIMIT + 2e-6
 # not settled by the next edge or the run's end fails the bench
 PULSE_SPACING = 50e-6
 SETTLE_SPAN  = 50e-6
+# a sine on the supply at the proportional crossing, from the pulse's time in its own run
+SINE_V       = 0.01
+SINE_SETTLE  = 5           # sine periods before the read
+SINE_READ    = 20          # sine periods read
 
 
 class SupplyError(RuntimeError):
@@ -384,15 +389,83 @@ def pulse_figures(ref_edges, fb_edges, lock_wave, first, second, stop):
 def pulse_run(folder, params, step, spacing=PULSE_SPACING):
     """Cold lock from reset at N = 20 with the supply response, then the pulse in TRACK; the run's data."""
     values = loop.checked(params)
-    folder = Path(folder)
-    loop.build_ring(folder)
-    loop.build_logic(folder, "logic_driver")
     first, second = PULSE_AT, PULSE_AT + spacing
     stop = second + SETTLE_SPAN
     rises = loop.reference_edges(stop)
     data = loop.run_model(folder, "pulse", values, FIT_N, "logic_driver", loop.n_settings(FIT_N), rises, stop,
                           supply=pulse_source(step, first, second), saves=("v(vctrl)", "v(supply)"))
     return data, first, second, stop
+
+
+# -----------------------------------------------------------------------------
+# Loop model through a supply sine
+# -----------------------------------------------------------------------------
+def sine_source(amplitude, frequency, start):
+    """The model's supply deviation: 0, then a sine of `amplitude` from `start`, rising from 0."""
+    return f"sin(0 {amplitude:.6g} {frequency:.9g} {start:.9g})"
+
+
+def sine_component(times, errors, frequency, start):
+    """Amplitude and phase of the errors' component at `frequency`, and the residual's rms.
+
+    Least squares of an offset, sin and cos of 2 pi f (t - start) at the REF edge times; the
+    phase is the component's lead, degrees, on a supply sine sin(2 pi f (t - start)).
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.size != errors.size or times.size < 8 or not np.all(np.isfinite(errors)):
+        raise SupplyError("a sine fit needs 8 or more finite errors, one for each REF edge")
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise SupplyError(f"a sine fit needs a positive frequency, not {frequency!r}")
+    angle = 2 * math.pi * frequency * (times - start)
+    if angle[-1] - angle[0] < 2 * math.pi:
+        raise SupplyError("a sine fit needs a whole period of the sine or more")
+    basis = np.column_stack([np.ones_like(angle), np.sin(angle), np.cos(angle)])
+    found, _, _, _ = np.linalg.lstsq(basis, errors, rcond=None)
+    residual = errors - basis @ found
+    return (float(math.hypot(found[1], found[2])), float(math.degrees(math.atan2(found[2], found[1]))),
+            float(np.sqrt(np.mean(residual ** 2))))
+
+
+def sine_figures(ref_edges, fb_edges, start, frequency, settle=SINE_SETTLE, read=SINE_READ):
+    """Edge error figures of a supply sine from `start`, read over `read` sine periods after `settle`.
+
+    The loop must be in lock within the lock window for the LOCK_CYCLES REF edges before the sine,
+    and the run must hold REF edges to the window's end. sine_jitter_ps is the rms of the error's
+    component at the sine's frequency, its amplitude over root 2; sine_error_peak_ps is the largest
+    |FB - REF| in the window, nothing taken off.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise SupplyError(f"a supply sine needs a positive frequency, not {frequency!r}")
+    low, high = start + settle / frequency, start + (settle + read) / frequency
+    before = ref_edges[(ref_edges > start - (loop.LOCK_CYCLES + 0.5) * loop.PERIOD) & (ref_edges < start)]
+    if before.size < loop.LOCK_CYCLES or np.max(np.abs(measure.edge_errors(before, fb_edges))) > loop.LOCK_WINDOW:
+        raise SupplyError("the loop was not in lock, within the lock window, before the supply sine")
+    used = ref_edges[(ref_edges >= low) & (ref_edges < high)]
+    if ref_edges.size == 0 or ref_edges[-1] < high - loop.PERIOD or used.size < 0.9 * (high - low) / loop.PERIOD:
+        raise SupplyError(f"the run's REF edges do not cover the sine's read window up to {high * 1e6:.3f} us")
+    errors = measure.edge_errors(used, fb_edges)
+    amplitude, phase, residual = sine_component(used, errors, frequency, start)
+    return {
+        "sine_jitter_ps": amplitude / math.sqrt(2) * 1e12,
+        "sine_amplitude_ps": amplitude * 1e12,
+        "sine_phase_deg": phase,
+        "sine_residual_rms_ps": residual * 1e12,
+        "sine_error_rms_ps": float(np.sqrt(np.mean(errors ** 2))) * 1e12,
+        "sine_error_peak_ps": float(np.max(np.abs(errors))) * 1e12,
+    }
+
+
+def sine_run(folder, params, frequency, amplitude=SINE_V):
+    """Cold lock from reset at N = 20, then the supply sine from the pulse's time; the run's data and start."""
+    values = loop.checked(params)
+    start = PULSE_AT
+    stop = start + (SINE_SETTLE + SINE_READ) / frequency + 2 * loop.PERIOD
+    rises = loop.reference_edges(stop)
+    data = loop.run_model(folder, "sine", values, FIT_N, "logic_driver", loop.n_settings(FIT_N), rises, stop,
+                          supply=sine_source(amplitude, frequency, start), saves=("v(vctrl)", "v(supply)"))
+    return data, start
 
 
 # -----------------------------------------------------------------------------
@@ -496,7 +569,17 @@ def main():
                     icp_push_per_v=found["icp"] / moved)
     for key in loop.SUPPLY_KEYS:
         show(f"model_{key}", supplied[key])
-    data, first, second, stop = pulse_run(folder / "model", supplied, step)
+    crossing, margin = loop.bandwidth(loop.checked(supplied))
+    show("sine_frequency_mhz", crossing / 1e6, "proportional crossing of the fitted loop")
+    show("sine_margin_deg", margin)
+    built = folder / "model"
+    loop.build_ring(built)
+    loop.build_logic(built, "logic_driver")
+    (built / "sine").mkdir(parents=True, exist_ok=True)
+    for name in ("ring.osdi", "logic_driver.so"):
+        shutil.copy(built / name, built / "sine" / name)
+    (data, first, second, stop), (sine_data, sine_start) = in_parallel(
+        (pulse_run, built, supplied, step), (sine_run, built / "sine", supplied, crossing))
     for at, state, ring_range, band, code, flag in loop.sequence(data):
         print(f"# {at * 1e6:8.3f} us {state:8s} range {ring_range} band {band:2d} code {code:3d} lock {flag}")
     states = [row for row in loop.sequence(data) if row[0] <= first]
@@ -517,6 +600,24 @@ def main():
     show("settle_second_us", figures["settle_second_us"])
     show("step_error_ps", figures["step_error_ps"], "largest |FB - REF| of every REF edge through the pulse")
     show("lock_losses", figures["lock_losses"])
+
+    # the sine's run
+    states = [row for row in loop.sequence(sine_data) if row[0] <= sine_start]
+    lock_time, lock_level = sine_data["lock"]
+    if not states or states[-1][1] != "TRACK" or lock_level[np.searchsorted(lock_time, sine_start, side="right") - 1] < 0.5:
+        raise SupplyError("the logic was not in TRACK with lock high at the supply sine's start")
+    if any(row[0] > sine_start and row[1] != "TRACK" for row in loop.sequence(sine_data)):
+        print("# the logic left TRACK during the sine")
+    sine = sine_figures(loop.clock_edges(sine_data, "ref"), loop.clock_edges(sine_data, "fb"), sine_start, crossing)
+    show("sine_start_us", sine_start * 1e6)
+    show("sine_amplitude_mv", SINE_V * 1e3)
+    show("sine_lock_falls", falls(*sine_data["lock"], sine_start, sine_data["time"][-1]))
+    show("sine_amplitude_ps", sine["sine_amplitude_ps"], "error's component at the sine's frequency, least squares")
+    show("sine_phase_deg", sine["sine_phase_deg"], "its lead on the supply sine")
+    show("sine_residual_rms_ps", sine["sine_residual_rms_ps"], "the rest of the error in the window")
+    show("sine_error_rms_ps", sine["sine_error_rms_ps"], "the whole error in the window")
+    show("sine_error_peak_ps", sine["sine_error_peak_ps"], "largest |FB - REF| in the window")
+    show("sine_jitter_ps", sine["sine_jitter_ps"], "rms of the error's component at the sine's frequency")
     print(f"model_minutes = {(time.time() - started) / 60:.2f}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
