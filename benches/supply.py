@@ -10,9 +10,14 @@ lock point and vctrl on the pump's own Rp and Cr. Two static points, each
 from its own operating point and read 30 to 230 ns after the ring's start,
 give the pushing; a transient through the 20 mV step, read cycle by cycle
 against the run held at the corner's supply, gives the fast part and, where
-400 ns can show it, the slow part's time constant. A slow part the transient
-cannot resolve enters the model at once with the fast part. A static point of
-the pump gives its current's supply sensitivity.
+400 ns can show it, the slow part's time constant. A static point of the pump
+gives its current's supply sensitivity.
+
+The model's ring follows the transient's own fractional frequency, averaged in
+5 ns bins, over the 400 ns it covers, and then joins the static value through
+the slow part's time constant (within the edge where the transient cannot
+resolve it). Any supply waveform enters as ramps of the step's edge, each
+taking the transient's waveform scaled to its rise.
 
 The loop model with that supply response locks from reset to TRACK and takes
 the 20 mV pulse. step_error_ps is the largest |FB - REF| over every REF rising
@@ -21,6 +26,13 @@ the divider's FB rising edge within half a period of it, nothing taken off.
 lock_losses counts the lock flag's falls from the first edge until the error
 has settled after the second: within the lock window (100 ps) for 16 cycles
 and up to the next edge or the run's end.
+
+In a run of its own, the model takes a 10 mV supply sine at the proportional
+crossing from the same time after lock. sine_jitter_ps is the rms of the edge
+error's component at the sine's frequency, fitted by least squares over 20 sine
+periods after 5: the bang-bang integral path dithers with or without the sine,
+so the difference of two runs' rms would mix that dither in; the fit needs no
+second run. sine_error_peak_ps is the largest |FB - REF| in the same window.
 """
 
 import math
@@ -61,6 +73,11 @@ STEP_AT      = 60e-9
 BEFORE_FROM  = 20e-9
 AFTER_SPAN   = 400e-9      # read after the step's edge
 FAST_SPAN    = 20e-9       # after the edge, where the fast part is read alone
+# the transient's own waveform in the model: ring cycles averaged into bins of half the
+# supply edge, and the slow part's approach to the static value sampled over 8 time constants
+TABLE_BIN    = 5e-9
+TAIL_POINTS  = 40
+TAIL_SPAN    = 8
 # A held run's shift against the base wanders by up to 0.1% in 10 ns bins at tt
 # (vref moves by 1 mV over some 40 ns in both runs, and apart once they differ);
 # its halves may differ by a fifth of the shift, or by DRIFT_FLOOR.
@@ -267,6 +284,91 @@ def step_response(times, shifts, at, edge, static):
 
 
 # -----------------------------------------------------------------------------
+# The transient's waveform as the model's supply response
+# -----------------------------------------------------------------------------
+def response_table(times, shifts, at, edge, static, tau, width=TABLE_BIN, floor=DRIFT_FLOOR):
+    """The fractional frequency response to the supply ramp at `at`: (times from `at`, shifts).
+
+    Over the transient's record the ring cycles are averaged in bins of `width` from `at`, each
+    a point at its bin's middle, after a point of 0 at the ramp's start. After the record the
+    shift joins the static value as static + (last - static) exp(-t / tau), sampled over
+    TAIL_SPAN time constants, and holds it; tau None takes it within the edge. The cycles before
+    the ramp must stay within `floor` of 0 (the run and its base are alike there), and every bin
+    must hold a cycle.
+    """
+    times = np.asarray(times, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    if (times.size != shifts.size or times.size < 8 or not np.all(np.isfinite(times))
+            or not np.all(np.isfinite(shifts)) or np.any(np.diff(times) <= 0)):
+        raise SupplyError("a transient's waveform needs 8 or more finite shifts at increasing times")
+    if not (math.isfinite(static) and math.isfinite(edge) and edge > 0 and math.isfinite(width) and width > 0):
+        raise SupplyError("a transient's waveform needs a finite static value and a positive edge and bin")
+    if tau is not None and not (math.isfinite(tau) and tau > 0):
+        raise SupplyError(f"the slow part's time constant {tau!r} is not a positive time")
+    before = shifts[times < at]
+    if before.size < 4 or np.max(np.abs(before)) > floor:
+        raise SupplyError(f"the run does not stay within {floor:.1e} of its base before the step")
+    count = int(math.floor((times[-1] - at) / width))
+    if count * width < 2 * edge:
+        raise SupplyError(f"the transient's record ends {(times[-1] - at) * 1e9:.1f} ns after the step; "
+                          f"it does not show the edge")
+    bins = np.floor((times - at) / width).astype(int)
+    inside = (bins >= 0) & (bins < count)
+    held = np.bincount(bins[inside], minlength=count)
+    if np.any(held == 0):
+        raise SupplyError(f"no ring cycle {np.argmax(held == 0) * width * 1e9:.1f} ns after the step; the record has a gap")
+    means = np.bincount(bins[inside], weights=shifts[inside], minlength=count) / held
+    offsets = [0.0, *((np.arange(count) + 0.5) * width)]
+    values = [0.0, *means]
+    lag = tau if tau is not None else edge
+    tail = np.linspace(0, TAIL_SPAN, TAIL_POINTS + 1)[1:]
+    offsets += list(offsets[-1] + lag * tail)
+    values += list(static + (means[-1] - static) * np.exp(-tail))
+    offsets.append(offsets[-1] + lag)
+    values.append(static)
+    return np.array(offsets), np.array(values)
+
+
+def ramp_sum(table, knots, rises, at):
+    """Fractional shift at the times `at` of a supply of ramps: sum of rise * table(t - knot).
+
+    Each ramp starts at its knot and moves the supply by its rise over the table's edge; the
+    table holds the response to a unit rise, 0 before its first time and its last value after it.
+    """
+    offsets, values = (np.asarray(part, dtype=float) for part in table)
+    at = np.asarray(at, dtype=float)
+    total = np.zeros(at.size)
+    for knot, rise in zip(knots, rises):
+        total += rise * np.interp(at - knot, offsets, values, left=0.0, right=values[-1])
+    return total
+
+
+def pwl(times, values):
+    """An ngspice pwl() value of points at increasing times."""
+    return "pwl(" + " ".join(f"{time:.12g} {value:.9g}" for time, value in zip(times, values)) + ")"
+
+
+def pulse_shift(table, step, first, second, stop):
+    """The ring's shift through the supply pulse of `step`, its ramps from `first` and `second`, as points."""
+    offsets = np.asarray(table[0], dtype=float)
+    at = np.unique(np.concatenate([[0.0, stop], first + offsets, second + offsets]))
+    at = at[at <= stop]
+    return at, ramp_sum(table, [first, second], [step, -step], at)
+
+
+def sine_shift(table, amplitude, frequency, start, stop, edge=SUPPLY_EDGE):
+    """The ring's shift through a supply sine from `start`, as points every `edge`.
+
+    The sine is taken as ramps of one edge each between its values every `edge`, for which the
+    table's ramp response holds as it is.
+    """
+    knots = start + edge * np.arange(int(math.ceil((stop - start) / edge)) + 1)
+    supply = amplitude * np.sin(2 * math.pi * frequency * (knots - start))
+    at = np.concatenate([[0.0], knots, [knots[-1] + edge]])
+    return at, ramp_sum(table, knots, np.diff(supply, append=supply[-1]), at)
+
+
+# -----------------------------------------------------------------------------
 # Transistor runs
 # -----------------------------------------------------------------------------
 def run_deck(folder, name, text, minutes=20):
@@ -386,14 +488,15 @@ def pulse_figures(ref_edges, fb_edges, lock_wave, first, second, stop):
     }
 
 
-def pulse_run(folder, params, step, spacing=PULSE_SPACING):
-    """Cold lock from reset at N = 20 with the supply response, then the pulse in TRACK; the run's data."""
+def pulse_run(folder, params, step, table, spacing=PULSE_SPACING):
+    """Cold lock from reset at N = 20, then the pulse in TRACK, the ring following `table`; the run's data."""
     values = loop.checked(params)
     first, second = PULSE_AT, PULSE_AT + spacing
     stop = second + SETTLE_SPAN
     rises = loop.reference_edges(stop)
     data = loop.run_model(folder, "pulse", values, FIT_N, "logic_driver", loop.n_settings(FIT_N), rises, stop,
-                          supply=pulse_source(step, first, second), saves=("v(vctrl)", "v(supply)"))
+                          supply=pulse_source(step, first, second), saves=("v(vctrl)", "v(supply)", "v(shift)"),
+                          shift=pwl(*pulse_shift(table, step, first, second, stop)))
     return data, first, second, stop
 
 
@@ -457,14 +560,16 @@ def sine_figures(ref_edges, fb_edges, start, frequency, settle=SINE_SETTLE, read
     }
 
 
-def sine_run(folder, params, frequency, amplitude=SINE_V):
-    """Cold lock from reset at N = 20, then the supply sine from the pulse's time; the run's data and start."""
+def sine_run(folder, params, frequency, table, amplitude=SINE_V):
+    """Cold lock from reset at N = 20, then the supply sine from the pulse's time, the ring following
+    `table`; the run's data and the sine's start."""
     values = loop.checked(params)
     start = PULSE_AT
     stop = start + (SINE_SETTLE + SINE_READ) / frequency + 2 * loop.PERIOD
     rises = loop.reference_edges(stop)
     data = loop.run_model(folder, "sine", values, FIT_N, "logic_driver", loop.n_settings(FIT_N), rises, stop,
-                          supply=sine_source(amplitude, frequency, start), saves=("v(vctrl)", "v(supply)"))
+                          supply=sine_source(amplitude, frequency, start), saves=("v(vctrl)", "v(supply)", "v(shift)"),
+                          shift=pwl(*sine_shift(table, amplitude, frequency, start, stop)))
     return data, start
 
 
@@ -562,11 +667,23 @@ def main():
     # -------------------------------------------------------------------------
     started = time.time()
     moved = found["rail_step"]
-    # an unresolved slow part is taken at once with the fast part
-    tau = found["tau"] if found["tau"] is not None else SUPPLY_EDGE
-    supplied = dict(params, push_fast_per_v=found["fast"] / moved,
-                    push_slow_per_v=(found["static"] - found["fast"]) / moved, push_tau_s=tau,
-                    icp_push_per_v=found["icp"] / moved)
+    # the ring follows the transient's own waveform, then joins the static value through the slow
+    # part's time constant (within the edge where it is unresolved); shifts per volt of the rail
+    offsets, values = response_table(found["times"][found["times"] > BEFORE_FROM],
+                                     found["shifts"][found["times"] > BEFORE_FROM], STEP_AT, SUPPLY_EDGE,
+                                     found["static"], found["tau"])
+    table = (offsets, values / moved)
+    recorded = offsets <= found["times"][-1] - STEP_AT
+    show("transient_points", int(np.count_nonzero(recorded)), "of the table over the record, 5 ns bins")
+    show("transient_span_ns", offsets[recorded][-1] * 1e9)
+    show("transient_low_pct", float(np.min(values[recorded])) * 100, "least bin of the record")
+    show("transient_high_pct", float(np.max(values[recorded])) * 100, "largest bin of the record")
+    show("transient_end_pct", float(values[recorded][-1]) * 100, "last bin, from which it joins the static value")
+    with open(folder / "supply_response.csv", "w") as out:
+        out.write("time_ns,shift_pct\n")
+        for at, shift in zip(offsets, values):
+            out.write(f"{at * 1e9:.4f},{shift * 100:.5f}\n")
+    supplied = dict(params, push_fast_per_v=0.0, push_slow_per_v=0.0, icp_push_per_v=found["icp"] / moved)
     for key in loop.SUPPLY_KEYS:
         show(f"model_{key}", supplied[key])
     crossing, margin = loop.bandwidth(loop.checked(supplied))
@@ -579,7 +696,7 @@ def main():
     for name in ("ring.osdi", "logic_driver.so"):
         shutil.copy(built / name, built / "sine" / name)
     (data, first, second, stop), (sine_data, sine_start) = in_parallel(
-        (pulse_run, built, supplied, step), (sine_run, built / "sine", supplied, crossing))
+        (pulse_run, built, supplied, step, table), (sine_run, built / "sine", supplied, crossing, table))
     for at, state, ring_range, band, code, flag in loop.sequence(data):
         print(f"# {at * 1e6:8.3f} us {state:8s} range {ring_range} band {band:2d} code {code:3d} lock {flag}")
     states = [row for row in loop.sequence(data) if row[0] <= first]

@@ -264,10 +264,11 @@ def digital_model(name, kind, **settings):
     return f".model {name} {kind}({text})"
 
 
-def ring_lines(values, phase, release, bias_source, supply="0"):
+def ring_lines(values, phase, release, bias_source, supply="0", shift="0"):
     """The Verilog-A ring with its level bridges, hold and bias; bias_source is a digital node or None.
 
-    supply is the value of the supply deviation's source, volts from the nominal supply.
+    supply is the value of the supply deviation's source, volts from the nominal supply; shift is
+    that of a source whose voltage is a fractional frequency change of the ring.
     """
     ring = (f"f0={values['ring_f0_hz']:.9g} range_ratio={values['ring_range_ratio']:.9g} "
             f"band_c={values['ring_band_c']:.9g} dac_span={values['ring_dac_span']:.9g} "
@@ -302,7 +303,8 @@ def ring_lines(values, phase, release, bias_source, supply="0"):
     lines += [
         f".model ring ring_model {ring}",
         f"vsupply supply 0 {supply}",
-        "nring pre mon vctrl vref hold bias mod c7 c6 c5 c4 c3 c2 c1 c0 b3 b2 b1 b0 r1 r0 supply ring",
+        f"vshift shift 0 {shift}",
+        "nring pre mon vctrl vref hold bias mod c7 c6 c5 c4 c3 c2 c1 c0 b3 b2 b1 b0 r1 r0 supply shift ring",
         f"cring_input vctrl 0 {RING_INPUT_F:g}",
         "apre [pre mon] [pre_d mon_d] edge",
         digital_model("edge", "adc_bridge", in_low=VDD_MODEL / 2, in_high=VDD_MODEL / 2, rise_delay=GATE,
@@ -443,12 +445,13 @@ def constant_lines():
     ]
 
 
-def loop_deck(values, n, driver, settings, analog=None, supply="0"):
+def loop_deck(values, n, driver, settings, analog=None, supply="0", shift="0"):
     """The loop model deck. `settings` are the driver's constant inputs, MSB first, as 0 or 1.
 
     `analog` replaces the behavioural detector and pump with lines that connect ref_d, fb_d,
     fb_rst_d and park_d to transistor blocks and return early_d. `supply` is the value of the
-    supply deviation's source, volts from the nominal supply.
+    supply deviation's source, volts from the nominal supply; `shift` that of the ring's
+    fractional frequency change.
     """
     program_swallow(n)
     outputs = CORE_OUTPUTS if driver == "core_driver" else LOGIC_OUTPUTS
@@ -470,7 +473,7 @@ def loop_deck(values, n, driver, settings, analog=None, supply="0"):
         f"alogic [{' '.join(inputs)}] [{' '.join(name + '_d' for name in outputs)}] logic",
         f'.model logic d_cosim(simulation="./{driver}.so" delay={COSIM_DELAY:g})',
         "",
-        *ring_lines(values, phase, release, "pd_n_d" if driver == "logic_driver" else None, supply),
+        *ring_lines(values, phase, release, "pd_n_d" if driver == "logic_driver" else None, supply, shift),
         *divider_lines(values, hot),
         *(detector_lines(values) if analog is None else analog),
     ]
@@ -512,7 +515,8 @@ def simulate(folder, name, lines, stop, probes, saves=("v(vctrl)",)):
     return data
 
 
-def run_model(folder, name, values, n, driver, settings, rises, stop, extra_probes=(), supply="0", saves=("v(vctrl)",)):
+def run_model(folder, name, values, n, driver, settings, rises, stop, extra_probes=(), supply="0", saves=("v(vctrl)",),
+              shift="0"):
     """Write the reference and the loop deck, run it, and return its data."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -521,7 +525,7 @@ def run_model(folder, name, values, n, driver, settings, rises, stop, extra_prob
         + [f"band{bit}" for bit in range(3, -1, -1)] + ["range1", "range0"]
     if driver == "logic_driver":
         probes += ["lock", "ref_lost", "fail", "state3", "state2", "state1", "state0", "p2", "p1", "p0", "s2", "s1", "s0"]
-    lines, _, _, _ = loop_deck(values, n, driver, settings, supply=supply)
+    lines, _, _, _ = loop_deck(values, n, driver, settings, supply=supply, shift=shift)
     return simulate(folder, name, lines, stop, probes + list(extra_probes), saves)
 
 

@@ -7,10 +7,11 @@
 `define LEVEL(x) min(max(x, 0.0), 1.0)
 
 module ring_model(out, mon, vctrl, vref, hold, bias, mod, c7, c6, c5, c4, c3, c2, c1, c0,
-                  b3, b2, b1, b0, r1, r0, supply);
+                  b3, b2, b1, b0, r1, r0, supply, shift);
     output out, mon;
-    input  vctrl, vref, hold, bias, mod, c7, c6, c5, c4, c3, c2, c1, c0, b3, b2, b1, b0, r1, r0, supply;
-    electrical out, mon, vctrl, vref, hold, bias, mod, c7, c6, c5, c4, c3, c2, c1, c0, b3, b2, b1, b0, r1, r0, supply;
+    input  vctrl, vref, hold, bias, mod, c7, c6, c5, c4, c3, c2, c1, c0, b3, b2, b1, b0, r1, r0, supply, shift;
+    electrical out, mon, vctrl, vref, hold, bias, mod, c7, c6, c5, c4, c3, c2, c1, c0, b3, b2, b1, b0, r1, r0, supply,
+               shift;
     electrical phase, phase_mon, supply_slow;
 
     // -------------------------------------------------------------------------
@@ -24,7 +25,8 @@ module ring_model(out, mon, vctrl, vref, hold, bias, mod, c7, c6, c5, c4, c3, c2
     parameter real delay       = 0;
     parameter real kv          = 0.5;
     // supply pushing per volt of supply deviation (the supply node), a fast
-    // part and a slow part through a first-order lag of time constant push_tau
+    // part and a slow part through a first-order lag of time constant push_tau;
+    // the shift node adds its voltage as a fractional frequency change
     parameter real push_fast   = 0;
     parameter real push_slow   = 0;
     parameter real push_tau    = 1e-6 from (0:inf);
@@ -52,7 +54,7 @@ module ring_model(out, mon, vctrl, vref, hold, bias, mod, c7, c6, c5, c4, c3, c2
         I(supply_slow) <+ 1e-4 * (push_tau * ddt(V(supply_slow)) + V(supply_slow) - V(supply));
 
         f     = base / (1 + delay * base) * (1 + kv * (V(vctrl) - V(vref))) * `LEVEL(V(bias))
-              * (1 + push_fast * V(supply) + push_slow * V(supply_slow));
+              * (1 + push_fast * V(supply) + push_slow * V(supply_slow) + V(shift));
         if (f < 0)
             f = 0;
 

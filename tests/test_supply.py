@@ -69,6 +69,131 @@ def test_step_response_refuses_a_record_that_cannot_show_the_step(times, shifts)
 
 
 # -----------------------------------------------------------------------------
+# The transient's waveform as the model's supply response
+# -----------------------------------------------------------------------------
+def transient(fast, dip, static, tau, stop=470e-9):
+    """Cycle midpoints every ns and a shift of a fast part, a dip after the edge and a slow lag, no noise."""
+    times = np.arange(20e-9, stop, PERIOD) + PERIOD / 2
+    return times, waveform(times, fast, dip, static, tau)
+
+
+def waveform(times, fast, dip, static, tau):
+    since = times - STEP_AT - EDGE
+    sag = dip * np.where(since > 0, np.sin(np.pi * np.clip(since, 0, 50e-9) / 50e-9), 0.0)
+    return fast * bench.ramp(times, STEP_AT, EDGE) + (static - fast) * bench.lagged_ramp(times, STEP_AT, EDGE, tau) + sag
+
+
+@pytest.mark.parametrize("fast, dip, static, tau", [(0.0085, -0.0025, 0.0110, 300e-9),
+                                                    (-0.0080, 0.0030, -0.0105, 150e-9)])
+def test_response_table_follows_the_transient_then_joins_the_static_value(fast, dip, static, tau):
+    times, shifts = transient(fast, dip, static, tau)
+    offsets, values = bench.response_table(times, shifts, STEP_AT, EDGE, static, tau)
+    assert offsets[0] == 0 and values[0] == 0 and np.all(np.diff(offsets) > 0)
+    # a point every 5 ns at its bin's middle over the record, to 405 ns
+    recorded = offsets <= 410e-9
+    assert np.count_nonzero(recorded) == 82
+    assert offsets[1] == pytest.approx(2.5e-9) and offsets[81] == pytest.approx(402.5e-9)
+    # the bin means against the waveform at the bins' middles: the edge and the dip are in it
+    expected = waveform(STEP_AT + offsets[1:82], fast, dip, static, tau)
+    assert np.max(np.abs(values[1:82] - expected)) < 1e-4
+    # the dip, 25 ns into it, of its own sign and size
+    dipped = values[1:82] - waveform(STEP_AT + offsets[1:82], fast, 0.0, static, tau)
+    deepest = int(np.argmax(np.abs(dipped)))
+    assert dipped[deepest] == pytest.approx(dip, rel=0.02)
+    assert offsets[1 + deepest] in (pytest.approx(32.5e-9), pytest.approx(37.5e-9))
+    # then static + (last - static) exp(-t / tau), and the static value held
+    last = values[81]
+    join = np.interp(offsets[81] + tau, offsets, values)
+    assert join == pytest.approx(static + (last - static) * np.exp(-1), abs=2e-6)
+    assert values[-1] == static
+    assert offsets[-1] == pytest.approx(offsets[81] + 9 * tau)
+
+
+def test_response_table_without_a_slow_time_constant_joins_within_the_edge():
+    times, shifts = transient(0.0085, 0.0, 0.0086, 3e-6)
+    offsets, values = bench.response_table(times, shifts, STEP_AT, EDGE, 0.0086, None)
+    assert offsets[-1] - offsets[81] == pytest.approx(9 * EDGE)
+    assert values[-1] == 0.0086
+
+
+def garble(kind):
+    times, shifts = transient(0.0085, -0.0025, 0.0110, 300e-9)
+    if kind == "nan":
+        shifts[200] = np.nan
+    elif kind == "gap":
+        keep = (times < 150e-9) | (times > 160e-9)
+        times, shifts = times[keep], shifts[keep]
+    elif kind == "short":
+        times, shifts = times[times < STEP_AT + 15e-9], shifts[times < STEP_AT + 15e-9]
+    elif kind == "apart":
+        shifts[times < STEP_AT] += 1e-3
+    elif kind == "unordered":
+        times[[100, 101]] = times[[101, 100]]
+    elif kind == "unequal":
+        shifts = shifts[:-1]
+    return times, shifts
+
+
+@pytest.mark.parametrize("kind", ["nan", "gap", "short", "apart", "unordered", "unequal"])
+def test_a_garbled_transient_fails(kind):
+    with pytest.raises(bench.SupplyError):
+        bench.response_table(*garble(kind), STEP_AT, EDGE, 0.011, 300e-9)
+
+
+def test_a_transient_with_a_time_constant_that_is_no_time_fails():
+    with pytest.raises(bench.SupplyError):
+        bench.response_table(*garble("none"), STEP_AT, EDGE, 0.011, -1e-9)
+    with pytest.raises(bench.SupplyError):
+        bench.response_table(*garble("none"), STEP_AT, EDGE, float("nan"), 300e-9)
+
+
+FAST_TABLE = (np.array([0.0, EDGE]), np.array([0.0, 0.5]))
+
+
+def test_pulse_shift_of_a_fast_response():
+    # 0.5 per volt within the edge, for +20 mV from 1 us to 3 us
+    at, shift = bench.pulse_shift(FAST_TABLE, 0.02, 1e-6, 3e-6, 5e-6)
+    assert at[0] == 0 and at[-1] == 5e-6
+    value = lambda when: np.interp(when, at, shift)  # noqa: E731
+    assert value(0.9e-6) == 0
+    assert value(1e-6 + EDGE / 2) == pytest.approx(0.005)
+    assert value(2e-6) == pytest.approx(0.01)
+    assert value(3e-6 + EDGE / 4) == pytest.approx(0.0075)
+    assert value(4e-6) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_pulse_shift_of_a_lagged_response():
+    offsets = np.linspace(0, 2e-6, 2001)
+    table = (offsets, 0.5 * bench.lagged_ramp(offsets, 0.0, EDGE, 200e-9))
+    at, shift = bench.pulse_shift(table, -0.02, 1e-6, 3e-6, 5e-6)
+    value = lambda when: np.interp(when, at, shift)  # noqa: E731
+    assert value(1.2e-6) == pytest.approx(-0.01 * (1 - np.exp(-(0.2e-6 - EDGE / 2) / 200e-9)), rel=2e-3)
+    assert value(3.4e-6) == pytest.approx(-0.01 * np.exp(-(0.4e-6 - EDGE / 2) / 200e-9), rel=2e-2)
+
+
+def test_sine_shift_of_a_fast_response_is_the_sine():
+    at, shift = bench.sine_shift(FAST_TABLE, 0.01, 2e6, 1e-6, 6e-6)
+    assert shift[0] == 0 and at[1] == 1e-6 and shift[1] == 0
+    inside = (at >= 1e-6) & (at <= 6e-6)
+    assert at[-1] >= 6e-6 + EDGE
+    assert np.allclose(shift[inside], 0.5 * 0.01 * np.sin(2 * np.pi * 2e6 * (at[inside] - 1e-6)), atol=1e-12)
+
+
+@pytest.mark.parametrize("tau", [40e-9, 120e-9])
+def test_sine_shift_of_a_lagged_response_lags(tau):
+    # a first-order lag's ramp response: amplitude over root(1 + (w tau)^2) and the phase behind by atan(w tau)
+    offsets = np.linspace(0, 20 * tau, 4001)
+    table = (offsets, 0.5 * bench.lagged_ramp(offsets, 0.0, EDGE, tau))
+    frequency = 2e6
+    at, shift = bench.sine_shift(table, 0.01, frequency, 1e-6, 6e-6)
+    steady = at > 2e-6
+    amplitude, phase, _ = bench.sine_component(at[steady], shift[steady], frequency, 1e-6)
+    turn = 2 * np.pi * frequency * tau
+    assert amplitude == pytest.approx(0.005 / np.sqrt(1 + turn ** 2), rel=1e-2)
+    assert phase == pytest.approx(-np.degrees(np.arctan(turn)), abs=0.3)
+
+
+# -----------------------------------------------------------------------------
 # Ring periods against a base run
 # -----------------------------------------------------------------------------
 def square(frequency, stop, vdd=1.8, step=2e-12):
@@ -242,6 +367,74 @@ def test_show_refuses_a_figure_that_was_not_measured(capsys):
 
 
 # -----------------------------------------------------------------------------
+# Loop through the sine
+# -----------------------------------------------------------------------------
+SINE_F, SINE_AT = 1.7e6, 22e-6
+
+
+def sine_edges(amplitude, phase, dither=5e-12, peak_at=None, peak=0.0):
+    """REF and FB edges: a sine component of the error from SINE_AT, a square dither and one error spike."""
+    ref = loop.FIRST_EDGE + loop.PERIOD * np.arange(int((SINE_AT + 16e-6) / loop.PERIOD))
+    since = ref - SINE_AT
+    errors = amplitude * np.sin(2 * np.pi * SINE_F * since + np.radians(phase)) * (since > 0)
+    errors += dither * np.sign(np.sin(2 * np.pi * 7.3e6 * ref + 0.1)) + 2e-12
+    if peak_at is not None:
+        errors[np.argmin(np.abs(ref - peak_at))] += peak
+    return ref, ref + errors
+
+
+@pytest.mark.parametrize("amplitude, phase", [(30e-12, 25.0), (60e-12, -110.0)])
+def test_sine_figures_find_the_component_at_the_sine(amplitude, phase):
+    ref, fb = sine_edges(amplitude, phase)
+    found = bench.sine_figures(ref, fb, SINE_AT, SINE_F)
+    assert found["sine_jitter_ps"] == pytest.approx(amplitude / np.sqrt(2) * 1e12, rel=0.01)
+    assert found["sine_amplitude_ps"] == pytest.approx(amplitude * 1e12, rel=0.01)
+    assert found["sine_phase_deg"] == pytest.approx(phase, abs=1.5)
+    assert found["sine_residual_rms_ps"] == pytest.approx(5, rel=0.03)
+    assert found["sine_error_peak_ps"] == pytest.approx((amplitude + 7e-12) * 1e12, rel=0.01)
+
+
+@pytest.mark.parametrize("late, early", [(150e-12, -90e-12), (90e-12, -150e-12)])
+def test_sine_peak_takes_the_larger_error_either_way(late, early):
+    window = SINE_AT + 5 / SINE_F
+    ref, fb = sine_edges(30e-12, 0.0, peak_at=window + 2e-6, peak=late)
+    fb[np.argmin(np.abs(ref - window - 4e-6))] += early
+    found = bench.sine_figures(ref, fb, SINE_AT, SINE_F)
+    assert found["sine_error_peak_ps"] > max(abs(late), abs(early)) * 1e12 - 40
+    assert found["sine_error_peak_ps"] < max(abs(late), abs(early)) * 1e12 + 40
+    # a spike before the window is settling and not read
+    ref, fb = sine_edges(30e-12, 0.0, peak_at=SINE_AT + 1e-6, peak=400e-12)
+    assert bench.sine_figures(ref, fb, SINE_AT, SINE_F)["sine_error_peak_ps"] < 40
+
+
+def test_sine_figures_refuse_a_run_out_of_lock_short_or_garbled():
+    ref, fb = sine_edges(30e-12, 0.0)
+    before = (ref > SINE_AT - 0.2e-6) & (ref < SINE_AT)
+    late = fb.copy()
+    late[before] += 150e-12
+    with pytest.raises(bench.SupplyError):
+        bench.sine_figures(ref, late, SINE_AT, SINE_F)
+    short = ref < SINE_AT + 12e-6
+    with pytest.raises(bench.SupplyError):
+        bench.sine_figures(ref[short], fb[short], SINE_AT, SINE_F)
+    with pytest.raises(MeasureError):
+        bench.sine_figures(ref, np.delete(fb, 1500), SINE_AT, SINE_F)
+    for frequency in (0.0, float("nan")):
+        with pytest.raises(bench.SupplyError):
+            bench.sine_figures(ref, fb, SINE_AT, frequency)
+
+
+def test_sine_component_needs_a_whole_period_of_finite_errors():
+    times = np.arange(100) * 20e-9
+    with pytest.raises(bench.SupplyError):
+        bench.sine_component(times, np.zeros(100), 0.3e6, 0.0)
+    errors = np.zeros(100)
+    errors[5] = np.nan
+    with pytest.raises(bench.SupplyError):
+        bench.sine_component(times, errors, 2e6, 0.0)
+
+
+# -----------------------------------------------------------------------------
 # Model's supply input
 # -----------------------------------------------------------------------------
 @pytest.fixture(scope="module")
@@ -251,14 +444,15 @@ def folder(tmp_path_factory):
     return path
 
 
-def ring_alone(folder, name, supply, **pushing):
-    """The model's ring at range 2, band 6, code 147 with a supply deviation; its prescaler's rising edges."""
+def ring_alone(folder, name, supply, shift="0", **pushing):
+    """The model's ring at range 2, band 6, code 147 with a supply deviation and a fractional shift; its
+    prescaler's rising edges."""
     from test_model import PARAMS, bus, copies
     values = loop.checked(dict(PARAMS, **pushing))
     lines = ["* ring alone on a supply", *loop.constant_lines(),
              *copies(bus("code", 147, 8) + bus("band", 6, 4) + bus("range", 2, 2)
                      + [("park_d", 0), ("fb_rst_d", 0), ("mod_d", 0)]),
-             *loop.ring_lines(values, 0.0, 0.0, None, supply),
+             *loop.ring_lines(values, 0.0, 0.0, None, supply, shift),
              "vvref vref 0 0.9", "vcontrol vctrl vref 0"]
     data = loop.simulate(folder, name, lines, 600e-9, ["pre"])
     return loop.clock_edges(data, "pre"), loop.ring_frequency(values, 2, 6, 147)
@@ -280,6 +474,15 @@ def test_ring_pushing_slow_part_lags(folder):
         expected = 0.01 + 0.01 * (1 - np.exp(-(at - 100.5e-9) / 100e-9))
         assert np.mean(shifts[near]) == pytest.approx(expected, rel=0.02)
     assert np.all(np.abs(shifts[(middles > 20e-9) & (middles < 95e-9)]) < 1e-4)
+
+
+def test_ring_follows_its_shift_input(folder):
+    # -0.4% from 100 ns, +0.25% from 300 ns, each within 1 ns, with a supply deviation the pushing does not see
+    rises, law = ring_alone(folder, "shift", "0.02", shift="pwl(0 0 100n 0 101n -0.004 300n -0.004 301n 0.0025)")
+    middles, shifts = (rises[1:] + rises[:-1]) / 2, loop.PRESCALE / np.diff(rises) / law - 1
+    assert np.all(np.abs(shifts[(middles > 20e-9) & (middles < 95e-9)]) < 1e-4)
+    assert np.mean(shifts[(middles > 110e-9) & (middles < 290e-9)]) == pytest.approx(-0.004, rel=0.01)
+    assert np.mean(shifts[middles > 310e-9]) == pytest.approx(0.0025, rel=0.01)
 
 
 def test_pump_current_follows_the_supply():
