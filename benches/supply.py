@@ -617,75 +617,33 @@ def transistor_figures(folder, header, netlist, vdd, step, params):
     }
 
 
-def main():
-    sys.stdout.reconfigure(line_buffering=True)
-    folder, header, netlist, vdd = ngspice.environment()
-    corner = corner_name(header, folder)
-    step = step_for(corner, vdd)
-    print(f"# corner {corner}, supply {vdd:g} V, step {step * 1e3:+g} mV")
+def model_figures(folder, params, found, step):
+    """The loop model through the supply pulse and, in its own run, the sine; prints their figures.
 
-    # -------------------------------------------------------------------------
-    # Fit at this corner
-    # -------------------------------------------------------------------------
-    started = time.time()
-    params = fitting.fit(folder / "fit", header, netlist, vdd, FIT_N)
-    show("fit_minutes", (time.time() - started) / 60)
-    # the model's parameters and the lock point
-    for key in (*loop.KEYS, "ring_range_selected", "lock_band", "lock_code", "dac_lsb_frac", "kv_lock_per_v"):
-        show(f"fit_{key}", params[key])
-
-    # -------------------------------------------------------------------------
-    # Ring, bias, DAC and pump on transistors
-    # -------------------------------------------------------------------------
-    started = time.time()
-    found = transistor_figures(folder / "transistors", header, netlist, vdd, step, params)
-    ring_range, band, code = found["point"]
-    print(f"# lock point: range {ring_range} band {band} code {code}")
-    show("rail_step_mv", found["rail_step"] * 1e3, "at the blocks' rail, through the source's impedance")
-    show("static_shift_pct", found["static"] * 100, "ring frequency, static points")
-    show("static_halves_pct", found["halves"] * 100, "change of the static shift between its window's halves")
-    show("pushing_signed", found["pushing"], "%/%")
-    show("pushing_magnitude", abs(found["pushing"]), "%/%")
-    show("vref_step_mv", found["vref_step"] * 1e3)
-    show("fast_shift_pct", found["fast"] * 100, "follows the supply within the edge")
-    show("slow_shift_pct", (found["static"] - found["fast"]) * 100, "the rest to the static shift")
-    show("slow_tau_resolved", float(found["tau"] is not None))
-    if found["tau"] is not None:
-        show("slow_tau_ns", found["tau"] * 1e9)
-    show("step_fit_rms_pct", found["rms"] * 100, "residual of the fast and slow fit, per cycle")
-    show("icp_up_step_ua", found["icp_up"] * 1e6)
-    show("icp_dn_step_ua", found["icp_dn"] * 1e6)
-    show("icp_shift_pct", found["icp"] * 100, "pump current, static points")
-    print(f"transistor_minutes = {(time.time() - started) / 60:.2f}")
-    with open(folder / "step_response.csv", "w") as out:
-        out.write("time_ns,shift_pct\n")
-        for at, shift in zip(found["times"], found["shifts"]):
-            out.write(f"{at * 1e9:.4f},{shift * 100:.5f}\n")
-
-    # -------------------------------------------------------------------------
-    # Loop model through the pulse
-    # -------------------------------------------------------------------------
-    started = time.time()
+    found holds the transistor figures: the transient's (times, shifts) against its base, the
+    rail's step, the static shift, the slow part's time constant or None, and the pump's shift.
+    """
     moved = found["rail_step"]
     # the ring follows the transient's own waveform, then joins the static value through the slow
     # part's time constant (within the edge where it is unresolved); shifts per volt of the rail
-    offsets, values = response_table(found["times"][found["times"] > BEFORE_FROM],
-                                     found["shifts"][found["times"] > BEFORE_FROM], STEP_AT, SUPPLY_EDGE,
-                                     found["static"], found["tau"])
+    used = found["times"] > BEFORE_FROM
+    offsets, values = response_table(found["times"][used], found["shifts"][used], STEP_AT, SUPPLY_EDGE,
+                                      found["static"], found["tau"])
     table = (offsets, values / moved)
-    recorded = offsets <= found["times"][-1] - STEP_AT
-    show("transient_points", int(np.count_nonzero(recorded)), "of the table over the record, 5 ns bins")
-    show("transient_span_ns", offsets[recorded][-1] * 1e9)
-    show("transient_low_pct", float(np.min(values[recorded])) * 100, "least bin of the record")
-    show("transient_high_pct", float(np.max(values[recorded])) * 100, "largest bin of the record")
-    show("transient_end_pct", float(values[recorded][-1]) * 100, "last bin, from which it joins the static value")
+    bins = values[1:-TAIL_POINTS - 1]
+    after = offsets[1:-TAIL_POINTS - 1] > SUPPLY_EDGE
+    show("transient_bins", bins.size, "5 ns bins of the record")
+    show("transient_span_ns", offsets[bins.size] * 1e9, "middle of the last bin after the step")
+    show("transient_low_pct", float(np.min(bins[after])) * 100, "least bin after the edge")
+    show("transient_high_pct", float(np.max(bins[after])) * 100, "largest bin after the edge")
+    show("transient_end_pct", float(bins[-1]) * 100, "last bin, from which it joins the static value")
+    show("join_tau_ns", (found["tau"] if found["tau"] is not None else SUPPLY_EDGE) * 1e9)
     with open(folder / "supply_response.csv", "w") as out:
         out.write("time_ns,shift_pct\n")
         for at, shift in zip(offsets, values):
             out.write(f"{at * 1e9:.4f},{shift * 100:.5f}\n")
     supplied = dict(params, push_fast_per_v=0.0, push_slow_per_v=0.0, icp_push_per_v=found["icp"] / moved)
-    for key in loop.SUPPLY_KEYS:
-        show(f"model_{key}", supplied[key])
+    show("model_icp_push_per_v", supplied["icp_push_per_v"])
     crossing, margin = loop.bandwidth(loop.checked(supplied))
     show("sine_frequency_mhz", crossing / 1e6, "proportional crossing of the fitted loop")
     show("sine_margin_deg", margin)
@@ -735,6 +693,58 @@ def main():
     show("sine_error_rms_ps", sine["sine_error_rms_ps"], "the whole error in the window")
     show("sine_error_peak_ps", sine["sine_error_peak_ps"], "largest |FB - REF| in the window")
     show("sine_jitter_ps", sine["sine_jitter_ps"], "rms of the error's component at the sine's frequency")
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    folder, header, netlist, vdd = ngspice.environment()
+    corner = corner_name(header, folder)
+    step = step_for(corner, vdd)
+    print(f"# corner {corner}, supply {vdd:g} V, step {step * 1e3:+g} mV")
+
+    # -------------------------------------------------------------------------
+    # Fit at this corner
+    # -------------------------------------------------------------------------
+    started = time.time()
+    params = fitting.fit(folder / "fit", header, netlist, vdd, FIT_N)
+    show("fit_minutes", (time.time() - started) / 60)
+    # the model's parameters and the lock point
+    for key in (*loop.KEYS, "ring_range_selected", "lock_band", "lock_code", "dac_lsb_frac", "kv_lock_per_v"):
+        show(f"fit_{key}", params[key])
+
+    # -------------------------------------------------------------------------
+    # Ring, bias, DAC and pump on transistors
+    # -------------------------------------------------------------------------
+    started = time.time()
+    found = transistor_figures(folder / "transistors", header, netlist, vdd, step, params)
+    ring_range, band, code = found["point"]
+    print(f"# lock point: range {ring_range} band {band} code {code}")
+    show("rail_step_mv", found["rail_step"] * 1e3, "at the blocks' rail, through the source's impedance")
+    show("static_shift_pct", found["static"] * 100, "ring frequency, static points")
+    show("static_halves_pct", found["halves"] * 100, "change of the static shift between its window's halves")
+    show("pushing_signed", found["pushing"], "%/%")
+    show("pushing_magnitude", abs(found["pushing"]), "%/%")
+    show("vref_step_mv", found["vref_step"] * 1e3)
+    show("fast_shift_pct", found["fast"] * 100, "follows the supply within the edge")
+    show("slow_shift_pct", (found["static"] - found["fast"]) * 100, "the rest to the static shift")
+    show("slow_tau_resolved", float(found["tau"] is not None))
+    if found["tau"] is not None:
+        show("slow_tau_ns", found["tau"] * 1e9)
+    show("step_fit_rms_pct", found["rms"] * 100, "residual of the fast and slow fit, per cycle")
+    show("icp_up_step_ua", found["icp_up"] * 1e6)
+    show("icp_dn_step_ua", found["icp_dn"] * 1e6)
+    show("icp_shift_pct", found["icp"] * 100, "pump current, static points")
+    print(f"transistor_minutes = {(time.time() - started) / 60:.2f}")
+    with open(folder / "step_response.csv", "w") as out:
+        out.write("time_ns,shift_pct\n")
+        for at, shift in zip(found["times"], found["shifts"]):
+            out.write(f"{at * 1e9:.4f},{shift * 100:.5f}\n")
+
+    # -------------------------------------------------------------------------
+    # Loop model through the pulse and the sine
+    # -------------------------------------------------------------------------
+    started = time.time()
+    model_figures(folder, params, found, step)
     print(f"model_minutes = {(time.time() - started) / 60:.2f}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
