@@ -15,7 +15,7 @@ gives its current's supply sensitivity.
 
 The model's ring follows the transient's own fractional frequency, averaged in
 5 ns bins, over the 400 ns it covers, and then joins the static value through
-the slow part's time constant (within the edge where the transient cannot
+the slow part's time constant (the edge's length where the transient cannot
 resolve it). Any supply waveform enters as ramps of the step's edge, each
 taking the transient's waveform scaled to its rise.
 
@@ -292,7 +292,7 @@ def response_table(times, shifts, at, edge, static, tau, width=TABLE_BIN, floor=
     Over the transient's record the ring cycles are averaged in bins of `width` from `at`, each
     a point at its bin's middle, after a point of 0 at the ramp's start. After the record the
     shift joins the static value as static + (last - static) exp(-t / tau), sampled over
-    TAIL_SPAN time constants, and holds it; tau None takes it within the edge. The cycles before
+    TAIL_SPAN time constants, and holds it; tau None takes the edge as the time constant. The cycles before
     the ramp must stay within `floor` of 0 (the run and its base are alike there), and every bin
     must hold a cycle.
     """
@@ -625,7 +625,7 @@ def model_figures(folder, params, found, step):
     """
     moved = found["rail_step"]
     # the ring follows the transient's own waveform, then joins the static value through the slow
-    # part's time constant (within the edge where it is unresolved); shifts per volt of the rail
+    # part's time constant (the edge's where it is unresolved); shifts per volt of the rail
     used = found["times"] > BEFORE_FROM
     offsets, values = response_table(found["times"][used], found["shifts"][used], STEP_AT, SUPPLY_EDGE,
                                       found["static"], found["tau"])
