@@ -10,9 +10,14 @@ lock point and vctrl on the pump's own Rp and Cr. Two static points, each
 from its own operating point and read 30 to 230 ns after the ring's start,
 give the pushing; a transient through the 20 mV step, read cycle by cycle
 against the run held at the corner's supply, gives the fast part and, where
-400 ns can show it, the slow part's time constant. A slow part the transient
-cannot resolve enters the model at once with the fast part. A static point of
-the pump gives its current's supply sensitivity.
+400 ns can show it, the slow part's time constant. A static point of the pump
+gives its current's supply sensitivity.
+
+The model's ring follows the transient's own fractional frequency, averaged in
+5 ns bins, over the 400 ns it covers, and then joins the static value through
+the slow part's time constant (the edge's length where the transient cannot
+resolve it). Any supply waveform enters as ramps of the step's edge, each
+taking the transient's waveform scaled to its rise.
 
 The loop model with that supply response locks from reset to TRACK and takes
 the 20 mV pulse. step_error_ps is the largest |FB - REF| over every REF rising
@@ -21,11 +26,19 @@ the divider's FB rising edge within half a period of it, nothing taken off.
 lock_losses counts the lock flag's falls from the first edge until the error
 has settled after the second: within the lock window (100 ps) for 16 cycles
 and up to the next edge or the run's end.
+
+In a run of its own, the model takes a 10 mV supply sine at the proportional
+crossing from the same time after lock. sine_jitter_ps is the rms of the edge
+error's component at the sine's frequency, fitted by least squares over 20 sine
+periods after 5: the bang-bang integral path dithers with or without the sine,
+so the difference of two runs' rms would mix that dither in; the fit needs no
+second run. sine_error_peak_ps is the largest |FB - REF| in the same window.
 """
 
 import math
 import os
 import resource
+import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -60,6 +73,11 @@ STEP_AT      = 60e-9
 BEFORE_FROM  = 20e-9
 AFTER_SPAN   = 400e-9      # read after the step's edge
 FAST_SPAN    = 20e-9       # after the edge, where the fast part is read alone
+# the transient's own waveform in the model: ring cycles averaged into bins of half the
+# supply edge, and the slow part's approach to the static value sampled over 8 time constants
+TABLE_BIN    = 5e-9
+TAIL_POINTS  = 40
+TAIL_SPAN    = 8
 # A held run's shift against the base wanders by up to 0.1% in 10 ns bins at tt
 # (vref moves by 1 mV over some 40 ns in both runs, and apart once they differ);
 # its halves may differ by a fifth of the shift, or by DRIFT_FLOOR.
@@ -72,6 +90,10 @@ PULSE_AT     = loop.RESET_END + loop.COLD_LIMIT + 2e-6
 # not settled by the next edge or the run's end fails the bench
 PULSE_SPACING = 50e-6
 SETTLE_SPAN  = 50e-6
+# a sine on the supply at the proportional crossing, from the pulse's time in its own run
+SINE_V       = 0.01
+SINE_SETTLE  = 5           # sine periods before the read
+SINE_READ    = 20          # sine periods read
 
 
 class SupplyError(RuntimeError):
@@ -262,6 +284,91 @@ def step_response(times, shifts, at, edge, static):
 
 
 # -----------------------------------------------------------------------------
+# The transient's waveform as the model's supply response
+# -----------------------------------------------------------------------------
+def response_table(times, shifts, at, edge, static, tau, width=TABLE_BIN, floor=DRIFT_FLOOR):
+    """The fractional frequency response to the supply ramp at `at`: (times from `at`, shifts).
+
+    Over the transient's record the ring cycles are averaged in bins of `width` from `at`, each
+    a point at its bin's middle, after a point of 0 at the ramp's start. After the record the
+    shift joins the static value as static + (last - static) exp(-t / tau), sampled over
+    TAIL_SPAN time constants, and holds it; tau None takes the edge as the time constant. The cycles before
+    the ramp must stay within `floor` of 0 (the run and its base are alike there), and every bin
+    must hold a cycle.
+    """
+    times = np.asarray(times, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    if (times.size != shifts.size or times.size < 8 or not np.all(np.isfinite(times))
+            or not np.all(np.isfinite(shifts)) or np.any(np.diff(times) <= 0)):
+        raise SupplyError("a transient's waveform needs 8 or more finite shifts at increasing times")
+    if not (math.isfinite(static) and math.isfinite(edge) and edge > 0 and math.isfinite(width) and width > 0):
+        raise SupplyError("a transient's waveform needs a finite static value and a positive edge and bin")
+    if tau is not None and not (math.isfinite(tau) and tau > 0):
+        raise SupplyError(f"the slow part's time constant {tau!r} is not a positive time")
+    before = shifts[times < at]
+    if before.size < 4 or np.max(np.abs(before)) > floor:
+        raise SupplyError(f"the run does not stay within {floor:.1e} of its base before the step")
+    count = int(math.floor((times[-1] - at) / width))
+    if count * width < 2 * edge:
+        raise SupplyError(f"the transient's record ends {(times[-1] - at) * 1e9:.1f} ns after the step; "
+                          f"it does not show the edge")
+    bins = np.floor((times - at) / width).astype(int)
+    inside = (bins >= 0) & (bins < count)
+    held = np.bincount(bins[inside], minlength=count)
+    if np.any(held == 0):
+        raise SupplyError(f"no ring cycle {np.argmax(held == 0) * width * 1e9:.1f} ns after the step; the record has a gap")
+    means = np.bincount(bins[inside], weights=shifts[inside], minlength=count) / held
+    offsets = [0.0, *((np.arange(count) + 0.5) * width)]
+    values = [0.0, *means]
+    lag = tau if tau is not None else edge
+    tail = np.linspace(0, TAIL_SPAN, TAIL_POINTS + 1)[1:]
+    offsets += list(offsets[-1] + lag * tail)
+    values += list(static + (means[-1] - static) * np.exp(-tail))
+    offsets.append(offsets[-1] + lag)
+    values.append(static)
+    return np.array(offsets), np.array(values)
+
+
+def ramp_sum(table, knots, rises, at):
+    """Fractional shift at the times `at` of a supply of ramps: sum of rise * table(t - knot).
+
+    Each ramp starts at its knot and moves the supply by its rise over the table's edge; the
+    table holds the response to a unit rise, 0 before its first time and its last value after it.
+    """
+    offsets, values = (np.asarray(part, dtype=float) for part in table)
+    at = np.asarray(at, dtype=float)
+    total = np.zeros(at.size)
+    for knot, rise in zip(knots, rises):
+        total += rise * np.interp(at - knot, offsets, values, left=0.0, right=values[-1])
+    return total
+
+
+def pwl(times, values):
+    """An ngspice pwl() value of points at increasing times."""
+    return "pwl(" + " ".join(f"{time:.12g} {value:.9g}" for time, value in zip(times, values)) + ")"
+
+
+def pulse_shift(table, step, first, second, stop):
+    """The ring's shift through the supply pulse of `step`, its ramps from `first` and `second`, as points."""
+    offsets = np.asarray(table[0], dtype=float)
+    at = np.unique(np.concatenate([[0.0, stop], first + offsets, second + offsets]))
+    at = at[at <= stop]
+    return at, ramp_sum(table, [first, second], [step, -step], at)
+
+
+def sine_shift(table, amplitude, frequency, start, stop, edge=SUPPLY_EDGE):
+    """The ring's shift through a supply sine from `start`, as points every `edge`.
+
+    The sine is taken as ramps of one edge each between its values every `edge`, for which the
+    table's ramp response holds as it is.
+    """
+    knots = start + edge * np.arange(int(math.ceil((stop - start) / edge)) + 1)
+    supply = amplitude * np.sin(2 * math.pi * frequency * (knots - start))
+    at = np.concatenate([[0.0], knots, [knots[-1] + edge]])
+    return at, ramp_sum(table, knots, np.diff(supply, append=supply[-1]), at)
+
+
+# -----------------------------------------------------------------------------
 # Transistor runs
 # -----------------------------------------------------------------------------
 def run_deck(folder, name, text, minutes=20):
@@ -285,8 +392,8 @@ def ring_run(folder, header, netlist, vdd, name, supply, point, stop, guess_hz):
     return periods(data["time"], data["v(p0)"], threshold), data
 
 
-def pump_point(folder, header, netlist, supply):
-    """The pump's UP and DN currents at a held supply, through the fit's detector deck."""
+def pump_point(folder, header, netlist, supply, ring_range):
+    """The pump's UP and DN currents at a held supply and range, through the fit's detector deck."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = Path(header).read_text().split("\n")
@@ -297,7 +404,7 @@ def pump_point(folder, header, netlist, supply):
     moved = folder / "header.spice"
     moved.write_text("\n".join(lines))
     try:
-        values = fitting.measure_pump_and_detector(folder, moved, netlist, supply, {"pump"})
+        values = fitting.measure_pump_and_detector(folder, moved, netlist, supply, {"pump"}, ring_range)
     except (fitting.FitError, measure.MeasureError) as error:
         raise SupplyError(f"pump at {supply:g} V: {error}") from None
     return values["icp_up_a"], values["icp_dn_a"]
@@ -381,18 +488,89 @@ def pulse_figures(ref_edges, fb_edges, lock_wave, first, second, stop):
     }
 
 
-def pulse_run(folder, params, step, spacing=PULSE_SPACING):
-    """Cold lock from reset at N = 20 with the supply response, then the pulse in TRACK; the run's data."""
+def pulse_run(folder, params, step, table, spacing=PULSE_SPACING):
+    """Cold lock from reset at N = 20, then the pulse in TRACK, the ring following `table`; the run's data."""
     values = loop.checked(params)
-    folder = Path(folder)
-    loop.build_ring(folder)
-    loop.build_logic(folder, "logic_driver")
     first, second = PULSE_AT, PULSE_AT + spacing
     stop = second + SETTLE_SPAN
     rises = loop.reference_edges(stop)
     data = loop.run_model(folder, "pulse", values, FIT_N, "logic_driver", loop.n_settings(FIT_N), rises, stop,
-                          supply=pulse_source(step, first, second), saves=("v(vctrl)", "v(supply)"))
+                          supply=pulse_source(step, first, second), saves=("v(vctrl)", "v(supply)", "v(shift)"),
+                          shift=pwl(*pulse_shift(table, step, first, second, stop)))
     return data, first, second, stop
+
+
+# -----------------------------------------------------------------------------
+# Loop model through a supply sine
+# -----------------------------------------------------------------------------
+def sine_source(amplitude, frequency, start):
+    """The model's supply deviation: 0, then a sine of `amplitude` from `start`, rising from 0."""
+    return f"sin(0 {amplitude:.6g} {frequency:.9g} {start:.9g})"
+
+
+def sine_component(times, errors, frequency, start):
+    """Amplitude and phase of the errors' component at `frequency`, and the residual's rms.
+
+    Least squares of an offset, sin and cos of 2 pi f (t - start) at the REF edge times; the
+    phase is the component's lead, degrees, on a supply sine sin(2 pi f (t - start)).
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.size != errors.size or times.size < 8 or not np.all(np.isfinite(errors)):
+        raise SupplyError("a sine fit needs 8 or more finite errors, one for each REF edge")
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise SupplyError(f"a sine fit needs a positive frequency, not {frequency!r}")
+    angle = 2 * math.pi * frequency * (times - start)
+    if angle[-1] - angle[0] < 2 * math.pi:
+        raise SupplyError("a sine fit needs a whole period of the sine or more")
+    basis = np.column_stack([np.ones_like(angle), np.sin(angle), np.cos(angle)])
+    found, _, _, _ = np.linalg.lstsq(basis, errors, rcond=None)
+    residual = errors - basis @ found
+    return (float(math.hypot(found[1], found[2])), float(math.degrees(math.atan2(found[2], found[1]))),
+            float(np.sqrt(np.mean(residual ** 2))))
+
+
+def sine_figures(ref_edges, fb_edges, start, frequency, settle=SINE_SETTLE, read=SINE_READ):
+    """Edge error figures of a supply sine from `start`, read over `read` sine periods after `settle`.
+
+    The loop must be in lock within the lock window for the LOCK_CYCLES REF edges before the sine,
+    and the run must hold REF edges to the window's end. sine_jitter_ps is the rms of the error's
+    component at the sine's frequency, its amplitude over root 2; sine_error_peak_ps is the largest
+    |FB - REF| in the window, nothing taken off.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise SupplyError(f"a supply sine needs a positive frequency, not {frequency!r}")
+    low, high = start + settle / frequency, start + (settle + read) / frequency
+    before = ref_edges[(ref_edges > start - (loop.LOCK_CYCLES + 0.5) * loop.PERIOD) & (ref_edges < start)]
+    if before.size < loop.LOCK_CYCLES or np.max(np.abs(measure.edge_errors(before, fb_edges))) > loop.LOCK_WINDOW:
+        raise SupplyError("the loop was not in lock, within the lock window, before the supply sine")
+    used = ref_edges[(ref_edges >= low) & (ref_edges < high)]
+    if ref_edges.size == 0 or ref_edges[-1] < high - loop.PERIOD or used.size < 0.9 * (high - low) / loop.PERIOD:
+        raise SupplyError(f"the run's REF edges do not cover the sine's read window up to {high * 1e6:.3f} us")
+    errors = measure.edge_errors(used, fb_edges)
+    amplitude, phase, residual = sine_component(used, errors, frequency, start)
+    return {
+        "sine_jitter_ps": amplitude / math.sqrt(2) * 1e12,
+        "sine_amplitude_ps": amplitude * 1e12,
+        "sine_phase_deg": phase,
+        "sine_residual_rms_ps": residual * 1e12,
+        "sine_error_rms_ps": float(np.sqrt(np.mean(errors ** 2))) * 1e12,
+        "sine_error_peak_ps": float(np.max(np.abs(errors))) * 1e12,
+    }
+
+
+def sine_run(folder, params, frequency, table, amplitude=SINE_V):
+    """Cold lock from reset at N = 20, then the supply sine from the pulse's time, the ring following
+    `table`; the run's data and the sine's start."""
+    values = loop.checked(params)
+    start = PULSE_AT
+    stop = start + (SINE_SETTLE + SINE_READ) / frequency + 2 * loop.PERIOD
+    rises = loop.reference_edges(stop)
+    data = loop.run_model(folder, "sine", values, FIT_N, "logic_driver", loop.n_settings(FIT_N), rises, stop,
+                          supply=sine_source(amplitude, frequency, start), saves=("v(vctrl)", "v(supply)", "v(shift)"),
+                          shift=pwl(*sine_shift(table, amplitude, frequency, start, stop)))
+    return data, start
 
 
 # -----------------------------------------------------------------------------
@@ -416,7 +594,7 @@ def transistor_figures(folder, header, netlist, vdd, step, params):
         (ring_run, folder, header, netlist, vdd, "supply_held", f"dc {vdd + step:.6g}", point, STATIC_STOP, guess))
     (stepped, stepped_data), (icp_up, icp_dn) = in_parallel(
         (ring_run, folder, header, netlist, vdd, "supply_step", supply_pwl(vdd, step, STEP_AT, stop), point, stop, guess),
-        (pump_point, Path(folder) / "pump", header, netlist, vdd + step))
+        (pump_point, Path(folder) / "pump", header, netlist, vdd + step, point[0]))
 
     # static points: frequency and rail over the same window of the base and held runs
     static, halves = static_shift(held, base, STATIC_FROM, STATIC_STOP)
@@ -437,6 +615,84 @@ def transistor_figures(folder, header, netlist, vdd, step, params):
         "pushing": pushing, "vref_step": vrefs[1] - vrefs[0], "fast": fast, "tau": tau, "rms": rms,
         "icp": icp, "icp_up": icp_up, "icp_dn": icp_dn, "times": times, "shifts": shifts,
     }
+
+
+def model_figures(folder, params, found, step):
+    """The loop model through the supply pulse and, in its own run, the sine; prints their figures.
+
+    found holds the transistor figures: the transient's (times, shifts) against its base, the
+    rail's step, the static shift, the slow part's time constant or None, and the pump's shift.
+    """
+    moved = found["rail_step"]
+    # the ring follows the transient's own waveform, then joins the static value through the slow
+    # part's time constant (the edge's where it is unresolved); shifts per volt of the rail
+    used = found["times"] > BEFORE_FROM
+    offsets, values = response_table(found["times"][used], found["shifts"][used], STEP_AT, SUPPLY_EDGE,
+                                      found["static"], found["tau"])
+    table = (offsets, values / moved)
+    bins = values[1:-TAIL_POINTS - 1]
+    after = offsets[1:-TAIL_POINTS - 1] > SUPPLY_EDGE
+    show("transient_bins", bins.size, "5 ns bins of the record")
+    show("transient_span_ns", offsets[bins.size] * 1e9, "middle of the last bin after the step")
+    show("transient_low_pct", float(np.min(bins[after])) * 100, "least bin after the edge")
+    show("transient_high_pct", float(np.max(bins[after])) * 100, "largest bin after the edge")
+    show("transient_end_pct", float(bins[-1]) * 100, "last bin, from which it joins the static value")
+    show("join_tau_ns", (found["tau"] if found["tau"] is not None else SUPPLY_EDGE) * 1e9)
+    with open(folder / "supply_response.csv", "w") as out:
+        out.write("time_ns,shift_pct\n")
+        for at, shift in zip(offsets, values):
+            out.write(f"{at * 1e9:.4f},{shift * 100:.5f}\n")
+    supplied = dict(params, push_fast_per_v=0.0, push_slow_per_v=0.0, icp_push_per_v=found["icp"] / moved)
+    show("model_icp_push_per_v", supplied["icp_push_per_v"])
+    crossing, margin = loop.bandwidth(loop.checked(supplied))
+    show("sine_frequency_mhz", crossing / 1e6, "proportional crossing of the fitted loop")
+    show("sine_margin_deg", margin)
+    built = folder / "model"
+    loop.build_ring(built)
+    loop.build_logic(built, "logic_driver")
+    (built / "sine").mkdir(parents=True, exist_ok=True)
+    for name in ("ring.osdi", "logic_driver.so"):
+        shutil.copy(built / name, built / "sine" / name)
+    (data, first, second, stop), (sine_data, sine_start) = in_parallel(
+        (pulse_run, built, supplied, step, table), (sine_run, built / "sine", supplied, crossing, table))
+    for at, state, ring_range, band, code, flag in loop.sequence(data):
+        print(f"# {at * 1e6:8.3f} us {state:8s} range {ring_range} band {band:2d} code {code:3d} lock {flag}")
+    states = [row for row in loop.sequence(data) if row[0] <= first]
+    if not states or states[-1][1] != "TRACK":
+        raise SupplyError("the logic was not in TRACK at the pulse's first edge")
+    ref_edges, fb_edges = loop.clock_edges(data, "ref"), loop.clock_edges(data, "fb")
+    figures = pulse_figures(ref_edges, fb_edges, data["lock"], first, second, stop)
+    if figures["lock_at_pulse"] != 1:
+        raise SupplyError("the lock flag was low at the pulse's first edge")
+    if any(row[0] > first and row[1] != "TRACK" for row in loop.sequence(data)):
+        print("# the logic left TRACK during the pulse")
+    show("pulse_first_us", first * 1e6)
+    show("pulse_spacing_us", (second - first) * 1e6)
+    show("error_before_ps", figures["error_before_ps"], "largest |FB - REF| of the 16 cycles before the pulse")
+    show("step_error_signed_ps", figures["step_error_signed_ps"], "FB - REF")
+    show("step_error_at_us", figures["step_error_at_us"], "after the first edge")
+    show("settle_first_us", figures["settle_first_us"], "into +-100 ps for 16 cycles or more")
+    show("settle_second_us", figures["settle_second_us"])
+    show("step_error_ps", figures["step_error_ps"], "largest |FB - REF| of every REF edge through the pulse")
+    show("lock_losses", figures["lock_losses"])
+
+    # the sine's run
+    states = [row for row in loop.sequence(sine_data) if row[0] <= sine_start]
+    lock_time, lock_level = sine_data["lock"]
+    if not states or states[-1][1] != "TRACK" or lock_level[np.searchsorted(lock_time, sine_start, side="right") - 1] < 0.5:
+        raise SupplyError("the logic was not in TRACK with lock high at the supply sine's start")
+    if any(row[0] > sine_start and row[1] != "TRACK" for row in loop.sequence(sine_data)):
+        print("# the logic left TRACK during the sine")
+    sine = sine_figures(loop.clock_edges(sine_data, "ref"), loop.clock_edges(sine_data, "fb"), sine_start, crossing)
+    show("sine_start_us", sine_start * 1e6)
+    show("sine_amplitude_mv", SINE_V * 1e3)
+    show("sine_lock_falls", falls(*sine_data["lock"], sine_start, sine_data["time"][-1]))
+    show("sine_amplitude_ps", sine["sine_amplitude_ps"], "error's component at the sine's frequency, least squares")
+    show("sine_phase_deg", sine["sine_phase_deg"], "its lead on the supply sine")
+    show("sine_residual_rms_ps", sine["sine_residual_rms_ps"], "the rest of the error in the window")
+    show("sine_error_rms_ps", sine["sine_error_rms_ps"], "the whole error in the window")
+    show("sine_error_peak_ps", sine["sine_error_peak_ps"], "largest |FB - REF| in the window")
+    show("sine_jitter_ps", sine["sine_jitter_ps"], "rms of the error's component at the sine's frequency")
 
 
 def main():
@@ -485,38 +741,10 @@ def main():
             out.write(f"{at * 1e9:.4f},{shift * 100:.5f}\n")
 
     # -------------------------------------------------------------------------
-    # Loop model through the pulse
+    # Loop model through the pulse and the sine
     # -------------------------------------------------------------------------
     started = time.time()
-    moved = found["rail_step"]
-    # an unresolved slow part is taken at once with the fast part
-    tau = found["tau"] if found["tau"] is not None else SUPPLY_EDGE
-    supplied = dict(params, push_fast_per_v=found["fast"] / moved,
-                    push_slow_per_v=(found["static"] - found["fast"]) / moved, push_tau_s=tau,
-                    icp_push_per_v=found["icp"] / moved)
-    for key in loop.SUPPLY_KEYS:
-        show(f"model_{key}", supplied[key])
-    data, first, second, stop = pulse_run(folder / "model", supplied, step)
-    for at, state, ring_range, band, code, flag in loop.sequence(data):
-        print(f"# {at * 1e6:8.3f} us {state:8s} range {ring_range} band {band:2d} code {code:3d} lock {flag}")
-    states = [row for row in loop.sequence(data) if row[0] <= first]
-    if not states or states[-1][1] != "TRACK":
-        raise SupplyError("the logic was not in TRACK at the pulse's first edge")
-    ref_edges, fb_edges = loop.clock_edges(data, "ref"), loop.clock_edges(data, "fb")
-    figures = pulse_figures(ref_edges, fb_edges, data["lock"], first, second, stop)
-    if figures["lock_at_pulse"] != 1:
-        raise SupplyError("the lock flag was low at the pulse's first edge")
-    if any(row[0] > first and row[1] != "TRACK" for row in loop.sequence(data)):
-        print("# the logic left TRACK during the pulse")
-    show("pulse_first_us", first * 1e6)
-    show("pulse_spacing_us", (second - first) * 1e6)
-    show("error_before_ps", figures["error_before_ps"], "largest |FB - REF| of the 16 cycles before the pulse")
-    show("step_error_signed_ps", figures["step_error_signed_ps"], "FB - REF")
-    show("step_error_at_us", figures["step_error_at_us"], "after the first edge")
-    show("settle_first_us", figures["settle_first_us"], "into +-100 ps for 16 cycles or more")
-    show("settle_second_us", figures["settle_second_us"])
-    show("step_error_ps", figures["step_error_ps"], "largest |FB - REF| of every REF edge through the pulse")
-    show("lock_losses", figures["lock_losses"])
+    model_figures(folder, params, found, step)
     print(f"model_minutes = {(time.time() - started) / 60:.2f}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
