@@ -15,6 +15,12 @@
 `--whole` runs the whole transistor loop alone from its own tuning (the long
 runs at N = 16 and 24). `--parked` stops after the parked runs and
 `--lock-only` after the lock run.
+
+`--supply-step` runs the lock run for 33 cycles with the reference unstepped
+and the IP's supply stepped as the supply bench steps it (20 mV in a 10 ns
+edge through its impedance) at 70 ns, and the loop model from the same
+preset through the same step with the supply bench's fitted response; it
+writes both cycle by cycle to supply_step.csv.
 """
 
 import argparse
@@ -37,6 +43,7 @@ from pll import fit, measure, ngspice, rawfile  # noqa: E402
 # after the model package, which benches/model.py would otherwise shadow
 sys.path.insert(0, str(ROOT / "benches"))
 import ring as ring_bench  # noqa: E402
+import supply as supply_bench  # noqa: E402
 
 F_REF        = 50e6
 PERIOD       = 1 / F_REF
@@ -60,6 +67,13 @@ LOCK_TAIL    = 3e-9        # the lock run ends this long after its last referenc
 # and at most one ring cycle of realignment (1.25 ns at N = 16) later: 20.7 to
 # 21.5 ns after release at N = 20. The run ends this long after the period.
 PLACEMENT_TAIL = 2.5e-9
+# supply run: the reference unstepped, the IP's supply stepped as the supply bench steps it
+SUPPLY_AT     = 70e-9       # the second compared reference edge, so the third is the first it reaches
+SUPPLY_CYCLES = 33          # compared reference edges in the supply run
+SUPPLY_SETTLE = 4           # last cycles of each run whose mean is its settled value
+# model cycles from release to the step: the fit's law may put the preset some LSB
+# off lock, which the integral path walks out at 1/8 LSB a cycle
+MODEL_SETTLE  = 100
 KIT_CELLS    = ngspice.kit_file(ngspice.KIT_CELLS)
 TOP          = {"file": ROOT / "spice/pll_top.spice", "name": "pll_top", "supplies": []}
 
@@ -143,13 +157,21 @@ def reference_source(vdd, stop, shifts):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(header, netlist, vdd, preset, stop, shifts, parked, divide, form, top=TOP, saves=()):
+def deck(header, netlist, vdd, preset, stop, shifts, parked, divide, form, top=TOP, saves=(), supply=None):
+    """The loop on transistors; `supply`, a source's value, feeds the IP's own rail through its impedance.
+
+    On that rail are the top and the logic's cells (ties, buffers, flops); the
+    reference's buffer and the clock load stay on the bench's supply.
+    """
     code, band, ring_range = preset
     args = [f"+preset_code={code}", f"+preset_band={band}", f"+preset_range={ring_range}", f"+n={divide}",
             f"+step_select={STEP_SELECT}",
             f"+release_cycle={form.release}", f"+stay_parked={int(parked)}", f"+bypass={int(form.bypass)}"]
     step = 1 / (STEPS_CYCLE * divide * F_REF)
     supplies = [f"vdd_{block}" for block in top["supplies"]]
+    rail = "vdd" if supply is None else "vdd_ip"
+    if supply is not None and supplies:
+        raise ngspice.SimulationError("a stepped supply feeds the top's one vdd, and this top has block supplies")
     lines = [
         "* closed loop on transistors",
         f'.include "{header}"',
@@ -159,7 +181,10 @@ def deck(header, netlist, vdd, preset, stop, shifts, parked, divide, form, top=T
         "",
         "vsup vdd 0 {vdd}",
     ]
-    lines += [f"v{supply} {supply} 0 {{vdd}}" for supply in supplies]
+    lines += [f"v{block} {block} 0 {{vdd}}" for block in supplies]
+    if supply is not None:
+        lines += ["", "* the IP's supply through the source's impedance",
+                  f"vsupply supply 0 {supply}", f"rsupply supply {rail} {supply_bench.SUPPLY_OHM:g}"]
     lines += [
         "",
         "* reference through its source impedance and a clock buffer",
@@ -173,7 +198,7 @@ def deck(header, netlist, vdd, preset, stop, shifts, parked, divide, form, top=T
         f"vrst_source rst_source 0 pwl(0 0 {RESET_END:.6g} 0 {RESET_END + EDGE:.6g} {vdd:g})",
         f"rrst_source rst_source rst_pin {SOURCE_OHM}",
         "xrst_buffer rst_pin 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2",
-        "xearly_buffer early 0 0 vdd vdd early_buffered sky130_fd_sc_hd__buf_1",
+        f"xearly_buffer early 0 0 {rail} {rail} early_buffered sky130_fd_sc_hd__buf_1",
         "",
         "* logic",
         "alogic_in [ref rst_n early_buffered] [ref_digital rst_digital early_digital] to_digital",
@@ -189,22 +214,22 @@ def deck(header, netlist, vdd, preset, stop, shifts, parked, divide, form, top=T
     ]
     for name, level in zip(OUTPUTS, start_levels(preset, divide, form.bypass)):
         cell = "sky130_fd_sc_hd__inv_2" if level else "sky130_fd_sc_hd__buf_2"
-        lines.append(f"x{name}_buffer {name}_logic 0 0 vdd vdd {name} {cell}")
+        lines.append(f"x{name}_buffer {name}_logic 0 0 {rail} {rail} {name} {cell}")
         lines.append(f"cw_{name} {name} 0 5f")
     lines += [
-        "xtie 0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1",
+        f"xtie 0 0 {rail} {rail} tie_high tie_low sky130_fd_sc_hd__conb_1",
         "",
         "* analog core",
-        f"xpll {' '.join(supplies)} vdd 0 ref tie_high fb_rst park tie_high fast tie_high tie_low",
+        f"xpll {' '.join(supplies)} {rail} 0 ref tie_high fb_rst park tie_high fast tie_high tie_low",
         "+ code0 code1 code2 code3 code4 code5 code6 code7 band0 band1 band2 band3 range0 range1",
         f"+ pdiv0 pdiv1 pdiv2 sdiv0 sdiv1 sdiv2 early fb clk_out mon vctrl ref_gated {top['name']}",
         "",
         "* next stages",
         "xclk_load clk_out 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_16",
         "cw_clk_out clk_out 0 50f",
-        "xmon_load mon tie_low 0 0 vdd vdd mon_q sky130_fd_sc_hd__dfxtp_1",
+        f"xmon_load mon tie_low 0 0 {rail} {rail} mon_q sky130_fd_sc_hd__dfxtp_1",
         "cw_mon_q mon_q 0 2f",
-        "xgated_load ref_gated tie_low 0 0 vdd vdd gated_q sky130_fd_sc_hd__dfxtp_1",
+        f"xgated_load ref_gated tie_low 0 0 {rail} {rail} gated_q sky130_fd_sc_hd__dfxtp_1",
         "cw_gated_q gated_q 0 2f",
         "",
         "* reference gate and its twin open, as in lock; fb starts high, which",
@@ -266,12 +291,12 @@ def ring_counts(out_edges, fb_edges):
     return measure.cycle_counts(out_edges, np.asarray(fb_edges, dtype=float) - half)
 
 
-def lock_figures(raw, vdd):
+def lock_figures(raw, vdd, cycles=LOCK_CYCLES):
     """Edge errors, ring cycles per feedback period, and the spur of the lock run's last cycles."""
     data = rawfile.read_raw(raw)
     ref_edges, fb_edges = compared_edges(data, vdd, LOCK, LOCK_TAIL / 2)
-    if ref_edges.size != LOCK_CYCLES:
-        raise measure.MeasureError(f"lock run holds {ref_edges.size} compared reference edges, not {LOCK_CYCLES}")
+    if ref_edges.size != cycles:
+        raise measure.MeasureError(f"lock run holds {ref_edges.size} compared reference edges, not {cycles}")
     errors = measure.edge_errors(ref_edges, fb_edges)
     out_edges = measure.edges(data["time"], data["v(clk_out)"], vdd / 2)
     paired = fb_edges[np.searchsorted(fb_edges, ref_edges - PERIOD / 2)]
@@ -313,10 +338,11 @@ def tune(folder, header, netlist, vdd, target):
     return {"range": selected, "band": band, "code": code, "f_check": check, "lsb_pct": 100 * slope / target}
 
 
-def parked_run(folder, header, netlist, vdd, preset, name, divide, form, stop, parked=True, shifts=(), top=TOP):
+def parked_run(folder, header, netlist, vdd, preset, name, divide, form, stop, parked=True, shifts=(), top=TOP,
+               supply=None):
     """Whole loop to `stop`, the pump parked unless told; returns the output, feedback and reference edges."""
-    ngspice.run(folder, name, deck(header, netlist, vdd, preset, stop, list(shifts), parked, divide, form, top),
-                minutes=30)
+    ngspice.run(folder, name, deck(header, netlist, vdd, preset, stop, list(shifts), parked, divide, form, top,
+                                   supply=supply), minutes=30)
     data = rawfile.read_raw(folder / "loop.raw")
     return [measure.edges(data["time"], data[name], vdd / 2) for name in ("v(clk_out)", "v(fb)", "v(ref)")]
 
@@ -372,7 +398,7 @@ def start_whole(folder, header, netlist, vdd, divide, preset=None):
     return preset, feedback - WHOLE.first_compared
 
 
-def start_in_lock(folder, header, netlist, vdd, divide, preset, lsb_pct, top=TOP):
+def start_in_lock(folder, header, netlist, vdd, divide, preset, lsb_pct, top=TOP, supply=None):
     """A parked run for the frequency at `preset`, and a run to the first feedback edge at the corrected code.
 
     The first feedback edge after realignment depends on where the ring's phase
@@ -385,18 +411,19 @@ def start_in_lock(folder, header, netlist, vdd, divide, preset, lsb_pct, top=TOP
 
     Both runs take the same top as the run they prepare: where the release
     falls close to a ring edge, the mere order of the circuit's equations has
-    moved the first feedback edge by over half a ring cycle.
+    moved the first feedback edge by over half a ring cycle. So too the supply,
+    whose step must come after both runs' end.
     """
     started = time.time()
     if lsb_pct:
         out_edges, _, _ = parked_run(folder, header, netlist, vdd, preset, "frequency", divide, LOCK,
-                                     FIRST_EDGE + PERIOD, top=top)
+                                     FIRST_EDGE + PERIOD, top=top, supply=supply)
         parked = measure.frequency(out_edges[out_edges > FIRST_EDGE])
         print(f"parked_ghz = {parked / 1e9:.5f}")
         preset = corrected(preset, {"lsb_pct": lsb_pct}, parked, divide * F_REF)
     stop = LOCK.release_time + PERIOD + PLACEMENT_TAIL
     out_edges, fb_edges, ref_edges = parked_run(folder, header, netlist, vdd, preset, "placement", divide, LOCK, stop,
-                                                False, [(LOCK.release + 1, PERIOD / 2)], top)
+                                                False, [(LOCK.release + 1, PERIOD / 2)], top, supply)
     feedback = first_feedback(fb_edges, LOCK)
 
     # the reference buffer's delay, from the source's edges to the detector's input
@@ -427,14 +454,19 @@ def whole_run(folder, header, netlist, vdd, preset, placed, divide, form, stop, 
     return settled, spur
 
 
-def lock_run(folder, header, netlist, vdd, preset, placed, divide):
-    """Ten reference cycles on transistors from lock, the reference 1 ns late from the third."""
+def lock_run(folder, header, netlist, vdd, preset, placed, divide, cycles=LOCK_CYCLES, step=PHASE_ERROR, supply=None,
+             saves=()):
+    """Ten reference cycles on transistors from lock, the reference 1 ns late from the third.
+
+    The supply run takes `cycles`, a zero step and the IP's `supply`.
+    """
     started = time.time()
-    shifts = [(LOCK.release + 1, placed), (LOCK.release + 1 + STEP_CYCLE, PHASE_ERROR)]
-    stop = reference_edge(LOCK.release + LOCK_CYCLES, shifts) + LOCK_TAIL
-    ngspice.run(folder, "lock", deck(header, netlist, vdd, preset, stop, shifts, False, divide, LOCK), minutes=30)
+    shifts = [(LOCK.release + 1, placed), (LOCK.release + 1 + STEP_CYCLE, step)]
+    stop = reference_edge(LOCK.release + cycles, shifts) + LOCK_TAIL
+    ngspice.run(folder, "lock", deck(header, netlist, vdd, preset, stop, shifts, False, divide, LOCK, saves=saves,
+                                     supply=supply), minutes=30 * cycles / LOCK_CYCLES)
     print(f"lock_minutes = {(time.time() - started) / 60:.2f}")
-    errors, counts, spur = lock_figures(folder / "loop.raw", vdd)
+    errors, counts, spur = lock_figures(folder / "loop.raw", vdd, cycles)
     print("lock run edge errors, ps: " + " ".join(f"{value * 1e12:.0f}" for value in errors))
     print("lock run ring cycles per feedback period: " + " ".join(str(count) for count in counts))
     return errors, counts, spur
@@ -478,6 +510,151 @@ def step_agreement(folder, params, divide, response):
     return measure.step_error_pct(response, modelled[:response.size], PHASE_ERROR)
 
 
+# -----------------------------------------------------------------------------
+# Supply run: the IP's supply stepped, on transistors and on the model
+# -----------------------------------------------------------------------------
+CODE_BITS = [f"code{bit}" for bit in range(7, -1, -1)]
+
+
+def period_rows(time_axis, vctrl, bits, ref_edges, first, count):
+    """vctrl - vref's mean and the code over each period that ends at ref_edges[first:first + count].
+
+    The period before an edge sets the phase that the edge's error reads. bits
+    maps code7..code0 to (time, level) with 1 for high, as model.word reads them.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if first < 1 or count < 1 or first + count > ref_edges.size:
+        raise measure.MeasureError(f"no period before each of reference edges {first} to {first + count - 1}")
+    spans = ref_edges[first - 1:first + count]
+    means = np.array([measure.average(time_axis, vctrl, start, stop) for start, stop in zip(spans[:-1], spans[1:])])
+    codes = model.word(bits, CODE_BITS, 0.5 * (spans[:-1] + spans[1:]))
+    return means, codes
+
+
+def supply_reading(errors, vctrl, codes, reached=STEP_CYCLE, settle=SUPPLY_SETTLE):
+    """A supply run's figures from its rows, the step first reaching the row `reached`.
+
+    Moves are taken from the row before: the error's and vctrl's largest move
+    (signed, with its cycle, 1 for the first edge reached), their settled move
+    (the mean of the last `settle` rows), and the code's walk to the end and
+    its farthest code.
+    """
+    rows = [np.asarray(values, dtype=float) for values in (errors, vctrl, codes)]
+    if len({row.size for row in rows}) != 1 or any(row.ndim != 1 for row in rows):
+        raise measure.MeasureError("a supply run needs one error, vctrl and code for each edge")
+    if rows[0].size < reached + settle or not all(np.all(np.isfinite(row)) for row in rows):
+        raise measure.MeasureError(f"a supply run needs {reached + settle} finite rows or more")
+    figures = {}
+    for name, row in zip(("error", "vctrl", "code"), rows):
+        moves = row[reached:] - row[reached - 1]
+        cycle = measure.worst(range(moves.size), key=lambda index: abs(moves[index]))
+        figures[f"{name}_before"] = float(row[reached - 1])
+        figures[f"{name}_peak"] = float(moves[cycle])
+        figures[f"{name}_peak_cycle"] = cycle + 1
+        figures[f"{name}_settled"] = float(np.mean(moves[-settle:]))
+    figures["code_end"] = float(rows[2][-1] - rows[2][reached - 1])
+    return figures
+
+
+def transistor_rows(raw, vdd, cycles):
+    """The supply run's compared edges: edge errors, vctrl - vref, the code and the IP's rail, a row each."""
+    data = rawfile.read_raw(raw)
+    ref_edges, fb_edges = compared_edges(data, vdd, LOCK, LOCK_TAIL / 2)
+    every = measure.edges(data["time"], data["v(ref)"], vdd / 2)
+    first = int(np.searchsorted(every, ref_edges[0]))
+    if ref_edges.size != cycles or not np.array_equal(every[first:first + cycles], ref_edges):
+        raise measure.MeasureError(f"the supply run holds {ref_edges.size} compared reference edges, not {cycles}")
+    bits = {name: (data["time"], data[f"v({name})"] / vdd) for name in CODE_BITS}
+    vctrl, codes = period_rows(data["time"], data["v(vctrl)"] - data["v(xpll.vref)"], bits, every, first, cycles)
+    rail, _ = period_rows(data["time"], data["v(vdd_ip)"], bits, every, first, cycles)
+    return ref_edges, measure.edge_errors(ref_edges, fb_edges), vctrl, codes, rail
+
+
+def model_supply_run(folder, params, preset, divide, step):
+    """The loop model from `preset`, settled, through the supply step as the supply run takes it.
+
+    The step's edge starts on a reference edge MODEL_SETTLE cycles after
+    release, and SUPPLY_CYCLES edges are read from STEP_CYCLE - 1 before it.
+    Returns the reference edges, edge errors, vctrl - vref and the code, a row each.
+    """
+    values = model.checked(params)
+    model.build_ring(folder)
+    model.build_logic(folder, "core_driver")
+    at_edge = model.RELEASE + 1 + MODEL_SETTLE
+    first = at_edge - (STEP_CYCLE - 1)
+    stop = model.FIRST_EDGE + (first + SUPPLY_CYCLES) * PERIOD
+    at = model.FIRST_EDGE + at_edge * PERIOD
+    rises = model.reference_edges(stop)
+    settings = model.core_settings(preset, divide, STEP_SELECT)
+    data = model.run_model(folder, "supply", values, divide, "core_driver", settings, rises, stop,
+                           supply=supply_bench.supply_pwl(0.0, step, at, stop), saves=("v(vctrl)", "v(supply)"))
+    ref_edges, fb_edges = model.clock_edges(data, "ref"), model.clock_edges(data, "fb")
+    if ref_edges.size < first + SUPPLY_CYCLES or abs(ref_edges[at_edge] - at) > 1e-12:
+        raise model.ModelError(f"the model run holds {ref_edges.size} reference edges, not {first + SUPPLY_CYCLES}")
+    settled = measure.edge_errors(ref_edges[at_edge - model.LOCK_CYCLES:at_edge], fb_edges)
+    if np.max(np.abs(settled)) > model.LOCK_WINDOW:
+        raise model.ModelError("the model loop was not in lock when the supply stepped")
+    used = ref_edges[first:first + SUPPLY_CYCLES]
+    vctrl, codes = period_rows(data["time"], data["v(vctrl)"] - model.VREF, data, ref_edges, first, SUPPLY_CYCLES)
+    return used, measure.edge_errors(used, fb_edges), vctrl, codes
+
+
+def show_reading(name, reading):
+    print(f"{name}_error_before_ps = {reading['error_before'] * 1e12:.1f}")
+    print(f"{name}_error_peak_ps = {reading['error_peak'] * 1e12:.1f}")
+    print(f"{name}_error_peak_cycle = {reading['error_peak_cycle']}")
+    print(f"{name}_error_settled_ps = {reading['error_settled'] * 1e12:.1f}")
+    print(f"{name}_vctrl_before_mv = {reading['vctrl_before'] * 1e3:.2f}")
+    print(f"{name}_vctrl_peak_mv = {reading['vctrl_peak'] * 1e3:.2f}")
+    print(f"{name}_vctrl_peak_cycle = {reading['vctrl_peak_cycle']}")
+    print(f"{name}_vctrl_settled_mv = {reading['vctrl_settled'] * 1e3:.2f}")
+    print(f"{name}_code_before = {reading['code_before']:.0f}")
+    print(f"{name}_code_peak = {reading['code_peak']:+.0f}")
+    print(f"{name}_code_end = {reading['code_end']:+.0f}")
+
+
+def supply_step_run(folder, header, netlist, vdd, params, preset, placed, divide, step, supply):
+    """The supply run on transistors and on the model, each read and written cycle by cycle."""
+    started = time.time()
+    found = supply_bench.transistor_figures(folder / "supply", header, netlist, vdd, step, params)
+    supplied = supply_bench.supplied_params(params, found)
+    print(f"supply_fit_minutes = {(time.time() - started) / 60:.2f}")
+    print(f"rail_step_mv = {found['rail_step'] * 1e3:.3f}")
+    for key in model.SUPPLY_KEYS:
+        print(f"model_{key} = {supplied[key]:.6g}")
+
+    (errors, counts, _), modelled = supply_bench.in_parallel(
+        (lock_run, folder, header, netlist, vdd, preset, placed, divide, SUPPLY_CYCLES, 0.0, supply, ["v(vdd_ip)"]),
+        (model_supply_run, folder / "supply_model", supplied, preset, divide, step))
+    ref_edges, errors, vctrl, codes, rail = transistor_rows(folder / "loop.raw", vdd, SUPPLY_CYCLES)
+    _, model_errors, model_vctrl, model_codes = modelled
+    count_errors = measure.count_errors(counts, divide)
+    print("supply run ring cycles per feedback period: " + " ".join(str(count) for count in counts))
+    print(f"count_errors = {count_errors}")
+
+    transistor = supply_reading(errors, vctrl, codes)
+    modelled = supply_reading(model_errors, model_vctrl, model_codes)
+    show_reading("transistor", transistor)
+    show_reading("model", modelled)
+    moves = errors[STEP_CYCLE:] - errors[STEP_CYCLE - 1]
+    model_moves = model_errors[STEP_CYCLE:] - model_errors[STEP_CYCLE - 1]
+    difference = measure.worst(moves - model_moves)
+    print(f"model_difference_ps = {difference * 1e12:.1f}")
+    print(f"rail_move_mv = {(np.mean(rail[-SUPPLY_SETTLE:]) - rail[STEP_CYCLE - 1]) * 1e3:.2f}")
+
+    with open(folder / "supply_step.csv", "w") as out:
+        out.write("cycle,ref_ns,rail_v,error_ps,vctrl_mv,code,model_error_ps,model_vctrl_mv,model_code\n")
+        for row in range(SUPPLY_CYCLES):
+            out.write(f"{row - STEP_CYCLE + 1},{ref_edges[row] * 1e9:.4f},{rail[row]:.5f},{errors[row] * 1e12:.2f},"
+                      f"{vctrl[row] * 1e3:.3f},{codes[row]},{model_errors[row] * 1e12:.2f},"
+                      f"{model_vctrl[row] * 1e3:.3f},{model_codes[row]}\n")
+    print(f"supply_minutes = {(time.time() - started) / 60:.2f}")
+    if count_errors:
+        print("loop bench failed: the supply run miscounts", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     # LOOP_DIVIDE and LOOP_WHOLE serve the make targets, which run the bench through signoff
@@ -490,7 +667,11 @@ def main():
     parser.add_argument("--preset", nargs=3, type=int, metavar=("CODE", "BAND", "RANGE"))
     parser.add_argument("--parked", action="store_true", help="stop after the parked runs")
     parser.add_argument("--lock-only", action="store_true", help="stop after the lock run")
+    parser.add_argument("--supply-step", action="store_true",
+                        help="the lock run and the model through a step of the IP's supply in place of the phase step")
     options = parser.parse_args()
+    if options.supply_step and options.whole:
+        parser.error("--supply-step runs the two-run form's lock run, not --whole")
     folder, header, netlist, vdd = ngspice.environment()
     compile_logic(folder)
     preset = tuple(options.preset) if options.preset else None
@@ -508,9 +689,17 @@ def main():
     # fit, then the parked runs at the fit's preset
     params, fitted_preset = fitted(folder, header, netlist, vdd, options.divide)
     lsb_pct = None if preset else 100 * params["dac_lsb_frac"]
-    preset, placed = start_in_lock(folder, header, netlist, vdd, options.divide, preset or fitted_preset, lsb_pct)
+    step = supply = None
+    if options.supply_step:
+        step = supply_bench.step_for(supply_bench.corner_name(header, folder), vdd)
+        print(f"supply_step_mv = {step * 1e3:+g}")
+        supply = supply_bench.supply_pwl(vdd, step, SUPPLY_AT, reference_edge(LOCK.release + SUPPLY_CYCLES + 2, []))
+    preset, placed = start_in_lock(folder, header, netlist, vdd, options.divide, preset or fitted_preset, lsb_pct,
+                                   supply=supply)
     if options.parked:
         return 0
+    if options.supply_step:
+        return supply_step_run(folder, header, netlist, vdd, params, preset, placed, options.divide, step, supply)
 
     # lock run
     errors, counts, spur = lock_run(folder, header, netlist, vdd, preset, placed, options.divide)

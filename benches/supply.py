@@ -439,6 +439,16 @@ def transistor_figures(folder, header, netlist, vdd, step, params):
     }
 
 
+def supplied_params(params, found):
+    """The fitted loop with the supply response found on transistors, per volt of the rail's step."""
+    moved = found["rail_step"]
+    # an unresolved slow part is taken at once with the fast part
+    tau = found["tau"] if found["tau"] is not None else SUPPLY_EDGE
+    return dict(params, push_fast_per_v=found["fast"] / moved,
+                push_slow_per_v=(found["static"] - found["fast"]) / moved, push_tau_s=tau,
+                icp_push_per_v=found["icp"] / moved)
+
+
 def main():
     sys.stdout.reconfigure(line_buffering=True)
     folder, header, netlist, vdd = ngspice.environment()
@@ -488,12 +498,7 @@ def main():
     # Loop model through the pulse
     # -------------------------------------------------------------------------
     started = time.time()
-    moved = found["rail_step"]
-    # an unresolved slow part is taken at once with the fast part
-    tau = found["tau"] if found["tau"] is not None else SUPPLY_EDGE
-    supplied = dict(params, push_fast_per_v=found["fast"] / moved,
-                    push_slow_per_v=(found["static"] - found["fast"]) / moved, push_tau_s=tau,
-                    icp_push_per_v=found["icp"] / moved)
+    supplied = supplied_params(params, found)
     for key in loop.SUPPLY_KEYS:
         show(f"model_{key}", supplied[key])
     data, first, second, stop = pulse_run(folder / "model", supplied, step)

@@ -62,3 +62,80 @@ def test_placement_run_holds_the_latest_first_feedback_edge(divide):
     assert bench.PLACEMENT_TAIL + bench.PERIOD > latest + 0.5e-9
     # and the reference, held back half a period, comes after the run
     assert bench.PLACEMENT_TAIL < bench.PERIOD / 2
+
+
+# -----------------------------------------------------------------------------
+# Supply run's rows and reading
+# -----------------------------------------------------------------------------
+def code_bits(times, codes):
+    """code7..code0 as (time, level) waveforms of vertical steps, as model.word reads them."""
+    bits = {}
+    for bit in range(8):
+        levels = [(code >> bit) & 1 for code in codes]
+        bits[f"code{bit}"] = (np.repeat(times, 2)[1:], np.repeat(levels, 2)[:-1].astype(float))
+    return bits
+
+
+def test_period_rows_read_each_period_before_its_edge():
+    edges = np.arange(6) * 20e-9
+    time_axis = np.linspace(0, 100e-9, 1001)
+    # vctrl rising 1 mV a ns: each period's mean is its middle's value
+    bits = code_bits(edges, [100, 101, 102, 103, 104, 105])
+    means, codes = bench.period_rows(time_axis, time_axis * 1e6, bits, edges, 2, 3)
+    assert means == pytest.approx([0.03, 0.05, 0.07])
+    assert list(codes) == [101, 102, 103]
+
+
+def test_period_rows_garbled():
+    edges = np.arange(4) * 20e-9
+    time_axis = np.linspace(0, 60e-9, 101)
+    bits = code_bits(edges, [1, 2, 3, 4])
+    with pytest.raises(MeasureError):
+        bench.period_rows(time_axis, np.zeros(101), bits, edges, 0, 2)
+    with pytest.raises(MeasureError):
+        bench.period_rows(time_axis, np.zeros(101), bits, edges, 2, 3)
+    with pytest.raises(MeasureError):
+        bench.period_rows(time_axis, "garbled", bits, edges, 1, 2)
+
+
+def supply_rows(moves):
+    """Two rows before the step at -2 ps, 0.1 mV and code 120, then the moves on all three."""
+    errors = np.concatenate([[-2e-12, -2e-12], -2e-12 + np.asarray(moves)])
+    vctrl = np.concatenate([[1e-4, 1e-4], 1e-4 + np.asarray(moves) * 4e7])
+    codes = np.concatenate([[120, 120], 120 + np.round(np.asarray(moves) * 1e10)])
+    return errors, vctrl, codes
+
+
+def test_supply_reading_known_answer():
+    moves = [-100e-12, -300e-12, -500e-12, -450e-12, -420e-12, -400e-12, -400e-12, -400e-12]
+    reading = bench.supply_reading(*supply_rows(moves))
+    assert reading["error_before"] == pytest.approx(-2e-12)
+    assert reading["error_peak"] == pytest.approx(-500e-12)
+    assert reading["error_peak_cycle"] == 3
+    assert reading["error_settled"] == pytest.approx(-405e-12)
+    assert reading["vctrl_peak"] == pytest.approx(-0.02)
+    assert reading["code_before"] == 120
+    assert reading["code_end"] == -4
+    assert reading["code_peak"] == -5
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_supply_reading_picks_the_largest_move_either_way(order):
+    # a +300 ps overshoot and a -500 ps dip, in either order
+    moves = [300e-12, -500e-12][::order] + [0.0] * 4
+    reading = bench.supply_reading(*supply_rows(moves))
+    assert reading["error_peak"] == pytest.approx(-500e-12)
+    assert reading["error_peak_cycle"] == (2 if order == 1 else 1)
+
+
+def test_supply_reading_garbled():
+    errors, vctrl, codes = supply_rows([-1e-10] * 6)
+    with pytest.raises(MeasureError):
+        bench.supply_reading(errors[:-1], vctrl, codes)
+    with pytest.raises(MeasureError):
+        bench.supply_reading(errors[:4], vctrl[:4], codes[:4])
+    errors[3] = np.nan
+    with pytest.raises(MeasureError):
+        bench.supply_reading(errors, vctrl, codes)
+    with pytest.raises((MeasureError, ValueError)):
+        bench.supply_reading("garbled", vctrl, codes)
