@@ -285,8 +285,8 @@ def ring_run(folder, header, netlist, vdd, name, supply, point, stop, guess_hz):
     return periods(data["time"], data["v(p0)"], threshold), data
 
 
-def pump_point(folder, header, netlist, supply):
-    """The pump's UP and DN currents at a held supply, through the fit's detector deck."""
+def pump_point(folder, header, netlist, supply, ring_range):
+    """The pump's UP and DN currents at a held supply and range, through the fit's detector deck."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = Path(header).read_text().split("\n")
@@ -297,7 +297,7 @@ def pump_point(folder, header, netlist, supply):
     moved = folder / "header.spice"
     moved.write_text("\n".join(lines))
     try:
-        values = fitting.measure_pump_and_detector(folder, moved, netlist, supply, {"pump"})
+        values = fitting.measure_pump_and_detector(folder, moved, netlist, supply, {"pump"}, ring_range)
     except (fitting.FitError, measure.MeasureError) as error:
         raise SupplyError(f"pump at {supply:g} V: {error}") from None
     return values["icp_up_a"], values["icp_dn_a"]
@@ -416,7 +416,7 @@ def transistor_figures(folder, header, netlist, vdd, step, params):
         (ring_run, folder, header, netlist, vdd, "supply_held", f"dc {vdd + step:.6g}", point, STATIC_STOP, guess))
     (stepped, stepped_data), (icp_up, icp_dn) = in_parallel(
         (ring_run, folder, header, netlist, vdd, "supply_step", supply_pwl(vdd, step, STEP_AT, stop), point, stop, guess),
-        (pump_point, Path(folder) / "pump", header, netlist, vdd + step))
+        (pump_point, Path(folder) / "pump", header, netlist, vdd + step, point[0]))
 
     # static points: frequency and rail over the same window of the base and held runs
     static, halves = static_shift(held, base, STATIC_FROM, STATIC_STOP)
