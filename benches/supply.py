@@ -695,6 +695,16 @@ def model_figures(folder, params, found, step):
     show("sine_jitter_ps", sine["sine_jitter_ps"], "rms of the error's component at the sine's frequency")
 
 
+def supplied_params(params, found):
+    """The fitted loop with the supply response found on transistors, per volt of the rail's step."""
+    moved = found["rail_step"]
+    # an unresolved slow part is taken at once with the fast part
+    tau = found["tau"] if found["tau"] is not None else SUPPLY_EDGE
+    return dict(params, push_fast_per_v=found["fast"] / moved,
+                push_slow_per_v=(found["static"] - found["fast"]) / moved, push_tau_s=tau,
+                icp_push_per_v=found["icp"] / moved)
+
+
 def main():
     sys.stdout.reconfigure(line_buffering=True)
     folder, header, netlist, vdd = ngspice.environment()
