@@ -7,8 +7,8 @@
 The loop is fitted at this corner. On transistors, ring, bias, DAC and pump
 share one supply source through its impedance, with the codes held at the
 lock point and vctrl on the pump's own Rp and Cr. Two static points, each
-from its own operating point and read 30 to 230 ns after the ring's start,
-give the pushing; a transient through the 20 mV step, read cycle by cycle
+from its own operating point with the bias's gate filter bypassed and read 30
+to 230 ns after the ring's start, give the pushing; a transient through the 20 mV step, read cycle by cycle
 against the run held at the corner's supply, gives the fast part and, where
 400 ns can show it, the slow part's time constant. A static point of the pump
 gives its current's supply sensitivity.
@@ -138,20 +138,20 @@ def step_for(corner, vdd):
 # -----------------------------------------------------------------------------
 # Transistor deck: ring, bias, DAC and idle pump on one supply
 # -----------------------------------------------------------------------------
-def transistor_deck(header, netlist, title, vdd, supply, point, stop, step, saves):
+def transistor_deck(header, netlist, title, vdd, supply, point, stop, step, saves, bypass=False):
     """Ring, bias, DAC and pump from `supply` (a source's value) through its impedance, codes held at `point`.
 
     point is (range, band, code). Every control bit ties to the rail or to ground
     through DATA_OHM, so a high bit follows the supply as a gate on it would. The
     pump idles (UP and DN low, not parked), so vctrl sits on vref through its Rp
-    with Cr to ground.
+    with Cr to ground. With bypass the bias's gate filter is bypassed, as in start-up.
     """
     ring_range, band, code = point
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', "",
              f"vsupply supply 0 {supply}",
              f"rsupply supply vdd {SUPPLY_OHM:g}",
              f"rpd     vdd pd_n {DATA_OHM:g}",
-             f"rfast   fast 0 {DATA_OHM:g}",
+             f"rfast   fast {'vdd' if bypass else '0'} {DATA_OHM:g}",
              "xbias   vdd 0 pd_n fast vref icp iring idac bias",
              "xdac    vdd 0 code0 code1 code2 code3 code4 code5 code6 code7 range0 range1 idac iout dac",
              "xring   vdd 0 vctrl vref iring iout band0 band1 band2 band3 range0 range1 p0 p1 p2 ring",
@@ -383,10 +383,10 @@ def ring_step(guess_hz):
     return 1 / (STEPS * guess_hz)
 
 
-def ring_run(folder, header, netlist, vdd, name, supply, point, stop, guess_hz):
+def ring_run(folder, header, netlist, vdd, name, supply, point, stop, guess_hz, bypass=False):
     """A transistor run from its own operating point: the ring's (midpoints, periods), and the rail and vref."""
     text = transistor_deck(header, netlist, name, vdd, supply, point, stop, ring_step(guess_hz),
-                           ["v(p0)", "v(vdd)", "v(vref)", "v(vctrl)"])
+                           ["v(p0)", "v(vdd)", "v(vref)", "v(vctrl)"], bypass)
     data = run_deck(folder, name, text, minutes=30)
     threshold = 0.5 * float(np.median(data["v(vdd)"]))
     return periods(data["time"], data["v(p0)"], threshold), data
@@ -589,17 +589,22 @@ def transistor_figures(folder, header, netlist, vdd, step, params):
     Path(folder).mkdir(parents=True, exist_ok=True)
     guess = FIT_N * fitting.F_REF
     stop = STEP_AT + SUPPLY_EDGE + AFTER_SPAN
-    (base, base_data), (held, held_data) = in_parallel(
+    # The static points run with the bias's gate filter bypassed. At DC the filter
+    # passes the bias's change whole, but its 1 Mohm node, left alone, wanders by
+    # up to 2 mV over the first 200 ns as the ring starts (ff, from 1.87 and 1.89 V
+    # in opposite directions), which moved the ring by 0.4%.
+    (base, _), (level, level_data) = in_parallel(
         (ring_run, folder, header, netlist, vdd, "supply_base", f"dc {vdd:.6g}", point, stop, guess),
-        (ring_run, folder, header, netlist, vdd, "supply_held", f"dc {vdd + step:.6g}", point, STATIC_STOP, guess))
-    (stepped, stepped_data), (icp_up, icp_dn) = in_parallel(
+        (ring_run, folder, header, netlist, vdd, "supply_level", f"dc {vdd:.6g}", point, STATIC_STOP, guess, True))
+    (held, held_data), (stepped, stepped_data), (icp_up, icp_dn) = in_parallel(
+        (ring_run, folder, header, netlist, vdd, "supply_held", f"dc {vdd + step:.6g}", point, STATIC_STOP, guess, True),
         (ring_run, folder, header, netlist, vdd, "supply_step", supply_pwl(vdd, step, STEP_AT, stop), point, stop, guess),
         (pump_point, Path(folder) / "pump", header, netlist, vdd + step, point[0]))
 
-    # static points: frequency and rail over the same window of the base and held runs
-    static, halves = static_shift(held, base, STATIC_FROM, STATIC_STOP)
-    rails = [measure.average(data["time"], data["v(vdd)"], STATIC_FROM, STATIC_STOP) for data in (base_data, held_data)]
-    vrefs = [measure.average(data["time"], data["v(vref)"], STATIC_FROM, STATIC_STOP) for data in (base_data, held_data)]
+    # static points: frequency and rail over the same window of the level and held runs
+    static, halves = static_shift(held, level, STATIC_FROM, STATIC_STOP)
+    rails = [measure.average(data["time"], data["v(vdd)"], STATIC_FROM, STATIC_STOP) for data in (level_data, held_data)]
+    vrefs = [measure.average(data["time"], data["v(vref)"], STATIC_FROM, STATIC_STOP) for data in (level_data, held_data)]
     moved = rails[1] - rails[0]
     if abs(moved) < 0.5 * STEP_V or np.sign(moved) != np.sign(step):
         raise SupplyError(f"the rail moved {moved * 1e3:+.2f} mV for a {step * 1e3:+g} mV step")

@@ -462,9 +462,10 @@ already holds the fixes taken.
        0.26 V); a cascode, a low-dropout rail or a current-fed top costs 150 mV or more, and
        150 mV less for the stages takes f_high from 1.32 to 1.12 GHz against 1.2
      - high
-     - no candidate fits the present ring; supply rejection needs a ring re-sized for the
-       headroom and run again at all twelve conditions
-     - ring bench at twelve conditions on any changed ring
+     - no candidate fits the present ring; three attempts (failures record, section 10) left
+       the pushing at 0.6 to 1.6 %/%; supply rejection needs the bias's mirrors cascoded and a
+       ring re-sized for a rail's headroom, run again at all twelve conditions
+     - supply_step and supply_lock stay open in ``signoff/pending``
    * - J4
      - at ss a 20 mV step is 1.17% of the supply, so 0.1 %/% gives 93 ps at 2.0 MHz and 106 ps
        at 1.75 MHz
@@ -495,6 +496,7 @@ already holds the fixes taken.
        would have the least headroom; and a fast part read at one time with a slow part from
        static points misses an error that peaks between 30 ns and 1 us
      - medium
-     - the model is driven by the transistor transient's own frequency waveform, with the
-       static points for its end
+     - the model is driven by the transistor transient's own frequency waveform in 5 ns bins
+       over its 400 ns, then joins the static value; the supply bench runs at the three corners
+       alone, so the crossings' rejection is not checked
      - supply bench

@@ -768,3 +768,9 @@ bandwidth figures are the model bench's at one corner.
        (a DC check at tt with four times longer mirrors halved the bias's part), then a stage
        rail with a reference not taken from a supply-referenced mirror, on a ring re-sized and
        redrawn for the rail's headroom
+   * - the supply bench stopped at ff: its held run's shift moved from -0.51 to -0.36% between
+       the halves of its 30 to 230 ns window
+     - the bias's filtered sink gate, behind 1 Mohm, moved by up to 2 mV once the ring ran, in
+       opposite directions from 1.87 and 1.89 V; the bias alone held it to 0.1 uV over 2 us
+     - the static points run with the filter bypassed, which at DC passes the bias whole:
+       -1.01% at ff with 0.04% between the halves; the step's runs keep the filter

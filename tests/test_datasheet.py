@@ -273,7 +273,7 @@ def test_garbled_values(case, old, new, message):
     ("model", "ss", "jitter_bandwidth_mhz", "jitter_bandwith_mhz", "jitter_bandwidth_mhz = number"),
     ("supply", "ff", "lock_losses = 2\n", "", "no line lock_losses"),
     ("supply", "ff", "step_error_signed_ps = 423", "step_error_signed_ps = 4x23", "has no number"),
-    ("supply", "ff", "sine_hz", "sine_frequency_hz", "sine_hz = number"),
+    ("supply", "ff", "sine_frequency_mhz", "sine_frequency_hz", "sine_frequency_mhz = number"),
 ])
 def test_garbled_bench_log(case, bench, corner, old, new, message):
     path = case / "run" / "pll" / "spec" / bench / corner / "command.log"

@@ -588,7 +588,7 @@ def model_figures(configuration):
 
 SUPPLY_FIGURES = ["rail_step_mv", "pushing_signed", "fast_shift_pct", "slow_shift_pct", "icp_shift_pct",
                   "step_error_signed_ps", "step_error_ps", "lock_losses", "settle_first_us", "settle_second_us",
-                  "sine_jitter_ps", "sine_error_peak_ps", "sine_hz"]
+                  "sine_jitter_ps", "sine_error_peak_ps", "sine_frequency_mhz"]
 
 
 def supply_figures(configuration):
@@ -1017,7 +1017,7 @@ def render(run, root, configurations, label, command):
         ("Settling into +-100 ps, first and second edge",
          lambda f: f"{f['settle_first_us']:.1f} / {f['settle_second_us']:.1f} us"),
         ("10 mV sine at the bandwidth, rms time error", lambda f: f"{f['sine_jitter_ps']:.1f} ps at "
-                                                                  f"{f['sine_hz'] / 1e6:.2f} MHz"),
+                                                                  f"{f['sine_frequency_mhz']:.2f} MHz"),
         ("10 mV sine at the bandwidth, peak time error", lambda f: f"{f['sine_error_peak_ps']:.0f} ps"),
     ]
     table = [[label_text] + [show(supply[corner]) for corner in CORNERS] for label_text, show in rows]
