@@ -26,7 +26,9 @@ the transconductor takes a fixed share of the ring's own current, the loop gain 
 depend on band or N. Its gain per volt still falls where the ring is slow and hot, so the
 pump current follows both: its reference is the beta multiplier's current alone, which rises
 with temperature and with a low resistor corner, and it scales with the range trim, 1.33, 1,
-0.73 and 0.53 times at ranges 3 to 0. The bandwidth then stays near 2.5 MHz at every corner.
+0.89 and 0.53 times at ranges 3 to 0. The bandwidth then stays within 2.0 to 2.7 MHz at the
+corners. Range 1 is taken only at the fast corner, where the ring's own noise dominates the
+jitter, so its share is above a plain range step's 0.73.
 The ring and DAC currents come from sinks with 0.24 V of source
 degeneration behind a 1 Mohm gate filter, so the bias chain's noise reaches the ring current
 about four times smaller than from a plain mirror.

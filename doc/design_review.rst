@@ -395,7 +395,10 @@ kv falls with temperature and Rp rises with the resistor corner. From the bias's
 Rp at the fifteen conditions (DC runs) and the ring bench's kv at the selected range, fc
 spans 2.0 to 3.1 MHz, and 2.5, 2.0 and 2.2 MHz at tt, ss and ff, where the sum of the PTAT and
 CTAT shares with range legs gives 1.8 to 4.1 MHz. The model bench prints the crossing at
-N = 20 as bandwidth_mhz with its phase margin.
+N = 20 as bandwidth_mhz with its phase margin. The first clean-clone CI run of this design gave
+2.2 MHz at ff and a jitter estimate of 10.3 ps there, so range 1, which only the fast
+conditions take, now has 0.89 of range 2's current (9 units): 2.7 MHz and 9.6 ps at ff, and by
+the same estimate 2.6 to 2.9 MHz at the ff crossings that take range 1.
 
 Supply, as measured. With ring, bias and DAC on one supply and codes held at the N = 20 lock
 point, a 20 mV step moves the ring by +0.91 %/% at tt, +1.29 at ss and +0.78 at ff (static,

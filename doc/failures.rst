@@ -727,6 +727,16 @@ bandwidth figures are the model bench's at one corner.
      - the range chosen follows the ring's speed, and kv its temperature
      - the pump's reference from the beta multiplier alone as well: 2.04 MHz at ss (model
        bench), and 2.0 to 3.1 MHz at the fifteen conditions by estimate
+   * - jitter estimate 10.32 ps at ff against the stretch 10 (clean-clone CI run of commit
+       fb978f2; 8.93 before the bandwidth change)
+     - the bandwidth at ff fell from 3.59 to 2.23 MHz, and the ring's mirrors, which dominate
+       there, are suppressed less
+     - range 1, taken only at ff, gets 0.89 of range 2's pump current instead of 0.73: 2.69 MHz
+       and 9.62 ps at ff (model bench)
+   * - the clean-clone CI run of commit fb978f2 took 208 core-minutes against 200
+     - the supply bench and its fault add about 32 core-minutes, and that run's machine was
+       slow: the loop bench's lock run at tt took 7.6 CPU minutes against 3.8 to 7.9 before
+     - none in this change; the next run's total is in the README, section 6
    * - the reviewer's model of the TRACK gear dropped lock after a 5 LSB step at ss for some
        phases of the lock detector's window (design review, J5); without a take-back, the logic
        bench's slow-corner cases of 3 and 9 LSB at window cycle 12 missed (one lock drop)

@@ -596,7 +596,11 @@ def brackets(data, offsets, vdd):
 def measure_pump_and_detector(folder, header, netlist, vdd, groups, ring_range):
     """Pump currents, Rp and Cr, then the sense balance, pump zero and reset pulse from offset sweeps."""
     results = {}
-    for sweep_ps, name in ((COARSE_PS, "fit_detector"), (WIDE_PS, "fit_detector_wide")):
+    # the pump alone needs only the static windows and one cycle of sweep
+    sweeps = ((COARSE_PS, "fit_detector"), (WIDE_PS, "fit_detector_wide"))
+    if "detector" not in groups:
+        sweeps = (((0,), "fit_detector"),)
+    for sweep_ps, name in sweeps:
         coarse = [value * 1e-12 for value in sweep_ps]
         stop = SWEEP_START + len(coarse) * CYCLE
         values = ngspice.run(folder, name, detector_deck(header, netlist, vdd, coarse, SWEEP_START, stop, name, ring_range),

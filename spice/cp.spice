@@ -22,18 +22,21 @@ xmn_or_o   range_up or_n   vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 * -----------------------------------------------------------------------------
 * Bias mirrors with range legs
 * -----------------------------------------------------------------------------
-* The pump current follows the range, 1.33, 1, 0.73 and 0.53 times 100 uA at
-* ranges 3 to 0, because kv falls where the ring is slow and hot, which is where
-* the range step sends it. The diode is 6, 8, 11 or 15 half units, each leg
-* with a series switch and the base leg's held on, so all legs see one drain
-* voltage; the copies are half units too, in the diode's width bin.
+* The pump current follows the range, 1.33, 1, 0.89 and 0.53 times its range 2
+* value at ranges 3 to 0, because kv falls where the ring is slow and hot, which
+* is where the range step sends it. Range 1 is taken only at ff, where the ring
+* dominates the jitter, so its share is above the 0.73 of a plain range step:
+* 2.7 MHz there rather than 2.2, and its jitter estimate 9.6 ps against 10.3. The diode
+* is 6, 8, 9 or 15 half units, each leg with a series switch and the base
+* leg's held on, so all legs see one drain voltage; the copies are half units
+* too, in the diode's width bin.
 xmp_diode  dbase   icp     vdd     vdd sky130_fd_pr__pfet_01v8 w=1.625 l=1 ad=0.4713 as=0.4713 pd=3.83 ps=3.83 m=6 mult=6 $ gm/ID 8.8, 1.54 uA/um at L 1
 xmp_dsw    icp     vss     dbase   vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_dleg_a dleg_a  icp     vdd     vdd sky130_fd_pr__pfet_01v8 w=1.625 l=1 ad=0.4713 as=0.4713 pd=3.83 ps=3.83 m=2 mult=2 $ off at range 3
 xmp_dsw_a  icp     range3  dleg_a  vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_dleg_b dleg_b  icp     vdd     vdd sky130_fd_pr__pfet_01v8 w=1.625 l=1 ad=0.4713 as=0.4713 pd=3.83 ps=3.83 m=3 mult=3 $ on at range 0 and 1
+xmp_dleg_b dleg_b  icp     vdd     vdd sky130_fd_pr__pfet_01v8 w=1.625 l=1 ad=0.4713 as=0.4713 pd=3.83 ps=3.83 m=1 mult=1 $ on at range 0 and 1
 xmp_dsw_b  icp     range1  dleg_b  vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_dleg_c dleg_c  icp     vdd     vdd sky130_fd_pr__pfet_01v8 w=1.625 l=1 ad=0.4713 as=0.4713 pd=3.83 ps=3.83 m=4 mult=4 $ on at range 0
+xmp_dleg_c dleg_c  icp     vdd     vdd sky130_fd_pr__pfet_01v8 w=1.625 l=1 ad=0.4713 as=0.4713 pd=3.83 ps=3.83 m=6 mult=6 $ on at range 0
 xmp_dsw_c  icp     range_up dleg_c vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_copy   ndiode  icp     vdd     vdd sky130_fd_pr__pfet_01v8 w=1.625 l=1 ad=0.4713 as=0.4713 pd=3.83 ps=3.83 m=8 mult=8 $ 20 uA at range 2 to the sink diode
 xmn_diode  ndiode  ndiode  vss     vss sky130_fd_pr__nfet_01v8 w=4.55  l=2 ad=1.319  as=1.319  pd=9.68 ps=9.68 m=2   $ gm/ID 10, 2.2 uA/um at L 2

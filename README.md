@@ -214,8 +214,20 @@ of them, both restarted by fb_rst, so every N from 16 to 24 runs (N = 4P + S). T
 switch is timed so that each feedback period holds N ring periods to within 0.02 ps
 (`tests/test_model.py`). Where realignment holds the program count inside the swallow cycles,
 the first feedback edge after the release lands about 1 ps late, which is left as it is. The divide-by-32 runs on the ring itself, free of the divider. The
-model bench runs cold lock and relock at all nine N and the rows take the worst. The
+model bench runs cold lock and relock at all nine N and the rows take the worst, and prints
+the proportional path's crossing at N = 20 with its phase margin as bandwidth_mhz. The
 transconductor's saturation and the bias filters are not modelled.
+
+The ring and the pump also take a supply input. The `supply` bench (`benches/supply.py`)
+fits the loop at N = 20, then steps the supply of ring, bias, DAC and idle pump by 20 mV on
+transistors with the codes held at the lock point: two static points (the bias's gate filter
+bypassed, which at DC passes it whole) give the pushing, and a transient through a 10 ns edge,
+read cycle by cycle against an unstepped run, gives the shift's waveform over 400 ns. The
+model's ring follows that waveform in 5 ns bins and then joins the static value; the pump's
+current follows its own static points. The model then locks from reset, takes the 20 mV pulse
+in TRACK and the second edge 50 us later, and in a run of its own a 10 mV sine at the loop
+bandwidth. The bench fails if the error has not settled into +-100 ps for 16 cycles before
+the next edge.
 
 ## 5. Running it
 
@@ -290,6 +302,22 @@ loads equal, the ss run fell to -8 ps within 16 cycles and its last 16 cycles ra
 had settled with FB 70 to 83 ps late; the ff run overshot to +112 ps at the 6th cycle and
 stayed within +-18 ps from the 16th. Those two ran on a shared machine, so their wall minutes
 are long.
+
+The lock run also ran once, outside CI, with a supply step in place of its phase step
+(`benches/loop.py --supply-step` at ss, 1.71 V, 125 C, on 2026-12-22, commit 6650e5e, which
+has the range-scaled PTAT pump). The reference was left unstepped, and the IP's supply, the
+top and the logic's cells, stepped up 20 mV in 10 ns at 70 ns through the supply bench's
+0.5 ohm, for 33 reference cycles from code 169, band 6, range 3, with the integral path at
+1/8 LSB a cycle as in the lock run. The ring sped up, so FB came early: 248 ps at the first
+edge after the step, 1068 ps at the ninth and tenth, and still 969 ps at the 31st, with no
+overshoot and every feedback period 20 ring cycles. vctrl fell 47 mV by the 11th cycle and
+held 43 mV, and the code walked from 169 to 165 and 166. The loop model from the same preset,
+with the supply bench's fitted response (fast and slow parts), gave 198, 979 and 888 ps at
+the same edges and a vctrl 42 mV low. The transistor loop's error exceeded the model's by 43
+to 94 ps, about 9%, while the phase step at the same corner agreed within 1.5%, so the
+transistor loop is pushed about 9% harder than the supply bench's fit says; the cause (the
+dividers and output buffer on the stepped rail, or the lock point's code) is not traced. The
+transistor run took 16.3 CPU minutes.
 
 Every block's shortest bench ran once, outside CI, at four crossings of the specification's
 ranges (`make crossings`, 2026-12-21, on the circuits of commit b397a84): ss at 1.71 V and
