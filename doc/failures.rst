@@ -784,3 +784,8 @@ bandwidth figures are the model bench's at one corner.
        opposite directions from 1.87 and 1.89 V; the bias alone held it to 0.1 uV over 2 us
      - the static points run with the filter bypassed, which at DC passes the bias whole:
        -1.01% at ff with 0.04% between the halves; the step's runs keep the filter
+   * - supply_lock: one fall of the lock flag at ss in the clean-clone CI run of commit 9b14f63
+       (0 in that of fb978f2, whose pump had range 1 at 0.73)
+     - at ss the step moves the ring by 1.32% within its edge, about 30 LSB, past the gear's 18
+       LSB in 64 cycles; which side of the rule an edge lands on moves with the run's time steps
+     - none: open in ``signoff/pending`` with supply_step, whose supply rejection it needs

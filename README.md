@@ -173,14 +173,17 @@ REALIGN withheld until the gate opens; the cycles from the first passed edge to 
 result. After a self-test the rail rule's band step takes its size from the table.
 
 The `logic` bench (`benches/logic.py`) closes the loop around a behavioural ring, pulse-swallow
-dividers and monitor in Icarus: 98 cases of start-up, search, acquisition, rail steps, dropouts,
+dividers and monitor in Icarus: 107 cases of start-up, search, acquisition, rail steps, dropouts,
 ring steps in lock and registers, and 9 of the self-test and registers (a planted gap in the
 model's band table, the timed relock against the model, a self-test while the reference is
 lost, a restart behind the closed gate, writes to read-only addresses, refused values of N).
 Cold lock runs at every N from 16 to 24 with the ring at five scales, and dropouts run at N =
 21 and 23, where the swallow count restarts at REALIGN. Ring steps of +0.15%, -0.15% and 1.5%
 in lock, a stuck sign and a 25% jump check TRACK's run-length gear, and cold lock and the
-ring steps watch 10 us of steady lock for it. N writes, restarts and dropouts are each swept over the 72
+ring steps watch 10 us of steady lock for it. Steps of 3, 5 and 9 LSB at the slow corner's LSB
+and bandwidth, each landing at three phases of the lock detector's window, check the gear's
+take-back of three steps on the reversing sign; without it two of the nine dropped lock or
+missed their checks. N writes, restarts and dropouts are each swept over the 72
 phases of a count window in RANGE and in SEARCH, and a restart, an N write and an enable low
 at each cycle after a dropout's return. Every case ends by checking that out_en is high only in
 TRACK, FREEZE and REALIGN and rises only with lock, that the ring's band, code and range move
