@@ -736,7 +736,7 @@ bandwidth figures are the model bench's at one corner.
    * - the clean-clone CI run of commit fb978f2 took 208 core-minutes against 200
      - the supply bench and its fault add about 32 core-minutes, and that run's machine was
        slow: the loop bench's lock run at tt took 7.6 CPU minutes against 3.8 to 7.9 before
-     - none in this change; the next run's total is in the README, section 6
+     - none yet; the run of dcc3eff took 246 (README, section 6), listed in ``signoff/pending``
    * - the reviewer's model of the TRACK gear dropped lock after a 5 LSB step at ss for some
        phases of the lock detector's window (design review, J5); without a take-back, the logic
        bench's slow-corner cases of 3 and 9 LSB at window cycle 12 missed (one lock drop)

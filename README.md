@@ -25,35 +25,39 @@ holds them through the dropout and only has to settle its phase when the referen
 
 ## 1. Results
 
-Every figure is from the clean-clone `.ci/run` of commit 9612003 on 2026-12-21 (section 6).
+Every figure is from the clean-clone `.ci/run` of commit dcc3eff on 2026-12-22 (section 6).
 
 | Row                   | Limit        | Figure (worst)   | Bench and condition of the worst value (others)           | Source     |
 |-----------------------|--------------|------------------|-----------------------------------------------------------|------------|
 | range_low             | <= 0.8 GHz   | 0.733 GHz        | ring, ff 1.71 V -40 C (12 conditions)                     | extracted ring, schematic bias and DAC |
 | range_high            | >= 1.2 GHz   | 1.322 GHz        | ring, ss 1.71 V -40 C                                     | as above   |
-| band_overlap          | >= 25 %      | 99.7 %           | ring, ss 1.71 V 125 C                                     | as above   |
+| band_overlap          | >= 25 %      | 102 %            | ring, ss 1.71 V 125 C                                     | as above   |
 | band_ceiling          | <= 2.4 GHz   | 1.638 GHz        | ring, ss 1.89 V 125 C                                     | as above   |
-| dac_monotonic         | >= -0.9 LSB  | -0.41 LSB        | dac into the parked ring, every range, tt, 10 mismatch samples | schematic DAC, extracted ring |
+| dac_monotonic         | >= -0.9 LSB  | -0.63 LSB        | dac into the parked ring, every range, tt, 10 mismatch samples | schematic DAC, extracted ring |
 | static_phase          | <= 50 ps     | 25.7 ps          | detector with the reference gate block and the top's loads, tt, 20 mismatch samples | schematic and kit cells |
 | static_phase_corners  | <= 50 ps     | 0.13 ps          | detector, tt and ss (ff 0.06)                             | schematic  |
 | feedback_count        | 0 periods    | 0                | dividers at 2.2 GHz, tt, ss, ff                           | schematic  |
 | monitor_divider       | 32           | 32               | dividers, tt, ss, ff                                      | schematic  |
-| bias_start            | <= 2 us      | 1.56 us          | bias, ss 1.71 V -40 C (tt 1.37, ff 1.26), 5 points a corner | schematic |
-| lock_typical          | <= 100 ps    | 7.2 ps           | loop, tt: settling run                                    | model with transistor gate, PFD, pump and bias; ring fitted to the extracted ring |
-| lock_corners          | <= 100 ps    | 15.9 ps          | loop, ss and ff (tt 7.2): settling run                    | as above   |
-| model_agreement       | <= 20 %      | 3.8 %            | loop, ff (tt 3.7, ss 2.4): lock run against the model     | extracted ring, schematic others, and model |
-| ref_spur              | <= -30 dBc   | -38.7 dBc        | loop, ss (tt -45.7, ff -53.1): lock run's last 4 cycles   | extracted ring, schematic others |
-| power                 | <= 14 mW     | 5.98 mW          | power, tt, 1.2 GHz in lock, analog blocks                 | extracted ring, schematic others |
-| cold_lock             | <= 20 us     | 12.97 us         | model, ss, N = 21, worst of N = 16 to 24 (tt 12.05 at 22, ff 11.81 at 19) | model fitted to the extracted ring |
-| relock                | <= 2 us      | 0.72 us          | model, ss, worst of N = 16 to 24 (tt 0.60, ff 0.58); stretch 1 us met | as above |
-| jitter                | <= 12 ps     | 8.93 ps          | model, ff (tt 8.35, ss 7.42); stretch 10 ps met           | model estimate, as above |
+| bias_start            | <= 2 us      | 1.58 us          | bias, ss 1.71 V -40 C (tt 1.39, ff 1.27), 5 points a corner | schematic |
+| lock_typical          | <= 100 ps    | 9.7 ps           | loop, tt: settling run                                    | model with transistor gate, PFD, pump and bias; ring fitted to the extracted ring |
+| lock_corners          | <= 100 ps    | 20.2 ps          | loop, ff (tt 9.7, ss 15.0): settling run                  | as above   |
+| model_agreement       | <= 20 %      | 5.0 %            | loop, ff (tt 4.5, ss 1.5): lock run against the model     | extracted ring, schematic others, and model |
+| ref_spur              | <= -30 dBc   | -40.8 dBc        | loop, ss (tt -43.1, ff -42.7): lock run's last 4 cycles   | extracted ring, schematic others |
+| power                 | <= 14 mW     | 6.00 mW          | power, tt, 1.2 GHz in lock, analog blocks                 | extracted ring, schematic others |
+| cold_lock             | <= 20 us     | 12.66 us         | model, ss, worst of N = 16 to 24 (tt 12.03, ff 12.11)     | model fitted to the extracted ring |
+| relock                | <= 2 us      | 0.64 us          | model, ss, worst of N = 16 to 24 (tt 0.62, ff 0.62); stretch 1 us met | as above |
+| jitter                | <= 12 ps     | 9.62 ps          | model, ff (tt 8.44, ss 6.44); stretch 10 ps met           | model estimate, as above |
+| bandwidth             | 1.75 to 3.25 MHz | 2.04 to 2.69 MHz | model, N = 20: ss 2.04, tt 2.55, ff 2.69                  | model fitted to the extracted ring |
+| supply_step           | <= 100 ps    | **1054 ps, not met** | supply, ss (tt 530, ff 610): model through a 20 mV pulse in TRACK (`signoff/pending`) | model fitted on transistors, extracted ring |
+| supply_lock           | 0 drops      | **1 at ss, not met** | supply, ss (tt 0, ff 0) (`signoff/pending`)           | as above   |
+| supply_pushing, stretch | <= 0.05 %/% | 1.26 %/%, not met | supply, ss (tt 0.81, ff 0.74): static points of ring, bias and DAC | extracted ring, schematic bias and DAC |
 | monitor_error         | <= 0.25 %    | 0.071 %          | logic, 0.8 to 1.2 GHz, 4 phases                           | logic bench |
-| logic_bench           | 0 checks     | 0                | logic, 102 cases, one listed miss (range_step_ring50)     | logic bench |
+| logic_bench           | 0 checks     | 0                | logic, 107 cases and 9 of the self-test, two listed misses | logic bench |
 | logic_reset           | 0 outputs    | 0                | logic, Icarus, 30 reset lengths and phases, every address | logic bench |
 | logic_routed          | 0            | 0                | flow, routing and antenna violations                      | stock OpenROAD flow |
-| logic_setup           | >= 0 ns      | +0.254 ns        | flow, worst of the slow and fast corners, 5% derate       | as above   |
-| logic_hold            | >= 0 ns      | +0.097 ns        | flow, as above                                            | as above   |
-| logic_power           | <= 2 mW      | **4.24 mW, not met** | flow, tt, in lock, early toggling every other cycle (`signoff/pending`) | as above |
+| logic_setup           | >= 0 ns      | +0.206 ns        | flow, worst of the slow and fast corners, 5% derate       | as above   |
+| logic_hold            | >= 0 ns      | +0.136 ns        | flow, as above                                            | as above   |
+| logic_power           | <= 2 mW      | **4.22 mW, not met** | flow, tt, in lock, early toggling every other cycle (`signoff/pending`) | as above |
 | stray_recovery        | <= 1 period  | 1                | dividers, ff (tt 0, ss 0), counter started in each unused state at N = 16, 20, 24 | schematic |
 | stray_miscounts       | 0 periods    | 0                | dividers, tt, ss, ff                                      | schematic  |
 | realign_count         | 0 releases   | 0                | dividers, tt, ss, ff, N changed only under reset          | schematic  |
@@ -61,9 +65,7 @@ Every figure is from the clean-clone `.ci/run` of commit 9612003 on 2026-12-21 (
 | output_no_runt_fastest | >= 90 %     | 99.0 %           | outbuf_fast, ss (tt 99.7, ff 99.8), out_en within 10 as of the sampling point at 1.81 GHz | schematic |
 | dac_monotonic_corners | >= -0.9 LSB  | -0.18 LSB        | dac, ss (tt -0.12, ff -0.10), every range, 5 points a corner | schematic DAC, extracted ring |
 
-After that run, e5b0783 moved the logic benches' ring-settings check into one include and added
-a check that ACQUIRE's exit was seen; its clean-clone `.ci/run` (2026-12-22) gave every figure
-the same. The commits after it change only documents (README, `doc/`).
+The commits after dcc3eff change only documents (README, `doc/`).
 
 The Source column says which figures come from the extracted ring. The datasheet
 (`doc/datasheet.rst`) gives every row per corner with its source, the loop's bandwidth and
@@ -76,16 +78,20 @@ drawn_range_high (at least 1.2 GHz) on the extracted netlist at tt, ss and ff, a
 30 982 um2 (213.4 x 145.2 um). Its 12 runs of the ring bench in `signoff/pll.toml` are the
 first four rows above.
 
-The verdict for `signoff/pll.toml` (signoff 1.6c) was SIGNOFF OPEN: every row above was met
-except logic_power, which stands in `signoff/pending` with its attempts, and the three faults
-were caught. The rows that the locked limits added beyond the specification (bandwidth,
-supply_step, supply_lock and the stretch supply_pushing) have no bench yet and stand in
-`signoff/pending` as not built, as do the drawn detector and prescaler. `signoff run signoff/pll.toml
---release` ran once on a clean clone of 9612003 (2026-12-22, 30 minutes): SIGNOFF FAIL, with
-spec 30 of 34 (bandwidth, supply_step and supply_lock not built, logic_power 4.24 mW), goals
-and the three faults passed, and every figure as in the CI run above.
+The verdict for `signoff/pll.toml` (signoff 1.6c) was SIGNOFF FAIL, and `.ci/run` exited 2:
+spec 31 of 34 was open (logic_power, supply_step and supply_lock stand in `signoff/pending`
+with their attempts and best figures), three faults were caught, and the supply fault was
+refused because supply_lock misses at ss without it. The next commit lists that fault in
+`signoff/pending` until supply_lock passes; its CI run was started but not seen to finish in
+this session. The ring follows its
+supply by 0.7 to 1.3 %/%, because its starving PMOS works as a resistor, so a 20 mV step
+leaves 0.5 to 1.1 ns of error until the integral path has walked it out; three attempts at
+supply rejection failed on this ring's headroom (`doc/failures.rst`, section 10, and the
+design review's section 6). The drawn detector and prescaler stand in `signoff/pending` as not
+built. A release run was not made on this commit; the last one (clean clone of 9612003,
+2026-12-22) gave SIGNOFF FAIL with the then unbuilt supply rows.
 
-The last six rows are the project's own. Corners: tt 1.80 V 27 C; ss 1.71 V 125 C with high
+The last six rows are the project's own, and supply_pushing is a stretch row that gates nothing. Corners: tt 1.80 V 27 C; ss 1.71 V 125 C with high
 resistors and capacitors; ff 1.89 V -40 C with low ones. The ring, bias and dac rows also run
 at 1.71 and 1.89 V and at -40 and 125 C at each corner.
 
@@ -351,9 +357,13 @@ judged at the fastest band by the row output_no_runt_fastest.
 
 ## 6. Simulation time
 
-The whole of `.ci/run` on a clean clone of commit 9612003 (2026-12-21, with an empty HOME)
-took 148 core-minutes by `/usr/bin/time` (8 666 s of user and 204 s of system time) and 28
-minutes of wall time on 8 cores, against CI's 200 core-minutes and 45 minutes; on 2 cores that
+The whole of `.ci/run` on a clean clone of commit dcc3eff (2026-12-22, with an empty HOME)
+took 246 core-minutes by `/usr/bin/time` (14 461 s of user and 314 s of system time) and 44
+minutes of wall time on 8 cores, over CI's 200 core-minutes, and that of fb978f2 took 208 and
+37 minutes; the supply bench and its fault add about 32 core-minutes, and both machines ran
+slow (the loop bench's lock run at tt took 7.6 and 9.0 CPU minutes). The overrun stands in
+`signoff/pending` (ci_core_minutes). Earlier, that of commit 9612003 (2026-12-21) took 148
+core-minutes (8 666 s of user and 204 s of system time) and 28 minutes of wall time; on 2 cores that
 is about 74 minutes. The clean-clone run of 8c0025d, whose code differs only in the reasons of
 `signoff/pending`, took 135 core-minutes and 25 minutes, and that of e5b0783, whose logic benches
 share one check, 162 core-minutes (9 508 s user, 214 s system) and 31 minutes, each with every
@@ -373,7 +383,7 @@ rerun their rows at every corner, and the model's fault reruns the whole model b
 | ring        | 12   | 7.3                    | 0.7          | 15       |
 | outbuf_fast | 3    | 6.7                    | 2.3 (tt)     | 30       |
 | detector    | 23   | 5.0                    | 0.4          | 30       |
-| power       | 1    | 4.6                    | 4.6 (tt)     | 20       |
+| power                 | <= 14 mW     | 6.00 mW          | power, tt, 1.2 GHz in lock, analog blocks                 | extracted ring, schematic others |
 | outbuf      | 3    | 3.3                    | 1.1 (ff)     | 30       |
 | logic, bias and their faults | 8 | 2.2          | 0.9          | 10, 30   |
 
