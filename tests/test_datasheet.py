@@ -384,3 +384,13 @@ def test_missing_supply_log(case):
 
     with pytest.raises(DatasheetError):
         render(case)
+
+
+def test_supply_rows_have_a_source():
+    pll = configurations(CASE)["pll"]
+    step = Row("supply_step", "pll", "supply.step_error_ps", "a row", "ps", None, 100, ["tt"], "", False, False)
+    pushing = Row("supply_pushing", "pll", "supply.pushing_magnitude", "a row", "%/%", None, 0.05, ["tt"], "", True,
+                  False)
+
+    assert datasheet.source_and_run(pll, step, ["tt"])[1] == "supply bench, model through the pulse"
+    assert datasheet.source_and_run(pll, pushing, ["tt"])[1] == "supply bench, static points"

@@ -429,6 +429,11 @@ def source_and_run(configuration, row, measured_corners):
         if forms == {"whole"}:
             return f"{ring}, schematic others", "loop bench, whole transistor run"
         raise DatasheetError(f"{configuration.folder}: the loop bench ran settling and whole runs at different corners")
+    if bench == "supply":
+        if row.figure == "supply.pushing_magnitude":
+            return f"{ring}, schematic bias and DAC", "supply bench, static points"
+        return (f"model with the supply response fitted on the {ring} and schematic bias, DAC and pump",
+                "supply bench, model through the pulse")
     raise DatasheetError(f"row {row.name}: no source is known for the {bench} bench")
 
 

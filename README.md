@@ -67,6 +67,9 @@ Every figure is from the clean-clone `.ci/run` of commit dcc3eff on 2026-12-22 (
 
 The commits after dcc3eff change only documents (README, `doc/`).
 
+`doc/electrical.rst` comes from that run, written by the generator of the commit after it,
+which adds the supply bench's sources (the run's own generator refused the supply rows).
+
 The Source column says which figures come from the extracted ring. The datasheet
 (`doc/datasheet.rst`) gives every row per corner with its source, the loop's bandwidth and
 phase margin, power by block, jitter by source, the register map and the area.
