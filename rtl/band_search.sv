@@ -37,6 +37,7 @@ module band_search
     logic [11:0] measured_step;
     logic [7:0]  default_step;
     logic        measured;
+    logic        search_clk;
 
     // -------------------------------------------------------------------------
     // Distances to the target count
@@ -49,11 +50,22 @@ module band_search
     assign trial_distance  = distance(window_count);
 
     // -------------------------------------------------------------------------
+    // Clock gate
+    // -------------------------------------------------------------------------
+    // Outside a search the flops hold once its last pulses have cleared. The
+    // gate is open in reset, as the self-test's is.
+    clock_gate gate (
+        .clk    (ref_clk),
+        .enable (!rst_n || busy || start || window_start || done),
+        .gated  (search_clk)
+    );
+
+    // -------------------------------------------------------------------------
     // Search
     // -------------------------------------------------------------------------
     // A band whose count reaches the target runs at or above it, so the search
     // ends on the slowest such band and then tries the next slower one.
-    always_ff @(posedge ref_clk or negedge rst_n) begin
+    always_ff @(posedge search_clk or negedge rst_n) begin
         if (!rst_n) begin
             busy         <= 1'b0;
             neighbour    <= 1'b0;

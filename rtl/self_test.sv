@@ -90,6 +90,8 @@ module self_test
     logic        accepted;
     logic        abort;
     logic [2:0]  abort_cause;
+    logic        running;
+    logic        test_clk;
 
     assign sweep_band    = point[4:1];
     assign sweep_code    = point[0] ? 8'd255 : 8'd0;
@@ -126,7 +128,7 @@ module self_test
     // ns, but the divide-by-32 period in flight (up to 4 cycles at the slowest
     // band), the MON Gray register and the two REF sampling flops carry the
     // old frequency for up to 7 cycles; 16 gives twice that.
-    always_ff @(posedge ref_clk or negedge rst_n) begin
+    always_ff @(posedge test_clk or negedge rst_n) begin
         if (!rst_n) begin
             phase          <= IDLE;
             point          <= '0;
@@ -302,7 +304,7 @@ module self_test
     assign trial       = {remainder, numerator[{2'b00, division_bit[2:0]}]};
     assign reduced     = trial[11:0] - span;
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
+    always_ff @(posedge test_clk or negedge rst_n) begin
         if (!rst_n) begin
             divided_tag    <= '0;
             division_bit   <= '0;
@@ -350,5 +352,22 @@ module self_test
 
     assign table_step       = quotient;
     assign table_step_valid = divided && divided_usable && usable && (divided_tag == pair_tag) && !dividing;
+
+    // -------------------------------------------------------------------------
+    // Clock gate
+    // -------------------------------------------------------------------------
+    // Every flop of the test and its table holds while the test is idle, its
+    // window restart is low and the rail rule's quotient stands, so the gate
+    // opens only for a start request, a test in progress and a division. It
+    // is open in reset as well, because Verilator starts the reset low and
+    // gives its flops no reset edge, only clock edges with the reset low.
+    assign running = !rst_n || (phase != IDLE) || start || window_restart || dividing || !divided
+                     || (divided_tag != pair_tag) || (divided_usable != usable);
+
+    clock_gate gate (
+        .clk    (ref_clk),
+        .enable (running),
+        .gated  (test_clk)
+    );
 
 endmodule

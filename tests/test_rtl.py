@@ -87,7 +87,9 @@ def judge(output):
 def module_ports(sources, top, workdir):
     """Ports of top as {name: (direction, width)} in declaration order, read by Yosys."""
     netlist = Path(workdir) / f"{top}_ports.json"
-    script = (f"read_slang {' '.join(str(source) for source in sources)} --top {top}; "
+    # the clock gates instantiate the kit's cell in synthesis
+    script = (f"read_liberty -lib {kit_root() / LIBERTY}; "
+              f"read_slang {' '.join(str(source) for source in sources)} --top {top}; "
               f"hierarchy -top {top}; write_json {netlist}")
     result = run([tool("yosys"), "-q", "-p", script], workdir, RUN_TIMEOUT, f"yosys ports of {top}")
     if result.returncode != 0:
