@@ -47,6 +47,7 @@ export CORE_UTILIZATION   = 30
 export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 4
 export PLACE_DENSITY      = 0.40
+export IO_CONSTRAINTS     = $(FLOW_DIR)/pins.tcl
 
 # -----------------------------------------------------------------------------
 # Clock tree and repair
