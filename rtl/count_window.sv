@@ -20,9 +20,19 @@ module count_window #(
     logic       busy;
     logic [7:0] cycle;
     logic [7:0] first;
+    logic       window_clk;
+
+    // Outside RANGE and SEARCH no window runs, and the flops hold once the
+    // last done pulse has cleared. The gate is open in reset, as the
+    // self-test's is.
+    clock_gate gate (
+        .clk    (ref_clk),
+        .enable (!rst_n || start || busy || done),
+        .gated  (window_clk)
+    );
 
     // start restarts a window in progress
-    always_ff @(posedge ref_clk or negedge rst_n) begin
+    always_ff @(posedge window_clk or negedge rst_n) begin
         if (!rst_n) begin
             busy  <= 1'b0;
             cycle <= '0;

@@ -64,6 +64,7 @@ module registers
     logic n_accepted;
     logic n_refused;
     logic acknowledge;
+    logic write_clk;
 
     // a value above 31 is refused as well
     assign n_accepted = (wdata[15:5] == '0) && (wdata[4:0] >= N_MINIMUM) && (wdata[4:0] <= N_MAXIMUM);
@@ -71,7 +72,15 @@ module registers
     // -------------------------------------------------------------------------
     // Writes
     // -------------------------------------------------------------------------
-    always_ff @(posedge ref_clk or negedge rst_n) begin
+    // A write and the pulses it leaves alone change these flops. The gate is
+    // open in reset, as the self-test's is.
+    clock_gate gate (
+        .clk    (ref_clk),
+        .enable (!rst_n || we || n_written || restart || acknowledge || test_start),
+        .gated  (write_clk)
+    );
+
+    always_ff @(posedge write_clk or negedge rst_n) begin
         if (!rst_n) begin
             n           <= N_RESET;
             n_written   <= 1'b0;

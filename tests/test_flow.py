@@ -3,12 +3,16 @@
 # =============================================================================
 
 import importlib.util
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+KIT = "sky130A/libs.ref/sky130_fd_sc_hd"
 SPEC = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches" / "flow.py")
 flow = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(flow)
@@ -121,3 +125,68 @@ def test_cpu_time_adds_user_and_system():
 def test_cpu_time_missing_fails():
     with pytest.raises(flow.BenchError):
         flow.cpu_seconds(case("time").replace("System time", "Sys time"))
+
+
+# -----------------------------------------------------------------------------
+# Activity in lock
+# -----------------------------------------------------------------------------
+def lock_gates():
+    return (CASES / "flow_lock_gates.v").read_text()
+
+
+def lock_powers(tmp_path, netlist):
+    """{instance: W} from lock_activity.tcl on a small kit netlist, or the failed run's text."""
+    openroad = shutil.which("openroad")
+    if openroad is None or not os.environ.get("PDK_ROOT"):
+        pytest.fail("openroad or PDK_ROOT is missing, so the lock activity cannot be checked")
+    kit = Path(os.environ["PDK_ROOT"]) / KIT
+    design = tmp_path / "lock_gates.v"
+    design.write_text(netlist)
+    script = tmp_path / "lock_gates.tcl"
+    script.write_text("\n".join([
+        f"read_lef {kit / 'techlef' / 'sky130_fd_sc_hd__nom.tlef'}",
+        f"read_lef {kit / 'lef' / 'sky130_fd_sc_hd.lef'}",
+        f"read_liberty {kit / 'lib' / 'sky130_fd_sc_hd__tt_025C_1v80.lib'}",
+        f"read_verilog {design}",
+        "link_design lock_gates",
+        "create_clock -name ref_clk -period 20.000 [get_ports ref_clk]",
+        f"source {ROOT / 'flow' / 'lock_activity.tcl'}",
+        "foreach instance [get_cells *] {",
+        "    set name [get_full_name $instance]",
+        "    puts \"power $name [lindex [sta::instance_power $instance [sta::cmd_scene]] 3]\"",
+        "}", ""]))
+    result = subprocess.run([openroad, "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=120)
+    text = result.stdout + result.stderr
+    if result.returncode != 0:
+        return None, text
+    powers = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "power":
+            powers[fields[1]] = float(fields[2])
+    return powers, text
+
+
+def test_listed_gates_are_closed_in_lock(tmp_path):
+    powers, text = lock_powers(tmp_path, lock_gates())
+    assert powers is not None, text
+    # a dfrtp_1 clocked at 50 MHz takes about 2 uW at its clock pin
+    assert 1.4e-6 < powers["free"] < 2.8e-6
+    for block in ("register", "search", "test", "window"):
+        assert powers[f"behind_{block}"] < 1e-3 * powers["free"]
+
+
+def test_missing_listed_gate_stops_the_report(tmp_path):
+    netlist = "\n".join(line for line in lock_gates().splitlines() if "window_clk)" not in line)
+    powers, text = lock_powers(tmp_path, netlist)
+    assert powers is None and "clock gates" in text
+
+
+def test_unlisted_gate_stops_the_report(tmp_path):
+    netlist = lock_gates().replace("  wire window_clk;", "  wire window_clk;\n  wire monitor_clk;")
+    netlist = netlist.replace("  sky130_fd_sc_hd__dfrtp_1 free", "  sky130_fd_sc_hd__dlclkp_1 \\monitor.gate.gate  "
+                              "(.CLK(ref_clk), .GATE(early), .GCLK(monitor_clk));\n  sky130_fd_sc_hd__dfrtp_1 free")
+    assert "monitor.gate.gate" in netlist
+    powers, text = lock_powers(tmp_path, netlist)
+    assert powers is None and "monitor.gate.gate" in text
