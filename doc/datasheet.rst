@@ -585,8 +585,12 @@ The logic ``pll_logic`` is placed and routed by the stock OpenROAD flow on sky13
 with a 5% derate. REF is a 50 MHz clock, and FB (bounded at 150 MHz), MON (75 MHz) and the
 gated reference each form an asynchronous group of their own, whose crossings are Gray counts
 or two-flop synchronisers. The sense flop's input is a half-cycle path to the falling REF
-edge, with 7 ns of the 10 ns given to the sense flop. The flow bench's figures are in the
-electrical characteristics (section 6) and in the table below.
+edge, with 7 ns of the 10 ns given to the sense flop. The self-test, the band search, the
+count window and the register block's write flops take REF through the kit's integrated clock
+gate (sky130_fd_sc_hd__dlclkp_1), which opens only while they work or are held in reset. The
+register port's pins lie on one edge, because the read from addr to rdata passes no flop and
+has 4 ns. The flow bench's figures are in the electrical characteristics (section 6) and in the
+table below.
 
 The table below gives the flow bench's figures from the clean-clone sign-off of commit 9612003.
 
@@ -620,9 +624,11 @@ Power is a vectorless estimate at the typical corner with REF, FB and the gated 
 50 MHz, MON at 31.25 MHz and the sense flop's decision early toggling every other REF cycle, as
 in lock, with the register port quiet. It is nearly all clock power (1.92 mW at the flops'
 clock pins and 2.31 mW in the clock tree): about 950 flops switch their clock pins every REF
-cycle, and the clock tree feeds them. It is above the specification's 2 mW
-(``signoff/pending``); the self-test's band table, written 32 times a test, holds 384 of those
-flops.
+cycle, and the clock tree feeds them. That run predates the clock gates. With them, 667 of
+945 flops are still in lock, and the flow bench's run on commit 9e5330d read 1.494 mW (0.92 mW
+in the clock network, 0.56 mW at the flops' clock pins), within the specification's 2 mW; the
+power report counts the four gates closed, as they are in lock (``doc/failures.rst``,
+section 8).
 
 13. Layout
 ==========

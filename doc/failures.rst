@@ -529,10 +529,10 @@ fastest-band runs showed on 2026-12-21, and how each was mended. The logic runs 
    * - logic power 4.04 mW against the specification's 2 mW (flow bench, tt, 40% utilisation)
      - the self-test and its band table doubled the flops (476 to 947), and every flop and the
        clock tree switch at 50 MHz whether or not the flop can change
-     - open (``signoff/pending``): 30% utilisation gave 3.99 mW; latch clock gates on the
-       self-test and its table made the Icarus and Verilator traces differ from cycle 141 (a
-       ref_lost flag one cycle early in Verilator, which clocks flops on a derived clock after
-       the REF domain's updates) and were taken out
+     - 30% utilisation gave 3.99 mW; latch clock gates on the self-test and its table made
+       the Icarus and Verilator traces differ from cycle 141 (a ref_lost flag one cycle early
+       in Verilator, which clocks flops on a derived clock after the REF domain's updates) and
+       were taken out; mended by the kit's clock gates (second table below)
    * - the dac bench took about 23 CPU minutes, 13 of them at the two -40 C points
      - under ngbehavior=hsa every DC point is solved cold, and the bias's VGS/R core steps gmin
        there at every point; an earlier reading blamed Newton's continuation and tried itl2,
@@ -544,6 +544,64 @@ fastest-band runs showed on 2026-12-21, and how each was mended. The logic runs 
      - the dividers term of the jitter estimate added four ngspice runs a corner (ss took 10
        CPU minutes), and a second whole run shared the machine
      - the model bench's time-out raised to 40 minutes, so that a run stays within half of it
+
+The table below lists the attempts at logic_power of 2026-12-22. Each figure is the flow
+bench's at tt (``signoff sim``, two threads), named by its run folder and commit; run flow0 is
+the design before them. The logic runs are the ``logic`` bench in Icarus, and the same benches
+and the trace bench of ``tests/test_rtl.py`` built with Verilator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Fault
+     - Cause
+     - Fix
+   * - logic power 4.22 mW against 2 (run flow0, commit e3c95c5): 1.95 mW at the clock pins of
+       965 flops and 2.17 mW in the clock network, 128 clkbuf_16 among it. The self-test's
+       flops took 0.93 mW at their pins and the band search's 0.33
+     - the self-test (461 flops with its band table) and the band search (161) are idle in
+       lock but were clocked every REF cycle, and fed by their share of the clock tree
+     - attempt 1, both take REF through the kit's integrated clock gate (dlclkp_1, in
+       ``rtl/clock_gate.sv``), open only for a test, a search or the rail rule's division:
+       1.695 mW, 1.00 mW of it in the clock network and 0.68 mW at the flops (run flow1,
+       commit f653199). The power report closes the gates in lock
+       (``flow/lock_activity.tcl``)
+   * - with the gates, the read from addr to rdata missed setup at the slow corner by 0.12 ns
+       (run flow1)
+     - the read passes no flop and has 4 ns of the period, and the pin placer had put rdata
+       pins on three edges, up to 476 um from addr (so already in run flow0, at +0.21 ns)
+     - the register port's pins on the bottom edge (``flow/pins.tcl``): setup +0.336 ns, hold
+       +0.091 ns, 1.681 mW (run flow2, commit 50bc051)
+   * - with the gates, the trace bench in Verilator left the band search at band 0, code 0
+       from reset, where Icarus had band 8
+     - Verilator starts every variable at 0, so the reset synchroniser's output never falls
+       and no flop sees a reset edge. The ungated flops take their reset on a clock edge with
+       the reset low, but the closed gate gave the search's flops none
+     - each gate is open while its reset is low. The model of the cell, a latch open while the
+       clock is low and an AND, then gives identical Icarus and Verilator traces (4005 cycles
+       of the trace bench, the self-test bench's whole output, and 6000 cycles of the loop
+       model's driver through a plain Verilator build), and the logic bench in Verilator gives
+       the same output as the ungated design. Verilator evaluates the latch and the AND with
+       the clock logic, before any flop, so the gated and ungated flops take an edge together
+   * - the band table (384 flops) was to give way to a running comparison that keeps only the
+       last band's lower edge for the gap flags
+     - the register map reads every band's lower and upper edge by index after a test, and the
+       rail rule's step reads any pair of bands in TRACK
+     - not done: the table is kept whole. Behind the self-test's gate its flops take no power
+       in lock (0 of the 1.695 mW of run flow1)
+   * - the flops still clocked in lock after attempt 1 took 0.68 mW at their pins: 94 in the
+       sequencer, 83 in the monitor, 26 in the count window, 20 in the register block, 15 in
+       the FB Gray counter
+     - each Gray counter stored its count and the count's Gray code, 23 bits more than it
+       needs; the count window runs only in RANGE and SEARCH, and the register block's write
+       flops change only on a write
+     - attempt 2, the Gray value alone is stored and the count decoded from it, and the count
+       window and the write flops take gates of their own: 1.494 mW, 0.92 mW of it in the
+       clock network and 0.56 mW at the flops, 667 of the 945 flops behind closed gates in
+       lock, 6684 cells, setup +0.131 ns, hold +0.078 ns,
+       gate enables at least +4.46 ns setup (slow) and +0.56 ns hold (fast) (run flow3,
+       commit 9e5330d)
 
 9. Review repairs: reference gate, output enable, count windows and every N
 ===========================================================================
