@@ -15,12 +15,11 @@ module clock_gate (
         .GCLK (gated)
     );
 `else
-    // The cell's own latch and AND. The latch closes while the clock is high,
-    // so an enable that its own domain changes on a rising edge reaches the
-    // gated clock only after the next falling edge. The gated clock is a
-    // continuous AND of the clock, so both simulators raise it in the same
-    // step as the clock and the gated flops sample their inputs before any of
-    // that edge's updates, as the ungated flops do.
+    // The cell's latch and AND. The latch is closed while the clock is high,
+    // so an enable changed on a rising edge reaches the gated clock after the
+    // next falling edge. Icarus and Verilator both raise the AND's output in
+    // the clock's own step, before any flop updates, so the gated flops take
+    // each edge together with the ungated ones.
     logic latched;
 
     always_latch
