@@ -503,3 +503,117 @@ already holds the fixes taken.
        over its 400 ns, then joins the static value; the supply bench runs at the three corners
        alone, so the crossings' rejection is not checked
      - supply bench
+
+7. Regulated ring rail
+======================
+
+7.1 The change
+--------------
+
+The ring follows its supply by 0.74 to 1.26 %/% (supply bench of the clean-clone CI run of
+commit dcc3eff), and the supply rows need 0.07 %/% for ring, bias and DAC together (J4). The
+stages' starving PMOS is in triode at ss, -40 C, 1.71 V (J3), and three attempts on the present
+ring failed for want of headroom (failures record, section 10). This section is the plan for a
+ring on a regulated rail, written before the design and read by a reviewer who had no part in
+it. Its findings are in section 7.2.
+
+Ring speed against its rail. tools/ring_headroom.py runs the extracted ring of commit e3c95c5
+at ss, -40 C with bias and DAC on 1.71 V and only the ring's supply pin moved, at range 3, band
+0 and code 255 (f_high) and band 15, code 0 (f_low). Variants are edits of the extracted netlist:
+A takes the three starving PMOS out and ties the inverters' sources to the rail, B is A with lvt
+NMOS inverters at 0.18 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Rail, V
+     - f_high, GHz
+     - f_low, GHz
+     - Rail current at f_high, mA
+   * - drawn, as today
+     - 1.71
+     - 1.329
+     - 0.561
+     - 2.15
+   * - drawn, as today
+     - 1.60
+     - 1.186
+     - 0.519
+     - 1.88
+   * - A
+     - 1.71
+     - 1.443
+     - 0.608
+     - 2.20
+   * - A
+     - 1.50
+     - 1.126
+     - 0.489
+     - 1.57
+   * - B
+     - 1.55
+     - 1.352
+     - 0.579
+     - 1.90
+   * - B
+     - 1.50
+     - 1.276
+     - 0.525
+     - 1.76
+   * - B
+     - 1.45
+     - 1.180
+     - 0.491
+     - 1.59
+
+So B needs about 1.47 V at ss, -40 C for 1.2 GHz, and its frequency moves by 2.0 %/% of its
+rail there. With 0.07 %/% for the whole and 0.03 left for bias and DAC, the rail must move by
+at most 2% of a supply change (-34 dB) from DC to beyond 50 MHz.
+
+Rail. The stages' starving PMOS become the feed of one shunt-regulated rail, vring:
+
+- Feed. The three starving PMOS, still biased from pbias (a copy of the sum node current, its
+  diode on vdd), drive one rail node that the three inverters share. Their current is about 1.3
+  times what the ring draws (the ring's rail current follows its NMOS starving current, since f
+  is near I / (C V) and the draw near 3 C V f, so one ratio holds at every band and code). They
+  are widened to gm/ID 16 at 0.3 um, so that they stay in saturation with 0.16 V across them at
+  ss, -40 C, 1.71 V, and pbias has its Cgs to vdd, so their current holds through a supply edge.
+- Shunt. An NMOS from vring to vss carries the feed's excess, its gate driven by a low-gain fast
+  amplifier (a resistively loaded NMOS pair, gain near 8) that compares half of vring, from a
+  res_high_po divider with a feed-forward capacitor, with half the reference. The rail's
+  decoupling is the dominant pole. Estimate at ss: feed output conductance 0.7 mS, load 4.5 mS
+  (the ring's draw against its rail), shunt gm 10 mS, loop gain 18 dB at DC, crossing near 30 MHz;
+  the rail then moves by -35 dB of a supply step at DC and -38 dB at 50 MHz, where the feed's
+  3 pF of drain capacitance divides against the decoupling.
+- Decoupling. 200 pF of NMOS gate capacitance (about 24,000 um2 at 8.4 fF/um2) on vring, placed
+  beside the ring, which also holds the rail through the stages' edges: 150 fC an edge moves
+  it by 0.75 mV.
+- Reference. A mix of the bias's PTAT and CTAT currents, one part PTAT to 1.5 parts CTAT, into a
+  res_high_po resistor: DC runs of the present bias give 0.301 V at tt, 27 C and 0.289 to 0.313 V
+  over the corners and temperatures (ss highest, ff lowest), so the rail is 1.55 V at ss, 1.50 V
+  at tt and 1.44 to 1.45 V at ff. The mix's PMOS copies are cascoded, and the reference is
+  filtered to 20 kHz, below the loop bandwidth, so its noise is suppressed by the loop.
+- Start-up. An always-on 100 uA copy from the bias charges the 200 pF to the point where the
+  ring's mirrors conduct (about 0.8 V) within 2 us; from there the feed grows with the sum node.
+  With pd_n low the feed and the copy are off and vring is pulled to vss.
+- Power. The shunt carries about 30% of the ring's draw and the start-up copy 0.1 mA, about
+  1.2 mW more at tt against 8 mW left under the power row.
+
+Ring. Everything in the ring cell except the feed and the pbias diode moves to vring: the mirror
+legs, the transconductor and the sum node, so that the stage current's own supply dependence
+goes with it. The inverters' NMOS become lvt at 0.18 um (B), which the rail allows because the
+operating point that made them unstable at 1.89 V and 125 C came from the starving PMOS's
+degeneration, now gone, and the rail no longer reaches 1.89 V. The band bank's wiring, 73 fF on
+each ring node in the extraction, is drawn lighter where the drawing allows. The ring is redrawn
+and extracted, and every range row is run at the twelve conditions and the four crossings.
+
+Bias and DAC. The bias's output mirrors are cascoded (each output current at most 0.01 %/%),
+the ring's sink now sits on vring, and the DAC's unit sources (8 um long) stay on vdd, where
+the sink that feeds their diode is cascoded.
+
+Regulator block. spice/rail.spice holds the shunt, its amplifier, divider, reference and
+start-up; the decoupling and the feed are drawn with the ring. Its bench gives line and load
+regulation, start-up at every corner, the rail's rejection from 100 kHz to 100 MHz by .ac and its
+output noise by .noise, with the ring as its load. The jitter estimate takes the rail's noise,
+times the ring's sensitivity to its rail, as a source of its own.

@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+# =============================================================================
+# ring_headroom.py     ring speed against its own rail
+# =============================================================================
+"""Fastest and slowest point of the selected range against the ring's rail.
+
+The bias and DAC stay on the corner's supply and only the ring's supply pin
+moves, as it would on a regulated rail. Reads the header of a ring bench run
+(signoff sim ... ring --out FOLDER) and a ring netlist.
+
+    tools/ring_headroom.py HEADER NETLIST VDD RANGE RAIL [RAIL ...]
+"""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ring as ring_bench  # noqa: E402
+
+
+def main():
+    if len(sys.argv) < 6:
+        sys.exit(__doc__)
+    header, netlist = str(Path(sys.argv[1]).resolve()), str(Path(sys.argv[2]).resolve())
+    vdd, selected = float(sys.argv[3]), int(sys.argv[4])
+    rails = [float(value) for value in sys.argv[5:]]
+    folder = Path("build/headroom") / Path(netlist).stem
+    folder.mkdir(parents=True, exist_ok=True)
+    plain = ring_bench.deck
+    print("rail_v,f_high_ghz,f_low_ghz,i_high_ma")
+    for rail in rails:
+        # only the ring's supply pin is moved; the swing check reads the rail
+        def railed(header, netlist, _vdd, runs, title, rail=rail):
+            text = plain(header, netlist, vdd, runs, title)
+            text = text.replace(f"v(p0)={ring_bench.SWING * vdd:g}", f"v(p0)={ring_bench.SWING * rail:g}")
+            text = text.replace(f"v(p0)={vdd / 2:g}", f"v(p0)={rail / 2:g}")
+            return text.replace("vring  vdd_ring 0 {vdd}", f"vring  vdd_ring 0 {rail:g}")
+        ring_bench.deck = railed
+        high, low = ring_bench.batch(folder, header, netlist, rail, f"rail{rail:g}",
+                                     [[(selected, 0, 255, 0.0, 1.3e9)], [(selected, 15, 0, 0.0, 0.5e9)]], 6e-9)
+        print(f"{rail:g},{high[0]['f'] / 1e9:.4f},{low[0]['f'] / 1e9:.4f},{high[0]['power'] / rail * 1e3:.3f}",
+              flush=True)
+
+
+if __name__ == "__main__":
+    main()
