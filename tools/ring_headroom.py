@@ -20,6 +20,19 @@ sys.path.insert(0, str(ROOT / "benches"))
 import ring as ring_bench  # noqa: E402
 
 
+RING_SUPPLY = "vring  vdd_ring 0 {vdd}"
+
+
+def on_rail(text, vdd, rail):
+    """The ring bench's deck with only the ring's supply pin at the rail, and its swing read against the rail."""
+    swing, half = f"v(p0)={ring_bench.SWING * vdd:g}", f"v(p0)={vdd / 2:g}"
+    for part in (RING_SUPPLY, swing, half):
+        if part not in text:
+            raise ring_bench.BenchError(f"the ring bench's deck has no '{part}'")
+    text = text.replace(swing, f"v(p0)={ring_bench.SWING * rail:g}").replace(half, f"v(p0)={rail / 2:g}")
+    return text.replace(RING_SUPPLY, f"vring  vdd_ring 0 {rail:g}")
+
+
 def main():
     if len(sys.argv) < 6:
         sys.exit(__doc__)
@@ -31,12 +44,8 @@ def main():
     plain = ring_bench.deck
     print("rail_v,f_high_ghz,f_low_ghz,i_high_ma")
     for rail in rails:
-        # only the ring's supply pin is moved; the swing check reads the rail
         def railed(header, netlist, _vdd, runs, title, rail=rail):
-            text = plain(header, netlist, vdd, runs, title)
-            text = text.replace(f"v(p0)={ring_bench.SWING * vdd:g}", f"v(p0)={ring_bench.SWING * rail:g}")
-            text = text.replace(f"v(p0)={vdd / 2:g}", f"v(p0)={rail / 2:g}")
-            return text.replace("vring  vdd_ring 0 {vdd}", f"vring  vdd_ring 0 {rail:g}")
+            return on_rail(plain(header, netlist, vdd, runs, title), vdd, rail)
         ring_bench.deck = railed
         high, low = ring_bench.batch(folder, header, netlist, rail, f"rail{rail:g}",
                                      [[(selected, 0, 255, 0.0, 1.3e9)], [(selected, 15, 0, 0.0, 0.5e9)]], 6e-9)
