@@ -789,3 +789,36 @@ bandwidth figures are the model bench's at one corner.
      - at ss the step moves the ring by 1.32% within its edge, about 30 LSB, past the gear's 18
        LSB in 64 cycles; which side of the rule an edge lands on moves with the run's time steps
      - none: open in ``signoff/pending`` with supply_step, whose supply rejection it needs
+
+11. Regulated ring rail
+=======================
+
+The table below lists what the first schematic runs of the regulated rail of the design
+review's section 7.1 showed, from 2026-12-22 on. Each run is the ring with bias, DAC and the rail
+block on one supply at ss, -40 C, 1.71 V, range 3, band 0, code 255, a 20 mV step with a 10 ns
+edge at 200 ns, the ring's period over 100 cycles before and 100 to 200 ns after the step, less
+the same run's drift without the step. These circuits are on the branch ring-rail-wip and have
+not landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Fault
+     - Cause
+     - Fix
+   * - the rail rose by 2.2 mV and the ring by 0.51% for the 20 mV step (0.44 %/%), with the
+       feed at 0.3 um
+     - the reference's PMOS copies are not cascoded, so the rail's target itself moved by about
+       0.2%, and the bias's sinks follow the supply (the bias's part of section 7.1)
+     - the bias's cascodes (section 7.1); the run below takes the reference and the ring's and
+       DAC's currents from ideal sources to find the rest
+   * - with the target and the ring's and DAC's currents from ideal sources, the rail still rose
+       by 1.0 mV and the ring by 0.16% (0.14 %/%), with the feed at 1 um and 0.1 mS
+     - the shunt loop's gain at DC is near 2.5, not the planned 8: the amplifier's pair sits
+       unbalanced and the ring's load conductance is higher than estimated; and about 15 uA of
+       supply-dependent current still reaches the rail, from the pbias diode's NMOS copy, whose
+       drain follows the supply, and the start-up source, which sits at the edge of saturation
+       with 0.27 V across it
+     - open: a slow high-gain path beside the fast shunt loop, the pbias copy cascoded, and the
+       start-up source switched off once the rail is up
