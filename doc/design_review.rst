@@ -617,3 +617,185 @@ start-up; the decoupling and the feed are drawn with the ring. Its bench gives l
 regulation, start-up at every corner, the rail's rejection from 100 kHz to 100 MHz by .ac and its
 output noise by .noise, with the ring as its load. The jitter estimate takes the rail's noise,
 times the ring's sensitivity to its rail, as a source of its own.
+
+7.2 Findings
+------------
+
+The reviewer worked the cases below through section 7.1 with hand calculations and about 80
+short ngspice runs, nearly all of ``tools/rail_study.py``. It edits the extracted ring into
+variant B with the three starving PMOS as one feed on a source of its own, so that the feed's
+current and the ring's draw are read apart at a held rail. Its ``ring`` mode ran ranges 0 to 3
+(band 0 code 255, band 15 code 0, band 8 code 128) at the twelve conditions and at ss_res_low,
+ff_res_high and ff_hot_low (ss_cold is ss, 1.71 V, -40 C) with the rail at the mix's value
+below, at 1.44 V at four conditions and at 1.55 V at ss, -40 C. With ``FEED_V=0.9`` it read the
+feed's saturated current at six conditions. The ``feed`` mode swept a feed sized to gm/ID 18
+(``DIODE_UNITS=21``, 798 units of 5/0.3 um), stepped the supply by 20 mV at a held rail and
+printed the bias's operating point; ``span`` ran band 8's DAC span at four conditions;
+``reference`` ran the bias with a PTAT and CTAT mix (2 copies as xp3, 11 as xpe, into 33 um of
+res_high_po_0p35, 0.304 V at tt) at two supplies. The regulator itself (amplifier, shunt,
+divider, start-up) is not drawn, so its loop, start-up and noise figures below are estimates
+by hand, and no .ac, .noise, start-up transient, supply bench or model run was made. This
+variant B runs 4 to 7% faster than the table of section 7.1 at the same rail (1.440 against
+1.352 GHz at 1.55 V). The edit behind that table is not in its commit, so the difference was
+not traced, and every figure below is from this variant.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - K1
+     - range_high at ss, -40 C, 1.71 V is 1.195 GHz with the rail at 1.44 V, 1.324 at 1.492 and
+       1.440 at 1.55 (range 3, band 0, code 255): the ring moves 3.1 %/% of its rail between
+       1.44 and 1.49 V and 2.2 %/% above, not 2.0. The mix puts the rail at 1.47 (ff_res_high)
+       to 1.61 V (ss_res_low), with 1.49 V at ss, -40 C, not the plan's 1.44 to 1.55 V with ss
+       highest. At 1.71 V the feed then has 0.10 V at ss_res_low, where it gives 76% of its
+       saturated current (4.18 against 5.50 mA)
+     - high
+     - the rail must stay within about 1.46 to 1.55 V at all sixteen conditions (1.26 GHz at ss,
+       -40 C for 5% margin before the redraw, 0.16 V for the feed at 1.71 V), a third less
+       spread than either mix gives; choose the mix and resistor against both ends and rerun
+       range_high at ss, -40 C on the redrawn ring
+     - ring bench range_high at the twelve conditions in CI, the crossings by
+       ``tools/crossings.py``
+   * - K2
+     - the feed is no current source at 0.16 V: sized to gm/ID 18 at ss, -40 C (3990 um,
+       105 um diode), its conductance is 2.0 mS there, 4.2 mS at tt, 125 C and 5.4 mS at ff,
+       125 C (gm/ID 11 hot, same device), not 0.7 mS. A 20 mV supply step at a held rail moves
+       its current by 49 uA at ss, -40 C and 1.49 V (the pbias copy's drain adds 1.0 mS), 78 uA
+       at tt, 125 C, 116 uA at ff, 125 C and 369 uA at ss_res_low. Against the plan's 45 mS the
+       rail moves -25 dB of the step at ss, -40 C (1.1 mV, ring 0.14 %/% fast) and -18 dB at ff,
+       125 C
+     - high
+     - the rail's DC rejection needs 57 times the feed's effective conductance in total: about
+       140 mS at ss, -40 C and 330 mS at ff, 125 C (26 to 32 dB of loop gain), or a feed with
+       less conductance at 0.16 V (longer, with its diode copied at the same drain voltage)
+     - rail block bench (line regulation at every corner), supply bench's fast part at tt, ss
+       and ff
+   * - K3
+     - one ratio does not hold: the draw is 8.3 to 14.4 times the sum current (draw over a
+       saturated 30-times feed: 0.276 at range 3, band 0, code 255 to 0.480 at range 0, band
+       15, code 0, at six conditions), at ss, -40 C about 6 to 7.6 times the sum plus 0.36 to
+       0.58 mA that does not scale (iring diode, transconductor, buffers). Sized to 1.3 times the
+       draw at the middle ratio, the shunt's current is zero at range 0, band 15 and the rail
+       droops; with the present 600 um feed at the mix's rail, ss_res_low gives only 1.08 times
+       the draw there
+     - high
+     - switch the feed's ratio with the range, as the mirror legs are: about 18.7 times the sum
+       at range 0 and 13.8 at range 3 (1.3 times the largest draw in each range), so that the
+       shunt carries 0.3 to 0.7 of the draw; then size for the feed's current at 0.10 V (K1)
+     - rail block bench with the ring as load at band 0 and 15, codes 0 and 255, ranges 0 and
+       3, shunt current printed and a floor on it
+   * - K4
+     - the loop is set at one point: the ring's conductance against its rail is 1.6 mS (range 0,
+       band 15) to 3.9 mS (range 3, band 0) at ss, -40 C (draw at 1.44 and 1.55 V), not 4.5,
+       and even with K3's range legs the shunt's current spans 0.25 to 2.0 mA. A shunt of 10 mS
+       at 1 mA then gives 5 to 14 mS in strong inversion (crossing 16 to 45 MHz with the
+       divider at one half, gain 8 and 200 pF) and 2.5 to 20 mS in weak inversion (8 to 64
+       MHz); at the low end the loop gain is 14 dB and the DC rejection about -20 dB
+     - high
+     - set the amplifier's gain for the loop gain of K2 at the smallest shunt current, and its
+       second pole (amplifier load with the shunt's gate) for 60 degrees at the largest;
+       stability by .ac at both ends of the shunt current at every corner
+     - rail block bench (.ac loop gain and phase, none yet)
+   * - K5
+     - the ratios disagree: a rail of 1.50 V from a 0.301 V reference is a divider of one
+       fifth, not one half, which takes 8 dB from the loop gain of 18 dB, and an NMOS pair
+       cannot take a 0.30 V input (its VGS alone is 0.5 to 0.7 V)
+     - medium
+     - scale the reference to 0.75 V (2.5 times the resistor, the copies' drains at 0.96 V
+       below a 1.71 V supply) and keep the divider at one half, or use a PMOS pair
+     - rail block bench (line regulation, loop gain)
+   * - K6
+     - the reference and the bias follow the supply at DC by more than the budget: the beta
+       multiplier's PTAT core moves 0.14 to 0.23 %/% and the CTAT core 0.02 to 0.03 (the core
+       devices, not the copies), so a mix of cascoded copies moves 0.07 to 0.10 %/%, the rail
+       with it and the ring 0.15 to 0.22 %/%; the iring sink moves 0.24 to 0.32 %/% today and
+       about 0.1 through cascoded outputs, 0.05 to 0.07 %/% of the ring. Static pushing near
+       0.2 to 0.3 %/% against the stretch 0.05 and the 0.07 of J4; through the 20 kHz filter
+       the ring drifts at up to 0.04 %/us, near the integral path's 0.034 %/us at its reset step
+       (1/64 LSB a cycle, 1 LSB near 0.044%), so supply_step by this estimate leans on the gear
+     - high
+     - cascode the beta multiplier and CTAT cores (or run them from the rail once started) so
+       that the core moves under 0.02 %/%; measure before the rail is drawn
+     - supply bench (static points with the filter bypassed, supply_pushing at tt, ss, ff)
+   * - K7
+     - start-up: the bias starts in up to 1.58 us (bias bench, ss, -40 C) and the copy's 100 uA
+       takes the 200 pF to 0.8 V in another 1.6 us, 3.2 us against the sequencer's BIAS wait of
+       128 cycles (2.56 us), after which the range search counts the ring. The rail's set point
+       is the reference behind its 20 kHz filter (8 us), so the shunt holds the rail to that
+       filter's rise: within 1 LSB of the ring after about 67 us, against cold_lock's 20 us.
+       Without the copy a low rail is stable at DAC code 0 (legs on the rail, every DAC cell in
+       the dump); with it, the copy must exceed the divider's current and any shunt current
+       while the reference is low
+     - high
+     - bypass the reference's filter with ``fast`` during BIAS, hold the shunt off until the
+       rail passes a threshold, and lengthen BIAS or add a rail-good flag; pull-down on pd_n
+       low as planned
+     - rail block bench start-up at every corner and crossing, with the sequencer's codes
+       (none yet); cold_lock in the model only once the rail's start is in the model
+   * - K8
+     - the bias's iring sink has no headroom on the rail at ss, -40 C: the iring diode (PMOS,
+       L 1) needs 1.19 V, so the iring node sits at 0.25, 0.29 and 0.35 V at rails of 1.44,
+       1.49 and 1.55 V while the sink's degeneration takes 0.20 to 0.23 V; the sink has 0.05 to
+       0.12 V, is in triode and gives 12% less at 1.44 than at 1.55 V (part of K1's 3.1 %/%),
+       and a cascode there, as planned, cannot fit. Hot it has 0.33 to 0.36 V
+     - high
+     - a ring input that needs less of the rail: the iring diode at gm/ID 16 (wider), or an NMOS
+       input diode in the ring fed from a PMOS source in the bias, its PMOS copy on the rail;
+       recheck DAC headroom (sum node 0.79 to 0.80 V at ss, -40 C, unchanged)
+     - bias bench (none at a rail yet); ring bench at ss, -40 C
+   * - K9
+     - vref follows vdd/2 through the divider's 128 ns (2 x 128 kohm, 2 pF) while vctrl lags it
+       through Rp and Cr by 15 ns: a 20 mV step leaves kv x 10 mV x 15 ns of time error before
+       the loop acts, 47 ps at ss, 92 at tt and 125 at ff (kv 0.31, 0.61 and 0.83 per volt),
+       hidden today under 530 to 1054 ps
+     - medium
+     - take vref from the rail (its half, filtered) or filter the divider to several
+       microseconds, so that the loop follows it
+     - supply bench transient (vref_step_mv is printed)
+   * - K10
+     - rail noise budget: with 2.2 %/% at 1.5 V (1.47 GHz/V) and the loop at 2.7 MHz at ff,
+       white noise on the rail from the bandwidth to 25 MHz may be 20 nV/rtHz for the stretch
+       (2.7 ps beside 9.62 under 10) and 53 nV/rtHz for the row (7.2 ps under 12). A pair at
+       100 uA a side and gm/ID 15 gives 5 nV/rtHz at its input, 10 on the rail at one half and
+       25 at one fifth (K5), before flicker; a divider of 2 x 100 kohm gives 58 nV/rtHz on the
+       rail below its feed-forward zero; the 20 kHz reference is negligible
+     - medium
+     - feed-forward zero well below the loop bandwidth (5 pF across 100 kohm, 320 kHz), the
+       pair long enough for its flicker corner to sit below 1 MHz, and the rail's .noise in the
+       jitter estimate as planned
+     - model jitter and jitter_stretch, once the rail's noise is a source
+   * - K11
+     - range rows at the mix's rail, variant B: range_high 1.324 GHz at worst (ss, -40 C,
+       1.71 V), then 1.337 (ff, 1.71 V, -40 C, range 1) and 1.341 (ss_res_low, range 0);
+       range_low 0.746 at worst (tt, 1.71 V, -40 C, range 3) and 0.742 (ff, 1.89 V, 125 C,
+       range 0, band 8 at mid code 1.014 GHz); the range step is 1.141 to 1.226, below the
+       1.15 to 1.27 over which the logic's range prediction was checked; DAC span 16.4 to
+       19.2% against band steps of 3.3 to 4.2% near band 8. band_overlap, band_ceiling and kv
+       were not run
+     - low
+     - rerun the logic's range prediction at a step of 1.14; every range row on the redrawn
+       ring
+     - ring bench at the twelve conditions, ``tools/crossings.py``; logic bench for the range
+       prediction
+   * - K12
+     - the ring's outputs swing to the rail and load stages on the supply: a next-stage
+       inverter (4 and 2 um by 0.15, a DC run with its input at the rail) draws 13 uA static
+       at ff, 1.89 V, 125 C (rail 1.58 V) and 3 uA at tt, 1.89 V, 125 C, and the prescaler,
+       which already gives no feedback edge at 2.2 GHz at ss_cold, sees a high level 0.1 to
+       0.4 V below its supply
+     - low
+     - keep the buffers on the supply behind a level shift, or run the dividers bench with a
+       rail-level input
+     - dividers bench (not yet with a rail-level input)
+   * - K13
+     - power: with K3's feed the shunt carries 0.6 to 1.3 mA at tt, plus the copy's 0.1 mA and
+       the amplifier and divider, about 1.6 to 2.9 mW at 1.8 V against the plan's 1.2 mW
+     - low
+     - none needed: within the 8 mW left under the power row
+     - power bench at tt
