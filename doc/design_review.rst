@@ -519,8 +519,8 @@ it. Its findings are in section 7.2.
 
 Ring speed against its rail. tools/ring_headroom.py runs the extracted ring of commit e3c95c5
 at ss, -40 C with bias and DAC on 1.71 V and only the ring's supply pin moved, at range 3, band
-0 and code 255 (f_high) and band 15, code 0 (f_low). Variants are edits of the extracted netlist:
-A takes the three starving PMOS out and ties the inverters' sources to the rail, B is A with lvt
+0 and code 255 (f_high) and band 15, code 0 (f_low). Variants are edits of the extracted netlist
+(``RING_VARIANT=A`` or ``B``, added after the review, makes them and reproduces the table): A takes the three starving PMOS out and ties the inverters' sources to the rail, B is A with lvt
 NMOS inverters at 0.18 um.
 
 .. list-table::
@@ -799,3 +799,53 @@ not traced, and every figure below is from this variant.
      - low
      - none needed: within the 8 mW left under the power row
      - power bench at tt
+
+7.3 The plan after the review
+-----------------------------
+
+Eight of the findings fail a row as the plan stands, so the rail is not built yet. The first
+schematic runs of a rail block (failures record, section 11, on the branch ring-rail-wip) agree
+with K2 and K4: the rail moved by 0.7 to 1.0 mV for a 20 mV step with ideal currents, and a
+resistive-load .ac of the same block gave -30 dB at 100 kHz and -13 dB at 10 MHz. With the tail
+current taken from an ideal source the rejection was -37 and -28 dB, and with the feed at 2 um
+-42 dB at 100 kHz, -38 dB at 1 MHz and -28 dB at 10 MHz. The next attempt takes the changes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Finding
+     - Change to the plan
+   * - K1, K5
+     - A reference with a third of the mix's spread, chosen against both ends of the window
+       (a PTAT and CTAT mix trimmed against ss_res_low and ff_res_high, or a bandgap from the
+       kit's PNP), scaled so that the divider is two thirds and the pair's inputs sit near
+       1.0 V
+   * - K2, K4
+     - The feed at 2 um with its diode copied at the same drain voltage, the amplifier's tail
+       from a cascoded copy (its supply dependence moved the shunt's gate), gain set for 26 dB
+       of loop gain at the smallest shunt current and the second pole for 60 degrees at the
+       largest, checked by .ac at both ends at every corner
+   * - K3
+     - The feed's ratio switched with the range, as the mirror legs are, so that the shunt
+       carries 0.3 to 0.7 of the draw, with a floor on the shunt current in the rail's bench
+   * - K6
+     - The bias's cores and copies cascoded and measured before the rail is drawn
+   * - K7
+     - The start-up source switched off by a copy of the feed once the feed runs (no supply
+       dependent current in lock), the reference's filter bypassed by ``fast``, and a rail-good
+       flag or a longer BIAS wait in the sequencer
+   * - K8
+     - The ring's current input as an NMOS diode fed from a cascoded PMOS source in the bias,
+       its PMOS copies on the rail, so that the sink no longer needs headroom under the rail
+   * - K9
+     - vref as half of the rail, filtered, once the rail stands; until then the divider's
+       filter lengthened to a few microseconds
+   * - K10
+     - The divider's feed-forward zero near 300 kHz, the pair long enough for a flicker corner
+       under 1 MHz, and the rail's output noise a source of its own in the jitter estimate
+   * - K11, K12
+     - The logic's range prediction checked at a step of 1.14, and the ring's buffers on the
+       supply behind a level shift, the dividers bench run with the ring's own outputs
+   * - K13
+     - None: within the power row

@@ -38,3 +38,38 @@ def test_deck_without_ring_supply_fails():
     text = bench_deck(1.71).replace("vring  vdd_ring 0 {vdd}", "vring  vdd_ring 0 1.71")
     with pytest.raises(ring_bench.BenchError):
         ring_headroom.on_rail(text, 1.71, 1.5)
+
+
+EXTRACTED = """XM0 bot0 n2 n0 vss sky130_fd_pr__nfet_01v8 ad=0.735 pd=5.67
+XM1 bot1 n0 n1 vss sky130_fd_pr__nfet_01v8 ad=0.735 pd=5.67
+XM2 bot2 n1 n2 vss sky130_fd_pr__nfet_01v8 ad=0.735 pd=5.67
+XM80 n0 n2 top0 vdd sky130_fd_pr__pfet_01v8 ad=0.7 pd=5.28 w=5 l=0.18 m=8
+XM81 n1 n0 top1 vdd sky130_fd_pr__pfet_01v8 ad=0.7 pd=5.28 w=5 l=0.18 m=8
+XM82 n2 n1 top2 vdd sky130_fd_pr__pfet_01v8 ad=0.7 pd=5.28 w=5 l=0.18 m=8
+XM87 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 ad=0.7 pd=5.28 w=5 l=0.3 m=2
+XM97 top0 pbias vdd vdd sky130_fd_pr__pfet_01v8 ad=0.7 pd=5.28 w=5 l=0.3 m=40
+XM98 top1 pbias vdd vdd sky130_fd_pr__pfet_01v8 ad=0.7 pd=5.28 w=5 l=0.3 m=40
+XM99 top2 pbias vdd vdd sky130_fd_pr__pfet_01v8 ad=0.7 pd=5.28 w=5 l=0.3 m=40
+"""
+
+
+def test_variant_a_ties_the_inverters_to_the_rail():
+    text = ring_headroom.variant(EXTRACTED, "A")
+    assert "XM80 n0 n2 vdd vdd sky130_fd_pr__pfet_01v8" in text
+    assert "\nXM97 top0" not in text and "* taken out: XM97 top0 pbias vdd vdd" in text
+    assert text.count("* taken out: ") == 3
+    assert "XM87 pbias pbias vdd vdd" in text
+    assert "XM0 bot0 n2 n0 vss sky130_fd_pr__nfet_01v8 " in text
+
+
+def test_variant_b_makes_only_the_inverter_nmos_lvt():
+    text = ring_headroom.variant(EXTRACTED, "B")
+    assert text.count("sky130_fd_pr__nfet_01v8_lvt") == 3
+    assert "XM87 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8" in text
+
+
+def test_variant_that_finds_no_devices_fails():
+    with pytest.raises(ring_bench.BenchError):
+        ring_headroom.variant(EXTRACTED.replace("top1", "tip1"), "A")
+    with pytest.raises(ring_bench.BenchError):
+        ring_headroom.variant(EXTRACTED, "C")

@@ -9,8 +9,15 @@ moves, as it would on a regulated rail. Reads the header of a ring bench run
 (signoff sim ... ring --out FOLDER) and a ring netlist.
 
     tools/ring_headroom.py HEADER NETLIST VDD RANGE RAIL [RAIL ...]
+
+With RING_VARIANT=A the extracted ring's three starving PMOS are taken out and
+the inverters' PMOS sources tied to the rail; B is A with the inverters' NMOS
+lvt. The netlist must then be the folded extraction followed by the bias and
+DAC subcircuits, as the ring bench's cells file is.
 """
 
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -33,6 +40,23 @@ def on_rail(text, vdd, rail):
     return text.replace(RING_SUPPLY, f"vring  vdd_ring 0 {rail:g}")
 
 
+def variant(text, name):
+    """The extracted ring's netlist edited into variant A or B; every edit must find its devices."""
+    starving = re.compile(r"^(X\S+ top[012] pbias vdd vdd sky130_fd_pr__pfet_01v8 .*)$", re.M)
+    inverter_p = re.compile(r"^(X\S+ n[012] n[012] )top[012] (vdd sky130_fd_pr__pfet_01v8 )", re.M)
+    inverter_n = re.compile(r"^(X\S+ bot[012] n[012] n[012] vss )sky130_fd_pr__nfet_01v8 ", re.M)
+    edits = [(starving, r"* taken out: \1"), (inverter_p, r"\1vdd \2")]
+    if name == "B":
+        edits.append((inverter_n, r"\1sky130_fd_pr__nfet_01v8_lvt "))
+    elif name != "A":
+        raise ring_bench.BenchError(f"no ring variant '{name}'")
+    for pattern, replacement in edits:
+        text, count = pattern.subn(replacement, text)
+        if count != 3:
+            raise ring_bench.BenchError(f"variant {name}: {count} devices matched '{pattern.pattern}', not 3")
+    return text
+
+
 def main():
     if len(sys.argv) < 6:
         sys.exit(__doc__)
@@ -41,6 +65,11 @@ def main():
     rails = [float(value) for value in sys.argv[5:]]
     folder = Path("build/headroom") / Path(netlist).stem
     folder.mkdir(parents=True, exist_ok=True)
+    name = os.environ.get("RING_VARIANT")
+    if name:
+        edited = folder / f"variant_{name}.spice"
+        edited.write_text(variant(Path(netlist).read_text(), name))
+        netlist = str(edited.resolve())
     plain = ring_bench.deck
     print("rail_v,f_high_ghz,f_low_ghz,i_high_ma")
     for rail in rails:
