@@ -26,8 +26,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
 
 import ring as ring_bench  # noqa: E402
+import ring_headroom  # noqa: E402
 
 KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/sky130A/libs.tech/combined"
 FOLDED = ROOT / "build/extracted/ring_folded.spice"
@@ -108,6 +110,10 @@ def variant(folder, feed_units):
                        f"w=5 l=0.3 m={feed_units} $ the three starving PMOS as one feed")
         out.append(line)
     text = "\n".join(out) + "\n"
+    found = {line.split()[0] for line in FOLDED.read_text().splitlines() if line.split()}
+    missing = {"XM0", "XM1", "XM2", "XM87", "XM97", "XM98", "XM99"} - found
+    if missing or "XFEED" not in text:
+        raise StudyError(f"the folded ring has no {' '.join(sorted(missing)) or '.ends'}; the variant needs them")
     for block in ("bias", "dac"):
         text += (ROOT / f"spice/{block}.spice").read_text()
     path = folder / f"ring_{'a' if PLAIN_INVERTERS else 'b'}_{DIODE_UNITS}_{feed_units}.spice"
@@ -116,10 +122,12 @@ def variant(folder, feed_units):
 
 
 def railed_deck(header_path, netlist, vdd, rail, runs, title):
-    text = ring_bench.deck(header_path, netlist, vdd, runs, title)
-    text = text.replace(f"v(p0)={ring_bench.SWING * vdd:g}", f"v(p0)={ring_bench.SWING * rail:g}")
-    text = text.replace(f"v(p0)={vdd / 2:g}", f"v(p0)={rail / 2:g}")
-    text = text.replace("vring  vdd_ring 0 {vdd}", f"vring  vdd_ring 0 {rail:g}\nvfeed  feed 0 {FEED_V or rail:g}")
+    text = ring_headroom.on_rail(ring_bench.deck(header_path, netlist, vdd, runs, title), vdd, rail)
+    for part in (" p0 p1 p2 ring\n", "avg i(vring)"):
+        if part not in text:
+            raise StudyError(f"the ring bench's deck has no '{part.strip()}'")
+    supply = f"vring  vdd_ring 0 {rail:g}"
+    text = text.replace(supply, f"{supply}\nvfeed  feed 0 {FEED_V or rail:g}")
     text = text.replace(" p0 p1 p2 ring\n", " p0 p1 p2 vdd feed ring\n")
     lines = []
     for line in text.splitlines():
