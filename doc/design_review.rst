@@ -804,8 +804,8 @@ not traced, and every figure below is from this variant.
 -----------------------------
 
 Eight of the findings fail a row as the plan stands, so the rail is not built yet. The first
-schematic runs of a rail block (failures record, section 11, on the branch ring-rail-wip) agree
-with K2 and K4: the rail moved by 0.7 to 1.0 mV for a 20 mV step with ideal currents, and a
+schematic runs of a rail block (failures record, section 11; circuits and decks on the branch
+ring-rail-wip, benches/wip, not landed) agree with K2 and K4: the rail moved by 0.7 to 1.0 mV for a 20 mV step with ideal currents, and a
 resistive-load .ac of the same block gave -30 dB at 100 kHz and -13 dB at 10 MHz. With the tail
 current taken from an ideal source the rejection was -37 and -28 dB, and with the feed at 2 um
 -42 dB at 100 kHz, -38 dB at 1 MHz and -28 dB at 10 MHz. The next attempt takes the changes below.
