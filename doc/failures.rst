@@ -825,7 +825,7 @@ not landed.
    * - the shunt loop's gain is 15 to 27 dB at ss, -40 C and -2.5 to 15.5 dB at ff, 125 C, for
        loads of 1.6 and 3.9 mS drawing the feed's current over 1.3 at 1 and 3 mA (.ac with the
        loop broken at the shunt's gate, feed at 2 um, 200 pF; at ff, 125 C and 1 mA the loop
-       has no gain at 3.9 mS), with a phase of -80 to -93 degrees at its crossing of 0.5 to
+       has no gain at 3.9 mS), with a phase of -22 to -93 degrees at its crossing of 0.5 to
        27 MHz
      - the resistively loaded pair gives a gain of at most its gm/ID times its 0.7 V drop, 11
        cold and 8 hot, and the shunt's gm falls with its current where the draw nears the feed
