@@ -890,4 +890,13 @@ not landed.
      - open: the phase leaves room for four to ten times the gain (a wider shunt and current
        source loads on the pair), to be set by .ac at both ends of the shunt current at every
        corner (design review, K4)
+   * - vref follows vdd/2 through 128 ns while vctrl trails it by 15 ns (design review, K9)
+     - the buffer's input follows the divider directly
+     - attempt: a 1 Mohm, 2 pF filter (2 us) before the buffer's input, bypassed while fast is
+       high. Supply bench at tt and ss on the circuits of commit 7419d94 with and without it:
+       step error 602 against 530 ps at tt and 978 against 1054 ps at ss (lock falls 0 against
+       1), static shift 0.98 against 0.90% at tt and 1.37 against 1.47% at ss, although the
+       static points run with the filter bypassed and the circuits agree at DC. The corners
+       moved in opposite directions by about the bench's spread between runs, so the change was
+       not kept; it is judged again once the ring is quiet
 
