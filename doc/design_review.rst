@@ -830,9 +830,7 @@ current taken from an ideal source the rejection was -37 and -28 dB, and with th
      - The feed's ratio switched with the range, as the mirror legs are, so that the shunt
        carries 0.3 to 0.7 of the draw, with a floor on the shunt current in the rail's bench
    * - K6
-     - The bias's cores and copies cascoded and measured before the rail is drawn. Done after
-       the review: each output current moves by 0.0016 to 0.0090 %/% at five conditions with
-       its load on a fixed supply (``benches/bias_supply.py``, failures record, section 10)
+     - The bias's cores and copies cascoded and measured before the rail is drawn
    * - K7
      - The start-up source switched off by a copy of the feed once the feed runs (no supply
        dependent current in lock), the reference's filter bypassed by ``fast``, and a rail-good
