@@ -847,65 +847,6 @@ bandwidth figures are the model bench's at one corner.
      - at ss the step moves the ring by 1.32% within its edge, about 30 LSB, past the gear's 18
        LSB in 64 cycles; which side of the rule an edge lands on moves with the run's time steps
      - none: open in ``signoff/pending`` with supply_step, whose supply rejection it needs
-   * - bias output currents pushed by their own supply (loads held on a supply of their own,
-       static): iring and idac 0.20 to 0.29 %/%, icp 0.19 to 0.28 and the vref tail 0.30 to
-       0.41 at tt, ss 1.71 V and ff 1.89 V, each at -40 and 125 C (bias supply bench on the
-       bias of commit e3c95c5), against 0.01
-     - every mirror whose drain follows the supply moves its current: xm2 through pbias (the
-       beta multiplier alone 0.15 to 0.22 %/%), the PMOS copies on ground-referred diodes
-       (xpb, xpd, xp3, xpe, xp3d, xped, xp3p) and the vref tail, whose drain follows vref
-     - cascodes over every PMOS mirror and its diode, an NMOS cascode on xm2 and on the pump's
-       sink and diode, each cascode bias a long diode with 1.5 Rs on a copy of the core
-       current; Rs 11.8 to 11.4 kohm, xp3d and xped 10.7 to 10.63 um and xmr 15.4 to 15.7 um
-       hold the currents at tt within 0.1%: 0.0016 to 0.0090 %/% at the five conditions, every
-       device but switches, start-up devices and the self-cascodes' lower halves 94 mV or more
-       above Vdsat, start-up 1.45, 1.67 and 1.33 us at tt, ss
-       and ff (bias and bias supply benches, single runs of 2026-12-22 on the circuits of this
-       commit)
-   * - attempt 1 on the way: the operating point was the core's off state, then a partial
-       state near 2 uA with xm2 in triode
-     - pbias, the gate of a low-voltage cascode mirror, floats while its cascode is off, so the
-       start-up's sense copy read a running core; with resistors alone in the cascode biases
-       xm2's drain fell with the current and the core had a second operating point
-     - the sense copies behind cascodes on pcas; the cascode biases from long diodes (xgp at L
-       2, xgn at L 4), which leave the mirrors 0.08 and 0.15 V at any current
-   * - attempt 2: the ring bench at ss stopped at 1.71 V, -40 C (range 0 not measured), its
-       operating point from gmin stepping that failed under device bypass and returned a state
-       with 12 mA in the ring's diode; 9 of 22 operating points of bias, DAC and pump with
-       bypass failed alike, none of the old bias's
-     - the two cascode-bias generators were cascoded by each other's bias, with a start-up kick
-       on ncas; the operating point took 530 to 820 Newton iterations where the old bias took
-       23 to 414, and the last step without gmin stalled
-     - generators fed from gate1 and pg alone, the pcas sink a self-cascode (xgs and xgst), no
-       kick on ncas: 0 of 36 operating points at the benches' conditions and 1 of 72 over tt,
-       ss and ff, -40 to 125 C and 1.71 to 1.89 V (ff, 27 C, 1.89 V) fail with bypass
-   * - attempt 3: vref tail still 0.11 to 0.17 %/% with its mirror's current quiet
-     - its drain follows vref, half the supply, and has 0.22 V at ss, 1.71 V, -40 C
-     - an lvt cascode biased 0.11 V over the tail, at L 0.5 and at L 1 (960 um each): 0.011 to
-       0.026 %/% with 56 mV of margin, not kept. Kept: the tail's diode cascoded by a copy of
-       the buffer's input device on vref, so the diode copies at the tail's own drain voltage,
-       with the tail itself as before: 0.0016 to 0.0052 %/%
-   * - attempt 4: the supply bench stopped at tt, the held run's shift moving from 0.64 to 0.83%
-       between the halves of its window
-     - the bias's nodes wandered by up to 10 mV (pcas, ncas) and 4 mV (gate1) over 200 ns
-       after the ring's start: the output cascodes shared pcas and ncas with the core, and the
-       tail's replica took vref, both carrying the ring's and pump's switching into the core
-     - the output cascodes on biases of their own (pcao, ncao), the replica's gate on vref
-       through 100 kohm and 0.5 pF: halves within 0.04 and 0.07% at tt and ss. Moving the
-       replica to vdiv alone cured the drift but left the tail at 0.015 %/% and 2 failing
-       operating points, not kept
-   * - the bench's tail figure read 0.27 %/% from its cascode and 0.006 from the tail device
-       between the same two DC points
-     - ngspice's default reltol of 1e-3 let the two points converge 3e-4 apart
-     - the bias supply bench converges to reltol 1e-6; its figures then agree with a series
-       probe to 1e-5 %/%
-   * - supply_step and supply_pushing with the quiet bias: 0.78 and 0.91 %/% static at tt and
-       ss (0.81 and 1.26 in the clean-clone CI run of commit dcc3eff), 473 and 1028 ps (530 and
-       1054), no fall of the lock flag at either (1 at ss before); fast part 0.77 and 1.33%
-       (0.88 and 1.32%) (supply bench, single runs of 2026-12-22 on the circuits of this commit)
-     - the ring's stages, which follow their supply within the step's edge, are untouched
-     - none here: the rows stay open; a stage rail with its own reference on a re-sized ring
-       is next
 
 11. Regulated ring rail
 =======================
