@@ -25,7 +25,7 @@ holds them through the dropout and only has to settle its phase when the referen
 
 ## 1. Results
 
-Every figure is from the clean-clone `.ci/run` of commit dcc3eff on 2026-12-22 (section 6).
+Every figure is from the clean-clone `.ci/run` of commit 878b06a on 2026-12-22 (section 6).
 
 | Row                   | Limit        | Figure (worst)   | Bench and condition of the worst value (others)           | Source     |
 |-----------------------|--------------|------------------|-----------------------------------------------------------|------------|
@@ -55,9 +55,9 @@ Every figure is from the clean-clone `.ci/run` of commit dcc3eff on 2026-12-22 (
 | logic_bench           | 0 checks     | 0                | logic, 107 cases and 9 of the self-test, two listed misses | logic bench |
 | logic_reset           | 0 outputs    | 0                | logic, Icarus, 30 reset lengths and phases, every address | logic bench |
 | logic_routed          | 0            | 0                | flow, routing and antenna violations                      | stock OpenROAD flow |
-| logic_setup           | >= 0 ns      | +0.206 ns        | flow, worst of the slow and fast corners, 5% derate       | as above   |
-| logic_hold            | >= 0 ns      | +0.136 ns        | flow, as above                                            | as above   |
-| logic_power           | <= 2 mW      | **4.22 mW, not met** | flow, tt, in lock, early toggling every other cycle (`signoff/pending`) | as above |
+| logic_setup           | >= 0 ns      | +0.131 ns        | flow, worst of the slow and fast corners, 5% derate       | as above   |
+| logic_hold            | >= 0 ns      | +0.078 ns        | flow, as above                                            | as above   |
+| logic_power           | <= 2 mW      | 1.49 mW          | flow, tt, in lock, early toggling every other cycle, the four clock gates closed | as above |
 | stray_recovery        | <= 1 period  | 1                | dividers, ff (tt 0, ss 0), counter started in each unused state at N = 16, 20, 24 | schematic |
 | stray_miscounts       | 0 periods    | 0                | dividers, tt, ss, ff                                      | schematic  |
 | realign_count         | 0 releases   | 0                | dividers, tt, ss, ff, N changed only under reset          | schematic  |
@@ -65,32 +65,32 @@ Every figure is from the clean-clone `.ci/run` of commit dcc3eff on 2026-12-22 (
 | output_no_runt_fastest | >= 90 %     | 99.0 %           | outbuf_fast, ss (tt 99.7, ff 99.8), out_en within 10 as of the sampling point at 1.81 GHz | schematic |
 | dac_monotonic_corners | >= -0.9 LSB  | -0.18 LSB        | dac, ss (tt -0.12, ff -0.10), every range, 5 points a corner | schematic DAC, extracted ring |
 
-The commits after dcc3eff change only documents (README, `doc/`).
-
-`doc/electrical.rst` comes from that run, written by the generator of the commit after it,
-which adds the supply bench's sources (the run's own generator refused the supply rows).
+The commits after 878b06a change only documents (README, `doc/electrical.rst` from that
+run) and the project's own keys of `signoff/pending`, and take back a merge that came after
+that run (the quiet bias, section 6). The plots in `doc/` are from the run of dcc3eff, whose
+analog blocks are those of 878b06a.
 
 The Source column says which figures come from the extracted ring. The datasheet
 (`doc/datasheet.rst`) gives every row per corner with its source, the loop's bandwidth and
 phase margin, power by block, jitter by source, the register map and the area.
 
-The goal total_power_mw (analog and logic power, at most 14 mW) is 10.23 mW. The drawn ring's
+The goal total_power_mw (analog and logic power, at most 14 mW) is 7.49 mW. The drawn ring's
 own configuration, `signoff/ring.toml`, gave SIGNOFF PASS in the same run: zero DRC errors
 (the kit's KLayout deck and Magic's full rules), an LVS match, the layout fault caught by LVS,
 drawn_range_high (at least 1.2 GHz) on the extracted netlist at tt, ss and ff, and an area of
 30 982 um2 (213.4 x 145.2 um). Its 12 runs of the ring bench in `signoff/pll.toml` are the
 first four rows above.
 
-The verdict for `signoff/pll.toml` (signoff 1.6c) was SIGNOFF FAIL, and `.ci/run` exited 2:
-spec 31 of 34 was open (logic_power, supply_step and supply_lock stand in `signoff/pending`
-with their attempts and best figures), three faults were caught, and the supply fault was
-refused because supply_lock misses at ss without it. The next commit lists that fault in
-`signoff/pending` until supply_lock passes; its CI run was started but not seen to finish in
-this session. The ring follows its
-supply by 0.7 to 1.3 %/%, because its starving PMOS works as a resistor, so a 20 mV step
-leaves 0.5 to 1.1 ns of error until the integral path has walked it out; three attempts at
-supply rejection failed on this ring's headroom (`doc/failures.rst`, section 10, and the
-design review's section 6). The drawn detector and prescaler stand in `signoff/pending` as not
+The verdict for `signoff/pll.toml` was SIGNOFF OPEN and `.ci/run` exited 0: spec 32 of 34
+(supply_step and supply_lock stand in `signoff/pending` with their attempts and best figures),
+three faults caught, and the supply fault listed in `signoff/pending` because supply_lock
+misses at ss without it. Only SIGNOFF PASS is signed off. The ring follows its supply by 0.7
+to 1.3 %/%, because its starving PMOS works as a resistor, so a 20 mV step leaves 0.5 to 1.1 ns
+of error until the integral path has walked it out; three attempts at supply rejection failed
+on this ring's headroom (`doc/failures.rst`, section 10). A regulated ring rail is planned in
+the design review's section 7, whose review gave eight findings that would each fail a row;
+the first schematic runs of a rail block are in `doc/failures.rst`, section 11, and the rail
+stands in `signoff/pending` (regulated_rail) as not built. The drawn detector and prescaler stand in `signoff/pending` as not
 built. A release run was not made on this commit; the last one (clean clone of 9612003,
 2026-12-22) gave SIGNOFF FAIL with the then unbuilt supply rows.
 
@@ -180,6 +180,13 @@ back for 500 cycles while the logic keeps its own clock. The loss detector watch
 reference, so it parks the pump, and the accumulator stays frozen with the acknowledgement and
 REALIGN withheld until the gate opens; the cycles from the first passed edge to lock are the
 result. After a self-test the rail rule's band step takes its size from the table.
+
+The self-test, the band search, the count window and the register block's write flops each
+run behind a clock gate, the kit's `sky130_fd_sc_hd__dlclkp` behind `rtl/clock_gate.sv`, which
+opens only while its block works and in reset. Icarus and Verilator simulate it as the cell's
+latch and AND, and both give the gated flops each edge together with the ungated ones. The
+flow's power report (`flow/lock_activity.tcl`) takes the four gates as closed in lock and stops
+if the design holds another gate or lacks one of them.
 
 The `logic` bench (`benches/logic.py`) closes the loop around a behavioural ring, pulse-swallow
 dividers and monitor in Icarus: 107 cases of start-up, search, acquisition, rail steps, dropouts,
@@ -360,12 +367,15 @@ judged at the fastest band by the row output_no_runt_fastest.
 
 ## 6. Simulation time
 
-The whole of `.ci/run` on a clean clone of commit dcc3eff (2026-12-22, with an empty HOME)
-took 246 core-minutes by `/usr/bin/time` (14 461 s of user and 314 s of system time) and 44
-minutes of wall time on 8 cores, over CI's 200 core-minutes, and that of fb978f2 took 208 and
-37 minutes; the supply bench and its fault add about 32 core-minutes, and both machines ran
-slow (the loop bench's lock run at tt took 7.6 and 9.0 CPU minutes). The overrun stands in
-`signoff/pending` (ci_core_minutes). Earlier, that of commit 9612003 (2026-12-21) took 148
+The whole of `.ci/run` on a clean clone of commit 878b06a (2026-12-22, with an empty HOME)
+took 200.5 core-minutes by `/usr/bin/time` (11 747 s of user and 283 s of system time) and 38
+minutes of wall time on 8 cores, while another supply bench shared the machine: at CI's 200
+core-minutes, and over it by half a core-minute. That of e3c95c5 took 156 core-minutes and 29
+minutes on a machine shared with one transistor loop, those of dcc3eff and fb978f2 246 and
+208. The overrun stands in `signoff/pending` (ci_core_minutes). The quiet bias (design review,
+K6), merged after 878b06a, made the dac bench's corner runs take more than 15 CPU minutes each in the
+clean-clone run of 77d8036 against 5 to 10, so it was taken back out until that is cut.
+Earlier, that of commit 9612003 (2026-12-21) took 148
 core-minutes (8 666 s of user and 204 s of system time) and 28 minutes of wall time; on 2 cores that
 is about 74 minutes. The clean-clone run of 8c0025d, whose code differs only in the reasons of
 `signoff/pending`, took 135 core-minutes and 25 minutes, and that of e5b0783, whose logic benches
@@ -386,7 +396,6 @@ rerun their rows at every corner, and the model's fault reruns the whole model b
 | ring        | 12   | 7.3                    | 0.7          | 15       |
 | outbuf_fast | 3    | 6.7                    | 2.3 (tt)     | 30       |
 | detector    | 23   | 5.0                    | 0.4          | 30       |
-| power                 | <= 14 mW     | 6.00 mW          | power, tt, 1.2 GHz in lock, analog blocks                 | extracted ring, schematic others |
 | outbuf      | 3    | 3.3                    | 1.1 (ff)     | 30       |
 | logic, bias and their faults | 8 | 2.2          | 0.9          | 10, 30   |
 
