@@ -372,7 +372,7 @@ took 200.5 core-minutes by `/usr/bin/time` (11 747 s of user and 283 s of system
 minutes of wall time on 8 cores, while another supply bench shared the machine: at CI's 200
 core-minutes, and over it by half a core-minute. That of e3c95c5 took 156 core-minutes and 29
 minutes on a machine shared with one transistor loop, those of dcc3eff and fb978f2 246 and
-208. The overrun stands in `signoff/pending` (ci_core_minutes). The quiet bias (design review,
+208. The clean-clone run of d90e636, with the same code and nothing else on the machine, took 266.9 core-minutes (15 692 s user, 321 s system) and 47 minutes, exit 0 with the same verdict. The overrun stands in `signoff/pending` (ci_core_minutes). The quiet bias (design review,
 K6), merged after 878b06a, made the dac bench's corner runs take more than 15 CPU minutes each in the
 clean-clone run of 77d8036 against 5 to 10, so it was taken back out until that is cut.
 Earlier, that of commit 9612003 (2026-12-21) took 148
