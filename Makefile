@@ -8,7 +8,7 @@ CONFIG  := signoff/pll.toml
 RING_FOLDED := build/extracted/ring_folded.spice
 export TMPDIR ?= /tmp
 
-.PHONY: setup check test layout layout-png signoff pending loop loop-n16 loop-n24 ring tables plots datasheet flow sweep-detector crossings clean
+.PHONY: setup check test layout layout-png signoff pending loop loop-n16 loop-n24 ring ring-laws tables plots datasheet flow sweep-detector crossings clean
 
 # -----------------------------------------------------------------------------
 # Set-up and the main job
@@ -37,6 +37,17 @@ loop-n24: $(RING_FOLDED)
 
 ring: $(RING_FOLDED)
 	RING_CURVES=1 $(SIGNOFF) sim $(CONFIG) ring --corner tt --at vdd=1.8 --at temp=27
+
+# every range's ends at both temperature ends of each corner's process and
+# supply, and the logic bench's ring laws from them (about 15 CPU minutes)
+ring-laws: $(RING_FOLDED)
+	mkdir -p build/ringdata
+	$(PYTHON) tools/sources.py build/ringdata/sources.txt
+	for corner in tt ss ff; do for vdd in 1.71 1.89; do for temp in -40 125; do \
+	    RING_EVERY_RANGE=1 $(SIGNOFF) sim $(CONFIG) ring --corner $$corner --at vdd=$$vdd --at temp=$$temp \
+	        --out build/ringdata/$${corner}_$${vdd}_$${temp} || exit 1; \
+	done; done; done
+	$(PYTHON) tools/ring_law.py build/ringdata
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off, as CI runs them

@@ -17,6 +17,9 @@ BENCHES = ROOT / "benches"
 COMPILE_TIMEOUT = 120
 RUN_TIMEOUT = 600
 
+# ring laws of benches/logic_ring_laws.svh, in its order
+HEAT_CONDITIONS = ("ff_1v71", "ff_1v89", "ss_1v71", "ss_1v89", "tt_1v71", "tt_1v89")
+
 # top module and its own sources, in the order they run
 SIMULATIONS = {
     "logic_bench": ["logic_bench.sv", "logic_model.sv"],
@@ -32,6 +35,8 @@ CASES = (
     + ["bias_128_cycles", "range_step_ring50", "range_step_ring70", "range_step_ring140",
        "range_step_ring200", "enable_low_holds_bias", "acquire_timeout_reruns_search",
        "temperature_ramp_faster_hot", "temperature_ramp_slower_hot"]
+    + [f"temperature_{condition}_n{ratio}_{direction}"
+       for condition in HEAT_CONDITIONS for ratio in (16, 24) for direction in ("cold_to_hot", "hot_to_cold")]
     + [f"rail_band{band}_{side}_first" for band in (0, 7, 15) for side in ("upper", "lower")]
     + ["neighbour_trial_target_9pct_below", "gap_at_target_fails", "target_above_band0_fails",
        "target_below_band15_fails"]
@@ -59,6 +64,9 @@ SELFTEST_CASES = [
 LISTED_MISSES = {
     "range_step_ring50": "a ring at half speed is out of reach: two range steps of the drawn "
                          "ring (1.22 each) span 1.49, so band 0 at range 3 reaches 0.98 GHz",
+    "temperature_ff_1v71_n16_cold_to_hot": "range 2, chosen at -40 C, cannot reach 0.8 GHz once the die "
+                                           "warms: band 15 at code 0 runs at 0.847 GHz at 125 C, so the rail "
+                                           "rule ends at band 15 and the sequencer enters FAIL",
     "supply_step_up_1p5pct": "a 1.5% ring step is about 20 LSB, past the run-length gear's 18 LSB in 64 "
                              "cycles: the step's run ends after 73 cycles, the lock detector's second window "
                              "without a reversal drops lock, and TRACK takes it again",

@@ -291,6 +291,7 @@ module logic_bench;
         model.gap_band       = 99;
         model.gap_factor     = 1.0;
         model.dac_span       = 0.204;
+        model.law_on         = 1'b0;
         model.gain_scale     = 1.0;
         model.ref_on         = 1'b1;
         model.ref_skip       = 0;
@@ -563,6 +564,59 @@ module logic_bench;
         check(watch_error < 0.5, $sformatf("edge error within 500 ps (%0.1f ps)", watch_error * 1000.0));
         $display("INFO %s band steps faster %0d slower %0d, worst edge error %0.1f ps, band %0d code %0d",
                  case_name, steps_up, steps_down, watch_error * 1000.0, band, code);
+        case_end();
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Temperature across -40 to 125 C at the ring bench's laws
+    // -------------------------------------------------------------------------
+    `include "logic_ring_laws.svh"
+
+    localparam real HEAT_RAMP_US = 1000.0;
+
+    // the law a share of the way from -40 C (0) to 125 C (1), log-linear in f0
+    task automatic set_heat(input int condition, input real heat);
+        for (int at_range = 0; at_range < 4; at_range++)
+            model.law_f0[at_range] = law_f0(condition, 0, at_range)
+                                     * ((law_f0(condition, 1, at_range) / law_f0(condition, 0, at_range)) ** heat);
+        model.law_band_c  = (1.0 - heat) * law_band_c(condition, 0) + heat * law_band_c(condition, 1);
+        model.law_span    = (1.0 - heat) * law_span(condition, 0) + heat * law_span(condition, 1);
+        model.law_slope   = (1.0 - heat) * law_slope(condition, 0) + heat * law_slope(condition, 1);
+        model.law_delay_s = (1.0 - heat) * law_delay_s(condition, 0) + heat * law_delay_s(condition, 1);
+        model.law_on      = 1'b1;
+    endtask
+
+    int fail_entries = 0;
+
+    always @(posedge fail)
+        if (watching)
+            fail_entries++;
+
+    // Locked at one end, the die moves to the other over a millisecond.
+    task automatic heat_case(input int condition, input int ratio, input bit from_hot);
+        real lock_us;
+        int  locked_range;
+        case_begin($sformatf("temperature_%s_n%0d_%s", law_name(condition), ratio,
+                             from_hot ? "hot_to_cold" : "cold_to_hot"));
+        start(ratio, 1.0);
+        set_heat(condition, from_hot ? 1.0 : 0.0);
+        wait_lock(30.0, lock_us);
+        check(lock_us > 0.0, "locked at the first end");
+        locked_range = range;
+        run_us(2.0);
+        watch_start();
+        fail_entries = 0;
+        for (int step = 1; step <= int'(HEAT_RAMP_US * 10.0); step++) begin
+            #100;
+            set_heat(condition, from_hot ? 1.0 - step / (HEAT_RAMP_US * 10.0) : step / (HEAT_RAMP_US * 10.0));
+        end
+        run_us(2.0);
+        watching = 1'b0;
+        check(lock_drops == 0 && lock === 1'b1, $sformatf("lock held across the range (%0d drops)", lock_drops));
+        check(fail_entries == 0 && fail == 1'b0 && state() == TRACK,
+              $sformatf("TRACK without FAIL (%0d entries)", fail_entries));
+        $display("INFO %s range %0d band steps faster %0d slower %0d, worst edge error %0.1f ps, band %0d code %0d",
+                 case_name, locked_range, steps_up, steps_down, watch_error * 1000.0, band, code);
         case_end();
     endtask
 
@@ -1485,6 +1539,7 @@ module logic_bench;
     int percents[5] = '{-10, -5, 0, 5, 10};
     string only     = "";
     string window_kinds[3] = '{"n_write", "restart", "dropout"};
+    int heat_ratios[2]     = '{16, 24};
 
     // +only=PREFIX runs the cases whose group starts with it
     function automatic bit wanted(input string group);
@@ -1517,6 +1572,11 @@ module logic_bench;
         if (wanted("temperature")) begin
             temperature_case(1'b1);
             temperature_case(1'b0);
+            for (int condition = 0; condition < LAW_CONDITIONS; condition++)
+                foreach (heat_ratios[r]) begin
+                    heat_case(condition, heat_ratios[r], 1'b0);
+                    heat_case(condition, heat_ratios[r], 1'b1);
+                end
         end
         if (wanted("rail")) begin
             // band 0 at range 3, mid code, 1% below 1 GHz

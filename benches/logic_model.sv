@@ -71,6 +71,15 @@ module logic_model (
     bit     early_override = 1'b0;
     bit     early_forced   = 1'b0;
 
+    // the loop model's ring law, set in place of the table above by the
+    // temperature cases
+    bit     law_on         = 1'b0;
+    real    law_f0[4];
+    real    law_band_c     = 0.0;
+    real    law_span       = 0.0;
+    real    law_slope      = 0.0;
+    real    law_delay_s    = 0.0;
+
     // -------------------------------------------------------------------------
     // Observed by the testbench
     // -------------------------------------------------------------------------
@@ -86,10 +95,19 @@ module logic_model (
     int     period_fives   = 0;
     int     release_fives  = -1;
 
+    function automatic real law_hz(input int at_range, input int at_band, input real at_code);
+        real base;
+        base = law_f0[at_range] * (1.0 + law_span * (1.0 + law_slope * real'(at_band)) * at_code / 255.0)
+               / (1.0 + law_band_c * real'(at_band));
+        return base / (1.0 + law_delay_s * base);
+    endfunction
+
     function automatic real ring_hz();
         real f;
         if (forced_hz > 0.0)
             return forced_hz;
+        if (law_on)
+            return law_hz(int'(range), int'(band), real'(code)) * scale * (1.0 + drift);
         f = BAND0_HZ * (RANGE_RATIO ** (real'(range) - 2.0)) * (1.0 + dac_span * real'(code) / 255.0)
             / (1.0 + BAND_FACTOR * real'(band)) * scale * (1.0 + drift);
         if (band >= gap_band)
@@ -100,6 +118,8 @@ module logic_model (
     // ring at any setting, for the testbench's expectations
     function automatic real table_hz(input int at_range, input int at_band, input real at_code);
         real f;
+        if (law_on)
+            return law_hz(at_range, at_band, at_code) * scale;
         f = BAND0_HZ * (RANGE_RATIO ** (real'(at_range) - 2.0)) * (1.0 + dac_span * at_code / 255.0)
             / (1.0 + BAND_FACTOR * real'(at_band)) * scale;
         if (at_band >= gap_band)

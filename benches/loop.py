@@ -38,7 +38,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from model import loop as model  # noqa: E402
-from pll import fit, measure, ngspice, rawfile  # noqa: E402
+from pll import fit, measure, ngspice, range_plan, rawfile  # noqa: E402
 
 # after the model package, which benches/model.py would otherwise shadow
 sys.path.insert(0, str(ROOT / "benches"))
@@ -47,6 +47,7 @@ import supply as supply_bench  # noqa: E402
 
 F_REF        = 50e6
 PERIOD       = 1 / F_REF
+RANGE0_GUESS_HZ = 0.73e9
 EDGE         = 80e-12
 SOURCE_OHM   = 50
 DIVIDE       = 20
@@ -309,14 +310,15 @@ def lock_figures(raw, vdd, cycles=LOCK_CYCLES):
 # -----------------------------------------------------------------------------
 # Preset codes from the ring, DAC and bias at this corner
 # -----------------------------------------------------------------------------
-def tune(folder, header, netlist, vdd, target):
-    """Range by the range step, then the band and code nearest the target frequency, parked."""
+def tune(folder, header, netlist, vdd, divide):
+    """Range by the range step, then the band and code nearest N x 50 MHz, parked."""
+    target = divide * F_REF
     ranges = []
     for value in range(4):
-        guess = ranges[0]["f"] * 1.3 ** value if ranges else ring_bench.CENTRE_HZ / 1.3
+        guess = ranges[0]["f"] * 1.3 ** value if ranges else RANGE0_GUESS_HZ
         ranges += ring_bench.run(folder, header, netlist, vdd, f"tune_range{value}", [(value, 8, 128, 0.0, guess)])
-    chosen = min(ranges, key=lambda row: abs(math.log(row["f"] / ring_bench.CENTRE_HZ)))
-    selected, f8 = chosen["range"], chosen["f"]
+    selected = range_plan.likely_range(ranges[range_plan.DEFAULT_RANGE]["f"], divide)
+    f8 = ranges[selected]["f"]
 
     bands = [band for band in range(16) if abs(math.log(ring_bench.band_guess(f8, band, 128, 0.0) / target)) < 0.12]
     points = [(selected, band, code, 0.0, ring_bench.band_guess(f8, band, code, 0.0)) for band in bands for code in (0, 255)]
@@ -358,7 +360,7 @@ def tuned_preset(folder, header, netlist, vdd, divide, preset):
     started = time.time()
     tuned = None
     if preset is None:
-        tuned = tune(folder, header, netlist, vdd, divide * F_REF)
+        tuned = tune(folder, header, netlist, vdd, divide)
         preset = (tuned["code"], tuned["band"], tuned["range"])
         print(f"preset_code = {tuned['code']}")
         print(f"preset_band = {tuned['band']}")

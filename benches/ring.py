@@ -5,7 +5,8 @@
 """Ring range step and tuning curves, with the bias and DAC in place.
 
 RING_CURVES=1 adds code 128 and the upper vctrl limit on every band to
-tuning.csv.
+tuning.csv, and RING_EVERY_RANGE=1 the slowest and fastest settings of
+every range.
 """
 
 import math
@@ -15,11 +16,16 @@ import subprocess
 import sys
 from pathlib import Path
 
-# A range's coverage is centred 3 to 7% above band 8 at mid code, so band 8
-# is aimed below 0.98 GHz, the middle of 0.8 to 1.2 GHz in log. The logic
-# predicts the ranges from range 1 in steps of 1.25 about 0.96 GHz; over the
-# measured steps of 1.15 to 1.27 the nearest range to 0.95 GHz is the same.
-CENTRE_HZ = 0.95e9
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from pll import range_plan  # noqa: E402
+
+# The range step is the logic's (pll/range_plan.py), from band 8 at mid code
+# at the default range. The tuning sweep runs at N = 20's range, and the ends
+# of -40 and 125 C other than the run's own give the ranges chosen there.
+SWEEP_RATIO = 20
+TEMPERATURE_ENDS = (-40.0, 125.0)
+OTHER_END_FACTOR = 1.3
 LIMIT_V = 0.5
 KV_STEP_V = 0.05
 PARK_OHM = 6e3
@@ -290,13 +296,63 @@ def range_step(folder, header, netlist, vdd, prefix):
     return ranges, allowance
 
 
+def other_ends(folder, header):
+    """Headers for the temperature ends other than the run's own, each with its .temp line replaced."""
+    text = Path(header).read_text()
+    lines = [line for line in text.splitlines() if re.match(r"^\s*\.temp\s", line, re.I)]
+    if len(lines) != 1:
+        raise BenchError(f"{header}: expected one .temp line, found {len(lines)}")
+    try:
+        own = float(lines[0].split()[1])
+    except (IndexError, ValueError):
+        raise BenchError(f"{header}: garbled .temp line {lines[0]!r}") from None
+    headers = {}
+    for temp in TEMPERATURE_ENDS:
+        if temp != own:
+            path = folder / f"header_{temp:g}C.spice"
+            path.write_text(text.replace(lines[0], f".temp {temp:g}"))
+            headers[temp] = str(path)
+    return own, headers
+
+
+def select(f_band8_hz):
+    """Ranges that each N can get from the range step, as [(N, [ranges])]."""
+    try:
+        return [(ratio, range_plan.candidates(f_band8_hz, ratio)) for ratio in range_plan.RATIOS]
+    except range_plan.PlanError as error:
+        raise BenchError(f"range step: {error}") from None
+
+
+def cover(selections, ends):
+    try:
+        return range_plan.worst_cover(selections, ends)
+    except range_plan.PlanError as error:
+        raise BenchError(f"coverage: {error}") from None
+
+
 def main():
     folder, header, netlist, vdd = environment()
     curves = os.environ.get("RING_CURVES") == "1"
+    every_range = os.environ.get("RING_EVERY_RANGE") == "1"
 
     ranges, allowance = range_step(folder, header, netlist, vdd, "")
-    chosen = min(ranges, key=lambda row: abs(math.log(row["f"] / CENTRE_HZ)))
-    selected, f8 = chosen["range"], chosen["f"]
+    eights = {row["range"]: row for row in ranges}
+
+    # Band 8 at mid code at the default range at the other temperature ends,
+    # where the logic may have chosen the range before the die moved here.
+    own_temp, headers = other_ends(folder, header)
+    default = eights[range_plan.DEFAULT_RANGE]["f"]
+    selections = {own_temp: select(default)}
+    for temp, path in headers.items():
+        point = (range_plan.DEFAULT_RANGE, 8, 128, 0.0, default * OTHER_END_FACTOR, default / OTHER_END_FACTOR)
+        other = run(folder, path, netlist, vdd, f"end{temp:g}C", [point], RANGE0_ALLOWANCE)[0]
+        selections[temp] = select(other["f"])
+
+    chosen = dict(selections[own_temp])
+    selected = range_plan.likely_range(default, SWEEP_RATIO)
+    f8 = eights[selected]["f"]
+    used = sorted({value for table in selections.values() for _, values in table for value in values})
+    measured_ranges = range(4) if every_range else used
 
     # codes 0 and 255 on every band, grouped by speed so each run has its own step;
     # each run takes code 255 first, then code 0, so its code changes once
@@ -306,22 +362,35 @@ def main():
     for group in range(3):
         share = points[group * len(points) // 3:(group + 1) * len(points) // 3]
         share.sort(key=lambda point: (-point[1], -sweep_guess(f8, *point)))
-        runs.append(share)
+        runs.append([(selected, *point, sweep_guess(f8, *point)) for point in share])
+
+    # the slowest and fastest settings of every other range that an N can get
+    for value in measured_ranges:
+        if value != selected:
+            runs.append([(value, band, code, 0.0, sweep_guess(eights[value]["f"], band, code, 0.0))
+                         for band, code in ((0, 255), (15, 0))])
 
     # Each vctrl offset runs from its own operating point. A step of vctrl
     # through the park resistor settles over some 20 ns (0.3% short of the
-    # ceiling after 12 cycles at ss), longer than a run from the start.
-    runs += [[(8, 128, -KV_STEP_V)], [(8, 128, KV_STEP_V)], [(0, 255, LIMIT_V)]]
+    # ceiling after 12 cycles at ss), longer than a run from the start. The
+    # ceiling is read at the fastest range that any N can get at either end.
+    top = used[-1]
+    extra = [(selected, 8, 128, -KV_STEP_V), (selected, 8, 128, KV_STEP_V), (top, 0, 255, LIMIT_V)]
     if curves:
-        runs.append([(band, 128, 0.0) for band in range(16) if band != 8])
-        runs.append([(band, 255, LIMIT_V) for band in range(1, 16)])
-    measured = batch(folder, header, netlist, vdd, "sweep",
-                     [[(selected, *point, sweep_guess(f8, *point)) for point in share] for share in runs], allowance)
+        extra_runs = [[(selected, band, 128, 0.0) for band in range(16) if band != 8],
+                      [(selected, band, 255, LIMIT_V) for band in range(1, 16)]]
+    else:
+        extra_runs = []
+    runs += [[(value, band, code, offset, sweep_guess(eights[value]["f"], band, code, offset))]
+             for value, band, code, offset in extra]
+    runs += [[(value, band, code, offset, sweep_guess(eights[value]["f"], band, code, offset))
+              for value, band, code, offset in share] for share in extra_runs]
+    measured = batch(folder, header, netlist, vdd, "sweep", runs, allowance)
     rows = [row for group in measured for row in group]
-    table = {(row["band"], row["code"], row["offset"]): row["f"] for row in rows + [chosen]}
+    table = {(row["range"], row["band"], row["code"], row["offset"]): row["f"] for row in rows + ranges}
 
-    def f(band, code, offset=0.0):
-        return table[(band, code, offset)]
+    def f(band, code, offset=0.0, at=selected):
+        return table[(at, band, code, offset)]
 
     # band step as the mean of the code-0 and code-255 steps
     overlaps = []
@@ -331,26 +400,46 @@ def main():
             raise BenchError(f"band {band + 1} is not slower than band {band}")
         overlaps.append(100 * (f(band + 1, 255) - f(band, 0)) / step)
 
+    # the worst of the ranges that N = 16 and N = 24 can get, here and at the other ends
+    ends = {value: (f(15, 0, at=value), f(0, 255, at=value)) for value in used}
+    others = [table for temp, table in selections.items() if temp != own_temp]
+    low_own = cover([(16, chosen[16])], ends)
+    high_own = cover([(24, chosen[24])], ends)
+    low_drift = cover([(16, dict(table)[16]) for table in others], ends)
+    high_drift = cover([(24, dict(table)[24]) for table in others], ends)
+    every = cover([item for table in selections.values() for item in table], ends)
+
     nearest = min((row for row in rows if row["offset"] == 0.0), key=lambda row: abs(row["f"] - 1.2e9))
     figures = {
         "range_selected": selected,
+        "range_n16": low_own[2],
+        "range_n24": high_own[2],
+        "range_n16_drift": low_drift[2],
+        "range_n24_drift": high_drift[2],
         "f_band8_mid_ghz": f8 / 1e9,
-        "f_low_ghz": f(15, 0) / 1e9,
-        "f_high_ghz": f(0, 255) / 1e9,
+        "f_low_ghz": ends[low_own[2]][0] / 1e9,
+        "f_high_ghz": ends[high_own[2]][1] / 1e9,
+        "f_low_drift_ghz": ends[low_drift[2]][0] / 1e9,
+        "f_high_drift_ghz": ends[high_drift[2]][1] / 1e9,
+        "cover_margin_pct": every[0],
+        "cover_margin_n": every[1],
+        "cover_margin_range": every[2],
         "overlap_pct": min(overlaps),
         "overlap_band": overlaps.index(min(overlaps)),
-        "f_ceiling_ghz": f(0, 255, LIMIT_V) / 1e9,
+        "f_ceiling_ghz": f(0, 255, LIMIT_V, at=top) / 1e9,
         "kv_per_v": (f(8, 128, KV_STEP_V) - f(8, 128, -KV_STEP_V)) / (2 * KV_STEP_V) / f(8, 128),
         "dac_span_pct": 100 * (f(8, 255) / f(8, 0) - 1),
         "band_step_first_pct": 100 * (f(0, 0) / f(1, 0) - 1),
         "band_step_last_pct": 100 * (f(14, 0) / f(15, 0) - 1),
-        "range_step_ratio": (ranges[3]["f"] / ranges[0]["f"]) ** (1 / 3),
+        "range_step_ratio": (eights[3]["f"] / eights[0]["f"]) ** (1 / 3),
         "start_max_ns": 1e9 * max(row["start_up"] for row in ranges + rows),
         "drift_max_pct": 100 * max(row["drift"] for row in ranges + rows),
         "swing_min_pct": 100 * min(row["swing"] for row in ranges + rows),
         "ring_power_mw": 1e3 * nearest["power"],
         "ring_power_at_ghz": nearest["f"] / 1e9,
     }
+    for temp, table in selections.items():
+        print(f"ranges at {temp:g} C: " + ", ".join(f"N {ratio} {'/'.join(map(str, values))}" for ratio, values in table))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from pll import measure as wave, ngspice, rawfile  # noqa: E402
+from pll import measure as wave, ngspice, range_plan, rawfile  # noqa: E402
 import ring as ring_bench  # noqa: E402
 
 F_REF          = 50e6
@@ -541,8 +541,8 @@ def measure_ring(folder, header, netlist, vdd, divide):
     """Range step, the law's bands and codes at the selected range, then DAC slope and gain at the lock code."""
     try:
         ranges, allowance = ring_bench.range_step(folder, header, netlist, vdd, "fit_")
-        chosen = min(ranges, key=lambda row: abs(math.log(row["f"] / ring_bench.CENTRE_HZ)))
-        selected, f8 = chosen["range"], chosen["f"]
+        selected = range_plan.likely_range(ranges[range_plan.DEFAULT_RANGE]["f"], divide)
+        f8 = ranges[selected]["f"]
 
         def point(band, code):
             return (selected, band, code, 0.0, ring_bench.sweep_guess(f8, band, code, 0.0))
@@ -562,7 +562,7 @@ def measure_ring(folder, header, netlist, vdd, divide):
         runs = [[(selected, band, low, 0.0, target), (selected, band, high, 0.0, target)],
                 [(selected, band, code, -KV_STEP_V, target)], [(selected, band, code, KV_STEP_V, target)]]
         lock = [row for group in ring_bench.batch(folder, header, netlist, vdd, "fit_lock", runs, allowance) for row in group]
-    except ring_bench.BenchError as error:
+    except (ring_bench.BenchError, range_plan.PlanError) as error:
         raise FitError(f"ring: {error}") from None
     table += [(row["range"], row["band"], row["code"], row["offset"], row["f"]) for row in lock]
     params = fit_law(table)

@@ -23,6 +23,7 @@ RING_TARGETS = {
     "loop-n16": "signoff sim",
     "loop-n24": "signoff sim",
     "ring": "signoff sim",
+    "ring-laws": "signoff sim",
     "crossings": "tools/crossings.py",
     "signoff": "signoff run",
 }
