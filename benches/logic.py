@@ -64,9 +64,10 @@ SELFTEST_CASES = [
 LISTED_MISSES = {
     "range_step_ring50": "a ring at half speed is out of reach: two range steps of the drawn "
                          "ring (1.22 each) span 1.49, so band 0 at range 3 reaches 0.98 GHz",
-    "temperature_ff_1v71_n16_cold_to_hot": "range 2, chosen at -40 C, cannot reach 0.8 GHz once the die "
-                                           "warms: band 15 at code 0 runs at 0.847 GHz at 125 C, so the rail "
-                                           "rule ends at band 15 and the sequencer enters FAIL",
+    "cold_lock_n22_ringp5": "the lock code needs 124.015: the noise shaper gives 125 about once in 66 cycles, "
+                            "the proportional path holds one sign between, and runs of 16 alike signs engage "
+                            "TRACK's gear in steady lock (18 times in 10 us); any code within about 0.015 of a "
+                            "whole one does so",
     "supply_step_up_1p5pct": "a 1.5% ring step is about 20 LSB, past the run-length gear's 18 LSB in 64 "
                              "cycles: the step's run ends after 73 cycles, the lock detector's second window "
                              "without a reversal drops lock, and TRACK takes it again",

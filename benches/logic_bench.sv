@@ -25,6 +25,7 @@ module logic_bench;
     logic [7:0]  code;
     logic [3:0]  band;
     logic [1:0]  range;
+    logic [1:0]  pump_range;
     logic        park;
     logic        fb_rst;
     logic [2:0]  p;
@@ -365,34 +366,49 @@ module logic_bench;
         return chosen_distance <= best_distance + 2.0 / 64.0;
     endfunction
 
-    // band plan: band 8 at mid code aimed at 0.96 GHz, in steps of 1.25 from
-    // its count at range 1
-    localparam real PLAN_CENTRE_HZ = 0.96e9;
-    localparam real PLAN_STEP      = 1.25;
+    // Band plan: band 8 at mid code aimed at 0.97 of N x 50 MHz in steps of
+    // 1.22 from its count at range 1. The pump's range share aims it at
+    // 0.96 GHz in steps of 1.25, whatever N is.
+    localparam real PLAN_CENTRE    = 0.97;
+    localparam real PLAN_STEP      = 1.22;
+    localparam real PUMP_CENTRE_HZ = 0.96e9;
+    localparam real PUMP_STEP      = 1.25;
 
-    function automatic real plan_steps();
-        return -$ln(model.table_hz(1, 8, 128.0) / PLAN_CENTRE_HZ) / $ln(PLAN_STEP);
+    function automatic real plan_steps(input real centre_hz, input real step);
+        return -$ln(model.table_hz(1, 8, 128.0) / centre_hz) / $ln(step);
     endfunction
 
-    // range the band plan gives; the other one of a pair is taken where the
+    // range the plan gives; the other one of a pair is taken where the
     // count at range 1 lies within one count of their threshold
-    function automatic int nearest_range();
+    function automatic int nearest_choice(input real centre_hz, input real step);
         real steps;
-        steps = plan_steps();
+        steps = plan_steps(centre_hz, step);
         return (steps < -0.5) ? 0 : (steps >= 1.5) ? 3 : (steps >= 0.5) ? 2 : 1;
     endfunction
 
-    function automatic bit range_acceptable(input int chosen);
+    function automatic bit choice_acceptable(input int chosen, input real centre_hz, input real step);
         real steps;
         real margin;
         real one_count;
-        steps     = plan_steps() + 1.0;
+        steps     = plan_steps(centre_hz, step) + 1.0;
         margin    = steps - $floor(steps) - 0.5;
-        one_count = $ln(1.0 + real'(4 * p + s) / (model.table_hz(1, 8, 128.0) * 1.28e-6)) / $ln(PLAN_STEP);
-        if (chosen == nearest_range())
+        one_count = $ln(1.0 + real'(4 * p + s) / (model.table_hz(1, 8, 128.0) * 1.28e-6)) / $ln(step);
+        if (chosen == nearest_choice(centre_hz, step))
             return 1'b1;
         return (margin > -one_count && margin < one_count)
                && (chosen == int'($floor(steps)) || chosen == int'($floor(steps)) + 1);
+    endfunction
+
+    function automatic real plan_centre_hz();
+        return PLAN_CENTRE * real'(4 * p + s) * REF_HZ;
+    endfunction
+
+    function automatic int nearest_range();
+        return nearest_choice(plan_centre_hz(), PLAN_STEP);
+    endfunction
+
+    function automatic bit range_acceptable(input int chosen);
+        return choice_acceptable(chosen, plan_centre_hz(), PLAN_STEP);
     endfunction
 
     // -------------------------------------------------------------------------
@@ -416,6 +432,9 @@ module logic_bench;
         check(state() == TRACK && fail == 1'b0, "in TRACK without FAIL");
         check(4 * p + s == ratio, "ratio applied");
         check(range_acceptable(range), $sformatf("range %0d against nearest %0d", range, nearest_range()));
+        check(choice_acceptable(pump_range, PUMP_CENTRE_HZ, PUMP_STEP),
+              $sformatf("pump range %0d against nearest %0d", pump_range,
+                        nearest_choice(PUMP_CENTRE_HZ, PUMP_STEP)));
         check(band_acceptable(band, target_hz),
               $sformatf("band %0d against nearest %0d", band, nearest_band(target_hz)));
         worst_error(16, worst_ns);
@@ -678,8 +697,9 @@ module logic_bench;
     // A 14% DAC span and a 12.7% step from band 8 to band 9, with the target
     // 9.5% below band 8 at mid code and 2% above band 9. A one-sided search
     // stops at band 8, out of the DAC's reach; the neighbour trial takes band 9.
-    // The target is 0.9 GHz, because the band plan keeps band 8 at mid code
-    // within 12% of 0.96 GHz and moves a ring this fast at 1 GHz to range 1.
+    // The range step keeps band 8 at mid code within 9% above and 11% below
+    // the target except at range 0 or 3, so the case runs at range 0 with a
+    // ring too fast for range 1 at 0.9 GHz.
     task automatic neighbour_case();
         real lock_us;
         real ring_scale;
@@ -690,17 +710,17 @@ module logic_bench;
         model.dac_span   = 0.14;
         model.gap_band   = 9;
         model.gap_factor = 0.923;
-        ring_scale = target_hz / (1.02 * model.table_hz(2, 9, 128.0));
+        ring_scale = target_hz / (1.02 * model.table_hz(0, 9, 128.0));
         start(18, ring_scale);
         model.dac_span   = 0.14;
         model.gap_band   = 9;
         model.gap_factor = 0.923;
         wait_lock(30.0, lock_us);
         check(lock === 1'b1 && lock_us <= 20.0, $sformatf("lock within 20 us (%0.2f us)", lock_us));
-        check(range == 2'd2 && band == 4'd9, $sformatf("band 9 at range 2 (band %0d, range %0d)", band, range));
+        check(range == 2'd0 && band == 4'd9, $sformatf("band 9 at range 0 (band %0d, range %0d)", band, range));
         check(code >= 8'd40 && code <= 8'd215, $sformatf("code %0d away from the rails", code));
         $display("INFO %s target %0.2f%% below band 8 at mid code, lock %0.2f us, code %0d", case_name,
-                 100.0 * (1.0 - target_hz / model.table_hz(2, 8, 128.0)), lock_us, code);
+                 100.0 * (1.0 - target_hz / model.table_hz(0, 8, 128.0)), lock_us, code);
         case_end();
     endtask
 
@@ -1584,8 +1604,10 @@ module logic_bench;
             rail_case(20, 0.553, 0, 1'b0);
             rail_case(21, 1.0, 7, 1'b1);
             rail_case(21, 1.0, 7, 1'b0);
-            rail_case(16, 1.0, 15, 1'b1);
-            rail_case(16, 1.0, 15, 1'b0);
+            // band 15 at range 0, mid code, 0.5% above 0.8 GHz: the ring is too
+            // fast for range 1 at N = 16
+            rail_case(16, 1.508, 15, 1'b1);
+            rail_case(16, 1.508, 15, 1'b0);
         end
         if (wanted("neighbour"))
             neighbour_case();

@@ -34,6 +34,7 @@ module logic_monitor;
         .code     (),
         .band     (),
         .range    (),
+        .pump_range (),
         .park     (),
         .fb_rst   (),
         .p        (),

@@ -6,7 +6,7 @@
 
 module logic_reset;
 
-    localparam int OUTPUTS = 16;
+    localparam int OUTPUTS = 17;
 
     logic        ref_clk = 1'b0;
     logic        rst_n   = 1'b1;
@@ -20,6 +20,7 @@ module logic_reset;
     logic [7:0]  code;
     logic [3:0]  band;
     logic [1:0]  range;
+    logic [1:0]  pump_range;
     logic        park;
     logic        fb_rst;
     logic [2:0]  p;
@@ -60,8 +61,8 @@ module logic_reset;
     task automatic inspect();
         logic [OUTPUTS-1:0] now;
         now = {$isunknown(rdata), $isunknown(code), $isunknown(band), $isunknown(range),
-               $isunknown(park), $isunknown(fb_rst), $isunknown(p), $isunknown(s), $isunknown(fast),
-               $isunknown(pd_n), $isunknown(out_en), $isunknown(mon_rst), $isunknown(lock),
+               $isunknown(pump_range), $isunknown(park), $isunknown(fb_rst), $isunknown(p), $isunknown(s),
+               $isunknown(fast), $isunknown(pd_n), $isunknown(out_en), $isunknown(mon_rst), $isunknown(lock),
                $isunknown(ref_lost), $isunknown(fail), $isunknown(ref_en)};
         if (now != '0 && (now & ~unknown) != '0)
             $display("FAIL unknown outputs %b at %0.3f ns", now, $realtime);

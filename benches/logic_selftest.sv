@@ -43,6 +43,7 @@ module logic_selftest;
     logic [7:0]  code;
     logic [3:0]  band;
     logic [1:0]  range;
+    logic [1:0]  pump_range;
     logic        park;
     logic        fb_rst;
     logic [2:0]  p;
@@ -596,7 +597,7 @@ module logic_selftest;
                 $display("NOTE status %h against %h", value, expected);
             end
             read_register(ADDRESS_READBACK, value);
-            if (value != {2'd0, range, band, code}) begin
+            if (value != {pump_range, range, band, code}) begin
                 wrong++;
                 $display("NOTE read-back %h against range %0d band %0d code %0d", value, range, band, code);
             end

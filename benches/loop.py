@@ -122,7 +122,7 @@ LOGIC_SOURCES = ["loop_core.sv", "sign_capture.sv", "integral_path.sv", "divider
 
 def start_levels(preset, divide, bypass):
     """Each output's level at the operating point, as loop_logic encodes it."""
-    code, band, ring_range = preset
+    code, band, ring_range, _ = preset
     bits = [(code >> bit) & 1 for bit in range(7, -1, -1)] + [(band >> bit) & 1 for bit in range(3, -1, -1)]
     bits += [(ring_range >> 1) & 1, ring_range & 1, 1, 1]
     bits += [((divide // 4) >> bit) & 1 for bit in range(2, -1, -1)] + [((divide % 4) >> bit) & 1 for bit in range(2, -1, -1)]
@@ -164,7 +164,7 @@ def deck(header, netlist, vdd, preset, stop, shifts, parked, divide, form, top=T
     On that rail are the top and the logic's cells (ties, buffers, flops); the
     reference's buffer and the clock load stay on the bench's supply.
     """
-    code, band, ring_range = preset
+    code, band, ring_range, pump_range = preset
     args = [f"+preset_code={code}", f"+preset_band={band}", f"+preset_range={ring_range}", f"+n={divide}",
             f"+step_select={STEP_SELECT}",
             f"+release_cycle={form.release}", f"+stay_parked={int(parked)}", f"+bypass={int(form.bypass)}"]
@@ -223,6 +223,7 @@ def deck(header, netlist, vdd, preset, stop, shifts, parked, divide, form, top=T
         "* analog core",
         f"xpll {' '.join(supplies)} {rail} 0 ref tie_high fb_rst park tie_high fast tie_high tie_low",
         "+ code0 code1 code2 code3 code4 code5 code6 code7 band0 band1 band2 band3 range0 range1",
+        "+ " + " ".join("tie_high" if (pump_range >> bit) & 1 else "tie_low" for bit in range(2)),
         f"+ pdiv0 pdiv1 pdiv2 sdiv0 sdiv1 sdiv2 early fb clk_out mon vctrl ref_gated {top['name']}",
         "",
         "* next stages",
@@ -337,7 +338,8 @@ def tune(folder, header, netlist, vdd, divide):
     check = ring_bench.run(folder, header, netlist, vdd, "tune_code", [(selected, band, code, 0.0, target)])[0]["f"]
     slope = (high - low) / 255
     code = min(255, max(0, round(code + (target - check) / slope)))
-    return {"range": selected, "band": band, "code": code, "f_check": check, "lsb_pct": 100 * slope / target}
+    return {"range": selected, "pump_range": range_plan.likely_pump_range(ranges[range_plan.DEFAULT_RANGE]["f"], divide),
+            "band": band, "code": code, "f_check": check, "lsb_pct": 100 * slope / target}
 
 
 def parked_run(folder, header, netlist, vdd, preset, name, divide, form, stop, parked=True, shifts=(), top=TOP,
@@ -361,10 +363,11 @@ def tuned_preset(folder, header, netlist, vdd, divide, preset):
     tuned = None
     if preset is None:
         tuned = tune(folder, header, netlist, vdd, divide)
-        preset = (tuned["code"], tuned["band"], tuned["range"])
+        preset = (tuned["code"], tuned["band"], tuned["range"], tuned["pump_range"])
         print(f"preset_code = {tuned['code']}")
         print(f"preset_band = {tuned['band']}")
         print(f"preset_range = {tuned['range']}")
+        print(f"preset_pump_range = {tuned['pump_range']}")
         print(f"dac_lsb_pct = {tuned['lsb_pct']:.4g}")
     print(f"tune_minutes = {(time.time() - started) / 60:.2f}")
     return preset, tuned
@@ -481,11 +484,13 @@ def fitted(folder, header, netlist, vdd, divide):
     """The fitted loop parameters at this corner and N, and the preset that the fit's ring law gives."""
     started = time.time()
     params = fit.fit(folder / "fit", header, netlist, vdd, divide)
-    preset = (int(params["lock_code"]), int(params["lock_band"]), int(params["ring_range_selected"]))
+    preset = (int(params["lock_code"]), int(params["lock_band"]), int(params["ring_range_selected"]),
+              int(params["pump_range_selected"]))
     print(f"fit_minutes = {(time.time() - started) / 60:.2f}")
     print(f"preset_code = {preset[0]}")
     print(f"preset_band = {preset[1]}")
     print(f"preset_range = {preset[2]}")
+    print(f"preset_pump_range = {preset[3]}")
     print(f"dac_lsb_pct = {100 * params['dac_lsb_frac']:.4g}")
     return params, preset
 
@@ -587,7 +592,7 @@ def model_supply_run(folder, params, preset, divide, step):
     stop = model.FIRST_EDGE + (first + SUPPLY_CYCLES) * PERIOD
     at = model.FIRST_EDGE + at_edge * PERIOD
     rises = model.reference_edges(stop)
-    settings = model.core_settings(preset, divide, STEP_SELECT)
+    settings = model.core_settings(preset[:3], divide, STEP_SELECT)
     data = model.run_model(folder, "supply", values, divide, "core_driver", settings, rises, stop,
                            supply=supply_bench.supply_pwl(0.0, step, at, stop), saves=("v(vctrl)", "v(supply)"))
     ref_edges, fb_edges = model.clock_edges(data, "ref"), model.clock_edges(data, "fb")
@@ -666,7 +671,7 @@ def main():
                         help="the whole transistor loop alone, as the first loop ran")
     parser.add_argument("--stop", type=float, default=STOP, help="end of the whole run, s")
     parser.add_argument("--loop-minutes", type=float, default=60, help="time-out of the whole run")
-    parser.add_argument("--preset", nargs=3, type=int, metavar=("CODE", "BAND", "RANGE"))
+    parser.add_argument("--preset", nargs=4, type=int, metavar=("CODE", "BAND", "RANGE", "PUMP_RANGE"))
     parser.add_argument("--parked", action="store_true", help="stop after the parked runs")
     parser.add_argument("--lock-only", action="store_true", help="stop after the lock run")
     parser.add_argument("--supply-step", action="store_true",

@@ -141,12 +141,16 @@ def step_for(corner, vdd):
 def transistor_deck(header, netlist, title, vdd, supply, point, stop, step, saves, bypass=False):
     """Ring, bias, DAC and pump from `supply` (a source's value) through its impedance, codes held at `point`.
 
-    point is (range, band, code). Every control bit ties to the rail or to ground
+    point is (range, band, code, pump range). Every control bit ties to the rail or to ground
     through DATA_OHM, so a high bit follows the supply as a gate on it would. The
     pump idles (UP and DN low, not parked), so vctrl sits on vref through its Rp
     with Cr to ground. With bypass the bias's gate filter is bypassed, as in start-up.
     """
-    ring_range, band, code = point
+    ring_range, band, code, pump_range = point
+    # Where the two ranges agree the pump's range inputs share the ring's ties.
+    # Each pair on ties of its own changed the static points at ss by 0.08% of
+    # the ring's frequency, and at tt left them unsettled, in an equal circuit.
+    pump = "range" if pump_range == ring_range else "pump_range"
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', "",
              f"vsupply supply 0 {supply}",
              f"rsupply supply vdd {SUPPLY_OHM:g}",
@@ -155,9 +159,12 @@ def transistor_deck(header, netlist, title, vdd, supply, point, stop, step, save
              "xbias   vdd 0 pd_n fast vref icp iring idac bias",
              "xdac    vdd 0 code0 code1 code2 code3 code4 code5 code6 code7 range0 range1 idac iout dac",
              "xring   vdd 0 vctrl vref iring iout band0 band1 band2 band3 range0 range1 p0 p1 p2 ring",
-             "xcp     vdd 0 up upb dn dnb park range0 range1 icp vref vctrl cp",
+             f"xcp     vdd 0 up upb dn dnb park {pump}0 {pump}1 icp vref vctrl cp",
              ""]
-    for name, value, count in (("range", ring_range, 2), ("band", band, 4), ("code", code, 8)):
+    controls = [("range", ring_range, 2), ("band", band, 4), ("code", code, 8)]
+    if pump != "range":
+        controls.append(("pump_range", pump_range, 2))
+    for name, value, count in controls:
         for bit in range(count):
             rail = "vdd" if (value >> bit) & 1 else "0"
             lines.append(f"r{name}{bit} {rail} {name}{bit} {DATA_OHM:g}")
@@ -392,8 +399,8 @@ def ring_run(folder, header, netlist, vdd, name, supply, point, stop, guess_hz, 
     return periods(data["time"], data["v(p0)"], threshold), data
 
 
-def pump_point(folder, header, netlist, supply, ring_range):
-    """The pump's UP and DN currents at a held supply and range, through the fit's detector deck."""
+def pump_point(folder, header, netlist, supply, pump_range):
+    """The pump's UP and DN currents at a held supply and pump range, through the fit's detector deck."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = Path(header).read_text().split("\n")
@@ -404,7 +411,7 @@ def pump_point(folder, header, netlist, supply, ring_range):
     moved = folder / "header.spice"
     moved.write_text("\n".join(lines))
     try:
-        values = fitting.measure_pump_and_detector(folder, moved, netlist, supply, {"pump"}, ring_range)
+        values = fitting.measure_pump_and_detector(folder, moved, netlist, supply, {"pump"}, pump_range)
     except (fitting.FitError, measure.MeasureError) as error:
         raise SupplyError(f"pump at {supply:g} V: {error}") from None
     return values["icp_up_a"], values["icp_dn_a"]
@@ -585,7 +592,8 @@ def in_parallel(*calls):
 
 def transistor_figures(folder, header, netlist, vdd, step, params):
     """Static pushing, the step's fast and slow parts and the pump's supply sensitivity, on transistors."""
-    point = (int(params["ring_range_selected"]), int(params["lock_band"]), int(params["lock_code"]))
+    point = (int(params["ring_range_selected"]), int(params["lock_band"]), int(params["lock_code"]),
+             int(params["pump_range_selected"]))
     Path(folder).mkdir(parents=True, exist_ok=True)
     guess = FIT_N * fitting.F_REF
     stop = STEP_AT + SUPPLY_EDGE + AFTER_SPAN
@@ -599,7 +607,7 @@ def transistor_figures(folder, header, netlist, vdd, step, params):
     (held, held_data), (stepped, stepped_data), (icp_up, icp_dn) = in_parallel(
         (ring_run, folder, header, netlist, vdd, "supply_held", f"dc {vdd + step:.6g}", point, STATIC_STOP, guess, True),
         (ring_run, folder, header, netlist, vdd, "supply_step", supply_pwl(vdd, step, STEP_AT, stop), point, stop, guess),
-        (pump_point, Path(folder) / "pump", header, netlist, vdd + step, point[0]))
+        (pump_point, Path(folder) / "pump", header, netlist, vdd + step, point[3]))
 
     # static points: frequency and rail over the same window of the level and held runs
     static, halves = static_shift(held, level, STATIC_FROM, STATIC_STOP)
@@ -724,7 +732,8 @@ def main():
     params = fitting.fit(folder / "fit", header, netlist, vdd, FIT_N)
     show("fit_minutes", (time.time() - started) / 60)
     # the model's parameters and the lock point
-    for key in (*loop.KEYS, "ring_range_selected", "lock_band", "lock_code", "dac_lsb_frac", "kv_lock_per_v"):
+    for key in (*loop.KEYS, "ring_range_selected", "pump_range_selected", "lock_band", "lock_code", "dac_lsb_frac",
+                "kv_lock_per_v"):
         show(f"fit_{key}", params[key])
 
     # -------------------------------------------------------------------------
@@ -732,8 +741,8 @@ def main():
     # -------------------------------------------------------------------------
     started = time.time()
     found = transistor_figures(folder / "transistors", header, netlist, vdd, step, params)
-    ring_range, band, code = found["point"]
-    print(f"# lock point: range {ring_range} band {band} code {code}")
+    ring_range, band, code, pump_range = found["point"]
+    print(f"# lock point: range {ring_range} band {band} code {code} pump range {pump_range}")
     show("rail_step_mv", found["rail_step"] * 1e3, "at the blocks' rail, through the source's impedance")
     show("static_shift_pct", found["static"] * 100, "ring frequency, static points")
     show("static_halves_pct", found["halves"] * 100, "change of the static shift between its window's halves")

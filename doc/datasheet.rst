@@ -25,9 +25,9 @@ about 1.35 a step, which moves the drawn ring's frequency by 1.17 to 1.25 a step
 the transconductor takes a fixed share of the ring's own current, the loop gain does not
 depend on band or N. Its gain per volt still falls where the ring is slow and hot, so the
 pump current follows both: its reference is the beta multiplier's current alone, which rises
-with temperature and with a low resistor corner, and it scales with the range trim, 1.33, 1,
-0.89 and 0.53 times at ranges 3 to 0. The bandwidth then stays within 2.0 to 2.7 MHz at the
-corners. Range 1 is taken only at the fast corner, where the ring's own noise dominates the
+with temperature and with a low resistor corner, and it scales with a range share of its own,
+1.33, 1, 0.89 and 0.53 times at shares 3 to 0, which the logic sets from the ring's speed and
+never from N. The bandwidth then stays within 2.0 to 2.7 MHz at the corners. Range 1 is taken only at the fast corner, where the ring's own noise dominates the
 jitter, so its share is above a plain range step's 0.73.
 The ring and DAC currents come from sinks with 0.24 V of source
 degeneration behind a 1 Mohm gate filter, so the bias chain's noise reaches the ring current
@@ -97,7 +97,10 @@ through kit standard cells.
      - output enable, reset of the divide-by-32
    * - code7..0, band3..0, range1..0
      - in
-     - DAC code, band and range
+     - DAC code, band, and the range of ring and DAC
+   * - pump_range1..0
+     - in
+     - the pump's range share
    * - pdiv2..0, sdiv2..0
      - in
      - P = N div 4 and S = N mod 4
@@ -173,7 +176,11 @@ noted.
    * - range
      - out
      - 2
-     - range trim, higher is faster
+     - range trim of ring and DAC, higher is faster
+   * - pump_range
+     - out
+     - 2
+     - the pump's range share, chosen for process and temperature alone
    * - park
      - out
      - 1
@@ -241,7 +248,8 @@ listed below.
      - 128 reference cycles with the bias filters bypassed, the pump parked, the DAC at 128 and
        the dividers held
    * - RANGE
-     - band 8 at code 128 counted for 64 cycles, and the range moved once by 0, -1, +1 or +2
+     - band 8 at code 128 counted for 64 cycles, the ring's range moved once by 0, -1, +1 or +2
+       for N, and the pump's range share set for the ring's speed
    * - SEARCH
      - four binary trials and the neighbour trial, 66 cycles each, where the count nearest the
        target wins
@@ -268,8 +276,20 @@ After reset, the sequencer holds BIAS for 128 reference cycles. The bias starts 
 mirror filters bypassed (``fast`` high), the pump is parked with vctrl tied to vref, the DAC
 sits at code 128 and the dividers and the divide-by-32 are held in reset. In RANGE the ring
 runs at band 8 and code 128 at the default range 1, and its FB edges are counted over 64
-reference cycles. The count times N selects the range whose band 8 lies nearest the target,
-and the range is moved once.
+reference cycles. That count is 64 where band 8 runs at N x 50 MHz, whatever N is, and it
+moves the range once: 69 or more takes range 0, 57 to 68 keeps range 1, 47 to 56 takes range
+2 and fewer take range 3. These thresholds lie at half steps of 1.22 about 62 counts, so band
+8 of the chosen range runs within about 9% above and 11% below the target, outside ranges 0
+and 3. A range's coverage is centred about 4% above its band 8, so the target sits near its
+middle, at least 10% inside both ends at every corner, which leaves room for the ring's drift
+of up to 15% between -40 and 125 C after lock (rows range_low_drift, range_high_drift and
+range_cover_margin in section 6).
+
+The pump's range legs make up for the fall of the transconductor's gain where the ring is slow
+and hot, so they must follow process and temperature and never N. The same count times N
+therefore sets ``pump_range`` against a fixed centre: 1374 or more takes 0, 1099 to 1373
+keeps 1, 879 to 1098 takes 2 and fewer take 3 (half steps of 1.25 about 0.96 GHz). The loop
+bandwidth then does not depend on N, while the ring's range does.
 
 3.2 Band search
 ---------------
@@ -528,9 +548,9 @@ addresses change nothing. The table below gives every address, and addresses 12 
    * - 4
      - readback
      - RO
-     - 0x1880
+     - 0x5880
      - [7:0] code, [11:8] band, [13:12] range, as the ring receives them (the forced values
-       during the sweep)
+       during the sweep), [15:14] the pump's range share
    * - 5
      - monitor
      - RO

@@ -34,10 +34,16 @@ A run named as *later* does not exist yet and is listed in ``signoff/pending``.
    * - R3
      - temperature drift after lock rails the DAC and a band step jumps the clock
      - major
-     - drift budget, rail-directed hitless band step with the accumulator moved by the measured step
-     - ``logic`` bench: rail cases at bands 0, 7 and 15 on both rails, temperature ramps of
-       -40 to 125 C and back at 0.05%/C with the ring faster and slower when hot (lock kept).
-       The model run with a frequency ramp is not built
+     - drift budget, rail-directed hitless band step with the accumulator moved by the measured
+       step, and a range step made for N, so that N x 50 MHz stays inside the chosen range at
+       both temperature ends (the ring moves about 15% between them); the pump keeps a range
+       share of its own on the fixed centre, so the bandwidth does not follow N
+     - ``ring`` bench rows range_low_drift, range_high_drift and range_cover_margin at every
+       corner, both supplies and both temperature ends; ``logic`` bench: rail cases at bands 0,
+       7 and 15 on both rails, ramps of -40 to 125 C and back at 0.05%/C, and N = 16 and 24
+       moved from each temperature end to the other over 1 ms on the ring bench's laws of each
+       corner's process and supply (no lock fall, no FAIL). The model run with a frequency ramp
+       is not built
    * - R4
      - a calibration that cannot succeed never fails; the shaper wraps from 255 to 0
      - major
@@ -384,8 +390,9 @@ clean-clone CI run of commit 9612003 gives the figures below at N = 20.
      - 0.83
      - 3.59
 
-The range is chosen from band 8's count at mid code against a fixed centre, so it does not
-depend on N, and it is highest where the ring is slow. The pump's reference diode gets range
+The pump's range share is chosen from band 8's count at mid code against a fixed centre, so
+it does not depend on N, and it is highest where the ring is slow, while the ring's own range
+is chosen for N (R3 in section 1). The pump's reference diode gets range
 legs, each with a series switch as the ring's legs have, so that the pump current is 1.33, 1,
 0.73 and 0.53 times its range 2 value at ranges 3 to 0 (a diode of 6, 8, 11 and 15 units of
 1.625 um, its copies in the same unit). UP and DN follow the same diode. The cp gains the two

@@ -900,3 +900,59 @@ not landed.
        moved in opposite directions by about the bench's spread between runs, so the change was
        not kept; it is judged again once the ring is quiet
 
+
+12. Range plan across temperature
+=================================
+
+The table below lists what the range plan showed once the ring bench judged the range chosen
+at the other temperature end and the logic bench moved a locked loop from one end to the other.
+The ring bench figures are from runs at each of the 12 conditions on 2026-12-23 on the circuits
+of commit ded8791, and the logic bench's laws (``benches/logic_ring_laws.svh``) from the same
+runs with every range's ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Fault
+     - Cause
+     - Fix
+   * - at ff, 1.71 V a clock locked at N = 16 at -40 C was lost as the die warmed: range 2's
+       slowest setting rose to 0.847 GHz at 125 C (range_low_drift, range_cover_margin -5.5%), and
+       the logic bench's case walked to band 15, code 0, dropped lock and entered FAIL
+     - the range step aimed band 8 at mid code at 0.96 GHz whatever N was (count x N against
+       1374, 1099 and 879), so N = 16 sat 17% below band 8 of range 2, and the ring runs about
+       15% faster at 125 C than at -40 C at a fixed setting
+     - the range step judges the window's count alone, which is 64 at N x 50 MHz for every N,
+       with band 8 aimed 3% below the target and thresholds at 69, 57 and 47 counts (half steps
+       of 1.22): least cover margin 10.2% at the 12 conditions, bound by range 3's top at ss,
+       1.71 V, -40 C, and every temperature case locked
+   * - with the range chosen for N, the pump's current moved with N too: at ss, N = 16 takes range
+       2 where N = 20 takes range 3, so the pump would carry 0.75 of its current and the
+       bandwidth fall from 2.0 to about 1.5 MHz, and at ff N = 16 would take range 0 at 0.6 of
+       range 1's current (estimate from the pump's range legs, found by reading the range plan
+       against the pump, before any run)
+     - the pump's range legs make up for kv's fall where the ring is slow and hot, and were
+       sized on a range that followed process and temperature alone
+     - the pump takes a range share of its own (``pump_range``) from the same count times N
+       against the earlier fixed centre, so it is what it was at every corner and N, and the
+       model's fixed pump current stays right at every N
+   * - the rail cases at band 15 and the neighbour trial's case no longer locked where they
+       check, at band 15 and at range 2
+     - with the range chosen for N, band 8 of ranges 1 and 2 stays within 9% above and 11%
+       below the target, so the ends of the band bank and a target 9% below band 8 are reached
+       only at range 0 or 3
+     - both cases run at range 0 with a ring too fast for range 1 (about 1.51 times the
+       bench's table), at the same frequencies relative to the bands under test
+   * - the supply bench stopped at tt (the static shift moved from 0.86 to 1.05% between the
+       halves of its window) and gave 0 lock falls at ss against 1, once the pump's range inputs
+       had ties of their own in its deck, an equal circuit
+     - the static points depend on the deck's numerics (``signoff/pending``,
+       supply_static_ties)
+     - the deck shares one pair of ties where the two ranges agree, as at the three corners at
+       N = 20; the cause is not traced
+   * - cold_lock_n22_ringp5 engaged TRACK's gear 18 times in 10 us of steady lock
+     - the case's lock point moved to range 2 with a code of 124.015, and a code within about
+       0.015 of a whole one gives noise-shaper runs past the gear's 16 alike signs; the same
+       cases at range 2 on the logic before this change engaged the gear 18 to 22 times
+     - none yet: the case stays in the bench as a listed miss and in ``signoff/pending``

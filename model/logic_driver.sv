@@ -26,6 +26,7 @@ module logic_driver (
     logic [7:0]  code;
     logic [3:0]  band;
     logic [1:0]  range;
+    logic [1:0]  pump_range;
     logic        park;
     logic        fb_rst;
     logic [2:0]  p;

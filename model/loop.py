@@ -772,15 +772,15 @@ CLOCK_EDGE  = 80e-12
 SETTLE_STOP = 1.6e-6
 
 
-def transistor_detector(vdd, ring_range):
+def transistor_detector(vdd, pump_range):
     """Bias, reference gate, PFD, sense flop and pump on transistors, driven and read through kit cells.
 
-    The pump runs at the preset's range, whose current it follows.
+    The pump runs at the preset's pump range, whose current it follows.
 
     The gate, its twin and reset latch are the top's ref_gate with the top's loads, so the
     settling run's REF to FB error at the gate's inputs holds any skew between the PFD's inputs.
     """
-    range_nets = " ".join("tie_high" if (ring_range >> bit) & 1 else "tie_low" for bit in range(2))
+    range_nets = " ".join("tie_high" if (pump_range >> bit) & 1 else "tie_low" for bit in range(2))
     lines = [
         "* -----------------------------------------------------------------------------",
         "* Bias, detector, sense flop and pump on transistors",
@@ -847,13 +847,17 @@ def settling_run(folder, header, netlist, vdd, params, preset, phase_error_s):
     """FB - REF edge errors, s, of the two-run form's settling run, from the first edge after release.
 
     The reference comes phase_error_s after the first feedback edge that the law's frequency
-    at the preset would give, as the transistor loop bench places it.
+    at the preset (code, band, range, pump range) would give, as the transistor loop bench
+    places it.
     """
     values = checked(params)
     n = int(round(values["n"]))
-    code, band, ring_range = (int(value) for value in preset)
-    if not (0 <= code <= 255 and 0 <= band <= 15 and 0 <= ring_range <= 3):
-        raise ModelError(f"preset {preset!r} is not a code, band and range")
+    try:
+        code, band, ring_range, pump_range = (int(value) for value in preset)
+    except (TypeError, ValueError):
+        raise ModelError(f"preset {preset!r} is not a code, band, range and pump range") from None
+    if not (0 <= code <= 255 and 0 <= band <= 15 and 0 <= ring_range <= 3 and 0 <= pump_range <= 3):
+        raise ModelError(f"preset {preset!r} is not a code, band, range and pump range")
     build_ring(folder)
     build_logic(folder, "core_driver")
 
@@ -861,7 +865,7 @@ def settling_run(folder, header, netlist, vdd, params, preset, phase_error_s):
     shift = values["realign_error_s"] + float(phase_error_s)
     rises = reference_edges(SETTLE_STOP, shift_from=first, shift=shift)
     lines, _, _, _ = loop_deck(values, n, "core_driver", core_settings((code, band, ring_range), n, 7),
-                               analog=transistor_detector(vdd, ring_range))
+                               analog=transistor_detector(vdd, pump_range))
     lines.insert(1, f'.include "{header}"')
     lines.insert(2, f'.include "{netlist}"')
     lines.insert(3, f'.include "{ngspice.kit_file(ngspice.KIT_CELLS)}"')

@@ -359,7 +359,7 @@ def driven(name, source, cell, vdd):
             f"x{name}_buf  {name}_in 0 0 vdd vdd {name} {cell}"]
 
 
-def detector_deck(header, netlist, vdd, offsets, sweep_start, stop, name, ring_range):
+def detector_deck(header, netlist, vdd, offsets, sweep_start, stop, name, pump_range):
     """Reference gate, PFD, sense flop and pump with the bias; vctrl held at vref through an ammeter.
 
     The gate, its twin and reset latch are the top's ref_gate with the top's
@@ -377,8 +377,8 @@ def detector_deck(header, netlist, vdd, offsets, sweep_start, stop, name, ring_r
         start = sweep_start + index * CYCLE
         ref.append((start, CYCLE / 2))
         fb.append((start + offset, CYCLE / 2))
-    # the pump current follows the range, so it runs at the lock's
-    range_nets = " ".join("tie_high" if (ring_range >> bit) & 1 else "tie_low" for bit in range(2))
+    # the pump current follows its range share, so it runs at the lock's
+    range_nets = " ".join("tie_high" if (pump_range >> bit) & 1 else "tie_low" for bit in range(2))
     lines = opening("fit, detector and pump", header, netlist, vdd)
     lines += driven("ref", pwl(ref, stop, vdd), "sky130_fd_sc_hd__clkbuf_2", vdd)
     lines += driven("fb", pwl(fb, stop, vdd), "sky130_fd_sc_hd__clkbuf_2", vdd)
@@ -542,6 +542,7 @@ def measure_ring(folder, header, netlist, vdd, divide):
     try:
         ranges, allowance = ring_bench.range_step(folder, header, netlist, vdd, "fit_")
         selected = range_plan.likely_range(ranges[range_plan.DEFAULT_RANGE]["f"], divide)
+        pump_selected = range_plan.likely_pump_range(ranges[range_plan.DEFAULT_RANGE]["f"], divide)
         f8 = ranges[selected]["f"]
 
         def point(band, code):
@@ -572,6 +573,7 @@ def measure_ring(folder, header, netlist, vdd, divide):
     return {
         **params,
         "ring_range_selected": selected,
+        "pump_range_selected": pump_selected,
         "lock_band":           band,
         "lock_code":           code,
         "dac_lsb_frac":        (upper - lower) / (high - low) / (0.5 * (upper + lower)),
@@ -593,7 +595,7 @@ def brackets(data, offsets, vdd):
     return bool(early[0] < vdd / 2 < early[1] and (charges[0] - idle) * (charges[1] - idle) < 0)
 
 
-def measure_pump_and_detector(folder, header, netlist, vdd, groups, ring_range):
+def measure_pump_and_detector(folder, header, netlist, vdd, groups, pump_range):
     """Pump currents, Rp and Cr, then the sense balance, pump zero and reset pulse from offset sweeps."""
     results = {}
     # the pump alone needs only the static windows and one cycle of sweep
@@ -603,7 +605,7 @@ def measure_pump_and_detector(folder, header, netlist, vdd, groups, ring_range):
     for sweep_ps, name in sweeps:
         coarse = [value * 1e-12 for value in sweep_ps]
         stop = SWEEP_START + len(coarse) * CYCLE
-        values = ngspice.run(folder, name, detector_deck(header, netlist, vdd, coarse, SWEEP_START, stop, name, ring_range),
+        values = ngspice.run(folder, name, detector_deck(header, netlist, vdd, coarse, SWEEP_START, stop, name, pump_range),
                             minutes=10)
         data = rawfile.read_raw(folder / f"{name}.raw")
         if "detector" not in groups or brackets(data, coarse, vdd):
@@ -656,7 +658,7 @@ def measure_pump_and_detector(folder, header, netlist, vdd, groups, ring_range):
     fine = [low + FINE_STEP_PS * 1e-12 * step for step in range(1, count)]
     stop = FINE_START + len(fine) * CYCLE
     ngspice.run(folder, "fit_detector_fine",
-                detector_deck(header, netlist, vdd, fine, FINE_START, stop, "fit_detector_fine", ring_range),
+                detector_deck(header, netlist, vdd, fine, FINE_START, stop, "fit_detector_fine", pump_range),
                 minutes=10)
     fine_decisions, _ = sweep(rawfile.read_raw(folder / "fit_detector_fine.raw"), fine, FINE_START)
     fine = [low] + fine + [low + (COARSE_PS[1] - COARSE_PS[0]) * 1e-12]
@@ -733,9 +735,9 @@ def fit(folder, header, netlist, vdd, n, measure=("all",)):
             if abs(worst["error_steps"]) > LAW_LIMIT:
                 print(f"fit: the law misses by more than {LAW_LIMIT} of a band step")
         if groups & {"pump", "detector"}:
-            if "ring_range_selected" not in result:
-                raise FitError("the pump and detector run at the lock's range, so they need the ring group")
-            result.update(measure_pump_and_detector(folder, header, netlist, vdd, groups, result["ring_range_selected"]))
+            if "pump_range_selected" not in result:
+                raise FitError("the pump and detector run at the lock's pump range, so they need the ring group")
+            result.update(measure_pump_and_detector(folder, header, netlist, vdd, groups, result["pump_range_selected"]))
         if "dividers" in groups:
             result.update(measure_dividers(folder, header, netlist, vdd, n))
         if "bias" in groups:

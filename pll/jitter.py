@@ -26,7 +26,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from pll import measure, ngspice, rawfile
+from pll import measure, ngspice, range_plan, rawfile
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import ring as ring_bench  # noqa: E402
@@ -128,26 +128,26 @@ def check_parameters(params):
 
 
 def lock_state(params, target_hz=CARRIER_HZ):
-    """Range, band and code at lock for target_hz.
+    """Range, band, code and the pump's range at lock for target_hz.
 
-    Taken as range, band and code when given, else as the fit's lock point when the fit was made for
-    target_hz, else from the ring law.
+    Taken as range, band, code and pump_range when given, else as the fit's lock point when the fit
+    was made for target_hz, else from the ring law and the logic's range step.
     """
-    fitted = ("ring_range_selected", "lock_band", "lock_code")
-    for keys in (("range", "band", "code"), fitted):
+    fitted = ("ring_range_selected", "lock_band", "lock_code", "pump_range_selected")
+    for keys in (("range", "band", "code", "pump_range"), fitted):
         if not all(key in params for key in keys):
             continue
         if keys == fitted and abs(_number(params, "f_out_hz") / target_hz - 1) > 1e-6:
             continue
         state = tuple(params[key] for key in keys)
-        for key, value, top in zip(keys, state, (3, 15, 255)):
+        for key, value, top in zip(keys, state, (3, 15, 255, 3)):
             if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
                 raise JitterError(f"lock {key} must be an integer 0 to {top}, got {value!r}")
         return tuple(int(value) for value in state)
 
     if not all(key in params for key in RING_LAW_KEYS):
         missing = [key for key in RING_LAW_KEYS if key not in params]
-        raise JitterError("no lock state: give range, band and code, or the ring law (missing "
+        raise JitterError("no lock state: give range, band, code and pump_range, or the ring law (missing "
                           + ", ".join(missing) + ")")
     f0, ratio, band_c, span = (_number(params, key) for key in RING_LAW_KEYS)
     slope = _number(params, "ring_dac_band_slope", positive=False) if "ring_dac_band_slope" in params else 0.0
@@ -161,8 +161,14 @@ def lock_state(params, target_hz=CARRIER_HZ):
         raise JitterError(f"ring_delay_s {delay!r} leaves no period for {target_hz:.4g} Hz")
     target_base = target_hz / (1 - delay * target_hz)
 
-    # range step: band 8 at mid code nearest the centre, then the band whose code lands nearest mid scale
-    ring_range = min(range(4), key=lambda value: abs(math.log(law(value, 8, 128) / target_hz)))
+    # the logic's range step from band 8 at mid code at the default range, then the band whose
+    # code lands nearest mid scale
+    try:
+        ratio_n = round(target_hz / range_plan.REF_HZ)
+        ring_range = range_plan.likely_range(law(range_plan.DEFAULT_RANGE, 8, 128), ratio_n)
+        pump_range = range_plan.likely_pump_range(law(range_plan.DEFAULT_RANGE, 8, 128), ratio_n)
+    except range_plan.PlanError as error:
+        raise JitterError(f"range step at {target_hz:.4g} Hz: {error}") from None
     choices = []
     for band in range(16):
         start = f0 * ratio ** (ring_range - 1) / (1 + band_c * band)
@@ -172,7 +178,7 @@ def lock_state(params, target_hz=CARRIER_HZ):
     if not choices:
         raise JitterError(f"the ring law reaches {target_hz:.4g} Hz at no band and code of range {ring_range}")
     _, band, code = min(choices)
-    return ring_range, band, code
+    return ring_range, band, code, pump_range
 
 
 # -----------------------------------------------------------------------------
@@ -433,14 +439,14 @@ def _bits(name, value, count, vdd):
 
 def _circuit(header, netlist, vdd, state, pump_on=False, probe="dc 0"):
     """Bias, pump, DAC and ring at the lock state, each ring phase into a next-stage inverter."""
-    ring_range, band, code = state
+    ring_range, band, code, pump_range = state
     high, low = (vdd, 0.0) if pump_on else (0.0, vdd)
     lines = [f'.include "{header}"', f'.include "{netlist}"', "",
              f"vsup   vdd      0        {vdd:g}",
              "rpd    vdd      pd_n     1k",
              "rfast  fast     0        1k",
              "xbias  vdd 0 pd_n fast vref icp iring idac bias",
-             "xcp    vdd 0 up upb dn dnb park range0 range1 icp vref vctrl cp",
+             "xcp    vdd 0 up upb dn dnb park pump_range0 pump_range1 icp vref vctrl cp",
              "xdac   vdd 0 code0 code1 code2 code3 code4 code5 code6 code7 range0 range1 idac iout dac",
              "xring  vdd 0 vctrl_ring vref iring iout band0 band1 band2 band3 range0 range1 p0 p1 p2 ring",
              f"vprobe vctrl_ring vctrl {probe}", ""]
@@ -449,6 +455,7 @@ def _circuit(header, netlist, vdd, state, pump_on=False, probe="dc 0"):
     for name, level in (("up", high), ("upb", low), ("dn", high), ("dnb", low), ("park", 0.0)):
         lines += [f"v{name:<5s} {name}_drive 0 {level:g}", f"r{name:<5s} {name}_drive {name} {DATA_OHM:g}"]
     lines += _bits("code", code, 8, vdd) + _bits("band", band, 4, vdd) + _bits("range", ring_range, 2, vdd)
+    lines += _bits("pump_range", pump_range, 2, vdd)
     return lines + ring_bench.output_loads()
 
 
@@ -883,7 +890,7 @@ def divider_deck(header, netlist, vdd, state, divide, stop, ref_at=None, ports=N
     With ref_at, one reference edge arrives then; without, the reference stays low and the first
     feedback edge after the release runs into the PFD alone.
     """
-    ring_range, band, code = state
+    ring_range, band, code, pump_range = state
     ports = ports or top_ports()
     levels = {"pd_n": 1, "fast": 0, "park": 1, "out_en": 0, "mon_rst": 1, "ref_en": 1}
     for bit in range(8):
@@ -895,6 +902,7 @@ def divider_deck(header, netlist, vdd, state, divide, stop, ref_at=None, ports=N
         levels[f"sdiv{bit}"] = (divide % 4 >> bit) & 1
     for bit in range(2):
         levels[f"range{bit}"] = (ring_range >> bit) & 1
+        levels[f"pump_range{bit}"] = (pump_range >> bit) & 1
     # ref_gated: the logic flop's clock pin, behind the gate's tap buffer
     loads = {"early": "10f", "fb": "10f", "clk_out": "50f", "mon": "5f", "vctrl": None, "ref_gated": "2f"}
 
@@ -1352,7 +1360,7 @@ def estimate(folder, header, netlist, vdd, params, plot=None):
         if not np.all(np.isfinite(density)):
             raise JitterError(f"{source}: the output spectrum is not finite")
 
-    details = {"state": {"range": state[0], "band": state[1], "code": state[2]},
+    details = {"state": {"range": state[0], "band": state[1], "code": state[2], "pump_range": state[3]},
                "f_ring_hz": sensitivity["f_ring"], "kv_ring_per_v": sensitivity["kv_ring"],
                "kv_referred_per_v": sensitivity["kv_predicted"], "kv_noise_deck_per_v": kv_noise,
                "per_v_sum": sensitivity["sum"], "per_v_pbias": sensitivity["pbias"],

@@ -8,10 +8,14 @@ WINDOW_CYCLES = 64
 RATIOS = range(16, 25)
 DEFAULT_RANGE = 1
 
-# rtl/sequencer.sv, on count x N (1280 at 1 GHz)
-RANGE_DOWN_ONE = 1374
-RANGE_UP_ONE = 1099
-RANGE_UP_TWO = 879
+# rtl/sequencer.sv: the ring's range on the window's count (64 at N x 50 MHz),
+# the pump's on count x N (1280 at 1 GHz)
+RANGE_DOWN_ONE = 69
+RANGE_UP_ONE = 57
+RANGE_UP_TWO = 47
+PUMP_DOWN_ONE = 1374
+PUMP_UP_ONE = 1099
+PUMP_UP_TWO = 879
 
 
 class PlanError(ValueError):
@@ -37,6 +41,23 @@ def _ratio(ratio):
 # -----------------------------------------------------------------------------
 # Range step
 # -----------------------------------------------------------------------------
+def _count(count):
+    if isinstance(count, bool) or not isinstance(count, int) or not 0 <= count <= 255:
+        raise PlanError(f"count {count!r} is not an 8-bit count")
+    return count
+
+
+def _step(measure, down_one, up_one, up_two):
+    """One move from the default range: down a step, none, up one or up two."""
+    if measure >= down_one:
+        return DEFAULT_RANGE - 1
+    if measure < up_two:
+        return DEFAULT_RANGE + 2
+    if measure < up_one:
+        return DEFAULT_RANGE + 1
+    return DEFAULT_RANGE
+
+
 def window_counts(f_band8_hz, ratio):
     """The two counts that a 64-cycle window of FB edges can give for a ring at f_band8_hz."""
     edges = WINDOW_CYCLES * _frequency("f_band8_hz", f_band8_hz) / (_ratio(ratio) * REF_HZ)
@@ -47,24 +68,33 @@ def window_counts(f_band8_hz, ratio):
 
 
 def chosen_range(count, ratio):
-    """The range that the sequencer's RANGE state sets from one window count at the default range."""
-    if isinstance(count, bool) or not isinstance(count, int) or not 0 <= count <= 255:
-        raise PlanError(f"count {count!r} is not an 8-bit count")
-    measure = count * _ratio(ratio)
-    if measure >= RANGE_DOWN_ONE:
-        return DEFAULT_RANGE - 1
-    if measure < RANGE_UP_TWO:
-        return DEFAULT_RANGE + 2
-    if measure < RANGE_UP_ONE:
-        return DEFAULT_RANGE + 1
-    return DEFAULT_RANGE
+    """The range that the sequencer's RANGE state sets from one window count at the default range.
+
+    The count is 64 at N x 50 MHz for every N, so N enters through the count alone.
+    """
+    _ratio(ratio)
+    return _step(_count(count), RANGE_DOWN_ONE, RANGE_UP_ONE, RANGE_UP_TWO)
+
+
+def chosen_pump_range(count, ratio):
+    """The pump's range share that the RANGE state sets from the same count, whatever N is."""
+    return _step(_count(count) * _ratio(ratio), PUMP_DOWN_ONE, PUMP_UP_ONE, PUMP_UP_TWO)
+
+
+def _likely_count(f_band8_hz, ratio):
+    low, high = window_counts(f_band8_hz, ratio)
+    edges = WINDOW_CYCLES * f_band8_hz / (ratio * REF_HZ)
+    return low if edges - low < 0.5 else high
+
+
+def likely_pump_range(f_band8_hz, ratio):
+    """The pump's range share from the window count nearest the ring's mean edge count."""
+    return chosen_pump_range(_likely_count(f_band8_hz, ratio), ratio)
 
 
 def likely_range(f_band8_hz, ratio):
     """The range from the window count nearest the ring's mean edge count."""
-    low, high = window_counts(f_band8_hz, ratio)
-    edges = WINDOW_CYCLES * f_band8_hz / (ratio * REF_HZ)
-    return chosen_range(low if edges - low < 0.5 else high, ratio)
+    return chosen_range(_likely_count(f_band8_hz, ratio), ratio)
 
 
 def candidates(f_band8_hz, ratio):

@@ -20,6 +20,7 @@ module registers
     input  logic [7:0]  code,
     input  logic [3:0]  band,
     input  logic [1:0]  range,
+    input  logic [1:0]  pump_range,
     input  logic [1:0]  gear,
     input  logic [11:0] monitor_count,
 
@@ -140,7 +141,7 @@ module registers
             ADDRESS_CONTROL:  rdata = {15'd0, enable};
             ADDRESS_STATUS:   rdata = {test_aborted, gap_found, test_refused, test_done, test_busy, n_refused,
                                        fail_cause, fail, ref_lost_status, lock, state};
-            ADDRESS_READBACK: rdata = {2'd0, range, band, code};
+            ADDRESS_READBACK: rdata = {pump_range, range, band, code};
             ADDRESS_MONITOR:  rdata = {4'd0, monitor_count};
             ADDRESS_TEST:     rdata = {10'd0, table_range, 1'b0, test_cause};
             ADDRESS_RELOCK:   rdata = {4'd0, relock_cycles};

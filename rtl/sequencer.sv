@@ -65,6 +65,7 @@ module sequencer
     output logic [3:0]  state,
     output logic [3:0]  band,
     output logic [1:0]  range,
+    output logic [1:0]  pump_range,
     output logic        park,
     output logic        fb_rst,
     output logic        apply_n,
@@ -103,12 +104,22 @@ module sequencer
     localparam logic [9:0]  BIAS_LAST      = 10'(BIAS_CYCLES - 1);
     localparam logic [9:0]  ACQUIRE_LAST   = 10'(ACQUIRE_CYCLES - 1);
 
-    // range step thresholds on count x N (1280 at 1 GHz), half steps of 1.25
-    // about 0.96 GHz. Band 8 at mid code is aimed below the middle of 0.8 to
-    // 1.2 GHz because a range's coverage is centred 3 to 7% above it.
-    localparam logic [12:0] RANGE_DOWN_ONE = 13'd1374;
-    localparam logic [12:0] RANGE_UP_ONE   = 13'd1099;
-    localparam logic [12:0] RANGE_UP_TWO   = 13'd879;
+    // Range step thresholds on the window's count, which is 64 at N x 50 MHz
+    // whatever N is, so the range is chosen for this N. Band 8 at mid code
+    // is aimed 3% below the target, since a range's coverage is centred
+    // about 4% above it, and the thresholds lie at half steps of 1.22 (the
+    // drawn ring's range step). The target then sits far enough inside the
+    // range for the ring's 15% drift between -40 and 125 C either way.
+    localparam logic [7:0]  RANGE_DOWN_ONE = 8'd69;
+    localparam logic [7:0]  RANGE_UP_ONE   = 8'd57;
+    localparam logic [7:0]  RANGE_UP_TWO   = 8'd47;
+
+    // The pump's range legs make up for the loop gain's fall where the ring
+    // is slow, so they follow process and temperature and never N: count x N
+    // (1280 at 1 GHz) in half steps of 1.25 about 0.96 GHz.
+    localparam logic [12:0] PUMP_DOWN_ONE  = 13'd1374;
+    localparam logic [12:0] PUMP_UP_ONE    = 13'd1099;
+    localparam logic [12:0] PUMP_UP_TWO    = 13'd879;
 
     // -------------------------------------------------------------------------
     // State
@@ -159,8 +170,9 @@ module sequencer
     logic [8:0]  moved_code;
     logic [7:0]  rail_code;
 
-    logic [12:0] range_measure;
     logic [1:0]  range_chosen;
+    logic [12:0] pump_measure;
+    logic [1:0]  pump_chosen;
 
     logic        gear_counting;
     logic [5:0]  run_length;
@@ -223,19 +235,22 @@ module sequencer
     // -------------------------------------------------------------------------
     // Range step
     // -------------------------------------------------------------------------
-    assign range_measure = window_count * n;
+    // one move from the default range; two steps down are clipped at range 0
+    function automatic logic [1:0] range_step(input logic [12:0] measure, input logic [12:0] down_one,
+                                              input logic [12:0] up_one, input logic [12:0] up_two);
+        if (measure >= down_one)
+            return DEFAULT_RANGE - 2'd1;
+        else if (measure < up_two)
+            return DEFAULT_RANGE + 2'd2;
+        else if (measure < up_one)
+            return DEFAULT_RANGE + 2'd1;
+        return DEFAULT_RANGE;
+    endfunction
 
-    always_comb begin
-        // two steps down from the default range are clipped at range 0
-        if (range_measure >= RANGE_DOWN_ONE)
-            range_chosen = DEFAULT_RANGE - 2'd1;
-        else if (range_measure < RANGE_UP_TWO)
-            range_chosen = DEFAULT_RANGE + 2'd2;
-        else if (range_measure < RANGE_UP_ONE)
-            range_chosen = DEFAULT_RANGE + 2'd1;
-        else
-            range_chosen = DEFAULT_RANGE;
-    end
+    assign pump_measure = window_count * n;
+    assign range_chosen = range_step({5'd0, window_count}, {5'd0, RANGE_DOWN_ONE}, {5'd0, RANGE_UP_ONE},
+                                     {5'd0, RANGE_UP_TWO});
+    assign pump_chosen  = range_step(pump_measure, PUMP_DOWN_ONE, PUMP_UP_ONE, PUMP_UP_TWO);
 
     // -------------------------------------------------------------------------
     // Next state
@@ -400,6 +415,7 @@ module sequencer
             attempts          <= '0;
             band              <= MID_BAND;
             range             <= DEFAULT_RANGE;
+            pump_range        <= DEFAULT_RANGE;
             park              <= 1'b1;
             fb_rst            <= 1'b1;
             fast              <= 1'b1;
@@ -473,10 +489,11 @@ module sequencer
                 case (next_state)
                     BIAS: begin
                         if (!gate_first) begin
-                            pd_n  <= 1'b0;
-                            fast  <= 1'b1;
-                            band  <= MID_BAND;
-                            range <= DEFAULT_RANGE;
+                            pd_n       <= 1'b0;
+                            fast       <= 1'b1;
+                            band       <= MID_BAND;
+                            range      <= DEFAULT_RANGE;
+                            pump_range <= DEFAULT_RANGE;
                         end
                         park          <= 1'b1;
                         fb_rst        <= 1'b1;
@@ -502,6 +519,7 @@ module sequencer
                             realign_count <= 2'd2;
                             band          <= MID_BAND;
                             range         <= DEFAULT_RANGE;
+                            pump_range    <= DEFAULT_RANGE;
                         end
                         lock_active   <= 1'b0;
                         search_abort  <= 1'b1;
@@ -519,6 +537,7 @@ module sequencer
 
                     SEARCH: begin
                         range        <= range_chosen;
+                        pump_range   <= pump_chosen;
                         search_start <= 1'b1;
                     end
 
@@ -593,8 +612,9 @@ module sequencer
                 // the held cycle's settings, out_en low since the last edge
                 gate_wait <= 1'b0;
                 if (gate_wait) begin
-                    band  <= MID_BAND;
-                    range <= DEFAULT_RANGE;
+                    band       <= MID_BAND;
+                    range      <= DEFAULT_RANGE;
+                    pump_range <= DEFAULT_RANGE;
                     if (state == BIAS)
                         fast <= 1'b1;
                     else

@@ -22,11 +22,13 @@ xmn_or_o   range_up or_n   vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 * -----------------------------------------------------------------------------
 * Bias mirrors with range legs
 * -----------------------------------------------------------------------------
-* The pump current follows the range, 1.33, 1, 0.89 and 0.53 times its range 2
-* value at ranges 3 to 0, because kv falls where the ring is slow and hot, which
-* is where the range step sends it. Range 1 is taken only at ff, where the ring
-* dominates the jitter, so its share is above the 0.73 of a plain range step:
-* 2.7 MHz there rather than 2.2, and its jitter estimate 9.6 ps against 10.3. The diode
+* The pump current follows its own range inputs, 1.33, 1, 0.89 and 0.53 times
+* its range 2 value at ranges 3 to 0, because kv falls where the ring is slow
+* and hot. The logic sets them from band 8's count against a fixed centre, so
+* they follow the ring's speed but never N, unlike the ring's own range.
+* Range 1 is taken only at ff, where the ring dominates the jitter, so its
+* share is above the 0.73 of a plain range step: 2.7 MHz there rather than
+* 2.2, and its jitter estimate 9.6 ps against 10.3. The diode
 * is 6, 8, 9 or 15 half units, each leg with a series switch and the base
 * leg's held on, so all legs see one drain voltage; the copies are half units
 * too, in the diode's width bin.

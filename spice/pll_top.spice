@@ -4,7 +4,7 @@
 
 .subckt pll_top vdd vss ref ref_en fb_rst park pd_n fast out_en mon_rst
 + code0 code1 code2 code3 code4 code5 code6 code7 band0 band1 band2 band3 range0 range1
-+ pdiv0 pdiv1 pdiv2 sdiv0 sdiv1 sdiv2 early fb clk_out mon vctrl ref_gated
++ pump_range0 pump_range1 pdiv0 pdiv1 pdiv2 sdiv0 sdiv1 sdiv2 early fb clk_out mon vctrl ref_gated
 
 * -----------------------------------------------------------------------------
 * Bias
@@ -17,7 +17,7 @@ xbias  vdd vss pd_n fast vref icp iring idac                          bias
 xgate  vdd vss ref ref_en fb fb_rst ref_pfd fb_pfd pfd_rst ref_gated ref_gate
 xpfd   vdd vss ref_pfd fb_pfd pfd_rst up upb dn dnb                    pfd
 xsense vdd vss up dn early                                             sense
-xcp    vdd vss up upb dn dnb park range0 range1 icp vref vctrl         cp
+xcp    vdd vss up upb dn dnb park pump_range0 pump_range1 icp vref vctrl cp
 
 * -----------------------------------------------------------------------------
 * Oscillator and integral DAC

@@ -327,7 +327,7 @@ def test_fit_runs_the_pump_at_the_lock_range_only(tmp_path):
 
 
 def test_detector_deck_drives_the_pump_range():
-    for ring_range, nets in ((1, "tie_high tie_low"), (2, "tie_low tie_high"), (3, "tie_high tie_high")):
-        text = fit.detector_deck("header.spice", "netlist.spice", 1.8, [0.0], fit.FINE_START, 30e-9, "trial", ring_range)
+    for pump_range, nets in ((1, "tie_high tie_low"), (2, "tie_low tie_high"), (3, "tie_high tie_high")):
+        text = fit.detector_deck("header.spice", "netlist.spice", 1.8, [0.0], fit.FINE_START, 30e-9, "trial", pump_range)
         line = next(line for line in text.splitlines() if line.startswith("xcp"))
         assert f"park {nets} icp" in line

@@ -316,35 +316,38 @@ def test_parameters_missing_or_garbled_raise(change):
 def test_lock_state_from_the_ring_law():
     law = {"ring_f0_hz": 0.8e9, "ring_range_ratio": 1.35, "ring_band_c": 0.05, "ring_dac_span": 0.14}
     state = jitter.lock_state(law)
-    ring_range, band, code = state
+    ring_range, band, code, pump_range = state
 
     frequency = 0.8e9 * 1.35 ** (ring_range - 1) * (1 + 0.14 * code / 255) / (1 + 0.05 * band)
     assert frequency == pytest.approx(1e9, rel=0.0006)
     assert abs(code - 128) < 128
-    assert jitter.lock_state(dict(PROVISIONAL)) == (2, 8, 104)
+    # band 8 at mid code runs at 0.61 GHz at range 1: 39 or 40 counts at N = 20 take range 3,
+    # and so do 780 to 800 for the pump
+    assert (ring_range, pump_range) == (3, 3)
+    assert jitter.lock_state(dict(PROVISIONAL)) == (2, 8, 104, 2)
 
     sloped = dict(law, ring_f0_hz=1.1e9, ring_dac_band_slope=0.05, ring_delay_s=0.3e-9)
-    ring_range, band, code = jitter.lock_state(sloped)
+    ring_range, band, code, _ = jitter.lock_state(sloped)
     base = 1.1e9 * 1.35 ** (ring_range - 1) * (1 + 0.14 * (1 + 0.05 * band) * code / 255) / (1 + 0.05 * band)
     assert base / (1 + 0.3e-9 * base) == pytest.approx(1e9, rel=0.0006)
 
 
 def test_lock_state_takes_the_fit_point_only_at_one_gigahertz():
-    fitted = {"ring_range_selected": 2, "lock_band": 7, "lock_code": 90, "f_out_hz": 1.0e9}
+    fitted = {"ring_range_selected": 2, "lock_band": 7, "lock_code": 90, "pump_range_selected": 3, "f_out_hz": 1.0e9}
 
-    assert jitter.lock_state(fitted) == (2, 7, 90)
+    assert jitter.lock_state(fitted) == (2, 7, 90, 3)
     with pytest.raises(JitterError):
         jitter.lock_state(dict(fitted, f_out_hz=1.2e9))
 
 
-@pytest.mark.parametrize("change", [{"code": 256}, {"band": -1}, {"range": 1.5}, {"code": None}])
+@pytest.mark.parametrize("change", [{"code": 256}, {"band": -1}, {"range": 1.5}, {"code": None}, {"pump_range": 4}])
 def test_lock_state_garbled_raises(change):
     with pytest.raises(JitterError):
         jitter.lock_state(dict(PROVISIONAL, **change))
 
 
 def test_lock_state_missing_raises():
-    params = {key: value for key, value in PROVISIONAL.items() if key not in ("range", "band", "code")}
+    params = {key: value for key, value in PROVISIONAL.items() if key not in ("range", "band", "code", "pump_range")}
     with pytest.raises(JitterError):
         jitter.lock_state(params)
 
@@ -611,7 +614,7 @@ def test_top_ports_read_and_unknown_port_refused(tmp_path):
     with pytest.raises(JitterError):
         jitter.top_ports(tmp_path / "absent.spice")
     with pytest.raises(JitterError):
-        jitter.divider_deck(tmp_path / "h", tmp_path / "n", 1.8, (2, 8, 104), 20, 10e-9, ports=["vdd", "vss", "mystery"])
+        jitter.divider_deck(tmp_path / "h", tmp_path / "n", 1.8, (2, 8, 104, 2), 20, 10e-9, ports=["vdd", "vss", "mystery"])
 
 
 # -----------------------------------------------------------------------------

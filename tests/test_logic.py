@@ -145,7 +145,7 @@ module pll_logic (
     input  logic        ref_clk, input logic rst_n, input logic early, input logic fb, input logic mon,
     input  logic [3:0]  addr, input logic [15:0] wdata, input logic we,
     output logic [15:0] rdata, output logic [7:0] code, output logic [3:0] band,
-    output logic [1:0]  range, output logic park, output logic fb_rst,
+    output logic [1:0]  range, output logic [1:0] pump_range, output logic park, output logic fb_rst,
     output logic [2:0]  p, output logic [2:0] s, output logic fast, output logic pd_n,
     output logic        out_en, output logic mon_rst, output logic lock, output logic ref_lost,
     output logic        fail, output logic ref_en, input logic ref_gated
@@ -154,7 +154,7 @@ module pll_logic (
     always_ff @(posedge mon or negedge rst_n)
         if (!rst_n) count <= '0; else count <= count + 1'b1;
     assign rdata = {4'd0, count};
-    assign {code, band, range, park, fb_rst, p, s, fast, pd_n, out_en, mon_rst, lock, fail, ref_en} = '0;
+    assign {code, band, range, pump_range, park, fb_rst, p, s, fast, pd_n, out_en, mon_rst, lock, fail, ref_en} = '0;
 endmodule
 """
 

@@ -139,3 +139,28 @@ def test_supply_reading_garbled():
         bench.supply_reading(errors, vctrl, codes)
     with pytest.raises((MeasureError, ValueError)):
         bench.supply_reading("garbled", vctrl, codes)
+
+
+# -----------------------------------------------------------------------------
+# Deck: the pump's range share apart from the ring's range
+# -----------------------------------------------------------------------------
+def top_instance(text):
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("xpll "))
+    instance = [lines[start]]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        instance.append(line[1:])
+    return " ".join(instance).split()
+
+
+def test_deck_ties_the_pump_range_apart_from_the_ring_range():
+    text = bench.deck("header.spice", "cells.spice", 1.8, (120, 8, 3, 1), 100e-9, [], False, 20, bench.LOCK)
+    words = top_instance(text)
+    ports = (ROOT / "spice/pll_top.spice").read_text().split(".subckt pll_top", 1)[1].split("\n*")[0].replace("+", " ").split()
+    connected = dict(zip(ports, words[1:]))
+    # range 3 comes from the logic's buffers, pump range 1 from the tie cell
+    assert connected["range0"] == "range0" and connected["range1"] == "range1"
+    assert (connected["pump_range0"], connected["pump_range1"]) == ("tie_high", "tie_low")
+    assert len(words) == len(ports) + 2

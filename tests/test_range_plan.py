@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import ring as ring_bench  # noqa: E402
 from pll import range_plan  # noqa: E402
-from pll.range_plan import PlanError, candidates, chosen_range, likely_range, margin_pct, window_counts, worst_cover  # noqa: E402
+from pll.range_plan import (PlanError, candidates, chosen_pump_range, chosen_range, likely_pump_range,  # noqa: E402
+                            likely_range, margin_pct, window_counts, worst_cover)
 
 
 # -----------------------------------------------------------------------------
@@ -28,29 +29,49 @@ def test_window_counts_bracket_the_edges():
 
 def test_rule_matches_the_sequencer():
     text = (ROOT / "rtl/sequencer.sv").read_text()
-    found = dict(re.findall(r"localparam logic \[\d+:0\] (RANGE_\w+)\s*=\s*\d+'d(\d+);", text))
+    found = dict(re.findall(r"localparam logic \[\d+:0\]\s+(RANGE_\w+)\s*=\s*\d+'d(\d+);", text))
+    found.update(re.findall(r"localparam logic \[\d+:0\]\s+(PUMP_\w+)\s*=\s*\d+'d(\d+);", text))
     assert {name: int(value) for name, value in found.items()} == {
         "RANGE_DOWN_ONE": range_plan.RANGE_DOWN_ONE,
         "RANGE_UP_ONE": range_plan.RANGE_UP_ONE,
-        "RANGE_UP_TWO": range_plan.RANGE_UP_TWO}
+        "RANGE_UP_TWO": range_plan.RANGE_UP_TWO,
+        "PUMP_DOWN_ONE": range_plan.PUMP_DOWN_ONE,
+        "PUMP_UP_ONE": range_plan.PUMP_UP_ONE,
+        "PUMP_UP_TWO": range_plan.PUMP_UP_TWO}
     package = (ROOT / "rtl/adamant_pkg.sv").read_text()
     assert re.search(rf"DEFAULT_RANGE\s*=\s*2'd{range_plan.DEFAULT_RANGE};", package)
 
 
-def test_chosen_range_steps_up_for_a_slow_ring():
-    # a ring at 0.82 GHz on band 8 at N = 16 counts 65 or 66
-    assert chosen_range(65, 16) == 2
+def test_chosen_range_aims_band_8_below_the_target():
+    # band 8 at 0.82 GHz counts 65 or 66 at N = 16 and stays on range 1
+    assert candidates(0.8229e9, 16) == [1]
+    # at N = 24 the same ring counts 43 or 44 and steps up two ranges
+    assert candidates(0.8229e9, 24) == [3]
     assert chosen_range(64, 20) == 1
+    assert chosen_range(56, 20) == 2
     assert chosen_range(32, 20) == 3
     assert chosen_range(70, 20) == 0
-    assert candidates(0.8229e9, 16) == [2]
+    # the count alone decides, whatever N is
+    assert chosen_range(50, 16) == chosen_range(50, 24) == 2
     assert likely_range(1.0e9, 20) == 1
 
 
+def test_pump_range_follows_the_ring_and_not_n():
+    # band 8 at 0.82 GHz: count x N is 1040 to 1056 at N = 16 and 1032 to 1056 at N = 24
+    assert likely_pump_range(0.8229e9, 16) == likely_pump_range(0.8229e9, 24) == 2
+    assert chosen_pump_range(65, 16) == 2
+    assert chosen_pump_range(64, 20) == 1
+    assert chosen_pump_range(43, 20) == 3
+    assert chosen_pump_range(69, 20) == 0
+    # the ring's range for the same count differs by N, the pump's does not
+    assert likely_range(0.8229e9, 16) == 1 and likely_range(0.8229e9, 24) == 3
+
+
 def test_candidates_take_both_counts_at_a_threshold():
-    # count x N = 1099 at 54.95 edges for N = 20: 54 and 55 straddle it
-    f = 54.5 * 20 * range_plan.REF_HZ / 64
+    # 56.5 edges: 56 steps up a range and 57 does not
+    f = 56.5 * 20 * range_plan.REF_HZ / 64
     assert candidates(f, 20) == [1, 2]
+    assert likely_range(f, 20) == 1
 
 
 @pytest.mark.parametrize("frequency, ratio", [(-1e9, 20), (float("nan"), 20), ("fast", 20), (1e9, 25), (1e9, 15),
@@ -64,6 +85,8 @@ def test_range_step_refuses_bad_input(frequency, ratio):
 def test_chosen_range_refuses_a_bad_count(count):
     with pytest.raises(PlanError):
         chosen_range(count, 20)
+    with pytest.raises(PlanError):
+        chosen_pump_range(count, 20)
 
 
 # -----------------------------------------------------------------------------

@@ -497,3 +497,17 @@ def test_a_supply_response_that_is_no_number_fails():
         loop.checked(dict(PARAMS, push_fast_per_v="fast"))
     with pytest.raises(loop.ModelError):
         loop.checked(dict(PARAMS, push_tau_s=0.0))
+
+
+def test_transistor_deck_drives_the_pump_from_its_own_range():
+    text = bench.transistor_deck("header.spice", "cells.spice", "trial", 1.8, "dc 1.8", (3, 6, 169, 2), 50e-9, 1e-11, [])
+    line = next(line for line in text.splitlines() if line.startswith("xcp"))
+    assert "park pump_range0 pump_range1 icp" in line
+    ties = {words[2]: words[1] for words in (line.split() for line in text.splitlines()) if len(words) == 4
+            and words[0].startswith("r") and words[2].startswith(("range", "pump_range"))}
+    assert ties == {"range0": "vdd", "range1": "vdd", "pump_range0": "0", "pump_range1": "vdd"}
+
+    # equal ranges share one pair of ties
+    text = bench.transistor_deck("header.spice", "cells.spice", "trial", 1.8, "dc 1.8", (2, 6, 147, 2), 50e-9, 1e-11, [])
+    line = next(line for line in text.splitlines() if line.startswith("xcp"))
+    assert "park range0 range1 icp" in line and "pump_range" not in text

@@ -19,6 +19,7 @@ module tb_simulators;
     logic [7:0]  code;
     logic [3:0]  band;
     logic [1:0]  range;
+    logic [1:0]  pump_range;
     logic        park;
     logic        fb_rst;
     logic [2:0]  p;
@@ -67,7 +68,7 @@ module tb_simulators;
     always @(posedge ref_clk) begin
         #1;
         cycle++;
-        $display("trace %0d %h %h %h %b %b %h %h %b %b %b %b %b %b %b %h", cycle, code, band, range, park,
+        $display("trace %0d %h %h %h %h %b %b %h %h %b %b %b %b %b %b %b %h", cycle, code, band, range, pump_range, park,
                  fb_rst, p, s, fast, pd_n, out_en, mon_rst, lock, ref_lost, fail, rdata);
     end
 

@@ -156,10 +156,15 @@ been estimated. With the node lines moved and shielded, the starving mirrors (no
 the extracted ring (`doc/failures.rst`, section 7). Each range step moves the drawn ring's
 frequency by 1.17 to 1.25 (the geometric mean over three steps) for 1.35 in current, and one
 range covers 2.0 to 2.4 : 1 from band 15 at code 0 to band 0 at code 255. A range's coverage
-is centred 3 to 7% above its band 8 at mid code, so the range step aims band 8 at 0.95 GHz
-(the ring bench) with the logic's thresholds at half steps of 1.25 about 0.96 GHz; this
-raised the least margin of the two range rows from 1.6% to 8.8% (`doc/failures.rst`,
-section 8).
+is centred about 4% above its band 8 at mid code, and at a fixed setting the ring runs about
+15% faster at 125 C than at -40 C. The range step therefore aims band 8 at 0.97 of N x 50 MHz,
+in half steps of 1.22 on the count at range 1, so that the target sits near the middle of the
+range that N gets and stays inside it while the die moves across the temperature range
+(`doc/failures.rst`, section 12). The pump's own range share keeps the earlier fixed centre
+of 0.96 GHz, so the loop bandwidth does not move with N. The ring bench takes the range step
+as the logic makes it (`pll/range_plan.py`) and also reads band 8 at range 1 at the other
+temperature end: the rows range_low_drift, range_high_drift and range_cover_margin judge the
+ranges chosen there.
 
 ## 3. Logic
 
@@ -189,28 +194,32 @@ flow's power report (`flow/lock_activity.tcl`) takes the four gates as closed in
 if the design holds another gate or lacks one of them.
 
 The `logic` bench (`benches/logic.py`) closes the loop around a behavioural ring, pulse-swallow
-dividers and monitor in Icarus: 107 cases of start-up, search, acquisition, rail steps, dropouts,
-ring steps in lock and registers, and 9 of the self-test and registers (a planted gap in the
-model's band table, the timed relock against the model, a self-test while the reference is
-lost, a restart behind the closed gate, writes to read-only addresses, refused values of N).
-Cold lock runs at every N from 16 to 24 with the ring at five scales, and dropouts run at N =
-21 and 23, where the swallow count restarts at REALIGN. Ring steps of +0.15%, -0.15% and 1.5%
-in lock, a stuck sign and a 25% jump check TRACK's run-length gear, and cold lock and the
-ring steps watch 10 us of steady lock for it. Steps of 3, 5 and 9 LSB at the slow corner's LSB
-and bandwidth, each landing at three phases of the lock detector's window, check the gear's
-take-back of three steps on the reversing sign; without it two of the nine dropped lock or
-missed their checks. N writes, restarts and dropouts are each swept over the 72
-phases of a count window in RANGE and in SEARCH, and a restart, an N write and an enable low
-at each cycle after a dropout's return. Every case ends by checking that out_en is high only in
-TRACK, FREEZE and REALIGN and rises only with lock, that the ring's band, code and range move
-on leaving those three states only after an edge with out_en low, that lock is high only in
-TRACK, and that every exit from ACQUIRE comes on the edge after the fourth fine reversal with
-the rounded mean of their codes. Two cases stay in as listed misses (`signoff/pending`): a ring
-at half speed is out of reach of the drawn ring's range step (range_step_ring50), and a ring
-step of 1.5% in lock, about 20 LSB, ends its run of alike signs after 73 cycles, so lock drops
-once (supply_step_up_1p5pct). The reset
-test runs the whole top through 30 reset lengths and phases and fails on any unknown output or
-register read.
+dividers and monitor in Icarus: 131 cases of start-up, search, acquisition, rail steps,
+dropouts, ring steps in lock, temperature and registers, and 9 of the self-test and registers
+(a planted gap in the model's band table, the timed relock against the model, a self-test while
+the reference is lost, a restart behind the closed gate, writes to read-only addresses, refused
+values of N). Cold lock runs at every N from 16 to 24 with the ring at five scales, and
+dropouts run at N = 21 and 23, where the swallow count restarts at REALIGN. For each corner's
+process at both supplies, N = 16 and N = 24 lock at one temperature end and the ring's law then
+moves to the other end over 1 ms, with no lock fall and no FAIL allowed; the laws are fitted to
+the ring bench at both ends (`benches/logic_ring_laws.svh`, written by `make ring-laws`). Ring
+steps of +0.15%, -0.15% and 1.5% in lock, a stuck sign and a 25% jump check TRACK's run-length
+gear, and cold lock and the ring steps watch 10 us of steady lock for it. Steps of 3, 5 and 9
+LSB at the slow corner's LSB and bandwidth, each landing at three phases of the lock detector's
+window, check the gear's take-back of three steps on the reversing sign; without it two of the
+nine dropped lock or missed their checks. N writes, restarts and dropouts are each swept over
+the 72 phases of a count window in RANGE and in SEARCH, and a restart, an N write and an enable
+low at each cycle after a dropout's return. Every case ends by checking that out_en is high
+only in TRACK, FREEZE and REALIGN and rises only with lock, that the ring's band, code and
+range move on leaving those three states only after an edge with out_en low, that lock is high
+only in TRACK, and that every exit from ACQUIRE comes on the edge after the fourth fine
+reversal with the rounded mean of their codes. Three cases stay in as listed misses
+(`signoff/pending`): a ring at half speed is out of reach of the drawn ring's range step
+(range_step_ring50), a ring step of 1.5% in lock, about 20 LSB, ends its run of alike signs
+after 73 cycles, so lock drops once (supply_step_up_1p5pct), and at a lock code within about
+0.015 of a whole code the noise shaper's runs engage TRACK's gear in steady lock
+(cold_lock_n22_ringp5). The reset test runs the whole top through 30 reset lengths and phases
+and fails on any unknown output or register read.
 
 ## 4. Loop model
 
@@ -283,6 +292,7 @@ Other targets, none of them run in CI:
 | `make loop-n24`       | the whole transistor loop at N = 24 at ss, where 1.2 GHz is hardest (about 30 minutes) |
 | `make crossings`      | every block's shortest bench at the corner crossings, into `build/crossings/results.md` |
 | `make ring`           | tuning curves at tt                                                          |
+| `make ring-laws`      | every range's ends at both temperature ends of each corner's process and supply, and the logic bench's ring laws from them (about 15 CPU minutes) |
 | `make layout-png`     | `doc/ring_layout.png` from the drawn ring                                    |
 | `make tables`         | gm/ID and inverter delay tables for sizing, in `build/tables`                |
 | `make plots`          | tuning curves and lock transient under `doc/`                                |
