@@ -27,9 +27,9 @@ depend on band or N. Its gain per volt still falls where the ring is slow and ho
 pump current follows both: its reference is the beta multiplier's current alone, which rises
 with temperature and with a low resistor corner, and it scales with a range share of its own,
 1.33, 1, 0.89 and 0.53 times at shares 3 to 0, which the logic sets from the ring's speed and
-never from N. The bandwidth then stays within 2.0 to 2.7 MHz at the corners. Range 1 is taken only at the fast corner, where the ring's own noise dominates the
-jitter, so its share is above a plain range step's 0.73.
-The ring and DAC currents come from sinks with 0.24 V of source
+never from N. The bandwidth then stays within 2.0 to 2.7 MHz at the corners. Share 1 is
+taken only at the fast corner, where the ring's own noise dominates the jitter, so it is above
+a plain range step's 0.73. The ring and DAC currents come from sinks with 0.24 V of source
 degeneration behind a 1 Mohm gate filter, so the bias chain's noise reaches the ring current
 about four times smaller than from a plain mirror.
 

@@ -25,14 +25,14 @@ holds them through the dropout and only has to settle its phase when the referen
 
 ## 1. Results
 
-Every figure is from the clean-clone `.ci/run` of commit 878b06a on 2026-12-22 (section 6).
+Every figure is from the clean-clone `.ci/run` of commit 8a32aac on 2026-12-23 (section 6).
 
 | Row                   | Limit        | Figure (worst)   | Bench and condition of the worst value (others)           | Source     |
 |-----------------------|--------------|------------------|-----------------------------------------------------------|------------|
-| range_low             | <= 0.8 GHz   | 0.733 GHz        | ring, ff 1.71 V -40 C (12 conditions)                     | extracted ring, schematic bias and DAC |
-| range_high            | >= 1.2 GHz   | 1.322 GHz        | ring, ss 1.71 V -40 C                                     | as above   |
+| range_low             | <= 0.8 GHz   | 0.585 GHz        | ring, ff 1.89 V 125 C, range that N = 16 gets (12 conditions) | extracted ring, schematic bias and DAC |
+| range_high            | >= 1.2 GHz   | 1.323 GHz        | ring, ss 1.71 V -40 C, range that N = 24 gets             | as above   |
 | band_overlap          | >= 25 %      | 102 %            | ring, ss 1.71 V 125 C                                     | as above   |
-| band_ceiling          | <= 2.4 GHz   | 1.638 GHz        | ring, ss 1.89 V 125 C                                     | as above   |
+| band_ceiling          | <= 2.4 GHz   | 1.867 GHz        | ring, ff 1.89 V 125 C, fastest range that any N gets      | as above   |
 | dac_monotonic         | >= -0.9 LSB  | -0.63 LSB        | dac into the parked ring, every range, tt, 10 mismatch samples | schematic DAC, extracted ring |
 | static_phase          | <= 50 ps     | 25.7 ps          | detector with the reference gate block and the top's loads, tt, 20 mismatch samples | schematic and kit cells |
 | static_phase_corners  | <= 50 ps     | 0.13 ps          | detector, tt and ss (ff 0.06)                             | schematic  |
@@ -42,46 +42,49 @@ Every figure is from the clean-clone `.ci/run` of commit 878b06a on 2026-12-22 (
 | lock_typical          | <= 100 ps    | 9.7 ps           | loop, tt: settling run                                    | model with transistor gate, PFD, pump and bias; ring fitted to the extracted ring |
 | lock_corners          | <= 100 ps    | 20.2 ps          | loop, ff (tt 9.7, ss 15.0): settling run                  | as above   |
 | model_agreement       | <= 20 %      | 5.0 %            | loop, ff (tt 4.5, ss 1.5): lock run against the model     | extracted ring, schematic others, and model |
-| ref_spur              | <= -30 dBc   | -40.8 dBc        | loop, ss (tt -43.1, ff -42.7): lock run's last 4 cycles   | extracted ring, schematic others |
-| power                 | <= 14 mW     | 6.00 mW          | power, tt, 1.2 GHz in lock, analog blocks                 | extracted ring, schematic others |
-| cold_lock             | <= 20 us     | 12.66 us         | model, ss, worst of N = 16 to 24 (tt 12.03, ff 12.11)     | model fitted to the extracted ring |
+| ref_spur              | <= -30 dBc   | -40.9 dBc        | loop, ss (tt -43.3, ff -42.5): lock run's last 4 cycles   | extracted ring, schematic others |
+| power                 | <= 14 mW     | 6.60 mW          | power, tt, 1.2 GHz in lock, analog blocks                 | extracted ring, schematic others |
+| cold_lock             | <= 20 us     | 12.66 us         | model, ss, worst of N = 16 to 24 (tt 11.96, ff 12.32)     | model fitted to the extracted ring |
 | relock                | <= 2 us      | 0.64 us          | model, ss, worst of N = 16 to 24 (tt 0.62, ff 0.62); stretch 1 us met | as above |
 | jitter                | <= 12 ps     | 9.62 ps          | model, ff (tt 8.44, ss 6.44); stretch 10 ps met           | model estimate, as above |
 | bandwidth             | 1.75 to 3.25 MHz | 2.04 to 2.69 MHz | model, N = 20: ss 2.04, tt 2.55, ff 2.69                  | model fitted to the extracted ring |
-| supply_step           | <= 100 ps    | **1054 ps, not met** | supply, ss (tt 530, ff 610): model through a 20 mV pulse in TRACK (`signoff/pending`) | model fitted on transistors, extracted ring |
+| supply_step           | <= 100 ps    | **1054 ps, not met** | supply, ss (tt 532, ff 610): model through a 20 mV pulse in TRACK (`signoff/pending`) | model fitted on transistors, extracted ring |
 | supply_lock           | 0 drops      | **1 at ss, not met** | supply, ss (tt 0, ff 0) (`signoff/pending`)           | as above   |
 | supply_pushing, stretch | <= 0.05 %/% | 1.26 %/%, not met | supply, ss (tt 0.81, ff 0.74): static points of ring, bias and DAC | extracted ring, schematic bias and DAC |
 | monitor_error         | <= 0.25 %    | 0.071 %          | logic, 0.8 to 1.2 GHz, 4 phases                           | logic bench |
-| logic_bench           | 0 checks     | 0                | logic, 107 cases and 9 of the self-test, two listed misses | logic bench |
+| logic_bench           | 0 checks     | 0                | logic, 131 cases and 9 of the self-test, three listed misses | logic bench |
 | logic_reset           | 0 outputs    | 0                | logic, Icarus, 30 reset lengths and phases, every address | logic bench |
 | logic_routed          | 0            | 0                | flow, routing and antenna violations                      | stock OpenROAD flow |
-| logic_setup           | >= 0 ns      | +0.131 ns        | flow, worst of the slow and fast corners, 5% derate       | as above   |
-| logic_hold            | >= 0 ns      | +0.078 ns        | flow, as above                                            | as above   |
-| logic_power           | <= 2 mW      | 1.49 mW          | flow, tt, in lock, early toggling every other cycle, the four clock gates closed | as above |
+| logic_setup           | >= 0 ns      | +0.302 ns        | flow, worst of the slow and fast corners, 5% derate       | as above   |
+| logic_hold            | >= 0 ns      | +0.141 ns        | flow, as above                                            | as above   |
+| logic_power           | <= 2 mW      | 1.53 mW          | flow, tt, in lock, early toggling every other cycle, the four clock gates closed | as above |
 | stray_recovery        | <= 1 period  | 1                | dividers, ff (tt 0, ss 0), counter started in each unused state at N = 16, 20, 24 | schematic |
 | stray_miscounts       | 0 periods    | 0                | dividers, tt, ss, ff                                      | schematic  |
 | realign_count         | 0 releases   | 0                | dividers, tt, ss, ff, N changed only under reset          | schematic  |
 | output_no_runt        | >= 333 ps    | 400 ps           | outbuf, ff (tt 403, ss 410), out_en across a high phase at 1.2 GHz | schematic |
 | output_no_runt_fastest | >= 90 %     | 99.0 %           | outbuf_fast, ss (tt 99.7, ff 99.8), out_en within 10 as of the sampling point at 1.81 GHz | schematic |
 | dac_monotonic_corners | >= -0.9 LSB  | -0.18 LSB        | dac, ss (tt -0.12, ff -0.10), every range, 5 points a corner | schematic DAC, extracted ring |
+| range_low_drift       | <= 0.8 GHz   | 0.696 GHz        | ring, ff 1.71 V 125 C, range that N = 16 gets at -40 C     | extracted ring, schematic bias and DAC |
+| range_high_drift      | >= 1.2 GHz   | 1.323 GHz        | ring, ss 1.71 V -40 C, range that N = 24 gets at 125 C     | as above   |
+| range_cover_margin    | >= 0 %       | 10.2 %           | ring, ss 1.71 V -40 C, N = 24 on range 3 (tt 14.2, ff 12.2), every N and both temperature ends | as above |
 
-The commits after 878b06a change only documents (README, `doc/electrical.rst` from that
-run) and the project's own keys of `signoff/pending`, and take back a merge that came after
-that run (the quiet bias, section 6). The plots in `doc/` are from the run of dcc3eff, whose
-analog blocks are those of 878b06a.
+The commit after 8a32aac changes only documents (README, `doc/electrical.rst` from that run,
+the datasheet's text) and the text of `signoff/pending`. The plots in `doc/` are from the run
+of dcc3eff, whose analog blocks are those of 8a32aac but for the pump's own range inputs at
+the top.
 
 The Source column says which figures come from the extracted ring. The datasheet
 (`doc/datasheet.rst`) gives every row per corner with its source, the loop's bandwidth and
 phase margin, power by block, jitter by source, the register map and the area.
 
-The goal total_power_mw (analog and logic power, at most 14 mW) is 7.49 mW. The drawn ring's
+The goal total_power_mw (analog and logic power, at most 14 mW) is 8.13 mW. The drawn ring's
 own configuration, `signoff/ring.toml`, gave SIGNOFF PASS in the same run: zero DRC errors
 (the kit's KLayout deck and Magic's full rules), an LVS match, the layout fault caught by LVS,
 drawn_range_high (at least 1.2 GHz) on the extracted netlist at tt, ss and ff, and an area of
-30 982 um2 (213.4 x 145.2 um). Its 12 runs of the ring bench in `signoff/pll.toml` are the
-first four rows above.
+30 982 um2 (213.4 x 145.2 um). Its 12 runs of the ring bench in `signoff/pll.toml` give the
+first four rows above and the three rows of the range at the other temperature end.
 
-The verdict for `signoff/pll.toml` was SIGNOFF OPEN and `.ci/run` exited 0: spec 32 of 34
+The verdict for `signoff/pll.toml` was SIGNOFF OPEN and `.ci/run` exited 0: spec 35 of 37
 (supply_step and supply_lock stand in `signoff/pending` with their attempts and best figures),
 three faults caught, and the supply fault listed in `signoff/pending` because supply_lock
 misses at ss without it. Only SIGNOFF PASS is signed off. The ring follows its supply by 0.7
@@ -94,7 +97,8 @@ stands in `signoff/pending` (regulated_rail) as not built. The drawn detector an
 built. A release run was not made on this commit; the last one (clean clone of 9612003,
 2026-12-22) gave SIGNOFF FAIL with the then unbuilt supply rows.
 
-The last six rows are the project's own, and supply_pushing is a stretch row that gates nothing. Corners: tt 1.80 V 27 C; ss 1.71 V 125 C with high
+The last nine rows are the project's own, and supply_pushing is a stretch row that gates
+nothing. Corners: tt 1.80 V 27 C; ss 1.71 V 125 C with high
 resistors and capacitors; ff 1.89 V -40 C with low ones. The ring, bias and dac rows also run
 at 1.71 and 1.89 V and at -40 and 125 C at each corner.
 
@@ -354,15 +358,16 @@ ranges (`make crossings`, 2026-12-21, on the circuits of commit b397a84): ss at 
 and passives against transistors: ss devices with low passives at 1.71 V and 125 C
 (ss_res_low), ff devices with high passives at 1.89 V and -40 C (ff_res_high). The ring's
 rows run at both supply and temperature ends there too. Once the ring was drawn, its bench ran
-again at the four crossings (`tools/crossings.py ring`, 2026-12-21, on the extracted ring of
-commit f4d9cc9), and the ring row below is from that run.
+again at the four crossings, and with the range step made for N once more (`tools/crossings.py
+ring`, 2026-12-23, on the circuits of commit 8a32aac); the ring row below is from that run,
+whose least cover margin is given for each crossing.
 
 | Bench    | ss_cold                      | ff_hot_low          | ss_res_low          | ff_res_high         |
 |----------|------------------------------|---------------------|---------------------|---------------------|
 | bias     | 1.56 us                      | 1.26 us             | 1.53 us             | 1.42 us             |
 | detector | 0.06 ps                      | 0.12 ps             | 0.12 ps             | 0.12 ps             |
 | dac      | -0.18 LSB                    | -0.10 LSB           | -0.65 LSB           | -0.07 LSB           |
-| ring     | all four rows met            | all four rows met   | all met, range_low 0.792 GHz | all met, ceiling 1.81 GHz |
+| ring     | all seven rows met, 10.2%    | all met, 12.2%      | all met, 11.4%, ceiling 1.87 GHz | all met, 17.9% |
 | dividers | **no feedback edge at 2.2 GHz** | all rows met     | all rows met        | all rows met        |
 | outbuf   | 439 ps                       | 426 ps              | 447 ps              | 415 ps              |
 
@@ -377,15 +382,15 @@ judged at the fastest band by the row output_no_runt_fastest.
 
 ## 6. Simulation time
 
-The whole of `.ci/run` on a clean clone of commit 878b06a (2026-12-22, with an empty HOME)
-took 200.5 core-minutes by `/usr/bin/time` (11 747 s of user and 283 s of system time) and 38
-minutes of wall time on 8 cores, while another supply bench shared the machine: at CI's 200
-core-minutes, and over it by half a core-minute. That of e3c95c5 took 156 core-minutes and 29
-minutes on a machine shared with one transistor loop, those of dcc3eff and fb978f2 246 and
-208. The clean-clone run of d90e636, with the same code and nothing else on the machine, took 266.9 core-minutes (15 692 s user, 321 s system) and 47 minutes, exit 0 with the same verdict. The overrun stands in `signoff/pending` (ci_core_minutes). The quiet bias (design review,
-K6), merged after 878b06a, made the dac bench's corner runs take more than 15 CPU minutes each in the
-clean-clone run of 77d8036 against 5 to 10, so it was taken back out until that is cut.
-Earlier, that of commit 9612003 (2026-12-21) took 148
+The whole of `.ci/run` on a clean clone of commit 8a32aac (2026-12-23, with an empty HOME,
+nothing else on the machine) took 184.1 core-minutes by `/usr/bin/time` (10 796 s of user and
+251 s of system time) and 35 minutes of wall time on 8 cores, within CI's 200 core-minutes. The
+same sign-off on earlier code took 200.5 core-minutes (878b06a, another supply bench on the
+machine) and 266.9 (d90e636, the code of 878b06a, nothing else on the machine), so the budget is not
+yet met with a margin that holds from run to run; it stands in `signoff/pending`
+(ci_core_minutes). The quiet bias (design review, K6) made the dac bench's corner runs take
+more than 15 CPU minutes each in the clean-clone run of 77d8036 against 5 to 10, so it stays
+on its branch until that is cut. Earlier, that of commit 9612003 (2026-12-21) took 148
 core-minutes (8 666 s of user and 204 s of system time) and 28 minutes of wall time; on 2 cores that
 is about 74 minutes. The clean-clone run of 8c0025d, whose code differs only in the reasons of
 `signoff/pending`, took 135 core-minutes and 25 minutes, and that of e5b0783, whose logic benches
