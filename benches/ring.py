@@ -330,6 +330,36 @@ def cover(selections, ends):
         raise BenchError(f"coverage: {error}") from None
 
 
+def range_figures(selections, own_temp, ends):
+    """The range rows' figures from each temperature's [(N, [ranges])] and each range's (slowest, fastest) Hz.
+
+    The slowest setting of any range that N = 16 can get and the fastest of any that
+    N = 24 can get, here and at the other temperature ends, and every N's least margin.
+    """
+    here = dict(selections.get(own_temp, ()))
+    there = [dict(table) for temp, table in selections.items() if temp != own_temp]
+    if 16 not in here or 24 not in here or not there or any(16 not in table or 24 not in table for table in there):
+        raise BenchError("the range rows need N = 16 and 24 here and at another temperature end")
+    missing = sorted({value for table in [here, *there] for values in table.values() for value in values} - set(ends))
+    if missing:
+        raise BenchError(f"range {missing[0]} has no measured ends")
+
+    def slowest(ranges):
+        return max(ranges, key=lambda value: ends[value][0])
+
+    def fastest(ranges):
+        return min(ranges, key=lambda value: ends[value][1])
+
+    low, high = slowest(here[16]), fastest(here[24])
+    low_drift = slowest([value for table in there for value in table[16]])
+    high_drift = fastest([value for table in there for value in table[24]])
+    margin, ratio, ring_range = cover([item for table in selections.values() for item in table], ends)
+    return {"range_n16": low, "range_n24": high, "range_n16_drift": low_drift, "range_n24_drift": high_drift,
+            "f_low_ghz": ends[low][0] / 1e9, "f_high_ghz": ends[high][1] / 1e9,
+            "f_low_drift_ghz": ends[low_drift][0] / 1e9, "f_high_drift_ghz": ends[high_drift][1] / 1e9,
+            "cover_margin_pct": margin, "cover_margin_n": ratio, "cover_margin_range": ring_range}
+
+
 def main():
     folder, header, netlist, vdd = environment()
     curves = os.environ.get("RING_CURVES") == "1"
@@ -348,7 +378,6 @@ def main():
         other = run(folder, path, netlist, vdd, f"end{temp:g}C", [point], RANGE0_ALLOWANCE)[0]
         selections[temp] = select(other["f"])
 
-    chosen = dict(selections[own_temp])
     selected = range_plan.likely_range(default, SWEEP_RATIO)
     f8 = eights[selected]["f"]
     used = sorted({value for table in selections.values() for _, values in table for value in values})
@@ -400,30 +429,13 @@ def main():
             raise BenchError(f"band {band + 1} is not slower than band {band}")
         overlaps.append(100 * (f(band + 1, 255) - f(band, 0)) / step)
 
-    # the worst of the ranges that N = 16 and N = 24 can get, here and at the other ends
     ends = {value: (f(15, 0, at=value), f(0, 255, at=value)) for value in used}
-    others = [table for temp, table in selections.items() if temp != own_temp]
-    low_own = cover([(16, chosen[16])], ends)
-    high_own = cover([(24, chosen[24])], ends)
-    low_drift = cover([(16, dict(table)[16]) for table in others], ends)
-    high_drift = cover([(24, dict(table)[24]) for table in others], ends)
-    every = cover([item for table in selections.values() for item in table], ends)
 
     nearest = min((row for row in rows if row["offset"] == 0.0), key=lambda row: abs(row["f"] - 1.2e9))
     figures = {
         "range_selected": selected,
-        "range_n16": low_own[2],
-        "range_n24": high_own[2],
-        "range_n16_drift": low_drift[2],
-        "range_n24_drift": high_drift[2],
+        **range_figures(selections, own_temp, ends),
         "f_band8_mid_ghz": f8 / 1e9,
-        "f_low_ghz": ends[low_own[2]][0] / 1e9,
-        "f_high_ghz": ends[high_own[2]][1] / 1e9,
-        "f_low_drift_ghz": ends[low_drift[2]][0] / 1e9,
-        "f_high_drift_ghz": ends[high_drift[2]][1] / 1e9,
-        "cover_margin_pct": every[0],
-        "cover_margin_n": every[1],
-        "cover_margin_range": every[2],
         "overlap_pct": min(overlaps),
         "overlap_band": overlaps.index(min(overlaps)),
         "f_ceiling_ghz": f(0, 255, LIMIT_V, at=top) / 1e9,

@@ -281,9 +281,10 @@ moves the range once: 69 or more takes range 0, 57 to 68 keeps range 1, 47 to 56
 2 and fewer take range 3. These thresholds lie at half steps of 1.22 about 62 counts, so band
 8 of the chosen range runs within about 9% above and 11% below the target, outside ranges 0
 and 3. A range's coverage is centred about 4% above its band 8, so the target sits near its
-middle, at least 10% inside both ends at every corner, which leaves room for the ring's drift
-of up to 15% between -40 and 125 C after lock (rows range_low_drift, range_high_drift and
-range_cover_margin in section 6).
+middle. The ring drifts by up to 24% between -40 and 125 C at a fixed setting, and the target
+still stays at least 10% inside both ends of the range chosen at either temperature end, at
+every corner and supply (rows range_low_drift, range_high_drift and range_cover_margin in
+section 6).
 
 The pump's range legs make up for the fall of the transconductor's gain where the ring is slow
 and hot, so they must follow process and temperature and never N. The same count times N

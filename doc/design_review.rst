@@ -36,7 +36,7 @@ A run named as *later* does not exist yet and is listed in ``signoff/pending``.
      - major
      - drift budget, rail-directed hitless band step with the accumulator moved by the measured
        step, and a range step made for N, so that N x 50 MHz stays inside the chosen range at
-       both temperature ends (the ring moves about 15% between them); the pump keeps a range
+       both temperature ends (the ring moves by up to 24% between them); the pump keeps a range
        share of its own on the fixed centre, so the bandwidth does not follow N
      - ``ring`` bench rows range_low_drift, range_high_drift and range_cover_margin at every
        corner, both supplies and both temperature ends; ``logic`` bench: rail cases at bands 0,

@@ -921,8 +921,9 @@ runs with every range's ends.
        slowest setting rose to 0.847 GHz at 125 C (range_low_drift, range_cover_margin -5.5%), and
        the logic bench's case walked to band 15, code 0, dropped lock and entered FAIL
      - the range step aimed band 8 at mid code at 0.96 GHz whatever N was (count x N against
-       1374, 1099 and 879), so N = 16 sat 17% below band 8 of range 2, and the ring runs about
-       15% faster at 125 C than at -40 C at a fixed setting
+       1374, 1099 and 879), so N = 16 sat 17% below band 8 of range 2, and range 2's slowest
+       setting runs 15% faster at 125 C than at -40 C there (up to 24% at a fixed setting over
+       the 12 conditions)
      - the range step judges the window's count alone, which is 64 at N x 50 MHz for every N,
        with band 8 aimed 3% below the target and thresholds at 69, 57 and 47 counts (half steps
        of 1.22): least cover margin 10.2% at the 12 conditions, bound by range 3's top at ss,

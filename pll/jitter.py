@@ -163,8 +163,10 @@ def lock_state(params, target_hz=CARRIER_HZ):
 
     # the logic's range step from band 8 at mid code at the default range, then the band whose
     # code lands nearest mid scale
+    ratio_n = round(target_hz / range_plan.REF_HZ)
+    if abs(ratio_n * range_plan.REF_HZ - target_hz) > 1:
+        raise JitterError(f"{target_hz:.6g} Hz is not a whole multiple of the 50 MHz reference")
     try:
-        ratio_n = round(target_hz / range_plan.REF_HZ)
         ring_range = range_plan.likely_range(law(range_plan.DEFAULT_RANGE, 8, 128), ratio_n)
         pump_range = range_plan.likely_pump_range(law(range_plan.DEFAULT_RANGE, 8, 128), ratio_n)
     except range_plan.PlanError as error:

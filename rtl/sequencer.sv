@@ -109,7 +109,7 @@ module sequencer
     // is aimed 3% below the target, since a range's coverage is centred
     // about 4% above it, and the thresholds lie at half steps of 1.22 (the
     // drawn ring's range step). The target then sits far enough inside the
-    // range for the ring's 15% drift between -40 and 125 C either way.
+    // range for the ring's drift of up to 24% between -40 and 125 C.
     localparam logic [7:0]  RANGE_DOWN_ONE = 8'd69;
     localparam logic [7:0]  RANGE_UP_ONE   = 8'd57;
     localparam logic [7:0]  RANGE_UP_TWO   = 8'd47;

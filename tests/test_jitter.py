@@ -332,6 +332,12 @@ def test_lock_state_from_the_ring_law():
     assert base / (1 + 0.3e-9 * base) == pytest.approx(1e9, rel=0.0006)
 
 
+def test_lock_state_from_the_law_needs_a_whole_ratio():
+    law = {"ring_f0_hz": 0.8e9, "ring_range_ratio": 1.35, "ring_band_c": 0.05, "ring_dac_span": 0.14}
+    with pytest.raises(JitterError):
+        jitter.lock_state(law, target_hz=1.01e9)
+
+
 def test_lock_state_takes_the_fit_point_only_at_one_gigahertz():
     fitted = {"ring_range_selected": 2, "lock_band": 7, "lock_code": 90, "pump_range_selected": 3, "f_out_hz": 1.0e9}
 

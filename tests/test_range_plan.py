@@ -148,3 +148,44 @@ def test_a_middle_temperature_has_both_ends(tmp_path):
 def test_other_ends_refuse_a_header_without_one_temperature(tmp_path, text):
     with pytest.raises(ring_bench.BenchError):
         ring_bench.other_ends(tmp_path, header(tmp_path, text))
+
+
+# -----------------------------------------------------------------------------
+# Ring bench: the range rows' figures
+# -----------------------------------------------------------------------------
+ENDS = {1: (0.58e9, 1.26e9), 2: (0.73e9, 1.52e9), 3: (0.90e9, 1.77e9)}
+
+
+def table(n16, n24, others=(2,)):
+    return [(ratio, list(n16) if ratio == 16 else list(n24) if ratio == 24 else list(others))
+            for ratio in range_plan.RATIOS]
+
+
+@pytest.mark.parametrize("pair", [[1, 2], [2, 1]])
+def test_range_figures_take_the_worst_end_in_both_orders(pair):
+    figures = ring_bench.range_figures({-40.0: table(pair, [3]), 125.0: table([2], [2, 3])}, -40.0, ENDS)
+    # N = 16 here may get range 1 or 2: the slower end is range 2's 0.73 GHz
+    assert figures["range_n16"] == 2 and figures["f_low_ghz"] == pytest.approx(0.73)
+    assert figures["f_high_ghz"] == pytest.approx(1.77)
+    # the other end's N = 24 ranges 2 and 3: the faster end that binds is range 2's 1.52 GHz
+    assert figures["range_n24_drift"] == 2 and figures["f_high_drift_ghz"] == pytest.approx(1.52)
+    assert figures["f_low_drift_ghz"] == pytest.approx(0.73)
+    # least margin over every N: N = 16 on range 2, 0.8 / 0.73
+    assert figures["cover_margin_pct"] == pytest.approx(100 * (0.8 / 0.73 - 1))
+    assert (figures["cover_margin_n"], figures["cover_margin_range"]) == (16, 2)
+
+
+def test_range_figures_see_a_drifted_range_out_of_reach():
+    # range 2 chosen at -40 C cannot reach 0.8 GHz at 125 C
+    ends = {1: (0.696e9, 1.418e9), 2: (0.847e9, 1.620e9)}
+    figures = ring_bench.range_figures({125.0: table([1], [1], (1,)), -40.0: table([2], [2], (2,))}, 125.0, ends)
+    assert figures["f_low_drift_ghz"] == pytest.approx(0.847)
+    assert figures["cover_margin_pct"] < 0
+
+
+@pytest.mark.parametrize("selections", [{-40.0: table([1], [3])},
+                                        {-40.0: table([1], [3]), 125.0: [(20, [2])]},
+                                        {-40.0: table([1], [3]), 125.0: table([0], [3])}])
+def test_range_figures_refuse_missing_input(selections):
+    with pytest.raises(ring_bench.BenchError):
+        ring_bench.range_figures(selections, -40.0, ENDS)

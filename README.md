@@ -160,8 +160,8 @@ been estimated. With the node lines moved and shielded, the starving mirrors (no
 the extracted ring (`doc/failures.rst`, section 7). Each range step moves the drawn ring's
 frequency by 1.17 to 1.25 (the geometric mean over three steps) for 1.35 in current, and one
 range covers 2.0 to 2.4 : 1 from band 15 at code 0 to band 0 at code 255. A range's coverage
-is centred about 4% above its band 8 at mid code, and at a fixed setting the ring runs about
-15% faster at 125 C than at -40 C. The range step therefore aims band 8 at 0.97 of N x 50 MHz,
+is centred about 4% above its band 8 at mid code, and at a fixed setting the ring runs up to
+24% faster at 125 C than at -40 C (9 to 24% at band 15, code 0). The range step therefore aims band 8 at 0.97 of N x 50 MHz,
 in half steps of 1.22 on the count at range 1, so that the target sits near the middle of the
 range that N gets and stays inside it while the die moves across the temperature range
 (`doc/failures.rst`, section 12). The pump's own range share keeps the earlier fixed centre
