@@ -25,7 +25,7 @@ holds them through the dropout and only has to settle its phase when the referen
 
 ## 1. Results
 
-Every figure is from the clean-clone `.ci/run` of commit 8a32aac on 2026-12-23 (section 6).
+Every figure is from the clean-clone `.ci/run` of commit f41379f on 2026-12-23 (section 6).
 
 | Row                   | Limit        | Figure (worst)   | Bench and condition of the worst value (others)           | Source     |
 |-----------------------|--------------|------------------|-----------------------------------------------------------|------------|
@@ -68,10 +68,9 @@ Every figure is from the clean-clone `.ci/run` of commit 8a32aac on 2026-12-23 (
 | range_high_drift      | >= 1.2 GHz   | 1.323 GHz        | ring, ss 1.71 V -40 C, range that N = 24 gets at 125 C     | as above   |
 | range_cover_margin    | >= 0 %       | 10.2 %           | ring, ss 1.71 V -40 C, N = 24 on range 3 (tt 14.2, ff 12.2), every N and both temperature ends | as above |
 
-The commit after 8a32aac changes only documents (README, `doc/electrical.rst` from that run,
-the datasheet's text) and the text of `signoff/pending`. The plots in `doc/` are from the run
-of dcc3eff, whose analog blocks are those of 8a32aac but for the pump's own range inputs at
-the top.
+The commit after f41379f changes only documents (README, `doc/electrical.rst` from that run)
+and the text of `signoff/pending`. The plots in `doc/` are from the run of dcc3eff, whose
+analog blocks are those of f41379f but for the pump's own range inputs at the top.
 
 The Source column says which figures come from the extracted ring. The datasheet
 (`doc/datasheet.rst`) gives every row per corner with its source, the loop's bandwidth and
@@ -382,10 +381,10 @@ judged at the fastest band by the row output_no_runt_fastest.
 
 ## 6. Simulation time
 
-The whole of `.ci/run` on a clean clone of commit 8a32aac (2026-12-23, with an empty HOME,
-nothing else on the machine) took 184.1 core-minutes by `/usr/bin/time` (10 796 s of user and
-251 s of system time) and 35 minutes of wall time on 8 cores, within CI's 200 core-minutes. The
-same sign-off on earlier code took 200.5 core-minutes (878b06a, another supply bench on the
+The whole of `.ci/run` on a clean clone of commit f41379f (2026-12-23, with an empty HOME,
+nothing else on the machine) took 167.2 core-minutes by `/usr/bin/time` (9 789 s of user and
+240 s of system time) and 32 minutes of wall time on 8 cores, within CI's 200 core-minutes, and
+that of 8a32aac, with the same figures, 184.1. The same sign-off on earlier code took 200.5 core-minutes (878b06a, another supply bench on the
 machine) and 266.9 (d90e636, the code of 878b06a, nothing else on the machine), so the budget is not
 yet met with a margin that holds from run to run; it stands in `signoff/pending`
 (ci_core_minutes). The quiet bias (design review, K6) made the dac bench's corner runs take
