@@ -6,9 +6,11 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/pll.toml
 # the drawn ring's folded extraction, which every bench that holds the ring reads
 RING_FOLDED := build/extracted/ring_folded.spice
+# Magic's extraction of the kit cells that the detector_cycles bench simulates
+KIT_CELLS := build/extracted/kit_cells.done
 export TMPDIR ?= /tmp
 
-.PHONY: setup check test layout layout-png signoff pending loop loop-n16 loop-n24 ring ring-laws tables plots datasheet flow sweep-detector crossings clean
+.PHONY: setup check test layout kit-cells layout-png signoff pending loop loop-n16 loop-n24 ring ring-laws tables plots datasheet flow sweep-detector crossings clean
 
 # -----------------------------------------------------------------------------
 # Set-up and the main job
@@ -67,11 +69,19 @@ $(RING_FOLDED): layout/ring.py tools/parallel.py signoff/ring.toml
 	$(SIGNOFF) extract signoff/ring.toml ring -D folded=
 	$(PYTHON) tools/parallel.py build/extracted/ring.spice $@
 
+# the kit cells of the detector, from the kit's own layouts, with the kit
+# netlist's port order (signoff/kit_cells.toml lists them)
+kit-cells: $(KIT_CELLS)
+
+$(KIT_CELLS): signoff/kit_cells.toml
+	$(SIGNOFF) extract signoff/kit_cells.toml
+	touch $@
+
 layout-png: layout
 	$${PYTHON_EXE:-python3} tools/layout_png.py build/gds/ring.gds doc/ring_layout.png 900
 
 # the datasheet generator refuses a run whose recorded sources differ from the checkout's
-signoff: $(RING_FOLDED)
+signoff: $(RING_FOLDED) $(KIT_CELLS)
 	$(PYTHON) tools/sources.py build/signoff/sources.txt
 	$(SIGNOFF) run signoff/ring.toml
 	$(SIGNOFF) run $(CONFIG)

@@ -33,7 +33,7 @@ LAYOUT_STEPS = ("layout/ring.py", "signoff extract signoff/ring.toml", "tools/pa
 def clean_tree(folder, makefile):
     """A tree with the Makefile and the layout's prerequisites, and no build/."""
     shutil.copy(makefile, folder / "Makefile")
-    for name in ("layout/ring.py", "tools/parallel.py", "signoff/ring.toml"):
+    for name in ("layout/ring.py", "tools/parallel.py", "signoff/ring.toml", "signoff/kit_cells.toml"):
         (folder / name).parent.mkdir(parents=True, exist_ok=True)
         (folder / name).write_text("")
     return folder
