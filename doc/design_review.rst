@@ -308,6 +308,12 @@ table below gives each finding with its fix and the case or run that covers it.
      - ``tests/test_makefile.py``: ``make -n`` of each target in a tree with no build folder runs
        the drawing, extraction and folding before the target's first simulation, and a Makefile
        without the prerequisite fails it
+   * - PFD
+     - with kit cells as drawn, the kit flops spread the balance to 60 ps; a reported sample set
+       itself again after reset
+     - major
+     - own latches, W 2 set stacks; the clear cuts both arms first
+     - ``detector_cycles`` rows
 
 5. Review of the rows added beyond the specification
 ====================================================

@@ -957,3 +957,53 @@ runs with every range's ends.
        0.015 of a whole one gives noise-shaper runs past the gear's 16 alike signs; the same
        cases at range 2 on the logic before this change engaged the gear 18 to 22 times
      - none yet: the case stays in the bench as a listed miss and in ``signoff/pending``
+
+13. Phase detector under mismatch
+=================================
+
+The table below lists what the detector showed once its kit cells carried their junction
+areas and wiring. The detector_cycles figures are from ``signoff sim`` runs of that bench at tt
+over 20 mismatch samples on 2026-12-23; the skew figures from hand runs of the detector deck
+with every kit cell swapped for Magic's extraction of the kit's layout, 20 samples at tt, the
+REF edge 2.5 ns after the reset's end, the same day.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Fault
+     - Cause
+     - Fix
+   * - the balance of the sign over successive cycles reached 60 ps in 20 samples (3 outside
+       50), sigma 32 ps, where the detector deck on the kit's plain cell netlists gave 25.7 ps
+     - the PFD's two kit flops (dfrtp_1) and their minimum drivers: the UP minus DN skew less
+       the skew at the PFD's inputs had a sigma of 26 ps; the plain netlists carry no junction
+       areas or wiring, which about halves the flops' delays and their spread
+     - the PFD's own arm and edge latches: the clock sets the edge latch through a two-device
+       stack of W 2 and reaches UP through a pass gate and one inverter, so the PFD's own skew
+       has a sigma of 4.3 ps; the balance's worst is 34 ps and its sigma 13.4 ps
+   * - a reported sample in which the reference flop set itself again after the reset, held
+       UP high for the rest of every cycle and left a static phase error near -156 ps (not
+       met in this bench: no stuck cycle in the 20 samples, nor with REF 50 ps early over
+       seeds 1 to 388 of a seven-cycle run by hand)
+     - the reset ended as soon as both flop outputs had fallen, which can come before the
+       flop's internal state has cleared; with its clock still high it then set again
+     - the new clear cuts both set paths first (it clears the arms, and an arm can be set again
+       only while its clock is low) and holds itself until both arms and both latches read
+       clear; the detector_reset_clears rows count UP or DN high at mid-cycle
+   * - the first form of the new PFD missed the first REF edge after a reset, so the detector
+       deck could not bracket the balance
+     - its clear was released through six PMOS in series (0.6 ns), and the arm then stalled at
+       0.38 V against its keeper, an NMOS of L 1 against two PMOS of W 0.42 in series
+     - arm PMOS of W 1, the keeper's NMOS at L 2, and the release through a four-input NOR of
+       the arms and latches (free) into a three-high clear gate
+   * - the UP and DN pulse at zero offset grew to 520 ps, then 376 ps
+     - the clear reached the latches through four stages, and qb took 200 ps to rise through a
+       clear PMOS of W 1.5 against the set stack and 15 fF
+     - clr straight from both qb through an and-stack of PMOS, clear PMOS of W 3: 227 ps, against
+       344 ps for the kit flops with their parasitics and 248 ps on their plain netlists
+   * - the cycles bench's first runs turned the sign 32 more times than a run with 20 ps steps,
+       and the sweep took 12 minutes a sample
+     - ngspice's step was bound by the print step (5 ps) throughout, and once freed, the
+       default truncation tolerance let 50 ps steps cross the edges
+     - a 1 ns step bound with trtol 1: the 20 ps run's thresholds at a fifth of its time

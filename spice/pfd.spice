@@ -1,82 +1,141 @@
 * =============================================================================
-* pfd.spice            tri-state phase-frequency detector on kit flops
+* pfd.spice            tri-state phase-frequency detector
 * =============================================================================
+* Each input has an arm latch and an edge latch. The arm latch is set only
+* while its clock is low and clr is low; a rising clock sets the edge latch
+* (its node qb falls) only through the arm, by a two-device stack. clr rises
+* once both edge latches are set, clears both arms at once, and so cuts both
+* set paths before it clears the edge latches; it then holds itself until
+* both arms and both latches read clear (free high). A clock still high after
+* the clear cannot set its latch again: its arm stays low until it falls.
+*
+* The edge path, clock to qb to UP or DN, is two stages and a pass gate of
+* devices 2 to 6 times the minimum, so that the two paths match under the
+* kit's mismatch: their skew has a sigma of 4.3 ps in 20 samples at tt, against
+* 26 ps for the kit flops that it replaces (hand runs of the detector deck with
+* every kit cell extracted, 2026-12-23). Delays in that deck at tt, no mismatch,
+* FB 50 ps after REF: clock to qb 79 ps, qb to UP 120 ps, the later qb to clr
+* 84 ps, and UP and DN fall 210 ps after the later of them rose.
 .subckt pfd vdd vss ref fb rst up upb dn dnb
 
 * -----------------------------------------------------------------------------
-* Edge flops
+* Reference side: arm latch and edge latch
 * -----------------------------------------------------------------------------
-xflop_ref ref vdd resetn vss vss vdd vdd qref sky130_fd_sc_hd__dfrtp_1
-xflop_fb  fb  vdd resetn vss vss vdd vdd qfb  sky130_fd_sc_hd__dfrtp_1
+xmp_ref_arm_c ref_arm_m ref       vdd       vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ arms in the 10 ns that the clock is low: 0.2 ns
+xmp_ref_arm_r ref_arm   clr       ref_arm_m vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ no arming while clr is high
+xmn_ref_arm_r ref_arm   clr       vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ clears the arm 50 ps after clr rises
+xmp_ref_arm_i ref_arm_n ref_arm   vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ arm keeper: a minimum inverter
+xmn_ref_arm_i ref_arm_n ref_arm   vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_ref_arm_k ref_arm   ref_arm_n vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ and a weak one back, L 1 and 2, that the arm and clear devices overdrive
+xmn_ref_arm_k ref_arm   ref_arm_n vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_ref_set_c ref_qb    ref       ref_set_m vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ set stack, the clock at the top: qb falls 79 ps after the clock
+xmn_ref_set_a ref_set_m ref_arm   vss       vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ W 2 for matching: 0.6 um2 against 0.06 in the kit flop
+xmp_ref_clr   ref_qb    clr_n     vdd       vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58     $ qb rises 90 ps after the arm falls
+xmp_ref_keep  ref_qb    ref_s     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ edge latch keeper, W 0.42 at L 0.5: an eighth of the set stack
+xmn_ref_keep  ref_qb    ref_s     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_ref_s     ref_s     ref_qb    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ status copy of the latch for keeper and clear logic, off the output path
+xmn_ref_s     ref_s     ref_qb    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * -----------------------------------------------------------------------------
-* Reset path
+* Feedback side: arm latch and edge latch
 * -----------------------------------------------------------------------------
-* resetn = not(qref and qfb or rst). The and-stack is drawn twice with its
-* inputs swapped, so qref and qfb see the same load and the same delay. Its
-* weak pull-down and the flops' reset of about 160 ps set the reset pulse
-* near 250 ps, so no separate delay line is needed.
-xmp_reset_r resetp  rst  vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 85 ps into 5 fF
-xmp_reset_a resetn  qref resetp  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmp_reset_b resetn  qfb  resetp  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmn_reset_r resetn  rst  vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* weak and-stacks
-xmn_reset_a resetn  qref reset_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_reset_b reset_a qfb  vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_reset_c resetn  qfb  reset_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_reset_d reset_c qref vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_fb_arm_c  fb_arm_m  fb        vdd       vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_fb_arm_r  fb_arm    clr       fb_arm_m  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_fb_arm_r  fb_arm    clr       vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_fb_arm_i  fb_arm_n  fb_arm    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_fb_arm_i  fb_arm_n  fb_arm    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_fb_arm_k  fb_arm    fb_arm_n  vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_fb_arm_k  fb_arm    fb_arm_n  vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_fb_set_c  fb_qb     fb        fb_set_m  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_fb_set_a  fb_set_m  fb_arm    vss       vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_fb_clr    fb_qb     clr_n     vdd       vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmp_fb_keep   fb_qb     fb_s      vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_fb_keep   fb_qb     fb_s      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_fb_s      fb_s      fb_qb     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn_fb_s      fb_s      fb_qb     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* -----------------------------------------------------------------------------
+* Clear
+* -----------------------------------------------------------------------------
+* clr = not((ref_qb + fb_qb) rst_n (clr_n + free)): rises when both qb are low
+* or rst is high, and once high stays until free. The pull-up's and-stack is
+* drawn twice with its inputs swapped, so each qb sees the same load.
+xmp_clr_a     clr       ref_qb    clr_pa    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ 84 ps from the later qb
+xmp_clr_b     clr_pa    fb_qb     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_clr_c     clr       fb_qb     clr_pc    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_clr_d     clr_pc    ref_qb    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_clr_r     clr       rst_n     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ rst holds clr high
+xmp_hold      clr       clr_n     clr_ph    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ hold while any latch or arm is set
+xmp_hold_b    clr_ph    free      vdd       vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_clr_a     clr       ref_qb    clr_n1    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn_clr_b     clr       fb_qb     clr_n1    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn_clr_r     clr_n1    rst_n     clr_n2    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn_hold      clr_n2    clr_n     vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ releases 150 ps after free rises
+xmn_hold_b    clr_n2    free      vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmp_clr_i     clr_n     clr       vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ drives both clear PMOS, 6 um of gate
+xmn_clr_i     clr_n     clr       vss       vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_rst_i     rst_n     rst       vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ rst is slow and static
+xmn_rst_i     rst_n     rst       vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* free = nor(ref_arm, fb_arm, ref_s, fb_s): both arms and both latches clear
+xmp_free_a    free_1    ref_arm   vdd       vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ a slow rise only ends the clear
+xmp_free_b    free_2    fb_arm    free_1    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_free_c    free_3    ref_s     free_2    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_free_d    free      fb_s      free_3    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_free_a    free      ref_arm   vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_free_b    free      fb_arm    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_free_c    free      ref_s     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_free_d    free      fb_s      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * -----------------------------------------------------------------------------
 * Output drivers
 * -----------------------------------------------------------------------------
-* The true output goes through an always-on pass gate where the complement
-* goes through an inverter, so the two cross at the same time.
+* qb is the latch's complement. UP goes through an always-on pass gate and
+* one inverter where UPB goes through two inverters, so the two cross at the
+* same time.
 
 * reference side
-xmp_ref_a    ref_a qref  vdd   vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18  $ about 70 ps into 5 fF
-xmn_ref_a    ref_a qref  vss   vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xmp_ref_b    ref_b ref_a vdd   vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18
-xmn_ref_b    ref_b ref_a vss   vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xmn_ref_pass ref_c vdd   ref_a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ always on
-xmp_ref_pass ref_c vss   ref_a vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18
-xmp_upb      upb   ref_b vdd   vdd sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 ad=0.754  as=0.754  pd=5.78 ps=5.78  $ 76 ps into 10 fF at Wn 1
-xmn_upb      upb   ref_b vss   vss sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18
-xmp_up       up    ref_c vdd   vdd sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 ad=0.754  as=0.754  pd=5.78 ps=5.78
-xmn_up       up    ref_c vss   vss sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18
-xmp_up_keep  upb   up    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keepers, a third of the driver
-xmn_up_keep  upb   up    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_upb_keep up    upb   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_upb_keep up    upb   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_ref_q    ref_q ref_qb vdd   vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18           $ about 50 ps into the UPB driver
+xmn_ref_q    ref_q ref_qb vss   vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmn_ref_pass ref_c vdd   ref_qb vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88           $ always on
+xmp_ref_pass ref_c vss   ref_qb vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18
+xmp_upb      upb   ref_q  vdd   vdd sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 ad=0.754  as=0.754  pd=5.78 ps=5.78           $ 76 ps into 10 fF at Wn 1
+xmn_upb      upb   ref_q  vss   vss sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18
+xmp_up       up    ref_c  vdd   vdd sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 ad=0.754  as=0.754  pd=5.78 ps=5.78
+xmn_up       up    ref_c  vss   vss sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18
+xmp_up_keep  upb   up     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ keepers, a third of the driver
+xmn_up_keep  upb   up     vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_upb_keep up    upb    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_upb_keep up    upb    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * feedback side
-xmp_fb_a     fb_a  qfb   vdd   vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18
-xmn_fb_a     fb_a  qfb   vss   vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xmp_fb_b     fb_b  fb_a  vdd   vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18
-xmn_fb_b     fb_b  fb_a  vss   vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xmn_fb_pass  fb_c  vdd   fb_a  vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xmp_fb_pass  fb_c  vss   fb_a  vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18
-xmp_dnb      dnb   fb_b  vdd   vdd sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 ad=0.754  as=0.754  pd=5.78 ps=5.78
-xmn_dnb      dnb   fb_b  vss   vss sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18
-xmp_dn       dn    fb_c  vdd   vdd sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 ad=0.754  as=0.754  pd=5.78 ps=5.78
-xmn_dn       dn    fb_c  vss   vss sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18
-xmp_dn_keep  dnb   dn    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_dn_keep  dnb   dn    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_dnb_keep dn    dnb   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_dnb_keep dn    dnb   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_fb_q     fb_q  fb_qb  vdd   vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18
+xmn_fb_q     fb_q  fb_qb  vss   vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmn_fb_pass  fb_c  vdd   fb_qb  vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmp_fb_pass  fb_c  vss   fb_qb  vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18
+xmp_dnb      dnb   fb_q   vdd   vdd sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 ad=0.754  as=0.754  pd=5.78 ps=5.78
+xmn_dnb      dnb   fb_q   vss   vss sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18
+xmp_dn       dn    fb_c   vdd   vdd sky130_fd_pr__pfet_01v8 w=2.6  l=0.15 ad=0.754  as=0.754  pd=5.78 ps=5.78
+xmn_dn       dn    fb_c   vss   vss sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18
+xmp_dn_keep  dnb   dn     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_dn_keep  dnb   dn     vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_dnb_keep dn    dnb    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_dnb_keep dn    dnb    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * -----------------------------------------------------------------------------
 * Wire loads
 * -----------------------------------------------------------------------------
-cw_qref    qref    vss 2f
-cw_qfb     qfb     vss 2f
-cw_resetn  resetn  vss 3f
-cw_resetp  resetp  vss 1f
-cw_reset_a reset_a vss 1f
-cw_reset_c reset_c vss 1f
-cw_ref_a   ref_a   vss 2f
-cw_ref_b   ref_b   vss 1f
-cw_ref_c   ref_c   vss 1f
-cw_fb_a    fb_a    vss 2f
-cw_fb_b    fb_b    vss 1f
-cw_fb_c    fb_c    vss 1f
+cw_ref_arm   ref_arm   vss 1f
+cw_fb_arm    fb_arm    vss 1f
+cw_ref_qb    ref_qb    vss 2f
+cw_fb_qb     fb_qb     vss 2f
+cw_ref_q     ref_q     vss 2f
+cw_fb_q      fb_q      vss 2f
+cw_ref_s     ref_s     vss 2f
+cw_fb_s      fb_s      vss 2f
+cw_clr       clr       vss 3f
+cw_clr_n     clr_n     vss 3f
+cw_free      free      vss 1f
+cw_ref_c     ref_c     vss 1f
+cw_fb_c      fb_c      vss 1f
 .ends pfd
