@@ -394,3 +394,12 @@ def test_supply_rows_have_a_source():
 
     assert datasheet.source_and_run(pll, step, ["tt"])[1] == "supply bench, model through the pulse"
     assert datasheet.source_and_run(pll, pushing, ["tt"])[1] == "supply bench, static points"
+
+
+def test_a_statistic_over_samples_is_read_at_its_corner():
+    corners = {"tt": {"vdd": 1.8, "temp": 27}, "ss": {"vdd": 1.71, "temp": 125}}
+    assert datasheet.parse_where("ss, 3sigma of 20 samples", corners) == ("ss", 1.71, 125.0, None, "3sigma of 20 samples")
+    assert datasheet.parse_where("tt sample 4", corners) == ("tt", 1.8, 27.0, 4, None)
+    for garbled in ("tt, 3sigma of samples", "xx, 3sigma of 20 samples", "tt, 4sigma of 20 samples"):
+        with pytest.raises(DatasheetError):
+            datasheet.parse_where(garbled, corners)

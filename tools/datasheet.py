@@ -134,6 +134,7 @@ class Value:
     vdd: float | None = None
     temp: float | None = None
     sample: int | None = None
+    statistic: str | None = None
 
 
 @dataclass
@@ -185,8 +186,18 @@ def read_limits(root, name):
     return rows, corners
 
 
+# a row's statistic over mismatch samples, as values.csv names its condition
+STATISTIC_WHERE = re.compile(r"^(\w+), (mean|sigma|sigma/mean|3sigma) of (\d+) samples$")
+
+
 def parse_where(where, corners):
-    """Corner, supply, temperature and mismatch sample of a values.csv 'where'."""
+    """Corner, supply, temperature, mismatch sample and statistic of a values.csv 'where'."""
+    statistic = STATISTIC_WHERE.match(where)
+    if statistic:
+        if statistic.group(1) not in corners:
+            raise DatasheetError(f"condition '{where}' does not start with a corner")
+        corner = corners[statistic.group(1)]
+        return statistic.group(1), float(corner["vdd"]), float(corner["temp"]), None, where.split(", ", 1)[1]
     words = where.split()
     if not words or words[0] not in corners:
         raise DatasheetError(f"condition '{where}' does not start with a corner")
@@ -208,7 +219,7 @@ def parse_where(where, corners):
                 vdd = number_value
             else:
                 temp = number_value
-    return words[0], vdd, temp, sample
+    return words[0], vdd, temp, sample, None
 
 
 def read_values(path, rows, corners):
@@ -236,10 +247,10 @@ def read_values(path, rows, corners):
         if not math.isfinite(value):
             raise DatasheetError(f"{path}, line {number_line}: value '{text_value}' is not finite")
         try:
-            corner, vdd, temp, sample = parse_where(where, corners)
+            corner, vdd, temp, sample, statistic = parse_where(where, corners)
         except DatasheetError as error:
             raise DatasheetError(f"{path}, line {number_line}: {error}") from None
-        values.append(Value(name, corner, where, value, unit, netlist, vdd, temp, sample))
+        values.append(Value(name, corner, where, value, unit, netlist, vdd, temp, sample, statistic))
     return values
 
 
@@ -403,6 +414,8 @@ def source_and_run(configuration, row, measured_corners):
     ring = ring_view(configuration, bench)
     if bench in ("detector", "dividers", "bias", "outbuf", "outbuf_fast"):
         return "schematic", f"{bench} bench"
+    if bench == "detector_cycles":
+        return "schematic, kit cells extracted from their layouts", "detector_cycles bench, successive cycles"
     if ring is None:
         raise DatasheetError(f"{configuration.folder}: no cell file of the {bench} bench names the ring")
     own = ", ring configuration" if configuration.name == "ring" else ""
@@ -457,10 +470,12 @@ def number(value, unit=""):
 
 def nominal(configuration, value):
     corner = configuration.corners[value.corner]
-    return (value.sample is None and value.vdd == float(corner["vdd"]) and value.temp == float(corner["temp"]))
+    return (value.sample is None and value.statistic is None and value.vdd == float(corner["vdd"]) and value.temp == float(corner["temp"]))
 
 
 def condition_text(configuration, value):
+    if value.statistic is not None:
+        return value.statistic
     if value.sample is not None:
         return f"sample {value.sample}"
     if nominal(configuration, value):
@@ -481,6 +496,9 @@ def worst(row, values):
 
 def conditions_summary(configuration, values):
     corners = [corner for corner in CORNERS if any(value.corner == corner for value in values)]
+    statistics = sorted({value.statistic for value in values if value.statistic is not None})
+    if statistics:
+        return f"{', '.join(corners)}, {', '.join(statistics)}"
     samples = [value for value in values if value.sample is not None]
     if samples:
         return f"{', '.join(corners)}, {len(samples)} mismatch samples"

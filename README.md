@@ -25,7 +25,7 @@ holds them through the dropout and only has to settle its phase when the referen
 
 ## 1. Results
 
-Every figure is from the clean-clone `.ci/run` of commit f41379f on 2026-12-23 (section 6).
+Every figure is from the clean-clone `.ci/run` of commit df49e20 on 2026-12-24 (section 6).
 
 | Row                   | Limit        | Figure (worst)   | Bench and condition of the worst value (others)           | Source     |
 |-----------------------|--------------|------------------|-----------------------------------------------------------|------------|
@@ -34,21 +34,21 @@ Every figure is from the clean-clone `.ci/run` of commit f41379f on 2026-12-23 (
 | band_overlap          | >= 25 %      | 102 %            | ring, ss 1.71 V 125 C                                     | as above   |
 | band_ceiling          | <= 2.4 GHz   | 1.867 GHz        | ring, ff 1.89 V 125 C, fastest range that any N gets      | as above   |
 | dac_monotonic         | >= -0.9 LSB  | -0.63 LSB        | dac into the parked ring, every range, tt, 10 mismatch samples | schematic DAC, extracted ring |
-| static_phase          | <= 50 ps     | 25.7 ps          | detector with the reference gate block and the top's loads, tt, 20 mismatch samples | schematic and kit cells |
-| static_phase_corners  | <= 50 ps     | 0.13 ps          | detector, tt and ss (ff 0.06)                             | schematic  |
+| static_phase          | <= 50 ps     | 25.6 ps          | detector with the reference gate block and the top's loads, tt, 20 mismatch samples | schematic; the gate's kit cells from their plain netlists (see detector_cycles_balance) |
+| static_phase_corners  | <= 50 ps     | 0.77 ps          | detector, ss (tt 0.06, ff 0.13)                           | schematic  |
 | feedback_count        | 0 periods    | 0                | dividers at 2.2 GHz, tt, ss, ff                           | schematic  |
 | monitor_divider       | 32           | 32               | dividers, tt, ss, ff                                      | schematic  |
-| bias_start            | <= 2 us      | 1.58 us          | bias, ss 1.71 V -40 C (tt 1.39, ff 1.27), 5 points a corner | schematic |
-| lock_typical          | <= 100 ps    | 9.7 ps           | loop, tt: settling run                                    | model with transistor gate, PFD, pump and bias; ring fitted to the extracted ring |
-| lock_corners          | <= 100 ps    | 20.2 ps          | loop, ff (tt 9.7, ss 15.0): settling run                  | as above   |
-| model_agreement       | <= 20 %      | 5.0 %            | loop, ff (tt 4.5, ss 1.5): lock run against the model     | extracted ring, schematic others, and model |
-| ref_spur              | <= -30 dBc   | -40.9 dBc        | loop, ss (tt -43.3, ff -42.5): lock run's last 4 cycles   | extracted ring, schematic others |
-| power                 | <= 14 mW     | 6.60 mW          | power, tt, 1.2 GHz in lock, analog blocks                 | extracted ring, schematic others |
-| cold_lock             | <= 20 us     | 12.66 us         | model, ss, worst of N = 16 to 24 (tt 11.96, ff 12.32)     | model fitted to the extracted ring |
+| bias_start            | <= 2 us      | 1.57 us          | bias, ss 1.71 V -40 C (tt 1.39, ff 1.27), 5 points a corner | schematic |
+| lock_typical          | <= 100 ps    | 7.7 ps           | loop, tt: settling run                                    | model with transistor gate, PFD, pump and bias; ring fitted to the extracted ring |
+| lock_corners          | <= 100 ps    | 21.6 ps          | loop, ff (tt 7.7, ss 8.0): settling run                   | as above   |
+| model_agreement       | <= 20 %      | 5.3 %            | loop, ff (tt 5.1, ss 3.0): lock run against the model     | extracted ring, schematic others, and model |
+| ref_spur              | <= -30 dBc   | -41.1 dBc        | loop, ss (tt -43.4, ff -42.5): lock run's last 4 cycles   | extracted ring, schematic others |
+| power                 | <= 14 mW     | 6.61 mW          | power, tt, 1.2 GHz in lock, analog blocks                 | extracted ring, schematic others |
+| cold_lock             | <= 20 us     | 12.67 us         | model, ss, worst of N = 16 to 24 (tt 11.97, ff 12.33)     | model fitted to the extracted ring |
 | relock                | <= 2 us      | 0.64 us          | model, ss, worst of N = 16 to 24 (tt 0.62, ff 0.62); stretch 1 us met | as above |
-| jitter                | <= 12 ps     | 9.62 ps          | model, ff (tt 8.44, ss 6.44); stretch 10 ps met           | model estimate, as above |
+| jitter                | <= 12 ps     | 9.62 ps          | model, ff (tt 8.43, ss 6.41); stretch 10 ps met           | model estimate, as above |
 | bandwidth             | 1.75 to 3.25 MHz | 2.04 to 2.69 MHz | model, N = 20: ss 2.04, tt 2.55, ff 2.69                  | model fitted to the extracted ring |
-| supply_step           | <= 100 ps    | **1054 ps, not met** | supply, ss (tt 532, ff 610): model through a 20 mV pulse in TRACK (`signoff/pending`) | model fitted on transistors, extracted ring |
+| supply_step           | <= 100 ps    | **1062 ps, not met** | supply, ss (tt 532, ff 610): model through a 20 mV pulse in TRACK (`signoff/pending`) | model fitted on transistors, extracted ring |
 | supply_lock           | 0 drops      | **1 at ss, not met** | supply, ss (tt 0, ff 0) (`signoff/pending`)           | as above   |
 | supply_pushing, stretch | <= 0.05 %/% | 1.26 %/%, not met | supply, ss (tt 0.81, ff 0.74): static points of ring, bias and DAC | extracted ring, schematic bias and DAC |
 | monitor_error         | <= 0.25 %    | 0.071 %          | logic, 0.8 to 1.2 GHz, 4 phases                           | logic bench |
@@ -67,23 +67,31 @@ Every figure is from the clean-clone `.ci/run` of commit f41379f on 2026-12-23 (
 | range_low_drift       | <= 0.8 GHz   | 0.696 GHz        | ring, ff 1.71 V 125 C, range that N = 16 gets at -40 C     | extracted ring, schematic bias and DAC |
 | range_high_drift      | >= 1.2 GHz   | 1.323 GHz        | ring, ss 1.71 V -40 C, range that N = 24 gets at 125 C     | as above   |
 | range_cover_margin    | >= 0 %       | 10.2 %           | ring, ss 1.71 V -40 C, N = 24 on range 3 (tt 14.2, ff 12.2), every N and both temperature ends | as above |
+| detector_reset_clears | 0 cycles     | 0                | detector_cycles, tt, 20 mismatch samples, UP or DN high at mid-cycle in 48 swept cycles | schematic, kit cells extracted from their layouts |
+| detector_reset_clears_corners | 0 cycles | 0            | detector_cycles, tt, ss, ff                               | as above   |
+| detector_cycles_balance | <= 50 ps   | 34 ps            | detector_cycles, tt sample 11, 20 mismatch samples, midpoint of the sign's up and down thresholds | as above |
+| detector_cycles_spread | -50 to 50 ps | -42 to 39 ps    | detector_cycles, tt, mean plus and minus 3 sigma (sigma 13.4 ps) | as above |
+| detector_cycles_balance_corners | <= 50 ps | 0 ps       | detector_cycles, tt, ss, ff (4 ps steps)                  | as above   |
+| detector_hysteresis   | <= 12 ps     | 4 ps             | detector_cycles, tt, 20 mismatch samples (one step)       | as above   |
 
-The commit after f41379f changes only documents (README, `doc/electrical.rst` from that run)
+The commit after df49e20 changes only documents (README, `doc/electrical.rst` from that run,
+its generator `tools/datasheet.py`, which now reads a row's statistic over mismatch samples)
 and the text of `signoff/pending`. The plots in `doc/` are from the run of dcc3eff, whose
-analog blocks are those of f41379f but for the pump's own range inputs at the top.
+analog blocks are those of df49e20 but for the pump's own range inputs at the top and the PFD,
+which then had the kit's flops.
 
 The Source column says which figures come from the extracted ring. The datasheet
 (`doc/datasheet.rst`) gives every row per corner with its source, the loop's bandwidth and
 phase margin, power by block, jitter by source, the register map and the area.
 
-The goal total_power_mw (analog and logic power, at most 14 mW) is 8.13 mW. The drawn ring's
+The goal total_power_mw (analog and logic power, at most 14 mW) is 8.14 mW. The drawn ring's
 own configuration, `signoff/ring.toml`, gave SIGNOFF PASS in the same run: zero DRC errors
 (the kit's KLayout deck and Magic's full rules), an LVS match, the layout fault caught by LVS,
 drawn_range_high (at least 1.2 GHz) on the extracted netlist at tt, ss and ff, and an area of
 30 982 um2 (213.4 x 145.2 um). Its 12 runs of the ring bench in `signoff/pll.toml` give the
 first four rows above and the three rows of the range at the other temperature end.
 
-The verdict for `signoff/pll.toml` was SIGNOFF OPEN and `.ci/run` exited 0: spec 35 of 37
+The verdict for `signoff/pll.toml` was SIGNOFF OPEN and `.ci/run` exited 0: spec 41 of 43
 (supply_step and supply_lock stand in `signoff/pending` with their attempts and best figures),
 three faults caught, and the supply fault listed in `signoff/pending` because supply_lock
 misses at ss without it. Only SIGNOFF PASS is signed off. The ring follows its supply by 0.7
@@ -96,7 +104,7 @@ stands in `signoff/pending` (regulated_rail) as not built. The drawn detector an
 built. A release run was not made on this commit; the last one (clean clone of 9612003,
 2026-12-22) gave SIGNOFF FAIL with the then unbuilt supply rows.
 
-The last nine rows are the project's own, and supply_pushing is a stretch row that gates
+The last fifteen rows are the project's own, and supply_pushing is a stretch row that gates
 nothing. Corners: tt 1.80 V 27 C; ss 1.71 V 125 C with high
 resistors and capacitors; ff 1.89 V -40 C with low ones. The ring, bias and dac rows also run
 at 1.71 and 1.89 V and at -40 and 125 C at each corner.
@@ -272,8 +280,10 @@ cycles on transistors and the settling run. `signoff sim` ends with status 1 whe
 the bench has no value, so `make loop` takes its status from the lock_typical row: 0 when it
 is met, non-zero on a miss, a crash or a missing line.
 
-The tests that CI runs (pytest, the layout and its folded extraction, the whole sign-off of
-both configurations, then the open items) are run by
+The tests that CI runs (pytest, the layout and its folded extraction, Magic's extraction of
+the kit cells that the detector_cycles bench simulates (`make kit-cells`, from
+`signoff/kit_cells.toml`), the whole sign-off of both configurations, then the open items)
+are run by
 
     make check
 
@@ -381,10 +391,14 @@ judged at the fastest band by the row output_no_runt_fastest.
 
 ## 6. Simulation time
 
-The whole of `.ci/run` on a clean clone of commit f41379f (2026-12-23, with an empty HOME,
-nothing else on the machine) took 167.2 core-minutes by `/usr/bin/time` (9 789 s of user and
-240 s of system time) and 32 minutes of wall time on 8 cores, within CI's 200 core-minutes, and
-that of 8a32aac, with the same figures, 184.1. The same sign-off on earlier code took 200.5 core-minutes (878b06a, another supply bench on the
+The whole of `.ci/run` on a clean clone of commit df49e20 (2026-12-24, with an empty HOME,
+nothing else on the machine) took 277.8 core-minutes by `/usr/bin/time` (16 449 s of user and
+221 s of system time) and 47 minutes of wall time on 8 cores, over CI's 200 core-minutes. Its
+new detector_cycles bench took 31 minutes by the times of its 23 run folders (about 55 s a run
+on an idle machine), and the loop bench's tt run 8.5 minutes of lock run against 5.1 in a run
+of the same circuits alone on the machine, so the run's other benches were slower too. That of
+f41379f took 167.2 core-minutes (9 789 s of user and 240 s of system time) and 32 minutes, and
+that of 8a32aac 184.1. The same sign-off on earlier code took 200.5 core-minutes (878b06a, another supply bench on the
 machine) and 266.9 (d90e636, the code of 878b06a, nothing else on the machine), so the budget is not
 yet met with a margin that holds from run to run; it stands in `signoff/pending`
 (ci_core_minutes). The quiet bias (design review, K6) made the dac bench's corner runs take
