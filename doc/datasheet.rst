@@ -333,6 +333,10 @@ TRACK. Where the accumulator stays within 8 LSB of a rail for 64
 cycles in TRACK, the band steps toward that rail's side and the accumulator moves by that
 band's step in the same cycle, so that the step is hitless. A reversal of that rule, or a
 second step without lock in between, goes to FAIL.
+The electrical table's cold lock (row cold_lock) is timed to the edge error staying within
++-100 ps for 16 cycles: the model bench takes the REF edge that ends the first 16 cycles whose
+REF to FB edge error stays within +-100 ps to the end of its run. The lock flag follows after
+the lock detector's window.
 
 3.4 Loss of reference and relock
 --------------------------------
@@ -344,6 +348,10 @@ counters to the first returning REF edge, unparks the pump and returns to ACQUIR
 that relock is a phase settling rather than a frequency search. A dropout during BIAS, RANGE
 or SEARCH restarts RANGE with the pump parked. A restart or a write of N during FREEZE is
 kept and runs RANGE once FREEZE ends.
+
+The electrical table's relock figures (rows relock and relock_stretch) are timed from the
+reference's return to the edge error staying within +-100 ps for 16 cycles, as cold lock is;
+the lock flag and register 7 follow after the lock detector's window.
 
 3.5 Self-test sequence
 ----------------------
