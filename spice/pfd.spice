@@ -10,7 +10,7 @@
 * the clear cannot set its latch again: its arm stays low until it falls.
 *
 * The edge path, clock to qb to UP or DN, is two stages and a pass gate of
-* devices 2 to 6 times the minimum, so that the two paths match under the
+* devices 1.5 to 6 times the minimum width, so that the two paths match under the
 * kit's mismatch: their skew has a sigma of 4.3 ps in 20 samples at tt, against
 * 26 ps for the kit flops that it replaces (hand runs of the detector deck with
 * every kit cell extracted, 2026-12-23). Delays in that deck at tt, no mismatch,
@@ -29,9 +29,9 @@ xmn_ref_arm_i ref_arm_n ref_arm   vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 
 xmp_ref_arm_k ref_arm   ref_arm_n vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ and a weak one back, L 1 and 2, that the arm and clear devices overdrive
 xmn_ref_arm_k ref_arm   ref_arm_n vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_ref_set_c ref_qb    ref       ref_set_m vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ set stack, the clock at the top: qb falls 79 ps after the clock
-xmn_ref_set_a ref_set_m ref_arm   vss       vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ W 2 for matching: 0.6 um2 against 0.06 in the kit flop
+xmn_ref_set_a ref_set_m ref_arm   vss       vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ W 2 for matching: 0.3 um2 a device against 0.06 in the kit flop
 xmp_ref_clr   ref_qb    clr_n     vdd       vdd  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58     $ qb rises 90 ps after the arm falls
-xmp_ref_keep  ref_qb    ref_s     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ edge latch keeper, W 0.42 at L 0.5: an eighth of the set stack
+xmp_ref_keep  ref_qb    ref_s     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ edge latch keeper, W 0.42 at L 0.5, far weaker than the set stack
 xmn_ref_keep  ref_qb    ref_s     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_ref_s     ref_s     ref_qb    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ status copy of the latch for keeper and clear logic, off the output path
 xmn_ref_s     ref_s     ref_qb    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -95,7 +95,7 @@ xmn_free_d    free      fb_s      vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 
 * same time.
 
 * reference side
-xmp_ref_q    ref_q ref_qb vdd   vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18           $ about 50 ps into the UPB driver
+xmp_ref_q    ref_q ref_qb vdd   vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18           $ drives the UPB driver alone
 xmn_ref_q    ref_q ref_qb vss   vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xmn_ref_pass ref_c vdd   ref_qb vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88           $ always on
 xmp_ref_pass ref_c vss   ref_qb vdd sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18
