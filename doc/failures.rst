@@ -1007,3 +1007,11 @@ REF edge 2.5 ns after the reset's end, the same day.
      - ngspice's step was bound by the print step (5 ps) throughout, and once freed, the
        default truncation tolerance let 50 ps steps cross the edges
      - a 1 ns step bound with trtol 1: the 20 ps run's thresholds at a fifth of its time
+   * - the pump's net charge at zero offset, as a time at the pump's current, rose from 5.2 ps
+       to 16.5 ps at tt (22.3 at ss, 13.5 at ff) in the detector deck (signoff sim runs of
+       2026-12-23 on the old and the new PFD)
+     - not traced; UP and DN take equal paths and the pulse is shorter than before, so neither
+       a skew nor a longer overlap explains it, and the pump's switches may answer the new
+       edges' shapes unequally
+     - none needed for a row: the fit takes the offset into the loop model, and the loop rows
+       hold (ref_spur -43.4 dBc at tt against -43.3, clean-clone CI run of df49e20)

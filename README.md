@@ -25,7 +25,7 @@ holds them through the dropout and only has to settle its phase when the referen
 
 ## 1. Results
 
-Every figure is from the clean-clone `.ci/run` of commit df49e20 on 2026-12-24 (section 6).
+Every figure is from the clean-clone `.ci/run` of commit 35809f8 on 2026-12-24 (section 6); that of df49e20, whose circuits are the same (35809f8 changes comments of the PFD's netlist), gave the same figures.
 
 | Row                   | Limit        | Figure (worst)   | Bench and condition of the worst value (others)           | Source     |
 |-----------------------|--------------|------------------|-----------------------------------------------------------|------------|
@@ -74,10 +74,9 @@ Every figure is from the clean-clone `.ci/run` of commit df49e20 on 2026-12-24 (
 | detector_cycles_balance_corners | <= 50 ps | 0 ps       | detector_cycles, tt, ss, ff (4 ps steps)                  | as above   |
 | detector_hysteresis   | <= 12 ps     | 4 ps             | detector_cycles, tt, 20 mismatch samples (one step)       | as above   |
 
-The commit after df49e20 changes only documents (README, `doc/electrical.rst` from that run,
-its generator `tools/datasheet.py`, which now reads a row's statistic over mismatch samples)
-and the text of `signoff/pending`. The plots in `doc/` are from the run of dcc3eff, whose
-analog blocks are those of df49e20 but for the pump's own range inputs at the top and the PFD,
+The commit after 35809f8 changes only documents (README, `doc/electrical.rst` from that run,
+`doc/failures.rst`) and the text of `signoff/pending`. The plots in `doc/` are from the run of dcc3eff, whose
+analog blocks are those of 35809f8 but for the pump's own range inputs at the top and the PFD,
 which then had the kit's flops.
 
 The Source column says which figures come from the extracted ring. The datasheet
@@ -391,10 +390,12 @@ judged at the fastest band by the row output_no_runt_fastest.
 
 ## 6. Simulation time
 
-The whole of `.ci/run` on a clean clone of commit df49e20 (2026-12-24, with an empty HOME,
-nothing else on the machine) took 277.8 core-minutes by `/usr/bin/time` (16 449 s of user and
-221 s of system time) and 47 minutes of wall time on 8 cores, over CI's 200 core-minutes. Its
-new detector_cycles bench took 31 minutes by the times of its 23 run folders (about 55 s a run
+The whole of `.ci/run` on a clean clone of commit 35809f8 (2026-12-24, with an empty HOME,
+nothing else on the machine) took 295.1 core-minutes by `/usr/bin/time` (17 483 s of user and
+221 s of system time) and 49 minutes of wall time on 8 cores, over CI's 200 core-minutes, and
+that of df49e20, the same circuits, 277.8 (16 449 s and 221 s) and 47 minutes; on 2 cores
+that is about 140 to 148 minutes, past CI's 120. In the run of df49e20 the new
+detector_cycles bench took 31 minutes by the times of its 23 run folders (about 55 s a run
 on an idle machine), and the loop bench's tt run 8.5 minutes of lock run against 5.1 in a run
 of the same circuits alone on the machine, so the run's other benches were slower too. That of
 f41379f took 167.2 core-minutes (9 789 s of user and 240 s of system time) and 32 minutes, and
