@@ -6,8 +6,8 @@
 
 The gate, PFD, sense flop and pump are the pll_top instance lines with the
 top's wire loads, the pump at range 2. REF and FB come from kit clkbuf_4
-cells through 50 ohm, each loaded as the logic's clock root is in the loop
-bench, and a kit flop on the falling REF edge reads the sense flop's early
+cells through 50 ohm, each loaded by 15 fF of route, as in the loop bench, and
+a kit clkbuf_2 as the logic's clock root, and a kit flop on the falling REF edge reads the sense flop's early
 output as the logic's sign capture does. Every kit cell is simulated from
 Magic's extraction of the kit's own cell layout (make kit-cells), so that its
 devices carry their junction areas and its nets their wiring: signoff gives a
@@ -150,7 +150,7 @@ def deck(header, netlist, cells, vdd, stop, ref_edges, fb_edges):
         "xfb_buffer  fb_pin  0 0 vdd vdd fb  sky130_fd_sc_hd__clkbuf_4",
         "cw_ref_pin ref_pin 0 5f",
         "cw_fb_pin  fb_pin  0 5f",
-        "* the logic's clock roots on ref and fb, as in the loop bench",
+        "* route as in the loop bench, and the logic's clock roots, on ref and fb",
         "cw_ref ref 0 15f",
         "cw_fb  fb  0 15f",
         "xref_root ref 0 0 vdd vdd ref_root sky130_fd_sc_hd__clkbuf_2",

@@ -13,7 +13,8 @@
 * devices 1.5 to 6 times the minimum width, so that the two paths match under the
 * kit's mismatch: their skew has a sigma of 4.3 ps in 20 samples at tt, against
 * 26 ps for the kit flops that it replaces (hand runs of the detector deck with
-* every kit cell extracted, 2026-12-23). Delays in that deck at tt, no mismatch,
+* every kit cell extracted and the REF edge 2.5 ns after the reset's end,
+* 2026-12-23). Delays in that deck at tt, no mismatch,
 * FB 50 ps after REF: clock to qb 79 ps, qb to UP 120 ps, the later qb to clr
 * 84 ps, and UP and DN fall 210 ps after the later of them rose.
 .subckt pfd vdd vss ref fb rst up upb dn dnb
@@ -60,14 +61,14 @@ xmn_fb_s      fb_s      fb_qb     vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 
 * clr = not((ref_qb + fb_qb) rst_n (clr_n + free)): rises when both qb are low
 * or rst is high, and once high stays until free. The pull-up's and-stack is
 * drawn twice with its inputs swapped, so each qb sees the same load.
-xmp_clr_a     clr       ref_qb    clr_pa    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ 84 ps from the later qb
+xmp_clr_a     clr       ref_qb    clr_pa    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ W 2: clr rises 84 ps after the later qb falls
 xmp_clr_b     clr_pa    fb_qb     vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_clr_c     clr       fb_qb     clr_pc    vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_clr_d     clr_pc    ref_qb    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_clr_r     clr       rst_n     vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ rst holds clr high
-xmp_hold      clr       clr_n     clr_ph    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ hold while any latch or arm is set
+xmp_hold      clr       clr_n     clr_ph    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ hold while any latch or arm is set; W 1 holds clr against an open pull-down
 xmp_hold_b    clr_ph    free      vdd       vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_clr_a     clr       ref_qb    clr_n1    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn_clr_a     clr       ref_qb    clr_n1    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ pull-down three high at W 0.84; each qb sees 0.84 um here
 xmn_clr_b     clr       fb_qb     clr_n1    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn_clr_r     clr_n1    rst_n     clr_n2    vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn_hold      clr_n2    clr_n     vss       vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ releases 150 ps after free rises

@@ -70,7 +70,7 @@ Every figure is from the clean-clone `.ci/run` of commit 35809f8 on 2026-12-24 (
 | detector_reset_clears | 0 cycles     | 0                | detector_cycles, tt, 20 mismatch samples, UP or DN high at mid-cycle in 48 swept cycles | schematic, kit cells extracted from their layouts |
 | detector_reset_clears_corners | 0 cycles | 0            | detector_cycles, tt, ss, ff                               | as above   |
 | detector_cycles_balance | <= 50 ps   | 34 ps            | detector_cycles, tt sample 11, 20 mismatch samples, midpoint of the sign's up and down thresholds | as above |
-| detector_cycles_spread | -50 to 50 ps | -42 to 39 ps    | detector_cycles, tt, mean plus and minus 3 sigma (sigma 13.4 ps) | as above |
+| detector_cycles_spread | -50 to 50 ps | -42 to 39 ps    | detector_cycles, tt, mean plus and minus 3 sigma (so sigma 13.4 ps) | as above |
 | detector_cycles_balance_corners | <= 50 ps | 0 ps       | detector_cycles, tt, ss, ff (4 ps steps)                  | as above   |
 | detector_hysteresis   | <= 12 ps     | 4 ps             | detector_cycles, tt, 20 mismatch samples (one step)       | as above   |
 
