@@ -25,7 +25,7 @@ holds them through the dropout and only has to settle its phase when the referen
 
 ## 1. Results
 
-Every figure is from the clean-clone `.ci/run` of commit 35809f8 on 2026-12-24 (section 6); that of df49e20, whose circuits are the same (35809f8 changes comments of the PFD's netlist), gave the same figures.
+Every figure is from the clean-clone `.ci/run` of commit e2550ac on 2026-12-24 (section 6); those of df49e20 and 35809f8, whose circuits are the same (the later commits change comments of the PFD's netlist and the cycles bench), gave the same figures.
 
 | Row                   | Limit        | Figure (worst)   | Bench and condition of the worst value (others)           | Source     |
 |-----------------------|--------------|------------------|-----------------------------------------------------------|------------|
@@ -74,9 +74,9 @@ Every figure is from the clean-clone `.ci/run` of commit 35809f8 on 2026-12-24 (
 | detector_cycles_balance_corners | <= 50 ps | 0 ps       | detector_cycles, tt, ss, ff (4 ps steps)                  | as above   |
 | detector_hysteresis   | <= 12 ps     | 4 ps             | detector_cycles, tt, 20 mismatch samples (one step)       | as above   |
 
-The commit after 35809f8 changes only documents (README, `doc/electrical.rst` from that run,
+The commit after e2550ac changes only documents (README, `doc/electrical.rst` from that run,
 `doc/failures.rst`) and the text of `signoff/pending`. The plots in `doc/` are from the run of dcc3eff, whose
-analog blocks are those of 35809f8 but for the pump's own range inputs at the top and the PFD,
+analog blocks are those of e2550ac but for the pump's own range inputs at the top and the PFD,
 which then had the kit's flops.
 
 The Source column says which figures come from the extracted ring. The datasheet
@@ -390,11 +390,11 @@ judged at the fastest band by the row output_no_runt_fastest.
 
 ## 6. Simulation time
 
-The whole of `.ci/run` on a clean clone of commit 35809f8 (2026-12-24, with an empty HOME,
-nothing else on the machine) took 295.1 core-minutes by `/usr/bin/time` (17 483 s of user and
-221 s of system time) and 49 minutes of wall time on 8 cores, over CI's 200 core-minutes, and
-that of df49e20, the same circuits, 277.8 (16 449 s and 221 s) and 47 minutes; on 2 cores
-that is about 140 to 148 minutes, past CI's 120. In the run of df49e20 the new
+The whole of `.ci/run` on a clean clone of commit e2550ac (2026-12-24, with an empty HOME,
+nothing else on the machine) took 272.0 core-minutes by `/usr/bin/time` (16 109 s of user and
+209 s of system time) and 46 minutes of wall time on 8 cores, over CI's 200 core-minutes; those
+of 35809f8 and df49e20, the same circuits, took 295.1 and 277.8 (49 and 47 minutes). On 2
+cores that is about 136 to 148 minutes, past CI's 120. In the run of df49e20 the new
 detector_cycles bench took 31 minutes by the times of its 23 run folders (about 55 s a run
 on an idle machine), and the loop bench's tt run 8.5 minutes of lock run against 5.1 in a run
 of the same circuits alone on the machine, so the run's other benches were slower too. That of
